@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# Makefile    build, test and sign-off targets of Khafe
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/khafe.toml
+CORNER  ?= tt
+
+.PHONY: setup test pytest signoff lane codes plots channel clean
+
+# ---------------------------------------------------------------------------
+# Set-up
+# ---------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest tests -q
+
+# The whole sign-off run.  Rows not yet met stand in signoff/pending and
+# are printed here; SIGNOFF FAIL or ERROR exits non-zero.
+signoff:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+	@echo "-------------------------"
+	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Design runs
+# ---------------------------------------------------------------------------
+
+lane: setup
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+codes: setup
+	$(PYTHON) -m khafe.codes --corner $(CORNER)
+
+channel: setup
+	$(PYTHON) channel/plot_loss.py
+
+clean:
+	rm -rf build

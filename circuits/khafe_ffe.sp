@@ -1,0 +1,36 @@
+* ---------------------------------------------------------------
+* khafe_ffe.sp    five-tap inverter-based analog FFE
+* ---------------------------------------------------------------
+
+.subckt khafe_ffe inp inn sp sn d0 d1 d2 d3 d4
++ a0 a1 a2 a3 a4 as b0 b1 b2 b3 b4 bs e0 e1 e2 e3 e4 es f0 f1 f2 f3 f4 fs g0 g1 g2 g3 g4 gs
++ vdd vss
+
+* ---------------------------------------------------------------
+* input stage and delay line
+* ---------------------------------------------------------------
+Xinput      inp  inn  tap0p tap0n  vdd vss  khafe_input
+Xdelay1     tap0p tap0n tap1p tap1n d0 d1 d2 d3 d4 vdd vss  khafe_delay
+Xdelay2     tap1p tap1n tap2p tap2n d0 d1 d2 d3 d4 vdd vss  khafe_delay
+Xdelay3     tap2p tap2n tap3p tap3n d0 d1 d2 d3 d4 vdd vss  khafe_delay
+Xdelay4     tap3p tap3n tap4p tap4n d0 d1 d2 d3 d4 vdd vss  khafe_delay
+
+* ---------------------------------------------------------------
+* coefficients
+* ---------------------------------------------------------------
+* pre-cursor
+Xcoef0      tap0p tap0n sp sn a0 a1 a2 a3 a4 as vdd vss  khafe_coef unit=1
+* main cursor
+Xcoef1      tap1p tap1n sp sn b0 b1 b2 b3 b4 bs vdd vss  khafe_coef unit=2
+* first post-cursor
+Xcoef2      tap2p tap2n sp sn e0 e1 e2 e3 e4 es vdd vss  khafe_coef unit=2
+* later post-cursors
+Xcoef3      tap3p tap3n sp sn f0 f1 f2 f3 f4 fs vdd vss  khafe_coef unit=1
+Xcoef4      tap4p tap4n sp sn g0 g1 g2 g3 g4 gs vdd vss  khafe_coef unit=1
+
+* ---------------------------------------------------------------
+* summing load
+* ---------------------------------------------------------------
+Xsum        sp   sn   vdd vss  khafe_sum
+
+.ends khafe_ffe

@@ -1,0 +1,164 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst    findings of the plan review and their coverage
+   ---------------------------------------------------------------------------
+
+Khafe design review
+===================
+
+1 Scope
+-------
+
+The architecture of the receive slice was reviewed before design by reading and hand
+calculation against the specification, and a second reading of the plan added five cases
+(S1 to S5). Each finding was fixed in the plan or in the circuits, or is carried as an open
+item in ``signoff/pending``. No limit was eased.
+
+2 Findings of the first review
+------------------------------
+
+The table below gives each finding with its failing case, its severity, the fix, the run that
+covers it, and whether that run exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 24 20 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+     - Run exists
+   * - R1
+     - serious
+     - Coefficient arrays and summing load at one bias gave a full-scale tap gain of at most
+       0.30, and an ss eye of 34 to 39 mVppd at main code 20.
+     - Full-scale gain 0.6 for the main and first post-cursor taps and 0.3 for the others, with
+       the summing load halved.
+     - ``lane`` prints the ``.ac`` gain of each tap at full code; ``eye_height`` at every corner;
+       logic case for a saturated main tap.
+     - lane yes; logic case no
+   * - R2
+     - serious
+     - Without a monitor trim, the threshold DAC had to hold the monitor offset and dLev, and 39 %
+       of monitors could not reach both levels.
+     - The monitor has its own trim DAC, and the threshold DAC is its own cell. Both take their
+       unit current from a replica of the slicer input pair.
+     - ``dac`` rows ``trim_range`` and ``threshold_step``; ``slicer_mismatch`` with the monitor.
+     - no
+   * - R3
+     - serious
+     - A delay of 4C/Gm over 9 to 26 fF/mS was 56 ps at its shortest at ss, over the 55 ps limit.
+     - C/Gm from 6.7 to 26 fF/mS with parasitics, thermometer-decoded upper bits.
+     - ``delay`` rows at every corner.
+     - deck written, not in sign-off yet
+   * - R4
+     - serious
+     - Training at the power-up clock phase left a third of the starting phases below 40 mVppd.
+     - A data phase delay and a phase-alignment step after offset calibration. The bench clock
+       phase is fixed and never aligned by hand.
+     - ``lane`` at the stated bench phase; row ``sampling_offset``; logic case starting 0.5 UI
+       off centre.
+     - lane yes; logic case no
+   * - R5
+     - serious
+     - One 4 GHz capture clock for the data and the swept monitor let monitor words slip inside
+       the open eye.
+     - The monitor deserialiser runs on dividers of its own clock and is retimed into clk2g.
+     - ``lane`` prints the monitor's word slip at its phase code.
+     - code 0 yes; code 63 no
+   * - R6
+     - serious
+     - The model had no clock-path insertion delay and no channel delay, so its sampling instant
+       could land up to a UI from the lane's.
+     - The model keeps the channel delay and the clock-path delays, and uses the lane's offsets.
+     - ``sampling_offset``, ``model_eye_agreement``, ``scan_eye_agreement``.
+     - sampling_offset yes; model rows no
+   * - R7
+     - serious
+     - A whole run could take 311 CPU minutes, over the CI limit on two cores.
+     - Tables from ``.ac`` and short transients, Verilator training, short fault benches, about
+       330 lane bits, 150 CPU minutes budgeted.
+     - CI log; README records the lane's CPU minutes.
+     - lane yes; whole budget no
+   * - R8
+     - moderate
+     - 63 steps of 1.6 mV reach 50.4 mV, and a zero code misses 50 mV at tt.
+     - Trim reach of at least 55 mV at the weakest corner, unit current tracking the input pair.
+     - ``dac`` row ``trim_range``.
+     - no
+   * - R9
+     - moderate
+     - Offsets of the input stage and delays reach the slicer through the trained taps, about
+       6 mV sigma.
+     - A re-centring step after SS-LMS moves the data trims by the eye's vertical centre.
+     - ``lane`` with a mismatch draw; logic case with a 3-sigma FFE offset.
+     - no
+   * - R10
+     - moderate
+     - The delay search gave each code 12 % of the LMS time that convergence takes.
+     - Full SS-LMS from the same preset at each code, or coarse then fine.
+     - ``bringup`` row; logic case against the model's exhaustive best.
+     - no
+   * - R11
+     - minor
+     - The deserialiser and gearbox latency put 32 of a scan point's 2,048 samples in the
+       previous point.
+     - The counters wait out the pipeline latency plus one word clock after every code write.
+     - Logic case scanning a known model eye.
+     - no
+
+3 Cases of the second reading
+-----------------------------
+
+The cases below held against the plan. The table gives the state of each in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 24 20 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+     - Run exists
+   * - S1
+     - serious
+     - The data and monitor divider chains start in unrelated states, so monitor words are
+       corrupted or sit 2, 4 or 6 UI from the assumed data bits.
+     - Each divider has a reset, and both chains are released from one reset at equal phase
+       codes. The reset's retiming to the 8 GHz clock is not built yet.
+     - A lane run from each of the four start states.
+     - no
+   * - S2
+     - serious
+     - The delay search adapts the taps at a sampling phase that each delay code makes stale,
+       so it favours codes near the preset.
+     - The sequencer aligns the data phase before LMS at every delay code and once more after
+       the final LMS.
+     - Logic case with the delay spread of the ss corner.
+     - no
+   * - S3
+     - moderate
+     - A phase range of 1 UI shows only halves of two eyes at some clock phases, so the centre
+       lands 0.13 UI off and the scan halves the width.
+     - Phase delays span more than 1 UI at ff; the logic accepts only eyes with both edges.
+     - ``phase`` rows at every corner; lane at several bench clock phases.
+     - no
+   * - S4
+     - serious
+     - The odd slicer samples on the complementary clock, which the monitor never sees, so its
+       error escapes training and the sampling row.
+     - The phase delay makes both clock phases through matched paths, and the lane reports the
+       worse of the even and odd sampling instants.
+     - ``sampling_offset`` in ``lane``; the model's use of both instants.
+     - lane yes; model no
+   * - S5
+     - serious
+     - Large phase-code jumps shorten clk2g and can drop monitor clock pulses, so the monitor
+       divider slips.
+     - The logic moves both phase codes one step at a time and decodes them without glitches.
+     - Transistor run that steps the codes while the clock runs.
+     - no

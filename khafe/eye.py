@@ -1,0 +1,129 @@
+# ---------------------------------------------------------------
+# eye.py    Inner eye opening, width and centre from a wave
+# ---------------------------------------------------------------
+from dataclasses import dataclass
+
+import numpy as np
+
+from khafe.compare import checked_bits
+from khafe.waves import checked_wave
+
+
+@dataclass
+class Eye:
+    height: float
+    width: float
+    centre: float
+    phase_step: float
+    phases: np.ndarray
+    upper: np.ndarray
+    lower: np.ndarray
+    shift: int = 0
+    best_phase: float = 0.0
+
+
+def eye(t, v, bits, ui, t0, n_phase=64, max_shift=0):
+    """Inner eye of v for bit k in slot [t0 + (k + shift) ui, t0 + (k + shift + 1) ui).
+
+    opening(p) = min(ones at p) - max(zeros at p); the shift and phase of the largest opening
+    win. A closed eye has a negative height. Width is the circular run of phases with a positive
+    opening around the best phase, in UI; centre is the absolute time of that run's middle
+    in the first bit's slot.
+    """
+    t, v = checked_wave(t, v)
+    bits = checked_bits(bits, "bits")
+    if not ui > 0:
+        raise ValueError(f"ui must be > 0, got {ui}")
+    if np.isnan(t0):
+        raise ValueError("t0 is NaN")
+    if n_phase < 2:
+        raise ValueError(f"n_phase must be >= 2, got {n_phase}")
+    if max_shift < 0:
+        raise ValueError(f"max_shift must be >= 0, got {max_shift}")
+    ones = bits == 1
+    if not np.any(ones) or np.all(ones):
+        raise ValueError("bits need both ones and zeros")
+
+    phase_step = ui / n_phase
+    phases = phase_step * np.arange(n_phase)
+    slots = np.arange(bits.size)
+
+    # every sample needed
+    first = t0 + phases[0]
+    last = t0 + (bits.size - 1 + max_shift) * ui + phases[-1]
+    if first < t[0] or last > t[-1]:
+        raise ValueError(
+            f"eye needs samples over [{first:g}, {last:g}] s; "
+            f"the wave covers [{t[0]:g}, {t[-1]:g}] s"
+        )
+
+    # inner levels per shift
+    openings = np.empty((max_shift + 1, n_phase))
+    uppers = np.empty_like(openings)
+    lowers = np.empty_like(openings)
+    for shift in range(max_shift + 1):
+        times = t0 + (slots[:, None] + shift) * ui + phases[None, :]
+        samples = np.interp(times, t, v)
+        uppers[shift] = samples[ones].min(axis=0)
+        lowers[shift] = samples[~ones].max(axis=0)
+        openings[shift] = uppers[shift] - lowers[shift]
+
+    # best shift and phase, first one on ties
+    shift, best = np.unravel_index(np.argmax(openings), openings.shape)
+    shift, best = int(shift), int(best)
+    opening = openings[shift]
+    height = float(opening[best])
+
+    # open run around the best phase, circular
+    if height <= 0:
+        run_left, run_right = 0, -1
+    elif np.all(opening > 0):
+        run_left, run_right = 0, n_phase - 1
+    else:
+        run_left = 0
+        while opening[(best - run_left - 1) % n_phase] > 0:
+            run_left += 1
+        run_right = 0
+        while opening[(best + run_right + 1) % n_phase] > 0:
+            run_right += 1
+    run_length = run_left + run_right + 1 if height > 0 else 0
+    width = run_length / n_phase
+
+    if run_length in (0, n_phase):
+        centre_phase = phases[best]
+    else:
+        centre_phase = ((best + (run_right - run_left) / 2) * phase_step) % ui
+    centre = t0 + shift * ui + centre_phase
+
+    return Eye(
+        height=height,
+        width=width,
+        centre=float(centre),
+        phase_step=phase_step,
+        phases=phases,
+        upper=uppers[shift],
+        lower=lowers[shift],
+        shift=shift,
+        best_phase=float(phases[best]),
+    )
+
+
+# ---------------------------------------------------------------
+# sampling instant against eye centre
+# ---------------------------------------------------------------
+def offset_ui(sample_time, centre, ui):
+    """Distance in UI from sample_time to the nearest eye centre (centres repeat every UI)."""
+    if not ui > 0:
+        raise ValueError(f"ui must be > 0, got {ui}")
+    if np.isnan(sample_time) or np.isnan(centre):
+        raise ValueError("NaN time")
+    distance = (sample_time - centre) / ui
+    return float(abs((distance + 0.5) % 1.0 - 0.5))
+
+
+def worst_offset_ui(sample_times, centre, ui):
+    """Largest offset_ui over sample_times."""
+    sample_times = list(sample_times)
+    if not sample_times:
+        raise ValueError("no sample times")
+    return max(offset_ui(time, centre, ui) for time in sample_times)

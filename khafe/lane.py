@@ -1,0 +1,400 @@
+# ---------------------------------------------------------------------------
+# lane.py    whole-lane transistor bench: PRBS through pads and channel
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from khafe import compare, energy, eye, prbs, spice, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------------------
+# Bench conditions
+# ---------------------------------------------------------------------------
+
+BIT_RATE     = 16e9
+UI           = 1.0 / BIT_RATE
+TX_SWING     = 0.8            # V per side open circuit, 1.6 V differential
+TX_COMMON    = 0.35           # V, removed by the AC coupling
+TX_RISE      = 15e-12         # 10 to 90 %
+TX_START     = 12 * UI        # idle at mid level until here, so the op sets the coupling caps
+CLK_SWING    = 0.4            # V per side
+CLK_COMMON   = 0.35
+CLK_DELAY    = 20e-12         # fixed bench phase of the first rising edge of ckp
+RESET_END    = 0.4e-9         # divider reset released by the bench
+SETTLE_BITS  = 24             # bits left out of the eye and the compare at the start
+MAX_STEP     = 1e-12
+
+CODE_BITS = {
+    "dly": 5, "tap0": 5, "tap1": 5, "tap2": 5, "tap3": 5, "tap4": 5,
+    "trim_even": 6, "trim_odd": 6, "trim_mon": 6, "vth": 6,
+    "phase_data": 6, "phase_mon": 6,
+}
+
+
+@dataclass
+class Codes:
+    dly: int
+    taps: list                  # five (code, sign) pairs, tap 0 first
+    trim_even: int
+    trim_odd: int
+    trim_mon: int
+    vth: int
+    phase_data: int
+    phase_mon: int
+    source: str = ""
+
+    @classmethod
+    def load(cls, path):
+        data = json.loads(Path(path).read_text())
+        codes = cls(dly=data["dly"], taps=[tuple(t) for t in data["taps"]],
+                    trim_even=data["trim_even"], trim_odd=data["trim_odd"],
+                    trim_mon=data["trim_mon"], vth=data["vth"],
+                    phase_data=data["phase_data"], phase_mon=data["phase_mon"],
+                    source=str(path))
+        codes.check()
+        return codes
+
+    def check(self):
+        if len(self.taps) != 5:
+            raise ValueError("five taps expected")
+        for code, sign in self.taps:
+            if not 0 <= code <= 31 or sign not in (0, 1):
+                raise ValueError(f"bad tap code {code}, sign {sign}")
+        if not 0 <= self.dly <= 31:
+            raise ValueError(f"bad delay code {self.dly}")
+        for name in ("trim_even", "trim_odd", "trim_mon", "vth", "phase_data", "phase_mon"):
+            if not 0 <= getattr(self, name) <= 63:
+                raise ValueError(f"bad {name} code {getattr(self, name)}")
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def code_sources(prefix, value, width):
+    """Static CMOS levels for one code, LSB first."""
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {{{'vdd' if (value >> bit) & 1 else '0'}}}"
+            for bit in range(width)]
+
+
+def code_lines(codes):
+    lines = []
+    lines += code_sources("dly", codes.dly, 5)
+    for tap, (code, sign) in enumerate(codes.taps):
+        lines += code_sources(f"t{tap}c", code, 5)
+        lines.append(f"Vt{tap}s t{tap}s 0 {{{'vdd' if sign else '0'}}}")
+    lines += code_sources("te", codes.trim_even, 6)
+    lines += code_sources("to", codes.trim_odd, 6)
+    lines += code_sources("tm", codes.trim_mon, 6)
+    lines += code_sources("th", codes.vth, 6)
+    lines += code_sources("pd", codes.phase_data, 6)
+    lines += code_sources("pm", codes.phase_mon, 6)
+    return lines
+
+
+def rx_ports():
+    ports = ["inp", "inn", "ckp", "ckn", "rst"]
+    ports += [f"dly{b}" for b in range(5)]
+    for tap in range(5):
+        ports += [f"t{tap}c{b}" for b in range(5)] + [f"t{tap}s"]
+    for prefix in ("te", "to", "tm", "th", "pd", "pm"):
+        ports += [f"{prefix}{b}" for b in range(6)]
+    ports += [f"d{k}" for k in range(8)] + [f"m{k}" for k in range(4)] + ["clk2g", "vddrx", "0"]
+    return ports
+
+
+SAVED = (["v(xrx.sp)", "v(xrx.sn)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(xrx.ckm)", "v(clk2g)",
+          "v(xrx.ck)", "v(xrx.qe)", "v(xrx.qo)", "v(xrx.qm)",
+          "v(inp)", "v(inn)", "i(vddrx)"]
+         + [f"v(d{k})" for k in range(8)] + [f"v(m{k})" for k in range(4)])
+
+
+def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_STEP):
+    vdd_line = "Vddrx vddrx 0 {vdd}"
+    pwl_p = prbs.pwl_text(prbs.nrz_pwl(bits, UI, TX_RISE, TX_COMMON - TX_SWING / 2,
+                                       TX_COMMON + TX_SWING / 2, TX_START, TX_COMMON))
+    pwl_n = prbs.pwl_text(prbs.nrz_pwl(1 - bits, UI, TX_RISE, TX_COMMON - TX_SWING / 2,
+                                       TX_COMMON + TX_SWING / 2, TX_START, TX_COMMON))
+    ramp = TX_RISE / 0.8
+    half = UI                   # 8 GHz half-rate clock: half period = 1 UI
+    clock_p = (f"PULSE({CLK_COMMON - CLK_SWING / 2} {CLK_COMMON + CLK_SWING / 2} "
+               f"{CLK_DELAY} {ramp} {ramp} {half - ramp} {2 * half})")
+    clock_n = (f"PULSE({CLK_COMMON + CLK_SWING / 2} {CLK_COMMON - CLK_SWING / 2} "
+               f"{CLK_DELAY} {ramp} {ramp} {half - ramp} {2 * half})")
+    lines = [
+        "* khafe lane: PRBS7 through transmitter pads, channel and receive slice",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'channel' / 'khafe_channel.sp'}",
+        f".include {ROOT / 'channel' / 'khafe_txpad.sp'}",
+        f".include {ROOT / 'circuits' / 'khafe_ffe.sp'}",
+        f".include {ROOT / 'circuits' / 'khafe_rx.sp'}",
+        "",
+        "* transmitter and channel",
+        f"Vtxp txp 0 PWL({pwl_p})",
+        f"Vtxn txn 0 PWL({pwl_n})",
+        "Xtx txp txn chp chn 0 khafe_txpad",
+        "Xch chp chn inp inn 0 khafe_channel",
+        "",
+        "* half-rate clock, 50 ohm and pad per side",
+        f"Vckp ckps 0 {clock_p}",
+        f"Vckn ckns 0 {clock_n}",
+        "Rckp ckps ckp 50",
+        "Rckn ckns ckn 50",
+        "Cckp ckp 0 50f",
+        "Cckn ckn 0 50f",
+        "",
+        "* divider reset",
+        f"Vrst rst 0 PWL(0 {{vdd}} {RESET_END} {{vdd}} {RESET_END + 20e-12} 0)",
+        "",
+        "* codes",
+        *code_lines(codes),
+        "",
+        "* receive slice",
+        vdd_line,
+        "Xrx " + " ".join(rx_ports()) + " khafe_rx",
+        "",
+        ".options klu",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"save {' '.join(SAVED)}",
+        f"tran 0.5p {stop_time:.4e} 0 {max_step:.1e}",
+        f"wrdata {data_file} {' '.join(SAVED)}",
+        "echo khafe_lane_done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Deserialised words
+# ---------------------------------------------------------------------------
+
+# Serial order of the eight data lines within one clk2g word, earliest bit
+# first, and of the monitor's four lines.  Even bits come from the slicer on
+# the rising edge of ckd, odd bits from the one on ckdb.
+DATA_ORDER    = ["d0", "d4", "d1", "d5", "d2", "d6", "d3", "d7"]
+MONITOR_ORDER = ["m0", "m1", "m2", "m3"]
+WORD_SAMPLE   = 0.5           # share of the clk2g period after its rising edge
+
+
+def word_times(t, clk2g, vdd, t_from):
+    edges = waves.crossings(t, clk2g, vdd / 2, "rise")
+    if len(edges) < 3:
+        raise RuntimeError("clk2g has fewer than three rising edges")
+    period = float(np.median(np.diff(edges)))
+    times = edges + WORD_SAMPLE * period
+    return times[(times > t_from) & (times < t[-1])]
+
+
+def read_lines(t, data, names, times, vdd):
+    """Bits of the named lines at the given times, serialised word by word."""
+    rows = [waves.sample(t, data[f"v({name})"], times) > vdd / 2 for name in names]
+    return np.array(rows, dtype=np.uint8).T.reshape(-1)
+
+
+# ---------------------------------------------------------------------------
+# Measurements
+# ---------------------------------------------------------------------------
+
+@dataclass
+class LaneResult:
+    figures: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+    centre: float = 0.0
+    instants: list = field(default_factory=list)
+
+
+def measure(data, bits, vdd, stop_time):
+    result = LaneResult()
+    t = data["time"]
+
+    # bit compare at the deserialiser outputs
+    t_valid = TX_START + SETTLE_BITS * UI
+    times = word_times(t, data["v(clk2g)"], vdd, t_valid)
+    received = read_lines(t, data, DATA_ORDER, times, vdd)
+    aligned = compare.align(bits, received, max_lag=len(bits) - 1, min_bits=200)
+    result.figures["bits"] = aligned.bits
+    result.figures["errors"] = aligned.errors
+    result.notes.append(f"alignment lag {aligned.lag} bits, {len(times)} words read")
+
+    # eye at the slicer input
+    diff = data["v(xrx.sp)"] - data["v(xrx.sn)"]
+    first = SETTLE_BITS
+    max_shift = 48
+    last = int((stop_time - TX_START) / UI) - max_shift - 2
+    opening = eye.eye(t, diff, bits[first:last], UI, TX_START + first * UI,
+                      n_phase=64, max_shift=max_shift)
+    result.figures["eye_height_mv"] = 1e3 * opening.height
+    result.figures["eye_width_ui"] = opening.width
+
+    # sampling instants of the even and odd slicers
+    window = (t > t_valid)
+    instants = []
+    for name in ("v(xrx.ckd)", "v(xrx.ckdb)"):
+        rises = waves.crossings(t[window], data[name][window], vdd / 2, "rise")
+        if len(rises) == 0:
+            raise RuntimeError(f"{name} has no rising edge in the window")
+        offsets = [eye.offset_ui(x, opening.centre, UI) for x in rises]
+        instants.append(rises[int(np.argmin(np.abs(np.array(offsets) - np.median(offsets))))])
+    result.figures["sampling_offset_ui"] = eye.worst_offset_ui(instants, opening.centre, UI)
+    result.centre = opening.centre
+    result.instants = instants
+
+    # energy from the receive slice's supply
+    drawn = -data["i(vddrx)"]
+    joules = energy.energy_per_bit(t, drawn, vdd, t_valid, t[-1], BIT_RATE)
+    result.figures["energy_pj_per_bit"] = 1e12 * joules
+    return result
+
+
+def monitor_slip(data, vdd):
+    """Word offset between the monitor's retimed words and the even data bits."""
+    t = data["time"]
+    times = word_times(t, data["v(clk2g)"], vdd, TX_START + SETTLE_BITS * UI)
+    even = read_lines(t, data, DATA_ORDER[0::2], times, vdd).reshape(-1, 4)
+    monitor = read_lines(t, data, MONITOR_ORDER, times, vdd).reshape(-1, 4)
+    best, best_errors = None, None
+    for shift in range(-2, 3):
+        a = even[max(shift, 0): len(even) + min(shift, 0)]
+        b = monitor[max(-shift, 0): len(monitor) + min(-shift, 0)]
+        errors = int(np.sum(a != b))
+        if best_errors is None or errors < best_errors:
+            best, best_errors = shift, errors
+    return best, best_errors, even.size
+
+
+# ---------------------------------------------------------------------------
+# Tap gains at full code
+# ---------------------------------------------------------------------------
+
+def tap_gain_deck(header, netlist, vdd):
+    """Low-frequency gain from the pads to the slicer input, one tap at full code at a time."""
+    lines = ["* khafe lane: tap gains at full code",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {ROOT / 'circuits' / 'khafe_ffe.sp'}", "",
+             "Vdd vdd 0 {vdd}",
+             "Vin in 0 dc 0 ac 1",
+             "Rsp in inx 50",
+             "Rsn 0 iny 50",
+             "Cacp inx inp 10n",
+             "Cacn iny inn 10n",
+             "Xterm inp inn vcm vdd 0 khafe_term",
+             "Xffe inp inn sp sn 0 0 0 0 0"]
+    for tap in range(5):
+        lines.append("+ " + " ".join([f"t{tap}c{b}" for b in range(5)] + [f"t{tap}s"]))
+    lines += ["+ vdd 0 khafe_ffe",
+              "* slicer loads in precharge",
+              *[f"Xs{k} sp sn 0 tp{k} tn{k} q{k} qb{k} vdd 0 khafe_slicer" for k in range(3)]]
+    for tap in range(5):
+        lines += [f"Vt{tap}c{b} t{tap}c{b} 0 0" for b in range(5)] + [f"Vt{tap}s t{tap}s 0 0"]
+    lines += [".options klu", ".control"]
+    for tap in range(5):
+        for other in range(5):
+            level = vdd if other == tap else 0
+            lines += [f"alter vt{other}c{b} dc = {level}" for b in range(5)]
+        lines += ["ac lin 1 100meg 100meg",
+                  "let gain = mag((v(sp) - v(sn)) / (v(inp) - v(inn)))",
+                  f"echo khafe_tap {tap} $&gain"]
+    lines += ["echo khafe_tap_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tap_gains(header, netlist, folder, vdd):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    deck = folder / "taps.sp"
+    deck.write_text(tap_gain_deck(header, netlist, vdd))
+    log = spice.run(deck, folder, timeout_s=1800)
+    gains = {}
+    for line in Path(log).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "khafe_tap":
+            gains[int(words[1])] = float(words[2])
+    if sorted(gains) != list(range(5)):
+        raise RuntimeError(f"tap gains: {len(gains)} of 5 printed in {log}")
+    return gains
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def corner_codes(corner):
+    path = ROOT / "codes" / f"{corner}.json"
+    if not path.exists():
+        raise FileNotFoundError(f"no codes for corner {corner}: {path}")
+    return Codes.load(path)
+
+
+def run_lane(header, netlist, codes, folder, bit_count, seed=0x7F, max_step=MAX_STEP):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    bits = prbs.prbs7(bit_count, seed)
+    stop_time = TX_START + bit_count * UI
+    deck = folder / "lane.sp"
+    data_file = folder / "lane.dat"
+    deck.write_text(build_deck(header, netlist, codes, bits, stop_time, data_file, max_step))
+    spice.run(deck, folder, timeout_s=3600)
+    data = spice.read_wrdata(data_file, SAVED)
+    return bits, stop_time, data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Khafe whole-lane bench")
+    parser.add_argument("--bits", type=int, default=330)
+    parser.add_argument("--codes", default=None, help="codes file (default: codes/CORNER.json)")
+    parser.add_argument("--plot", default=None, help="write the eye at the slicer input to this PNG")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP,
+                        help="transient step limit; design runs only, sign-off keeps the default")
+    args = parser.parse_args(argv)
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (header and netlist and folder and corner):
+        print("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER must be set",
+              file=sys.stderr)
+        return 2
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    codes = Codes.load(args.codes) if args.codes else corner_codes(corner)
+
+    bits, stop_time, data = run_lane(header, netlist, codes, Path(folder) / "lane", args.bits,
+                                     max_step=args.max_step)
+    result = measure(data, bits, vdd, stop_time)
+    if args.plot:
+        from khafe import plots
+        t = data["time"]
+        plots.eye_png(t, data["v(xrx.sp)"] - data["v(xrx.sn)"], TX_START, UI,
+                      TX_START + SETTLE_BITS * UI, t[-1], args.plot,
+                      f"slicer input, {corner}, {len(bits)} bits PRBS7 sent, schematic",
+                      centre=result.centre, instants=result.instants)
+    shift, errors, count = monitor_slip(data, vdd)
+    result.figures[f"monitor_slip_words_code{codes.phase_mon}"] = shift
+    result.figures[f"monitor_errors_code{codes.phase_mon}"] = errors
+
+    print(f"codes from {codes.source}")
+    for note in result.notes:
+        print(f"note: {note}")
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+# ---------------------------------------------------------------
+# test_eye.py    eye opening, width, centre and sampling offset
+# ---------------------------------------------------------------
+import numpy as np
+import pytest
+
+from khafe.eye import eye, offset_ui, worst_offset_ui
+from khafe.prbs import prbs7
+
+UI = 62.5e-12
+T_BEGIN = 100e-12
+VCM = 0.35
+AMPLITUDE = 0.05
+
+# Bit shape over one UI: open on (0.2, 0.8) UI, flat top on [0.45, 0.55] UI, dips between.
+SHAPE_PHASE = [0.0, 0.1, 0.2, 0.45, 0.55, 0.8, 0.9, 1.0]
+SHAPE_VALUE = [0.0, -0.5, 0.0, 1.0, 1.0, 0.0, -0.5, 0.0]
+
+
+def shape(phase):
+    return np.interp(phase, SHAPE_PHASE, SHAPE_VALUE)
+
+
+def wave(bits, bit_shape, points_per_ui=640):
+    """VCM + (2b - 1) a shape(phase) per slot; every third bit is 1.5 times larger."""
+    bits = np.asarray(bits)
+    t = T_BEGIN + (np.arange(bits.size * points_per_ui + 1) / points_per_ui) * UI
+    slot = np.minimum(np.arange(t.size) // points_per_ui, bits.size - 1)
+    phase = (np.arange(t.size) - slot * points_per_ui) / points_per_ui
+    amplitude = AMPLITUDE * np.where(slot % 3 == 0, 1.5, 1.0)
+    polarity = 2.0 * bits[slot] - 1.0
+    return t, VCM + polarity * amplitude * bit_shape(phase)
+
+
+BITS = prbs7(100)
+
+
+# ---------------------------------------------------------------
+# open eye
+# ---------------------------------------------------------------
+def test_known_eye_height_width_centre():
+    t, v = wave(BITS, shape)
+    result = eye(t, v, BITS, UI, T_BEGIN)
+    assert result.height == pytest.approx(0.100, abs=1e-9)
+    assert result.width == pytest.approx(0.6, abs=1 / 64)
+    assert result.centre == pytest.approx(T_BEGIN + 0.5 * UI, rel=0, abs=1e-18)
+    assert result.phase_step == pytest.approx(UI / 64, rel=1e-12, abs=0)
+    assert result.shift == 0
+    # inner levels at the centre phase
+    assert result.upper[32] == pytest.approx(VCM + AMPLITUDE)
+    assert result.lower[32] == pytest.approx(VCM - AMPLITUDE)
+
+
+@pytest.mark.parametrize("delay", [0, 3])
+def test_eye_finds_shift_at_either_end_of_range(delay):
+    filler = np.array([1, 0, 1], dtype=np.uint8)
+    t, v = wave(np.concatenate((filler[:delay], BITS, filler[delay:])), shape)
+    result = eye(t, v, BITS, UI, T_BEGIN, max_shift=3)
+    assert result.shift == delay
+    assert result.height == pytest.approx(0.100, abs=1e-9)
+    assert result.centre == pytest.approx(T_BEGIN + (delay + 0.5) * UI, rel=0, abs=1e-18)
+
+
+def test_eye_run_wraps_past_one_ui():
+    # open region straddles the slot boundary; start the phase grid 0.3 steps late
+    t, v = wave(BITS, lambda phase: shape((phase + 0.5) % 1.0))
+    step = UI / 64
+    result = eye(t, v, BITS, UI, T_BEGIN + 0.3 * step)
+    assert result.height == pytest.approx(0.100, abs=1e-9)
+    assert result.width == pytest.approx(0.6, abs=1 / 64)
+    assert offset_ui(result.centre, T_BEGIN, UI) < 1 / 64
+
+
+def test_closed_eye_reports_negative_height():
+    t, v = wave(BITS, lambda phase: shape(phase) - 1.5)
+    result = eye(t, v, BITS, UI, T_BEGIN + 0.3 * UI / 64)
+    assert result.height == pytest.approx(-0.075, abs=1e-9)
+    assert result.width == 0.0
+
+
+# ---------------------------------------------------------------
+# bad input
+# ---------------------------------------------------------------
+def test_eye_bad_input_raises():
+    t, v = wave(BITS, shape)
+    with pytest.raises(ValueError):
+        eye(t, v, BITS, UI, T_BEGIN - UI)
+    with pytest.raises(ValueError):
+        eye(t, v, BITS, UI, T_BEGIN, max_shift=1)
+    with pytest.raises(ValueError):
+        eye(t, v, np.zeros(100, dtype=np.uint8), UI, T_BEGIN)
+    with pytest.raises(ValueError):
+        eye(t, np.where(t > 2e-9, np.nan, v), BITS, UI, T_BEGIN)
+    with pytest.raises(ValueError):
+        eye(t, v, BITS, 0.0, T_BEGIN)
+
+
+# ---------------------------------------------------------------
+# sampling instant offsets
+# ---------------------------------------------------------------
+def test_offset_ui_wraps_to_half_ui():
+    centre = 1e-9
+    assert offset_ui(centre + 0.1 * UI, centre, UI) == pytest.approx(0.1)
+    assert offset_ui(centre - 0.3 * UI, centre, UI) == pytest.approx(0.3)
+    assert offset_ui(centre + 2.7 * UI, centre, UI) == pytest.approx(0.3)
+    assert offset_ui(centre + 0.5 * UI, centre, UI) == pytest.approx(0.5)
+    assert offset_ui(centre - 5 * UI, centre, UI) == pytest.approx(0.0)
+
+
+def test_worst_offset_ui_takes_larger_in_either_order():
+    centre = 1e-9
+    near, far = centre + 0.05 * UI, centre + 1.3 * UI
+    assert worst_offset_ui([near, far], centre, UI) == pytest.approx(0.3)
+    assert worst_offset_ui([far, near], centre, UI) == pytest.approx(0.3)
+    with pytest.raises(ValueError):
+        worst_offset_ui([], centre, UI)
