@@ -294,6 +294,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="pick the lane's static codes at a corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--phase-only", action="store_true",
+                        help="keep the delay and tap codes of the existing file, redo the phase")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder or ROOT / "build" / "codes" / args.corner)
@@ -301,23 +303,32 @@ def main(argv=None):
     spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
     header, vdd = corner_header(args.corner, folder)
 
-    delays = delay_table(header, folder, vdd)
-    print("delay table, ps: " + " ".join(f"{d * 1e12:.1f}" for d in delays))
+    out = ROOT / "codes" / f"{args.corner}.json"
+    if args.phase_only:
+        kept = json.loads(out.read_text())
+        dly, opening, centre = kept["dly"], kept["pd_eye_mvppd"] / 1e3, kept["centre_ps"] * 1e-12
+        taps = np.array([code * (-1 if sign else 1) for code, sign in kept["taps"]])
+        delay_ps = kept["delay_ps"]
+        edges = phase_table(header, folder, vdd)
+    else:
+        delays = delay_table(header, folder, vdd)
+        print("delay table, ps: " + " ".join(f"{d * 1e12:.1f}" for d in delays))
 
-    # phase table in parallel with the coarse delay search
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        phase_job = pool.submit(phase_table, header, folder, vdd)
-        best = None
-        for dly in DELAY_CANDIDATES:
-            responses = pulse_responses(header, folder / f"dly{dly}", dly)
-            taps, opening, centre = search_taps(responses)
-            print(f"delay code {dly} ({delays[dly] * 1e12:.1f} ps): taps {taps.tolist()}, "
-                  f"peak-distortion eye {opening * 1e3:.1f} mVppd")
-            if best is None or opening > best[2]:
-                best = (dly, taps, opening, centre)
-        edges = phase_job.result()
-    dly, taps, opening, centre = best
-    print(f"chosen delay code {dly}, centre {centre * 1e12:.1f} ps after the bench's time zero")
+        # phase table in parallel with the coarse delay search
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            phase_job = pool.submit(phase_table, header, folder, vdd)
+            best = None
+            for dly in DELAY_CANDIDATES:
+                responses = pulse_responses(header, folder / f"dly{dly}", dly)
+                taps, opening, centre = search_taps(responses)
+                print(f"delay code {dly} ({delays[dly] * 1e12:.1f} ps): taps {taps.tolist()}, "
+                      f"peak-distortion eye {opening * 1e3:.1f} mVppd")
+                if best is None or opening > best[2]:
+                    best = (dly, taps, opening, centre)
+            edges = phase_job.result()
+        dly, taps, opening, centre = best
+        delay_ps = round(float(delays[dly]) * 1e12, 2)
+        print(f"chosen delay code {dly}, centre {centre * 1e12:.1f} ps after the bench's time zero")
 
     phase_code, offset = pick_phase(edges, centre)
     print(f"data phase code {phase_code}: {offset:.3f} UI from the centre")
@@ -329,12 +340,12 @@ def main(argv=None):
         "taps": [[int(abs(c)), int(c < 0)] for c in taps],
         "trim_even": 32, "trim_odd": 32, "trim_mon": 32, "vth": 32,
         "phase_data": phase_code, "phase_mon": 0,
-        "delay_ps": round(float(delays[dly]) * 1e12, 2),
+        "delay_ps": delay_ps,
         "pd_eye_mvppd": round(float(opening) * 1e3, 2),
+        "centre_ps": round(float(centre) * 1e12, 2),
     }
     Codes(dly=dly, taps=[tuple(t) for t in codes["taps"]], trim_even=32, trim_odd=32,
           trim_mon=32, vth=32, phase_data=phase_code, phase_mon=0).check()
-    out = ROOT / "codes" / f"{args.corner}.json"
     out.parent.mkdir(exist_ok=True)
     out.write_text(json.dumps(codes, indent=2) + "\n")
     print(f"wrote {out}")

@@ -5,7 +5,9 @@
 import argparse
 import json
 import os
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -30,6 +32,9 @@ CLK_COMMON   = 0.35
 CLK_DELAY    = 20e-12         # fixed bench phase of the first rising edge of ckp
 RESET_END    = 0.4e-9         # divider reset released by the bench
 SETTLE_BITS  = 24             # bits left out of the eye and the compare at the start
+MONITOR_BITS    = 128         # bits of the second run, monitor at the far phase code
+MONITOR_FAR     = 63
+MONITOR_LATENCY = 1           # words by which a retimed monitor word trails its data word
 MAX_STEP     = 1e-12
 
 CODE_BITS = {
@@ -259,20 +264,35 @@ def measure(data, bits, vdd, stop_time):
     return result
 
 
-def monitor_slip(data, vdd):
-    """Word offset between the monitor's retimed words and the even data bits."""
+def monitor_alignment(data, bits, vdd):
+    """Lag of the monitor's words against the sent bits, and of the data words.
+
+    Monitor bit j of word w is compared with sent[lag + 8 w + 2 j]. A phase code
+    far from the data's moves the monitor by a bit or two, while a word slip moves
+    it by eight.
+    """
     t = data["time"]
     times = word_times(t, data["v(clk2g)"], vdd, TX_START + SETTLE_BITS * UI)
-    even = read_lines(t, data, DATA_ORDER[0::2], times, vdd).reshape(-1, 4)
+    received = read_lines(t, data, DATA_ORDER, times, vdd)
+    data_lag = compare.align(bits, received, max_lag=len(bits) - 1, min_bits=64).lag
     monitor = read_lines(t, data, MONITOR_ORDER, times, vdd).reshape(-1, 4)
-    best, best_errors = None, None
-    for shift in range(-2, 3):
-        a = even[max(shift, 0): len(even) + min(shift, 0)]
-        b = monitor[max(-shift, 0): len(monitor) + min(-shift, 0)]
-        errors = int(np.sum(a != b))
-        if best_errors is None or errors < best_errors:
-            best, best_errors = shift, errors
-    return best, best_errors, even.size
+    positions = 8 * np.arange(len(monitor))[:, None] + 2 * np.arange(4)[None, :]
+    expected = data_lag - 8 * MONITOR_LATENCY
+    best = None
+    for lag in range(-16, len(bits)):
+        index = lag + positions
+        whole = np.all((index >= 0) & (index < len(bits)), axis=1)
+        if whole.sum() < 8:
+            continue
+        errors = int(np.sum(monitor[whole] != bits[index[whole]]))
+        key = (errors / whole.sum(), abs(lag - expected))
+        if best is None or key < best[2]:
+            best = (lag, errors, key, 4 * int(whole.sum()))
+    if best is None:
+        raise RuntimeError("too few monitor words to align")
+    offset = (best[0] - expected + 63) % 127 - 63   # PRBS7 repeats every 127 bits
+    slip = int(round(offset / 8))
+    return slip, best[1], best[3]
 
 
 # ---------------------------------------------------------------------------
@@ -373,10 +393,27 @@ def main(argv=None):
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
     codes = Codes.load(args.codes) if args.codes else corner_codes(corner)
+    far = Codes(**{**codes.__dict__, "phase_mon": MONITOR_FAR})
 
-    bits, stop_time, data = run_lane(header, netlist, codes, Path(folder) / "lane", args.bits,
-                                     max_step=args.max_step)
+    # tap gains, then the lane and the far-monitor run side by side
+    gains = tap_gains(header, netlist, Path(folder) / "taps", vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        main_run = pool.submit(run_lane, header, netlist, codes, Path(folder) / "lane",
+                               args.bits, max_step=args.max_step)
+        far_run = pool.submit(run_lane, header, netlist, far, Path(folder) / "monitor",
+                              MONITOR_BITS, max_step=args.max_step)
+        bits, stop_time, data = main_run.result()
+        far_bits, _, far_data = far_run.result()
+
     result = measure(data, bits, vdd, stop_time)
+    for tap, gain in gains.items():
+        result.figures[f"tap{tap}_gain_full"] = gain
+    for code, run, sent in ((codes.phase_mon, data, bits), (MONITOR_FAR, far_data, far_bits)):
+        slip, errors, count = monitor_alignment(run, sent, vdd)
+        result.figures[f"monitor_slip_words_code{code}"] = slip
+        result.figures[f"monitor_errors_code{code}"] = errors
+        result.notes.append(f"monitor at code {code}: {errors} of {count} bits differ from "
+                            f"the sent bits at the best alignment")
     if args.plot:
         from khafe import plots
         t = data["time"]
@@ -384,9 +421,8 @@ def main(argv=None):
                       TX_START + SETTLE_BITS * UI, t[-1], args.plot,
                       f"slicer input, {corner}, {len(bits)} bits PRBS7 sent, schematic",
                       centre=result.centre, instants=result.instants)
-    shift, errors, count = monitor_slip(data, vdd)
-    result.figures[f"monitor_slip_words_code{codes.phase_mon}"] = shift
-    result.figures[f"monitor_errors_code{codes.phase_mon}"] = errors
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result.figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
 
     print(f"codes from {codes.source}")
     for note in result.notes:

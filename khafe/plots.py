@@ -36,5 +36,16 @@ def eye_png(t, v, t0, ui, t_from, t_to, path, title, centre=None, instants=()):
     ax.set_title(title, fontsize=9)
     ax.grid(True, linewidth=0.3)
     fig.tight_layout()
-    fig.savefig(path)
+    save_small(fig, path)
     plt.close(fig)
+
+
+def save_small(fig, path, colours=64):
+    """PNG with a reduced palette, so the committed plots stay small."""
+    from io import BytesIO
+    from PIL import Image
+
+    buffer = BytesIO()
+    fig.savefig(buffer, format="png")
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colours).save(path, optimize=True)

@@ -1,0 +1,177 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst    Khafe receive slice datasheet
+   ---------------------------------------------------------------------------
+
+Khafe 16 Gb/s NRZ receive slice
+===============================
+
+1 Description
+-------------
+
+Khafe receives 16 Gb/s NRZ on the host-side electrical input of an optical-module retimer. The
+equaliser is an inverter-based analog receive FFE with five taps: a unity-gain input stage,
+four single-path Padé-inspired delays tuned by one shared 5-bit capacitor code, five
+coefficient arrays of 5 bits plus sign and an inverter summing node. Two half-rate StrongARM
+slicers sample the FFE output on the two edges of the data clock, and a monitor slicer with its
+own phase delay and threshold DAC samples the even bits. CMOS 1:4 deserialisers give eight data
+lines and four monitor lines at 2 GHz. The design is on the ASAP7 predictive FinFET kit at
+0.7 V, and every block is a transistor-level ngspice subcircuit. All figures below are from
+schematic simulation. Nothing is drawn on ASAP7.
+
+2 Operating conditions
+----------------------
+
+The corners used for every bench are given in the table below. Resistors and capacitors are
+ideal, and their spread follows ``rscale`` and ``cscale``. Every local net carries 0.15 fF of
+wire, scaled by ``cscale``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (°C)
+     - rscale, cscale
+   * - tt
+     - tt
+     - 0.700
+     - 25
+     - 1.00
+   * - ss
+     - ss
+     - 0.665
+     - 105
+     - 1.15
+   * - ff
+     - ff
+     - 0.735
+     - 0
+     - 0.85
+
+3 Test environment
+------------------
+
+The bench transmitter is a seeded PRBS7 (seed 0x7F) written as a PWL source, 1.6 V open-circuit
+differential (800 mVppd into 100 Ω), 50 Ω per side, 15 ps edges from 10 to 90 %, 150 fF of pad
+per side and 10 nF of AC coupling per side. The coupling corner with the 50 Ω termination is
+159 kHz, far below the lowest PRBS7 line at 126 MHz. The transmitter idles at its mid level for
+12 UI before the first bit, so the operating point charges the coupling capacitors to the
+right bias. The channel is the project's own RLGC ladder in three sections per side (host
+trace 200 ps, edge connector 20 ps at 45 Ω, module trace 80 ps), with skin-effect and
+dielectric branches and 150 fF of pad and ESD at the receiver. Its insertion loss between 50 Ω
+ports is 14.01 dB at 8 GHz (``benches/channel_ac.sp``, the same at every corner because the
+channel does not scale). The loss is plotted in ``doc/channel_loss.png``.
+
+.. list-table:: Channel insertion loss, ``benches/channel_ac.sp``
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - 1
+     - 4
+     - 8
+     - 16
+     - 20
+   * - Loss (dB)
+     - 3.1
+     - 9.61
+     - 14.01
+     - 21.39
+     - 25.4
+
+The 8 GHz half-rate clock comes from two pulse sources through 50 Ω and 50 fF per side,
+400 mVpp per side, 15 ps edges, with its first rising edge at 20 ps. This phase is fixed and is
+never aligned by hand. The data phase code moves the sampling instant instead.
+
+4 Blocks
+--------
+
+The table below lists the leaf blocks of ``khafe_rx`` with their supply current at tt, measured
+on each block's own bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Current at tt
+     - Bench
+   * - khafe_term
+     - 50 Ω per side to a replica-biased VCM with 2 pF decoupling
+     - 0.30 mA
+     - ``benches/ffe_ac.sp``
+   * - khafe_input
+     - Unity-gain inverter stage, 60-fin Gm into a 56-fin self-biased load
+     - 1.16 mA
+     - ``benches/ffe_ac.sp``
+   * - khafe_delay
+     - Buffer plus Padé section, 10.2 fF fixed and up to 44 fF switched feed-through
+     - 0.50 mA each
+     - ``benches/delay.sp``
+   * - khafe_coef
+     - Binary unit inverters with enable switches, sign by transmission gates
+     - 0.44 mA (unit 2) and 0.22 mA (unit 1) at full code
+     - ``benches/ffe_ac.sp``
+   * - khafe_sum
+     - Self-biased 60-fin summing load
+     - 0.62 mA
+     - ``benches/ffe_ac.sp``
+   * - khafe_slicer
+     - NMOS-input StrongARM with an SR latch
+     - 17.5 µA at 8 GHz
+     - ``benches/slicer.sp``
+   * - khafe_dac
+     - 6-bit sign-magnitude trim, replica-biased PMOS mirrors
+     - 56.6 µA
+     - ``benches/dac.sp``
+   * - khafe_vth
+     - 6-bit monitor threshold DAC, same replica bias
+     - 79.5 µA
+     - ``benches/dac.sp``
+   * - khafe_clkrx
+     - AC-coupled self-biased receiver with fail-safe bias and CMOS buffers
+     - 0.07 mA
+     - ``benches/clocking.sp``
+   * - khafe_phase
+     - 32 inverter stages with 64 switched 0.45 fF loads, matched ckd and ckdb
+     - 0.18 to 0.30 mA
+     - ``benches/phase.sp``
+   * - khafe_div2
+     - Static master-slave divider with reset
+     - 0.011 mA
+     - ``benches/clocking.sp``
+   * - khafe_deser
+     - Two 1:2 flip-flop stages
+     - 0.019 mA
+     - ``benches/clocking.sp``
+   * - khafe_retime
+     - Monitor lines from their own 2 GHz clock into clk2g
+     - 0.010 mA
+     - ``benches/clocking.sp``
+
+5 Block results
+---------------
+
+The block rows of the specification are given below with the run that made each figure. The
+delay and phase rows are judged by ``signoff run`` at every corner.
+
+BLOCK_TABLE
+
+6 Lane results
+--------------
+
+LANE_TABLE
+
+7 Codes
+-------
+
+The lane runs on static codes written by ``python3 -m khafe.codes --corner CORNER`` into
+``codes/CORNER.json``. The script takes the delay table from ``.ac`` runs of one loaded delay
+cell, searches the side taps for the widest peak-distortion eye over per-tap pulse responses
+from short transistor transients at a coarse set of delay codes, and picks the data phase code
+from a table of the even and odd sampling instants at five phase codes. These codes are not yet
+trained by the logic, which is not built. The trims and the threshold sit at code 32 (zero),
+because the lane runs on nominal devices with no mismatch draw yet.
+
+CODES_TABLE

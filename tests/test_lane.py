@@ -1,0 +1,152 @@
+# ---------------------------------------------------------------------------
+# test_lane.py    lane bench word reading, monitor alignment and codes
+# ---------------------------------------------------------------------------
+
+import json
+
+import numpy as np
+import pytest
+
+from khafe import codes, lane, prbs
+
+VDD = 0.7
+PERIOD = 500e-12
+
+
+# ---------------------------------------------------------------------------
+# Synthetic deserialiser outputs
+# ---------------------------------------------------------------------------
+
+def square(t, period, delay):
+    """Full-swing clock with 1 ps edges, rising at delay + k period."""
+    phase = ((t - delay) % period) / period
+    return np.where(phase < 0.5, VDD, 0.0)
+
+
+def lane_data(bits, data_lag, monitor_words_late, words=12, step=5e-12):
+    """Lines as the receive slice gives them: one 8-bit word per clk2g period.
+
+    Word w carries sent[data_lag + 8 w ...]; the monitor's word w carries the
+    even bits of data word w - monitor_words_late.
+    """
+    t = np.arange(0, lane.TX_START + lane.SETTLE_BITS * lane.UI + (words + 2) * PERIOD, step)
+    clk = square(t, PERIOD, 10e-12)
+    data = {"time": t, "v(clk2g)": clk}
+    word = np.clip(np.floor((t - 10e-12) / PERIOD).astype(int), 0, None)
+    first = lane.word_times(t, clk, VDD, lane.TX_START + lane.SETTLE_BITS * lane.UI)[0]
+    first_word = int(np.floor((first - 10e-12) / PERIOD))
+    index = word - first_word
+    for position, name in enumerate(lane.DATA_ORDER):
+        source = np.clip(data_lag + 8 * index + position, 0, len(bits) - 1)
+        data[f"v({name})"] = VDD * bits[source].astype(float)
+    for position, name in enumerate(lane.MONITOR_ORDER):
+        source = np.clip(data_lag + 8 * (index - monitor_words_late) + 2 * position, 0,
+                         len(bits) - 1)
+        data[f"v({name})"] = VDD * bits[source].astype(float)
+    return data
+
+
+# ---------------------------------------------------------------------------
+# Word times and lines
+# ---------------------------------------------------------------------------
+
+def test_word_times_sit_half_a_period_after_rising_edges():
+    t = np.arange(0, 3e-9, 1e-12)
+    clk = square(t, PERIOD, 100e-12)
+    times = lane.word_times(t, clk, VDD, 0.0)
+    assert times[0] == pytest.approx(100e-12 + 0.5 * PERIOD, abs=2e-12)
+    assert np.diff(times) == pytest.approx(np.full(len(times) - 1, PERIOD), abs=2e-12)
+
+
+def test_word_times_need_a_running_clock():
+    t = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(RuntimeError):
+        lane.word_times(t, np.zeros_like(t), VDD, 0.0)
+
+
+def test_lines_are_serialised_in_the_stated_order():
+    bits = prbs.prbs7(200)
+    data = lane_data(bits, data_lag=5, monitor_words_late=1)
+    times = lane.word_times(data["time"], data["v(clk2g)"], VDD,
+                            lane.TX_START + lane.SETTLE_BITS * lane.UI)
+    received = lane.read_lines(data["time"], data, lane.DATA_ORDER, times, VDD)
+    assert received[:40].tolist() == bits[5:45].tolist()
+    swapped = lane.read_lines(data["time"], data, list(reversed(lane.DATA_ORDER)), times, VDD)
+    assert swapped[:8].tolist() == bits[5:13][::-1].tolist()
+
+
+def test_missing_line_fails():
+    bits = prbs.prbs7(200)
+    data = lane_data(bits, data_lag=5, monitor_words_late=1)
+    del data["v(d3)"]
+    times = lane.word_times(data["time"], data["v(clk2g)"], VDD, 0.0)
+    with pytest.raises(KeyError):
+        lane.read_lines(data["time"], data, lane.DATA_ORDER, times, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Monitor alignment
+# ---------------------------------------------------------------------------
+
+def test_monitor_at_its_nominal_latency_has_no_slip():
+    bits = prbs.prbs7(200)
+    slip, errors, count = lane.monitor_alignment(lane_data(bits, 9, lane.MONITOR_LATENCY),
+                                                 bits, VDD)
+    assert (slip, errors) == (0, 0)
+    assert count > 0
+
+
+@pytest.mark.parametrize("late, expected", [(lane.MONITOR_LATENCY + 1, -1),
+                                            (lane.MONITOR_LATENCY - 1, 1)])
+def test_monitor_slip_has_the_sign_of_the_word_offset(late, expected):
+    bits = prbs.prbs7(260)
+    slip, errors, _ = lane.monitor_alignment(lane_data(bits, 30, late), bits, VDD)
+    assert slip == expected
+    assert errors == 0
+
+
+# ---------------------------------------------------------------------------
+# Code picking
+# ---------------------------------------------------------------------------
+
+def test_peak_distortion_of_a_known_pulse():
+    cursors = list(codes.CURSORS)
+    main = -min(cursors)
+    samples = np.zeros((1, 5, len(cursors)))
+    samples[0, 1, main] = 0.10
+    samples[0, 1, main + 1] = 0.03
+    samples[0, 0, main - 1] = -0.01
+    weights = np.array([1.0, 1.0, 0, 0, 0])
+    assert codes.peak_distortion(weights, samples)[0] == pytest.approx(2 * (0.10 - 0.04))
+    flipped = np.array([-1.0, 1.0, 0, 0, 0])
+    assert codes.peak_distortion(flipped, samples)[0] == pytest.approx(2 * (0.10 - 0.04))
+    inverted = np.array([0, -1.0, 0, 0, 0])
+    assert codes.peak_distortion(inverted, samples)[0] < 0
+
+
+def test_pick_phase_takes_the_nearest_code_in_either_order():
+    centre = 1000e-12
+    edges = np.array([centre + 0.30 * lane.UI, centre + 0.05 * lane.UI + lane.UI,
+                      centre - 0.20 * lane.UI])
+    assert codes.pick_phase(edges, centre) == (1, pytest.approx(0.05))
+    assert codes.pick_phase(edges[::-1], centre) == (1, pytest.approx(0.05))
+
+
+def test_codes_file_is_checked(tmp_path):
+    good = {"dly": 2, "taps": [[21, 1], [31, 0], [15, 1], [4, 1], [0, 0]], "trim_even": 32,
+            "trim_odd": 32, "trim_mon": 32, "vth": 32, "phase_data": 37, "phase_mon": 0}
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(good))
+    assert lane.Codes.load(path).phase_data == 37
+    for key, value in (("dly", 32), ("phase_data", 64), ("taps", [[32, 0]] * 5)):
+        path.write_text(json.dumps({**good, key: value}))
+        with pytest.raises(ValueError):
+            lane.Codes.load(path)
+    path.write_text("{ not json")
+    with pytest.raises(ValueError):
+        lane.Codes.load(path)
+    missing = dict(good)
+    del missing["vth"]
+    path.write_text(json.dumps(missing))
+    with pytest.raises(KeyError):
+        lane.Codes.load(path)
