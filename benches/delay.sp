@@ -4,7 +4,6 @@ khafe delay bench: group delay of one tap delay over the 32 codes
 * ---------------------------------------------------------------
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 ffe_wire=1
-.temp 25
 .include ../circuits/khafe_delay.sp
 
 * ---------------------------------------------------------------

@@ -4,7 +4,6 @@ Khafe phase bench: clock receiver into one phase delay, 64 codes
 * ---------------------------------------------------------------
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 ffe_wire=1
-.temp 25
 .include ../circuits/khafe_clkrx.sp
 .include ../circuits/khafe_phase.sp
 .include ../circuits/khafe_div2.sp

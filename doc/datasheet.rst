@@ -156,12 +156,112 @@ on each block's own bench.
 The block rows of the specification are given below with the run that made each figure. The
 delay and phase rows are judged by ``signoff run`` at every corner.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Tap delay, shortest code
+     - at most 55 ps
+     - 33.9 ps
+     - 52.9 ps
+     - 21.6 ps
+     - ``signoff run``, bench ``delay``
+   * - Tap delay, longest code
+     - at least 70 ps
+     - 103.6 ps
+     - 128.4 ps
+     - 72.6 ps
+     - ``signoff run``, bench ``delay``
+   * - Tap delay, largest step
+     - at most 4.5 ps
+     - 3.87 ps
+     - 3.88 ps
+     - 3.18 ps
+     - ``signoff run``, bench ``delay``
+   * - Monitor phase, monotonic span
+     - at least 62.5 ps
+     - 115.3 ps
+     - 188.1 ps
+     - 71.3 ps
+     - bench ``phase`` (tt by ``signoff sim``; ss and ff on the deck run by hand)
+   * - Monitor phase, largest step
+     - at most 4 ps
+     - 1.97 ps
+     - 3.28 ps
+     - 1.41 ps
+     - as above
+   * - Trim DAC reach, smaller sign
+     - at least 50 mV
+     - 66.96 mV
+     - not run
+     - not run
+     - ``benches/dac.sp`` by hand, not yet in the configuration
+   * - Threshold DAC, largest step
+     - at most 2 mV
+     - 2.73 mV (not met)
+     - not run
+     - not run
+     - ``benches/dac.sp`` by hand, not yet in the configuration
+
+The slicer resolves ±5 mV at tt and ss, and its clock-to-output delay is 31.0 ps at tt and
+42.2 ps at ss (``benches/slicer.sp`` run by hand). The slicer offset after trim needs the
+mismatch bench, which is not built.
 
 6 Lane results
 --------------
 
-LANE_TABLE
+The lane bench (``python3 -m khafe.lane``, bench ``lane``) builds the whole deck from the corner's
+header and the cells, sends 330 bits of PRBS7, and compares the bits at the eight deserialiser
+outputs, read once per clk2g period, with those sent after a lag search. The first 24 bits are
+left out while the lane settles. The eye at the slicer input is measured on the differential
+summing-node voltage, with each bit's slot set by the sent bits, over 64 phases a UI. The
+sampling offset is the distance from the eye centre to the rising edges of ``ckd`` and
+``ckdb`` at the slicer pins, the worse of the two. The energy is the mean supply current of
+``khafe_rx`` times VDD over the bit rate. A second 128-bit run beside the first holds the
+monitor at phase code 63 and checks its word alignment. The table below gives the figures at
+tt, from ``signoff sim signoff/khafe.toml lane --corner tt`` on 330 bits sent (the monitor
+figures from a design run with a 2 ps step limit, as noted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+   * - Bits compared
+     - at least 254
+     - 304
+   * - Bit errors
+     - 0
+     - 0
+   * - Eye height at the slicer input
+     - at least 40 mVppd
+     - 26.4 mVppd (not met)
+   * - Eye width at the slicer input
+     - at least 0.40 UI
+     - 0.53 UI
+   * - Sampling instant from the eye centre
+     - at most 0.10 UI
+     - 0.038 UI
+   * - Energy per bit
+     - at most 1.3 pJ/bit
+     - 0.281 pJ/bit
+   * - Eye height, FFE wire loads doubled
+     - stretch, at least 40 mVppd at ss
+     - 26.6 mVppd at tt
+   * - Monitor word slip at codes 0 and 63
+     - 0
+     - 0 and 0 (design run, 2 ps step limit)
+
+The eye is plotted in ``doc/eye_tt.png``, with the eye centres (dashed) and the two sampling
+instants (solid). The eye height misses its limit at tt already. The Padé delays are first
+order, so each tap's pulse is spread over several UI, and the best five-tap setting found by the
+peak-distortion search opens only 36 mVppd at tt on the linearised pulses.
 
 7 Codes
 -------
@@ -174,4 +274,32 @@ from a table of the even and odd sampling instants at five phase codes. These co
 trained by the logic, which is not built. The trims and the threshold sit at code 32 (zero),
 because the lane runs on nominal devices with no mismatch draw yet.
 
-CODES_TABLE
+The codes in use are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay code
+     - Taps 0 to 4 (signed)
+     - Data phase
+     - Monitor phase
+     - Trims, threshold
+   * - tt
+     - 2 (39.2 ps)
+     - −21, 31, −15, −4, 0
+     - 37
+     - 0
+     - 32
+   * - ff
+     - 6 (31.2 ps)
+     - −19, 31, −17, −3, 0
+     - 41
+     - 0
+     - 32
+   * - ss
+     - not picked
+     -
+     -
+     -
+     -

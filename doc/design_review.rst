@@ -52,7 +52,7 @@ covers it, and whether that run exists in the project now.
      - A delay of 4C/Gm over 9 to 26 fF/mS was 56 ps at its shortest at ss, over the 55 ps limit.
      - C/Gm from 6.7 to 26 fF/mS with parasitics, thermometer-decoded upper bits.
      - ``delay`` rows at every corner.
-     - deck written, not in sign-off yet
+     - yes
    * - R4
      - serious
      - Training at the power-up clock phase left a third of the starting phases below 40 mVppd.
@@ -66,8 +66,8 @@ covers it, and whether that run exists in the project now.
      - One 4 GHz capture clock for the data and the swept monitor let monitor words slip inside
        the open eye.
      - The monitor deserialiser runs on dividers of its own clock and is retimed into clk2g.
-     - ``lane`` prints the monitor's word slip at its phase code.
-     - code 0 yes; code 63 no
+     - ``lane`` prints the monitor's word slip at phase codes 0 and 63.
+     - yes
    * - R6
      - serious
      - The model had no clock-path insertion delay and no channel delay, so its sampling instant
@@ -144,9 +144,10 @@ The cases below held against the plan. The table gives the state of each in the 
      - moderate
      - A phase range of 1 UI shows only halves of two eyes at some clock phases, so the centre
        lands 0.13 UI off and the scan halves the width.
-     - Phase delays span more than 1 UI at ff; the logic accepts only eyes with both edges.
+     - Phase delays span more than 1 UI at ff (1.14 UI on the phase bench, short of the
+       1.5 UI suggested); the logic accepts only eyes with both edges.
      - ``phase`` rows at every corner; lane at several bench clock phases.
-     - no
+     - phase rows yes; several clock phases no
    * - S4
      - serious
      - The odd slicer samples on the complementary clock, which the monitor never sees, so its

@@ -27,3 +27,51 @@ whole-lane operating point then converged by dynamic gmin stepping.
 With a capacitor segment switched off, the node between the switch and the capacitor was held
 by leakage alone, and the operating point of the delay bench failed. Each such node has a
 100 MOhm bleeder to the cell output, which sets its DC level without loading the delay.
+
+3 Deserialisers clocked on the wrong divider output
+---------------------------------------------------
+
+The first hookup of ``khafe_rx`` clocked the even and monitor deserialisers from the ``q``
+outputs of their first dividers. ``q`` moves on the rising edge of the slicer clock, when the
+even slicer's output is changing, so those bits were captured about 10 ps before the data
+settled. The first 150-bit lane run at tt read 11 to 16 errors in 120 bits at the
+deserialiser outputs. The even and monitor deserialisers now take ``qb``, which comes from the
+divider's master latch and moves on the falling edge, in the middle of the even bit. The odd
+deserialiser stays on ``q``.
+
+4 Phase delay swallows the clock at ss
+--------------------------------------
+
+With all code bits set at ss (0.665 V, 105 °C), the 32-stage phase delay, loaded by the two
+slicers, a trim DAC and the first divider as in the receive slice, lost the 8 GHz clock half
+way along the line: stage 10 swung to 0.62 V only and stage 20 stayed low. Two 0.45 fF units a
+stage on 2-fin inverters leave too little drive for a 62.5 ps half period at the slow corner.
+The stand-alone phase bench, with a lighter load, still passed. The code picker's phase table
+at ss failed on this. A second look showed that the receiver's output ``ck`` is still settling
+its duty cycle during the first nanosecond at ss, so the narrowest pulses entering the line
+are only 18 to 33 ps wide. A line of 64 stages with one unit each (paired stages on the same
+bit) passed the clock at code 63 at ss and kept the phase rows on its bench (175.5 ps span and
+3.19 ps steps at ss, 66.1 ps span at ff), but its ff span is thin and the lane's codes were
+picked on the 32-stage line, so it is not in the design yet. The code picker now stops at code
+48 at ss, but no codes at ss were picked for this revision, so the lane at ss does not run. The
+fix is open in ``signoff/pending``.
+
+5 Sampling instants of the two slicers differ by 0.13 UI
+--------------------------------------------------------
+
+In the lane at tt the data clock ``ckd`` is high for 70.5 ps of its 125 ps period, so the odd
+slicer, which samples on the rising edge of ``ckdb``, samples 8 ps (0.13 UI) later relative to
+its bit than the even slicer. The phase bench, with a lighter clock load, showed 1.8 ps. The
+code picker now centres the mean of the two instants, which leaves each within 0.07 UI of the
+eye centre, and the lane reports the worse of the two. A duty-cycle correction is not built.
+
+6 Measurement faults found on the first lane runs
+-------------------------------------------------
+
+The ngspice runner first treated every "singular matrix" warning as a failure, although the
+lane's operating point passes through one on its way to converging by gmin stepping. It now
+fails only on the lines that ngspice prints when an analysis is really abandoned. The monitor
+alignment searched only non-negative bit lags, while the retimed monitor trails the data by a
+word, so at some starts its best lag lies before the first sent bit. It reported a slip of one
+word with 69 of 152 bits wrong on a run whose monitor bits were all right. The search now
+starts 16 bits early and compares only whole words.

@@ -20,7 +20,7 @@ import numpy as np
 
 from khafe import prbs, spice, waves
 from khafe.lane import (CLK_COMMON, CLK_DELAY, CLK_SWING, TX_COMMON, TX_RISE, TX_SWING,
-                        UI, Codes)
+                        UI, Codes, code_sources, loaded_ffe)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "khafe.limits.toml"
@@ -29,6 +29,9 @@ MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 TAP_FULL      = 31
 DELAY_CANDIDATES = (0, 2, 4, 6, 8, 11, 14)
 PHASE_CODES   = (0, 16, 32, 48, 63)   # interpolated between; the phase steps are near even
+# At ss the phase delay, loaded as in the receive slice, loses the clock at the
+# top codes, so the table and the choice stop at code 48 there.
+PHASE_TOP     = {"ss": 48}
 PULSE_AT      = 10 * UI       # whole UIs, as the lane's TX_START
 PULSE_STOP    = 2.4e-9
 CURSORS       = range(-3, 12)
@@ -65,11 +68,6 @@ def cell_includes(names):
 LEAVES = ["khafe_term", "khafe_input", "khafe_delay", "khafe_coef", "khafe_sum",
           "khafe_slicer", "khafe_dac", "khafe_vth", "khafe_phase", "khafe_clkrx",
           "khafe_div2", "khafe_deser", "khafe_retime"]
-
-
-def code_text(prefix, value, width):
-    return [f"V{prefix}{b} {prefix}{b} 0 {{{'vdd' if (value >> b) & 1 else '0'}}}"
-            for b in range(width)]
 
 
 # ---------------------------------------------------------------------------
@@ -142,18 +140,10 @@ def pulse_deck(header, folder, dly, tap, data_file):
              f"Vtxn txn 0 PWL({pwl_n})",
              "Xtx txp txn chp chn 0 khafe_txpad",
              "Xch chp chn inp inn 0 khafe_channel",
-             "Xterm inp inn vcm vdd 0 khafe_term",
-             "Xffe inp inn sp sn dly0 dly1 dly2 dly3 dly4"]
+             *loaded_ffe([f"dly{b}" for b in range(5)]),
+             *code_sources("dly", dly, 5)]
     for index in range(5):
-        lines.append("+ " + " ".join([f"t{index}c{b}" for b in range(5)] + [f"t{index}s"]))
-    lines += ["+ vdd 0 khafe_ffe",
-              "* slicer loads, clocks held in precharge",
-              "Xs1 sp sn 0 tp1 tn1 q1 qb1 vdd 0 khafe_slicer",
-              "Xs2 sp sn 0 tp2 tn2 q2 qb2 vdd 0 khafe_slicer",
-              "Xs3 sp sn 0 tp3 tn3 q3 qb3 vdd 0 khafe_slicer",
-              *code_text("dly", dly, 5)]
-    for index in range(5):
-        lines += code_text(f"t{index}c", TAP_FULL if index == tap else 0, 5)
+        lines += code_sources(f"t{index}c", TAP_FULL if index == tap else 0, 5)
         lines.append(f"Vt{index}s t{index}s 0 0")
     lines += [".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 0.5p {PULSE_STOP} 0 1p",
@@ -238,9 +228,10 @@ def search_taps(responses, main_tap=1, phases=32):
 # Data phase code from the clock path
 # ---------------------------------------------------------------------------
 
-def phase_table(header, folder, vdd, codes=PHASE_CODES):
+def phase_table(header, folder, vdd, codes=PHASE_CODES, top=63):
     """Mean sampling instant of the even and odd slicers, modulo one UI, at each given code."""
     deck = folder / "phase.sp"
+    codes = [code for code in codes if code <= top]
     ramp = TX_RISE / 0.8
     lines = ["* khafe codes: data clock edge against phase code",
              f".include {header}", *cell_includes(LEAVES), "",
@@ -277,7 +268,7 @@ def phase_table(header, folder, vdd, codes=PHASE_CODES):
     # the two slicers sample one UI apart, so centre their mean instant
     odd_folded = even + ((odd - even) / UI + 0.5) % 1.0 * UI - 0.5 * UI
     measured = (even + odd_folded) / 2
-    return np.interp(np.arange(64), list(codes), measured)
+    return np.interp(np.arange(top + 1), list(codes), measured)
 
 
 def pick_phase(edges, centre):
@@ -296,6 +287,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--phase-only", action="store_true",
                         help="keep the delay and tap codes of the existing file, redo the phase")
+    parser.add_argument("--taps-only", action="store_true",
+                        help="pick the delay and tap codes, and leave the phase for --phase-only")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder or ROOT / "build" / "codes" / args.corner)
@@ -309,14 +302,15 @@ def main(argv=None):
         dly, opening, centre = kept["dly"], kept["pd_eye_mvppd"] / 1e3, kept["centre_ps"] * 1e-12
         taps = np.array([code * (-1 if sign else 1) for code, sign in kept["taps"]])
         delay_ps = kept["delay_ps"]
-        edges = phase_table(header, folder, vdd)
+        edges = phase_table(header, folder, vdd, top=PHASE_TOP.get(args.corner, 63))
     else:
         delays = delay_table(header, folder, vdd)
         print("delay table, ps: " + " ".join(f"{d * 1e12:.1f}" for d in delays))
 
         # phase table in parallel with the coarse delay search
         with ThreadPoolExecutor(max_workers=1) as pool:
-            phase_job = pool.submit(phase_table, header, folder, vdd)
+            phase_job = None if args.taps_only else pool.submit(
+                phase_table, header, folder, vdd, top=PHASE_TOP.get(args.corner, 63))
             best = None
             for dly in DELAY_CANDIDATES:
                 responses = pulse_responses(header, folder / f"dly{dly}", dly)
@@ -325,13 +319,17 @@ def main(argv=None):
                       f"peak-distortion eye {opening * 1e3:.1f} mVppd")
                 if best is None or opening > best[2]:
                     best = (dly, taps, opening, centre)
-            edges = phase_job.result()
+            edges = None if args.taps_only else phase_job.result()
         dly, taps, opening, centre = best
         delay_ps = round(float(delays[dly]) * 1e12, 2)
         print(f"chosen delay code {dly}, centre {centre * 1e12:.1f} ps after the bench's time zero")
 
-    phase_code, offset = pick_phase(edges, centre)
-    print(f"data phase code {phase_code}: {offset:.3f} UI from the centre")
+    if edges is None:
+        phase_code = 32
+        print("no phase table: the data phase code is left at 32 until --phase-only runs")
+    else:
+        phase_code, offset = pick_phase(edges, centre)
+        print(f"data phase code {phase_code}: {offset:.3f} UI from the centre")
 
     codes = {
         "generator": "python3 -m khafe.codes --corner " + args.corner,

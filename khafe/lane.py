@@ -299,6 +299,18 @@ def monitor_alignment(data, bits, vdd):
 # Tap gains at full code
 # ---------------------------------------------------------------------------
 
+def loaded_ffe(delay_nets):
+    """Termination and FFE from inp/inn to sp/sn, loaded by three slicers in precharge."""
+    lines = ["Xterm inp inn vcm vdd 0 khafe_term",
+             "Xffe inp inn sp sn " + " ".join(delay_nets)]
+    for tap in range(5):
+        lines.append("+ " + " ".join([f"t{tap}c{b}" for b in range(5)] + [f"t{tap}s"]))
+    lines += ["+ vdd 0 khafe_ffe",
+              "* slicer loads, clocks held in precharge",
+              *[f"Xs{k} sp sn 0 tp{k} tn{k} q{k} qb{k} vdd 0 khafe_slicer" for k in range(3)]]
+    return lines
+
+
 def tap_gain_deck(header, netlist, vdd):
     """Low-frequency gain from the pads to the slicer input, one tap at full code at a time."""
     lines = ["* khafe lane: tap gains at full code",
@@ -311,13 +323,7 @@ def tap_gain_deck(header, netlist, vdd):
              "Rsn 0 iny 50",
              "Cacp inx inp 10n",
              "Cacn iny inn 10n",
-             "Xterm inp inn vcm vdd 0 khafe_term",
-             "Xffe inp inn sp sn 0 0 0 0 0"]
-    for tap in range(5):
-        lines.append("+ " + " ".join([f"t{tap}c{b}" for b in range(5)] + [f"t{tap}s"]))
-    lines += ["+ vdd 0 khafe_ffe",
-              "* slicer loads in precharge",
-              *[f"Xs{k} sp sn 0 tp{k} tn{k} q{k} qb{k} vdd 0 khafe_slicer" for k in range(3)]]
+             *loaded_ffe(["0"] * 5)]
     for tap in range(5):
         lines += [f"Vt{tap}c{b} t{tap}c{b} 0 0" for b in range(5)] + [f"Vt{tap}s t{tap}s 0 0"]
     lines += [".options klu", ".control"]

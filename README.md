@@ -26,7 +26,35 @@ subcircuit in `circuits/`.
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below gives the figures of the specification's rows that the project measures now.
+Every figure comes from a schematic simulation (nothing is drawn on ASAP7) of the run named in
+its row. The lane figures are from about 330 bits of PRBS7, of which the bits compared are
+given. A short transistor run proves no low error rate, and ngspice's devices are silent in
+transient, so the lane's zero errors say only that those bits were right.
+
+| Figure | Value | Limit | Corner | Bits | Source and run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at the deserialiser outputs | 0 | 0 | tt | 304 compared | schematic, `signoff sim signoff/khafe.toml lane --corner tt` |
+| Eye height at the slicer input | 26.4 mVppd | at least 40 | tt | 304 | schematic, same run; not met |
+| Eye width at the slicer input | 0.53 UI | at least 0.40 | tt | 304 | schematic, same run |
+| Sampling instant from the eye centre, worse of even and odd | 0.038 UI | at most 0.10 | tt | 304 | schematic, same run |
+| Energy from termination to deserialiser outputs | 0.281 pJ/bit | at most 1.3 (stretch 0.9) | tt | 330 sent | schematic, same run |
+| Eye height with FFE wire loads doubled | 26.6 mVppd | at least 40 (stretch, at ss) | tt | 304 | schematic, same command, `ffe_wire=2` |
+| Tap gain at full code, taps 0 to 4 | 0.308, 0.617, 0.625, 0.319, 0.323 | 0.3 and 0.6 planned | tt | | schematic, `.ac` in the lane bench |
+| Monitor word slip at phase codes 0 and 63 | 0 and 0 words | 0 | tt | 148 and 52 monitor bits | schematic, `python3 -m khafe.lane --max-step 2e-12` design run |
+| Tap delay, shortest and longest code | 52.9 ps and 72.6 ps (worst corners) | at most 55, at least 70 | ss, ff | | schematic, `signoff run` bench `delay` |
+| Tap delay, largest step | 3.87 ps | at most 4.5 | ss | | schematic, `signoff run` bench `delay` |
+| Monitor phase span and largest step | 115.3 ps and 1.97 ps | at least 62.5, at most 4 | tt | | schematic, `signoff sim signoff/khafe.toml phase --corner tt` |
+| Lane CPU time | about 37 CPU minutes a lane run, plus a 128-bit monitor run beside it | | tt | | 74.5 CPU minutes for the tt and the tt `ffe_wire=2` runs together |
+
+The lane at ff runs in every sign-off run on the codes in `codes/ff.json`. The lane at ss does
+not run yet, because no codes at ss have been picked (Khafe design failures, section 4).
+Figures at ss and ff are printed by `signoff run` and are not copied here.
+
+The lane runs on static codes picked by `python3 -m khafe.codes` from transistor runs at each
+corner (Khafe datasheet, section 7). They are not yet trained by the logic, which is not
+built, and the lane runs with nominal devices, without a mismatch draw. Rows not yet met and
+parts not yet built stand in `signoff/pending`, which CI prints.
 
 ## 2 Set-up and commands
 
