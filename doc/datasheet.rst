@@ -188,12 +188,12 @@ delay and phase rows are judged by ``signoff run`` at every corner.
      - 115.3 ps
      - 188.1 ps
      - 71.3 ps
-     - bench ``phase`` (tt by ``signoff sim``; ss and ff on the deck run by hand)
+     - ``signoff sim``, bench ``phase``, at each corner
    * - Monitor phase, largest step
      - at most 4 ps
      - 1.97 ps
      - 3.28 ps
-     - 1.41 ps
+     - 1.40 ps
      - as above
    * - Trim DAC reach, smaller sign
      - at least 50 mV
@@ -223,9 +223,10 @@ summing-node voltage, with each bit's slot set by the sent bits, over 64 phases 
 sampling offset is the distance from the eye centre to the rising edges of ``ckd`` and
 ``ckdb`` at the slicer pins, the worse of the two. The energy is the mean supply current of
 ``khafe_rx`` times VDD over the bit rate. A second 128-bit run beside the first holds the
-monitor at phase code 63 and checks its word alignment. The table below gives the figures at
-tt, from ``signoff sim signoff/khafe.toml lane --corner tt`` on 330 bits sent (the monitor
-figures from a design run with a 2 ps step limit, as noted).
+monitor at phase code 63 and checks its word alignment. The table below gives the figures from
+one ``signoff run`` by ``.ci/run`` on a clean clone of commit d6c41cb, on 330 bits sent at each
+corner. The lane at ss does not run yet, because no codes at ss have been picked (Khafe design
+failures, section 4).
 
 .. list-table::
    :header-rows: 1
@@ -233,33 +234,47 @@ figures from a design run with a 2 ps step limit, as noted).
    * - Figure
      - Limit
      - tt
+     - ff
    * - Bits compared
      - at least 254
      - 304
+     - 304
    * - Bit errors
+     - 0
      - 0
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
      - 26.4 mVppd (not met)
+     - 25.1 mVppd (not met)
    * - Eye width at the slicer input
      - at least 0.40 UI
      - 0.53 UI
+     - 0.67 UI
    * - Sampling instant from the eye centre
      - at most 0.10 UI
      - 0.038 UI
+     - 0.139 UI (not met)
    * - Energy per bit
-     - at most 1.3 pJ/bit
+     - at most 1.3 pJ/bit at tt
      - 0.281 pJ/bit
-   * - Eye height, FFE wire loads doubled
-     - stretch, at least 40 mVppd at ss
-     - 26.6 mVppd at tt
+     - 0.428 pJ/bit
    * - Monitor word slip at codes 0 and 63
      - 0
-     - 0 and 0 (design run, 2 ps step limit)
+     - 0 and 0
+     - 0 and 0
+   * - CPU time of the lane command
+     -
+     - 47.9 min
+     - 51.0 min
 
-The eye is plotted in ``doc/eye_tt.png``, with the eye centres (dashed) and the two sampling
-instants (solid). The eye height misses its limit at tt already. The Padé delays are first
+The eye height with the FFE wire loads doubled was 26.6 mVppd at tt in a design run
+(``signoff sim signoff/khafe.toml lane --corner tt``, which also runs ``ffe_wire=2``), so the
+doubled wire costs little here. Its row is at ss, where the lane does not run yet.
+
+The tt eye is plotted in ``doc/eye_tt.png`` from the run of ``signoff sim signoff/khafe.toml
+lane --corner tt``, which gave the same figures, by ``python3 -m khafe.eyeplot``, with the eye
+centres (dashed) and the two sampling instants (solid). The eye height misses its limit at tt already. The Padé delays are first
 order, so each tap's pulse is spread over several UI, and the best five-tap setting found by the
 peak-distortion search opens only 36 mVppd at tt on the linearised pulses.
 

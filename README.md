@@ -32,24 +32,29 @@ its row. The lane figures are from about 330 bits of PRBS7, of which the bits co
 given. A short transistor run proves no low error rate, and ngspice's devices are silent in
 transient, so the lane's zero errors say only that those bits were right.
 
-| Figure | Value | Limit | Corner | Bits | Source and run |
-|---|---|---|---|---|---|
-| PRBS7 bit errors at the deserialiser outputs | 0 | 0 | tt | 304 compared | schematic, `signoff sim signoff/khafe.toml lane --corner tt` |
-| Eye height at the slicer input | 26.4 mVppd | at least 40 | tt | 304 | schematic, same run; not met |
-| Eye width at the slicer input | 0.53 UI | at least 0.40 | tt | 304 | schematic, same run |
-| Sampling instant from the eye centre, worse of even and odd | 0.038 UI | at most 0.10 | tt | 304 | schematic, same run |
-| Energy from termination to deserialiser outputs | 0.281 pJ/bit | at most 1.3 (stretch 0.9) | tt | 330 sent | schematic, same run |
-| Eye height with FFE wire loads doubled | 26.6 mVppd | at least 40 (stretch, at ss) | tt | 304 | schematic, same command, `ffe_wire=2` |
-| Tap gain at full code, taps 0 to 4 | 0.308, 0.617, 0.625, 0.319, 0.323 | 0.3 and 0.6 planned | tt | | schematic, `.ac` in the lane bench |
-| Monitor word slip at phase codes 0 and 63 | 0 and 0 words | 0 | tt | 148 and 52 monitor bits | schematic, `python3 -m khafe.lane --max-step 2e-12` design run |
-| Tap delay, shortest and longest code | 52.9 ps and 72.6 ps (worst corners) | at most 55, at least 70 | ss, ff | | schematic, `signoff run` bench `delay` |
-| Tap delay, largest step | 3.87 ps | at most 4.5 | ss | | schematic, `signoff run` bench `delay` |
-| Monitor phase span and largest step | 115.3 ps and 1.97 ps | at least 62.5, at most 4 | tt | | schematic, `signoff sim signoff/khafe.toml phase --corner tt` |
-| Lane CPU time | about 37 CPU minutes a lane run, plus a 128-bit monitor run beside it | | tt | | 74.5 CPU minutes for the tt and the tt `ffe_wire=2` runs together |
+| Figure | tt | ff | Limit | Source |
+|---|---|---|---|---|
+| PRBS7 bits compared at the deserialiser outputs | 304 | 304 | at least 254 | lane |
+| Bit errors | 0 | 0 | 0 | lane |
+| Eye height at the slicer input | 26.4 mVppd | 25.1 mVppd | at least 40 (not met) | lane |
+| Eye width at the slicer input | 0.53 UI | 0.67 UI | at least 0.40 | lane |
+| Sampling instant from the eye centre, worse of even and odd | 0.038 UI | 0.139 UI | at most 0.10 (not met at ff) | lane |
+| Energy from termination to deserialiser outputs | 0.281 pJ/bit | 0.428 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Tap gain at full code, taps 0 to 4 | 0.308, 0.617, 0.625, 0.319, 0.323 | 0.294, 0.582, 0.583, 0.295, 0.295 | 0.3 and 0.6 planned | lane, `.ac` |
+| Monitor word slip at phase codes 0 and 63 | 0 and 0 | 0 and 0 | 0 | lane |
+| Tap delay, shortest code | 33.9 ps | 21.6 ps | at most 55 (ss: 52.9) | delay |
+| Tap delay, longest code | 103.6 ps | 72.6 ps | at least 70 (ss: 129.0) | delay |
+| Tap delay, largest step | 3.87 ps | 3.18 ps | at most 4.5 (ss: 3.87) | delay |
+| Monitor phase, monotonic span | 115.3 ps | 71.3 ps | at least 62.5 (ss: 188.1) | phase |
+| Monitor phase, largest step | 1.97 ps | 1.40 ps | at most 4 (ss: 3.28) | phase |
 
-The lane at ff runs in every sign-off run on the codes in `codes/ff.json`. The lane at ss does
-not run yet, because no codes at ss have been picked (Khafe design failures, section 4).
-Figures at ss and ff are printed by `signoff run` and are not copied here.
+Every figure in the table comes from one run of `signoff run signoff/khafe.toml` by `.ci/run` on
+a clean clone of commit d6c41cb, with a 1 ps step limit, from the schematic. The lane sent 330
+bits of PRBS7 at each corner. The lane at ss did not run, because no codes at ss have been
+picked (Khafe design failures, section 4), so every lane row that holds at every corner stays
+open. The whole run took 37.8 minutes on 8 cores and 134 CPU minutes. The lane command took 47.9
+CPU minutes at tt and 51.0 at ff, each with its 128-bit monitor run at code 63 beside the main
+run. On a 2-core machine the lane alone would take about 50 minutes of wall time.
 
 The lane runs on static codes picked by `python3 -m khafe.codes` from transistor runs at each
 corner (Khafe datasheet, section 7). They are not yet trained by the logic, which is not
