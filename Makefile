@@ -43,7 +43,9 @@ codes: setup
 	$(PYTHON) -m khafe.codes --corner $(CORNER)
 
 channel: setup
-	$(PYTHON) channel/plot_loss.py
+	mkdir -p build/channel
+	cd build/channel && printf 'set num_threads=1\n' > .spiceinit && ngspice -b ../../benches/channel_ac.sp
+	$(PYTHON) channel/plot_loss.py build/channel/channel_loss.txt
 
 clean:
 	rm -rf build

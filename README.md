@@ -27,9 +27,9 @@ subcircuit in `circuits/`.
 ## 1 Results
 
 The table below gives the figures of the specification's rows that the project measures now.
-Every figure comes from a schematic simulation (nothing is drawn on ASAP7) of the run named in
-its row. The lane figures are from about 330 bits of PRBS7, of which the bits compared are
-given. A short transistor run proves no low error rate, and ngspice's devices are silent in
+Every figure comes from a schematic simulation (nothing is drawn on ASAP7), in the one run named
+below the table. The lane figures are from 330 bits of PRBS7 sent, of which the bits compared
+are given. A short transistor run proves no low error rate, and ngspice's devices are silent in
 transient, so the lane's zero errors say only that those bits were right.
 
 | Figure | tt | ff | Limit | Source |
@@ -54,7 +54,9 @@ bits of PRBS7 at each corner. The lane at ss did not run, because no codes at ss
 picked (Khafe design failures, section 4), so every lane row that holds at every corner stays
 open. The whole run took 37.8 minutes on 8 cores and 134 CPU minutes. The lane command took 47.9
 CPU minutes at tt and 51.0 at ff, each with its 128-bit monitor run at code 63 beside the main
-run. On a 2-core machine the lane alone would take about 50 minutes of wall time.
+run. On a 2-core machine the whole run would take about 70 minutes, an estimate from the CPU
+minutes that was not run. With the FFE wire loads doubled, a design run of the lane at tt
+(`make lane`) gave an eye height of 26.6 mVppd against 26.4 mVppd.
 
 The lane runs on static codes picked by `python3 -m khafe.codes` from transistor runs at each
 corner (Khafe datasheet, section 7). They are not yet trained by the logic, which is not
@@ -74,7 +76,8 @@ needs (`requirements.txt`) before it runs.
 `.ci/run` calls `make test` after installing what it uses.
 
 The project needs these tools on the machine: ngspice 45 with OSDI support, the ASAP7 kit
-under `PDK_ROOT` (models and `bsimcmg.osdi`), Python 3.11 and the sign-off command `signoff`.
+under `PDK_ROOT` (models and `bsimcmg.osdi`), Python 3.11 with numpy, matplotlib, pillow and
+pytest from PyPI, and the sign-off command `signoff`.
 `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything which failed is listed in `signoff/pending`.
 
@@ -89,4 +92,9 @@ signed off. SIGNOFF OPEN means that everything which failed is listed in `signof
 | `codes/` | Static codes of the lane at each corner, written by `python3 -m khafe.codes` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests of the measurement code; `tests/cases/` holds their inputs |
-| `doc/` | Design review, design failures, plots |
+| `doc/` | Datasheet, design review, design failures and plots |
+
+Two files are generated and committed with their generators. `doc/channel_loss.png` is drawn by
+`channel/plot_loss.py` from the table that `benches/channel_ac.sp` writes, and `doc/eye_tt.png`
+by `python3 -m khafe.eyeplot` from the folder of a tt lane run. The codes in `codes/` are written
+by `python3 -m khafe.codes --corner CORNER`, and each file names that command.
