@@ -170,19 +170,19 @@ delay and phase rows are judged by ``signoff run`` at every corner.
      - 33.9 ps
      - 52.9 ps
      - 21.6 ps
-     - ``signoff run``, bench ``delay``
+     - clean-clone ``signoff run`` of d6c41cb, bench ``delay``
    * - Tap delay, longest code
      - at least 70 ps
      - 103.6 ps
-     - 128.4 ps
+     - 129.0 ps
      - 72.6 ps
-     - ``signoff run``, bench ``delay``
+     - clean-clone ``signoff run`` of d6c41cb, bench ``delay``
    * - Tap delay, largest step
      - at most 4.5 ps
      - 3.87 ps
-     - 3.88 ps
+     - 3.87 ps
      - 3.18 ps
-     - ``signoff run``, bench ``delay``
+     - clean-clone ``signoff run`` of d6c41cb, bench ``delay``
    * - Monitor phase, monotonic span
      - at least 62.5 ps
      - 115.3 ps

@@ -287,8 +287,6 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--phase-only", action="store_true",
                         help="keep the delay and tap codes of the existing file, redo the phase")
-    parser.add_argument("--taps-only", action="store_true",
-                        help="pick the delay and tap codes, and leave the phase for --phase-only")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder or ROOT / "build" / "codes" / args.corner)
@@ -309,8 +307,8 @@ def main(argv=None):
 
         # phase table in parallel with the coarse delay search
         with ThreadPoolExecutor(max_workers=1) as pool:
-            phase_job = None if args.taps_only else pool.submit(
-                phase_table, header, folder, vdd, top=PHASE_TOP.get(args.corner, 63))
+            phase_job = pool.submit(phase_table, header, folder, vdd,
+                                    top=PHASE_TOP.get(args.corner, 63))
             best = None
             for dly in DELAY_CANDIDATES:
                 responses = pulse_responses(header, folder / f"dly{dly}", dly)
@@ -319,17 +317,13 @@ def main(argv=None):
                       f"peak-distortion eye {opening * 1e3:.1f} mVppd")
                 if best is None or opening > best[2]:
                     best = (dly, taps, opening, centre)
-            edges = None if args.taps_only else phase_job.result()
+            edges = phase_job.result()
         dly, taps, opening, centre = best
         delay_ps = round(float(delays[dly]) * 1e12, 2)
         print(f"chosen delay code {dly}, centre {centre * 1e12:.1f} ps after the bench's time zero")
 
-    if edges is None:
-        phase_code = 32
-        print("no phase table: the data phase code is left at 32 until --phase-only runs")
-    else:
-        phase_code, offset = pick_phase(edges, centre)
-        print(f"data phase code {phase_code}: {offset:.3f} UI from the centre")
+    phase_code, offset = pick_phase(edges, centre)
+    print(f"data phase code {phase_code}: {offset:.3f} UI from the centre")
 
     codes = {
         "generator": "python3 -m khafe.codes --corner " + args.corner,
