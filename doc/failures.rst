@@ -42,28 +42,29 @@ deserialiser stays on ``q``.
 4 Phase delay swallows the clock at ss
 --------------------------------------
 
-With all code bits set at ss (0.665 V, 105 °C), the 32-stage phase delay, loaded by the two
-slicers, a trim DAC and the first divider as in the receive slice, lost the 8 GHz clock half
-way along the line: stage 10 swung to 0.62 V only and stage 20 stayed low. Two 0.45 fF units a
-stage on 2-fin inverters leave too little drive for a 62.5 ps half period at the slow corner.
-The stand-alone phase bench, with a lighter load, still passed. The code picker's phase table
-at ss failed on this. A second look showed that the receiver's output ``ck`` is still settling
-its duty cycle during the first nanosecond at ss, so the narrowest pulses entering the line
-are only 18 to 33 ps wide. A line of 64 stages with one unit each (paired stages on the same
-bit) passed the clock at code 63 at ss and kept the phase rows on its bench (175.5 ps span and
-3.19 ps steps at ss, 66.1 ps span at ff), but its ff span is thin and the lane's codes were
-picked on the 32-stage line, so it is not in the design yet. The code picker now stops at code
-48 at ss, but no codes at ss were picked for this revision, so the lane at ss does not run. The
-fix is open in ``signoff/pending``.
+With all code bits set at ss (0.665 V, 105 °C), the 32-stage phase delay, loaded as in the
+receive slice, lost the 8 GHz clock half way along the line, and the code picker's phase table
+at ss failed, so no codes at ss were picked. The cause first recorded here, too little drive in
+the line's stages, was wrong. The lane's clock sources started at an extreme level, so the clock
+receiver's 200 fF coupling capacitors and 20 kΩ feedback resistors took about 2 ns to settle,
+and meanwhile the receiver's output pulses were as narrow as 18 to 33 ps. The line swallowed
+those pulses. In the review of the first lane (design review, case L4), the same line passed the
+clock at code 63 at ss once the bench clock started at its mean level. Every bench clock now
+starts at its mean level (``lane.py``, ``clock_pwl``), and the receiver's bias must settle
+within 1 ns.
 
 5 Sampling instants of the two slicers differ by 0.13 UI
 --------------------------------------------------------
 
-In the lane at tt the data clock ``ckd`` is high for 70.5 ps of its 125 ps period, so the odd
-slicer, which samples on the rising edge of ``ckdb``, samples 8 ps (0.13 UI) later relative to
-its bit than the even slicer. The phase bench, with a lighter clock load, showed 1.8 ps. The
-code picker now centres the mean of the two instants, which leaves each within 0.07 UI of the
-eye centre, and the lane reports the worse of the two. A duty-cycle correction is not built.
+In the lane at tt the data clock ``ckd`` was high for 70.5 ps of its 125 ps period, so the odd
+slicer, which samples on the rising edge of ``ckdb``, sampled 8 ps (0.13 UI) later relative to
+its bit than the even slicer. The cause first recorded here, unequal loads on the line, was only
+part of it. The rest came from the clock receiver still settling from a bench clock that started
+at an extreme level (entry 4, design review case L4): ``ck`` was high for 76.5 ps at 1 ns and
+66.2 ps at 4 ns at tt. With a clean input clock the line still amplified a small duty error
+about 2.6 times at ss (case L7), because ``ckd`` drove a slicer and a divider and ``ckdb`` a
+slicer only. The bench clock now starts at its mean level, and both clock phases of each phase
+delay pass through matched paths with equal loads.
 
 6 Measurement faults found on the first lane runs
 -------------------------------------------------

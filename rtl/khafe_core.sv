@@ -1,0 +1,171 @@
+// ---------------------------------------------------------------------------
+// khafe_core.sv    word-clock core: checker, registers, sequencer
+// ---------------------------------------------------------------------------
+
+module khafe_core (
+    input  logic             clk,
+    input  logic             rst,
+
+    input  logic [31:0]      data_word,
+    input  logic [15:0]      mon_word,
+
+    input  logic [7:0]       addr,
+    input  logic [31:0]      wdata,
+    input  logic             write,
+    input  logic             read,
+    output logic [31:0]      rdata,
+
+    output logic [4:0]       delay,
+    output logic [4:0][4:0]  tap_mag,
+    output logic [4:0]       tap_sign,
+    output logic [5:0]       trim_even,
+    output logic [5:0]       trim_odd,
+    output logic [5:0]       trim_mon,
+    output logic [5:0]       threshold,
+    output logic [5:0]       phase_data,
+    output logic             sel_data,
+    output logic [5:0]       phase_mon,
+    output logic             sel_mon
+);
+
+  // -------------------------------------------------------------------------
+  // Input words
+  // -------------------------------------------------------------------------
+
+  logic [31:0] data_q;
+  logic [15:0] mon_q;
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      data_q <= '0;
+      mon_q  <= '0;
+    end else begin
+      data_q <= data_word;
+      mon_q  <= mon_word;
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Interconnect
+  // -------------------------------------------------------------------------
+
+  logic [4:0][5:0]   tap;
+  logic signed [6:0] slip;
+  logic              go, single_step;
+  logic [2:0]        start_step;
+  logic [15:0]       dwell_trim, dwell_phase, dwell_scan, dwell_align, dwell_lms, lms_blocks;
+  logic [5:0]        dlev;
+  logic [4:0][5:0]   preset;
+  logic [4:0]        coarse_step;
+  logic [7:0]        trim_ratio;
+  logic              trim_invert;
+  logic [6:0]        ui_data, ui_mon;
+  logic [3:0]        latency;
+  logic [5:0][23:0]  timeout_limit;
+
+  logic              prbs15, prbs_invert, prbs_hold, prbs_clear;
+  logic              check_hold, check_clear;
+  logic [5:0]        data_word_errors;
+  logic [4:0]        mon_word_errors;
+  logic [31:0]       data_bits, data_errors, mon_bits, mon_errors;
+
+  logic              measure_start, measure_done, measure_counting, lms_level;
+  logic [2:0]        measure_kind;
+  logic [15:0]       measure_dwell;
+  logic [23:0]       count_a, count_b, count_c;
+  logic [4:0][19:0]  vote;
+
+  logic              seq_busy, seq_done, seq_failed;
+  logic [2:0]        seq_step, seq_timeout_step;
+  logic [3:0]        seq_procedure, seq_action, seq_timeout_procedure;
+  logic [8:0]        seq_flags;
+  logic [4:0]        seq_best_delay;
+  logic [6:0]        seq_best_width, seq_data_width, seq_mon_width;
+  logic [4:0]        seq_delay;
+  logic [4:0][5:0]   seq_tap;
+  logic [5:0]        seq_trim_even, seq_trim_odd, seq_trim_mon, seq_threshold;
+  logic [5:0]        seq_phase_data, seq_phase_mon;
+  logic              seq_sel_data, seq_sel_mon;
+  logic signed [6:0] seq_slip;
+  logic              contour_write;
+  logic [5:0]        contour_index;
+  logic [12:0]       contour_value;
+
+  for (genvar i = 0; i < 5; i++) begin : g_tap
+    assign tap_mag[i]  = tap[i][4:0];
+    assign tap_sign[i] = tap[i][5];
+  end
+
+  // While the sequencer runs, the checker counts only the dwell of each point
+  assign check_hold  = seq_busy ? !measure_counting : prbs_hold;
+  assign check_clear = seq_busy ? measure_start     : prbs_clear;
+
+  // -------------------------------------------------------------------------
+  // Checkers
+  // -------------------------------------------------------------------------
+
+  khafe_prbs_check #(.WIDTH(32)) data_check (
+    .clk, .rst, .word(data_q), .prbs15, .invert(prbs_invert),
+    .clear(check_clear), .hold(check_hold),
+    .word_errors(data_word_errors), .bits(data_bits), .errors(data_errors)
+  );
+
+  khafe_prbs_check #(.WIDTH(16)) mon_check (
+    .clk, .rst, .word(mon_q), .prbs15, .invert(prbs_invert),
+    .clear(check_clear), .hold(check_hold),
+    .word_errors(mon_word_errors), .bits(mon_bits), .errors(mon_errors)
+  );
+
+  // -------------------------------------------------------------------------
+  // Measurement, sequencer and registers
+  // -------------------------------------------------------------------------
+
+  khafe_measure measure (
+    .clk, .rst, .data_word(data_q), .mon_word(mon_q),
+    .data_errors(data_word_errors), .mon_errors(mon_word_errors), .slip,
+    .start(measure_start), .kind(measure_kind), .dwell(measure_dwell), .latency,
+    .lms_level, .done(measure_done), .counting(measure_counting),
+    .count_a, .count_b, .count_c, .vote
+  );
+
+  khafe_seq seq (
+    .clk, .rst,
+    .go, .start_step, .single_step,
+    .dwell_trim, .dwell_phase, .dwell_scan, .dwell_align, .dwell_lms, .lms_blocks,
+    .dlev, .preset, .coarse_step, .trim_ratio, .trim_invert, .ui_data, .ui_mon, .timeout_limit,
+    .load_delay(delay), .load_tap(tap), .load_trim_even(trim_even), .load_trim_odd(trim_odd),
+    .load_trim_mon(trim_mon), .load_threshold(threshold), .load_phase_data(phase_data),
+    .load_sel_data(sel_data), .load_phase_mon(phase_mon), .load_sel_mon(sel_mon),
+    .load_slip(slip),
+    .delay(seq_delay), .tap(seq_tap), .trim_even(seq_trim_even), .trim_odd(seq_trim_odd),
+    .trim_mon(seq_trim_mon), .threshold(seq_threshold), .phase_data(seq_phase_data),
+    .sel_data(seq_sel_data), .phase_mon(seq_phase_mon), .sel_mon(seq_sel_mon), .slip(seq_slip),
+    .measure_start, .measure_kind, .measure_dwell, .lms_level,
+    .measure_done, .count_a, .count_b, .count_c, .vote,
+    .busy(seq_busy), .done(seq_done), .failed(seq_failed), .step(seq_step),
+    .procedure(seq_procedure), .action(seq_action), .flags(seq_flags),
+    .timeout_step(seq_timeout_step), .timeout_procedure(seq_timeout_procedure),
+    .best_delay(seq_best_delay), .best_width(seq_best_width),
+    .data_width(seq_data_width), .mon_width(seq_mon_width),
+    .contour_write, .contour_index, .contour_value
+  );
+
+  khafe_regs regs (
+    .clk, .rst, .addr, .wdata, .write, .read, .rdata,
+    .delay, .tap, .trim_even, .trim_odd, .trim_mon, .threshold,
+    .phase_data, .sel_data, .phase_mon, .sel_mon, .slip,
+    .go, .start_step, .single_step,
+    .dwell_trim, .dwell_phase, .dwell_scan, .dwell_align, .dwell_lms, .lms_blocks,
+    .dlev, .preset, .coarse_step, .trim_ratio, .trim_invert, .ui_data, .ui_mon, .latency,
+    .timeout_limit,
+    .prbs15, .prbs_invert, .prbs_hold, .prbs_clear,
+    .data_bits, .data_errors, .mon_bits, .mon_errors,
+    .seq_busy, .seq_delay, .seq_tap, .seq_trim_even, .seq_trim_odd, .seq_trim_mon,
+    .seq_threshold, .seq_phase_data, .seq_sel_data, .seq_phase_mon, .seq_sel_mon, .seq_slip,
+    .seq_done, .seq_failed, .seq_step, .seq_procedure, .seq_action, .seq_flags,
+    .seq_timeout_step, .seq_timeout_procedure, .seq_best_delay, .seq_best_width,
+    .seq_data_width, .seq_mon_width,
+    .contour_write, .contour_index, .contour_value
+  );
+
+endmodule

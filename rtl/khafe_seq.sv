@@ -1,0 +1,801 @@
+// ---------------------------------------------------------------------------
+// khafe_seq.sv    bring-up sequencer on the word clock
+// ---------------------------------------------------------------------------
+
+module khafe_seq (
+    input  logic              clk,
+    input  logic              rst,
+
+    input  logic              go,
+    input  logic [2:0]        start_step,
+    input  logic              single_step,
+
+    input  logic [15:0]       dwell_trim,
+    input  logic [15:0]       dwell_phase,
+    input  logic [15:0]       dwell_scan,
+    input  logic [15:0]       dwell_align,
+    input  logic [15:0]       dwell_lms,
+    input  logic [15:0]       lms_blocks,
+    input  logic [5:0]        dlev,
+    input  logic [4:0][5:0]   preset,
+    input  logic [4:0]        coarse_step,
+    input  logic [7:0]        trim_ratio,
+    input  logic              trim_invert,
+    input  logic [6:0]        ui_data,
+    input  logic [6:0]        ui_mon,
+    input  logic [5:0][23:0]  timeout_limit,
+
+    input  logic [4:0]        load_delay,
+    input  logic [4:0][5:0]   load_tap,
+    input  logic [5:0]        load_trim_even,
+    input  logic [5:0]        load_trim_odd,
+    input  logic [5:0]        load_trim_mon,
+    input  logic [5:0]        load_threshold,
+    input  logic [5:0]        load_phase_data,
+    input  logic              load_sel_data,
+    input  logic [5:0]        load_phase_mon,
+    input  logic              load_sel_mon,
+    input  logic signed [6:0] load_slip,
+
+    output logic [4:0]        delay,
+    output logic [4:0][5:0]   tap,
+    output logic [5:0]        trim_even,
+    output logic [5:0]        trim_odd,
+    output logic [5:0]        trim_mon,
+    output logic [5:0]        threshold,
+    output logic [5:0]        phase_data,
+    output logic              sel_data,
+    output logic [5:0]        phase_mon,
+    output logic              sel_mon,
+    output logic signed [6:0] slip,
+
+    output logic              measure_start,
+    output logic [2:0]        measure_kind,
+    output logic [15:0]       measure_dwell,
+    output logic              lms_level,
+    input  logic              measure_done,
+    input  logic [23:0]       count_a,
+    input  logic [23:0]       count_b,
+    input  logic [23:0]       count_c,
+    input  logic [4:0][19:0]  vote,
+
+    output logic              busy,
+    output logic              done,
+    output logic              failed,
+    output logic [2:0]        step,
+    output logic [3:0]        procedure,
+    output logic [3:0]        action,
+    output logic [8:0]        flags,
+    output logic [2:0]        timeout_step,
+    output logic [3:0]        timeout_procedure,
+    output logic [4:0]        best_delay,
+    output logic [6:0]        best_width,
+    output logic [6:0]        data_width,
+    output logic [6:0]        mon_width,
+
+    output logic              contour_write,
+    output logic [5:0]        contour_index,
+    output logic [12:0]       contour_value
+);
+
+  // -------------------------------------------------------------------------
+  // Steps, procedures and actions
+  // -------------------------------------------------------------------------
+
+  localparam logic [2:0] S_IDLE        = 3'd0,
+                         S_OFFSET      = 3'd1,
+                         S_PHASE       = 3'd2,
+                         S_DELAY       = 3'd3,
+                         S_LMS         = 3'd4,
+                         S_RECENTRE    = 3'd5,
+                         S_SCAN        = 3'd6,
+                         S_DONE        = 3'd7;
+
+  localparam logic [3:0] P_END         = 4'd0,
+                         P_TRIM        = 4'd1,
+                         P_PRESET      = 4'd2,
+                         P_DATA_SWEEP  = 4'd3,
+                         P_MON_SWEEP   = 4'd4,
+                         P_ALIGN       = 4'd5,
+                         P_MON_TRIM    = 4'd6,
+                         P_LMS         = 4'd7,
+                         P_EVEN_TRIM   = 4'd8,
+                         P_ODD_TRIM    = 4'd9,
+                         P_EYE         = 4'd10,
+                         P_DELAY_FIRST = 4'd11,
+                         P_DELAY_SET   = 4'd12,
+                         P_DELAY_NEXT  = 4'd13,
+                         P_DELAY_BEST  = 4'd14;
+
+  localparam logic [3:0] F_ENTRY       = 4'd0,
+                         F_TRIM        = 4'd1,
+                         F_VERIFY      = 4'd2,
+                         F_WALK_START  = 4'd3,
+                         F_SWEEP       = 4'd4,
+                         F_SWEEP_END   = 4'd5,
+                         F_WALK_BACK   = 4'd6,
+                         F_ALIGN       = 4'd7,
+                         F_ALIGN_END   = 4'd8,
+                         F_LEVEL       = 4'd9,
+                         F_LEVEL_END   = 4'd10,
+                         F_LMS         = 4'd11,
+                         F_EYE_START   = 4'd12,
+                         F_EYE         = 4'd13,
+                         F_EYE_BACK    = 4'd14;
+
+  localparam logic [2:0] K_ONES        = 3'd0,
+                         K_PRBS_DATA   = 3'd1,
+                         K_PRBS_MON    = 3'd2,
+                         K_MISMATCH    = 3'd3,
+                         K_LMS         = 3'd4;
+
+  // Fail flags
+  localparam int TRIM_EVEN_RAIL = 0,
+                 TRIM_ODD_RAIL  = 1,
+                 TRIM_MON_RAIL  = 2,
+                 NO_DATA_EYE    = 3,
+                 NO_MON_EYE     = 4,
+                 MON_ALIGN      = 5,
+                 NO_LEVEL_EYE   = 6,
+                 MAIN_TAP_FULL  = 7,
+                 TIMEOUT        = 8;
+
+  // Delay search program counters
+  localparam logic [3:0] PC_DELAY_SET = 4'd1, PC_DELAY_NEXT = 4'd8, PC_DELAY_BEST = 4'd9;
+
+  logic [3:0] pc;
+
+  function automatic logic [3:0] program_step(input logic [2:0] s, input logic [3:0] p);
+    program_step = P_END;
+    case (s)
+      S_OFFSET:
+        if (p == 4'd0) program_step = P_TRIM;
+      S_PHASE:
+        case (p)
+          4'd0: program_step = P_PRESET;
+          4'd1: program_step = P_DATA_SWEEP;
+          4'd2: program_step = P_MON_SWEEP;
+          4'd3: program_step = P_ALIGN;
+          4'd4: program_step = P_MON_TRIM;
+          default: program_step = P_END;
+        endcase
+      S_DELAY:
+        case (p)
+          4'd0:  program_step = P_DELAY_FIRST;
+          4'd1:  program_step = P_DELAY_SET;
+          4'd2:  program_step = P_DATA_SWEEP;
+          4'd3:  program_step = P_MON_SWEEP;
+          4'd4:  program_step = P_ALIGN;
+          4'd5:  program_step = P_LMS;
+          4'd6:  program_step = P_MON_TRIM;
+          4'd7:  program_step = P_MON_SWEEP;
+          4'd8:  program_step = P_DELAY_NEXT;
+          4'd9:  program_step = P_DELAY_BEST;
+          4'd10: program_step = P_DATA_SWEEP;
+          4'd11: program_step = P_MON_SWEEP;
+          4'd12: program_step = P_ALIGN;
+          default: program_step = P_END;
+        endcase
+      S_LMS:
+        case (p)
+          4'd0: program_step = P_LMS;
+          4'd1: program_step = P_DATA_SWEEP;
+          4'd2: program_step = P_ALIGN;
+          4'd3: program_step = P_MON_TRIM;
+          default: program_step = P_END;
+        endcase
+      S_RECENTRE:
+        case (p)
+          4'd0: program_step = P_EVEN_TRIM;
+          4'd1: program_step = P_ODD_TRIM;
+          default: program_step = P_END;
+        endcase
+      S_SCAN:
+        if (p == 4'd0) program_step = P_EYE;
+      default: program_step = P_END;
+    endcase
+  endfunction
+
+  assign procedure = program_step(step, pc);
+
+  // -------------------------------------------------------------------------
+  // Code arithmetic
+  // -------------------------------------------------------------------------
+
+  function automatic logic [5:0] toward(input logic [5:0] code, input logic [5:0] goal);
+    if (code > goal)      toward = code - 6'd1;
+    else if (code < goal) toward = code + 6'd1;
+    else                  toward = code;
+  endfunction
+
+  // Successive approximation: the trial bit is kept when it moves the trip
+  // point towards half ones, and the next bit down is tried. A higher code
+  // raises the trip point unless trim_invert is set.
+  function automatic logic [5:0] approximate(input logic [5:0] code, input logic [2:0] position,
+                                             input logic drop);
+    approximate = code;
+    if (drop) approximate[position] = 1'b0;
+    if (position != 3'd0) approximate[position - 3'd1] = 1'b1;
+  endfunction
+
+  // A rail code that still misses half ones by an eighth of the samples
+  function automatic logic rail_miss(input logic [5:0] code, input logic [23:0] ones,
+                                     input logic [23:0] half, input logic [23:0] margin,
+                                     input logic invert);
+    logic few, many;
+    few  = ones + margin < half;
+    many = ones > half + margin;
+    if (code == 6'd63)     rail_miss = invert ? few : many;
+    else if (code == 6'd0) rail_miss = invert ? many : few;
+    else                   rail_miss = 1'b0;
+  endfunction
+
+  // Sign-sign update of a sign-magnitude tap, one code against the vote
+  function automatic logic [5:0] adapt(input logic [5:0] code, input logic [19:0] tally);
+    logic signed [6:0] value;
+    value = code[5] ? -$signed({2'b00, code[4:0]}) : $signed({2'b00, code[4:0]});
+    if (!tally[19] && tally != 20'd0 && value > -7'sd31) value = value - 7'sd1;
+    else if (tally[19] && value < 7'sd31)                 value = value + 7'sd1;
+    adapt = value < 0 ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
+  endfunction
+
+  function automatic logic [5:0] clamp_code(input logic signed [12:0] value);
+    if (value < 0)        clamp_code = 6'd0;
+    else if (value > 63)  clamp_code = 6'd63;
+    else                  clamp_code = 6'(value);
+  endfunction
+
+  // -------------------------------------------------------------------------
+  // Working state
+  // -------------------------------------------------------------------------
+
+  logic [23:0] step_timer;
+  logic [2:0]  bit_position;
+  logic        target_mon;
+  logic        tried_select;
+  logic        in_run;
+  logic [5:0]  run_start;
+  logic [5:0]  best_start;
+  logic [6:0]  best_length;
+  logic [1:0]  level_target;
+  logic [5:0]  saved_trim;
+  logic [5:0]  walk_goal;
+  logic signed [6:0] best_slip;
+  logic [23:0] best_count;
+  logic [15:0] block;
+  logic [5:0]  eye_low;
+  logic [5:0]  eye_high;
+  logic        eye_found;
+  logic [5:0]  mon_centre;
+  logic [5:0]  delay_code;
+  logic        delay_fine;
+  logic [4:0]  coarse_best;
+  logic [5:0]  fine_last;
+  logic [6:0]  last_width;
+  logic        head_valid;
+  logic [5:0]  head_end;
+  logic        tail_valid;
+  logic [5:0]  tail_start;
+
+  localparam logic [1:0] L_MON = 2'd0, L_EVEN = 2'd1, L_ODD = 2'd2;
+
+  // Codes under sweep
+  logic [5:0]  sweep_code;
+  logic [5:0]  level_code;
+  logic [23:0] half_count;
+  logic [23:0] rail_margin;
+  logic        in_delay_loop;
+  logic [23:0] step_limit;
+  logic        raises;
+
+  assign sweep_code    = target_mon ? phase_mon : phase_data;
+  assign level_code    = (level_target == L_EVEN) ? trim_even :
+                         (level_target == L_ODD)  ? trim_odd  : threshold;
+  assign half_count    = {5'd0, dwell_trim, 3'd0};
+  assign rail_margin   = {7'd0, dwell_trim, 1'b0};
+  assign in_delay_loop = step == S_DELAY && pc >= 4'd2 && pc <= 4'd7;
+  assign step_limit    = (step >= S_OFFSET && step <= S_SCAN) ? timeout_limit[step - 3'd1]
+                                                              : 24'hFFFFFF;
+  assign busy          = step != S_IDLE && step != S_DONE && !failed;
+  assign raises        = !trim_invert;
+
+  // Runs of clean points
+  logic [6:0]  closed_length;
+  logic [5:0]  closed_start;
+  logic        closes_run;
+  logic        clean_point;
+  logic [5:0]  here;
+
+  assign here        = (action == F_SWEEP) ? sweep_code : level_code;
+  assign clean_point = count_a == 24'd0;
+
+  always_comb begin
+    closes_run    = 1'b0;
+    closed_start  = in_run ? run_start : here;
+    closed_length = 7'd0;
+    if (action == F_SWEEP) begin
+      // Phase eyes must be bounded by errors on both sides
+      if (!clean_point && in_run && run_start != 6'd0) begin
+        closes_run    = 1'b1;
+        closed_length = 7'(here) - 7'(run_start);
+      end
+    end else begin
+      // Level runs may end at a rail of the DAC
+      if (!clean_point && in_run) begin
+        closes_run    = 1'b1;
+        closed_length = 7'(here) - 7'(run_start);
+      end else if (clean_point && here == 6'd63) begin
+        closes_run    = 1'b1;
+        closed_length = 7'd64 - 7'(closed_start);
+      end
+    end
+  end
+
+  // An eye cut by both ends of the span is one eye, a UI apart
+  logic [6:0] ui_codes;
+  logic [7:0] joined_twice;
+  logic [7:0] joined_half;
+  logic [5:0] joined_centre;
+  logic [7:0] joined_width;
+
+  assign ui_codes      = target_mon ? ui_mon : ui_data;
+  assign joined_twice  = {2'b00, tail_start} + {2'b00, head_end} + {1'b0, ui_codes};
+  assign joined_half   = joined_twice >> 1;
+  assign joined_centre = 6'(joined_half > 8'd63 ? joined_half - {1'b0, ui_codes} : joined_half);
+  assign joined_width  = {2'b00, head_end} + {1'b0, ui_codes} + 8'd1 - {2'b00, tail_start};
+
+  // Monitor trim move from the eye's vertical centre
+  logic signed [7:0]  centre_twice;
+  logic signed [16:0] trim_product;
+  logic signed [11:0] trim_move;
+
+  assign centre_twice = $signed({2'b00, best_start} + {2'b00, best_start})
+                        + $signed({1'b0, best_length}) - 8'sd65;
+  assign trim_product = centre_twice * $signed({1'b0, trim_ratio});
+  assign trim_move    = 12'((trim_product + 17'sd16) >>> 5);
+
+  // Delay search bookkeeping
+  logic [4:0] leader;
+  logic [5:0] fine_first;
+  logic [5:0] fine_next;
+  logic [5:0] fine_top;
+  logic [5:0] stride;
+
+  assign leader     = (last_width > best_width) ? delay_code[4:0] : best_delay;
+  assign stride     = (coarse_step == 5'd0) ? 6'd1 : {1'b0, coarse_step};
+  assign fine_first = ({1'b0, leader} + 6'd1 > stride) ? {1'b0, leader} + 6'd1 - stride : 6'd0;
+  assign fine_top   = ({1'b0, leader} + stride - 6'd1 > 6'd31) ? 6'd31
+                                                              : {1'b0, leader} + stride - 6'd1;
+  assign fine_next  = (delay_code + 6'd1 == {1'b0, coarse_best}) ? delay_code + 6'd2
+                                                                 : delay_code + 6'd1;
+
+  // -------------------------------------------------------------------------
+  // Sequencer
+  // -------------------------------------------------------------------------
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      step <= S_IDLE;  pc <= '0;  action <= F_ENTRY;
+      done <= 1'b0;  failed <= 1'b0;  flags <= '0;
+      timeout_step <= '0;  timeout_procedure <= '0;  step_timer <= '0;
+      delay <= '0;  tap <= '0;
+      trim_even <= 6'd32;  trim_odd <= 6'd32;  trim_mon <= 6'd32;  threshold <= 6'd32;
+      phase_data <= '0;  sel_data <= 1'b0;  phase_mon <= '0;  sel_mon <= 1'b0;  slip <= '0;
+      measure_start <= 1'b0;  measure_kind <= K_ONES;  measure_dwell <= '0;  lms_level <= 1'b1;
+      bit_position <= '0;  target_mon <= 1'b0;  tried_select <= 1'b0;
+      in_run <= 1'b0;  run_start <= '0;  best_start <= '0;  best_length <= '0;
+      level_target <= L_MON;  saved_trim <= '0;  walk_goal <= '0;
+      best_slip <= '0;  best_count <= '0;  block <= '0;
+      eye_low <= '0;  eye_high <= '0;  eye_found <= 1'b0;  mon_centre <= '0;
+      delay_code <= '0;  delay_fine <= 1'b0;  coarse_best <= '0;  fine_last <= '0;
+      last_width <= '0;  best_delay <= '0;  best_width <= '0;
+      data_width <= '0;  mon_width <= '0;
+      head_valid <= 1'b0;  head_end <= '0;  tail_valid <= 1'b0;  tail_start <= '0;
+      contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
+    end else begin
+      measure_start <= 1'b0;
+      contour_write <= 1'b0;
+
+      if (go) begin
+        // Start any step from the codes in the registers
+        done <= 1'b0;  failed <= 1'b0;  flags <= '0;
+        timeout_step <= '0;  timeout_procedure <= '0;  step_timer <= '0;
+        pc <= '0;  action <= F_ENTRY;
+        step <= (start_step == S_IDLE || start_step == S_DONE) ? S_IDLE : start_step;
+        delay <= load_delay;  tap <= load_tap;
+        trim_even <= load_trim_even;  trim_odd <= load_trim_odd;  trim_mon <= load_trim_mon;
+        threshold <= load_threshold;  slip <= load_slip;
+        phase_data <= load_phase_data;  sel_data <= load_sel_data;
+        phase_mon <= load_phase_mon;  sel_mon <= load_sel_mon;
+      end else if (busy && step_timer >= step_limit) begin
+        failed <= 1'b1;
+        flags[TIMEOUT] <= 1'b1;
+        timeout_step <= step;
+        timeout_procedure <= procedure;
+      end else if (busy) begin
+        step_timer <= step_timer + 24'd1;
+
+        case (action)
+
+          // -----------------------------------------------------------------
+          // Procedure entry
+          // -----------------------------------------------------------------
+          F_ENTRY: begin
+            case (procedure)
+              P_TRIM: begin
+                tap <= '0;  threshold <= 6'd32;
+                trim_even <= 6'd32;  trim_odd <= 6'd32;  trim_mon <= 6'd32;
+                bit_position <= 3'd5;
+                measure_start <= 1'b1;  measure_kind <= K_ONES;  measure_dwell <= dwell_trim;
+                action <= F_TRIM;
+              end
+              P_PRESET: begin
+                tap <= preset;  threshold <= 6'd32;
+                pc <= pc + 4'd1;
+              end
+              P_DATA_SWEEP, P_MON_SWEEP: begin
+                target_mon <= procedure == P_MON_SWEEP;
+                tried_select <= 1'b0;
+                threshold <= 6'd32;
+                action <= F_WALK_START;
+              end
+              P_ALIGN: begin
+                threshold <= 6'd32;  tried_select <= 1'b0;
+                slip <= -7'sd32;  best_count <= '1;
+                measure_start <= 1'b1;  measure_kind <= K_MISMATCH;  measure_dwell <= dwell_align;
+                action <= F_ALIGN;
+              end
+              P_MON_TRIM, P_EVEN_TRIM, P_ODD_TRIM: begin
+                in_run <= 1'b0;  best_length <= '0;
+                measure_start <= 1'b1;  measure_dwell <= dwell_scan;
+                if (procedure == P_MON_TRIM) begin
+                  level_target <= L_MON;  threshold <= 6'd0;  measure_kind <= K_MISMATCH;
+                end else if (procedure == P_EVEN_TRIM) begin
+                  level_target <= L_EVEN;  saved_trim <= trim_even;  trim_even <= 6'd0;
+                  measure_kind <= K_PRBS_DATA;
+                end else begin
+                  level_target <= L_ODD;  saved_trim <= trim_odd;  trim_odd <= 6'd0;
+                  measure_kind <= K_PRBS_DATA;
+                end
+                action <= F_LEVEL;
+              end
+              P_LMS: begin
+                block <= '0;  lms_level <= 1'b1;  threshold <= 6'd32 + dlev;
+                measure_start <= 1'b1;  measure_kind <= K_LMS;  measure_dwell <= dwell_lms;
+                action <= F_LMS;
+              end
+              P_EYE: begin
+                mon_centre <= phase_mon;
+                action <= F_EYE_START;
+              end
+              P_DELAY_FIRST: begin
+                delay_code <= '0;  delay_fine <= 1'b0;
+                best_delay <= '0;  best_width <= '0;
+                pc <= pc + 4'd1;
+              end
+              P_DELAY_SET: begin
+                delay <= delay_code[4:0];  tap <= preset;  threshold <= 6'd32;
+                pc <= pc + 4'd1;
+              end
+              P_DELAY_NEXT: begin
+                if (last_width > best_width) begin
+                  best_width <= last_width;
+                  best_delay <= delay_code[4:0];
+                end
+                pc <= PC_DELAY_SET;
+                if (!delay_fine) begin
+                  if (delay_code + stride <= 6'd31) begin
+                    delay_code <= delay_code + stride;
+                  end else if (stride == 6'd1) begin
+                    pc <= PC_DELAY_BEST;
+                  end else begin
+                    // Fine codes within one coarse step either side of the leader
+                    delay_fine  <= 1'b1;
+                    coarse_best <= leader;
+                    fine_last   <= fine_top;
+                    delay_code  <= (fine_first == {1'b0, leader}) ? fine_first + 6'd1 : fine_first;
+                    if (fine_first == {1'b0, leader} && fine_first + 6'd1 > fine_top)
+                      pc <= PC_DELAY_BEST;
+                  end
+                end else begin
+                  if (fine_next > fine_last) pc <= PC_DELAY_BEST;
+                  else                       delay_code <= fine_next;
+                end
+              end
+              P_DELAY_BEST: begin
+                delay <= best_delay;  tap <= preset;  threshold <= 6'd32;
+                if (best_width == 7'd0) begin
+                  failed <= 1'b1;
+                  flags[NO_MON_EYE] <= 1'b1;
+                end else begin
+                  pc <= pc + 4'd1;
+                end
+              end
+              default: begin
+                // End of a step
+                pc <= '0;
+                step_timer <= '0;
+                if (single_step || step == S_SCAN) begin
+                  step <= S_DONE;
+                  done <= 1'b1;
+                end else begin
+                  step <= step + 3'd1;
+                end
+              end
+            endcase
+          end
+
+          // -----------------------------------------------------------------
+          // Offset calibration of the three slicers together
+          // -----------------------------------------------------------------
+          F_TRIM: if (measure_done) begin
+            trim_even <= approximate(trim_even, bit_position, (count_a > half_count) ^ raises);
+            trim_odd  <= approximate(trim_odd,  bit_position, (count_b > half_count) ^ raises);
+            trim_mon  <= approximate(trim_mon,  bit_position, (count_c > half_count) ^ raises);
+            measure_start <= 1'b1;
+            if (bit_position == 3'd0) action <= F_VERIFY;
+            else                      bit_position <= bit_position - 3'd1;
+          end
+
+          F_VERIFY: if (measure_done) begin
+            if (rail_miss(trim_even, count_a, half_count, rail_margin, trim_invert)) begin
+              flags[TRIM_EVEN_RAIL] <= 1'b1;  failed <= 1'b1;
+            end
+            if (rail_miss(trim_odd, count_b, half_count, rail_margin, trim_invert)) begin
+              flags[TRIM_ODD_RAIL] <= 1'b1;  failed <= 1'b1;
+            end
+            if (rail_miss(trim_mon, count_c, half_count, rail_margin, trim_invert)) begin
+              flags[TRIM_MON_RAIL] <= 1'b1;  failed <= 1'b1;
+            end
+            action <= F_ENTRY;
+            pc <= pc + 4'd1;
+          end
+
+          // -----------------------------------------------------------------
+          // Phase sweep, one code a word, PRBS errors at each code
+          // -----------------------------------------------------------------
+          F_WALK_START: begin
+            if (sweep_code != 6'd0) begin
+              if (target_mon) phase_mon  <= sweep_code - 6'd1;
+              else            phase_data <= sweep_code - 6'd1;
+            end else begin
+              in_run <= 1'b0;  best_length <= '0;
+              head_valid <= 1'b0;  tail_valid <= 1'b0;
+              measure_start <= 1'b1;
+              measure_kind  <= target_mon ? K_PRBS_MON : K_PRBS_DATA;
+              measure_dwell <= dwell_phase;
+              action <= F_SWEEP;
+            end
+          end
+
+          F_SWEEP: if (measure_done) begin
+            if (clean_point && !in_run) begin
+              in_run <= 1'b1;
+              run_start <= sweep_code;
+            end
+            if (!clean_point) in_run <= 1'b0;
+            if (closes_run && closed_length > best_length) begin
+              best_length <= closed_length;
+              best_start  <= closed_start;
+            end
+            if (!clean_point && in_run && run_start == 6'd0) begin
+              head_valid <= 1'b1;
+              head_end   <= sweep_code - 6'd1;
+            end
+            if (clean_point && sweep_code == 6'd63 && !(in_run && run_start == 6'd0)) begin
+              tail_valid <= 1'b1;
+              tail_start <= in_run ? run_start : sweep_code;
+            end
+            if (sweep_code == 6'd63) begin
+              action <= F_SWEEP_END;
+            end else begin
+              if (target_mon) phase_mon  <= sweep_code + 6'd1;
+              else            phase_data <= sweep_code + 6'd1;
+              measure_start <= 1'b1;
+            end
+          end
+
+          // The select swaps the clock phases while no count is taken. It
+          // moves the instant by exactly one UI and so shows the same eyes;
+          // an eye cut at both ends is joined only with the UI in codes.
+          F_SWEEP_END: begin
+            if (best_length != 7'd0) begin
+              walk_goal <= best_start + 6'((best_length - 7'd1) >> 1);
+              if (target_mon) mon_width  <= best_length;
+              else            data_width <= best_length;
+              action <= F_WALK_BACK;
+            end else if (ui_codes != 7'd0 && head_valid && tail_valid &&
+                         joined_width <= {1'b0, ui_codes}) begin
+              walk_goal <= joined_centre;
+              best_length <= joined_width[6:0];
+              if (target_mon) mon_width  <= joined_width[6:0];
+              else            data_width <= joined_width[6:0];
+              action <= F_WALK_BACK;
+            end else if (!tried_select) begin
+              tried_select <= 1'b1;
+              if (target_mon) sel_mon  <= !sel_mon;
+              else            sel_data <= !sel_data;
+              action <= F_WALK_START;
+            end else begin
+              if (target_mon) begin mon_width <= '0;  flags[NO_MON_EYE] <= !in_delay_loop; end
+              else            begin data_width <= '0; flags[NO_DATA_EYE] <= !in_delay_loop; end
+              if (in_delay_loop) begin
+                last_width <= '0;
+                pc <= PC_DELAY_NEXT;
+                action <= F_ENTRY;
+              end else begin
+                failed <= 1'b1;
+              end
+            end
+          end
+
+          F_WALK_BACK: begin
+            if (sweep_code != walk_goal) begin
+              if (target_mon) phase_mon  <= toward(sweep_code, walk_goal);
+              else            phase_data <= toward(sweep_code, walk_goal);
+            end else begin
+              if (target_mon) last_width <= best_length;
+              pc <= pc + 4'd1;
+              action <= F_ENTRY;
+            end
+          end
+
+          // -----------------------------------------------------------------
+          // Monitor against data, lags of +-32 monitor bits
+          // -----------------------------------------------------------------
+          F_ALIGN: if (measure_done) begin
+            if (count_a < best_count) begin
+              best_count <= count_a;
+              best_slip  <= slip;
+            end
+            if (slip == 7'sd32) begin
+              action <= F_ALIGN_END;
+            end else begin
+              slip <= slip + 7'sd1;
+              measure_start <= 1'b1;
+            end
+          end
+
+          // An odd lag is made even by the monitor select
+          F_ALIGN_END: begin
+            slip <= best_slip;
+            if (best_count == 24'd0) begin
+              pc <= pc + 4'd1;
+              action <= F_ENTRY;
+            end else if (!tried_select) begin
+              tried_select <= 1'b1;
+              sel_mon <= !sel_mon;
+              slip <= -7'sd32;  best_count <= '1;
+              measure_start <= 1'b1;
+              action <= F_ALIGN;
+            end else if (in_delay_loop) begin
+              last_width <= '0;
+              pc <= PC_DELAY_NEXT;
+              action <= F_ENTRY;
+            end else begin
+              flags[MON_ALIGN] <= 1'b1;
+              failed <= 1'b1;
+            end
+          end
+
+          // -----------------------------------------------------------------
+          // Level scans: monitor threshold, or a data slicer trim
+          // -----------------------------------------------------------------
+          F_LEVEL: if (measure_done) begin
+            if (clean_point && !in_run) begin
+              in_run <= 1'b1;
+              run_start <= level_code;
+            end
+            if (!clean_point) in_run <= 1'b0;
+            if (closes_run && closed_length > best_length) begin
+              best_length <= closed_length;
+              best_start  <= closed_start;
+            end
+            if (level_code == 6'd63) begin
+              action <= F_LEVEL_END;
+            end else begin
+              case (level_target)
+                L_EVEN:  trim_even <= level_code + 6'd1;
+                L_ODD:   trim_odd  <= level_code + 6'd1;
+                default: threshold <= level_code + 6'd1;
+              endcase
+              measure_start <= 1'b1;
+            end
+          end
+
+          F_LEVEL_END: begin
+            action <= F_ENTRY;
+            pc <= pc + 4'd1;
+            if (level_target == L_MON) begin
+              threshold <= 6'd32;
+              if (best_length != 7'd0)
+                trim_mon <= clamp_code(trim_invert ? $signed({7'd0, trim_mon}) - 13'(trim_move)
+                                                   : $signed({7'd0, trim_mon}) + 13'(trim_move));
+            end else if (best_length != 7'd0) begin
+              if (level_target == L_EVEN) trim_even <= best_start + 6'((best_length - 7'd1) >> 1);
+              else                        trim_odd  <= best_start + 6'((best_length - 7'd1) >> 1);
+            end else begin
+              if (level_target == L_EVEN) trim_even <= saved_trim;
+              else                        trim_odd  <= saved_trim;
+            end
+            if (best_length == 7'd0 && !in_delay_loop) begin
+              flags[NO_LEVEL_EYE] <= 1'b1;
+              failed <= 1'b1;
+            end
+          end
+
+          // -----------------------------------------------------------------
+          // Sign-sign LMS, blocks alternating between +dLev and -dLev
+          // -----------------------------------------------------------------
+          F_LMS: if (measure_done) begin
+            for (int i = 0; i < 5; i++) tap[i] <= adapt(tap[i], vote[i]);
+            if (step == S_LMS && adapt(tap[1], vote[1]) == 6'd31) flags[MAIN_TAP_FULL] <= 1'b1;
+            if (block + 16'd1 >= lms_blocks) begin
+              threshold <= 6'd32;
+              pc <= pc + 4'd1;
+              action <= F_ENTRY;
+            end else begin
+              block <= block + 16'd1;
+              lms_level <= !lms_level;
+              threshold <= lms_level ? 6'd32 - dlev : 6'd32 + dlev;
+              measure_start <= 1'b1;
+            end
+          end
+
+          // -----------------------------------------------------------------
+          // Eye scan: monitor action by threshold, monitor against data
+          // -----------------------------------------------------------------
+          F_EYE_START: begin
+            if (phase_mon != 6'd0) begin
+              phase_mon <= phase_mon - 6'd1;
+            end else begin
+              threshold <= 6'd0;  eye_found <= 1'b0;
+              measure_start <= 1'b1;  measure_kind <= K_MISMATCH;  measure_dwell <= dwell_scan;
+              action <= F_EYE;
+            end
+          end
+
+          F_EYE: if (measure_done) begin
+            if (clean_point) begin
+              if (!eye_found) eye_low <= threshold;
+              eye_high  <= threshold;
+              eye_found <= 1'b1;
+            end
+            if (threshold == 6'd63) begin
+              contour_write <= 1'b1;
+              contour_index <= phase_mon;
+              if (eye_found || clean_point)
+                contour_value <= {1'b1, clean_point ? threshold : eye_high,
+                                  eye_found ? eye_low : threshold};
+              else
+                contour_value <= {1'b0, 6'd0, 6'd63};
+              if (phase_mon == 6'd63) begin
+                threshold <= 6'd32;
+                action <= F_EYE_BACK;
+              end else begin
+                phase_mon <= phase_mon + 6'd1;
+                threshold <= 6'd0;  eye_found <= 1'b0;
+                measure_start <= 1'b1;
+              end
+            end else begin
+              threshold <= threshold + 6'd1;
+              measure_start <= 1'b1;
+            end
+          end
+
+          F_EYE_BACK: begin
+            if (phase_mon != mon_centre) begin
+              phase_mon <= toward(phase_mon, mon_centre);
+            end else begin
+              pc <= pc + 4'd1;
+              action <= F_ENTRY;
+            end
+          end
+
+          default: action <= F_ENTRY;
+        endcase
+      end
+    end
+  end
+
+endmodule
