@@ -1,0 +1,645 @@
+# ---------------------------------------------------------------------------
+# loop_cases.py    logic bench cases against the link model
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from typing import Callable
+
+import numpy as np
+
+from khafe import prbs, train
+from khafe.lane import TX_START
+from khafe.model.link import CLOCK_EDGE, PULSE_SPAN, PULSE_STEP, Codes, Link
+from khafe.model.tables import UI, reference_tables
+
+# ---------------------------------------------------------------------------
+# Bench lane
+# ---------------------------------------------------------------------------
+
+CHANNEL_GAIN   = 0.09
+CHANNEL_POLES  = (4e9, 12e9)
+CHANNEL_DELAY  = 300e-12
+PHASE_STEP     = 1.2e-12      # 52 codes a UI, a span of 1.2 UI
+DATA_CENTRE    = 22           # data eye centre code at select 0
+ODD_SKEW       = 1e-12
+MONITOR_SKEW   = 4e-12
+TRIM_STEP_MV   = 1.75
+THRESHOLD_STEP_MV = 1.9
+NOISE_MV       = 1.0
+DELAY_SPREAD   = (54e-12, 85e-12)   # tap delay at codes 0 and 31, as at ss
+ECHO           = 0.35         # reflection that favours a tap delay near one UI
+ECHO_DELAY     = 2 * UI
+
+# Short dwells for cases that start from preloaded registers
+SHORT_DWELLS = [[train.A_DWELL_TRIM, 32], [train.A_DWELL_PHASE, 8], [train.A_DWELL_SCAN, 8],
+                [train.A_DWELL_ALIGN, 4], [train.A_DWELL_LMS, 8], [train.A_LMS_BLOCKS, 300]]
+
+# Tolerances
+PHASE_TOLERANCE_UI = 0.10     # trained instant against the model's eye centre
+TRIM_TOLERANCE     = 2        # codes
+DELAY_TOLERANCE    = 0.10     # eye width lost against the exhaustive best, share of the best
+MIN_OPENING_MV     = 3.0      # noise-free opening that counts as an error-free eye
+MAX_MEAN_SHIFT     = 0.5      # eye scan edges against the model, mean over phases, steps
+
+
+def bench_tables(gain=CHANNEL_GAIN, data_centre=DATA_CENTRE, delays=None, noise_mv=NOISE_MV,
+                 echo=0.0):
+    """Reference tables behind a two-pole channel, with skewed slicers and scaled DACs.
+
+    delays, if given, is the tap delay at codes 0 and 31, spread linearly over the codes.
+    echo adds a reflection of that size two UI after the main path.
+    """
+    def channel(f):
+        response = gain * np.exp(-2j * np.pi * f * CHANNEL_DELAY)
+        response = response * (1 + echo * np.exp(-2j * np.pi * f * ECHO_DELAY))
+        for pole in CHANNEL_POLES:
+            response = response / (1 + 1j * f / pole)
+        return response
+
+    tables = reference_tables(channel_transfer=channel, noise_mv=noise_mv)
+    if delays is not None:
+        taps = np.arange(5)
+        per_code = np.linspace(delays[0], delays[1], 32)
+        tables.line = np.exp(-2j * np.pi * tables.f[None, None, :] * taps[None, :, None]
+                             * per_code[:, None, None])
+
+    # centre the data eye on the asked code
+    peak = train.preset_peak(tables, 16)
+    start = np.mod(peak - (CLOCK_EDGE - TX_START) - data_centre * PHASE_STEP, UI)
+    codes = np.arange(64)
+    even = start + PHASE_STEP * codes
+    tables.phase = {"data_even": np.vstack([even, even + UI]),
+                    "data_odd": np.vstack([even, even + UI]) + UI + ODD_SKEW,
+                    "monitor": np.vstack([even, even + UI]) + MONITOR_SKEW}
+    tables.trim_mv = TRIM_STEP_MV * (codes - 32.0)
+    tables.threshold_mv = THRESHOLD_STEP_MV * (codes - 32.0)
+    return tables
+
+
+# ---------------------------------------------------------------------------
+# Model truths
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Cursors:
+    lowest: int
+    cursors: np.ndarray
+
+
+class Truth:
+    """Noise-free model answers for the codes a case ends with."""
+
+    def __init__(self, tables, link_options=None):
+        self.tables = tables
+        self.link = Link(tables, noise=False, **(link_options or {}))
+        self.symbols = 2.0 * prbs.prbs7(127).astype(float) - 1.0
+        self.t = np.arange(0.0, PULSE_SPAN, PULSE_STEP)
+        self.pulses = {}
+
+    def pulse(self, codes):
+        key = (codes.delay, tuple(codes.taps))
+        if key not in self.pulses:
+            self.pulses[key] = self.tables.pulse(codes.delay, list(codes.taps), self.t)
+        return self.pulses[key]
+
+    def samples(self, pulse, offset):
+        """Values at every PRBS position, the cursors and their first index.
+
+        Position n samples n UI + offset after the start of symbol 0.
+        """
+        lowest = int(np.ceil((self.t[0] - offset) / UI - 1e-9))
+        highest = int(np.floor((self.t[-1] - offset) / UI + 1e-9))
+        cursors = np.interp(offset + UI * np.arange(lowest, highest + 1), self.t, pulse)
+        period = self.symbols.size
+        index = (np.arange(period)[:, None] - lowest - np.arange(cursors.size)) % period
+        return self.symbols[index] @ cursors, Cursors(lowest, cursors)
+
+    def opening(self, pulse, offset, level, main=None):
+        """Smallest distance of a sample from the level, signed by its main symbol, in V.
+
+        main is the absolute cursor index of the decided bit; by default the largest.
+        """
+        values, state = self.samples(pulse, offset)
+        if main is None:
+            main = state.lowest + int(np.argmax(np.abs(state.cursors)))
+        polarity = np.sign(state.cursors[main - state.lowest])
+        wanted = polarity * self.symbols[(np.arange(self.symbols.size) - main) % self.symbols.size]
+        return float(np.min((values - level) * wanted)), main
+
+    def data_opening(self, codes, phase=None, sel=None):
+        """Worse of the even and odd openings at a data phase (the codes' own by default)."""
+        phase = codes.phase_data if phase is None else phase
+        sel = codes.sel_data if sel is None else sel
+        moved = Codes(**{**codes.__dict__, "phase_data": phase, "sel_data": sel})
+        even, odd, _ = self.link.sample_offsets(moved)
+        level_even, level_odd, _ = self.link.levels(moved)
+        pulse = self.pulse(codes)
+        return min(self.opening(pulse, even, level_even)[0],
+                   self.opening(pulse, odd, level_odd)[0])
+
+    def instant_error_ui(self, codes, path="data"):
+        """Distance of a slicer's instant from the nearest eye centre, in UI.
+
+        The centre is the middle of the open instants around it at the codes' taps and
+        level, searched on a 0.5 ps grid.
+        """
+        pulse = self.pulse(codes)
+        even, odd, monitor = self.link.sample_offsets(codes)
+        level_even, _, _ = self.link.levels(codes)
+        if path == "data":
+            instant, level = even, level_even
+        else:
+            instant, level = monitor, 0.0
+        grid = instant + np.arange(-UI, UI, 0.5e-12)
+        open_ = np.array([self.opening(pulse, time, level)[0] > 0 for time in grid])
+        middle = np.argmin(np.abs(grid - instant))
+        if not open_[middle]:
+            return float("inf")
+        left = middle
+        while left > 0 and open_[left - 1]:
+            left -= 1
+        right = middle
+        while right < grid.size - 1 and open_[right + 1]:
+            right += 1
+        centre = 0.5 * (grid[left] + grid[right])
+        return abs(instant - centre) / UI
+
+    def slip(self, codes, monitor_lag_bits=0):
+        """Slip that pairs the monitor's decided bit with the data's even bit, in monitor bits."""
+        pulse = self.pulse(codes)
+        even, _, monitor = self.link.sample_offsets(codes)
+        _, main_even = self.opening(pulse, even, 0.0)
+        _, main_mon = self.opening(pulse, monitor, 0.0)
+        twice = main_even - main_mon - monitor_lag_bits
+        return twice / 2
+
+    def contour(self, codes, main_phase=None):
+        """Error-free threshold codes [low, high] of the monitor at each phase, or None.
+
+        The decided bit is the one at main_phase (the trained monitor phase), since the
+        scan compares the monitor with the aligned data bit.
+        """
+        pulse = self.pulse(codes)
+        main_phase = codes.phase_mon if main_phase is None else main_phase
+        centre = Codes(**{**codes.__dict__, "phase_mon": main_phase})
+        _, _, monitor = self.link.sample_offsets(centre)
+        _, main = self.opening(pulse, monitor, 0.0)
+        thresholds = np.arange(64)
+        answer = []
+        for phase in range(64):
+            moved = Codes(**{**codes.__dict__, "phase_mon": phase})
+            _, _, offset = self.link.sample_offsets(moved)
+            values, state = self.samples(pulse, offset)
+            polarity = np.sign(state.cursors[main - state.lowest]) if \
+                0 <= main - state.lowest < state.cursors.size else 1.0
+            wanted = polarity * self.symbols[(np.arange(self.symbols.size) - main)
+                                             % self.symbols.size]
+            steps = self.tables.threshold_mv - self.tables.threshold_mv[moved.threshold]
+            levels = self.link.levels(moved)[2] + 1e-3 * steps
+            ones, zeros = values[wanted > 0], values[wanted < 0]
+            clean = (levels < ones.min()) & (levels > zeros.max()) if ones.size and zeros.size \
+                else np.zeros(64, dtype=bool)
+            answer.append([int(thresholds[clean][0]), int(thresholds[clean][-1])]
+                          if clean.any() else None)
+        return answer
+
+    def trained_codes(self, delay, dlev_mv, data_phase=None, sel=0, iterations=3):
+        """Zero-forcing taps at dLev, the data phase at the eye centre and the monitor on it.
+
+        The phases are the codes nearest the zero-forcing pulse's peak.
+        """
+        instant = train.preset_peak(self.tables, delay, self.t)
+        for _ in range(iterations):
+            taps = np.clip(np.rint(train.zero_forcing(self.tables, delay, instant, dlev_mv,
+                                                      self.t)), -31, 31).astype(int)
+            codes = Codes(delay=delay, taps=taps)
+            pulse = self.pulse(codes)
+            instant = float(self.t[int(np.argmax(pulse))])
+        base = CLOCK_EDGE - TX_START
+
+        def nearest(path):
+            table = self.tables.phase[path][sel] + base
+            distance = np.abs(np.mod(table - instant + UI / 2, UI) - UI / 2)
+            return int(np.argmin(distance))
+
+        data = nearest("data_even") if data_phase is None else data_phase
+        return Codes(delay=delay, taps=taps, phase_data=data, sel_data=sel,
+                     phase_mon=nearest("monitor"), sel_mon=sel)
+
+
+# ---------------------------------------------------------------------------
+# Register preloads
+# ---------------------------------------------------------------------------
+
+def tap_field(tap):
+    return (1 << 5 | -tap) if tap < 0 else tap
+
+
+def preload(codes, slip=0):
+    """Bus writes that load a code set ahead of a start from registers."""
+    writes = [[train.A_DELAY, codes.delay]]
+    writes += [[train.A_TAP + i, tap_field(tap)] for i, tap in enumerate(codes.taps)]
+    writes += [[train.A_TRIM_EVEN, codes.trim_even], [train.A_TRIM_ODD, codes.trim_odd],
+               [train.A_TRIM_MON, codes.trim_mon], [train.A_THRESHOLD, codes.threshold],
+               [train.A_PHASE_DATA, codes.phase_data | codes.sel_data << 8],
+               [train.A_PHASE_MON, codes.phase_mon | codes.sel_mon << 8],
+               [train.A_SLIP, slip & 0x7F]]
+    return writes
+
+
+def result_codes(result):
+    return Codes(**result.codes)
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Case:
+    name: str
+    tables: object
+    spec: dict
+    check: Callable          # (case, result) -> list of (name, passed, reason)
+    truth: Truth = None
+    data: dict = None
+
+
+def spec(name, runs, writes=(), link=None, max_words=1 << 22, contour=True):
+    return {"name": name, "link": link or {}, "writes": list(writes), "runs": runs,
+            "max_words": max_words, "contour": contour}
+
+
+def finished_clean(result):
+    """Reason the runs did not all end done and unflagged, or None."""
+    for run in result.runs:
+        if not run.finished:
+            return f"step {run.start_step} did not finish in {run.words} words"
+        if run.failed or run.flags:
+            return f"step {run.start_step} ended with flags {run.flag_names}"
+    if result.phase_jumps:
+        return f"{result.phase_jumps} phase moves larger than one step"
+    return None
+
+
+# nominal --------------------------------------------------------------------
+
+def nominal(tables, seed):
+    case_spec = train.nominal_case(tables, seed)
+    truth = Truth(tables)
+    widths = delay_widths(truth, train.register_settings(tables))
+
+    def check(case, result):
+        reason = finished_clean(result)
+        codes = result_codes(result)
+        truth = case.truth
+        if reason is None:
+            opening = truth.data_opening(codes)
+            error = truth.instant_error_ui(codes)
+            valid = sum(point is not None for point in result.contour)
+            if opening * 1e3 < MIN_OPENING_MV:
+                reason = f"model eye at the trained codes opens {opening * 1e3:.1f} mV"
+            elif error > PHASE_TOLERANCE_UI:
+                reason = f"data instant {error:.3f} UI from the model's eye centre"
+            elif codes.taps[1] >= 31:
+                reason = "main tap at full code"
+            elif valid < 16:
+                reason = f"eye contour holds only {valid} phases"
+            else:
+                passed, text = delay_verdict(widths, codes.delay)
+                reason = None if passed else text
+            case.data.update(opening_mv=opening * 1e3, instant_error_ui=error,
+                             contour_phases=valid)
+        return [("nominal", reason is None,
+                 reason or f"opening {case.data['opening_mv']:.1f} mV, instant "
+                           f"{case.data['instant_error_ui']:.3f} UI off, "
+                           f"{delay_verdict(widths, codes.delay)[1]}, "
+                           f"{result.bringup_words} words")]
+    return Case("nominal", tables, case_spec, check, truth, {"widths": widths})
+
+
+def trained(tables, settings, truth, delay=16, data_phase=None):
+    dlev_mv = settings["dlev"] * THRESHOLD_STEP_MV
+    return truth.trained_codes(delay, dlev_mv, data_phase=data_phase)
+
+
+def common_writes(settings):
+    return SHORT_DWELLS + train.setting_writes(settings)
+
+
+# unreachable offset ----------------------------------------------------------
+
+def unreachable_offset(tables):
+    settings = train.register_settings(tables)
+    extra = 70.0
+    case_spec = spec("unreachable_offset", [{"start_step": 1, "single": False}],
+                     common_writes(settings), link={"extra_offset_mv": {"even": extra}},
+                     contour=False)
+
+    def check(case, result):
+        run = result.last
+        flagged = run.finished and run.failed and "trim_even_rail" in run.flag_names \
+            and run.step == 1
+        reason = None if flagged else (f"ended in step {run.step} with flags {run.flag_names}, "
+                                       f"failed {run.failed}")
+        case.data["flagged"] = flagged
+        return [("unreachable_offset", flagged,
+                 reason or f"{extra:.0f} mV on the even slicer flagged trim_even_rail at "
+                           f"trim {result.codes['trim_even']}")]
+    return Case("unreachable_offset", tables, case_spec, check, None, {"flagged": False})
+
+
+def reachable_offset(tables):
+    settings = train.register_settings(tables)
+    extra = 45.0
+    case_spec = spec("reachable_offset", [{"start_step": 1, "single": True}],
+                     common_writes(settings), link={"extra_offset_mv": {"even": extra}},
+                     contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        ideal = 32 + extra / TRIM_STEP_MV
+        trim = result.codes["trim_even"]
+        if reason is None and abs(trim - ideal) > TRIM_TOLERANCE:
+            reason = f"even trim {trim} against {ideal:.1f}"
+        return [("reachable_offset", reason is None,
+                 reason or f"{extra:.0f} mV on the even slicer trimmed to {trim} "
+                           f"against {ideal:.1f}, unflagged")]
+    return Case("reachable_offset", tables, case_spec, check, None, {})
+
+
+# start off centre (R4) -------------------------------------------------------
+
+def off_centre(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    centre = trained(tables, settings, truth)
+    ui = settings["ui_data"]
+    start = Codes(**{**centre.__dict__, "taps": train.PRESET_TAPS,
+                     "phase_data": (centre.phase_data + ui // 2) % 64})
+    case_spec = spec("off_centre", [{"start_step": 2, "single": True},
+                                    {"start_step": 4, "single": True}],
+                     common_writes(settings) + preload(start), contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        codes = result_codes(result)
+        if reason is None:
+            error = truth.instant_error_ui(codes)
+            opening = truth.data_opening(codes)
+            if error > PHASE_TOLERANCE_UI:
+                reason = f"data instant {error:.3f} UI from the model's eye centre"
+            elif opening * 1e3 < MIN_OPENING_MV:
+                reason = f"model eye after SS-LMS opens {opening * 1e3:.1f} mV"
+            else:
+                return [("off_centre", True, f"started {ui // 2} codes off, ended "
+                         f"{error:.3f} UI from centre, opening {opening * 1e3:.1f} mV")]
+        return [("off_centre", False, reason)]
+    return Case("off_centre", tables, case_spec, check, truth, {})
+
+
+# main tap at full code (L2) --------------------------------------------------
+
+def main_tap_full(tables_weak, tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables_weak)
+    start = trained(tables_weak, settings, truth)
+    start = Codes(**{**start.__dict__, "taps": train.PRESET_TAPS})
+    case_spec = spec("main_tap_full", [{"start_step": 4, "single": True}],
+                     common_writes(settings) + preload(start, round(truth.slip(start))),
+                     contour=False)
+
+    def check(case, result):
+        run = result.last
+        flagged = "main_tap_full" in run.flag_names
+        main = result.codes["taps"][1]
+        return [("main_tap_full", flagged and main == 31,
+                 f"main tap {main}, flags {run.flag_names}")]
+    return Case("main_tap_full", tables_weak, case_spec, check, truth, {})
+
+
+# FFE offset removed by re-centring (R9, L14) ---------------------------------
+
+def ffe_offset(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    offset = 18.0
+    # The model adds the FFE offset at every code, also at the preset taps, where 18 mV
+    # closes its eye. The preset registers therefore hold the trained taps here, and the
+    # trims start as an offset calibration at zero coefficients would leave them.
+    presets = [[train.A_PRESET + i, tap_field(tap)] for i, tap in enumerate(start.taps)]
+    case_spec = spec("ffe_offset", [{"start_step": 2, "single": True},
+                                    {"start_step": 4, "single": True},
+                                    {"start_step": 5, "single": True}],
+                     common_writes(settings) + presets + preload(start, round(truth.slip(start))),
+                     link={"extra_offset_mv": {"ffe": offset}}, contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        if reason is not None:
+            return [("ffe_offset", False, reason)]
+        ideal = 32 + offset / TRIM_STEP_MV
+        errors = {name: result.codes[name] - ideal for name in ("trim_even", "trim_odd",
+                                                                 "trim_mon")}
+        worst = max(errors, key=lambda name: abs(errors[name]))
+        passed = abs(errors[worst]) <= TRIM_TOLERANCE
+        text = ", ".join(f"{name} {result.codes[name]}" for name in errors)
+        return [("ffe_offset", passed, f"{text} against {ideal:.1f}"
+                 + ("" if passed else f", {worst} off by {errors[worst]:+.1f} codes"))]
+    return Case("ffe_offset", tables, case_spec, check, truth, {})
+
+
+# delay search against the exhaustive best (R10, S2) --------------------------
+
+def monitor_width(truth, codes, ui):
+    """Error-free monitor phase codes at zero threshold around the trained monitor phase."""
+    pulse = truth.pulse(codes)
+    count = 0
+    for phase in range(64):
+        moved = Codes(**{**codes.__dict__, "phase_mon": phase})
+        _, _, offset = truth.link.sample_offsets(moved)
+        _, _, level = truth.link.levels(moved)
+        if truth.opening(pulse, offset, level)[0] > 0:
+            count += 1
+    # every open code of a UI-periodic span belongs to an eye; one eye is its share
+    return count * ui / 64 if count < 64 else ui
+
+
+def delay_widths(truth, settings):
+    """Model monitor eye width at every delay code, zero-forcing taps at dLev."""
+    dlev_mv = settings["dlev"] * THRESHOLD_STEP_MV
+    return np.array([monitor_width(truth, truth.trained_codes(delay, dlev_mv), settings["ui_mon"])
+                     for delay in range(32)])
+
+
+def delay_verdict(widths, chosen):
+    best = int(np.argmax(widths))
+    lost = 1 - widths[chosen] / widths[best]
+    return lost <= DELAY_TOLERANCE, (f"delay {chosen} (model width {widths[chosen]:.1f} codes), "
+                                     f"model best {best} ({widths[best]:.1f}), "
+                                     f"{100 * lost:.0f} % lost")
+
+
+def delay_search(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    dlev_mv = settings["dlev"] * THRESHOLD_STEP_MV
+    widths = delay_widths(truth, settings)
+    start = truth.trained_codes(16, dlev_mv)
+    case_spec = spec("delay_search", [{"start_step": 3, "single": True}],
+                     common_writes(settings) + preload(start, round(truth.slip(start))),
+                     contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        if reason is not None:
+            return [("delay_search", False, reason)]
+        passed, text = delay_verdict(widths, result.codes["delay"])
+        return [("delay_search", passed, text)]
+    return Case("delay_search", tables, case_spec, check, truth, {"widths": widths})
+
+
+# eye scan of a known eye (R11) -----------------------------------------------
+
+def scan(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    slip = truth.slip(start)
+    if slip != round(slip):
+        start = Codes(**{**start.__dict__, "sel_mon": 1 - start.sel_mon})
+        slip = truth.slip(start)
+    expected = truth.contour(start)
+    case_spec = spec("eye_scan", [{"start_step": 6, "single": True}],
+                     common_writes(settings) + preload(start, round(slip)),
+                     link={"noise": False})
+
+    def check(case, result):
+        reason = finished_clean(result)
+        if reason is not None:
+            return [("eye_scan", False, reason)]
+        bad = []
+        shifts = []
+        for phase, (model, logic) in enumerate(zip(expected, result.contour)):
+            if model is None and logic is None:
+                continue
+            if model is None or logic is None:
+                # an eye of one or two codes at its phase edge may be missed or found
+                small = model if logic is None else logic
+                if small[1] - small[0] > 2:
+                    bad.append(f"phase {phase} model {model} logic {logic}")
+                continue
+            shifts.append((logic[0] - model[0], logic[1] - model[1]))
+            if abs(model[0] - logic[0]) > 1 or abs(model[1] - logic[1]) > 1:
+                bad.append(f"phase {phase} model {model} logic {logic}")
+        open_phases = sum(point is not None for point in expected)
+        # Stale samples after a threshold step shift one edge by a step at every phase
+        mean = np.mean(shifts, axis=0) if shifts else np.zeros(2)
+        if not bad and np.max(np.abs(mean)) > MAX_MEAN_SHIFT:
+            bad.append(f"mean edge shift low {mean[0]:+.2f} high {mean[1]:+.2f} steps")
+        return [("eye_scan", not bad and open_phases > 0,
+                 f"{open_phases} open phases in the model, "
+                 + (f"every one within one step, mean shift {mean[0]:+.2f} {mean[1]:+.2f}"
+                    if not bad else f"{len(bad)} off, first {bad[0]}"))]
+    return Case("eye_scan", tables, case_spec, check, truth, {"expected": expected})
+
+
+# monitor a word out of alignment (S1) ---------------------------------------
+
+def monitor_lag(tables, lag=32):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    start = Codes(**{**start.__dict__, "taps": train.PRESET_TAPS})
+    case_spec = spec("monitor_lag", [{"start_step": 2, "single": True}],
+                     common_writes(settings) + preload(start),
+                     link={"monitor_lag_bits": lag}, contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        if reason is not None:
+            return [("monitor_lag", False, reason)]
+        codes = result_codes(result)
+        wanted = truth.slip(codes, lag)
+        # a slip one pattern period away pairs the same bits
+        passed = (2 * result.slip - 2 * wanted) % truth.symbols.size == 0
+        return [("monitor_lag", passed,
+                 f"lag {lag} UI, slip {result.slip} monitor bits, model {wanted:g}, "
+                 f"monitor select {codes.sel_mon}")]
+    return Case("monitor_lag", tables, case_spec, check, truth, {})
+
+
+# eye split at the span's ends (S3, L12) --------------------------------------
+
+def split_eye(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    start = Codes(**{**start.__dict__, "taps": train.PRESET_TAPS, "phase_data": 30})
+    case_spec = spec("split_eye", [{"start_step": 2, "single": True}],
+                     common_writes(settings) + preload(start), contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        if reason is not None:
+            return [("split_eye", False, reason)]
+        codes = result_codes(result)
+        error = truth.instant_error_ui(codes)
+        passed = error <= PHASE_TOLERANCE_UI
+        return [("split_eye", passed,
+                 f"data phase {codes.phase_data} select {codes.sel_data}, width "
+                 f"{result.data_width} codes, {error:.3f} UI from the model's centre")]
+    return Case("split_eye", tables, case_spec, check, truth, {})
+
+
+# time-out of every step ------------------------------------------------------
+
+TIMEOUT_WORDS = 100
+
+
+def timeouts(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    runs = []
+    for step in range(1, 7):
+        limits = [[train.A_TIMEOUT + index, TIMEOUT_WORDS if index == step - 1 else 1 << 23]
+                  for index in range(6)]
+        runs.append({"start_step": step, "single": True,
+                     "writes": limits + preload(start, round(truth.slip(start)))})
+    case_spec = spec("timeouts", runs, train.setting_writes(settings), contour=False,
+                     max_words=20000)
+
+    def check(case, result):
+        lines = []
+        by_step = {run.start_step: run for run in result.runs}
+        for step in range(1, 7):
+            name = f"timeout_{train.STEP_NAMES[step]}"
+            run = by_step.get(step)
+            if run is None:
+                lines.append((name, False, "not run"))
+                continue
+            passed = run.finished and run.failed and run.flag_names == ["timeout"] \
+                and run.timeout_step == step
+            lines.append((name, passed, f"flags {run.flag_names}, timed-out step "
+                          f"{run.timeout_step}, procedure {run.timeout_procedure}, after "
+                          f"{run.words} words"))
+        return lines
+    return Case("timeouts", tables, case_spec, check, truth, {})
+
+
+def all_cases(seed=1):
+    tables = bench_tables()
+    spread = bench_tables(delays=DELAY_SPREAD, echo=ECHO)
+    return [nominal(spread, seed),
+            unreachable_offset(tables),
+            reachable_offset(tables),
+            off_centre(tables),
+            main_tap_full(bench_tables(gain=CHANNEL_GAIN / 2), tables),
+            ffe_offset(tables),
+            delay_search(spread),
+            scan(tables),
+            monitor_lag(tables),
+            split_eye(bench_tables(data_centre=0)),
+            timeouts(tables)]

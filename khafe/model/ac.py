@@ -1,0 +1,89 @@
+# ---------------------------------------------------------------------------
+# ac.py    shared deck lines and complex tables for ngspice
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+from khafe.lane import loaded_ffe
+
+TAPS      = 5
+TAP_FULL  = 31
+DELAY_BITS = 5
+
+# A code change leaves the switched-capacitor and decoder stack nodes of the
+# delay line floating, and plain Newton then takes about 600 iterations with
+# gmin stepping. Source stepping alone converges in about 70.
+OP_OPTIONS = ".options gminsteps=0 noopiter"
+
+
+# ---------------------------------------------------------------------------
+# Receiver and code sources
+# ---------------------------------------------------------------------------
+
+def tap_nets(tap):
+    return [f"t{tap}c{bit}" for bit in range(5)] + [f"t{tap}s"]
+
+
+def receiver_lines():
+    """Termination, FFE and three slicer loads on inp/inn, codes on named nets."""
+    return ["* receiver as in the lane, slicers in precharge",
+            *loaded_ffe([f"dly{bit}" for bit in range(DELAY_BITS)])]
+
+
+def code_sources():
+    lines = [f"Vdly{bit} dly{bit} 0 0" for bit in range(DELAY_BITS)]
+    for tap in range(TAPS):
+        lines += [f"V{net} {net} 0 0" for net in tap_nets(tap)]
+    return lines
+
+
+def code_alters(dly, taps, vdd):
+    """alter lines that set the delay code and the signed tap codes."""
+    if not 0 <= dly < 2 ** DELAY_BITS:
+        raise ValueError(f"bad delay code {dly}")
+    if len(taps) != TAPS:
+        raise ValueError("five tap codes expected")
+    lines = [f"alter vdly{bit} dc = {vdd if (dly >> bit) & 1 else 0}"
+             for bit in range(DELAY_BITS)]
+    for tap, value in enumerate(taps):
+        magnitude = abs(int(value))
+        if magnitude > TAP_FULL:
+            raise ValueError(f"bad tap code {value}")
+        for bit in range(5):
+            lines.append(f"alter vt{tap}c{bit} dc = {vdd if (magnitude >> bit) & 1 else 0}")
+        lines.append(f"alter vt{tap}s dc = {vdd if value < 0 else 0}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Complex tables
+# ---------------------------------------------------------------------------
+
+def write_lines(table, names):
+    vectors = " ".join(f"real({name}) imag({name})" for name in names)
+    return ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"wrdata {table} {vectors}"]
+
+
+def read_table(path, names):
+    """Frequency and complex columns of a table written by write_lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no table at {path}")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path} holds no rows")
+    header = lines[0].split()
+    try:
+        rows = np.array([line.split() for line in lines[1:]], dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable row ({error})") from error
+    if rows.ndim != 2 or rows.shape[1] != 1 + 2 * len(names) or rows.shape[1] != len(header):
+        raise ValueError(f"{path}: {rows.shape[1] if rows.ndim == 2 else 0} columns, "
+                         f"expected {1 + 2 * len(names)}")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path} holds NaN or infinity")
+    columns = {name: rows[:, 1 + 2 * k] + 1j * rows[:, 2 + 2 * k] for k, name in enumerate(names)}
+    return rows[:, 0], columns

@@ -1,0 +1,726 @@
+# ---------------------------------------------------------------------------
+# tables.py    block tables for the link model from ngspice
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import re
+import resource
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from khafe import spice
+from khafe.model import ac, channel
+
+ROOT = Path(__file__).resolve().parents[2]
+
+UI              = channel.UI
+TAP_F_START     = 0.4e9       # .ac grid of the FFE tables
+TAP_F_STOP      = 40e9
+TAP_F_POINTS    = 100
+REFERENCE_DELAY = 8           # delay code of the array and summing-load runs
+TRAN_CODES      = (0, 16, 31)
+TRAN_START      = 3 * UI      # symbol's first edge
+TRAN_LENGTH     = 1.4e-9      # after the first edge
+TRAN_STEP       = 2e-12
+NOISE_START     = 10e6
+NOISE_STOP      = 100e9
+PHASE_PATHS     = ("data_even", "data_odd", "monitor")
+PHASE_CODES     = 64
+PHASE_SEL1      = (0, 32, 63)
+PHASE_LIMIT_PS  = 2000
+# The DAC tables hold the slicer's integrating nodes 0.25 V below vdd. There
+# the operating-point trim reach at tt (66 mV) meets the transient bisection of
+# the DAC bench (67 mV), and the threshold reach agrees to 2 %.
+PIN_DROP        = 0.25
+# Noise is taken in a window of half a UI, a rough figure for the time the
+# slicer integrates before it regenerates.
+INTEGRATION     = UI / 2
+PHASE_DECK      = ROOT / "benches" / "phase.sp"
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Tables:
+    corner: str
+    vdd: float
+    f: np.ndarray                    # uniform grid from 0 Hz
+    channel: np.ndarray              # fitted source-to-pads transfer on f
+    delay_codes: np.ndarray          # codes of the line table
+    line: np.ndarray                 # [code, tap, f] pads to tap node
+    transadmittance: np.ndarray      # [tap, f] array at full code, tap node to summing current
+    load_off: np.ndarray             # [f] summing-node admittance, every array at code 0
+    load_on: np.ndarray              # [tap, f] the same with one array at full code
+    compression: np.ndarray          # [tap, code] large-signal scale of each tap node pulse
+    phase: dict                      # path -> [sel, code] sampling instant from the clock pins, s
+    trim_mv: np.ndarray              # [64] trip point against trim code
+    threshold_mv: np.ndarray         # [64] trip point against threshold code
+    noise_ffe_mv: float              # rms at the slicer input, in its integration window
+    noise_slicer_mv: float           # rms input-referred, slicer and its DACs
+    offsets_mv: dict = field(default_factory=lambda: {"even": 0.0, "odd": 0.0, "mon": 0.0,
+                                                      "ffe": 0.0})
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def noise_mv(self):
+        return float(np.hypot(self.noise_ffe_mv, self.noise_slicer_mv))
+
+    def save(self, path):
+        arrays = {name: getattr(self, name) for name in
+                  ("f", "channel", "delay_codes", "line", "transadmittance", "load_off",
+                   "load_on", "compression", "trim_mv", "threshold_mv")}
+        for path_name, table in (self.phase or {}).items():
+            arrays[f"phase_{path_name}"] = table
+        scalars = {"corner": self.corner, "vdd": float(self.vdd),
+                   "noise_ffe_mv": float(self.noise_ffe_mv),
+                   "noise_slicer_mv": float(self.noise_slicer_mv)}
+        offsets = {name: float(value) for name, value in self.offsets_mv.items()}
+        np.savez(path, **arrays, scalars=np.array([json.dumps(scalars)]),
+                 offsets=np.array([json.dumps(offsets)]))
+
+    @classmethod
+    def load(cls, path):
+        data = np.load(path)
+        scalars = json.loads(str(data["scalars"][0]))
+        phase = {name: data[f"phase_{name}"] for name in PHASE_PATHS
+                 if f"phase_{name}" in data} or None
+        return cls(f=data["f"], channel=data["channel"], delay_codes=data["delay_codes"],
+                   line=data["line"], transadmittance=data["transadmittance"],
+                   load_off=data["load_off"], load_on=data["load_on"],
+                   compression=data["compression"], trim_mv=data["trim_mv"],
+                   threshold_mv=data["threshold_mv"], phase=phase,
+                   offsets_mv=json.loads(str(data["offsets"][0])), **scalars)
+
+    def tap_transfers(self, dly):
+        """Source to each array's summing current at full code, per delay code, cached."""
+        cache = self.__dict__.setdefault("_tap_transfers", {})
+        if dly not in cache:
+            index = int(np.searchsorted(self.delay_codes, dly))
+            if index >= len(self.delay_codes) or self.delay_codes[index] != dly:
+                raise ValueError(f"delay code {dly} is not in the tables")
+            cache[dly] = (self.channel * self.compression[:, dly, None] * self.transadmittance
+                          * self.line[index])
+        return cache[dly]
+
+    def summing_transfer(self, dly, taps):
+        """Source-to-summing-node transfer per unit symbol weight, for signed tap codes."""
+        weights = np.asarray(taps, dtype=float)[:, None] / ac.TAP_FULL
+        load = self.load_off + np.sum(np.abs(weights) * (self.load_on - self.load_off), axis=0)
+        return np.sum(weights * self.tap_transfers(dly), axis=0) / load
+
+    def pulse_wave(self, dly, taps, oversample=8):
+        """Slicer-input response to one symbol on the FFT's own time grid: step, samples."""
+        if "_source" not in self.__dict__:
+            self._source = channel.source_spectrum(self.f)
+        spectrum = self._source * self.summing_transfer(dly, taps)
+        return channel.spectrum_wave(self.f, spectrum, oversample)
+
+    def pulse(self, dly, taps, t):
+        """Slicer-input response to one symbol at the operating amplitude, at times t."""
+        step, wave = self.pulse_wave(dly, taps)
+        return channel.wave_at(step, wave, t)
+
+    def tap_gain(self, tap, dly=REFERENCE_DELAY):
+        """Low-frequency gain from the pads to the slicer input, one tap at full code."""
+        index = int(np.searchsorted(self.delay_codes, dly))
+        return float(np.abs(self.transadmittance[tap, 1] * self.line[index, tap, 1]
+                            / self.load_on[tap, 1]))
+
+    def instant(self, path, code, sel):
+        """Sampling instant from the clock pins, select included."""
+        if not 0 <= code < PHASE_CODES or sel not in (0, 1):
+            raise ValueError(f"bad phase code {code}, select {sel}")
+        return float(self.phase[path][sel, code])
+
+
+def reference_tables(channel_transfer=None, tap_delay=UI, phase_start=0.0, phase_step=1e-12,
+                     noise_mv=0.0, corner="reference"):
+    """Tables of an ideal FFE (tap k delayed k tap_delay, unit gain) behind a channel.
+
+    channel_transfer(f) defaults to a lossless one. The phase tables rise
+    linearly from phase_start, the odd path one UI after the even, and the DACs
+    are linear at 2 mV a code.
+    """
+    f = channel.uniform_grid()
+    transfer = np.ones(f.size, dtype=complex) if channel_transfer is None \
+        else np.asarray(channel_transfer(f), dtype=complex)
+    delay_codes = np.arange(32)
+    taps = np.arange(ac.TAPS)
+    line = np.exp(-2j * np.pi * f[None, None, :] * taps[None, :, None] * tap_delay)
+    line = np.repeat(line, 32, axis=0)
+    codes = np.arange(PHASE_CODES)
+    even = phase_start + phase_step * codes
+    phase = {"data_even": np.vstack([even, even + UI]),
+             "data_odd": np.vstack([even + UI, even + 2 * UI]),
+             "monitor": np.vstack([even, even + UI])}
+    dac = 2.0 * (np.arange(64) - 32)
+    return Tables(corner=corner, vdd=0.7, f=f, channel=transfer, delay_codes=delay_codes,
+                  line=line, transadmittance=np.ones((ac.TAPS, f.size), dtype=complex),
+                  load_off=np.ones(f.size, dtype=complex),
+                  load_on=np.ones((ac.TAPS, f.size), dtype=complex),
+                  compression=np.ones((ac.TAPS, 32)), phase=phase, trim_mv=dac,
+                  threshold_mv=dac.copy(), noise_ffe_mv=noise_mv, noise_slicer_mv=0.0)
+
+
+# ---------------------------------------------------------------------------
+# Grids
+# ---------------------------------------------------------------------------
+
+def tap_grid():
+    return np.linspace(TAP_F_START, TAP_F_STOP, TAP_F_POINTS)
+
+
+def to_uniform(f_coarse, h, f):
+    """Complex transfer from the .ac grid onto the uniform grid.
+
+    Magnitude and unwrapped phase are interpolated. Below the first point the
+    phase runs linearly to the nearest multiple of pi at 0 Hz, so a tap keeps its
+    sign; above the last point the magnitude holds and the phase runs on.
+    """
+    phase = np.unwrap(np.angle(h))
+    slope = (phase[1] - phase[0]) / (f_coarse[1] - f_coarse[0])
+    at_zero = np.pi * np.round((phase[0] - slope * f_coarse[0]) / np.pi)
+    grid_f = np.concatenate(([0.0], f_coarse))
+    grid_phase = np.concatenate(([at_zero], phase))
+    grid_mag = np.concatenate(([np.abs(h[0])], np.abs(h)))
+    tail = (phase[-1] - phase[-2]) / (f_coarse[-1] - f_coarse[-2])
+    out_phase = np.interp(f, grid_f, grid_phase)
+    above = f > f_coarse[-1]
+    out_phase[above] = phase[-1] + tail * (f[above] - f_coarse[-1])
+    return np.interp(f, grid_f, grid_mag) * np.exp(1j * out_phase)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def includes(header, netlist, extra=()):
+    return [f".include {header}", f".include {netlist}",
+            *[f".include {ROOT / name}" for name in extra]]
+
+
+def fifty_ohm_drive():
+    return ["Vin in 0 dc 0 ac 1",
+            "Rsp in inx 50",
+            "Rsn 0 iny 50",
+            "Cacp inx inp 10n",
+            "Cacn iny inn 10n"]
+
+
+def tap_node(tap):
+    return f"(v(xffe.tap{tap}p) - v(xffe.tap{tap}n))"
+
+
+def ffe_deck(header, netlist, folder, vdd, delay_codes):
+    """Line transfers at every delay code, then each array and the summing load."""
+    sweep = f"ac lin {TAP_F_POINTS} {TAP_F_START:.6g} {TAP_F_STOP:.6g}"
+    lines = ["* khafe model: FFE tap transfers against delay code",
+             *includes(header, netlist, ["circuits/khafe_ffe.sp"]), "",
+             "Vdd vdd 0 {vdd}",
+             *fifty_ohm_drive(),
+             "Iinj sn sp dc 0 ac 0",
+             *ac.receiver_lines(),
+             *ac.code_sources(),
+             ac.OP_OPTIONS,
+             ".control"]
+
+    # line against delay code, every array at full code
+    for dly in delay_codes:
+        names = [f"t{tap}" for tap in range(ac.TAPS)]
+        lines += ac.code_alters(dly, [ac.TAP_FULL] * ac.TAPS, vdd)
+        lines += [sweep]
+        lines += [f"let t{tap} = {tap_node(tap)} / (v(inp) - v(inn))" for tap in range(ac.TAPS)]
+        lines += ac.write_lines(folder / f"line_{dly:02d}.txt", names)
+        lines += ["destroy all"]
+
+    # each array alone, then its load on the summing node
+    for tap in [*range(ac.TAPS), None]:
+        taps = [ac.TAP_FULL if index == tap else 0 for index in range(ac.TAPS)]
+        lines += ac.code_alters(REFERENCE_DELAY, taps, vdd)
+        name = "off" if tap is None else str(tap)
+        if tap is not None:
+            lines += [sweep,
+                      f"let a = (v(sp) - v(sn)) / {tap_node(tap)}",
+                      *ac.write_lines(folder / f"array_{name}.txt", ["a"]),
+                      "destroy all"]
+        lines += ["alter vin acmag = 0", "alter iinj acmag = 1", sweep,
+                  "let z = v(sp) - v(sn)",
+                  *ac.write_lines(folder / f"load_{name}.txt", ["z"]),
+                  "destroy all",
+                  "alter vin acmag = 1", "alter iinj acmag = 0"]
+    lines += ["echo khafe_ffe_tables_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def symbol_pwl(sign):
+    ramp = channel.TX_RISE / 0.8
+    level = 0.35 + sign * channel.TX_AMPLITUDE / 2
+    points = [(0.0, 0.35), (TRAN_START - ramp / 2, 0.35), (TRAN_START + ramp / 2, level),
+              (TRAN_START + UI - ramp / 2, level), (TRAN_START + UI + ramp / 2, 0.35),
+              (TRAN_START + TRAN_LENGTH, 0.35)]
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+TRAN_VECTORS = ["v(sp)", "v(sn)"] + [f"v(xffe.tap{tap}{side})" for tap in range(ac.TAPS)
+                                       for side in "pn"]
+
+
+def pulse_deck(header, netlist, vdd, dly, data_file, taps=(ac.TAP_FULL,) * ac.TAPS):
+    """One symbol through pads and channel, every tap at full code unless given."""
+    lines = ["* khafe model: tap node pulses at the operating amplitude",
+             *includes(header, netlist, ["circuits/khafe_ffe.sp", "channel/khafe_channel.sp",
+                                         "channel/khafe_txpad.sp"]), "",
+             "Vdd vdd 0 {vdd}",
+             f"Vtxp txp 0 PWL({symbol_pwl(+1)})",
+             f"Vtxn txn 0 PWL({symbol_pwl(-1)})",
+             "Xtx txp txn chp chn 0 khafe_txpad",
+             "Xch chp chn inp inn 0 khafe_channel",
+             *ac.receiver_lines(),
+             *ac.code_sources(),
+             ac.OP_OPTIONS,
+             ".options klu",
+             ".control",
+             *ac.code_alters(dly, list(taps), vdd),
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             f"save {' '.join(TRAN_VECTORS)}",
+             f"tran 0.5p {TRAN_START + TRAN_LENGTH:.6g} 0 {TRAN_STEP:.3g}",
+             f"wrdata {data_file} {' '.join(TRAN_VECTORS)}",
+             "echo khafe_pulse_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_lines(prefix, code, vdd):
+    return [f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
+
+
+def slicer_deck(header, netlist, vdd):
+    """Operating points of a slicer in evaluation with its trim and threshold DACs.
+
+    tp and tn are held PIN_DROP below vdd, so the currents that the pair and
+    the DACs draw from them are read at one instant of the integration.
+    """
+    pin = vdd - PIN_DROP
+    lines = ["* khafe model: slicer gain, DAC currents and noise",
+             *includes(header, netlist), "",
+             "Vdd vdd 0 {vdd}",
+             "Vclk clk 0 {vdd}",
+             "* input common mode from a self-biased inverter, as the summing node",
+             "Ncmp vcm vcm vdd vdd pmos_lvt nfin=4 l=20n",
+             "Ncmn vcm vcm 0 0 nmos_lvt nfin=4 l=20n",
+             "Vin in 0 dc 0 ac 1",
+             "Ep sp vcm in 0 0.5",
+             "En sn vcm in 0 -0.5",
+             "Xs sp sn clk tp tn q qb vdd 0 khafe_slicer",
+             "Xtrim clk t0 t1 t2 t3 t4 t5 tp tn vdd 0 khafe_dac",
+             "Xvth clk h0 h1 h2 h3 h4 h5 tp tn vdd 0 khafe_vth",
+             f"Vtp tp 0 {pin:.6g}",
+             f"Vtn tn 0 {pin:.6g}",
+             "* the pins' currents as voltages for .noise",
+             "Hp hp 0 Vtp 1",
+             "Hn hn 0 Vtn 1",
+             *[f"Vt{bit} t{bit} 0 0" for bit in range(6)],
+             *[f"Vh{bit} h{bit} 0 0" for bit in range(6)],
+             ac.OP_OPTIONS,
+             ".control"]
+
+    def operating_point(label):
+        return ["op", "let pin_p = i(vtp)", "let pin_n = i(vtn)",
+                f"echo khafe_slicer_op {label} $&pin_p $&pin_n", "destroy all"]
+
+    # zero of both DACs and the pair's gain
+    lines += dac_lines("t", 32, vdd) + dac_lines("h", 32, vdd)
+    lines += operating_point("zero")
+    lines += ["alter vin dc = 0.002"] + operating_point("gain") + ["alter vin dc = 0"]
+
+    # one bit at a time; the mirrors share a decoupled bias, so bit currents add
+    for prefix, name in (("t", "trim"), ("h", "threshold")):
+        for bit in range(5):
+            lines += dac_lines(prefix, 32 + (1 << bit), vdd)
+            lines += operating_point(f"{name}_up_{bit}")
+            lines += dac_lines(prefix, 31 - (1 << bit), vdd)
+            lines += operating_point(f"{name}_down_{bit}")
+        lines += dac_lines(prefix, 32, vdd)
+
+    # input-referred noise density, white over the band that matters
+    lines += ["noise v(hp, hn) vin lin 3 0.5g 2g",
+              "setplot previous",
+              "let density = inoise_spectrum[1]",
+              "echo khafe_slicer_noise $&density",
+              "echo khafe_slicer_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(header, netlist, vdd, data_file):
+    """Output noise of the FFE at the summing node, pads driven from 50 ohm per side."""
+    lines = ["* khafe model: FFE noise at the summing node",
+             *includes(header, netlist, ["circuits/khafe_ffe.sp"]), "",
+             "Vdd vdd 0 {vdd}",
+             *fifty_ohm_drive(),
+             *ac.receiver_lines(),
+             *ac.code_sources(),
+             ac.OP_OPTIONS,
+             "* no KLU: it breaks .noise",
+             ".control",
+             *ac.code_alters(REFERENCE_DELAY, [ac.TAP_FULL] * ac.TAPS, vdd),
+             f"noise v(sp, sn) vin dec 20 {NOISE_START:.6g} {NOISE_STOP:.6g}",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             "* the spectrum is the plot before the integrated totals",
+             "setplot previous",
+             f"wrdata {data_file} onoise_spectrum",
+             "echo khafe_noise_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Phase tables from the phase bench
+# ---------------------------------------------------------------------------
+
+PHASE_LINE = re.compile(r"^\s*khafe_phase_table\b(.*)$")
+NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PHASE_ROW  = re.compile(rf"^\s+(\w+)\s+(\d+)\s+(\d+)\s+({NUMBER})\s*$")
+
+
+def parse_phase_table(text):
+    """Sampling instants in s, {path: array [sel, code]}, from the bench's echo lines.
+
+    Every path needs codes 0 to 63 at select 0 and codes 0, 32 and 63 at select 1.
+    Select 1 at the other codes follows from select 0 plus one UI, corrected by
+    the error measured at the three codes.
+    """
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = PHASE_LINE.match(line)
+        if not match:
+            continue
+        row = PHASE_ROW.match(match.group(1))
+        if not row:
+            raise ValueError(f"line {number}: unreadable phase table line {line.strip()!r}")
+        path, sel, code, instant = row.group(1), int(row.group(2)), int(row.group(3)), \
+            float(row.group(4))
+        if path not in PHASE_PATHS or sel not in (0, 1) or not 0 <= code < PHASE_CODES:
+            raise ValueError(f"line {number}: unknown path, select or code in {line.strip()!r}")
+        # a failed measure in the bench leaves a wild number, never a clock-path delay
+        if not 0 < instant < PHASE_LIMIT_PS:
+            raise ValueError(f"line {number}: instant {instant} ps is outside 0 to "
+                             f"{PHASE_LIMIT_PS} ps")
+        if (path, sel, code) in found:
+            raise ValueError(f"line {number}: {path} select {sel} code {code} given twice")
+        found[(path, sel, code)] = instant * 1e-12
+
+    tables = {}
+    for path in PHASE_PATHS:
+        needed = [(path, 0, code) for code in range(PHASE_CODES)]
+        needed += [(path, 1, code) for code in PHASE_SEL1]
+        missing = [key for key in needed if key not in found]
+        if missing:
+            raise ValueError(f"phase table misses {len(missing)} lines, first "
+                             f"{missing[0][0]} select {missing[0][1]} code {missing[0][2]}")
+        base = np.array([found[(path, 0, code)] for code in range(PHASE_CODES)])
+        error = [found[(path, 1, code)] - base[code] - UI for code in PHASE_SEL1]
+        shifted = base + UI + np.interp(np.arange(PHASE_CODES), PHASE_SEL1, error)
+        for code in PHASE_SEL1:
+            shifted[code] = found[(path, 1, code)]
+        tables[path] = np.vstack([base, shifted])
+    return tables
+
+
+def phase_body(deck_text, header, netlist):
+    """The phase bench with the corner's header and netlist in place of its own."""
+    lines = deck_text.splitlines()
+    if not lines:
+        raise ValueError("empty phase deck")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include" and (words[1].endswith(".pm") or "/circuits/" in words[1]):
+            continue
+        if keyword == ".temp":
+            continue
+        if keyword == ".param" and all(name.split("=")[0] in ("vdd", "rscale", "cscale",
+                                                              "ffe_wire")
+                                       for name in words[1:]):
+            continue
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def phase_tables(header, netlist, folder, deck=PHASE_DECK):
+    folder = Path(folder)
+    run = folder / "phase.sp"
+    run.write_text(phase_body(Path(deck).read_text(), header, netlist))
+    log = spice.run(run, folder, timeout_s=1800)
+    return parse_phase_table(Path(log).read_text(errors="replace"))
+
+
+# ---------------------------------------------------------------------------
+# Readers
+# ---------------------------------------------------------------------------
+
+def printed(log, tag, count):
+    rows = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        words = line.split()
+        if words and words[0] == tag:
+            if len(words) != 2 + count:
+                raise ValueError(f"{log}: unreadable line {line.strip()!r}")
+            rows[words[1]] = [float(word) for word in words[2:]]
+    return rows
+
+
+def slicer_tables(log):
+    """Trip point of the trim and threshold DACs in mV per code, and the noise density."""
+    rows = printed(log, "khafe_slicer_op", 2)
+    expected = ["zero", "gain"] + [f"{name}_{way}_{bit}" for name in ("trim", "threshold")
+                                   for way in ("up", "down") for bit in range(5)]
+    missing = [label for label in expected if label not in rows]
+    if missing:
+        raise ValueError(f"{log}: {len(missing)} slicer operating points missing, first {missing[0]}")
+
+    def difference(label):
+        tp, tn = rows[label]
+        return tp - tn
+
+    # The pins' currents are negative when the slicer sinks them. Current into tp
+    # lowers what the pair draws from the pin and moves the trip point up.
+    zero = difference("zero")
+    gain = (difference("gain") - zero) / 2.0       # A per mV of input
+    if not gain < 0:
+        raise ValueError(f"{log}: the input pair shows no gain")
+    tables = {}
+    for name in ("trim", "threshold"):
+        up = np.array([difference(f"{name}_up_{bit}") - zero for bit in range(5)]) / -gain
+        down = np.array([difference(f"{name}_down_{bit}") - zero for bit in range(5)]) / -gain
+        codes = np.arange(64)
+        values = np.zeros(64)
+        for code in codes:
+            if code >= 32:
+                values[code] = sum(up[bit] for bit in range(5) if (code >> bit) & 1)
+            else:
+                values[code] = sum(down[bit] for bit in range(5) if not (code >> bit) & 1)
+        tables[name] = values
+    density = None
+    for line in Path(log).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "khafe_slicer_noise":
+            density = float(words[1])
+    if density is None or not density > 0:
+        raise ValueError(f"{log}: no slicer noise density")
+    return tables["trim"], tables["threshold"], density
+
+
+def noise_rms(data_file):
+    table = spice.read_wrdata(data_file, ["onoise_spectrum"])
+    f = table["frequency"]
+    density = table["onoise_spectrum"]
+    window = np.sinc(f * INTEGRATION) ** 2
+    return float(np.sqrt(np.trapezoid(density ** 2 * window, f)))
+
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+def spice_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def compression_factors(f, source_channel, line, delay_codes, pulses):
+    """Least-squares scale of each transient tap node pulse on its linear prediction."""
+    factors = np.ones((ac.TAPS, 32))
+    measured = {}
+    for dly, (t, nodes) in pulses.items():
+        index = list(delay_codes).index(dly)
+        for tap in range(ac.TAPS):
+            linear = channel.spectrum_to_pulse(f, source_channel * line[index, tap], t)
+            wave = nodes[tap]
+            measured.setdefault(tap, []).append((dly, float(np.dot(wave, linear)
+                                                            / np.dot(linear, linear))))
+    for tap, points in measured.items():
+        codes, values = zip(*sorted(points))
+        factors[tap] = np.interp(np.arange(32), codes, values)
+    return factors
+
+
+def read_pulse(data_file):
+    table = spice.read_wrdata(data_file, TRAN_VECTORS)
+    t = table["time"] - TRAN_START
+    base = t < -0.5 * UI
+    if not np.any(base):
+        raise ValueError(f"{data_file}: no samples before the symbol")
+
+    def diff(positive, negative):
+        wave = table[positive] - table[negative]
+        return wave - wave[base].mean()
+
+    nodes = [diff(f"v(xffe.tap{tap}p)", f"v(xffe.tap{tap}n)") for tap in range(ac.TAPS)]
+    return t, nodes, diff("v(sp)", "v(sn)")
+
+
+def build(header, netlist, folder, corner, vdd, delay_codes=range(32), tran_codes=TRAN_CODES,
+          phase_deck=PHASE_DECK, phase=True):
+    """Every table at one corner; prints what each took."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    delay_codes = np.array(sorted(delay_codes))
+    if REFERENCE_DELAY not in delay_codes or any(code not in delay_codes for code in tran_codes):
+        raise ValueError("the delay codes must hold the reference and transient codes")
+    figures = {}
+
+    def timed(name, work):
+        start = time.process_time()
+        before = spice_cpu()
+        result = work()
+        figures[f"cpu_s_{name}"] = time.process_time() - start + spice_cpu() - before
+        return result
+
+    def run_deck(name, text):
+        run = folder / name
+        spice.write_spiceinit(run, pdk)
+        deck = run / f"{name}.sp"
+        deck.write_text(text(run))
+        return spice.run(deck, run, timeout_s=1800)
+
+    # ngspice jobs
+    def channel_job():
+        return channel.run_channel(header, netlist, folder / "channel", vdd)
+
+    def ffe_job():
+        run_deck("ffe", lambda run: ffe_deck(header, netlist, run, vdd, delay_codes))
+        return folder / "ffe"
+
+    def pulse_job(dly):
+        run_deck(f"pulse{dly:02d}", lambda run: pulse_deck(header, netlist, vdd, dly,
+                                                           run / "pulse.txt"))
+        return read_pulse(folder / f"pulse{dly:02d}" / "pulse.txt")
+
+    def slicer_job():
+        return slicer_tables(run_deck("slicer", lambda run: slicer_deck(header, netlist, vdd)))
+
+    def noise_job():
+        run_deck("noise", lambda run: noise_deck(header, netlist, vdd, run / "noise.txt"))
+        return noise_rms(folder / "noise" / "noise.txt")
+
+    def phase_job():
+        run = folder / "phase"
+        spice.write_spiceinit(run, pdk)
+        return phase_tables(header, netlist, run, phase_deck)
+
+    # one ngspice run at a time, so each table's CPU time is its own
+    results = {}
+    jobs = [("channel", channel_job), ("ffe", ffe_job), ("slicer", slicer_job),
+            ("noise", noise_job)]
+    jobs += [(f"pulse{dly:02d}", lambda dly=dly: pulse_job(dly)) for dly in tran_codes]
+    if phase:
+        jobs.append(("phase", phase_job))
+    for name, job in jobs:
+        results[name] = timed(name, job)
+    figures["cpu_s_ngspice"] = sum(figures[f"cpu_s_{name}"] for name, _ in jobs)
+
+    # channel fit
+    f = channel.uniform_grid()
+    ch_f, ch_h = results["channel"]
+    fit = timed("channel_fit", lambda: channel.fit_channel(ch_f, ch_h))
+    t = np.arange(0, 4e-9, 0.5e-12)
+    error, _ = channel.pulse_error(fit, ch_f, ch_h, t)
+    figures["channel_fit_error_mv"] = 1e3 * error
+    figures["channel_delay_ps"] = 1e12 * fit.delay
+    h_fit = fit.response(f)
+    h_fit[0] = h_fit[0].real
+
+    # FFE tables onto the uniform grid
+    ffe = results["ffe"]
+    coarse = tap_grid()
+
+    def uniform(path, names):
+        f_read, columns = ac.read_table(path, names)
+        if len(f_read) != TAP_F_POINTS:
+            raise ValueError(f"{path}: {len(f_read)} points, expected {TAP_F_POINTS}")
+        return [to_uniform(coarse, columns[name], f) for name in names]
+
+    line = np.array([uniform(ffe / f"line_{dly:02d}.txt", [f"t{tap}" for tap in range(5)])
+                     for dly in delay_codes])
+    arrays = np.array([uniform(ffe / f"array_{tap}.txt", ["a"])[0] for tap in range(5)])
+    load_on = np.array([1.0 / uniform(ffe / f"load_{tap}.txt", ["z"])[0] for tap in range(5)])
+    load_off = 1.0 / uniform(ffe / "load_off.txt", ["z"])[0]
+    transadmittance = arrays * load_on
+
+    # large-signal scale from the transients
+    pulses = {dly: results[f"pulse{dly:02d}"][:2] for dly in tran_codes}
+    source_channel = channel.source_spectrum(f) * h_fit
+    compression = compression_factors(f, source_channel, line, delay_codes, pulses)
+
+    trim, threshold, density = results["slicer"]
+    phase_table = results.get("phase")
+    tables = Tables(corner=corner, vdd=vdd, f=f, channel=h_fit, delay_codes=delay_codes,
+                    line=line, transadmittance=transadmittance, load_off=load_off,
+                    load_on=load_on, compression=compression, phase=phase_table,
+                    trim_mv=trim, threshold_mv=threshold,
+                    noise_ffe_mv=1e3 * results["noise"],
+                    noise_slicer_mv=1e3 * density * np.sqrt(1 / (2 * INTEGRATION)))
+
+    # whole summing-node pulse against the transient at every code of it
+    worst = 0.0
+    for dly in tran_codes:
+        t_tran, _, summed = results[f"pulse{dly:02d}"]
+        model = tables.pulse(dly, [ac.TAP_FULL] * 5, t_tran)
+        worst = max(worst, float(np.max(np.abs(model - summed))))
+        figures[f"pulse_peak_mv_dly{dly}"] = 1e3 * float(np.max(np.abs(summed)))
+    figures["pulse_error_mv"] = 1e3 * worst
+    for tap in range(5):
+        figures[f"tap{tap}_gain_full"] = tables.tap_gain(tap)
+        figures[f"tap{tap}_compression"] = float(tables.compression[tap, REFERENCE_DELAY])
+    figures["trim_reach_mv"] = float(min(-trim[0], trim[63]))
+    figures["threshold_step_max_mv"] = float(np.max(np.diff(threshold)))
+    figures["noise_ffe_mv"] = tables.noise_ffe_mv
+    figures["noise_slicer_mv"] = tables.noise_slicer_mv
+    figures["cpu_minutes_tables"] = (figures["cpu_s_ngspice"] + figures["cpu_s_channel_fit"]) / 60
+    tables.figures = figures
+    return tables
+
+
+def leaf_cells():
+    """Every leaf subcircuit file; the two levels above are included by the decks."""
+    return [path for path in sorted((ROOT / "circuits").glob("khafe_*.sp"))
+            if path.stem not in ("khafe_ffe", "khafe_rx")]
+
+
+def main(argv=None):
+    from khafe import codes
+    parser = argparse.ArgumentParser(description="Khafe model tables at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--no-phase", action="store_true",
+                        help="leave the phase bench out (design runs only)")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.folder or ROOT / "build" / "model" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header, vdd = codes.corner_header(args.corner, folder)
+        netlist = folder / "netlist.spice"
+        netlist.write_text("".join(f".include {path}\n" for path in leaf_cells()))
+    tables = build(header, netlist, folder, args.corner, vdd, phase=not args.no_phase)
+    for name, value in tables.figures.items():
+        print(f"{name} = {value:.6g}")
+    tables.save(folder / "tables.npz")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

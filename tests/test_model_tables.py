@@ -1,0 +1,164 @@
+# ---------------------------------------------------------------------------
+# test_model_tables.py    phase, DAC and noise tables and the FFE transfer
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from khafe.model import tables
+from khafe.model.tables import UI
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ---------------------------------------------------------------------------
+# Phase tables
+# ---------------------------------------------------------------------------
+
+def test_phase_table_good():
+    table = tables.parse_phase_table((CASES / "model_phase_good.txt").read_text())
+    assert sorted(table) == ["data_even", "data_odd", "monitor"]
+    even = table["data_even"]
+    assert even.shape == (2, 64)
+    assert even[0, 0] == pytest.approx(243.0e-12)
+    assert even[0, 63] == pytest.approx((243.0 + 1.9 * 63) * 1e-12)
+    # select 1 at a code between the measured ones: one UI plus the measured 0.4 ps
+    assert even[1, 10] == pytest.approx(even[0, 10] + UI + 0.4e-12)
+    assert table["data_odd"][0, 0] - even[0, 0] == pytest.approx(62.5e-12)
+    assert table["monitor"][1, 32] == pytest.approx(371.5e-12)
+
+
+def test_phase_table_garbled_fails():
+    with pytest.raises(ValueError, match="unreadable"):
+        tables.parse_phase_table((CASES / "model_phase_garbled.txt").read_text())
+
+
+def test_phase_table_missing_line_fails():
+    with pytest.raises(ValueError, match="misses 1 lines"):
+        tables.parse_phase_table((CASES / "model_phase_missing.txt").read_text())
+
+
+def test_phase_table_duplicate_empty_and_wild_fail():
+    text = (CASES / "model_phase_good.txt").read_text()
+    wild = text.replace("khafe_phase_table data_even 0 40 319.000",
+                        "khafe_phase_table data_even 0 40 4.0E+13")
+    assert wild != text
+    with pytest.raises(ValueError, match="outside"):
+        tables.parse_phase_table(wild)
+    with pytest.raises(ValueError, match="twice"):
+        tables.parse_phase_table(text + "\nkhafe_phase_table monitor 0 5 260.0\n")
+    with pytest.raises(ValueError):
+        tables.parse_phase_table("")
+
+
+def test_phase_body_takes_the_corner():
+    deck = "\n".join(["Khafe phase bench", ".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm",
+                      ".param vdd=0.7 rscale=1 cscale=1 ffe_wire=1",
+                      ".include ../circuits/khafe_phase.sp", ".temp 25",
+                      ".param vcm=0.35 vsw=0.2", "Vdd vdd 0 {vdd}", ".end"])
+    body = tables.phase_body(deck, "/run/header.spice", "/run/netlist.spice").splitlines()
+    assert body[:3] == ["Khafe phase bench", ".include /run/header.spice",
+                        ".include /run/netlist.spice"]
+    assert ".param vcm=0.35 vsw=0.2" in body
+    assert not any("7nm_TT" in line or "khafe_phase.sp" in line or line.startswith(".temp")
+                   or "rscale" in line for line in body)
+
+
+# ---------------------------------------------------------------------------
+# DAC tables from the slicer's operating points
+# ---------------------------------------------------------------------------
+
+def slicer_log(path, gain_sign=1, drop=None, extra=""):
+    """Pins draw 44 uA; 2 mV of input moves 1 uA; DAC bit b gives 2^b uA (threshold 1.5x)."""
+    lines = ["khafe_slicer_op zero -44e-6 -44e-6",
+             f"khafe_slicer_op gain {-44.5e-6 if gain_sign > 0 else -43.5e-6} "
+             f"{-43.5e-6 if gain_sign > 0 else -44.5e-6}"]
+    for name, scale in (("trim", 1.0), ("threshold", 1.5)):
+        for bit in range(5):
+            current = scale * 1e-6 * 2 ** bit
+            lines.append(f"khafe_slicer_op {name}_up_{bit} {-44e-6 + current} -44e-6")
+            lines.append(f"khafe_slicer_op {name}_down_{bit} -44e-6 {-44e-6 + current}")
+    lines.append("khafe_slicer_noise 7.5e-09")
+    lines = [line for line in lines if drop is None or drop not in line]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_dac_tables_by_hand(tmp_path):
+    trim, threshold, density = tables.slicer_tables(slicer_log(tmp_path / "a.log"))
+    # 0.5 uA a mV of input, so bit b moves the trip point 2^(b+1) mV
+    assert trim[63] == pytest.approx(62.0)
+    assert trim[0] == pytest.approx(-62.0)
+    assert trim[32] == trim[31] == 0.0
+    assert trim[40] == pytest.approx(16.0)
+    assert trim[20] == pytest.approx(-22.0)
+    assert threshold[63] == pytest.approx(93.0)
+    assert np.all(np.diff(trim) >= 0)
+    assert density == pytest.approx(7.5e-9)
+
+
+def test_dac_tables_fail_on_bad_logs(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        tables.slicer_tables(slicer_log(tmp_path / "b.log", drop="trim_up_3"))
+    with pytest.raises(ValueError, match="no gain"):
+        tables.slicer_tables(slicer_log(tmp_path / "c.log", gain_sign=-1))
+    with pytest.raises(ValueError, match="unreadable"):
+        tables.slicer_tables(slicer_log(tmp_path / "d.log", extra="khafe_slicer_op zero 1\n"))
+    with pytest.raises(ValueError, match="noise"):
+        tables.slicer_tables(slicer_log(tmp_path / "e.log", drop="noise"))
+
+
+# ---------------------------------------------------------------------------
+# Noise in the slicer's window
+# ---------------------------------------------------------------------------
+
+def test_white_noise_in_the_window(tmp_path):
+    density = 5e-9
+    f = np.geomspace(tables.NOISE_START, tables.NOISE_STOP, 2001)
+    path = tmp_path / "noise.txt"
+    rows = "\n".join(f"{x:.9e} {density:.6e}" for x in f)
+    path.write_text(" frequency onoise_spectrum\n" + rows + "\n")
+    # the integral of sinc^2 (f T) over f > 0 is 1 / (2 T)
+    expected = density * np.sqrt(1 / (2 * tables.INTEGRATION))
+    assert tables.noise_rms(path) == pytest.approx(expected, rel=0.03)
+    path.write_text(" frequency onoise_spectrum\n1e9 nan\n2e9 1e-9\n")
+    with pytest.raises(ValueError):
+        tables.noise_rms(path)
+
+
+# ---------------------------------------------------------------------------
+# FFE transfer and the summing load
+# ---------------------------------------------------------------------------
+
+def test_uniform_grid_keeps_sign_and_delay():
+    coarse = tables.tap_grid()
+    f = np.linspace(0, 64e9, 1281)
+    delay = 120e-12
+    h = -0.6 * np.exp(-2j * np.pi * coarse * delay)
+    out = tables.to_uniform(coarse, h, f)
+    assert out[0].real == pytest.approx(-0.6)
+    inside = (f > 1e9) & (f < 39e9)
+    assert np.allclose(out[inside], -0.6 * np.exp(-2j * np.pi * f[inside] * delay), atol=1e-3)
+
+
+def test_summing_load_scales_the_gain():
+    reference = tables.reference_tables()
+    # every array at full code adds 0.1 to the summing admittance of 1
+    reference.load_on = 1.1 * np.ones_like(reference.load_on)
+    one = reference.summing_transfer(0, [0, 31, 0, 0, 0])[0]
+    three = reference.summing_transfer(0, [31, 31, -31, 0, 0])[0]
+    assert one.real == pytest.approx(1 / 1.1)
+    assert three.real == pytest.approx((1 + 1 - 1) / 1.3)
+    with pytest.raises(ValueError):
+        reference.summing_transfer(40, [0, 31, 0, 0, 0])
+
+
+def test_tables_round_trip(tmp_path):
+    reference = tables.reference_tables(noise_mv=1.25)
+    reference.save(tmp_path / "t.npz")
+    again = tables.Tables.load(tmp_path / "t.npz")
+    assert again.noise_mv == pytest.approx(1.25)
+    assert np.array_equal(again.phase["monitor"], reference.phase["monitor"])
+    assert np.array_equal(again.line, reference.line)
