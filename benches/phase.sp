@@ -1,392 +1,171 @@
-Khafe phase bench: clock receiver and both phase delays under the lane's clock loads
+Khafe phase bench: clock receiver into one phase delay, 64 codes
 * ---------------------------------------------------------------
-* phase.sp    phase tables, span, steps and supply sensitivity
+* phase.sp    phase delay span, steps and output skew
 * ---------------------------------------------------------------
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 ffe_wire=1
 .include ../circuits/khafe_clkrx.sp
 .include ../circuits/khafe_phase.sp
-.include ../circuits/khafe_rstsync.sp
 .include ../circuits/khafe_div2.sp
-.include ../circuits/khafe_slicer.sp
-.include ../circuits/khafe_dac.sp
-.include ../circuits/khafe_vth.sp
-.include ../circuits/khafe_sum.sp
-
-* ---------------------------------------------------------------
-* code schedule
-* ---------------------------------------------------------------
-* Slot j starts at tfirst + j*tslot, 20 ps before a rising edge of the
-* bench clock, so the code has settled when that edge enters the line.
-* A slot must hold one rising edge of each output phase from entry to
-* exit, so it is three periods long, four at the slow corner. Select 1
-* puts both edges half a period later, so it holds for two slots.
-*   slots 0-63   codes 0 to 63 in single steps, select 0
-*   slots 64-69  select 1 at codes 63, 32 and 0, read in 64, 66 and 68
-*   slot 70      code 32, supply reference
-*   slots 71-74  code 32, VDD 10 mV lower from slot 71, read in slot 74
-.param tfirst=1042.5p
-.param tslot={vdd < 0.68 ? 500p : 375p}
 .csparam vddc={vdd}
-.csparam tfirstc={tfirst}
-.csparam tslotc={tslot}
 
 * ---------------------------------------------------------------
 * supplies
 * ---------------------------------------------------------------
-Vdd      vdd    0     pwl(0 {vdd} {tfirst+71*tslot} {vdd} {tfirst+71*tslot+200p} {vdd-10m})
+Vdd      vdd    0     {vdd}
+Vrx      vrx    0     {vdd}
+Vph      vph    0     {vdd}
 
 * ---------------------------------------------------------------
 * 8 GHz clock, 50 ohm per side, 50 fF pads
 * ---------------------------------------------------------------
-* Each side starts at its mean level and opens with a falling half, so
-* the coupling capacitors start settled and rising edge n at the pins
-* makes rising edge n of ck. 18.75 ps ramps give 15 ps from 10 to 90 %.
+* Each side starts at mid-swing so the coupling capacitors begin at their
+* settled charge. 18.75 ps full ramps give 15 ps from 10 to 90 %.
 .param vcm=0.35 vsw=0.2
-Vsp      sp     0     pwl(0 {vcm} 9.375p {vcm-vsw} 53.125p {vcm-vsw} 71.875p {vcm+vsw}
-+                     115.625p {vcm+vsw} 134.375p {vcm-vsw}) r=9.375p
-Vsn      sn     0     pwl(0 {vcm} 9.375p {vcm+vsw} 53.125p {vcm+vsw} 71.875p {vcm-vsw}
+Vsp      sp     0     pwl(0 {vcm} 9.375p {vcm+vsw} 53.125p {vcm+vsw} 71.875p {vcm-vsw}
 +                     115.625p {vcm-vsw} 134.375p {vcm+vsw}) r=9.375p
+Vsn      sn     0     pwl(0 {vcm} 9.375p {vcm-vsw} 53.125p {vcm-vsw} 71.875p {vcm+vsw}
++                     115.625p {vcm+vsw} 134.375p {vcm-vsw}) r=9.375p
 Rsp      sp     ckp   50
 Rsn      sn     ckn   50
 Cpadp    ckp    0     50f
 Cpadn    ckn    0     50f
 
 * ---------------------------------------------------------------
-* codes
+* device under test
 * ---------------------------------------------------------------
-Vp0      p0     0     pwl(0 {0*vdd} {tfirst+1*tslot} {0*vdd} {tfirst+1*tslot+20p} {1*vdd}
-+ {tfirst+2*tslot} {1*vdd} {tfirst+2*tslot+20p} {0*vdd} {tfirst+3*tslot} {0*vdd}
-+ {tfirst+3*tslot+20p} {1*vdd} {tfirst+4*tslot} {1*vdd} {tfirst+4*tslot+20p} {0*vdd}
-+ {tfirst+5*tslot} {0*vdd} {tfirst+5*tslot+20p} {1*vdd} {tfirst+6*tslot} {1*vdd}
-+ {tfirst+6*tslot+20p} {0*vdd} {tfirst+7*tslot} {0*vdd} {tfirst+7*tslot+20p} {1*vdd}
-+ {tfirst+8*tslot} {1*vdd} {tfirst+8*tslot+20p} {0*vdd} {tfirst+9*tslot} {0*vdd}
-+ {tfirst+9*tslot+20p} {1*vdd} {tfirst+10*tslot} {1*vdd} {tfirst+10*tslot+20p} {0*vdd}
-+ {tfirst+11*tslot} {0*vdd} {tfirst+11*tslot+20p} {1*vdd} {tfirst+12*tslot} {1*vdd}
-+ {tfirst+12*tslot+20p} {0*vdd} {tfirst+13*tslot} {0*vdd} {tfirst+13*tslot+20p} {1*vdd}
-+ {tfirst+14*tslot} {1*vdd} {tfirst+14*tslot+20p} {0*vdd} {tfirst+15*tslot} {0*vdd}
-+ {tfirst+15*tslot+20p} {1*vdd} {tfirst+16*tslot} {1*vdd} {tfirst+16*tslot+20p} {0*vdd}
-+ {tfirst+17*tslot} {0*vdd} {tfirst+17*tslot+20p} {1*vdd} {tfirst+18*tslot} {1*vdd}
-+ {tfirst+18*tslot+20p} {0*vdd} {tfirst+19*tslot} {0*vdd} {tfirst+19*tslot+20p} {1*vdd}
-+ {tfirst+20*tslot} {1*vdd} {tfirst+20*tslot+20p} {0*vdd} {tfirst+21*tslot} {0*vdd}
-+ {tfirst+21*tslot+20p} {1*vdd} {tfirst+22*tslot} {1*vdd} {tfirst+22*tslot+20p} {0*vdd}
-+ {tfirst+23*tslot} {0*vdd} {tfirst+23*tslot+20p} {1*vdd} {tfirst+24*tslot} {1*vdd}
-+ {tfirst+24*tslot+20p} {0*vdd} {tfirst+25*tslot} {0*vdd} {tfirst+25*tslot+20p} {1*vdd}
-+ {tfirst+26*tslot} {1*vdd} {tfirst+26*tslot+20p} {0*vdd} {tfirst+27*tslot} {0*vdd}
-+ {tfirst+27*tslot+20p} {1*vdd} {tfirst+28*tslot} {1*vdd} {tfirst+28*tslot+20p} {0*vdd}
-+ {tfirst+29*tslot} {0*vdd} {tfirst+29*tslot+20p} {1*vdd} {tfirst+30*tslot} {1*vdd}
-+ {tfirst+30*tslot+20p} {0*vdd} {tfirst+31*tslot} {0*vdd} {tfirst+31*tslot+20p} {1*vdd}
-+ {tfirst+32*tslot} {1*vdd} {tfirst+32*tslot+20p} {0*vdd} {tfirst+33*tslot} {0*vdd}
-+ {tfirst+33*tslot+20p} {1*vdd} {tfirst+34*tslot} {1*vdd} {tfirst+34*tslot+20p} {0*vdd}
-+ {tfirst+35*tslot} {0*vdd} {tfirst+35*tslot+20p} {1*vdd} {tfirst+36*tslot} {1*vdd}
-+ {tfirst+36*tslot+20p} {0*vdd} {tfirst+37*tslot} {0*vdd} {tfirst+37*tslot+20p} {1*vdd}
-+ {tfirst+38*tslot} {1*vdd} {tfirst+38*tslot+20p} {0*vdd} {tfirst+39*tslot} {0*vdd}
-+ {tfirst+39*tslot+20p} {1*vdd} {tfirst+40*tslot} {1*vdd} {tfirst+40*tslot+20p} {0*vdd}
-+ {tfirst+41*tslot} {0*vdd} {tfirst+41*tslot+20p} {1*vdd} {tfirst+42*tslot} {1*vdd}
-+ {tfirst+42*tslot+20p} {0*vdd} {tfirst+43*tslot} {0*vdd} {tfirst+43*tslot+20p} {1*vdd}
-+ {tfirst+44*tslot} {1*vdd} {tfirst+44*tslot+20p} {0*vdd} {tfirst+45*tslot} {0*vdd}
-+ {tfirst+45*tslot+20p} {1*vdd} {tfirst+46*tslot} {1*vdd} {tfirst+46*tslot+20p} {0*vdd}
-+ {tfirst+47*tslot} {0*vdd} {tfirst+47*tslot+20p} {1*vdd} {tfirst+48*tslot} {1*vdd}
-+ {tfirst+48*tslot+20p} {0*vdd} {tfirst+49*tslot} {0*vdd} {tfirst+49*tslot+20p} {1*vdd}
-+ {tfirst+50*tslot} {1*vdd} {tfirst+50*tslot+20p} {0*vdd} {tfirst+51*tslot} {0*vdd}
-+ {tfirst+51*tslot+20p} {1*vdd} {tfirst+52*tslot} {1*vdd} {tfirst+52*tslot+20p} {0*vdd}
-+ {tfirst+53*tslot} {0*vdd} {tfirst+53*tslot+20p} {1*vdd} {tfirst+54*tslot} {1*vdd}
-+ {tfirst+54*tslot+20p} {0*vdd} {tfirst+55*tslot} {0*vdd} {tfirst+55*tslot+20p} {1*vdd}
-+ {tfirst+56*tslot} {1*vdd} {tfirst+56*tslot+20p} {0*vdd} {tfirst+57*tslot} {0*vdd}
-+ {tfirst+57*tslot+20p} {1*vdd} {tfirst+58*tslot} {1*vdd} {tfirst+58*tslot+20p} {0*vdd}
-+ {tfirst+59*tslot} {0*vdd} {tfirst+59*tslot+20p} {1*vdd} {tfirst+60*tslot} {1*vdd}
-+ {tfirst+60*tslot+20p} {0*vdd} {tfirst+61*tslot} {0*vdd} {tfirst+61*tslot+20p} {1*vdd}
-+ {tfirst+62*tslot} {1*vdd} {tfirst+62*tslot+20p} {0*vdd} {tfirst+63*tslot} {0*vdd}
-+ {tfirst+63*tslot+20p} {1*vdd} {tfirst+66*tslot} {1*vdd} {tfirst+66*tslot+20p} {0*vdd})
-Vp1      p1     0     pwl(0 {0*vdd} {tfirst+2*tslot} {0*vdd} {tfirst+2*tslot+20p} {1*vdd}
-+ {tfirst+4*tslot} {1*vdd} {tfirst+4*tslot+20p} {0*vdd} {tfirst+6*tslot} {0*vdd}
-+ {tfirst+6*tslot+20p} {1*vdd} {tfirst+8*tslot} {1*vdd} {tfirst+8*tslot+20p} {0*vdd}
-+ {tfirst+10*tslot} {0*vdd} {tfirst+10*tslot+20p} {1*vdd} {tfirst+12*tslot} {1*vdd}
-+ {tfirst+12*tslot+20p} {0*vdd} {tfirst+14*tslot} {0*vdd} {tfirst+14*tslot+20p} {1*vdd}
-+ {tfirst+16*tslot} {1*vdd} {tfirst+16*tslot+20p} {0*vdd} {tfirst+18*tslot} {0*vdd}
-+ {tfirst+18*tslot+20p} {1*vdd} {tfirst+20*tslot} {1*vdd} {tfirst+20*tslot+20p} {0*vdd}
-+ {tfirst+22*tslot} {0*vdd} {tfirst+22*tslot+20p} {1*vdd} {tfirst+24*tslot} {1*vdd}
-+ {tfirst+24*tslot+20p} {0*vdd} {tfirst+26*tslot} {0*vdd} {tfirst+26*tslot+20p} {1*vdd}
-+ {tfirst+28*tslot} {1*vdd} {tfirst+28*tslot+20p} {0*vdd} {tfirst+30*tslot} {0*vdd}
-+ {tfirst+30*tslot+20p} {1*vdd} {tfirst+32*tslot} {1*vdd} {tfirst+32*tslot+20p} {0*vdd}
-+ {tfirst+34*tslot} {0*vdd} {tfirst+34*tslot+20p} {1*vdd} {tfirst+36*tslot} {1*vdd}
-+ {tfirst+36*tslot+20p} {0*vdd} {tfirst+38*tslot} {0*vdd} {tfirst+38*tslot+20p} {1*vdd}
-+ {tfirst+40*tslot} {1*vdd} {tfirst+40*tslot+20p} {0*vdd} {tfirst+42*tslot} {0*vdd}
-+ {tfirst+42*tslot+20p} {1*vdd} {tfirst+44*tslot} {1*vdd} {tfirst+44*tslot+20p} {0*vdd}
-+ {tfirst+46*tslot} {0*vdd} {tfirst+46*tslot+20p} {1*vdd} {tfirst+48*tslot} {1*vdd}
-+ {tfirst+48*tslot+20p} {0*vdd} {tfirst+50*tslot} {0*vdd} {tfirst+50*tslot+20p} {1*vdd}
-+ {tfirst+52*tslot} {1*vdd} {tfirst+52*tslot+20p} {0*vdd} {tfirst+54*tslot} {0*vdd}
-+ {tfirst+54*tslot+20p} {1*vdd} {tfirst+56*tslot} {1*vdd} {tfirst+56*tslot+20p} {0*vdd}
-+ {tfirst+58*tslot} {0*vdd} {tfirst+58*tslot+20p} {1*vdd} {tfirst+60*tslot} {1*vdd}
-+ {tfirst+60*tslot+20p} {0*vdd} {tfirst+62*tslot} {0*vdd} {tfirst+62*tslot+20p} {1*vdd}
-+ {tfirst+66*tslot} {1*vdd} {tfirst+66*tslot+20p} {0*vdd})
-Vp2      p2     0     pwl(0 {0*vdd} {tfirst+4*tslot} {0*vdd} {tfirst+4*tslot+20p} {1*vdd}
-+ {tfirst+8*tslot} {1*vdd} {tfirst+8*tslot+20p} {0*vdd} {tfirst+12*tslot} {0*vdd}
-+ {tfirst+12*tslot+20p} {1*vdd} {tfirst+16*tslot} {1*vdd} {tfirst+16*tslot+20p} {0*vdd}
-+ {tfirst+20*tslot} {0*vdd} {tfirst+20*tslot+20p} {1*vdd} {tfirst+24*tslot} {1*vdd}
-+ {tfirst+24*tslot+20p} {0*vdd} {tfirst+28*tslot} {0*vdd} {tfirst+28*tslot+20p} {1*vdd}
-+ {tfirst+32*tslot} {1*vdd} {tfirst+32*tslot+20p} {0*vdd} {tfirst+36*tslot} {0*vdd}
-+ {tfirst+36*tslot+20p} {1*vdd} {tfirst+40*tslot} {1*vdd} {tfirst+40*tslot+20p} {0*vdd}
-+ {tfirst+44*tslot} {0*vdd} {tfirst+44*tslot+20p} {1*vdd} {tfirst+48*tslot} {1*vdd}
-+ {tfirst+48*tslot+20p} {0*vdd} {tfirst+52*tslot} {0*vdd} {tfirst+52*tslot+20p} {1*vdd}
-+ {tfirst+56*tslot} {1*vdd} {tfirst+56*tslot+20p} {0*vdd} {tfirst+60*tslot} {0*vdd}
-+ {tfirst+60*tslot+20p} {1*vdd} {tfirst+66*tslot} {1*vdd} {tfirst+66*tslot+20p} {0*vdd})
-Vp3      p3     0     pwl(0 {0*vdd} {tfirst+8*tslot} {0*vdd} {tfirst+8*tslot+20p} {1*vdd}
-+ {tfirst+16*tslot} {1*vdd} {tfirst+16*tslot+20p} {0*vdd} {tfirst+24*tslot} {0*vdd}
-+ {tfirst+24*tslot+20p} {1*vdd} {tfirst+32*tslot} {1*vdd} {tfirst+32*tslot+20p} {0*vdd}
-+ {tfirst+40*tslot} {0*vdd} {tfirst+40*tslot+20p} {1*vdd} {tfirst+48*tslot} {1*vdd}
-+ {tfirst+48*tslot+20p} {0*vdd} {tfirst+56*tslot} {0*vdd} {tfirst+56*tslot+20p} {1*vdd}
-+ {tfirst+66*tslot} {1*vdd} {tfirst+66*tslot+20p} {0*vdd})
-Vp4      p4     0     pwl(0 {0*vdd} {tfirst+16*tslot} {0*vdd} {tfirst+16*tslot+20p} {1*vdd}
-+ {tfirst+32*tslot} {1*vdd} {tfirst+32*tslot+20p} {0*vdd} {tfirst+48*tslot} {0*vdd}
-+ {tfirst+48*tslot+20p} {1*vdd} {tfirst+66*tslot} {1*vdd} {tfirst+66*tslot+20p} {0*vdd})
-Vp5      p5     0     pwl(0 {0*vdd} {tfirst+32*tslot} {0*vdd} {tfirst+32*tslot+20p} {1*vdd}
-+ {tfirst+68*tslot} {1*vdd} {tfirst+68*tslot+20p} {0*vdd} {tfirst+70*tslot} {0*vdd}
-+ {tfirst+70*tslot+20p} {1*vdd})
-Vsel     sel    0     pwl(0 {0*vdd} {tfirst+64*tslot} {0*vdd} {tfirst+64*tslot+20p} {1*vdd}
-+ {tfirst+70*tslot} {1*vdd} {tfirst+70*tslot+20p} {0*vdd})
-Vrst     rst    0     pwl(0 {vdd} 300p {vdd} 320p 0)
-* trims and threshold at zero (code 32)
-Vhi      hi     0     {vdd}
-Vlo      lo     0     0
+Xrx      ckp ckn ck vrx 0                            khafe_clkrx
+Xph      ck p0 p1 p2 p3 p4 p5 ckd ckdb vph 0         khafe_phase
+* second phase delay input, as in the receive slice
+Nnl0     ckl    ck    0     0     nmos_lvt nfin=1 l=20n
+Npl0     ckl    ck    vdd   vdd   pmos_lvt nfin=1 l=20n
 
 * ---------------------------------------------------------------
-* clock path as in the receive slice
+* loads: slicer clock inputs and the first divider
 * ---------------------------------------------------------------
-Xckrx    ckp ckn ck vdd 0                                khafe_clkrx
-Xpdata   ck p0 p1 p2 p3 p4 p5 sel ckd ckdb vdd 0         khafe_phase
-Xpmon    ck p0 p1 p2 p3 p4 p5 sel ckm ckmb vdd 0         khafe_phase
-Xrsync   rst ckd ckdb rsync vdd 0                        khafe_rstsync
-Xdiv4    ckd  rsync ck4  ck4b  vdd 0                     khafe_div2
-Xdiv2    ck4  rsync clk2g ck2b vdd 0                     khafe_div2
-Xmdiv4   ckm  rsync ckm4 ckm4b vdd 0                     khafe_div2
-Xmdiv2   ckm4 rsync ckm2 ckm2b vdd 0                     khafe_div2
-Xdiv4x   ckdb rsync ckx4 ckx4b vdd 0                     khafe_div2
-Xmdiv4x  ckmb rsync cmx4 cmx4b vdd 0                     khafe_div2
+Nnse     xe     ckd   0     0     nmos_lvt nfin=8 l=20n
+Npse     xe     ckd   vdd   vdd   pmos_lvt nfin=8 l=20n
+Nnso     xo     ckdb  0     0     nmos_lvt nfin=8 l=20n
+Npso     xo     ckdb  vdd   vdd   pmos_lvt nfin=8 l=20n
+Vrst     rst    0     0
+Xdv      ckd rst q4 q4b vdd 0                        khafe_div2
 
 * ---------------------------------------------------------------
-* slicers with their DACs on a biased summing node
+* code bits
 * ---------------------------------------------------------------
-Xsum     xp xn vdd 0                                     khafe_sum
-Vxp      sxp    0     {vdd/2+50m}
-Vxn      sxn    0     {vdd/2-50m}
-Rxp      sxp    xp    2k
-Rxn      sxn    xn    2k
-Xseven   xp xn ckd  tpe tne qe qeb vdd 0                 khafe_slicer
-Xsodd    xp xn ckdb tpo tno qo qob vdd 0                 khafe_slicer
-Xsmon    xp xn ckm  tpm tnm qm qmb vdd 0                 khafe_slicer
-Xteven   ckd  lo lo lo lo lo hi tpe tne vdd 0            khafe_dac
-Xtodd    ckdb lo lo lo lo lo hi tpo tno vdd 0            khafe_dac
-Xtmon    ckm  lo lo lo lo lo hi tpm tnm vdd 0            khafe_dac
-Xvth     ckm  lo lo lo lo lo hi tpm tnm vdd 0            khafe_vth
+Vp0      p0     0     0
+Vp1      p1     0     0
+Vp2      p2     0     0
+Vp3      p3     0     0
+Vp4      p4     0     0
+Vp5      p5     0     0
+
+* The receiver output is held low while the operating point is found,
+* so the first clock edge is a clean rising edge through the delay line.
+.ic v(ck)=0
+.tran 1p 1.3n 0 1p
 
 .control
 set noaskquit
 let vd = vddc
-let hv = vd/2
-let t1 = tfirstc
-let ts = tslotc
-let nslot = 75
-let tend = t1 + nslot*ts
-tran 1p $&tend 0 1p
-let vpin = v(ckp) - v(ckn)
-
-* ---------------------------------------------------------------
-* instants of each slot
-* ---------------------------------------------------------------
-* Code 0 has been held since the start, so its edges are found by count:
-* rising edge n at the pins is followed by rising edge n of ckd and ckm,
-* and by the next rising edge of ckdb.
-* Every later slot looks for the edge near the last instant, which
-* catches a lost or merged edge as a jump of a period.
-let even = vector(75)
-let odd = vector(75)
-let mon = vector(75)
-let dutyrx = vector(75)
-let dutyd = vector(75)
-let errors = 0
-meas tran tpin when vpin=0 rise=9
-meas tran tev when v(ckd)=$&hv rise=9
-let tsearch = tev + 20e-12
-meas tran tod when v(ckdb)=$&hv rise=1 td=$&tsearch
-meas tran tmo when v(ckm)=$&hv rise=9
-let even[0] = tev - tpin
-let odd[0] = tod - tpin
-let mon[0] = tmo - tpin
-let j = 0
-while j < nslot
-  let second = 0
-  if j eq 65
-    let second = 1
-  end
-  if j eq 67
-    let second = 1
-  end
-  if j eq 69
-    let second = 1
-  end
-  if second eq 1
-    let even[j] = even[j-1]
-    let odd[j] = odd[j-1]
-    let mon[j] = mon[j-1]
-    let dutyrx[j] = dutyrx[j-1]
-    let dutyd[j] = dutyd[j-1]
-  else
-    let tslot0 = t1 + j*ts
-    meas tran tpin when vpin=0 rise=1 td=$&tslot0
-    if j > 0
-      let guess = even[j-1]
-      let guessodd = odd[j-1]
-      let guessmon = mon[j-1]
-      if j eq 64
-        let guess = even[63] + 62.5e-12
-        let guessodd = odd[63] + 62.5e-12
-        let guessmon = mon[63] + 62.5e-12
-      end
-      if j eq 66
-        let guess = even[32] + 62.5e-12
-        let guessodd = odd[32] + 62.5e-12
-        let guessmon = mon[32] + 62.5e-12
-      end
-      if j eq 68
-        let guess = even[0] + 62.5e-12
-        let guessodd = odd[0] + 62.5e-12
-        let guessmon = mon[0] + 62.5e-12
-      end
-      if j eq 70
-        let guess = even[32]
-        let guessodd = odd[32]
-        let guessmon = mon[32]
-      end
-      let tsearch = tpin + guess - 40e-12
-      meas tran tev when v(ckd)=$&hv rise=1 td=$&tsearch
-      let tsearch = tpin + guessodd - 40e-12
-      meas tran tod when v(ckdb)=$&hv rise=1 td=$&tsearch
-      let tsearch = tpin + guessmon - 40e-12
-      meas tran tmo when v(ckm)=$&hv rise=1 td=$&tsearch
-      let even[j] = tev - tpin
-      let odd[j] = tod - tpin
-      let mon[j] = tmo - tpin
-      if abs(even[j] - guess) > 20e-12
-        let errors = errors + 1
-      end
-      if abs(odd[j] - guessodd) > 20e-12
-        let errors = errors + 1
-      end
-      if abs(mon[j] - guessmon) > 20e-12
-        let errors = errors + 1
-      end
+let half = vd/2
+let ncode = 64
+let delay = vector(64)
+let skew = vector(64)
+let oddoff = vector(64)
+let iph = vector(64)
+let code = 0
+while code < ncode
+  let b = code
+  let k = 0
+  while k < 6
+    let bit = b - 2*floor(b/2)
+    let b = floor(b/2)
+    let lv = bit*vd
+    if k = 0
+      alter vp0 dc = lv
     end
-    * both phases must leave the line before the next code step
-    let tlast = tpin + odd[j]
-    if tpin + mon[j] + 62.5e-12 > tlast
-      let tlast = tpin + mon[j] + 62.5e-12
+    if k = 1
+      alter vp1 dc = lv
     end
-    let tnext = t1 + (j+1)*ts
-    if j > 63
-      if j < 69
-        let tnext = t1 + (j+2)*ts
-      end
+    if k = 2
+      alter vp2 dc = lv
     end
-    if tlast > tnext
-      let errors = errors + 1
+    if k = 3
+      alter vp3 dc = lv
     end
-    meas tran tcr when v(ck)=$&hv rise=1 td=$&tpin
-    meas tran tcf when v(ck)=$&hv fall=1 td=$&tcr
-    meas tran tdf when v(ckd)=$&hv fall=1 td=$&tev
-    let dutyrx[j] = abs((tcf - tcr)/125e-12 - 0.5)*100
-    let dutyd[j] = abs((tdf - tev)/125e-12 - 0.5)*100
+    if k = 4
+      alter vp4 dc = lv
+    end
+    if k = 5
+      alter vp5 dc = lv
+    end
+    let k = k + 1
   end
-  let j = j + 1
+  run
+  * The line is longer than a clock period, so the edge is followed in
+  * hops of two stages, each shorter than a period.
+  meas tran t0 when v(ck)=$&half rise=1 td=0.4n
+  let tnext = t0
+  let st = 1
+  while st < 33
+    meas tran th when v(xph.n$&st)=$&half rise=1 td=$&tnext
+    let tnext = th
+    let st = st + 2
+  end
+  meas tran tckd when v(ckd)=$&half rise=1 td=$&tnext
+  meas tran tbf  when v(ckdb)=$&half fall=1 td=$&tnext
+  meas tran tbr  when v(ckdb)=$&half rise=1 td=$&tckd
+  meas tran iavg avg i(vph) from=1.05n to=1.3n
+  let delay[code] = tckd - t0
+  let skew[code] = tbf - tckd
+  let oddoff[code] = tbr - tckd - 62.5e-12
+  let iph[code] = -iavg
+  let code = code + 1
 end
-
 * ---------------------------------------------------------------
-* phase tables for the model
-* ---------------------------------------------------------------
-let j = 0
-while j < 64
-  let xe = even[j]*1e12
-  let xo = odd[j]*1e12
-  let xm = mon[j]*1e12
-  echo "khafe_phase_table data_even 0 $&j $&xe"
-  echo "khafe_phase_table data_odd 0 $&j $&xo"
-  echo "khafe_phase_table monitor 0 $&j $&xm"
-  let j = j + 1
-end
-let j = 64
-while j < 69
-  let code = 63
-  if j eq 66
-    let code = 32
-  end
-  if j eq 68
-    let code = 0
-  end
-  let xe = even[j]*1e12
-  let xo = odd[j]*1e12
-  let xm = mon[j]*1e12
-  echo "khafe_phase_table data_even 1 $&code $&xe"
-  echo "khafe_phase_table data_odd 1 $&code $&xo"
-  echo "khafe_phase_table monitor 1 $&code $&xm"
-  let j = j + 2
-end
-
-* ---------------------------------------------------------------
-* monitor span and steps, select and even-odd spacing
+* span of the longest monotonic run and the largest step
 * ---------------------------------------------------------------
 let best = 0
 let start = 0
 let stepmax = 0
 let k = 1
-while k < 64
-  let d = mon[k] - mon[k-1]
+while k < ncode
+  let d = delay[k] - delay[k-1]
   if abs(d) > stepmax
     let stepmax = abs(d)
   end
   if d <= 0
     let start = k
   end
-  let runspan = mon[k] - mon[start]
+  let runspan = delay[k] - delay[start]
   if runspan > best
     let best = runspan
   end
   let k = k + 1
 end
-let eomax = 0
 let k = 0
-while k < 69
-  let eo = abs(odd[k] - even[k] - 62.5e-12)
-  if eo > eomax
-    let eomax = eo
-  end
+while k < ncode
+  let dk = delay[k]*1e12
+  let sk = skew[k]*1e12
+  let ok = oddoff[k]*1e12
+  echo "code $&k delay_ps $&dk skew_ps $&sk odd_offset_ps $&ok"
   let k = k + 1
 end
-let selmax = abs(even[64] - even[63] - 62.5e-12)
-if abs(even[66] - even[32] - 62.5e-12) > selmax
-  let selmax = abs(even[66] - even[32] - 62.5e-12)
-end
-if abs(even[68] - even[0] - 62.5e-12) > selmax
-  let selmax = abs(even[68] - even[0] - 62.5e-12)
-end
+let dmin = delay[0]*1e12
+let dmax = delay[ncode-1]*1e12
 let spanps = best*1e12
 let stepps = stepmax*1e12
-let insps = even[0]*1e12
-let supps = abs(even[74] - even[70])*1e12
-let eoui = eomax/62.5e-12
-let selps = selmax*1e12
-let dutymax = vecmax(dutyrx)
-let dutydmax = vecmax(dutyd)
-let dspan = (even[63] - even[0])*1e12
+let skmax = vecmax(abs(skew))*1e12
+let odmax = vecmax(abs(oddoff))*1e12
+let imin = vecmin(iph)*1e3
+let imax = vecmax(iph)*1e3
+echo "delay_code0_ps = $&dmin"
+echo "delay_code63_ps = $&dmax"
 echo "monotonic_span_ps = $&spanps"
 echo "step_max_ps = $&stepps"
-echo "insertion_delay_ps = $&insps"
-echo "data_span_ps = $&dspan"
-echo "supply_ps_per_10mv = $&supps"
-echo "duty_error_pct = $&dutymax"
-echo "ckd_duty_error_pct = $&dutydmax"
-echo "even_odd_ui = $&eoui"
-echo "select_error_ps = $&selps"
-echo "edge_errors = $&errors"
-shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().split(); s = s if 'ngspice' in s[1] else open('/proc/%s/stat' % s[3]).read().split(); print('%s %s %.3f' % ('cpu_minutes', chr(61), (int(s[13]) + int(s[14])) / 6000))"
+echo "skew_max_ps = $&skmax"
+echo "odd_offset_max_ps = $&odmax"
+echo "phase_current_ma = $&imin to $&imax"
 .endc
 .end

@@ -8,17 +8,15 @@
 * ---------------------------------------------------------------
 * The feedback resistor holds each input at its own trip point, so the
 * output duty cycle follows the input crossing, not the pad common mode.
-* The bias loop is weak because the input edges are steep, so its RC is
-* kept at 0.25 ns: the duty error is under 1 % within 1 ns from any start.
-Ccp      ckp    gp     {50f*cscale}           $ still 100x the input gate
-Ccn      ckn    gn     {50f*cscale}
-Rfp      gp     o1p    {5k*rscale}            $ bias RC 0.25 ns
-Rfn      gn     o1n    {5k*rscale}
+Ccp      ckp    gp     {200f*cscale}          $ high-pass near 0.3 GHz
+Ccn      ckn    gn     {200f*cscale}
+Rfp      gp     o1p    {20k*rscale}           $ light load on the first stage
+Rfn      gn     o1n    {20k*rscale}
 * Fail-safe bias: with no clock toggling, every clock net would rest at the
 * trip point and leave the dividers and deserialisers metastable, so these
 * tilt the idle inputs by a few mV and park ck at a rail.
-Rsafep   gp     vss    {500k*rscale}          $ 100x the feedback R
-Rsafen   gn     vdd    {500k*rscale}
+Rsafep   gp     vss    {2meg*rscale}          $ 100x the feedback R
+Rsafen   gn     vdd    {2meg*rscale}
 Nn1p     o1p    gp     vss   vss   nmos_lvt nfin=4 l=20n   $ gain at 8 GHz, small input C
 Np1p     o1p    gp     vdd   vdd   pmos_lvt nfin=4 l=20n
 Nn1n     o1n    gn     vss   vss   nmos_lvt nfin=4 l=20n
