@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/khafe.toml
 CORNER  ?= tt
 
-.PHONY: setup test pytest signoff lane codes plots channel clean
+.PHONY: setup test pytest signoff lane logic codes plots channel clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -38,6 +38,9 @@ signoff:
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+logic:
+	$(MAKE) -f benches/logic/Makefile all
 
 codes: setup
 	$(PYTHON) -m khafe.codes --corner $(CORNER)

@@ -1,129 +1,211 @@
-khafe delay bench: group delay of one tap delay over the 32 codes
+khafe delay bench: loaded tap delays, 8 GHz droop and linearity over the 32 codes
 * ---------------------------------------------------------------
-* delay.sp    Tap delay group delay versus capacitor code
+* delay.sp    Tap delay, droop and linearity of the loaded FFE
 * ---------------------------------------------------------------
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 ffe_wire=1
+.include ../circuits/khafe_term.sp
+.include ../circuits/khafe_input.sp
+.include ../circuits/khafe_dcode.sp
 .include ../circuits/khafe_delay.sp
+.include ../circuits/khafe_coef.sp
+.include ../circuits/khafe_sum.sp
+.include ../circuits/khafe_slicer.sp
+.include ../circuits/khafe_ffe.sp
 
 * ---------------------------------------------------------------
-* supplies and code
+* supplies and codes
 * ---------------------------------------------------------------
-.param b0=0 b1=0 b2=0 b3=0 b4=0
 Vsup    vdd    0      {vdd}
-Vdut    vddd   0      {vdd}
-Vd0     d0     0      {b0*vdd}
-Vd1     d1     0      {b1*vdd}
-Vd2     d2     0      {b2*vdd}
-Vd3     d3     0      {b3*vdd}
-Vd4     d4     0      {b4*vdd}
+Vd0     dly0   0      0
+Vd1     dly1   0      0
+Vd2     dly2   0      0
+Vd3     dly3   0      0
+Vd4     dly4   0      0
+* every tap at full code, the heaviest array input load
+Vtap    full   0      {vdd}
 
 * ---------------------------------------------------------------
-* stimulus
+* source
 * ---------------------------------------------------------------
-* common mode from a self-biased replica inverter
-Nrn     vcm    vcm    0      0      nmos_lvt  nfin=4  l=20n
-Nrp     vcm    vcm    vdd    vdd    pmos_lvt  nfin=4  l=20n
-Cvcm    vcm    0      10p
-Vinp    srcp   vcm    dc 0 ac  0.5
-Vinn    srcn   vcm    dc 0 ac -0.5
+* 50 ohm per side around the termination's own common mode, so the
+* DC sweep and the .ac share one deck
+Vdiff   diff   0      dc 0 ac 1
+Esp     srcp   vcm    diff   0   0.5
+Esn     srcn   vcm    diff   0  -0.5
 Rsp     srcp   inp    50
 Rsn     srcn   inn    50
 
-* driver: unity-gain stage sized as the cell buffer
-Ndpn    ap     inp    0      0      nmos_lvt  nfin=13 l=20n
-Ndpp    ap     inp    vdd    vdd    pmos_lvt  nfin=13 l=20n
-Nlpn    ap     ap     0      0      nmos_lvt  nfin=12 l=20n
-Nlpp    ap     ap     vdd    vdd    pmos_lvt  nfin=12 l=20n
-Ndnn    an     inn    0      0      nmos_lvt  nfin=13 l=20n
-Ndnp    an     inn    vdd    vdd    pmos_lvt  nfin=13 l=20n
-Nlnn    an     an     0      0      nmos_lvt  nfin=12 l=20n
-Nlnp    an     an     vdd    vdd    pmos_lvt  nfin=12 l=20n
-Cwap    ap     0      {0.15f*cscale*ffe_wire}
-Cwan    an     0      {0.15f*cscale*ffe_wire}
+* ---------------------------------------------------------------
+* FFE as in the receive slice
+* ---------------------------------------------------------------
+Xterm   inp inn vcm vdd 0 khafe_term
+Xffe    inp inn sp sn dly0 dly1 dly2 dly3 dly4
++       full full full full full 0  full full full full full 0
++       full full full full full 0  full full full full full 0
++       full full full full full 0  vdd 0 khafe_ffe
+
+* three slicers with their clocks held in precharge
+Xs1     sp sn 0 tp1 tn1 q1 qb1 vdd 0 khafe_slicer
+Xs2     sp sn 0 tp2 tn2 q2 qb2 vdd 0 khafe_slicer
+Xs3     sp sn 0 tp3 tn3 q3 qb3 vdd 0 khafe_slicer
 
 * ---------------------------------------------------------------
-* device under test and next cell
+* analysis
 * ---------------------------------------------------------------
-Xdut    ap an yp yn d0 d1 d2 d3 d4 vddd 0 khafe_delay
-Xnext   yp yn zp zn d0 d1 d2 d3 d4 vdd  0 khafe_delay
-
-* ---------------------------------------------------------------
-* coefficient array gate loads
-* ---------------------------------------------------------------
-* 31 unit inverters of 2+2 fins a side, merged into one device,
-* driving a self-biased summing load of equal size
-.subckt coefload in out vdd vss
-Nn      out    in     vss    vss    nmos_lvt  nfin=62 l=20n
-Np      out    in     vdd    vdd    pmos_lvt  nfin=62 l=20n
-Nln     out    out    vss    vss    nmos_lvt  nfin=62 l=20n
-Nlp     out    out    vdd    vdd    pmos_lvt  nfin=62 l=20n
-.ends coefload
-Xcyp    yp     syp    vdd    0      coefload
-Xcyn    yn     syn    vdd    0      coefload
-Xczp    zp     szp    vdd    0      coefload
-Xczn    zn     szn    vdd    0      coefload
-
-* ---------------------------------------------------------------
-* code sweep
-* ---------------------------------------------------------------
+.options klu
 .control
 set noaskquit
+op
+let supply = v(vdd)
 setplot const
-let delays = vector(32)*0
+let vsupply = op1.supply
+destroy all
+let delays = vector(128)*0
+let droops = vector(128)*0
 let code = 0
 while code < 32
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
-  reset
-  * group delay from the phase slope around 1 GHz
-  ac lin 3 0.99g 1.01g
-  let tf = (v(yp)-v(yn))/(v(ap)-v(an))
-  let phase = cph(tf)
-  let const.delays[const.code] = -(phase[2]-phase[0])/(2*pi*0.02e9)*1e12
-  if const.code = 0
-    ac lin 1 1meg 1meg
-    let gain = mag((v(yp)-v(yn))/(v(ap)-v(an)))
-    echo dc_gain_code0 = $&gain
-  end
-  if const.code = 31
-    ac lin 1 1meg 1meg
-    let gain = mag((v(yp)-v(yn))/(v(ap)-v(an)))
-    echo dc_gain_code31 = $&gain
-  end
+  let level0 = vsupply*(code - 2*floor(code/2))
+  let level1 = vsupply*(floor(code/2) - 2*floor(code/4))
+  let level2 = vsupply*(floor(code/4) - 2*floor(code/8))
+  let level3 = vsupply*(floor(code/8) - 2*floor(code/16))
+  let level4 = vsupply*floor(code/16)
+  alter vd0 dc = $&level0
+  alter vd1 dc = $&level1
+  alter vd2 dc = $&level2
+  alter vd3 dc = $&level3
+  alter vd4 dc = $&level4
+
+  * one sweep gives 1 MHz, the phase slope across 0.981 to 1.021 GHz and
+  * 8.001 GHz, so that each code costs a single operating point
+  ac lin 401 1meg 8.001g
+  let h1 = (v(xffe.tap1p)-v(xffe.tap1n))/(v(xffe.tap0p)-v(xffe.tap0n))
+  let h2 = (v(xffe.tap2p)-v(xffe.tap2n))/(v(xffe.tap1p)-v(xffe.tap1n))
+  let h3 = (v(xffe.tap3p)-v(xffe.tap3n))/(v(xffe.tap2p)-v(xffe.tap2n))
+  let h4 = (v(xffe.tap4p)-v(xffe.tap4n))/(v(xffe.tap3p)-v(xffe.tap3n))
+  let p1 = cph(h1)
+  let p2 = cph(h2)
+  let p3 = cph(h3)
+  let p4 = cph(h4)
+  let const.droops[4*const.code]   = 20*log10(mag(h1[0])/mag(h1[400]))
+  let const.droops[4*const.code+1] = 20*log10(mag(h2[0])/mag(h2[400]))
+  let const.droops[4*const.code+2] = 20*log10(mag(h3[0])/mag(h3[400]))
+  let const.droops[4*const.code+3] = 20*log10(mag(h4[0])/mag(h4[400]))
+  let const.delays[4*const.code]   = -(p1[51]-p1[49])/(2*pi*0.04e9)*1e12
+  let const.delays[4*const.code+1] = -(p2[51]-p2[49])/(2*pi*0.04e9)*1e12
+  let const.delays[4*const.code+2] = -(p3[51]-p3[49])/(2*pi*0.04e9)*1e12
+  let const.delays[4*const.code+3] = -(p4[51]-p4[49])/(2*pi*0.04e9)*1e12
   destroy all
   setplot const
   let code = code + 1
 end
-op
-let idut = -i(vdut)*1e3
-echo supply_ma = $&idut
-echo vx_v = $&v(xdut.xp) vy_v = $&v(yp)
-destroy all
-setplot const
-let steps = vector(31)*0
+
+* ---------------------------------------------------------------
+* delay rows
+* ---------------------------------------------------------------
+* Each row takes the worst of the four cells: the longest shortest delay,
+* the shortest longest delay and the largest step between adjacent codes.
+let dmin = 0
+let dmax = 1e6
+let smax = 0
+let cell = 0
+while cell < 4
+  let shortest = delays[cell]
+  let longest = delays[cell]
+  let code = 1
+  while code < 32
+    let value = delays[4*code+cell]
+    let step = abs(value - delays[4*code-4+cell])
+    if step > smax
+      let smax = step
+    end
+    if value < shortest
+      let shortest = value
+    end
+    if value > longest
+      let longest = value
+    end
+    let code = code + 1
+  end
+  if shortest > dmin
+    let dmin = shortest
+  end
+  if longest < dmax
+    let dmax = longest
+  end
+  let cell = cell + 1
+end
+
+* first cell's table
 let code = 0
 while code < 32
-  let value = delays[code]
+  let value = delays[4*code]
   echo delay_code{$&code}_ps = $&value
-  if code > 0
-    let steps[code-1] = abs(delays[code]-delays[code-1])
-  end
   let code = code + 1
 end
-let dmin = vecmin(delays)
-let dmax = vecmax(delays)
-let smax = vecmax(steps)
+let droop = vecmax(droops)
+let droop_least = vecmin(droops)
 echo delay_min_ps = $&dmin
 echo delay_max_ps = $&dmax
 echo step_max_ps = $&smax
+echo droop_db = $&droop
+echo droop_min_db = $&droop_least
+
+* ---------------------------------------------------------------
+* linearity at +-0.4 V differential at the pads
+* ---------------------------------------------------------------
+* Delay code 16. Each stage's gain across the +-0.4 V points is held
+* against its slope at zero, and the worst loss of the input stage and
+* the four cells is the figure.
+alter vd0 dc = 0
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd3 dc = 0
+alter vd4 dc = $&vsupply
+dc vdiff -1.0 1.0 0.01
+let pad = v(inp)-v(inn)
+let n0 = v(xffe.tap0p)-v(xffe.tap0n)
+let n1 = v(xffe.tap1p)-v(xffe.tap1n)
+let n2 = v(xffe.tap2p)-v(xffe.tap2n)
+let n3 = v(xffe.tap3p)-v(xffe.tap3n)
+let n4 = v(xffe.tap4p)-v(xffe.tap4n)
+meas dc vhi when pad=0.4
+meas dc vlo when pad=-0.4
+let vzp = 0.01
+let vzm = -0.01
+let nodes = vector(24)*0
+let point = 0
+foreach node pad n0 n1 n2 n3 n4
+  meas dc at_hi find $node at=vhi
+  meas dc at_lo find $node at=vlo
+  meas dc at_zp find $node at=vzp
+  meas dc at_zm find $node at=vzm
+  let nodes[point]   = at_hi
+  let nodes[point+1] = at_lo
+  let nodes[point+2] = at_zp
+  let nodes[point+3] = at_zm
+  let point = point + 4
+end
+let loss = 0
+let stage = 0
+while stage < 5
+  let base = 4*stage
+  let large = (nodes[base+4]-nodes[base+5])/(nodes[base]-nodes[base+1])
+  let small = (nodes[base+6]-nodes[base+7])/(nodes[base+2]-nodes[base+3])
+  let stage_loss = 100*(1 - large/small)
+  echo gain_loss_stage{$&stage}_pct = $&stage_loss
+  if stage_loss > loss
+    let loss = stage_loss
+  end
+  let stage = stage + 1
+end
+echo gain_loss_pct = $&loss
+
+* supply current at code 16
+op
+let iffe = -i(vsup)*1e3
+echo ffe_supply_ma = $&iffe
+echo
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().split(); s = s if 'ngspice' in s[1] else open('/proc/%s/stat' % s[3]).read().split(); print('%s %s %.3f' % ('cpu_minutes', chr(61), (int(s[13]) + int(s[14])) / 6000))"
 .endc
 .end

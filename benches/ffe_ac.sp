@@ -8,6 +8,7 @@ Khafe FFE AC bench: per-tap gain and bandwidth from the pads
 .temp 25
 .include ../circuits/khafe_term.sp
 .include ../circuits/khafe_input.sp
+.include ../circuits/khafe_dcode.sp
 .include ../circuits/khafe_delay.sp
 .include ../circuits/khafe_coef.sp
 .include ../circuits/khafe_sum.sp
@@ -62,6 +63,9 @@ Xslicer1    sp    sn    clk   tp1   tn1   q1    qb1   vdd   0     khafe_slicer
 Xslicer2    sp    sn    clk   tp2   tn2   q2    qb2   vdd   0     khafe_slicer
 Xslicer3    sp    sn    clk   tp3   tn3   q3    qb3   vdd   0     khafe_slicer
 
+* test current into the summing node, off except for the pole
+Iinj        0     sp    dc 0  ac 0
+
 * ---------------------------------------------------------------
 * per-block supply currents
 * ---------------------------------------------------------------
@@ -70,6 +74,7 @@ Xslicer3    sp    sn    clk   tp3   tn3   q3    qb3   vdd   0     khafe_slicer
 Vsterm      vterm 0     {vdd}
 Vsinput     vinp  0     {vdd}
 Vsdelay     vdel  0     {vdd}
+Vsdcode     vdec  0     {vdd}
 Vscoef0     vco0  0     {vdd}
 Vscoef1     vco1  0     {vdd}
 Vscoef2     vco2  0     {vdd}
@@ -79,10 +84,12 @@ Vssum       vsum  0     {vdd}
 Vfull       full  0     {vdd}
 Xtermc      qadp  qadn  qcm   vterm 0     khafe_term
 Xinputc     qadp  qadn  q0p   q0n   vinp  0     khafe_input
-Xdelay1c    q0p   q0n   q1p   q1n   0 0 0 0 full  vdel 0  khafe_delay
-Xdelay2c    q1p   q1n   q2p   q2n   0 0 0 0 full  vdel 0  khafe_delay
-Xdelay3c    q2p   q2n   q3p   q3n   0 0 0 0 full  vdel 0  khafe_delay
-Xdelay4c    q3p   q3n   q4p   q4n   0 0 0 0 full  vdel 0  khafe_delay
+Xdcodec     0 0 0 0 full  k0b k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdec 0  khafe_dcode
+Xdelay1c    q0p   q0n   q1p   q1n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
+Xdelay2c    q1p   q1n   q2p   q2n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
+Xdelay3c    q2p   q2n   q3p   q3n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
+Xdelay4c    q3p   q3n   q4p   q4n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
+Xdummyc     q4p   q4n   q5p   q5n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
 Xcoef0c     q0p   q0n   qsp   qsn   full full full full full 0  vco0 0  khafe_coef unit=1
 Xcoef1c     q1p   q1n   qsp   qsn   full full full full full 0  vco1 0  khafe_coef unit=2
 Xcoef2c     q2p   q2n   qsp   qsn   full full full full full 0  vco2 0  khafe_coef unit=2
@@ -103,18 +110,20 @@ echo "bias with the main tap on; block currents from the copy at full code"
 print v(vcm) v(xffe.tap0p) v(xffe.tap1p) v(xffe.tap4p) v(sp) v(sn)
 let i_term  = -i(vsterm)*1e3
 let i_input = -i(vsinput)*1e3
-let i_delay = -i(vsdelay)*1e3/4
+let i_delay = -i(vsdelay)*1e3/5
+let i_dcode = -i(vsdcode)*1e3
 let i_coef0 = -i(vscoef0)*1e3
 let i_coef1 = -i(vscoef1)*1e3
 let i_coef2 = -i(vscoef2)*1e3
 let i_coef3 = -i(vscoef3)*1e3
 let i_coef4 = -i(vscoef4)*1e3
 let i_sum   = -i(vssum)*1e3
-let i_ffe   = i_input + 4*i_delay + i_coef0 + i_coef1 + i_coef2 + i_coef3 + i_coef4 + i_sum
+let i_ffe   = i_input + 5*i_delay + i_dcode + i_coef0 + i_coef1 + i_coef2 + i_coef3 + i_coef4 + i_sum
 echo "sp_cm_v = $&v(sp)"
 echo "term_ma = $&i_term"
 echo "input_ma = $&i_input"
 echo "delay_each_ma = $&i_delay"
+echo "dcode_ma = $&i_dcode"
 echo "coef0_full_ma = $&i_coef0"
 echo "coef1_full_ma = $&i_coef1"
 echo "coef2_full_ma = $&i_coef2"
@@ -165,6 +174,24 @@ foreach ni 0 1 2 3 4
   end
   echo "tap{$ni}_gain = $&g_lf   tap{$ni}_bw_ghz = $&bw_ghz   tap{$ni}_sign = $&sgn_lf"
 end
+
+* summing node pole, all taps at code 0
+alterparam ka=0
+alterparam kb=0
+alterparam ke=0
+alterparam kf=0
+alterparam kg=0
+alterparam sb=0
+reset
+alter vsrcp ac = 0
+alter vsrcn ac = 0
+alter iinj ac = 1
+ac lin 1 1g 1g
+let ysum = 1/v(sp)
+let gsum = real(ysum)
+let csum = imag(ysum)/(2*pi*1e9)
+let fsum = gsum/csum/(2*pi)/1e9
+echo "sum_pole_ghz = $&fsum"
 
 * main tap with its sign bit set
 alterparam ka=0

@@ -25,14 +25,14 @@ Nsgnb_p     sgnb  sgn   vdd   vdd   pmos_lvt  nfin=1         l=20n
 * ---------------------------------------------------------------
 * Transmission gates sit at mid-rail where both devices are weak, hence SLVT
 * and wide; they are sized with the array so the input pole scales with it.
-Ntsp_n      ap    sgnb  xp    vss   nmos_slvt nfin={6*unit}  l=20n       $ input pole above 25 GHz
-Ntsp_p      ap    sgn   xp    vdd   pmos_slvt nfin={6*unit}  l=20n       $ input pole above 25 GHz
-Ntsn_n      an    sgnb  xn    vss   nmos_slvt nfin={6*unit}  l=20n       $ input pole above 25 GHz
-Ntsn_p      an    sgn   xn    vdd   pmos_slvt nfin={6*unit}  l=20n       $ input pole above 25 GHz
-Ntxp_n      an    sgn   xp    vss   nmos_slvt nfin={6*unit}  l=20n       $ input pole above 25 GHz
-Ntxp_p      an    sgnb  xp    vdd   pmos_slvt nfin={6*unit}  l=20n       $ input pole above 25 GHz
-Ntxn_n      ap    sgn   xn    vss   nmos_slvt nfin={6*unit}  l=20n       $ input pole above 25 GHz
-Ntxn_p      ap    sgnb  xn    vdd   pmos_slvt nfin={6*unit}  l=20n       $ input pole above 25 GHz
+Ntsp_n      ap    sgnb  xp    vss   nmos_slvt nfin={10*unit} l=20n       $ input pole above 20 GHz at ss
+Ntsp_p      ap    sgn   xp    vdd   pmos_slvt nfin={10*unit} l=20n       $ input pole above 20 GHz at ss
+Ntsn_n      an    sgnb  xn    vss   nmos_slvt nfin={10*unit} l=20n       $ input pole above 20 GHz at ss
+Ntsn_p      an    sgn   xn    vdd   pmos_slvt nfin={10*unit} l=20n       $ input pole above 20 GHz at ss
+Ntxp_n      an    sgn   xp    vss   nmos_slvt nfin={10*unit} l=20n       $ input pole above 20 GHz at ss
+Ntxp_p      an    sgnb  xp    vdd   pmos_slvt nfin={10*unit} l=20n       $ input pole above 20 GHz at ss
+Ntxn_n      ap    sgn   xn    vss   nmos_slvt nfin={10*unit} l=20n       $ input pole above 20 GHz at ss
+Ntxn_p      ap    sgnb  xn    vdd   pmos_slvt nfin={10*unit} l=20n       $ input pole above 20 GHz at ss
 
 * ---------------------------------------------------------------
 * positive half units

@@ -7,13 +7,27 @@
 + vdd vss
 
 * ---------------------------------------------------------------
+* shared delay code
+* ---------------------------------------------------------------
+Xdcode      d0 d1 d2 d3 d4 d0b d1b
++           t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b  vdd vss  khafe_dcode
+
+* ---------------------------------------------------------------
 * input stage and delay line
 * ---------------------------------------------------------------
 Xinput      inp  inn  tap0p tap0n  vdd vss  khafe_input
-Xdelay1     tap0p tap0n tap1p tap1n d0 d1 d2 d3 d4 vdd vss  khafe_delay
-Xdelay2     tap1p tap1n tap2p tap2n d0 d1 d2 d3 d4 vdd vss  khafe_delay
-Xdelay3     tap2p tap2n tap3p tap3n d0 d1 d2 d3 d4 vdd vss  khafe_delay
-Xdelay4     tap3p tap3n tap4p tap4n d0 d1 d2 d3 d4 vdd vss  khafe_delay
+Xdelay1     tap0p tap0n tap1p tap1n d0 d0b d1 d1b
++           t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b  vdd vss  khafe_delay
+Xdelay2     tap1p tap1n tap2p tap2n d0 d0b d1 d1b
++           t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b  vdd vss  khafe_delay
+Xdelay3     tap2p tap2n tap3p tap3n d0 d0b d1 d1b
++           t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b  vdd vss  khafe_delay
+Xdelay4     tap3p tap3n tap4p tap4n d0 d0b d1 d1b
++           t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b  vdd vss  khafe_delay
+* Every tap node carries the Miller load of a following section, so the
+* last one gets a dummy cell whose output is left unused.
+Xdummy      tap4p tap4n endp endn d0 d0b d1 d1b
++           t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b  vdd vss  khafe_delay
 
 * ---------------------------------------------------------------
 * coefficients

@@ -10,14 +10,18 @@ Khafe 16 Gb/s NRZ receive slice
 -------------
 
 Khafe receives 16 Gb/s NRZ on the host-side electrical input of an optical-module retimer. The
-equaliser is an inverter-based analog receive FFE with five taps: a unity-gain input stage,
-four single-path Padé-inspired delays tuned by one shared 5-bit capacitor code, five
+equaliser is an inverter-based analog receive FFE with five taps: an inverting feedback input
+stage that scales the pad swing by about 0.53, four single-path Padé-inspired delays tuned by
+one shared 5-bit capacitor code and each buffered by a resistive-feedback inverter, five
 coefficient arrays of 5 bits plus sign and an inverter summing node. Two half-rate StrongARM
 slicers sample the FFE output on the two edges of the data clock, and a monitor slicer with its
 own phase delay and threshold DAC samples the even bits. CMOS 1:4 deserialisers give eight data
-lines and four monitor lines at 2 GHz. The design is on the ASAP7 predictive FinFET kit at
-0.7 V, and every block is a transistor-level ngspice subcircuit. All figures below are from
-schematic simulation. Nothing is drawn on ASAP7.
+lines and four monitor lines at 2 GHz. A SystemVerilog gearbox makes a 32-bit word at 500 MHz,
+and the training logic trims the slicers, aligns the phases, searches the delay code, adapts
+the taps by sign-sign LMS and scans the eye. A bit-by-bit Python model of the lane, with tables
+from ngspice, closes the logic's loops. The design is on the ASAP7 predictive FinFET kit at
+0.7 V, and every analog block is a transistor-level ngspice subcircuit. All figures below are
+from schematic simulation or from the model, as each says. Nothing is drawn on ASAP7.
 
 2 Operating conditions
 ----------------------
@@ -80,15 +84,18 @@ channel does not scale). The loss is plotted in ``doc/channel_loss.png``.
      - 21.39
      - 25.4
 
-The 8 GHz half-rate clock comes from two pulse sources through 50 Ω and 50 fF per side,
-400 mVpp per side, 15 ps edges, with its first rising edge at 20 ps. This phase is fixed and is
+The 8 GHz half-rate clock comes from two PWL sources through 50 Ω and 50 fF per side,
+400 mVpp per side, 15 ps edges. Both sides rest at their mean level until the first edge,
+which is centred on 20 ps, so the receiver's coupling capacitors start settled. This phase is fixed and is
 never aligned by hand. The data phase code moves the sampling instant instead.
 
 4 Blocks
 --------
 
 The table below lists the leaf blocks of ``khafe_rx`` with their supply current at tt, measured
-on each block's own bench.
+on each block's own bench. The whole FFE, arrays at full code and termination excluded, draws
+7.90 mA at tt, 6.08 mA at ss and 12.08 mA at ff (``benches/ffe_ac.sp`` run with ngspice at each
+corner).
 
 .. list-table::
    :header-rows: 1
@@ -98,24 +105,30 @@ on each block's own bench.
      - Current at tt
      - Bench
    * - khafe_term
-     - 50 Ω per side to a replica-biased VCM with 2 pF decoupling
+     - 52.63 Ω per side to a replica-biased VCM with 2 pF decoupling (50 Ω with the input
+       stage's 1 kΩ)
      - 0.30 mA
      - ``benches/ffe_ac.sp``
    * - khafe_input
-     - Unity-gain inverter stage, 60-fin Gm into a 56-fin self-biased load
-     - 1.16 mA
+     - Inverting feedback stage, 160 fins a side, 1 kΩ in and 620 Ω back (gain about 0.53)
+     - 1.61 mA
+     - ``benches/ffe_ac.sp``
+   * - khafe_dcode
+     - Shared thermometer decoder of the delay code, single-fin static logic
+     - 0.034 mA
      - ``benches/ffe_ac.sp``
    * - khafe_delay
-     - Buffer plus Padé section, 10.2 fF fixed and up to 44 fF switched feed-through
-     - 0.50 mA each
+     - Padé section (5-fin Gm, 7.7 fF fixed and switched feed-through) into an 80-fin
+       resistive-feedback buffer (2.4 kΩ in, 4.4 kΩ back); four cells and a dummy fifth
+     - 0.90 mA each
      - ``benches/delay.sp``
    * - khafe_coef
      - Binary unit inverters with enable switches, sign by transmission gates
-     - 0.44 mA (unit 2) and 0.22 mA (unit 1) at full code
+     - included in the FFE total
      - ``benches/ffe_ac.sp``
    * - khafe_sum
-     - Self-biased 60-fin summing load
-     - 0.62 mA
+     - Self-biased 16-fin summing load
+     - included in the FFE total
      - ``benches/ffe_ac.sp``
    * - khafe_slicer
      - NMOS-input StrongARM with an SR latch
@@ -153,8 +166,13 @@ on each block's own bench.
 5 Block results
 ---------------
 
-The block rows of the specification are given below with the run that made each figure. The
-delay and phase rows are judged by ``signoff run`` at every corner.
+The block rows of the specification, and the project's own rows for the delay cell, are given
+below with the run that made each figure. The delay bench instantiates ``khafe_ffe`` behind
+``khafe_term``, with the three slicers held in precharge and every tap at full code, and reads
+each of the four cells between its tap nodes over the 32 codes, by one ``.ac`` sweep a code
+and a DC sweep for the linearity. The delay and phase rows are judged by ``signoff run`` at
+every corner. The margins are thin on three rows: 1.8 ps on the shortest delay at ss, 2.7 ps on
+the longest delay at ff and 0.21 ps on the largest step at ss.
 
 .. list-table::
    :header-rows: 1
@@ -167,22 +185,34 @@ delay and phase rows are judged by ``signoff run`` at every corner.
      - Run
    * - Tap delay, shortest code
      - at most 55 ps
-     - 33.9 ps
-     - 52.9 ps
-     - 21.6 ps
-     - clean-clone ``signoff run`` of d6c41cb, bench ``delay``
+     - 36.62 ps
+     - 53.17 ps
+     - 25.63 ps
+     - bench ``delay``, RUNREF
    * - Tap delay, longest code
      - at least 70 ps
-     - 103.6 ps
-     - 129.0 ps
-     - 72.6 ps
-     - clean-clone ``signoff run`` of d6c41cb, bench ``delay``
+     - 108.84 ps
+     - 151.41 ps
+     - 72.68 ps
+     - as above
    * - Tap delay, largest step
      - at most 4.5 ps
-     - 3.87 ps
-     - 3.87 ps
-     - 3.18 ps
-     - clean-clone ``signoff run`` of d6c41cb, bench ``delay``
+     - 2.75 ps
+     - 4.29 ps
+     - 1.69 ps
+     - as above
+   * - Loaded cell, 8 GHz gain below its low-frequency gain, worst cell and code (project row)
+     - at most 1 dB
+     - 0.843 dB
+     - 0.618 dB
+     - 0.713 dB
+     - as above
+   * - Input stage or cell, gain loss at ±0.4 V at the pads (project row)
+     - at most 10 %
+     - 7.18 %
+     - 6.04 %
+     - 7.72 %
+     - as above
    * - Monitor phase, monotonic span
      - at least 62.5 ps
      - 115.3 ps

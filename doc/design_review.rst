@@ -163,3 +163,130 @@ The cases below held against the plan. The table gives the state of each in the 
      - The logic moves both phase codes one step at a time and decodes them without glitches.
      - Transistor run that steps the codes while the clock runs.
      - no
+
+4 Review of the first lane
+--------------------------
+
+The first lane (the whole slice on first-cut transistors, 304 bits at tt with no error) was
+read as a design review, and the revised plan was read once more (L10 to L14). The table below
+gives each finding with the fix that is in the design now and the run that covers it. The
+runs named are benches of ``signoff/khafe.toml`` unless another command is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 20 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+     - Run exists
+   * - L1
+     - critical
+     - Each Padé delay cell fell 4 to 15 dB at 8 GHz under its coefficient array, because the
+       array's input equalled the feed-through capacitance.
+     - Each cell is a Padé section into a resistive-feedback inverter buffer whose input
+       resistor loads the section, and whose low output impedance drives the next cell and the
+       array. A dummy fifth cell loads the last tap node.
+     - ``delay`` prints ``droop_db`` (row ``tap_delay_droop``) over every cell and code;
+       ``eye_height`` in ``lane``.
+     - yes
+   * - L2
+     - critical
+     - The main tap trained to +31 with no gain to spare, and the eye scaled with the
+       full-scale gain.
+     - The summing load went from 60 to 16 fins a side and the sign gates were widened. The
+       full-scale gain of the main tap is 1.06 at tt and 0.87 at ss (0.62 before). The logic
+       flags a main tap at full magnitude.
+     - ``model`` prints each tap's full-code gain and the trained codes; logic case
+       ``main_tap_full``.
+     - yes
+   * - L3
+     - serious
+     - The input stage and delay cells compressed on the unequalised swing.
+     - The input stage is an inverting feedback stage that scales the pad swing by about 0.53,
+       and each delay cell sets its gain by a resistor ratio.
+     - ``delay`` prints ``gain_loss_pct`` (row ``ffe_linearity``) from a DC sweep at ±0.4 V.
+     - yes
+   * - L4
+     - serious
+     - The lane's clock started at an extreme level, so the receiver's coupling took about 2 ns
+       to settle, the duty cycle was 56 % and the clock was lost at ss.
+     - Every bench clock starts at its mean level (``lane.py``). A receiver coupled by 50 fF
+       into 5 kΩ was built with the matched-line phase delay and is not in the design
+       (design failures, section 11).
+     - ``lane`` at ss; ``phase`` at every corner.
+     - yes
+   * - L5
+     - serious
+     - A 10 mV drop in VDD moved the data clock 6.4 ps at ss.
+     - Not fixed. The matched-line version cut the insertion delay to 237 ps at ss and still
+       moved 5.07 ps (design failures, section 11).
+     - A phase bench that prints the supply sensitivity.
+     - no
+   * - L6
+     - moderate
+     - The threshold DAC's largest step was 2.73 mV at tt.
+     - Not fixed yet. The model's DAC tables give 3.76 mV at tt.
+     - ``dac`` rows ``trim_range`` and ``threshold_step``.
+     - no
+   * - L7
+     - moderate
+     - ckd and ckdb saw unequal loads and the line amplified a small duty error.
+     - Not in the design yet: the matched-line version (two lines cross-coupled at every stage,
+       dummy dividers on ckdb and ckmb) gave 0.011 UI at tt and 0.025 UI at ss, but missed
+       other rows (design failures, section 11).
+     - ``lane`` prints the even and odd sampling instants.
+     - lane yes; fix no
+   * - L8
+     - serious
+     - The lane cost 48 CPU minutes a corner, and decoders were repeated in every cell.
+     - The delay code is decoded once (``khafe_dcode``, 52 devices in place of four decoders),
+       and the FFE has 128 fewer devices. The far-code monitor check is still in the lane,
+       because its clocking bench is not in the design.
+     - Every bench prints ``cpu_minutes``.
+     - yes, over the cap
+   * - L9
+     - moderate
+     - Block benches loaded their blocks more lightly than the lane.
+     - ``delay`` instantiates ``khafe_ffe`` behind ``khafe_term`` with the three slicers. The
+       phase bench still has the first cut's lighter load.
+     - ``delay`` and ``phase`` netlists.
+     - delay yes; phase no
+   * - L10
+     - serious
+     - Equal codes on the data and monitor lines are not equal phases.
+     - The logic centres the data phase on the data slicers' own eye by the PRBS checker, and
+       the monitor phase on its own eye.
+     - logic cases ``nominal`` and ``off_centre``; ``sampling_offset`` in ``lane``.
+     - yes
+   * - L11
+     - serious
+     - A 1.5 UI span at ff cannot keep steps under 4 ps at ss.
+     - Not in the design yet: the first line has no half-period select (design failures,
+       section 11).
+     - ``phase`` rows ``phase_span`` and ``phase_step``.
+     - phase rows yes; select no
+   * - L12
+     - serious
+     - A span shorter than one UI plus the eye leaves no whole eye at some bench phases.
+     - The select moves the instant by exactly 1 UI, so both selects see the same error-free
+       codes. The logic therefore joins an eye cut at both ends of the span through the number
+       of phase codes in one UI (register ``UI_CODES``), and sets the select where the joined
+       centre lies. The select is not yet in the circuits.
+     - logic case ``split_eye``; lane at two more bench clock phases.
+     - logic yes; lane no
+   * - L13
+     - serious
+     - The whole run would reach about 250 CPU minutes.
+     - Logic cases start from preloaded registers; bring-up is coarse then fine.
+     - README records each bench's CPU minutes.
+     - yes, over the budget
+   * - L14
+     - serious
+     - An FFE offset stayed on the monitor through the delay search and LMS.
+     - The monitor trim is centred by a threshold scan after phase alignment and after each
+       delay code's LMS.
+     - logic case ``ffe_offset``; lane with its mismatch draw.
+     - logic yes; lane no

@@ -50,8 +50,8 @@ receiver's 200 fF coupling capacitors and 20 kΩ feedback resistors took about 2
 and meanwhile the receiver's output pulses were as narrow as 18 to 33 ps. The line swallowed
 those pulses. In the review of the first lane (design review, case L4), the same line passed the
 clock at code 63 at ss once the bench clock started at its mean level. Every bench clock now
-starts at its mean level (``lane.py``, ``clock_pwl``), and the receiver's bias must settle
-within 1 ns.
+starts at its mean level (``lane.py``, ``clock_pwl``). A faster receiver (50 fF into 5 kΩ) was
+built with the phase delay of entry 11 and is not in the design yet.
 
 5 Sampling instants of the two slicers differ by 0.13 UI
 --------------------------------------------------------
@@ -63,8 +63,8 @@ part of it. The rest came from the clock receiver still settling from a bench cl
 at an extreme level (entry 4, design review case L4): ``ck`` was high for 76.5 ps at 1 ns and
 66.2 ps at 4 ns at tt. With a clean input clock the line still amplified a small duty error
 about 2.6 times at ss (case L7), because ``ckd`` drove a slicer and a divider and ``ckdb`` a
-slicer only. The bench clock now starts at its mean level, and both clock phases of each phase
-delay pass through matched paths with equal loads.
+slicer only. The bench clock now starts at its mean level. Matched paths with equal loads for both clock
+phases were built (entry 11) but are not in the design yet.
 
 6 Measurement faults found on the first lane runs
 -------------------------------------------------
@@ -76,3 +76,78 @@ alignment searched only non-negative bit lags, while the retimed monitor trails 
 word, so at some starts its best lag lies before the first sent bit. It reported a slip of one
 word with 69 of 152 bits wrong on a run whose monitor bits were all right. The search now
 starts 16 bits early and compares only whole words.
+
+7 Padé delay cell drooped under its real load
+---------------------------------------------
+
+With the next cell and its coefficient array as load, the first cell lost 4.1 to 14.6 dB at
+8 GHz through the four taps, and a buffer of equal ratio still left 2.1 to 3.8 dB. The output
+impedance of a β = 1 buffer cannot hold the feed-through ratio against the array's input. Each
+cell now drives a resistive-feedback inverter (80 fins, 2.4 kΩ in, 4.4 kΩ back), whose input
+resistor is the section's extra load, and whose low output impedance carries the next cell and
+the array. The worst loaded droop is 0.84 dB at tt, 0.62 dB at ss and 0.71 dB at ff.
+
+8 Gain set by fin ratios was not linear
+---------------------------------------
+
+Cells whose gain came from a 1.4 to 2.4 fin ratio lost 18 to 36 % of their gain at ±0.4 V at
+the pads, even with the swing attenuated, because inverter ratio gain holds only within about
+0.09 V of overdrive at mid-rail. The gain of each cell is now set by a resistor ratio around a
+feedback inverter, and the input stage scales the pad swing by about 0.53. The worst loss is
+7.7 % at ff.
+
+9 Last delay cell peaked
+------------------------
+
+Cell 4 rose 1.6 to 3.1 dB at 8 GHz because tap 3 carried a Padé section as load and tap 4 did
+not. A dummy fifth cell now loads tap 4 like the other tap nodes.
+
+10 Crossed input stage inverted every tap
+-----------------------------------------
+
+With the input stage's outputs crossed, every tap came out negative at sign 0, and the tap
+search centred on the wrong peak and showed a saturated pre-cursor, which led to a wider
+pre-cursor array. The input stage now inverts like the arrays, the pre-cursor array is back to
+one unit, and ``benches/ffe_ac.sp`` prints the main tap's sign.
+
+11 Matched-line phase delay not taken
+------------------------------------
+
+A phase delay of two matched lines was built for the review cases L5, L7, L11 and S1: a
+splitter into two identical lines for ck and its complement, cross-coupled at every stage,
+16 loaded stages of four 0.38 fF units, a half-period select at the line ends, dummy dividers
+on ckdb and ckmb, a reset retimed to the 8 GHz clock, and a receiver coupled by 50 fF into
+5 kΩ. Its bench, with the lane's clock loads, met the step, duty, even and odd spacing, select
+and lost-edge figures at tt, and a 330-bit lane at tt on it gave no error. It is not in the
+design, because it gave a monotonic span of 61.4 ps at ff (row ``phase_span``, at least
+62.5 ps) and a largest step of 4.38 ps at ss (row ``phase_step``, at most 4 ps), which the
+first line meets, and because the data clock still moved 5.07 ps for 10 mV of VDD at ss against
+a budget of 3 ps. The ss and ff spans differ by 2.48 times and the largest step at ss is 1.8
+times the mean step, so the unit size alone cannot meet both rows. The steps must be made more
+even before the span is widened. Its clocking bench found no operating point at ff, because
+the latches of the dividers and deserialisers have no unique DC state. On the way, three
+faults were found and mended in that line: 8 loaded stages of 8 units lost the clock at ss
+(about 20 ps of load delay a stage against a 62.5 ps half period), lines cross-coupled at only
+every second stage put ck0 and ck180 15 ps apart at ss, and a merged group of units that
+carried one unit's wire on its switched node made the code 31 to 32 carry step 11.6 ps at tt.
+The whole version is kept in the project's history, in the commit before the one that took it
+out.
+
+12 FFE noise over its budget
+----------------------------
+
+``.noise`` of the repaired FFE gives 6.4 mV rms at the slicer input at tt (5.9 at ss, 6.6 at
+ff) in a half-UI window, against the 1.5 mV budget. Most of it comes from the resistors of the
+delay cells' feedback buffers (4.4 kΩ and 2.4 kΩ). The timing margin at 1e-12 in the model
+includes this noise. Lower resistances at equal ratio, at more current, are the fix, and the
+budget is recorded as unmet in the datasheet.
+
+13 Block benches over their CPU caps
+------------------------------------
+
+The delay bench first cost 4.4 CPU minutes, because each of its 96 ``.ac`` runs solved the
+operating point again by gmin stepping. One sweep per code brings it to 1.0 to 1.2 minutes.
+The phase bench of the matched-line version (entry 11) stepped all 64 codes and the select in
+one transient at a 1 ps step under the lane's clock loads, and cost 28 to 33 CPU minutes a
+corner, and its clocking bench about 20, against a cap of 2. The lane costs about 45 CPU
+minutes a corner against a cap of 25, with the model and training not yet in it.

@@ -2,11 +2,11 @@
 # codes.py    picks the lane's static codes from transistor runs
 # ---------------------------------------------------------------------------
 #
-# Until the training logic exists, the lane runs on codes chosen here at
-# each corner: the delay code from the .ac delay table, the tap codes by
-# peak-distortion search over per-tap pulse responses, and the data phase
-# code from the clock path's phase table.  Nothing here is the logic's
-# training.
+# Until the lane trains in its own run on the model, it runs on codes chosen
+# here at each corner: the delay code and side taps by peak-distortion search
+# over per-tap pulse responses from short transients at three delay codes near
+# one UI, and the data phase code from the clock path's phase table. Nothing
+# here is the logic's training.
 
 import argparse
 import json
@@ -19,15 +19,15 @@ from pathlib import Path
 import numpy as np
 
 from khafe import prbs, spice, waves
-from khafe.lane import (CLK_COMMON, CLK_DELAY, CLK_SWING, TX_COMMON, TX_RISE, TX_SWING,
-                        UI, Codes, code_sources, loaded_ffe)
+from khafe.lane import (TX_COMMON, TX_RISE, TX_SWING, UI, Codes, clock_pwl, code_sources,
+                        loaded_ffe)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "khafe.limits.toml"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 TAP_FULL      = 31
-DELAY_CANDIDATES = (0, 2, 4, 6, 8, 11, 14)
+DELAY_TARGETS = (57.5e-12, 62.5e-12, 67.5e-12)
 PHASE_CODES   = (0, 16, 32, 48, 63)   # interpolated between; the phase steps are near even
 # At ss the phase delay, loaded as in the receive slice, loses the clock at the
 # top codes, so the table and the choice stop at code 48 there.
@@ -65,7 +65,7 @@ def cell_includes(names):
     return [f".include {ROOT / 'circuits' / (name + '.sp')}" for name in names]
 
 
-LEAVES = ["khafe_term", "khafe_input", "khafe_delay", "khafe_coef", "khafe_sum",
+LEAVES = ["khafe_term", "khafe_input", "khafe_dcode", "khafe_delay", "khafe_coef", "khafe_sum",
           "khafe_slicer", "khafe_dac", "khafe_vth", "khafe_phase", "khafe_clkrx",
           "khafe_div2", "khafe_deser", "khafe_retime"]
 
@@ -75,27 +75,26 @@ LEAVES = ["khafe_term", "khafe_input", "khafe_delay", "khafe_coef", "khafe_sum",
 # ---------------------------------------------------------------------------
 
 def delay_table(header, folder, vdd):
+    """Group delay at 1 GHz of the second delay cell, loaded as in the lane, at each code."""
     deck = folder / "delay.sp"
     lines = ["* khafe codes: delay table of one loaded tap delay",
-             f".include {header}", *cell_includes(LEAVES), "",
+             f".include {header}", *cell_includes(LEAVES),
+             f".include {ROOT / 'circuits' / 'khafe_ffe.sp'}", "",
              "Vdd vdd 0 {vdd}",
-             "Vss vss 0 0",
              "Vin in 0 dc 0 ac 1",
-             "Xterm inp inn vcm vdd vss khafe_term",
-             "Einp inp vcm in 0 0.5",
-             "Einn inn vcm in 0 -0.5",
-             "Xin inp inn ap an vdd vss khafe_input",
-             "Xdut ap an yp yn dly0 dly1 dly2 dly3 dly4 vdd vss khafe_delay",
-             "Xnext yp yn zp zn dly0 dly1 dly2 dly3 dly4 vdd vss khafe_delay",
-             "Xcoef yp yn sp sn vdd vdd vdd vdd vdd vss vdd vss khafe_coef",
-             "Xsum sp sn vdd vss khafe_sum",
-             *[f"Vdly{b} dly{b} 0 0" for b in range(5)],
-             ".options klu",
-             ".control"]
+             "Rsp in inx 50",
+             "Rsn 0 iny 50",
+             "Cacp inx inp 10n",
+             "Cacn iny inn 10n",
+             *loaded_ffe([f"dly{b}" for b in range(5)]),
+             *[f"Vdly{b} dly{b} 0 0" for b in range(5)]]
+    for tap in range(5):
+        lines += code_sources(f"t{tap}c", TAP_FULL, 5) + [f"Vt{tap}s t{tap}s 0 0"]
+    lines += [".options klu", ".control"]
     for code in range(32):
         lines += [f"alter vdly{b} dc = {vdd if (code >> b) & 1 else 0}" for b in range(5)]
         lines += ["ac lin 3 0.9e9 1.1e9",
-                  "let ph = cph((v(yp) - v(yn)) / (v(ap) - v(an)))",
+                  "let ph = cph((v(xffe.tap2p) - v(xffe.tap2n)) / (v(xffe.tap1p) - v(xffe.tap1n)))",
                   "let gd = -(ph[2] - ph[0]) / (2 * pi * 0.2e9)",
                   f"echo khafe_delay {code} $&gd"]
     lines += ["echo khafe_delay_table_done", ".endc", ".end"]
@@ -232,14 +231,12 @@ def phase_table(header, folder, vdd, codes=PHASE_CODES, top=63):
     """Mean sampling instant of the even and odd slicers, modulo one UI, at each given code."""
     deck = folder / "phase.sp"
     codes = [code for code in codes if code <= top]
-    ramp = TX_RISE / 0.8
+    clock_p, clock_n = clock_pwl(1.6e-9)
     lines = ["* khafe codes: data clock edge against phase code",
              f".include {header}", *cell_includes(LEAVES), "",
              "Vdd vdd 0 {vdd}",
-             f"Vckp ckps 0 PULSE({CLK_COMMON - CLK_SWING / 2} {CLK_COMMON + CLK_SWING / 2} "
-             f"{CLK_DELAY} {ramp} {ramp} {UI - ramp} {2 * UI})",
-             f"Vckn ckns 0 PULSE({CLK_COMMON + CLK_SWING / 2} {CLK_COMMON - CLK_SWING / 2} "
-             f"{CLK_DELAY} {ramp} {ramp} {UI - ramp} {2 * UI})",
+             f"Vckp ckps 0 PWL({clock_p})",
+             f"Vckn ckns 0 PWL({clock_n})",
              "Rckp ckps ckp 50", "Rckn ckns ckn 50", "Cckp ckp 0 50f", "Cckn ckn 0 50f",
              "Xckrx ckp ckn ck vdd 0 khafe_clkrx",
              "Xpd ck pd0 pd1 pd2 pd3 pd4 pd5 ckd ckdb vdd 0 khafe_phase",
@@ -310,7 +307,9 @@ def main(argv=None):
             phase_job = pool.submit(phase_table, header, folder, vdd,
                                     top=PHASE_TOP.get(args.corner, 63))
             best = None
-            for dly in DELAY_CANDIDATES:
+            candidates = sorted({int(np.argmin(np.abs(delays - target)))
+                                 for target in DELAY_TARGETS})
+            for dly in candidates:
                 responses = pulse_responses(header, folder / f"dly{dly}", dly)
                 taps, opening, centre = search_taps(responses)
                 print(f"delay code {dly} ({delays[dly] * 1e12:.1f} ps): taps {taps.tolist()}, "

@@ -37,12 +37,6 @@ MONITOR_FAR     = 63
 MONITOR_LATENCY = 1           # words by which a retimed monitor word trails its data word
 MAX_STEP     = 1e-12
 
-CODE_BITS = {
-    "dly": 5, "tap0": 5, "tap1": 5, "tap2": 5, "tap3": 5, "tap4": 5,
-    "trim_even": 6, "trim_odd": 6, "trim_mon": 6, "vth": 6,
-    "phase_data": 6, "phase_mon": 6,
-}
-
 
 @dataclass
 class Codes:
@@ -122,18 +116,27 @@ SAVED = (["v(xrx.sp)", "v(xrx.sn)", "v(xrx.ckd)", "v(xrx.ckdb)", "v(xrx.ckm)", "
          + [f"v(d{k})" for k in range(8)] + [f"v(m{k})" for k in range(4)])
 
 
+def clock_pwl(stop_time):
+    """Half-rate clock pair that rests at its mean level until its first edge.
+
+    A clock that starts at an extreme charges the receiver's coupling capacitors
+    away from their mean, and its duty cycle is wrong until they settle.
+    """
+    cycles = int(np.ceil((stop_time - CLK_DELAY) / (2 * UI))) + 1
+    toggles = np.tile([1, 0], cycles).astype(np.uint8)
+    low, high = CLK_COMMON - CLK_SWING / 2, CLK_COMMON + CLK_SWING / 2
+    positive = prbs.nrz_pwl(toggles, UI, TX_RISE, low, high, CLK_DELAY, CLK_COMMON)
+    negative = prbs.nrz_pwl(1 - toggles, UI, TX_RISE, low, high, CLK_DELAY, CLK_COMMON)
+    return prbs.pwl_text(positive), prbs.pwl_text(negative)
+
+
 def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_STEP):
     vdd_line = "Vddrx vddrx 0 {vdd}"
     pwl_p = prbs.pwl_text(prbs.nrz_pwl(bits, UI, TX_RISE, TX_COMMON - TX_SWING / 2,
                                        TX_COMMON + TX_SWING / 2, TX_START, TX_COMMON))
     pwl_n = prbs.pwl_text(prbs.nrz_pwl(1 - bits, UI, TX_RISE, TX_COMMON - TX_SWING / 2,
                                        TX_COMMON + TX_SWING / 2, TX_START, TX_COMMON))
-    ramp = TX_RISE / 0.8
-    half = UI                   # 8 GHz half-rate clock: half period = 1 UI
-    clock_p = (f"PULSE({CLK_COMMON - CLK_SWING / 2} {CLK_COMMON + CLK_SWING / 2} "
-               f"{CLK_DELAY} {ramp} {ramp} {half - ramp} {2 * half})")
-    clock_n = (f"PULSE({CLK_COMMON + CLK_SWING / 2} {CLK_COMMON - CLK_SWING / 2} "
-               f"{CLK_DELAY} {ramp} {ramp} {half - ramp} {2 * half})")
+    clock_p, clock_n = clock_pwl(stop_time)
     lines = [
         "* khafe lane: PRBS7 through transmitter pads, channel and receive slice",
         f".include {header}",
@@ -150,8 +153,8 @@ def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_
         "Xch chp chn inp inn 0 khafe_channel",
         "",
         "* half-rate clock, 50 ohm and pad per side",
-        f"Vckp ckps 0 {clock_p}",
-        f"Vckn ckns 0 {clock_n}",
+        f"Vckp ckps 0 PWL({clock_p})",
+        f"Vckn ckns 0 PWL({clock_n})",
         "Rckp ckps ckp 50",
         "Rckn ckns ckn 50",
         "Cckp ckp 0 50f",
@@ -254,6 +257,8 @@ def measure(data, bits, vdd, stop_time):
         offsets = [eye.offset_ui(x, opening.centre, UI) for x in rises]
         instants.append(rises[int(np.argmin(np.abs(np.array(offsets) - np.median(offsets))))])
     result.figures["sampling_offset_ui"] = eye.worst_offset_ui(instants, opening.centre, UI)
+    for name, instant in zip(("even", "odd"), instants):
+        result.figures[f"sampling_offset_{name}_ui"] = eye.offset_ui(instant, opening.centre, UI)
     result.centre = opening.centre
     result.instants = instants
 
@@ -384,7 +389,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Khafe whole-lane bench")
     parser.add_argument("--bits", type=int, default=330)
     parser.add_argument("--codes", default=None, help="codes file (default: codes/CORNER.json)")
-    parser.add_argument("--plot", default=None, help="write the eye at the slicer input to this PNG")
     parser.add_argument("--max-step", type=float, default=MAX_STEP,
                         help="transient step limit; design runs only, sign-off keeps the default")
     args = parser.parse_args(argv)
@@ -399,6 +403,7 @@ def main(argv=None):
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
     codes = Codes.load(args.codes) if args.codes else corner_codes(corner)
+
     far = Codes(**{**codes.__dict__, "phase_mon": MONITOR_FAR})
 
     # tap gains, then the lane and the far-monitor run side by side
@@ -420,13 +425,6 @@ def main(argv=None):
         result.figures[f"monitor_errors_code{code}"] = errors
         result.notes.append(f"monitor at code {code}: {errors} of {count} bits differ from "
                             f"the sent bits at the best alignment")
-    if args.plot:
-        from khafe import plots
-        t = data["time"]
-        plots.eye_png(t, data["v(xrx.sp)"] - data["v(xrx.sn)"], TX_START, UI,
-                      TX_START + SETTLE_BITS * UI, t[-1], args.plot,
-                      f"slicer input, {corner}, {len(bits)} bits PRBS7 sent, schematic",
-                      centre=result.centre, instants=result.instants)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     result.figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
 

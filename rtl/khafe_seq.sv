@@ -729,7 +729,7 @@ module khafe_seq (
           // -----------------------------------------------------------------
           F_LMS: if (measure_done) begin
             for (int i = 0; i < 5; i++) tap[i] <= adapt(tap[i], vote[i]);
-            if (step == S_LMS && adapt(tap[1], vote[1]) == 6'd31) flags[MAIN_TAP_FULL] <= 1'b1;
+            if (step == S_LMS && adapt(tap[1], vote[1]) ==? 6'b?11111) flags[MAIN_TAP_FULL] <= 1'b1;
             if (block + 16'd1 >= lms_blocks) begin
               threshold <= 6'd32;
               pc <= pc + 4'd1;

@@ -124,14 +124,6 @@ def test_peak_distortion_of_a_known_pulse():
     assert codes.peak_distortion(inverted, samples)[0] < 0
 
 
-def test_pick_phase_takes_the_nearest_code_in_either_order():
-    centre = 1000e-12
-    edges = np.array([centre + 0.30 * lane.UI, centre + 0.05 * lane.UI + lane.UI,
-                      centre - 0.20 * lane.UI])
-    assert codes.pick_phase(edges, centre) == (1, pytest.approx(0.05))
-    assert codes.pick_phase(edges[::-1], centre) == (1, pytest.approx(0.05))
-
-
 def test_codes_file_is_checked(tmp_path):
     good = {"dly": 2, "taps": [[21, 1], [31, 0], [15, 1], [4, 1], [0, 0]], "trim_even": 32,
             "trim_odd": 32, "trim_mon": 32, "vth": 32, "phase_data": 37, "phase_mon": 0}
@@ -150,3 +142,31 @@ def test_codes_file_is_checked(tmp_path):
     path.write_text(json.dumps(missing))
     with pytest.raises(KeyError):
         lane.Codes.load(path)
+
+
+# ---------------------------------------------------------------------------
+# Bench clock
+# ---------------------------------------------------------------------------
+
+def pwl_points(text):
+    values = np.array(text.split(), dtype=float)
+    return values[0::2], values[1::2]
+
+
+def test_clock_starts_at_its_mean_and_toggles_every_ui():
+    positive, negative = lane.clock_pwl(2e-9)
+    t, vp = pwl_points(positive)
+    _, vn = pwl_points(negative)
+    assert vp[0] == pytest.approx(lane.CLK_COMMON)
+    assert vn[0] == pytest.approx(lane.CLK_COMMON)
+    assert np.max(vp) == pytest.approx(lane.CLK_COMMON + lane.CLK_SWING / 2)
+    assert np.min(vp) == pytest.approx(lane.CLK_COMMON - lane.CLK_SWING / 2)
+    grid = np.arange(0, 2e-9, 0.1e-12)
+    diff = np.interp(grid, t, vp) - np.interp(grid, t, vn)
+    rises = lane.waves.crossings(grid, diff, 0.0, "rise")
+    falls = lane.waves.crossings(grid, diff, 0.0, "fall")
+    # the first edge leaves the mean, so the first full crossing is a fall
+    assert diff[int(lane.CLK_DELAY / 0.1e-12) + 200] > 0
+    assert rises[0] == pytest.approx(lane.CLK_DELAY + 2 * lane.UI, abs=0.2e-12)
+    assert falls[0] == pytest.approx(lane.CLK_DELAY + lane.UI, abs=0.2e-12)
+    assert np.diff(rises) == pytest.approx(np.full(len(rises) - 1, 2 * lane.UI), abs=0.2e-12)
