@@ -188,7 +188,7 @@ the longest delay at ff and 0.21 ps on the largest step at ss.
      - 36.62 ps
      - 53.17 ps
      - 25.63 ps
-     - bench ``delay``, RUNREF
+     - bench ``delay``, clean-clone ``signoff run`` of 5d1bd0c
    * - Tap delay, longest code
      - at least 70 ps
      - 108.84 ps
@@ -218,7 +218,7 @@ the longest delay at ff and 0.21 ps on the largest step at ss.
      - 115.3 ps
      - 188.1 ps
      - 71.3 ps
-     - ``signoff sim``, bench ``phase``, at each corner
+     - bench ``phase``, clean-clone ``signoff run`` of 5d1bd0c
    * - Monitor phase, largest step
      - at most 4 ps
      - 1.97 ps
@@ -251,12 +251,12 @@ outputs, read once per clk2g period, with those sent after a lag search. The fir
 left out while the lane settles. The eye at the slicer input is measured on the differential
 summing-node voltage, with each bit's slot set by the sent bits, over 64 phases a UI. The
 sampling offset is the distance from the eye centre to the rising edges of ``ckd`` and
-``ckdb`` at the slicer pins, the worse of the two. The energy is the mean supply current of
-``khafe_rx`` times VDD over the bit rate. A second 128-bit run beside the first holds the
-monitor at phase code 63 and checks its word alignment. The table below gives the figures from
-one ``signoff run`` by ``.ci/run`` on a clean clone of commit d6c41cb, on 330 bits sent at each
-corner. The lane at ss does not run yet, because no codes at ss have been picked (Khafe design
-failures, section 4).
+``ckdb`` at the slicer pins, and the row takes the worse of the two. The energy is the mean
+supply current of ``khafe_rx`` times VDD over the bit rate. A second 128-bit run beside the
+first holds the monitor at phase code 63 and checks its word alignment. The table below gives
+the figures from one ``signoff run`` by ``.ci/run`` on a clean clone of commit 5d1bd0c, with a
+1 ps step limit, from the schematic, on the codes of section 7. A run of 304 compared bits
+proves no low error rate, and ngspice's devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -264,62 +264,78 @@ failures, section 4).
    * - Figure
      - Limit
      - tt
+     - ss
      - ff
    * - Bits compared
      - at least 254
+     - 304
      - 304
      - 304
    * - Bit errors
      - 0
      - 0
      - 0
+     - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 26.4 mVppd (not met)
-     - 25.1 mVppd (not met)
+     - 236.7 mVppd
+     - 187.0 mVppd
+     - 227.3 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
-     - 0.53 UI
-     - 0.67 UI
-   * - Sampling instant from the eye centre
-     - at most 0.10 UI
-     - 0.038 UI
-     - 0.139 UI (not met)
+     - 0.70 UI
+     - 0.66 UI
+     - 0.86 UI
+   * - Sampling instant from the eye centre, even and odd
+     - at most 0.10 UI, worse of the two
+     - 0.065 and 0.087 UI
+     - 0.068 and 0.139 UI (not met)
+     - 0.174 and 0.180 UI (not met)
    * - Energy per bit
-     - at most 1.3 pJ/bit at tt
-     - 0.281 pJ/bit
-     - 0.428 pJ/bit
+     - at most 1.3 pJ/bit at tt (stretch 0.9)
+     - 0.372 pJ/bit
+     - 0.275 pJ/bit
+     - 0.577 pJ/bit
+   * - Tap gain at full code, taps 0 to 4 (``.ac``)
+     -
+     - 0.583, 1.062, 1.003, 0.491, 0.463
+     - 0.551, 0.871, 0.718, 0.308, 0.254
+     - 0.569, 1.113, 1.129, 0.595, 0.603
    * - Monitor word slip at codes 0 and 63
      - 0
      - 0 and 0
      - 0 and 0
+     - 0 and 0
    * - CPU time of the lane command
      -
-     - 47.9 min
-     - 51.0 min
+     - 50.9 min
+     - 46.6 min
+     - 52.8 min
 
-The eye height with the FFE wire loads doubled was 26.6 mVppd at tt in a design run
-(``signoff sim signoff/khafe.toml lane --corner tt``, which also runs ``ffe_wire=2``), so the
-doubled wire costs little here. Its row is at ss, where the lane does not run yet.
+With the FFE wire loads doubled, the same run gave 177.6 mVppd and 0.61 UI at ss with no error
+(stretch row ``eye_height_double_wire``). The sampling offset misses its row at ss and ff. The
+phase code comes from a five-code table of the first clock path, whose even and odd instants
+differ by up to 0.07 UI (review case L7), and the logic's centring of the data phase on the
+PRBS checker's eye does not set the lane's codes yet.
 
-The tt eye is plotted in ``doc/eye_tt.png`` from the run of ``signoff sim signoff/khafe.toml
-lane --corner tt``, which gave the same figures, by ``python3 -m khafe.eyeplot``, with the eye
-centres (dashed) and the two sampling instants (solid). The eye height misses its limit at tt already. The Padé delays are first
-order, so each tap's pulse is spread over several UI, and the best five-tap setting found by the
-peak-distortion search opens only 36 mVppd at tt on the linearised pulses.
+The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` from the lane folders
+of that run by ``python3 -m khafe.eyeplot``, with the eye centres (dashed) and the two sampling
+instants (solid).
 
 7 Codes
 -------
 
 The lane runs on static codes written by ``python3 -m khafe.codes --corner CORNER`` into
-``codes/CORNER.json``. The script takes the delay table from ``.ac`` runs of one loaded delay
-cell, searches the side taps for the widest peak-distortion eye over per-tap pulse responses
-from short transistor transients at a coarse set of delay codes, and picks the data phase code
-from a table of the even and odd sampling instants at five phase codes. These codes are not yet
-trained by the logic, which is not built. The trims and the threshold sit at code 32 (zero),
-because the lane runs on nominal devices with no mismatch draw yet.
-
-The codes in use are given in the table below.
+``codes/CORNER.json``. The script takes the delay table from ``.ac`` of the second delay cell
+inside ``khafe_ffe``, loaded as in the lane, searches the side taps with the main tap at full
+code for the widest peak-distortion eye over per-tap pulse responses from short transistor
+transients at the three delay codes nearest 57.5, 62.5 and 67.5 ps, and picks the data phase
+code from a table of the even and odd sampling instants at five phase codes, taken with the
+bench clock started at its mean level. These codes are not trained by the logic: the logic
+and the model are built and close their loops in the logic bench, but the lane does not train
+in its own run yet (``signoff/pending``, ``lane_trained_codes``). The trims and the threshold sit
+at code 32 (zero), because the lane runs on nominal devices with no mismatch draw yet. At ss
+the phase table stops at code 48. The codes in use are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -330,21 +346,359 @@ The codes in use are given in the table below.
      - Data phase
      - Monitor phase
      - Trims, threshold
+     - Peak-distortion eye of the search
    * - tt
-     - 2 (39.2 ps)
-     - −21, 31, −15, −4, 0
-     - 37
+     - 12 (67.9 ps)
+     - 7, 31, −25, 6, −2
+     - 43
      - 0
      - 32
-   * - ff
-     - 6 (31.2 ps)
-     - −19, 31, −17, −3, 0
-     - 41
-     - 0
-     - 32
+     - 253.2 mVppd
    * - ss
-     - not picked
+     - 2 (61.6 ps)
+     - 2, 31, −28, −1, 2
+     - 42
+     - 0
+     - 32
+     - 213.7 mVppd
+   * - ff
+     - 20 (57.7 ps)
+     - 4, 31, −23, 1, 1
+     - 56
+     - 0
+     - 32
+     - 248.3 mVppd
+
+The search holds the main tap at 31, so these codes say nothing of the main-tap budget (at
+or below code 24 at ss). A search with the main tap held at 24 gave 154 mVppd at ss at delay
+code 2, 183 mVppd at tt at code 10 and 187 mVppd at ff at code 23, on the same
+peak-distortion measure (design runs of the FFE).
+
+8 Training logic
+----------------
+
+The training logic is synthesisable SystemVerilog in ``rtl/``. ``khafe_logic`` contains the
+4:1 gearbox on clk2g, a reset synchroniser and the word-clock core ``khafe_core``, which holds
+the PRBS7 and PRBS15 checkers, the register block, the measurement unit and the bring-up
+sequencer. The word clock is clk2g divided by four (500 MHz). The gearbox keeps its bit order
+when a select swaps the two clock phases, because clk2g moves with the swapped clock and the
+word only shifts by 1 UI. Yosys (``read_slang``, generic ``synth``) maps ``khafe_logic`` to
+14,735 cells with 2,189 flip-flops, and Verilator's lint is clean with one waiver (the unused
+``wdata[31:24]``). The OpenROAD flow is not built yet.
+
+The ports of ``khafe_logic`` are given in the table below. ``khafe_core`` has the same code
+outputs and register bus, and takes ``clk``, ``data_word[31:0]`` (bit 0 earliest) and
+``mon_word[15:0]`` (bit j taken in UI 2j) in place of the gearbox's inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk2g``
+     - in
+     - 1
+     - 2 GHz line clock from the data dividers
+   * - ``rst``
+     - in
+     - 1
+     - Asynchronous reset, active high
+   * - ``d``
+     - in
+     - 8
+     - Data lines, serial order d0 d4 d1 d5 d2 d6 d3 d7, earliest first
+   * - ``m``
+     - in
+     - 4
+     - Monitor lines, even UIs, m0 earliest
+   * - ``clk_word``
+     - out
+     - 1
+     - 500 MHz word clock
+   * - ``addr``, ``wdata``, ``write``, ``read``, ``rdata``
+     - in, in, in, in, out
+     - 8, 32, 1, 1, 32
+     - Register bus on the word clock, ``rdata`` registered on ``read``
+   * - ``delay``
+     - out
+     - 5
+     - Shared delay code
+   * - ``tap_mag``, ``tap_sign``
+     - out
+     - 5 × 5, 5
+     - Coefficient magnitudes and signs (1 negative), tap 1 the main cursor
+   * - ``trim_even``, ``trim_odd``, ``trim_mon``, ``threshold``
+     - out
+     - 6 each
+     - Offset binary, 32 is zero
+   * - ``phase_data``, ``sel_data``, ``phase_mon``, ``sel_mon``
+     - out
+     - 6, 1, 6, 1
+     - Phase codes and half-period selects
+
+The registers are given in the table below. Code registers can be written only while the
+sequencer is idle, and follow the sequencer while it runs. Any step can be started from
+preloaded codes by writing the codes and then CONTROL with go, the start step and, if wanted,
+single step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+     - Access
+     - Reset
+   * - 0x00
+     - CONTROL
+     - [0] go (pulse), [3:1] start step, [4] single step
+     - RW
+     - 0, 1, 0
+   * - 0x01
+     - STATUS
+     - [2:0] step (0 idle, 1 offset, 2 phase, 3 delay, 4 LMS, 5 re-centre, 6 scan, 7 done),
+       [6:3] procedure, [10:7] action, [11] busy, [12] done, [13] failed
+     - R
+     - 0
+   * - 0x02
+     - FLAGS
+     - [2:0] even, odd, monitor trim at a rail, [3] no data eye, [4] no monitor eye,
+       [5] monitor alignment, [6] no vertical eye, [7] main tap at full code, [8] time-out,
+       [14:12] step and [19:16] procedure that timed out
+     - R, cleared by go
+     - 0
+   * - 0x03
+     - DELAY
+     - [4:0]
+     - RW
+     - 0
+   * - 0x04 to 0x08
+     - TAP0 to TAP4
+     - [4:0] magnitude, [5] sign
+     - RW
+     - 0
+   * - 0x09 to 0x0C
+     - TRIM_EVEN, TRIM_ODD, TRIM_MON, THRESHOLD
+     - [5:0] offset binary
+     - RW
+     - 32
+   * - 0x0D, 0x0E
+     - PHASE_DATA, PHASE_MON
+     - [5:0] code, [8] select
+     - RW
+     - 0
+   * - 0x0F
+     - MONITOR_SLIP
+     - [6:0] signed monitor bits, held to ±32
+     - RW
+     - 0
+   * - 0x10
+     - PRBS
+     - [0] PRBS15, [1] invert, [2] hold, [3] clear (pulse)
+     - RW
+     - 0
+   * - 0x11 to 0x14
+     - DATA_BITS, DATA_ERRORS, MON_BITS, MON_ERRORS
+     - 32-bit saturating counters
+     - R
+     - 0
+   * - 0x15 to 0x1A
+     - DWELL_TRIM, DWELL_PHASE, DWELL_SCAN, DWELL_ALIGN, DWELL_LMS, LMS_BLOCKS
+     - [15:0] word clocks or blocks
+     - RW
+     - 128, 32, 128, 8, 16, 1024
+   * - 0x1B
+     - DLEV
+     - [5:0] threshold codes
+     - RW
+     - 20
+   * - 0x1C to 0x20
+     - PRESET0 to PRESET4
+     - [5:0] sign and magnitude
+     - RW
+     - 0, +16, −8, 0, 0
+   * - 0x21
+     - DELAY_SEARCH
+     - [4:0] coarse step (0 means 1), [12:8] best delay, [22:16] best monitor eye width
+     - RW, R
+     - 4
+   * - 0x22
+     - EYE_WIDTHS
+     - [6:0] data, [14:8] monitor, in phase codes
+     - R
+     - 0
+   * - 0x23
+     - TRIM
+     - [7:0] threshold-to-trim step ratio (16 is 1.0), [8] trim invert
+     - RW
+     - 16, 0
+   * - 0x24
+     - LATENCY
+     - [3:0] word clocks
+     - RW
+     - 2
+   * - 0x25 to 0x2A
+     - TIMEOUT1 to TIMEOUT6
+     - [23:0] word clocks a step
+     - RW
+     - 4096, 65536, 2097152, 131072, 65536, 1048576
+   * - 0x2B
+     - UI_CODES
+     - [6:0] data line, [14:8] monitor line, phase codes in one UI (0 turns joining off)
+     - RW
+     - 0
+   * - 0x40 to 0x7F
+     - CONTOUR
+     - [5:0] lowest and [13:8] highest error-free threshold, [16] valid, one a phase
+     - R
+     - 63, 0, 0
+
+The sequencer follows the steps below. Each step has its own time-out, and every phase code
+moves one step a word clock. After every code write the counters wait out the latency
+register plus the internal pipeline, one spare word included. The word clocks of each step
+are those of the nominal case of the logic bench (run given in section 9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Function
+     - Word clocks
+   * - Offset calibration
+     - Taps at zero, binary search of each trim to half ones, flag at a rail
+     - 940
+   * - Phase alignment
+     - Data phase centred on the PRBS checker's eye, monitor phase on its own eye, monitor
+       against data alignment, monitor trim centred by a threshold scan
+     - 15,033
+   * - Delay search
+     - Coarse then fine; at each code both phases realigned, SS-LMS from the preset, monitor
+       trim re-centred, widest monitor eye kept
+     - 640,336
+   * - SS-LMS
+     - Five taps from the monitor's errors, dLev held, main tap at full code flagged
+     - 39,192
+   * - Re-centring
+     - Data trims moved by the eye's vertical centre
+     - 17,285
+   * - Eye scan
+     - 64 phases × 64 thresholds × 128 word clocks
+     - 565,315
+   * - Total
      -
-     -
-     -
-     -
+     - 1,278,103 (2^22 is 4,194,304)
+
+9 Model
+-------
+
+The Python model in ``khafe/model/`` works bit by bit on tables that it takes from ngspice at
+each corner. The channel comes from ``.ac`` of the transmitter pads and the ladder into the
+lane's receiver, by a scikit-rf vector fit with the delay taken out and put back as a pure
+delay, and its pulse is checked against an FFT of S21. Each tap's transfer comes from ``.ac``
+at all 32 delay codes with the receiver loaded as in the lane, the summing node's admittance
+with and without each array, and a large-signal scale of each tap from three transients at
+the operating amplitude. The DAC tables come from operating points of a slicer with its trim
+and threshold DACs. The noise is ``.noise`` of the FFE from 50 Ω pads to the summing node with
+every tap at full code, and of the slicer's input pair, each taken in a window of half a UI,
+which is an assumption. The link (``khafe.model.link``) gives the data and monitor words at the
+logic's word interface, and a statistical eye (``khafe.model.stateye``) gives the timing margin
+at 1e-12 with 0.3 ps rms clock jitter.
+
+The logic bench (bench ``logic``, ``python3 -m benches.logic.loop_run``) drives the real
+``khafe_core`` in Verilator against the link, one callback per word clock, on model tables
+with a known answer that need no SPICE (a two-pole channel, a 1.2 ps phase step, 1.75 and
+1.9 mV DAC steps and 1 mV of noise). Its 16 cases and their results are given in the table
+below, from ``signoff sim signoff/khafe.toml logic`` (3.49 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+     - Result
+   * - nominal
+     - whole bring-up from reset; delay within 10 % of the model's best width
+     - pass, 1,278,103 word clocks
+   * - unreachable_offset
+     - 70 mV on the even slicer ends in a flagged failure
+     - pass, ``trim_even_rail``
+   * - reachable_offset
+     - 45 mV trimmed within a code, no flag
+     - pass
+   * - off_centre
+     - start 0.5 UI off centre (R4)
+     - pass, 0.012 UI from the centre
+   * - main_tap_full
+     - half-gain channel flags the main tap (L2)
+     - pass
+   * - ffe_offset
+     - 18 mV FFE offset removed by re-centring (R9, L14)
+     - pass
+   * - delay_search
+     - chosen code against the model's exhaustive best with the ss delay spread (R10, S2)
+     - pass, 5 % of the width lost
+   * - eye_scan
+     - contour of a known model eye within one step, mean shift under half a step (R11)
+     - pass
+   * - monitor_lag
+     - monitor started 32 UI out of alignment (S1)
+     - pass
+   * - split_eye
+     - eye cut at both ends of the span, joined through ``UI_CODES`` (S3, L12)
+     - pass
+   * - timeout 1 to 6
+     - each step's time-out sets the flag with the right step
+     - pass
+
+The model's figures at each corner are given in the table below, from ``python3 -m khafe.model
+--corner CORNER --no-phase --search`` on the design as committed. The codes there come from a
+peak-distortion search on the model's own pulses, not from the logic, and both slicers sit at
+the eye centre, because the model's phase tables need the lane-loaded phase bench, which is not
+in the design yet. The margin is an estimate from the model, with the noise in the table and
+0.3 ps rms of clock jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Channel fit, largest pulse error of an 800 mVppd symbol
+     - 0.81 mV
+     - 0.77 mV
+     - 0.84 mV
+   * - Full-code tap gain, taps 0 to 4
+     - 0.582, 1.061, 1.002, 0.491, 0.465
+     - 0.549, 0.869, 0.718, 0.310, 0.257
+     - 0.569, 1.112, 1.128, 0.594, 0.603
+   * - Noise at the slicer input, FFE and slicer
+     - 6.40 and 0.94 mV rms
+     - 5.91 and 1.26 mV rms
+     - 6.67 and 0.81 mV rms
+   * - Searched codes, delay and taps 0 to 4
+     - 12; 5, 31, −25, 5, −1
+     - 4; 5, 31, −27, 6, −4
+     - 24; 7, 31, −24, 3, 0
+   * - Model eye at the slicer input
+     - 239.2 mVppd, 0.73 UI
+     - 202.0 mVppd, 0.66 UI
+     - 243.7 mVppd, 0.83 UI
+   * - Timing margin at 1e-12, slicers at the eye centre (estimate)
+     - 0.66 UI
+     - 0.64 UI
+     - 0.64 UI
+   * - Trim reach, threshold DAC largest step (operating-point estimate)
+     - 66.1 mV, 3.76 mV
+     - 70.5 mV, 3.97 mV
+     - 68.7 mV, 3.73 mV
+   * - Table CPU time
+     - 1.47 min
+     - 1.51 min
+     - 1.45 min
+
+The link costs 7.5 to 11.2 µs of CPU a word at fixed codes. The noise exceeds the budget of
+1.5 mV rms (design failures, section 12), and the threshold DAC's step exceeds its row, which
+is still open.

@@ -38,7 +38,7 @@ covers it, and whether that run exists in the project now.
        the summing load halved.
      - ``lane`` prints the ``.ac`` gain of each tap at full code; ``eye_height`` at every corner;
        logic case for a saturated main tap.
-     - lane yes; logic case no
+     - lane yes; logic case yes (``main_tap_full``)
    * - R2
      - serious
      - Without a monitor trim, the threshold DAC had to hold the monitor offset and dLev, and 39 %
@@ -60,7 +60,7 @@ covers it, and whether that run exists in the project now.
        phase is fixed and never aligned by hand.
      - ``lane`` at the stated bench phase; row ``sampling_offset``; logic case starting 0.5 UI
        off centre.
-     - lane yes; logic case no
+     - lane yes; logic case yes (``off_centre``)
    * - R5
      - serious
      - One 4 GHz capture clock for the data and the swept monitor let monitor words slip inside
@@ -74,7 +74,7 @@ covers it, and whether that run exists in the project now.
        could land up to a UI from the lane's.
      - The model keeps the channel delay and the clock-path delays, and uses the lane's offsets.
      - ``sampling_offset``, ``model_eye_agreement``, ``scan_eye_agreement``.
-     - sampling_offset yes; model rows no
+     - sampling_offset yes; model built, its rows not yet in the run
    * - R7
      - serious
      - A whole run could take 311 CPU minutes, over the CI limit on two cores.
@@ -94,30 +94,20 @@ covers it, and whether that run exists in the project now.
        6 mV sigma.
      - A re-centring step after SS-LMS moves the data trims by the eye's vertical centre.
      - ``lane`` with a mismatch draw; logic case with a 3-sigma FFE offset.
-     - no
+     - logic case yes (``ffe_offset``); lane with mismatch no
    * - R10
      - moderate
      - The delay search gave each code 12 % of the LMS time that convergence takes.
      - Full SS-LMS from the same preset at each code, or coarse then fine.
      - ``bringup`` row; logic case against the model's exhaustive best.
-     - no
+     - logic case yes (``delay_search``); ``bringup`` row no
    * - R11
      - minor
      - The deserialiser and gearbox latency put 32 of a scan point's 2,048 samples in the
        previous point.
      - The counters wait out the pipeline latency plus one word clock after every code write.
      - Logic case scanning a known model eye.
-     - no
-
-3 Cases of the second reading
------------------------------
-
-The cases below held against the plan. The table gives the state of each in the design.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 9 32 24 20 10
-
+     - logic case yes (``eye_scan``)
    * - #
      - Severity
      - Failing case
@@ -131,7 +121,7 @@ The cases below held against the plan. The table gives the state of each in the 
      - Each divider has a reset, and both chains are released from one reset at equal phase
        codes. The reset's retiming to the 8 GHz clock is not built yet.
      - A lane run from each of the four start states.
-     - no
+     - logic case yes (``monitor_lag``); reset retiming not in the design
    * - S2
      - serious
      - The delay search adapts the taps at a sampling phase that each delay code makes stale,
@@ -139,7 +129,7 @@ The cases below held against the plan. The table gives the state of each in the 
      - The sequencer aligns the data phase before LMS at every delay code and once more after
        the final LMS.
      - Logic case with the delay spread of the ss corner.
-     - no
+     - logic case yes (``delay_search``)
    * - S3
      - moderate
      - A phase range of 1 UI shows only halves of two eyes at some clock phases, so the centre
@@ -147,7 +137,7 @@ The cases below held against the plan. The table gives the state of each in the 
      - Phase delays span more than 1 UI at ff (1.14 UI on the phase bench, short of the
        1.5 UI suggested); the logic accepts only eyes with both edges.
      - ``phase`` rows at every corner; lane at several bench clock phases.
-     - phase rows yes; several clock phases no
+     - phase rows yes; logic case yes (``split_eye``); several clock phases no
    * - S4
      - serious
      - The odd slicer samples on the complementary clock, which the monitor never sees, so its
@@ -162,20 +152,7 @@ The cases below held against the plan. The table gives the state of each in the 
        divider slips.
      - The logic moves both phase codes one step at a time and decodes them without glitches.
      - Transistor run that steps the codes while the clock runs.
-     - no
-
-4 Review of the first lane
---------------------------
-
-The first lane (the whole slice on first-cut transistors, 304 bits at tt with no error) was
-read as a design review, and the revised plan was read once more (L10 to L14). The table below
-gives each finding with the fix that is in the design now and the run that covers it. The
-runs named are benches of ``signoff/khafe.toml`` unless another command is given.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 9 30 26 20 10
-
+     - logic moves every phase code one step a word clock; transistor run no
    * - #
      - Severity
      - Failing case
@@ -243,7 +220,8 @@ runs named are benches of ``signoff/khafe.toml`` unless another command is given
      - serious
      - The lane cost 48 CPU minutes a corner, and decoders were repeated in every cell.
      - The delay code is decoded once (``khafe_dcode``, 52 devices in place of four decoders),
-       and the FFE has 128 fewer devices. The far-code monitor check is still in the lane,
+       and the FFE has 128 fewer devices. The lane costs 47 to 53 CPU minutes a corner. The
+       far-code monitor check is still in the lane,
        because its clocking bench is not in the design.
      - Every bench prints ``cpu_minutes``.
      - yes, over the cap
