@@ -111,7 +111,7 @@ pre-cursor array. The input stage now inverts like the arrays, the pre-cursor ar
 one unit, and ``benches/ffe_ac.sp`` prints the main tap's sign.
 
 11 Matched-line phase delay not taken
-------------------------------------
+-------------------------------------
 
 A phase delay of two matched lines was built for the review cases L5, L7, L11 and S1: a
 splitter into two identical lines for ck and its complement, cross-coupled at every stage,
