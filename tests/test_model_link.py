@@ -37,7 +37,7 @@ def test_ideal_channel_gives_the_pattern_in_order():
     codes = Codes(taps=[0, 31, 0, 0, 0], phase_data=0, phase_mon=0)
     data, monitor = stream(link, codes, 8)
     sent = prbs.prbs7(127)
-    # sample N sees symbol N + 1: the lead of 3, less the UI of phase start and
+    # sample N sees symbol N + 1: three symbols ahead, less the UI of phase start and
     # the UI by which the main tap trails the pre-cursor tap
     expected = sent[(np.arange(data.size) + 1) % 127]
     assert np.array_equal(data, expected)
