@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/khafe.toml
 CORNER  ?= tt
 
-.PHONY: setup test pytest signoff lane logic codes plots channel clean
+.PHONY: setup test pytest signoff model lane logic phasedeck channel clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -36,14 +36,17 @@ signoff:
 # Design runs
 # ---------------------------------------------------------------------------
 
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 logic:
 	$(MAKE) -f benches/logic/Makefile all
 
-codes: setup
-	$(PYTHON) -m khafe.codes --corner $(CORNER)
+phasedeck:
+	$(PYTHON) -m khafe.phasedeck
 
 channel: setup
 	mkdir -p build/channel

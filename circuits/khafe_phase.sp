@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------
 * khafe_phase.sp    6-bit switched-load clock phase delay
 * ---------------------------------------------------------------
-.subckt khafe_phase ck p0 p1 p2 p3 p4 p5 ckd ckdb vdd vss
+.subckt khafe_phase ck p0 p1 p2 p3 p4 p5 sel ckd ckdb vdd vss
 
 * ---------------------------------------------------------------
 * input buffer
@@ -364,11 +364,32 @@ Nnx1     a1     b1    vss  vss  nmos_lvt nfin=1 l=20n   $ weak: aligns without f
 Npx1     a1     b1    vdd  vdd  pmos_lvt nfin=1 l=20n
 Nnx2     b1     a1    vss  vss  nmos_lvt nfin=1 l=20n
 Npx2     b1     a1    vdd  vdd  pmos_lvt nfin=1 l=20n
+
+* ---------------------------------------------------------------
+* half-period select
+* ---------------------------------------------------------------
+* Two identical transmission-gate muxes swap the phases, so select
+* moves both outputs by exactly half a clock period. Each of a1 and b1
+* drives one closed and one open gate whatever the select.
+Nnsi     selb   sel   vss  vss  nmos_lvt nfin=1 l=20n
+Npsi     selb   sel   vdd  vdd  pmos_lvt nfin=1 l=20n
+Nnma0    a2     selb  a1   vss  nmos_lvt nfin=2 l=20n   $ 2 fins: under 2 ps into the driver
+Npma0    a2     sel   a1   vdd  pmos_lvt nfin=2 l=20n
+Nnma1    a2     sel   b1   vss  nmos_lvt nfin=2 l=20n
+Npma1    a2     selb  b1   vdd  pmos_lvt nfin=2 l=20n
+Nnmb0    b2     selb  b1   vss  nmos_lvt nfin=2 l=20n
+Npmb0    b2     sel   b1   vdd  pmos_lvt nfin=2 l=20n
+Nnmb1    b2     sel   a1   vss  nmos_lvt nfin=2 l=20n
+Npmb1    b2     selb  a1   vdd  pmos_lvt nfin=2 l=20n
+Cw_selb  selb   vss  {0.15f*cscale}
+Cw_a2    a2     vss  {0.15f*cscale}
+Cw_b2    b2     vss  {0.15f*cscale}
+
 * output drivers
-Nno1     ckd    a1    vss  vss  nmos_lvt nfin=4 l=20n   $ drives slicer clock and divider
-Npo1     ckd    a1    vdd  vdd  pmos_lvt nfin=4 l=20n
-Nno2     ckdb   b1    vss  vss  nmos_lvt nfin=4 l=20n
-Npo2     ckdb   b1    vdd  vdd  pmos_lvt nfin=4 l=20n
+Nno1     ckd    a2    vss  vss  nmos_lvt nfin=4 l=20n   $ drives slicer clock and divider
+Npo1     ckd    a2    vdd  vdd  pmos_lvt nfin=4 l=20n
+Nno2     ckdb   b2    vss  vss  nmos_lvt nfin=4 l=20n
+Npo2     ckdb   b2    vdd  vdd  pmos_lvt nfin=4 l=20n
 * cross-coupled pair, outputs
 Nnx3     ckd    ckdb  vss  vss  nmos_lvt nfin=1 l=20n
 Npx3     ckd    ckdb  vdd  vdd  pmos_lvt nfin=1 l=20n

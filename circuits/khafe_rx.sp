@@ -13,8 +13,8 @@
 + to0 to1 to2 to3 to4 to5
 + tm0 tm1 tm2 tm3 tm4 tm5
 + th0 th1 th2 th3 th4 th5
-+ pd0 pd1 pd2 pd3 pd4 pd5
-+ pm0 pm1 pm2 pm3 pm4 pm5
++ pd0 pd1 pd2 pd3 pd4 pd5 pds
++ pm0 pm1 pm2 pm3 pm4 pm5 pms
 + d0 d1 d2 d3 d4 d5 d6 d7
 + m0 m1 m2 m3 clk2g vdd vss
 
@@ -48,8 +48,8 @@ Xvth    ckm  th0 th1 th2 th3 th4 th5 tpm tnm vdd vss          khafe_vth
 * ---------------------------------------------------------------------------
 
 Xckrx   ckp ckn ck vdd vss                                    khafe_clkrx
-Xpdata  ck pd0 pd1 pd2 pd3 pd4 pd5 ckd ckdb vdd vss           khafe_phase
-Xpmon   ck pm0 pm1 pm2 pm3 pm4 pm5 ckm ckmb vdd vss           khafe_phase
+Xpdata  ck pd0 pd1 pd2 pd3 pd4 pd5 pds ckd ckdb vdd vss       khafe_phase
+Xpmon   ck pm0 pm1 pm2 pm3 pm4 pm5 pms ckm ckmb vdd vss       khafe_phase
 Xdiv4   ckd  rst ck4  ck4b  vdd vss                           khafe_div2
 Xdiv2   ck4  rst clk2g ck2b vdd vss                           khafe_div2
 Xmdiv4  ckm  rst ckm4 ckm4b vdd vss                           khafe_div2

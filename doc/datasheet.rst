@@ -215,16 +215,46 @@ the longest delay at ff and 0.21 ps on the largest step at ss.
      - as above
    * - Monitor phase, monotonic span
      - at least 62.5 ps
-     - 115.3 ps
+     - 115.0 ps
      - 188.1 ps
-     - 71.3 ps
-     - bench ``phase``, clean-clone ``signoff run`` of 5d1bd0c
+     - 70.8 ps
+     - bench ``phase``, ``signoff sim`` of this revision at each corner
    * - Monitor phase, largest step
      - at most 4 ps
-     - 1.97 ps
-     - 3.28 ps
-     - 1.40 ps
+     - 2.13 ps
+     - 3.60 ps
+     - 1.76 ps
      - as above
+   * - Clock-path insertion delay, pins to ``ckd``, code 0 (project figure)
+     -
+     - 204.0 ps
+     - 286.4 ps
+     - 155.9 ps
+     - as above
+   * - Data clock shift for a 10 mV supply step, code 32 (project figure)
+     - budget 3 ps at ss (not met)
+     - 3.41 ps
+     - 5.54 ps
+     - 2.02 ps
+     - as above
+   * - Even and odd instants from their 1 UI spacing, worst code (project figure)
+     - budget 0.03 UI (not met)
+     - 0.060 UI
+     - 0.139 UI
+     - 0.034 UI
+     - as above
+   * - Half-period select, error from one UI (project figure)
+     -
+     - 3.2 ps
+     - 7.7 ps
+     - 1.5 ps
+     - as above
+   * - Monitor word slip at phase codes 0 and 63 (project rows)
+     - 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - bench ``clocking``, ``signoff sim`` of this revision at each corner
    * - Trim DAC reach, smaller sign
      - at least 50 mV
      - 66.96 mV
@@ -238,6 +268,17 @@ the longest delay at ff and 0.21 ps on the largest step at ss.
      - not run
      - ``benches/dac.sp`` by hand, not yet in the configuration
 
+The phase bench is written by ``python3 -m khafe.phasedeck``. It carries both phase delays
+from one clock receiver, with the three slicers, their trim and threshold DACs and the four
+dividers as in ``khafe_rx``, and steps both phase codes while the lane's bench clock runs:
+all 64 codes at select 0, codes 63, 32 and 0 at select 1, then code 32 with the clock path's
+supply 10 mV lower. Each code is held until the edges launched after the change have left the
+line, and each edge is followed in hops along the line from the bench clock edge that
+launched it. Each phase delay has a half-period select, two matched transmission-gate muxes
+after the splitter that swap its two outputs. The clocking bench runs the clock path, the
+slicers on a PRBS7 input, the deserialisers and the retimer with the monitor at phase codes 0
+and 63, and compares the monitor's word with the data word.
+
 The slicer resolves ±5 mV at tt and ss, and its clock-to-output delay is 31.0 ps at tt and
 42.2 ps at ss (``benches/slicer.sp`` run by hand). The slicer offset after trim needs the
 mismatch bench, which is not built.
@@ -245,17 +286,24 @@ mismatch bench, which is not built.
 6 Lane results
 --------------
 
-The lane bench (``python3 -m khafe.lane``, bench ``lane``) builds the whole deck from the corner's
-header and the cells, sends 330 bits of PRBS7, and compares the bits at the eight deserialiser
-outputs, read once per clk2g period, with those sent after a lag search. The first 24 bits are
-left out while the lane settles. The eye at the slicer input is measured on the differential
-summing-node voltage, with each bit's slot set by the sent bits, over 64 phases a UI. The
-sampling offset is the distance from the eye centre to the rising edges of ``ckd`` and
-``ckdb`` at the slicer pins, and the row takes the worse of the two. The energy is the mean
-supply current of ``khafe_rx`` times VDD over the bit rate. A second 128-bit run beside the
-first holds the monitor at phase code 63 and checks its word alignment. The table below gives
-the figures from one ``signoff run`` by ``.ci/run`` on a clean clone of commit 5d1bd0c, with a
-1 ps step limit, from the schematic, on the codes of section 7. A run of 304 compared bits
+The lane bench (``python3 -m khafe.bench lane``) first does all that the model bench does at its
+corner (section 9): it builds the model's tables from the corner's circuits, trains
+``khafe_core`` on the model, and takes the timing margin, the model eye and the eye of the
+logic's scan. It then builds the whole lane deck on the trained codes, sends 300 bits of
+PRBS7, and compares the bits at the eight deserialiser outputs, read once per clk2g period,
+with those sent after a lag search that also allows up to 16 received bits before the first
+sent one. The first 24 bits are left out while the lane settles. The eye at the slicer input
+is measured on the differential summing-node voltage, with each bit's slot set by the sent
+bits, over 64 phases a UI. The sampling offset is the distance from the eye centre to the
+rising edges of ``ckd`` and ``ckdb`` at the slicer pins, and the row takes the worse of the two.
+The model and scan agreement rows take the larger of the relative height and width errors
+against this eye. The energy is the mean supply current of ``khafe_rx`` times VDD over the bit
+rate. The transient runs at a 2 ps step limit with a charge tolerance of 1e-16, because the
+default tolerance stopped the ff run at the clock pads; at tt, on the earlier static codes, a 2 ps
+limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
+1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
+either. The table below gives the figures from ``signoff sim signoff/khafe.toml lane
+--corner CORNER`` of this revision, from the schematic. A run of 272 to 279 compared bits
 proves no low error rate, and ngspice's devices are silent in transient.
 
 .. list-table::
@@ -268,9 +316,9 @@ proves no low error rate, and ngspice's devices are silent in transient.
      - ff
    * - Bits compared
      - at least 254
-     - 304
-     - 304
-     - 304
+     - 272
+     - 279
+     - 272
    * - Bit errors
      - 0
      - 0
@@ -278,64 +326,72 @@ proves no low error rate, and ngspice's devices are silent in transient.
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 236.7 mVppd
-     - 187.0 mVppd
-     - 227.3 mVppd
+     - 100.9 mVppd
+     - 99.0 mVppd
+     - 88.9 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
-     - 0.70 UI
-     - 0.66 UI
      - 0.86 UI
+     - 0.91 UI
+     - 0.66 UI
    * - Sampling instant from the eye centre, even and odd
      - at most 0.10 UI, worse of the two
-     - 0.065 and 0.087 UI
-     - 0.068 and 0.139 UI (not met)
-     - 0.174 and 0.180 UI (not met)
+     - 0.099 and 0.066 UI
+     - 0.086 and 0.005 UI
+     - 0.178 and 0.166 UI (not met)
+   * - Model eye, height and width
+     -
+     - 105.0 mVppd, 0.83 UI
+     - 104.7 mVppd, 0.92 UI
+     - 89.0 mVppd, 0.33 UI
+   * - Model eye against the lane's eye
+     - at most 20 %
+     - 4.1 %
+     - 5.8 %
+     - 50 % (not met)
+   * - Eye of the logic's scan, height and width
+     -
+     - 94.1 mVppd, 0.87 UI
+     - 88.1 mVppd, 0.87 UI
+     - 82.0 mVppd, 0.79 UI
+   * - Scan eye against the lane's eye
+     - at most 20 %
+     - 6.7 %
+     - 11.0 %
+     - 20.9 % (not met)
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
-     - 0.372 pJ/bit
-     - 0.275 pJ/bit
-     - 0.577 pJ/bit
-   * - Tap gain at full code, taps 0 to 4 (``.ac``)
-     -
-     - 0.583, 1.062, 1.003, 0.491, 0.463
-     - 0.551, 0.871, 0.718, 0.308, 0.254
-     - 0.569, 1.113, 1.129, 0.595, 0.603
-   * - Monitor word slip at codes 0 and 63
+     - 0.353 pJ/bit
+     - 0.261 pJ/bit
+     - 0.595 pJ/bit
+   * - Monitor word slip at the trained monitor code
+     - 
      - 0
-     - 0 and 0
-     - 0 and 0
-     - 0 and 0
-   * - CPU time of the lane command
+     - 0
+     - 0
+   * - CPU time of the lane bench, model and training included
      -
-     - 50.9 min
-     - 46.6 min
-     - 52.8 min
+     - 30.2 min
+     - 29.0 min
+     - 33.5 min
 
-With the FFE wire loads doubled, the same run gave 177.6 mVppd and 0.61 UI at ss with no error
-(stretch row ``eye_height_double_wire``). The sampling offset misses its row at ss and ff. The
-phase code comes from a five-code table of the first clock path, whose even and odd instants
-differ by up to 0.07 UI (review case L7), and the logic's centring of the data phase on the
-PRBS checker's eye does not set the lane's codes yet.
+With the FFE wire loads doubled, the lane at ss, trained at that setting, gave 92.3 mVppd with no
+error (stretch row ``eye_height_double_wire``), but only 0.30 UI of width and a sampling offset
+of 0.36 UI, against a model eye of 97.5 mVppd and 0.58 UI; the margin table of that study is not
+built yet. At ff the training ends on large cancelling taps at a tap delay near half a UI, so
+the sampling instant and both agreement rows miss there (design failures, section 18).
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` from the lane folders
-of that run by ``python3 -m khafe.eyeplot``, with the eye centres (dashed) and the two sampling
+of those runs by ``python3 -m khafe.eyeplot``, with the eye centres (dashed) and the two sampling
 instants (solid).
 
-7 Codes
--------
+7 Trained codes
+---------------
 
-The lane runs on static codes written by ``python3 -m khafe.codes --corner CORNER`` into
-``codes/CORNER.json``. The script takes the delay table from ``.ac`` of the second delay cell
-inside ``khafe_ffe``, loaded as in the lane, searches the side taps with the main tap at full
-code for the widest peak-distortion eye over per-tap pulse responses from short transistor
-transients at the three delay codes nearest 57.5, 62.5 and 67.5 ps, and picks the data phase
-code from a table of the even and odd sampling instants at five phase codes, taken with the
-bench clock started at its mean level. These codes are not trained by the logic: the logic
-and the model are built and close their loops in the logic bench, but the lane does not train
-in its own run yet (``signoff/pending``, ``lane_trained_codes``). The trims and the threshold sit
-at code 32 (zero), because the lane runs on nominal devices with no mismatch draw yet. At ss
-the phase table stops at code 48. The codes in use are given in the table below.
+Every code of the lane comes from the logic's training on the model's tables at the same
+corner, in the same run. The bench writes only the registers that follow from the tables (dLev
+for a main tap near 24, the trim-to-threshold ratio and the phase codes in one UI) and starts
+the sequencer from reset. The codes of the runs of section 6 are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -343,36 +399,36 @@ the phase table stops at code 48. The codes in use are given in the table below.
    * - Corner
      - Delay code
      - Taps 0 to 4 (signed)
-     - Data phase
-     - Monitor phase
-     - Trims, threshold
-     - Peak-distortion eye of the search
+     - Data phase, select
+     - Monitor phase, select
+     - Trims even, odd, monitor
+     - Bring-up (word clocks)
    * - tt
-     - 12 (67.9 ps)
-     - 7, 31, −25, 6, −2
-     - 43
-     - 0
-     - 32
-     - 253.2 mVppd
+     - 1
+     - 0, 16, −13, 5, −4
+     - 26, 0
+     - 32, 0
+     - 31, 31, 32
+     - 1,135,387
    * - ss
-     - 2 (61.6 ps)
-     - 2, 31, −28, −1, 2
-     - 42
      - 0
-     - 32
-     - 213.7 mVppd
+     - 3, 14, −15, 6, −3
+     - 12, 0
+     - 16, 0
+     - 32, 32, 30
+     - 985,655
    * - ff
-     - 20 (57.7 ps)
-     - 4, 31, −23, 1, 1
-     - 56
-     - 0
-     - 32
-     - 248.3 mVppd
+     - 4
+     - −2, 27, −29, 25, −11
+     - 18, 0
+     - 29, 0
+     - 30, 32, 31
+     - 1,264,633
 
-The search holds the main tap at 31, so these codes say nothing of the main-tap budget (at
-or below code 24 at ss). A search with the main tap held at 24 gave 154 mVppd at ss at delay
-code 2, 183 mVppd at tt at code 10 and 187 mVppd at ff at code 23, on the same
-peak-distortion measure (design runs of the FFE).
+The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
+``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the run's training result): the offset
+calibration, the phase alignment, the coarse and fine delay search with LMS at every code, the
+final LMS, the re-centring and the eye scan over 64 phases and 64 thresholds.
 
 8 Training logic
 ----------------
@@ -600,9 +656,12 @@ delay, and its pulse is checked against an FFT of S21. Each tap's transfer comes
 at all 32 delay codes with the receiver loaded as in the lane, the summing node's admittance
 with and without each array, and a large-signal scale of each tap from three transients at
 the operating amplitude. The DAC tables come from operating points of a slicer with its trim
-and threshold DACs. The noise is ``.noise`` of the FFE from 50 Ω pads to the summing node with
-every tap at full code, and of the slicer's input pair, each taken in a window of half a UI,
-which is an assumption. The link (``khafe.model.link``) gives the data and monitor words at the
+and threshold DACs. The phase tables hold the instants of the even, odd and monitor slicers' clocks from the
+bench clock's pins at every eighth phase code, interpolated between them, and at codes 0, 32
+and 63 at select 1; they come from the phase bench's circuit, written as a shorter deck by
+``khafe.phasedeck``. The noise is ``.noise`` of the FFE from 50 Ω pads to the summing node at
+the logic's preset codes for the link, and at the trained codes for the margin, and of the
+slicer's input pair, each taken in a window of half a UI, which is an assumption. The link (``khafe.model.link``) gives the data and monitor words at the
 logic's word interface, and a statistical eye (``khafe.model.stateye``) gives the timing margin
 at 1e-12 with 0.3 ps rms clock jitter.
 
@@ -652,12 +711,13 @@ below, from ``signoff sim signoff/khafe.toml logic`` (3.49 CPU minutes).
      - each step's time-out sets the flag with the right step
      - pass
 
-The model's figures at each corner are given in the table below, from ``python3 -m khafe.model
---corner CORNER --no-phase --search`` on the design as committed. The codes there come from a
-peak-distortion search on the model's own pulses, not from the logic, and both slicers sit at
-the eye centre, because the model's phase tables need the lane-loaded phase bench, which is not
-in the design yet. The margin is an estimate from the model, with the noise in the table and
-0.3 ps rms of clock jitter.
+The model bench (``python3 -m khafe.bench model``) builds the tables at its corner, trains
+``khafe_core`` on them from reset, and prints the bring-up's word clocks, the trained codes, each
+tap's full-code gain, the model eye, the eye of the logic's scan and the timing margin of the
+worse data slicer at its trained instant. Its figures are given in the table below, from
+``signoff sim`` of the model bench at tt and of the lane bench's model part at ss and ff (the
+same tables and training with the same seeds; at tt both gave the same figures). The margin
+is an estimate from the model, with the noise in the table and 0.3 ps rms of clock jitter.
 
 .. list-table::
    :header-rows: 1
@@ -666,39 +726,31 @@ in the design yet. The margin is an estimate from the model, with the noise in t
      - tt
      - ss
      - ff
-   * - Channel fit, largest pulse error of an 800 mVppd symbol
-     - 0.81 mV
-     - 0.77 mV
-     - 0.84 mV
    * - Full-code tap gain, taps 0 to 4
      - 0.582, 1.061, 1.002, 0.491, 0.465
      - 0.549, 0.869, 0.718, 0.310, 0.257
-     - 0.569, 1.112, 1.128, 0.594, 0.603
-   * - Noise at the slicer input, FFE and slicer
-     - 6.40 and 0.94 mV rms
-     - 5.91 and 1.26 mV rms
-     - 6.67 and 0.81 mV rms
-   * - Searched codes, delay and taps 0 to 4
-     - 12; 5, 31, −25, 5, −1
-     - 4; 5, 31, −27, 6, −4
-     - 24; 7, 31, −24, 3, 0
-   * - Model eye at the slicer input
-     - 239.2 mVppd, 0.73 UI
-     - 202.0 mVppd, 0.66 UI
-     - 243.7 mVppd, 0.83 UI
-   * - Timing margin at 1e-12, slicers at the eye centre (estimate)
+     - 0.569, 1.112, 1.129, 0.594, 0.603
+   * - FFE noise at the trained codes, and the total with the slicer's
+     - 2.73 and 2.89 mV rms
+     - 3.22 and 3.46 mV rms
+     - 4.05 and 4.13 mV rms
+   * - Bring-up to a trained and scanned lane (row ``bringup``)
+     - 1,135,387 word clocks
+     - 985,655 word clocks
+     - 1,264,633 word clocks
+   * - Timing margin at 1e-12, worse slicer (row ``timing_margin``, estimate)
+     - 0.74 UI
+     - 0.63 UI
      - 0.66 UI
-     - 0.64 UI
-     - 0.64 UI
-   * - Trim reach, threshold DAC largest step (operating-point estimate)
-     - 66.1 mV, 3.76 mV
-     - 70.5 mV, 3.97 mV
-     - 68.7 mV, 3.73 mV
-   * - Table CPU time
-     - 1.47 min
-     - 1.51 min
-     - 1.45 min
+   * - Model eye at the trained codes
+     - 105.0 mVppd, 0.83 UI
+     - 104.7 mVppd, 0.92 UI
+     - 89.0 mVppd, 0.33 UI
+   * - Tables and training CPU time
+     - 7.8 and 1.7 min
+     - 7.4 and 1.7 min
+     - 7.7 and 2.3 min
 
-The link costs 7.5 to 11.2 µs of CPU a word at fixed codes. The noise exceeds the budget of
-1.5 mV rms (design failures, section 12), and the threshold DAC's step exceeds its row, which
-is still open.
+The FFE noise exceeds its budget of 1.5 mV rms even at the trained codes (design failures,
+sections 12 and 14). Of the tables' CPU time, the phase-table deck takes 5.9 to 6.9 minutes.
+The threshold DAC's step exceeds its row, which is still open.

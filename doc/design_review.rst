@@ -66,7 +66,9 @@ covers it, and whether that run exists in the project now.
      - One 4 GHz capture clock for the data and the swept monitor let monitor words slip inside
        the open eye.
      - The monitor deserialiser runs on dividers of its own clock and is retimed into clk2g.
-     - ``lane`` prints the monitor's word slip at phase codes 0 and 63.
+     - ``clocking`` prints the monitor's word slip at phase codes 0 and 63 (project rows
+       ``monitor_slip_code0`` and ``monitor_slip_code63``); ``lane`` prints it at the trained
+       code.
      - yes
    * - R6
      - serious
@@ -145,7 +147,8 @@ covers it, and whether that run exists in the project now.
      - The phase delay makes both clock phases through matched paths, and the lane reports the
        worse of the even and odd sampling instants.
      - ``sampling_offset`` in ``lane``; the model's use of both instants.
-     - lane yes; model no
+     - yes (the model's phase tables hold the even and odd instants from the lane-loaded
+       phase deck)
    * - S5
      - serious
      - Large phase-code jumps shorten clk2g and can drop monitor clock pulses, so the monitor
@@ -190,18 +193,20 @@ covers it, and whether that run exists in the project now.
      - serious
      - The lane's clock started at an extreme level, so the receiver's coupling took about 2 ns
        to settle, the duty cycle was 56 % and the clock was lost at ss.
-     - Every bench clock starts at its mean level (``lane.py``). A receiver coupled by 50 fF
-       into 5 kΩ was built with the matched-line phase delay and is not in the design
-       (design failures, section 11).
+     - Every bench clock starts at its mean level (``lane.py``, the phase and clocking
+       benches and the model's phase deck). A receiver coupled by 50 fF into 5 kΩ was built
+       with the matched-line phase delay and is not in the design (design failures, section
+       11).
      - ``lane`` at ss; ``phase`` at every corner.
      - yes
    * - L5
      - serious
      - A 10 mV drop in VDD moved the data clock 6.4 ps at ss.
-     - Not fixed. The matched-line version cut the insertion delay to 237 ps at ss and still
-       moved 5.07 ps (design failures, section 11).
-     - A phase bench that prints the supply sensitivity.
-     - no
+     - Not fixed. The lane-loaded phase bench gives 3.41, 5.54 and 2.02 ps per 10 mV at tt,
+       ss and ff, with 204 to 475 ps of insertion delay. The matched-line version cut the
+       insertion delay to 237 ps at ss and still moved 5.07 ps (design failures, section 11).
+     - ``phase`` prints ``supply_ps_per_10mv`` and ``insertion_delay_ps``.
+     - bench yes; fix no
    * - L6
      - moderate
      - The threshold DAC's largest step was 2.73 mV at tt.
@@ -213,25 +218,30 @@ covers it, and whether that run exists in the project now.
      - ckd and ckdb saw unequal loads and the line amplified a small duty error.
      - Not in the design yet: the matched-line version (two lines cross-coupled at every stage,
        dummy dividers on ckdb and ckmb) gave 0.011 UI at tt and 0.025 UI at ss, but missed
-       other rows (design failures, section 11).
-     - ``lane`` prints the even and odd sampling instants.
-     - lane yes; fix no
+       other rows (design failures, section 11). The lane-loaded phase bench gives even and
+       odd instants 0.060, 0.139 and 0.034 UI from their spacing at tt, ss and ff (design
+       failures, section 16).
+     - ``lane`` prints the even and odd sampling instants; ``phase`` prints ``even_odd_ui``,
+       ``duty_error_pct`` and ``sel_error_ps``.
+     - runs yes; fix no
    * - L8
      - serious
      - The lane cost 48 CPU minutes a corner, and decoders were repeated in every cell.
      - The delay code is decoded once (``khafe_dcode``, 52 devices in place of four decoders),
-       and the FFE has 128 fewer devices. The lane costs 47 to 53 CPU minutes a corner. The
-       far-code monitor check is still in the lane,
-       because its clocking bench is not in the design.
+       and the FFE has 128 fewer devices. The far-code monitor check moved from the lane to
+       the clocking bench, and the lane runs at a 2 ps step limit. The lane bench, with its
+       model and training, costs about 30 CPU minutes a corner, the phase bench 16 to 24, the
+       clocking bench 6 to 7 and the model bench about 10 (README, section 1).
      - Every bench prints ``cpu_minutes``.
-     - yes, over the cap
+     - yes, over the caps
    * - L9
      - moderate
      - Block benches loaded their blocks more lightly than the lane.
      - ``delay`` instantiates ``khafe_ffe`` behind ``khafe_term`` with the three slicers. The
-       phase bench still has the first cut's lighter load.
+       phase bench and the model's phase deck carry both phase delays with the three slicers,
+       their trim and threshold DACs and the four dividers, as in ``khafe_rx``.
      - ``delay`` and ``phase`` netlists.
-     - delay yes; phase no
+     - yes
    * - L10
      - serious
      - Equal codes on the data and monitor lines are not equal phases.
@@ -242,23 +252,26 @@ covers it, and whether that run exists in the project now.
    * - L11
      - serious
      - A 1.5 UI span at ff cannot keep steps under 4 ps at ss.
-     - Not in the design yet: the first line has no half-period select (design failures,
-       section 11).
-     - ``phase`` rows ``phase_span`` and ``phase_step``.
-     - phase rows yes; select no
+     - The first line keeps its span and steps, and each phase delay has a half-period select
+       of two matched transmission-gate muxes after its splitter, so code and select cover
+       more than 2 UI at every corner. The select's error from one UI is 3.2, 7.7 and 1.5 ps
+       at tt, ss and ff.
+     - ``phase`` rows ``phase_span`` and ``phase_step``; ``sel_error_ps``.
+     - yes
    * - L12
      - serious
      - A span shorter than one UI plus the eye leaves no whole eye at some bench phases.
      - The select moves the instant by exactly 1 UI, so both selects see the same error-free
        codes. The logic therefore joins an eye cut at both ends of the span through the number
        of phase codes in one UI (register ``UI_CODES``), and sets the select where the joined
-       centre lies. The select is not yet in the circuits.
+       centre lies. The select is in both phase delays.
      - logic case ``split_eye``; lane at two more bench clock phases.
      - logic yes; lane no
    * - L13
      - serious
      - The whole run would reach about 250 CPU minutes.
-     - Logic cases start from preloaded registers; bring-up is coarse then fine.
+     - Logic cases start from preloaded registers; bring-up is coarse then fine. The model's
+       phase table takes every eighth code of the phase deck.
      - README records each bench's CPU minutes.
      - yes, over the budget
    * - L14

@@ -151,3 +151,56 @@ The phase bench of the matched-line version (entry 11) stepped all 64 codes and 
 one transient at a 1 ps step under the lane's clock loads, and cost 28 to 33 CPU minutes a
 corner, and its clocking bench about 20, against a cap of 2. The lane costs about 45 CPU
 minutes a corner against a cap of 25, with the model and training not yet in it.
+
+14 Timing margin of zero from a noise figure at full code
+---------------------------------------------------------
+
+The first training on the model's tt tables ended with taps of −1, 15, −13, 6 and −6 and a
+model eye of 68 mVppd, and the statistical eye gave no timing margin at 1e-12. The tables
+held the FFE's noise from one ``.noise`` run with every tap at full code (6.4 mV rms), while
+at the trained codes the same run gives 2.7 mV. The FFE's noise reaches the slicer through the
+taps, so the link now takes it at the logic's preset codes, and the margin takes it from a
+``.noise`` run at the trained codes (0.53 UI on that first training).
+
+15 Phase bench over its CPU cap
+-------------------------------
+
+The lane-loaded phase bench, with both phase delays, the three slicers with their DACs and
+the four dividers (949 devices), steps the codes in one transient and holds each code until
+the edges launched after the change have left the line, which is up to 475 ps at ss. Its 70
+windows take 37.75 ns at a 1 ps step limit and 16 to 24 CPU minutes a corner, against a cap
+of 2. A 2 ps limit moved every instant by 1 to 1.9 ps and aborted at ff with a time step too
+small at the clock pads, so the bench keeps 1 ps. The model's tables come from the same
+circuit at every eighth code with linear interpolation between them (12 windows), which costs
+about a quarter of the bench.
+
+16 Clock phases uneven at ss
+----------------------------
+
+The lane-loaded phase bench gives even and odd instants 0.139 UI away from their 1 UI spacing
+at ss (0.060 at tt, 0.034 at ff), a 6.6 % duty error on ``ckd`` and a half-period select 7.7 ps
+away from one UI, against 0.03 UI in review case L7. Rising and falling edges cross the 32
+loaded stages at different delays, and ``ckd`` carries a divider that ``ckdb`` lacks. Dummy
+divider loads on ``ckdb`` and ``ckmb`` and a duty correction after the splitter are the fix; they
+are not in the design yet.
+
+17 Clocking bench over its CPU cap
+----------------------------------
+
+The clocking bench carries about 1,170 devices (clock path, dividers, the three slicers,
+deserialisers and retimer) and needs an operating point for each monitor code. It costs 6.0
+to 6.7 CPU minutes a corner against a cap of 2. At ff a 2 ps step limit aborted with a time
+step too small at the clock pads, as in the phase bench, so it runs at 1 ps.
+
+18 Training at ff ends on cancelling taps
+-----------------------------------------
+
+At ff the logic's delay search, trained on the model, ends at delay code 4 (about 34 ps, near
+0.55 UI) with taps of −2, 27, −29, 25 and −11. The model gives 89 mVppd and 0.33 UI there,
+while the lane on the same codes gives 88.9 mVppd and 0.66 UI, and the sampling instant lands
+0.178 UI from the lane's eye centre. On the same tables, delay code 20 with moderate taps gives
+the model 108 mVppd and 0.78 UI. Near half a UI the taps are close to fractionally spaced, the
+sign-sign LMS drifts into large taps of opposite sign, and the model's error grows with the tap
+weights. Not fixed yet: the delay search should be held to codes near one UI (a search window
+from the delay table, written with the other settings), and the logic bench needs a case with
+the ff delay spread.

@@ -28,29 +28,34 @@ def checked_bits(values, name):
     return array.astype(np.uint8)
 
 
-def align(sent, received, max_lag, min_bits):
-    """Compare received[i] with sent[i + lag] for lag 0..max_lag; fewest errors wins.
+def align(sent, received, max_lag, min_bits, max_lead=0):
+    """Compare received[i] with sent[i + lag] for lag -max_lead..max_lag; fewest errors wins.
 
-    Ties go to the smaller lag. An inverted stream is counted as errors. Lags that leave
+    A negative lag leaves out received bits taken before the first sent bit. Ties go
+    to the smaller lag. An inverted stream is counted as errors. Lags that leave
     fewer than min_bits to compare are skipped; ValueError when none is left.
     """
     sent = checked_bits(sent, "sent")
     received = checked_bits(received, "received")
     if max_lag < 0:
         raise ValueError(f"max_lag must be >= 0, got {max_lag}")
+    if max_lead < 0:
+        raise ValueError(f"max_lead must be >= 0, got {max_lead}")
     if min_bits < 1:
         raise ValueError(f"min_bits must be >= 1, got {min_bits}")
 
     best = None
-    for lag in range(max_lag + 1):
-        count = min(received.size, sent.size - lag)
-        # compared count only falls with lag
+    for lag in range(-max_lead, max_lag + 1):
+        skip, start = max(0, -lag), max(0, lag)
+        count = min(received.size - skip, sent.size - start)
         if count < min_bits:
-            break
-        wrong = received[:count] != sent[lag:lag + count]
+            if lag >= 0:
+                break
+            continue
+        wrong = received[skip:skip + count] != sent[start:start + count]
         errors = int(np.count_nonzero(wrong))
         if best is None or errors < best.errors:
-            best = AlignResult(lag, count, errors, np.flatnonzero(wrong))
+            best = AlignResult(lag, count, errors, np.flatnonzero(wrong) + skip)
     if best is None:
         raise ValueError(
             f"only {min(received.size, sent.size)} bits can be compared; {min_bits} needed"

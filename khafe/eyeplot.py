@@ -13,7 +13,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="eye at the slicer input from a lane run")
     parser.add_argument("run", help="the lane's run folder (holding lane.dat)")
     parser.add_argument("png")
-    parser.add_argument("--bits", type=int, default=330)
+    parser.add_argument("--bits", type=int, default=300)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
     args = parser.parse_args(argv)

@@ -33,7 +33,7 @@ def eye_png(t, v, t0, ui, t_from, t_to, path, title, centre=None, instants=()):
     ax.set_xlim(0, span * 1e12)
     ax.set_xlabel("time in two UI (ps)")
     ax.set_ylabel("differential voltage (mV)")
-    ax.set_title(title, fontsize=9)
+    ax.set_title(title, fontsize=8)
     ax.grid(True, linewidth=0.3)
     fig.tight_layout()
     save_small(fig, path)
@@ -49,3 +49,46 @@ def save_small(fig, path, colours=64):
     fig.savefig(buffer, format="png")
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(colours).save(path, optimize=True)
+
+
+def training_png(trace, path, title):
+    """Tap and phase codes against word clocks, from the training's code trace."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = np.asarray(trace, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != 11:
+        raise ValueError("the trace needs two or more rows of eleven fields")
+    words = np.append(rows[:, 0], rows[-1, 0]) / 1e3
+    fig, (taps, phases) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    for tap in range(5):
+        taps.step(words, np.append(rows[:, 3 + tap], rows[-1, 3 + tap]), where="post",
+                  linewidth=0.8, label=f"tap {tap}")
+    taps.set_ylabel("tap code")
+    taps.legend(fontsize=7, ncol=5, loc="lower right")
+    for column, name in ((8, "data phase"), (9, "monitor phase"), (10, "threshold")):
+        phases.step(words, np.append(rows[:, column], rows[-1, column]), where="post",
+                    linewidth=0.8, label=name)
+    phases.set_ylabel("code (select adds 64)")
+    phases.set_xlabel("word clocks (thousands)")
+    phases.legend(fontsize=7, ncol=3, loc="upper right")
+
+    # steps of the sequencer
+    names = ["idle", "offset", "phase", "delay", "lms", "recentre", "scan", "done"]
+    changes = np.flatnonzero(np.diff(rows[:, 1])) + 1
+    labelled = -np.inf
+    for index in changes:
+        for axis in (taps, phases):
+            axis.axvline(words[index], color="grey", linewidth=0.4)
+        # steps shorter than 3 % of the run share one label
+        if words[index] - labelled > 0.03 * words[-1]:
+            taps.text(words[index], taps.get_ylim()[1], names[int(rows[index, 1]) & 7],
+                      fontsize=6, rotation=90, va="top", ha="right")
+            labelled = words[index]
+    for axis in (taps, phases):
+        axis.grid(True, linewidth=0.3)
+    taps.set_title(title, fontsize=9)
+    fig.tight_layout()
+    save_small(fig, path)
+    plt.close(fig)

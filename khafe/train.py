@@ -206,6 +206,7 @@ class Result:
     words: int
     cpu_seconds: float
     settings: dict = field(default_factory=dict)
+    trace: list = field(default_factory=list)        # TRACE_FIELDS at every code change
 
     @property
     def last(self):
@@ -218,6 +219,8 @@ class Result:
 
 RUN_FIELDS = {"start_step": int, "words": int, "finished": bool, "done": bool, "failed": bool,
               "step": int, "flags": int, "timeout_step": int, "timeout_procedure": int}
+TRACE_FIELDS = ("word", "step", "delay", "tap0", "tap1", "tap2", "tap3", "tap4", "phase_data",
+                "phase_mon", "threshold")
 CODE_FIELDS = ("delay", "trim_even", "trim_odd", "trim_mon", "threshold", "phase_data",
                "sel_data", "phase_mon", "sel_mon")
 
@@ -285,7 +288,7 @@ def read_result(path):
                   best_width=need(data, "best_width", int), slip=need(data, "slip", int),
                   phase_jumps=need(data, "phase_jumps", int), words=need(data, "words", int),
                   cpu_seconds=need(data, "cpu_seconds", float),
-                  settings=data.get("settings", {}) or {})
+                  settings=data.get("settings", {}) or {}, trace=data.get("trace", []) or [])
 
 
 # ---------------------------------------------------------------------------
@@ -375,6 +378,7 @@ class Bench:
         self.phase_jumps = 0
         self.status = 0
         self.watching = False
+        self.trace = []
 
     def read_codes(self):
         from khafe.model.link import Codes
@@ -392,6 +396,8 @@ class Bench:
                                trim_mon=mon, threshold=threshold, phase_data=phase_data,
                                sel_data=sel_data, phase_mon=phase_mon, sel_mon=sel_mon)
             self.last_raw = raw
+            self.trace.append([self.words, self.status & 7, delay, *taps,
+                               phase_data + 64 * sel_data, phase_mon + 64 * sel_mon, threshold])
         return self.codes
 
     async def clock(self):
@@ -503,7 +509,7 @@ async def _loop(dut):
               "slip": slip - (1 << 32) if slip >> 31 else slip,
               "phase_jumps": bench.phase_jumps, "words": bench.words,
               "cpu_seconds": time.process_time() - start,
-              "settings": case.get("settings", {})}
+              "settings": case.get("settings", {}), "trace": bench.trace}
     (folder / RESULT_FILE).write_text(json.dumps(result, indent=1))
 
 

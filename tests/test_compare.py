@@ -42,6 +42,23 @@ def test_align_counts_inversion_as_errors():
     assert result.errors == result.bits == 300
 
 
+def test_align_finds_received_bits_taken_before_the_first_sent_bit():
+    received = np.concatenate(([1, 1, 0], SENT[:280]))
+    result = align(SENT, received, max_lag=20, min_bits=254, max_lead=4)
+    assert (result.lag, result.bits, result.errors) == (-3, 280, 0)
+    received[10] ^= 1
+    result = align(SENT, received, max_lag=20, min_bits=254, max_lead=4)
+    assert (result.lag, result.errors) == (-3, 1)
+    assert list(result.error_positions) == [10]
+    # without the lead the same stream is misaligned
+    assert align(SENT, received, max_lag=20, min_bits=254).errors > 50
+
+
+def test_align_refuses_a_negative_lead():
+    with pytest.raises(ValueError):
+        align(SENT, SENT[:300], max_lag=4, min_bits=254, max_lead=-1)
+
+
 def test_align_tie_takes_smaller_lag():
     sent = np.tile([0, 1], 200)
     result = align(sent, sent[:300], max_lag=4, min_bits=254)

@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from khafe import codes, lane, prbs
+from khafe import lane, prbs
 
 VDD = 0.7
 PERIOD = 500e-12
@@ -106,23 +106,8 @@ def test_monitor_slip_has_the_sign_of_the_word_offset(late, expected):
 
 
 # ---------------------------------------------------------------------------
-# Code picking
+# Codes file
 # ---------------------------------------------------------------------------
-
-def test_peak_distortion_of_a_known_pulse():
-    cursors = list(codes.CURSORS)
-    main = -min(cursors)
-    samples = np.zeros((1, 5, len(cursors)))
-    samples[0, 1, main] = 0.10
-    samples[0, 1, main + 1] = 0.03
-    samples[0, 0, main - 1] = -0.01
-    weights = np.array([1.0, 1.0, 0, 0, 0])
-    assert codes.peak_distortion(weights, samples)[0] == pytest.approx(2 * (0.10 - 0.04))
-    flipped = np.array([-1.0, 1.0, 0, 0, 0])
-    assert codes.peak_distortion(flipped, samples)[0] == pytest.approx(2 * (0.10 - 0.04))
-    inverted = np.array([0, -1.0, 0, 0, 0])
-    assert codes.peak_distortion(inverted, samples)[0] < 0
-
 
 def test_codes_file_is_checked(tmp_path):
     good = {"dly": 2, "taps": [[21, 1], [31, 0], [15, 1], [4, 1], [0, 0]], "trim_even": 32,

@@ -162,3 +162,20 @@ def test_tables_round_trip(tmp_path):
     assert again.noise_mv == pytest.approx(1.25)
     assert np.array_equal(again.phase["monitor"], reference.phase["monitor"])
     assert np.array_equal(again.line, reference.line)
+
+
+def test_phase_table_interpolates_between_given_codes():
+    given = (0, 8, 63)
+    lines = []
+    for path, start in (("data_even", 200.0), ("data_odd", 262.5), ("monitor", 210.0)):
+        for code in given:
+            lines.append(f"khafe_phase_table {path} 0 {code} {start + 2.0 * code:.3f}")
+        for code in (0, 32, 63):
+            lines.append(f"khafe_phase_table {path} 1 {code} {start + 62.5 + 2.0 * code:.3f}")
+    table = tables.parse_phase_table("\n".join(lines), given)
+    assert table["data_even"][0, 20] == pytest.approx(240.0e-12)
+    assert table["monitor"][1, 40] == pytest.approx((210.0 + 62.5 + 80.0) * 1e-12)
+    with pytest.raises(ValueError):
+        tables.parse_phase_table("\n".join(lines), (0, 16, 63))
+    with pytest.raises(ValueError):
+        tables.parse_phase_table("\n".join(lines), (8, 63))

@@ -6,8 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-from khafe.lane import loaded_ffe
-
 TAPS      = 5
 TAP_FULL  = 31
 DELAY_BITS = 5
@@ -21,6 +19,18 @@ OP_OPTIONS = ".options gminsteps=0 noopiter"
 # ---------------------------------------------------------------------------
 # Receiver and code sources
 # ---------------------------------------------------------------------------
+
+def loaded_ffe(delay_nets):
+    """Termination and FFE from inp/inn to sp/sn, loaded by three slicers in precharge."""
+    lines = ["Xterm inp inn vcm vdd 0 khafe_term",
+             "Xffe inp inn sp sn " + " ".join(delay_nets)]
+    for tap in range(TAPS):
+        lines.append("+ " + " ".join(tap_nets(tap)))
+    lines += ["+ vdd 0 khafe_ffe",
+              "* slicer loads, clocks held in precharge",
+              *[f"Xs{k} sp sn 0 tp{k} tn{k} q{k} qb{k} vdd 0 khafe_slicer" for k in range(3)]]
+    return lines
+
 
 def tap_nets(tap):
     return [f"t{tap}c{bit}" for bit in range(5)] + [f"t{tap}s"]

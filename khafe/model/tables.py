@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from khafe import spice
+from khafe import phasedeck, spice
 from khafe.model import ac, channel
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -24,6 +24,9 @@ TAP_F_START     = 0.4e9       # .ac grid of the FFE tables
 TAP_F_STOP      = 40e9
 TAP_F_POINTS    = 100
 REFERENCE_DELAY = 8           # delay code of the array and summing-load runs
+# The FFE's noise reaches the slicer through its taps, so the link takes it at
+# the logic's preset codes; a margin at trained codes takes it at those codes.
+NOISE_TAPS      = (0, 16, -8, 0, 0)
 TRAN_CODES      = (0, 16, 31)
 TRAN_START      = 3 * UI      # symbol's first edge
 TRAN_LENGTH     = 1.4e-9      # after the first edge
@@ -41,7 +44,6 @@ PIN_DROP        = 0.25
 # Noise is taken in a window of half a UI, a rough figure for the time the
 # slicer integrates before it regenerates.
 INTEGRATION     = UI / 2
-PHASE_DECK      = ROOT / "benches" / "phase.sp"
 
 
 # ---------------------------------------------------------------------------
@@ -358,7 +360,8 @@ def slicer_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(header, netlist, vdd, data_file):
+def noise_deck(header, netlist, vdd, data_file, dly=REFERENCE_DELAY,
+               taps=(ac.TAP_FULL,) * ac.TAPS):
     """Output noise of the FFE at the summing node, pads driven from 50 ohm per side."""
     lines = ["* khafe model: FFE noise at the summing node",
              *includes(header, netlist, ["circuits/khafe_ffe.sp"]), "",
@@ -369,7 +372,7 @@ def noise_deck(header, netlist, vdd, data_file):
              ac.OP_OPTIONS,
              "* no KLU: it breaks .noise",
              ".control",
-             *ac.code_alters(REFERENCE_DELAY, [ac.TAP_FULL] * ac.TAPS, vdd),
+             *ac.code_alters(dly, list(taps), vdd),
              f"noise v(sp, sn) vin dec 20 {NOISE_START:.6g} {NOISE_STOP:.6g}",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "* the spectrum is the plot before the integrated totals",
@@ -388,13 +391,17 @@ NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PHASE_ROW  = re.compile(rf"^\s+(\w+)\s+(\d+)\s+(\d+)\s+({NUMBER})\s*$")
 
 
-def parse_phase_table(text):
+def parse_phase_table(text, codes=None):
     """Sampling instants in s, {path: array [sel, code]}, from the bench's echo lines.
 
-    Every path needs codes 0 to 63 at select 0 and codes 0, 32 and 63 at select 1.
+    Every path needs the given select-0 codes (all 64 by default) and codes 0, 32
+    and 63 at select 1. Select-0 codes between those given are interpolated.
     Select 1 at the other codes follows from select 0 plus one UI, corrected by
     the error measured at the three codes.
     """
+    codes = list(range(PHASE_CODES)) if codes is None else sorted(codes)
+    if codes[0] != 0 or codes[-1] != PHASE_CODES - 1:
+        raise ValueError("the select-0 codes must run from 0 to 63")
     found = {}
     for number, line in enumerate(text.splitlines(), start=1):
         match = PHASE_LINE.match(line)
@@ -417,13 +424,14 @@ def parse_phase_table(text):
 
     tables = {}
     for path in PHASE_PATHS:
-        needed = [(path, 0, code) for code in range(PHASE_CODES)]
+        needed = [(path, 0, code) for code in codes]
         needed += [(path, 1, code) for code in PHASE_SEL1]
         missing = [key for key in needed if key not in found]
         if missing:
             raise ValueError(f"phase table misses {len(missing)} lines, first "
                              f"{missing[0][0]} select {missing[0][1]} code {missing[0][2]}")
-        base = np.array([found[(path, 0, code)] for code in range(PHASE_CODES)])
+        base = np.interp(np.arange(PHASE_CODES), codes,
+                         [found[(path, 0, code)] for code in codes])
         error = [found[(path, 1, code)] - base[code] - UI for code in PHASE_SEL1]
         shifted = base + UI + np.interp(np.arange(PHASE_CODES), PHASE_SEL1, error)
         for code in PHASE_SEL1:
@@ -453,12 +461,13 @@ def phase_body(deck_text, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
-def phase_tables(header, netlist, folder, deck=PHASE_DECK):
+def phase_tables(header, netlist, folder):
+    """Phase tables from the lane-loaded phase deck at every eighth code."""
     folder = Path(folder)
-    run = folder / "phase.sp"
-    run.write_text(phase_body(Path(deck).read_text(), header, netlist))
-    log = spice.run(run, folder, timeout_s=1800)
-    return parse_phase_table(Path(log).read_text(errors="replace"))
+    run = folder / "phase_table.sp"
+    run.write_text(phase_body(phasedeck.deck_text(table_only=True), header, netlist))
+    log = spice.run(run, folder, timeout_s=3600)
+    return parse_phase_table(Path(log).read_text(errors="replace"), phasedeck.TABLE_CODES)
 
 
 # ---------------------------------------------------------------------------
@@ -525,6 +534,16 @@ def noise_rms(data_file):
     return float(np.sqrt(np.trapezoid(density ** 2 * window, f)))
 
 
+def ffe_noise_mv(header, netlist, folder, vdd, dly, taps):
+    """FFE noise at the slicer input, rms in mV, at one delay code and signed tap codes."""
+    folder = Path(folder)
+    spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    deck = folder / "noise.sp"
+    deck.write_text(noise_deck(header, netlist, vdd, folder / "noise.txt", dly, taps))
+    spice.run(deck, folder, timeout_s=1800)
+    return 1e3 * noise_rms(folder / "noise.txt")
+
+
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
@@ -567,7 +586,7 @@ def read_pulse(data_file):
 
 
 def build(header, netlist, folder, corner, vdd, delay_codes=range(32), tran_codes=TRAN_CODES,
-          phase_deck=PHASE_DECK, phase=True):
+          phase=True):
     """Every table at one corner; prints what each took."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -609,13 +628,14 @@ def build(header, netlist, folder, corner, vdd, delay_codes=range(32), tran_code
         return slicer_tables(run_deck("slicer", lambda run: slicer_deck(header, netlist, vdd)))
 
     def noise_job():
-        run_deck("noise", lambda run: noise_deck(header, netlist, vdd, run / "noise.txt"))
+        run_deck("noise", lambda run: noise_deck(header, netlist, vdd, run / "noise.txt",
+                                                 REFERENCE_DELAY, NOISE_TAPS))
         return noise_rms(folder / "noise" / "noise.txt")
 
     def phase_job():
         run = folder / "phase"
         spice.write_spiceinit(run, pdk)
-        return phase_tables(header, netlist, run, phase_deck)
+        return phase_tables(header, netlist, run)
 
     # one ngspice run at a time, so each table's CPU time is its own
     results = {}
@@ -690,14 +710,8 @@ def build(header, netlist, folder, corner, vdd, delay_codes=range(32), tran_code
     return tables
 
 
-def leaf_cells():
-    """Every leaf subcircuit file; the two levels above are included by the decks."""
-    return [path for path in sorted((ROOT / "circuits").glob("khafe_*.sp"))
-            if path.stem not in ("khafe_ffe", "khafe_rx")]
-
-
 def main(argv=None):
-    from khafe import codes
+    from khafe import corner
     parser = argparse.ArgumentParser(description="Khafe model tables at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
@@ -712,9 +726,8 @@ def main(argv=None):
     if header and netlist:
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
-        header, vdd = codes.corner_header(args.corner, folder)
-        netlist = folder / "netlist.spice"
-        netlist.write_text("".join(f".include {path}\n" for path in leaf_cells()))
+        header, vdd = corner.corner_header(args.corner, folder)
+        netlist = corner.leaf_netlist(folder)
     tables = build(header, netlist, folder, args.corner, vdd, phase=not args.no_phase)
     for name, value in tables.figures.items():
         print(f"{name} = {value:.6g}")

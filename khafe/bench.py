@@ -1,0 +1,171 @@
+# ---------------------------------------------------------------------------
+# bench.py    benches model and lane: tables, training, margin, transistors
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from khafe import lane, train
+from khafe.model import stateye, tables as block_tables
+from khafe.model.link import Codes
+from khafe.model.tables import UI
+
+BITS = 300          # lane bits sent; the first 24 settle and about 274 are compared
+
+
+# ---------------------------------------------------------------------------
+# Trained codes
+# ---------------------------------------------------------------------------
+
+def lane_codes(codes, source):
+    """The model's codes as the transistor lane takes them."""
+    return lane.Codes(dly=codes.delay, taps=[(abs(tap), int(tap < 0)) for tap in codes.taps],
+                      trim_even=codes.trim_even, trim_odd=codes.trim_odd,
+                      trim_mon=codes.trim_mon, vth=codes.threshold,
+                      phase_data=codes.phase_data, phase_mon=codes.phase_mon,
+                      sel_data=codes.sel_data, sel_mon=codes.sel_mon, source=source)
+
+
+def code_figures(codes):
+    figures = {"code_delay": codes.delay}
+    for tap, value in enumerate(codes.taps):
+        figures[f"code_tap{tap}"] = value
+    for name in ("trim_even", "trim_odd", "trim_mon", "threshold", "phase_data", "sel_data",
+                 "phase_mon", "sel_mon"):
+        figures[f"code_{name}"] = getattr(codes, name)
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Eye of the logic's scan
+# ---------------------------------------------------------------------------
+
+def scan_eye(contour, threshold_mv, monitor_instants):
+    """Height (V) and width (UI) of the eye that the scan's contour describes.
+
+    contour holds, for each monitor phase code, None or the lowest and highest
+    error-free threshold codes. A boundary lies between the last error-free code
+    and the next, so each side is taken half a step out.
+    """
+    if len(contour) != 64 or len(threshold_mv) != 64 or len(monitor_instants) != 64:
+        raise ValueError("the scan, the threshold table and the phase table need 64 codes")
+    threshold = np.asarray(threshold_mv, dtype=float) * 1e-3
+    step = float(np.mean(np.diff(threshold)))
+    if not step > 0:
+        raise ValueError("the threshold table must rise with its code")
+    open_codes = [code for code, row in enumerate(contour) if row is not None]
+    if not open_codes:
+        return 0.0, 0.0
+    heights = []
+    for code in open_codes:
+        lowest, highest = contour[code]
+        if highest < lowest:
+            raise ValueError(f"phase code {code}: highest threshold below lowest")
+        heights.append(threshold[highest] - threshold[lowest] + step)
+    instants = np.asarray(monitor_instants, dtype=float)
+    phase_step = float(np.mean(np.diff(instants)))
+    first, last = min(open_codes), max(open_codes)
+    if last - first + 1 != len(open_codes):
+        raise ValueError("the scan's open phases are not one run")
+    width = (instants[last] - instants[first] + phase_step) / UI
+    return max(heights), width
+
+
+def eye_error_pct(height, width, reference_height, reference_width):
+    """Larger of the relative height and width errors against a reference eye, in %."""
+    if not reference_height > 0 or not reference_width > 0:
+        raise ValueError("the reference eye is closed")
+    return 100 * max(abs(height - reference_height) / reference_height,
+                     abs(width - reference_width) / reference_width)
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def cpu_minutes():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in used) / 60
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Khafe benches model and lane")
+    parser.add_argument("bench", choices=("model", "lane"))
+    parser.add_argument("--bits", type=int, default=BITS)
+    args = parser.parse_args(argv)
+
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"{', '.join(missing)} must be set", file=sys.stderr)
+        return 2
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+
+    # block tables and training
+    tables = block_tables.build(header, netlist, folder / "tables", corner, vdd)
+    trained = train.train(tables, folder / "train")
+    last = trained.last
+    if not last.done or last.failed:
+        print(f"bring-up ended in step {last.step} without a trained lane, flags "
+              f"{', '.join(last.flag_names) or 'none'}", file=sys.stderr)
+        return 1
+    codes = Codes(**trained.codes)
+    figures = {"bringup_clocks": trained.bringup_words}
+    tables.noise_ffe_mv = block_tables.ffe_noise_mv(header, netlist, folder / "noise", vdd,
+                                                    codes.delay, codes.taps)
+    margin, tubs = stateye.timing_margin(tables, codes)
+    figures["margin_ui"] = margin
+    figures["margin_ui_even"] = tubs[0].margin_ui
+    figures["margin_ui_odd"] = tubs[1].margin_ui
+    figures.update(code_figures(codes))
+    for tap in range(5):
+        figures[f"tap{tap}_gain_full"] = tables.tap_gain(tap)
+    figures["noise_ffe_mv"] = tables.noise_ffe_mv
+    figures["noise_mv"] = tables.noise_mv
+    model_opening = stateye.model_eye(tables, codes)
+    figures["model_eye_height_mv"] = 1e3 * model_opening.height
+    figures["model_eye_width_ui"] = model_opening.width
+    scan_height, scan_width = scan_eye(trained.contour, tables.threshold_mv,
+                                       tables.phase["monitor"][codes.sel_mon])
+    figures["scan_eye_height_mv"] = 1e3 * scan_height
+    figures["scan_eye_width_ui"] = scan_width
+    figures["tables_cpu_minutes"] = tables.figures["cpu_minutes_tables"]
+    figures["training_cpu_minutes"] = trained.cpu_seconds / 60
+
+    if args.bench == "lane":
+        source = f"training on the model at {corner}"
+        bits, stop_time, data = lane.run_lane(header, netlist, lane_codes(codes, source),
+                                              folder / "lane", args.bits)
+        result = lane.measure(data, bits, vdd, stop_time)
+        figures.update(result.figures)
+        height, width = result.figures["eye_height_mv"] / 1e3, result.figures["eye_width_ui"]
+        figures["model_eye_error_pct"] = eye_error_pct(model_opening.height,
+                                                       model_opening.width, height, width)
+        figures["scan_eye_error_pct"] = eye_error_pct(scan_height, scan_width, height, width)
+        slip, errors, count = lane.monitor_alignment(data, bits, vdd)
+        figures["monitor_slip_words"] = slip
+        for note in result.notes:
+            print(f"note: {note}")
+        print(f"note: monitor at code {codes.phase_mon}: {errors} of {count} bits differ "
+              f"from the sent bits at the best alignment")
+
+    figures["cpu_minutes"] = cpu_minutes()
+    print(f"codes: {codes}")
+    show(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

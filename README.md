@@ -29,48 +29,56 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
 
 ## 1 Results
 
-The table below gives the figures of the specification's rows that the project measures now,
-from one run of `signoff run signoff/khafe.toml` by `.ci/run` on a clean clone of commit
-5d1bd0c. Every analog figure is from the schematic (nothing is drawn on ASAP7), with a 1 ps
-step limit. The lane sent 330 bits of PRBS7 at each corner and compared 304. A short transistor
-run proves no low error rate, and ngspice's devices are silent in transient, so the lane's zero
-errors say only that those bits were right.
+The table below gives the figures of the specification's rows at each corner, from one
+`signoff sim signoff/khafe.toml BENCH --corner CORNER` run of each bench on the committed
+circuits (design runs of this revision, not the clean-clone sign-off run). Every analog figure
+is from the schematic (nothing is drawn on ASAP7). The lane bench first builds the model's
+tables at its corner, trains `khafe_core` on the model with cocotb and Verilator, and then runs
+the whole transistor lane on the trained codes, at a 2 ps step limit. It sends 300 bits of
+PRBS7 and compares 272 to 279. A short transistor run proves no low error rate, and ngspice's
+devices are silent in transient, so the lane's zero errors say only that those bits were right.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bits compared at the deserialiser outputs | 304 | 304 | 304 | at least 254 | lane |
+| PRBS7 bits compared at the deserialiser outputs | 272 | 279 | 272 | at least 254 | lane |
 | Bit errors | 0 | 0 | 0 | 0 | lane |
-| Eye height at the slicer input | 236.7 mVppd | 187.0 mVppd | 227.3 mVppd | at least 40 | lane |
-| Eye width at the slicer input | 0.70 UI | 0.66 UI | 0.86 UI | at least 0.40 | lane |
-| Sampling instant from the eye centre, worse of even and odd | 0.087 UI | 0.139 UI | 0.180 UI | at most 0.10 (not met at ss, ff) | lane |
-| Energy from termination to deserialiser outputs | 0.372 pJ/bit | 0.275 pJ/bit | 0.577 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
-| Eye height, FFE wire loads doubled | | 177.6 mVppd | | stretch, at least 40 at ss | lane |
+| Eye height at the slicer input | 100.9 mVppd | 99.0 mVppd | 88.9 mVppd | at least 40 | lane |
+| Eye width at the slicer input | 0.86 UI | 0.91 UI | 0.66 UI | at least 0.40 | lane |
+| Trained sampling instant from the eye centre, worse of even and odd | 0.099 UI | 0.086 UI | 0.178 UI | at most 0.10 (not met at ff) | lane |
+| Model eye against the transistor eye | 4.1 % | 5.8 % | 50 % | at most 20 (not met at ff) | lane |
+| Eye scan against the transistor eye | 6.7 % | 11.0 % | 20.9 % | at most 20 (not met at ff) | lane |
+| Energy from termination to deserialiser outputs | 0.353 pJ/bit | 0.261 pJ/bit | 0.595 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Eye height, FFE wire loads doubled | | 92.3 mVppd | | stretch, at least 40 at ss | lane |
+| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.74 UI | 0.63 UI | 0.66 UI | at least 0.20 | model |
+| Bring-up to a trained and scanned lane | 1,135,387 | 985,655 | 1,264,633 | at most 4,194,304 word clocks | model |
 | Tap delay, shortest code | 36.6 ps | 53.2 ps | 25.6 ps | at most 55 | delay |
 | Tap delay, longest code | 108.8 ps | 151.4 ps | 72.7 ps | at least 70 | delay |
 | Tap delay, largest step | 2.75 ps | 4.29 ps | 1.69 ps | at most 4.5 | delay |
 | Loaded delay cell, 8 GHz droop (project row) | 0.84 dB | 0.62 dB | 0.71 dB | at most 1 | delay |
 | FFE gain loss at ±0.4 V (project row) | 7.2 % | 6.0 % | 7.7 % | at most 10 | delay |
-| Monitor phase, monotonic span | 115.3 ps | 188.1 ps | 71.3 ps | at least 62.5 | phase |
-| Monitor phase, largest step | 1.97 ps | 3.28 ps | 1.40 ps | at most 4 | phase |
+| Monitor phase, monotonic span | 115.0 ps | 188.1 ps | 70.8 ps | at least 62.5 | phase |
+| Monitor phase, largest step | 2.13 ps | 3.60 ps | 1.76 ps | at most 4 | phase |
+| Monitor word slip at phase codes 0 and 63 (project rows) | 0, 0 | 0, 0 | 0, 0 | 0 | clocking |
 | Logic bench cases failed | 0 of 16 | | | 0 | logic, on the model |
 | Unreachable offset flagged | 1 | | | 1 | logic, on the model |
 | Outputs unknown after reset | 0 | | | 0 | reset, Icarus |
 
-The whole run took 47 minutes on 8 cores. The lane command took 50.9 CPU minutes at tt, 46.6 at
-ss, 52.8 at ff and 46.6 at ss with doubled wire loads, each with its 128-bit monitor run at
-phase code 63 beside the main run; the delay bench took 0.9 to 1.2 CPU minutes a corner, the
-logic bench 3.4 and the reset test 0.04. The phase deck does not print its CPU time. The lane
-commands alone took 197 CPU minutes, so the whole run is over the 200 CPU minutes of the
-budget, and would take well over 100 minutes on a 2-core machine (an estimate, not run).
+The delay, logic and reset figures are from the clean-clone sign-off run of commit 5d1bd0c,
+whose circuits and logic they test are unchanged here. The timing margin and bring-up are the
+model bench's at tt; at ss and ff they are the same figures from the model part of the lane
+bench, which runs the same tables and training with the same seeds (the model bench at tt and
+the lane's model part gave equal figures). The model's rate is an estimate from a statistical
+eye with the noise of `.noise` at the trained codes (2.9, 3.5 and 4.1 mV rms at tt, ss and
+ff) and 0.3 ps rms clock jitter. At ff the training ends on large cancelling taps at a tap
+delay near half a UI, and the sampling instant and both agreement rows miss (design failures,
+section 18). The lane runs with nominal devices, without a mismatch draw.
 
-The lane runs on static codes picked by `python3 -m khafe.codes` from transistor runs at each
-corner (Khafe datasheet, section 7). The training logic and the bit-by-bit model are built and
-close their loops in the logic bench, whose nominal bring-up on the model takes 1,278,103 word
-clocks (2^22 is 4,194,304), but the lane does not yet train in its own run, so the model and
-scan agreement rows, the timing margin and the bring-up row are open. The model's own estimate
-of the timing margin at 1e-12, with 0.3 ps rms jitter and the slicers at the eye centre, is
-0.64 to 0.66 UI (datasheet, section 9). The lane runs with nominal devices, without a mismatch
-draw. Rows not yet met and parts not yet built stand in `signoff/pending`, which CI prints.
+The lane bench took 30.2, 29.0 and 33.5 CPU minutes at tt, ss and ff (7.4 to 7.7 of them for
+the model's tables, 1.7 to 2.3 for the training) and 29.2 at ss with doubled wire loads, the
+model bench 9.6 at tt, the phase bench 17.0, 16.2 and 24.3, and the clocking bench 6.7, 6.2
+and 6.0. Every bench but the delay bench is over its CPU cap (architecture, section 8), and a
+whole run is over the 200 CPU minutes of the budget. Rows not yet met and parts not yet built
+stand in `signoff/pending`, which CI prints.
 
 ## 2 Set-up and commands
 
@@ -79,7 +87,8 @@ needs (`requirements.txt`) before it runs.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the whole transistor lane at the typical corner (`signoff sim signoff/khafe.toml lane --corner tt`) |
+| `make model` | Builds the model's tables at the typical corner, trains the logic on them and prints the model's figures (`signoff sim signoff/khafe.toml model --corner tt`) |
+| `make lane` | The same, then the whole transistor lane on the trained codes (`signoff sim signoff/khafe.toml lane --corner tt`) |
 | `make test` | Runs the unit tests (`pytest`), prints `signoff/pending` and runs `signoff run signoff/khafe.toml` whole |
 | `make logic` | Runs the logic's lint, gearbox bench, reset test and a bring-up smoke bench (`benches/logic/Makefile`) |
 
@@ -102,15 +111,16 @@ signed off. SIGNOFF OPEN means that everything which failed is listed in `signof
 | `channel/` | The RLGC channel ladder and the transmitter's pad network (bench environment, not IP) |
 | `benches/` | Plain ngspice decks for single blocks; `benches/logic/` holds the logic bench, the reset test and the gearbox bench |
 | `rtl/` | Training logic, one SystemVerilog module a file |
-| `khafe/` | Lane bench, code picker, training runner and the measurement code (PRBS, compare, eye, energy, ngspice runner) |
+| `khafe/` | Model and lane benches, lane deck, phase-deck generator, training runner and the measurement code (PRBS, compare, eye, energy, ngspice runner) |
 | `khafe/model/` | Bit-by-bit model: channel fit, block tables from ngspice, link and statistical eye |
-| `codes/` | Static codes of the lane at each corner, written by `python3 -m khafe.codes` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests of the measurement code, the model and the training runner; `tests/cases/` holds their inputs |
 | `doc/` | Datasheet, design review, design failures and plots |
 
-Some files are generated and committed with their generators. `doc/channel_loss.png` is drawn
-by `channel/plot_loss.py` from the table that `benches/channel_ac.sp` writes, and
-`doc/eye_tt.png` and `doc/eye_ss.png` by `python3 -m khafe.eyeplot` from the folders of the tt
-and ss lane runs. The codes in `codes/` are written
-by `python3 -m khafe.codes --corner CORNER`, and each file names that command.
+Some files are generated and committed with their generators. `benches/phase.sp` is written
+by `python3 -m khafe.phasedeck`, which also writes the model's shorter phase-table deck at run
+time. `doc/channel_loss.png` is drawn by `channel/plot_loss.py` from the table that
+`benches/channel_ac.sp` writes, `doc/eye_tt.png` and `doc/eye_ss.png` by `python3 -m
+khafe.eyeplot` from the folders of the tt and ss lane runs, and `doc/training_tt.png` by
+`python3 -m khafe.traceplot` from the tt lane run's training result.
+
