@@ -201,6 +201,10 @@ while the lane on the same codes gives 88.9 mVppd and 0.66 UI, and the sampling 
 0.178 UI from the lane's eye centre. On the same tables, delay code 20 with moderate taps gives
 the model 108 mVppd and 0.78 UI. Near half a UI the taps are close to fractionally spaced, the
 sign-sign LMS drifts into large taps of opposite sign, and the model's error grows with the tap
-weights. Not fixed yet: the delay search should be held to codes near one UI (a search window
-from the delay table, written with the other settings), and the logic bench needs a case with
-the ff delay spread.
+weights. A search window held the delay search to codes whose tap spacing lies within a band around
+one UI, set from the tables through a window register. Retrained on the saved ff tables, a band
+of 0.8 to 1.25 UI gave delay code 19 and a model eye of 78.5 mVppd and 0.81 UI, and bands from
+0.7 and from 0.6 UI gave codes 25 and 8 with 89.1 and 86.7 mVppd. At tt the same bands moved the
+search off its best code (model eye 105 mVppd down to 55 to 83 mVppd), and on the logic bench's
+tables the nominal bring-up then ended at a code whose main tap reached 31. The window is not
+in the design; it needs a logic case with the ff delay spread and a lane run at every corner.

@@ -73,12 +73,15 @@ ff) and 0.3 ps rms clock jitter. At ff the training ends on large cancelling tap
 delay near half a UI, and the sampling instant and both agreement rows miss (design failures,
 section 18). The lane runs with nominal devices, without a mismatch draw.
 
-The lane bench took 30.2, 29.0 and 33.5 CPU minutes at tt, ss and ff (7.4 to 7.7 of them for
-the model's tables, 1.7 to 2.3 for the training) and 29.2 at ss with doubled wire loads, the
-model bench 9.6 at tt, the phase bench 17.0, 16.2 and 24.3, and the clocking bench 6.7, 6.2
-and 6.0. Every bench but the delay bench is over its CPU cap (architecture, section 8), and a
-whole run is over the 200 CPU minutes of the budget. Rows not yet met and parts not yet built
-stand in `signoff/pending`, which CI prints.
+A clean-clone run of `.ci/run` on commit d157a5f (HOME empty, 8 cores) passed with SIGNOFF
+OPEN in 37 minutes and gave the same figures as the table at every corner. In that run the lane
+bench took 28.0, 26.6 and 30.4 CPU minutes at tt, ss and ff and 26.4 at ss with doubled wire
+loads, the model bench 9.3, 8.4 and 9.5, the phase bench 22.2, 21.1 and 23.4, the clocking bench
+7.5, 6.7 and 7.4, the delay bench 1.2 to 1.4, the logic bench 2.7 and the reset test under 0.1,
+about 234 CPU minutes in all. Every bench but the delay, logic and reset benches is over its
+CPU cap (architecture, section 8), and the whole run is over the 200 CPU minutes of the budget.
+On a 2-core machine it would take about two hours (an estimate, not run). Rows not yet met and
+parts not yet built stand in `signoff/pending`, which CI prints.
 
 ## 2 Set-up and commands
 
