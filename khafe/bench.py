@@ -15,8 +15,6 @@ from khafe.model import stateye, tables as block_tables
 from khafe.model.link import Codes
 from khafe.model.tables import UI
 
-BITS = 300          # lane bits sent; the first 24 settle and about 274 are compared
-
 
 # ---------------------------------------------------------------------------
 # Trained codes
@@ -101,7 +99,7 @@ def show(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Khafe benches model and lane")
     parser.add_argument("bench", choices=("model", "lane"))
-    parser.add_argument("--bits", type=int, default=BITS)
+    parser.add_argument("--bits", type=int, default=lane.BITS)
     args = parser.parse_args(argv)
 
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")

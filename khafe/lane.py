@@ -32,8 +32,9 @@ CLK_DELAY    = 20e-12         # fixed bench phase of the first rising edge of ck
 RESET_END    = 0.4e-9         # divider reset released by the bench
 SETTLE_BITS  = 24             # bits left out of the eye and the compare at the start
 MAX_LEAD     = 16             # received bits that may precede the first sent bit
+BITS         = 300            # bits sent; the first 24 settle and about 274 are compared
 MONITOR_LATENCY = 1           # words by which a retimed monitor word trails its data word
-MAX_STEP     = 2e-12         # half the CPU of 1 ps; the tt eye moved by under 2 %
+MAX_STEP     = 2e-12         # about half the CPU of 1 ps
 
 
 @dataclass
@@ -333,7 +334,7 @@ def run_lane(header, netlist, codes, folder, bit_count, seed=0x7F, max_step=MAX_
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Khafe whole lane on a codes file (design runs)")
     parser.add_argument("codes", help="codes file, JSON")
-    parser.add_argument("--bits", type=int, default=300)
+    parser.add_argument("--bits", type=int, default=BITS)
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
     args = parser.parse_args(argv)
 

@@ -50,11 +50,11 @@ def test_align_finds_received_bits_taken_before_the_first_sent_bit():
     result = align(SENT, received, max_lag=20, min_bits=254, max_lead=4)
     assert (result.lag, result.errors) == (-3, 1)
     assert list(result.error_positions) == [10]
-    # without the lead the same stream is misaligned
+    # with no received bit allowed before the first sent one, the stream is misaligned
     assert align(SENT, received, max_lag=20, min_bits=254).errors > 50
 
 
-def test_align_refuses_a_negative_lead():
+def test_align_refuses_a_negative_max_lead():
     with pytest.raises(ValueError):
         align(SENT, SENT[:300], max_lag=4, min_bits=254, max_lead=-1)
 

@@ -35,7 +35,7 @@ NOISE_START     = 10e6
 NOISE_STOP      = 100e9
 PHASE_PATHS     = ("data_even", "data_odd", "monitor")
 PHASE_CODES     = 64
-PHASE_SEL1      = (0, 32, 63)
+PHASE_SEL1      = tuple(sorted(phasedeck.SELECT_CODES))
 PHASE_LIMIT_PS  = 2000
 # The DAC tables hold the slicer's integrating nodes 0.25 V below vdd. There
 # the operating-point trim reach at tt (66 mV) meets the transient bisection of
