@@ -18,6 +18,7 @@ Khafe clocking bench: monitor word alignment at phase codes 0 and 63
 * ---------------------------------------------------------------
 Vdd      vdd    0     {vdd}
 Vrst     rst    0     pwl(0 {vdd} 0.4n {vdd} 0.42n 0)
+Vcmx     cmx    0     {vdd/2}
 
 * ---------------------------------------------------------------
 * 8 GHz clock, 50 ohm and 50 fF per side
@@ -55,9 +56,10 @@ Vpms     pms    0     0
 * ---------------------------------------------------------------
 * PRBS7 at the slicer inputs, 50 ohm per side
 * ---------------------------------------------------------------
-* Real slicers add 69 devices to about 1,100. Stand-in sources for qe, qo
-* and qm would need every slicer clock edge at each monitor code from a
-* run of its own, and the phase delays would lose their real clock load.
+* Real slicers add 92 devices, the dummy on ckmb included, to about 1,180.
+* Stand-in sources for qe, qo and qm would need every slicer clock edge at
+* each monitor code from a run of its own, and the phase delays would lose
+* their real clock load.
 * tdat is set from the data clock so that the even slicer samples the
 * middle of its bits.
 .param vdc=0.35 vds=0.025 tdat=50p
@@ -151,6 +153,9 @@ Xdiv4    ckd  rst ck4  ck4b  vdd 0                           khafe_div2
 Xdiv2    ck4  rst clk2g ck2b vdd 0                           khafe_div2
 Xmdiv4   ckm  rst ckm4 ckm4b vdd 0                           khafe_div2
 Xmdiv2   ckm4 rst ckm2 ckm2b vdd 0                           khafe_div2
+Xdiv4x   ckdb rst ck4x  ck4xb  vdd 0                         khafe_div2
+Xmdiv4x  ckmb rst ckm4x ckm4xb vdd 0                         khafe_div2
+Xsmonx   vdd  cmx ckmb tpx tnx qx qxb vdd 0                  khafe_slicer
 Xdeven   qe ck4b  clk2g d0 d1 d2 d3 vdd 0                    khafe_deser
 Xdodd    qo ck4   clk2g d4 d5 d6 d7 vdd 0                    khafe_deser
 Xdmon    qm ckm4b ckm2  mr0 mr1 mr2 mr3 vdd 0                khafe_deser
@@ -182,6 +187,9 @@ Xretime  mr0 mr1 mr2 mr3 ckm2 clk2g m0 m1 m2 m3 vdd 0        khafe_retime
 .ic v(xretime.g2m1)=0 v(xretime.g2s1)=0 v(xretime.r3m1)=0 v(xretime.r3s1)=0
 .ic v(xretime.g3m1)=0 v(xretime.g3s1)=0
 
+* The lane's step limit and charge tolerance; the default charge tolerance
+* stops ff at the clock pads.
+.options klu chgtol=1e-16
 
 .control
 set noaskquit
@@ -215,7 +223,7 @@ let nmon = 4*nword
 * ---------------------------------------------------------------
 * A short run from zero state times the data clock. Its receiver starts
 * near its trip point, which moves ckd by a few ps at most.
-tran 1p 0.7n 0 1p uic
+tran 1p 0.7n 0 2p uic
 let tckd = -1
 meas tran tckd when v(ckd)=$&half rise=last
 if tckd < 0
@@ -253,7 +261,7 @@ foreach code 0 63
   let rest = floor(rest/2)
   let level = vd*(rest - 2*floor(rest/2))
   alter vpm5 dc = level
-  tran 1p 3.85n 0 1p
+  tran 1p 3.85n 0 2p
 
   * words, lines in serial order with the earliest bit first
   let data = vector(ndata)

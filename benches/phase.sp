@@ -130,7 +130,9 @@ Vsel     sel    0     pwl(0 0 {tcode(268)} 0 {tcode(268)+tedge} {vdd}
 * ---------------------------------------------------------------
 * clock path as in the receive slice
 * ---------------------------------------------------------------
-* The deserialisers load only the divider outputs and are left out.
+* The deserialisers load only the divider outputs and are left out. The
+* dummy dividers on ckdb and ckmb and the dummy slicer on ckmb are those of
+* the receive slice.
 Xckrx    ckp ckn ck vck 0                                khafe_clkrx
 Xpdata   ck p0 p1 p2 p3 p4 p5 sel ckd ckdb vck 0         khafe_phase
 Xpmon    ck p0 p1 p2 p3 p4 p5 sel ckm ckmb vck 0         khafe_phase
@@ -138,6 +140,8 @@ Xdiv4    ckd  rst ck4  ck4b  vck 0                       khafe_div2
 Xdiv2    ck4  rst clk2g ck2b vck 0                       khafe_div2
 Xmdiv4   ckm  rst ckm4 ckm4b vck 0                       khafe_div2
 Xmdiv2   ckm4 rst ckm2 ckm2b vck 0                       khafe_div2
+Xdiv4x   ckdb rst ck4x  ck4xb  vck 0                     khafe_div2
+Xmdiv4x  ckmb rst ckm4x ckm4xb vck 0                     khafe_div2
 
 * ---------------------------------------------------------------
 * slicers with their trim and threshold DACs
@@ -146,6 +150,7 @@ Xmdiv2   ckm4 rst ckm2 ckm2b vck 0                       khafe_div2
 * and threshold sit at code 32, which steers no current.
 Vinp     sp     0     {vdd/2+25m}
 Vinn     sn     0     {vdd/2-25m}
+Vcmx     cmx    0     {vdd/2}
 Xseven   sp sn ckd  tpe tne qe qeb vdd 0                 khafe_slicer
 Xsodd    sp sn ckdb tpo tno qo qob vdd 0                 khafe_slicer
 Xsmon    sp sn ckm  tpm tnm qm qmb vdd 0                 khafe_slicer
@@ -153,8 +158,11 @@ Xteven   ckd  0 0 0 0 0 vdd tpe tne vdd 0                khafe_dac
 Xtodd    ckdb 0 0 0 0 0 vdd tpo tno vdd 0                khafe_dac
 Xtmon    ckm  0 0 0 0 0 vdd tpm tnm vdd 0                khafe_dac
 Xvth     ckm  0 0 0 0 0 vdd tpm tnm vdd 0                khafe_vth
+Xsmonx   vdd  cmx ckmb tpx tnx qx qxb vdd 0               khafe_slicer
 
-.options klu
+* The lane's step limit and charge tolerance, so that the instants match the
+* lane's; the default charge tolerance stops ff at the clock pads.
+.options klu chgtol=1e-16
 
 .control
 * ---------------------------------------------------------------
@@ -186,7 +194,7 @@ save v(ckps) v(ck) v(ckd) v(ckdb) v(ckm)
 + v(xpdata.n19) v(xpdata.n23) v(xpdata.n27) v(xpdata.n31)
 + v(xpmon.n3) v(xpmon.n7) v(xpmon.n11) v(xpmon.n15)
 + v(xpmon.n19) v(xpmon.n23) v(xpmon.n27) v(xpmon.n31)
-tran 0.5p $&tstop 0 1p
+tran 0.5p $&tstop 0 2p
 rusage all
 
 * ---------------------------------------------------------------

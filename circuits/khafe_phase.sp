@@ -346,8 +346,13 @@ Cw_u31_1 u31_1  vss  {0.15f*cscale}
 * ---------------------------------------------------------------
 * restoring buffer
 * ---------------------------------------------------------------
-Nnr      z      n31   vss  vss  nmos_slvt nfin=2 l=20n   $ same type as the line: even last step
-Npr      z      n31   vdd  vdd  pmos_slvt nfin=2 l=20n
+* The falling edge of z makes ckd rise and its rising edge makes ckdb
+* rise, so any skew between the two edges of z moves the odd instant.
+* With equal fins the rising edge came 2 ps late at tt and 4 ps at ss
+* under the splitter's load, and the splitter's inverter added as much
+* again. The wider PMOS takes out both.
+Nnr      z      n31   vss  vss  nmos_slvt nfin=3 l=20n   $ same type as the line: even last step
+Npr      z      n31   vdd  vdd  pmos_slvt nfin=4 l=20n   $ 4:3 keeps ckd to ckdb within 1.6 ps, ff to ss
 Cw_z     z      vss  {0.15f*cscale}
 
 * ---------------------------------------------------------------
@@ -386,7 +391,7 @@ Cw_a2    a2     vss  {0.15f*cscale}
 Cw_b2    b2     vss  {0.15f*cscale}
 
 * output drivers
-Nno1     ckd    a2    vss  vss  nmos_lvt nfin=4 l=20n   $ drives slicer clock and divider
+Nno1     ckd    a2    vss  vss  nmos_lvt nfin=4 l=20n   $ slicer clock and divider, real or dummy
 Npo1     ckd    a2    vdd  vdd  pmos_lvt nfin=4 l=20n
 Nno2     ckdb   b2    vss  vss  nmos_lvt nfin=4 l=20n
 Npo2     ckdb   b2    vdd  vdd  pmos_lvt nfin=4 l=20n

@@ -163,6 +163,10 @@ corner).
      - 0.010 mA
      - ``benches/clocking.sp``
 
+``khafe_rx`` also carries dummy clock loads, so that both outputs of each phase delay drive
+the same pins: a divider on ``ckdb``, and a divider and a slicer on ``ckmb``. The dummy slicer's
+inputs sit at ``vdd`` and ``vcm``, so it decides alike every cycle.
+
 5 Block results
 ---------------
 
@@ -215,39 +219,45 @@ the longest delay at ff and 0.21 ps on the largest step at ss.
      - as above
    * - Monitor phase, monotonic span
      - at least 62.5 ps
-     - 115.0 ps
-     - 188.1 ps
-     - 70.8 ps
+     - 113.8 ps
+     - 187.2 ps
+     - 69.3 ps
      - bench ``phase``, ``signoff sim`` of this revision at each corner
    * - Monitor phase, largest step
      - at most 4 ps
-     - 2.13 ps
-     - 3.60 ps
-     - 1.76 ps
+     - 2.17 ps
+     - 3.56 ps
+     - 1.83 ps
      - as above
    * - Clock-path insertion delay, pins to ``ckd``, code 0 (project figure)
      -
-     - 204.0 ps
-     - 286.4 ps
-     - 155.9 ps
+     - 203.3 ps
+     - 285.0 ps
+     - 156.1 ps
      - as above
    * - Data clock shift for a 10 mV supply step, code 32 (project figure)
      - budget 3 ps at ss (not met)
-     - 3.41 ps
+     - 3.40 ps
      - 5.54 ps
-     - 2.02 ps
+     - 2.05 ps
      - as above
    * - Even and odd instants from their 1 UI spacing, worst code (project figure)
-     - budget 0.03 UI (not met)
-     - 0.060 UI
-     - 0.139 UI
-     - 0.034 UI
+     - budget 0.03 UI
+     - 0.023 UI
+     - 0.023 UI
+     - 0.028 UI
+     - as above
+   * - Duty error of ``ckd``, worst code (project figure)
+     -
+     - 1.6 %
+     - 1.3 %
+     - 1.6 %
      - as above
    * - Half-period select, error from one UI (project figure)
      -
-     - 3.2 ps
-     - 7.7 ps
-     - 1.5 ps
+     - 1.4 ps
+     - 0.5 ps
+     - 1.7 ps
      - as above
    * - Monitor word slip at phase codes 0 and 63 (project rows)
      - 0
@@ -270,14 +280,20 @@ the longest delay at ff and 0.21 ps on the largest step at ss.
 
 The phase bench is written by ``python3 -m khafe.phasedeck``. It carries both phase delays
 from one clock receiver, with the three slicers, their trim and threshold DACs and the four
-dividers as in ``khafe_rx``, and steps both phase codes while the lane's bench clock runs:
+dividers as in ``khafe_rx``, with the dummy dividers on ``ckdb`` and ``ckmb`` and the dummy
+slicer on ``ckmb`` that give both phases of each delay equal loads, and steps both phase codes
+while the lane's bench clock runs:
 all 64 codes at select 0, codes 63, 32 and 0 at select 1, then code 32 with the clock path's
 supply 10 mV lower. Each code is held until the edges launched after the change have left the
 line, and each edge is followed in hops along the line from the bench clock edge that
 launched it. Each phase delay has a half-period select, two matched transmission-gate muxes
 after the splitter that swap its two outputs. The clocking bench runs the clock path, the
 slicers on a PRBS7 input, the deserialisers and the retimer with the monitor at phase codes 0
-and 63, and compares the monitor's word with the data word.
+and 63, and compares the monitor's word with the data word. Both benches and the model's
+phase-table deck run at the lane's 2 ps step limit and charge tolerance of 1e-16, so that their
+instants come from the same integration as the lane's. Against a 1 ps limit this moves the
+instants by 1 to 2 ps. On the circuit before the dummy loads it gave a largest step of 2.14 ps
+against 2.13 ps and a span of 114.2 ps against 115.0 ps at tt.
 
 The slicer resolves ±5 mV at tt and ss, and its clock-to-output delay is 31.0 ps at tt and
 42.2 ps at ss (``benches/slicer.sp`` run by hand). The slicer offset after trim needs the
@@ -294,7 +310,8 @@ PRBS7, and compares the bits at the eight deserialiser outputs, read once per cl
 with those sent after a lag search that also allows up to 16 received bits before the first
 sent one. The first 24 bits are left out while the lane settles. The eye at the slicer input
 is measured on the differential summing-node voltage, with each bit's slot set by the sent
-bits, over 64 phases a UI. The sampling offset is the distance from the eye centre to the
+bits, over 64 phases a UI, and its open run of phases goes on into the next slot where the eye
+straddles a slot boundary. The sampling offset is the distance from the eye centre to the
 rising edges of ``ckd`` and ``ckdb`` at the slicer pins, and the row takes the worse of the two.
 The model and scan agreement rows take the larger of the relative height and width errors
 against this eye. The energy is the mean supply current of ``khafe_rx`` times VDD over the bit
@@ -326,44 +343,44 @@ proves no low error rate, and ngspice's devices are silent in transient.
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 100.9 mVppd
-     - 99.0 mVppd
-     - 88.9 mVppd
+     - 81.3 mVppd
+     - 96.1 mVppd
+     - 95.5 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
-     - 0.86 UI
-     - 0.91 UI
-     - 0.66 UI
+     - 0.83 UI
+     - 0.94 UI
+     - 0.88 UI
    * - Sampling instant from the eye centre, even and odd
      - at most 0.10 UI, worse of the two
-     - 0.099 and 0.066 UI
-     - 0.086 and 0.005 UI
-     - 0.178 and 0.166 UI (not met)
+     - 0.035 and 0.054 UI
+     - 0.059 and 0.075 UI
+     - 0.047 and 0.067 UI
    * - Model eye, height and width
      -
-     - 105.0 mVppd, 0.83 UI
-     - 104.7 mVppd, 0.92 UI
-     - 89.0 mVppd, 0.33 UI
+     - 82.4 mVppd, 0.86 UI
+     - 100.6 mVppd, 0.91 UI
+     - 96.1 mVppd, 0.92 UI
    * - Model eye against the lane's eye
      - at most 20 %
-     - 4.1 %
-     - 5.8 %
-     - 50 % (not met)
+     - 3.8 %
+     - 4.7 %
+     - 5.4 %
    * - Eye of the logic's scan, height and width
      -
-     - 94.1 mVppd, 0.87 UI
-     - 88.1 mVppd, 0.87 UI
-     - 82.0 mVppd, 0.79 UI
+     - 74.2 mVppd, 0.82 UI
+     - 86.4 mVppd, 0.82 UI
+     - 89.0 mVppd, 0.85 UI
    * - Scan eye against the lane's eye
      - at most 20 %
-     - 6.7 %
-     - 11.0 %
-     - 20.9 % (not met)
+     - 8.8 %
+     - 12.6 %
+     - 6.8 %
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
-     - 0.353 pJ/bit
-     - 0.261 pJ/bit
-     - 0.595 pJ/bit
+     - 0.352 pJ/bit
+     - 0.263 pJ/bit
+     - 0.575 pJ/bit
    * - Monitor word slip at the trained monitor code
      - 
      - 0
@@ -371,15 +388,14 @@ proves no low error rate, and ngspice's devices are silent in transient.
      - 0
    * - CPU time of the lane bench, model and training included
      -
-     - 30.2 min
-     - 29.0 min
-     - 33.5 min
+     - 24.3 min
+     - 22.5 min
+     - 27.1 min
 
-With the FFE wire loads doubled, the lane at ss, trained at that setting, gave 92.3 mVppd with no
-error (stretch row ``eye_height_double_wire``), but only 0.30 UI of width and a sampling offset
-of 0.36 UI, against a model eye of 97.5 mVppd and 0.58 UI; the margin table of that study is not
-built yet. At ff the training ends on large cancelling taps at a tap delay near half a UI, so
-the sampling instant and both agreement rows miss there (design failures, section 18).
+With the FFE wire loads doubled, the lane at ss, trained at that setting, gave 101.1 mVppd and
+0.94 UI with no error (stretch row ``eye_height_double_wire``) and a sampling offset of
+0.060 UI, against a model eye of 106.1 mVppd and 0.92 UI. At tt the same setting gave
+85.3 mVppd, 0.92 UI and 0.065 UI. The margin table of that study is not built yet.
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` from the lane folders
 of those runs by ``python3 -m khafe.eyeplot``, with the eye centres (dashed) and the two sampling
@@ -404,26 +420,26 @@ the sequencer from reset. The codes of the runs of section 6 are given in the ta
      - Trims even, odd, monitor
      - Bring-up (word clocks)
    * - tt
-     - 1
-     - 0, 16, −13, 5, −4
-     - 26, 0
-     - 32, 0
-     - 31, 31, 32
-     - 1,135,387
+     - 5
+     - −1, 14, −10, 4, −2
+     - 35, 0
+     - 37, 0
+     - 31, 31, 31
+     - 1,270,681
    * - ss
      - 0
-     - 3, 14, −15, 6, −3
-     - 12, 0
-     - 16, 0
-     - 32, 32, 30
-     - 985,655
+     - 1, 15, −14, 4, −4
+     - 15, 0
+     - 18, 0
+     - 32, 30, 31
+     - 981,919
    * - ff
      - 4
-     - −2, 27, −29, 25, −11
-     - 18, 0
-     - 29, 0
-     - 30, 32, 31
-     - 1,264,633
+     - −3, 23, −19, 12, −6
+     - 24, 0
+     - 30, 0
+     - 32, 31, 30
+     - 1,264,626
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the run's training result): the offset
@@ -715,9 +731,9 @@ The model bench (``python3 -m khafe.bench model``) builds the tables at its corn
 ``khafe_core`` on them from reset, and prints the bring-up's word clocks, the trained codes, each
 tap's full-code gain, the model eye, the eye of the logic's scan and the timing margin of the
 worse data slicer at its trained instant. Its figures are given in the table below, from
-``signoff sim`` of the model bench at tt and of the lane bench's model part at ss and ff (the
-same tables and training with the same seeds; at tt both gave the same figures). The margin
-is an estimate from the model, with the noise in the table and 0.3 ps rms of clock jitter.
+``signoff sim`` of the lane bench's model part at each corner (the model bench's tables and
+training with the same seeds). The margin is an estimate from the model, with the noise in the
+table and 0.3 ps rms of clock jitter.
 
 .. list-table::
    :header-rows: 1
@@ -731,26 +747,26 @@ is an estimate from the model, with the noise in the table and 0.3 ps rms of clo
      - 0.549, 0.869, 0.718, 0.310, 0.257
      - 0.569, 1.112, 1.129, 0.594, 0.603
    * - FFE noise at the trained codes, and the total with the slicer's
-     - 2.73 and 2.89 mV rms
-     - 3.22 and 3.46 mV rms
-     - 4.05 and 4.13 mV rms
+     - 2.40 and 2.58 mV rms
+     - 3.19 and 3.43 mV rms
+     - 3.13 and 3.23 mV rms
    * - Bring-up to a trained and scanned lane (row ``bringup``)
-     - 1,135,387 word clocks
-     - 985,655 word clocks
-     - 1,264,633 word clocks
+     - 1,270,681 word clocks
+     - 981,919 word clocks
+     - 1,264,626 word clocks
    * - Timing margin at 1e-12, worse slicer (row ``timing_margin``, estimate)
-     - 0.74 UI
-     - 0.63 UI
-     - 0.66 UI
+     - 0.61 UI
+     - 0.58 UI
+     - 0.69 UI
    * - Model eye at the trained codes
-     - 105.0 mVppd, 0.83 UI
-     - 104.7 mVppd, 0.92 UI
-     - 89.0 mVppd, 0.33 UI
+     - 82.4 mVppd, 0.86 UI
+     - 100.6 mVppd, 0.91 UI
+     - 96.1 mVppd, 0.92 UI
    * - Tables and training CPU time
-     - 7.8 and 1.7 min
-     - 7.4 and 1.7 min
-     - 7.7 and 2.3 min
+     - 5.3 and 2.3 min
+     - 5.1 and 1.9 min
+     - 6.0 and 2.2 min
 
 The FFE noise exceeds its budget of 1.5 mV rms even at the trained codes (design failures,
-sections 12 and 14). Of the tables' CPU time, the phase-table deck takes 5.9 to 6.9 minutes.
+sections 12 and 14). Of the tables' CPU time, the phase-table deck takes about 3.8 minutes at tt.
 The threshold DAC's step exceeds its row, which is still open.

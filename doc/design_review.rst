@@ -76,7 +76,7 @@ covers it, and whether that run exists in the project now.
        could land up to a UI from the lane's.
      - The model keeps the channel delay and the clock-path delays, and uses the lane's offsets.
      - ``sampling_offset``, ``model_eye_agreement``, ``scan_eye_agreement``.
-     - sampling_offset yes; model built, its rows not yet in the run
+     - yes, all three rows in ``lane`` at every corner
    * - R7
      - serious
      - A whole run could take 311 CPU minutes, over the CI limit on two cores.
@@ -202,8 +202,8 @@ covers it, and whether that run exists in the project now.
    * - L5
      - serious
      - A 10 mV drop in VDD moved the data clock 6.4 ps at ss.
-     - Not fixed. The lane-loaded phase bench gives 3.41, 5.54 and 2.02 ps per 10 mV at tt,
-       ss and ff, with 204 to 475 ps of insertion delay. The matched-line version cut the
+     - Not fixed. The lane-loaded phase bench gives 3.40, 5.54 and 2.05 ps per 10 mV at tt,
+       ss and ff, with 156 to 475 ps of insertion delay. The matched-line version cut the
        insertion delay to 237 ps at ss and still moved 5.07 ps (design failures, section 11).
      - ``phase`` prints ``supply_ps_per_10mv`` and ``insertion_delay_ps``.
      - bench yes; fix no
@@ -216,22 +216,23 @@ covers it, and whether that run exists in the project now.
    * - L7
      - moderate
      - ckd and ckdb saw unequal loads and the line amplified a small duty error.
-     - Not in the design yet: the matched-line version (two lines cross-coupled at every stage,
-       dummy dividers on ckdb and ckmb) gave 0.011 UI at tt and 0.025 UI at ss, but missed
-       other rows (design failures, section 11). The lane-loaded phase bench gives even and
-       odd instants 0.060, 0.139 and 0.034 UI from their spacing at tt, ss and ff (design
-       failures, section 16).
+     - The restoring buffer after the line is 3:4 fins, which balances its edges under the
+       splitter, and dummy dividers on ckdb and ckmb and a dummy slicer on ckmb give both
+       phases equal loads (design failures, section 16). The phase bench gives even and odd
+       instants 0.023, 0.023 and 0.028 UI from their spacing at tt, ss and ff, a ckd duty
+       error of 1.6, 1.3 and 1.6 % and a select within 1.7 ps of one UI.
      - ``lane`` prints the even and odd sampling instants; ``phase`` prints ``even_odd_ui``,
        ``duty_error_pct`` and ``sel_error_ps``.
-     - runs yes; fix no
+     - yes
    * - L8
      - serious
      - The lane cost 48 CPU minutes a corner, and decoders were repeated in every cell.
      - The delay code is decoded once (``khafe_dcode``, 52 devices in place of four decoders),
        and the FFE has 128 fewer devices. The far-code monitor check moved from the lane to
-       the clocking bench, and the lane runs at a 2 ps step limit. The lane bench, with its
-       model and training, costs about 30 CPU minutes a corner, the phase bench 16 to 24, the
-       clocking bench 6 to 7 and the model bench about 10 (README, section 1).
+       the clocking bench, and the lane, the phase bench, the phase-table deck and the
+       clocking bench run at a 2 ps step limit. The lane bench, with its model and training,
+       costs 22.5 to 27.1 CPU minutes a corner, the phase bench 13 to 16 and the clocking bench
+       3.5 to 4.2 (README, section 1).
      - Every bench prints ``cpu_minutes``.
      - yes, over the caps
    * - L9

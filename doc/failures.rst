@@ -170,19 +170,30 @@ the four dividers (949 devices), steps the codes in one transient and holds each
 the edges launched after the change have left the line, which is up to 475 ps at ss. Its 70
 windows take 37.75 ns at a 1 ps step limit and 16 to 24 CPU minutes a corner, against a cap
 of 2. A 2 ps limit moved every instant by 1 to 1.9 ps and aborted at ff with a time step too
-small at the clock pads, so the bench keeps 1 ps. The model's tables come from the same
-circuit at every eighth code with linear interpolation between them (12 windows), which costs
-about a quarter of the bench.
+small at the clock pads. The lane met the same abort and passes with a charge tolerance of
+1e-16, so the bench now runs at the lane's 2 ps limit and tolerance, at 13 to 16 CPU minutes a
+corner, and its instants come from the lane's integration. The model's tables come from the
+same circuit at every eighth code with linear interpolation between them (12 windows), which
+costs about a quarter of the bench.
 
 16 Clock phases uneven at ss
 ----------------------------
 
-The lane-loaded phase bench gives even and odd instants 0.139 UI away from their 1 UI spacing
+The lane-loaded phase bench gave even and odd instants 0.139 UI away from their 1 UI spacing
 at ss (0.060 at tt, 0.034 at ff), a 6.6 % duty error on ``ckd`` and a half-period select 7.7 ps
-away from one UI, against 0.03 UI in review case L7. Rising and falling edges cross the 32
-loaded stages at different delays, and ``ckd`` carries a divider that ``ckdb`` lacks. Dummy
-divider loads on ``ckdb`` and ``ckmb`` and a duty correction after the splitter are the fix; they
-are not in the design yet.
+away from one UI, against 0.03 UI in review case L7. The cause was first put on the 32 loaded
+stages and on the divider that ``ckd`` carries and ``ckdb`` lacks. Short transients that timed
+both edges at each point of the data clock path at code 63 showed otherwise. At ss the 32
+stages added 0.8 ps of the 7.0 ps, and the missing divider on ``ckdb`` took 1.1 ps off it. The
+restoring buffer after the line, a 2:2 inverter carrying the splitter and the select, gave
+4.0 ps, because its rising edge was slow, and the splitter's inverter path was 5.2 ps slower
+than its transmission-gate path. The output drivers took 2.6 ps back. The restoring buffer is
+now 3 NMOS and 4 PMOS fins, which gave spacings of −1.1, +0.4 and −1.6 ps at tt, ss and ff at
+code 63 (3:3 gave 5.0 ps at ss and 3:2 gave −3.5 ps at ff). Dummy dividers on ``ckdb`` and
+``ckmb`` and a dummy slicer on ``ckmb`` give both phases equal loads. The dummy slicer's inputs
+were first at the rails, which left one input device off and its drain floating, and the
+clocking bench's operating point then needed source stepping; they now sit at ``vdd`` and
+``vcm``.
 
 17 Clocking bench over its CPU cap
 ----------------------------------
@@ -190,21 +201,33 @@ are not in the design yet.
 The clocking bench carries about 1,170 devices (clock path, dividers, the three slicers,
 deserialisers and retimer) and needs an operating point for each monitor code. It costs 6.0
 to 6.7 CPU minutes a corner against a cap of 2. At ff a 2 ps step limit aborted with a time
-step too small at the clock pads, as in the phase bench, so it runs at 1 ps.
+step too small at the clock pads, as in the phase bench. With the first dummy slicer of
+section 16, inputs at the rails, it took 12.1 CPU minutes at tt at a 1 ps limit. It now runs with KLU at the lane's 2 ps limit and
+charge tolerance, at 3.5 to 4.2 CPU minutes a corner.
 
-18 Training at ff ends on cancelling taps
------------------------------------------
+18 Eye width cut at a slot boundary
+----------------------------------
 
-At ff the logic's delay search, trained on the model, ends at delay code 4 (about 34 ps, near
-0.55 UI) with taps of −2, 27, −29, 25 and −11. The model gives 89 mVppd and 0.33 UI there,
-while the lane on the same codes gives 88.9 mVppd and 0.66 UI, and the sampling instant lands
-0.178 UI from the lane's eye centre. On the same tables, delay code 20 with moderate taps gives
-the model 108 mVppd and 0.78 UI. Near half a UI the taps are close to fractionally spaced, the
-sign-sign LMS drifts into large taps of opposite sign, and the model's error grows with the tap
-weights. A search window held the delay search to codes whose tap spacing lies within a band around
-one UI, set from the tables through a window register. Retrained on the saved ff tables, a band
-of 0.8 to 1.25 UI gave delay code 19 and a model eye of 78.5 mVppd and 0.81 UI, and bands from
-0.7 and from 0.6 UI gave codes 25 and 8 with 89.1 and 86.7 mVppd. At tt the same bands moved the
-search off its best code (model eye 105 mVppd down to 55 to 83 mVppd), and on the logic bench's
-tables the nominal bring-up then ended at a code whose main tap reached 31. The window is not
-in the design; it needs a logic case with the ff delay spread and a lane run at every corner.
+At ff the lane's eye measured 0.66 UI and its centre lay 0.178 UI from the trained data
+instant, while the model's eye on the same codes measured 0.33 UI, so three rows missed. The
+logic had trained to delay code 4 (near 0.55 UI) with taps of −2, 27, −29, 25 and −11, and the
+cause was first sought there. A delay-search window that held the search to tap spacings near
+one UI moved ff to codes with moderate taps but cost tt up to half its model eye, and was
+dropped. The cause was in the eye measurement. It took the run of open phases around the best
+phase circularly within one bit slot, so the last phase of a slot was joined to the first phase
+of the same slot. At ff the eye straddles the boundary between two slots, and its width was cut
+to the part on one side, with the centre moved with it. The run now goes on from the last phase
+of one shift into the first phase of the next, and a run that reaches an end of the shifts
+searched without filling one UI raises an error. Measured again on the waves and tables of the
+same runs, the ff lane gives 88.9 mVppd and 0.95 UI with the instant 0.030 UI from the centre,
+and the model 89.0 mVppd and 0.95 UI. The ss lane with doubled FFE wire loads, given as 0.30 UI
+wide before, is 0.84 UI wide.
+
+19 Repeated time points in the lane's wave file
+-----------------------------------------------
+
+The lane at ff with doubled FFE wire loads stopped in its measurement with time points that did
+not increase. Near 15.8 ns ngspice cut its time step far below a picosecond, and the wave file,
+printed with seven digits, gave three neighbouring time points as one time. The file is now
+printed with twelve digits.
+

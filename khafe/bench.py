@@ -144,20 +144,15 @@ def main(argv=None):
 
     if args.bench == "lane":
         source = f"training on the model at {corner}"
-        bits, stop_time, data = lane.run_lane(header, netlist, lane_codes(codes, source),
-                                              folder / "lane", args.bits)
-        result = lane.measure(data, bits, vdd, stop_time)
+        result = lane.run_and_measure(header, netlist, lane_codes(codes, source),
+                                      folder / "lane", vdd, args.bits)
         figures.update(result.figures)
         height, width = result.figures["eye_height_mv"] / 1e3, result.figures["eye_width_ui"]
         figures["model_eye_error_pct"] = eye_error_pct(model_opening.height,
                                                        model_opening.width, height, width)
         figures["scan_eye_error_pct"] = eye_error_pct(scan_height, scan_width, height, width)
-        slip, errors, count = lane.monitor_alignment(data, bits, vdd)
-        figures["monitor_slip_words"] = slip
         for note in result.notes:
             print(f"note: {note}")
-        print(f"note: monitor at code {codes.phase_mon}: {errors} of {count} bits differ "
-              f"from the sent bits at the best alignment")
 
     figures["cpu_minutes"] = cpu_minutes()
     print(f"codes: {codes}")

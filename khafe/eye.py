@@ -26,9 +26,11 @@ def eye(t, v, bits, ui, t0, n_phase=64, max_shift=0):
     """Inner eye of v for bit k in slot [t0 + (k + shift) ui, t0 + (k + shift + 1) ui).
 
     opening(p) = min(ones at p) - max(zeros at p); the shift and phase of the largest opening
-    win. A closed eye has a negative height. Width is the circular run of phases with a positive
-    opening around the best phase, in UI; centre is the absolute time of that run's middle
-    in the first bit's slot.
+    win. A closed eye has a negative height. Width is the run of instants with a positive
+    opening around the best one, at most one UI; the run goes on from the last phase of one
+    shift into the first of the next, since they are one time axis. Centre is the absolute
+    time of that run's middle for the first bit. A run that reaches an end of the instants
+    searched without filling one UI has no known width and raises ValueError.
     """
     t, v = checked_wave(t, v)
     bits = checked_bits(bits, "bits")
@@ -71,29 +73,30 @@ def eye(t, v, bits, ui, t0, n_phase=64, max_shift=0):
     # best shift and phase, first one on ties
     shift, best = np.unravel_index(np.argmax(openings), openings.shape)
     shift, best = int(shift), int(best)
-    opening = openings[shift]
-    height = float(opening[best])
+    height = float(openings[shift, best])
 
-    # open run around the best phase, circular
-    if height <= 0:
-        run_left, run_right = 0, -1
-    elif np.all(opening > 0):
-        run_left, run_right = 0, n_phase - 1
-    else:
-        run_left = 0
-        while opening[(best - run_left - 1) % n_phase] > 0:
+    # Open run around the best phase. Phase n_phase of one shift is phase 0 of
+    # the next, so the shifts laid end to end are one time axis for the bit.
+    line = openings.reshape(-1)
+    start = shift * n_phase + best
+    run_left = run_right = 0
+    if height > 0:
+        while start - run_left > 0 and line[start - run_left - 1] > 0:
             run_left += 1
-        run_right = 0
-        while opening[(best + run_right + 1) % n_phase] > 0:
+        while start + run_right < line.size - 1 and line[start + run_right + 1] > 0:
             run_right += 1
-    run_length = run_left + run_right + 1 if height > 0 else 0
-    width = run_length / n_phase
-
-    if run_length in (0, n_phase):
-        centre_phase = phases[best]
+    run_length = run_left + run_right + 1
+    open_end = start - run_left == 0 or start + run_right == line.size - 1
+    if height > 0 and open_end and run_length < n_phase:
+        raise ValueError("the eye is open at an end of the shifts searched, so its width "
+                         "is not known; widen max_shift or move t0")
+    if height <= 0:
+        width, centre_index = 0.0, float(start)
+    elif run_length >= n_phase:
+        width, centre_index = 1.0, float(start)
     else:
-        centre_phase = ((best + (run_right - run_left) / 2) * phase_step) % ui
-    centre = t0 + shift * ui + centre_phase
+        width, centre_index = run_length / n_phase, start + (run_right - run_left) / 2
+    centre = t0 + centre_index * phase_step
 
     return Eye(
         height=height,

@@ -185,7 +185,8 @@ def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "* Seven digits printed neighbouring time points at ff as one time.",
+        "option numdgt=12",
         f"save {' '.join(SAVED)}",
         f"tran 0.5p {stop_time:.4e} 0 {max_step:.1e}",
         f"wrdata {data_file} {' '.join(SAVED)}",
@@ -331,6 +332,18 @@ def run_lane(header, netlist, codes, folder, bit_count, seed=0x7F, max_step=MAX_
     return bits, stop_time, data
 
 
+def run_and_measure(header, netlist, codes, folder, vdd, bit_count=BITS, max_step=MAX_STEP):
+    """Lane on codes: bit compare, eye, sampling instants, energy and the monitor's words."""
+    bits, stop_time, data = run_lane(header, netlist, codes, folder, bit_count,
+                                     max_step=max_step)
+    result = measure(data, bits, vdd, stop_time)
+    slip, errors, count = monitor_alignment(data, bits, vdd)
+    result.figures["monitor_slip_words"] = slip
+    result.notes.append(f"monitor at code {codes.phase_mon}: {errors} of {count} bits differ "
+                        f"from the sent bits at the best alignment")
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Khafe whole lane on a codes file (design runs)")
     parser.add_argument("codes", help="codes file, JSON")
@@ -346,13 +359,8 @@ def main(argv=None):
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
     codes = Codes.load(args.codes)
-    bits, stop_time, data = run_lane(header, netlist, codes, Path(folder) / "lane", args.bits,
-                                     max_step=args.max_step)
-    result = measure(data, bits, vdd, stop_time)
-    slip, errors, count = monitor_alignment(data, bits, vdd)
-    result.figures["monitor_slip_words"] = slip
-    result.notes.append(f"monitor at code {codes.phase_mon}: {errors} of {count} bits differ "
-                        f"from the sent bits at the best alignment")
+    result = run_and_measure(header, netlist, codes, Path(folder) / "lane", vdd, args.bits,
+                             args.max_step)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     result.figures["cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
 

@@ -61,14 +61,22 @@ def test_eye_finds_shift_at_either_end_of_range(delay):
     assert result.centre == pytest.approx(T_BEGIN + (delay + 0.5) * UI, rel=0, abs=1e-18)
 
 
-def test_eye_run_wraps_past_one_ui():
-    # open region straddles the slot boundary; start the phase grid 0.3 steps late
-    t, v = wave(BITS, lambda phase: shape((phase + 0.5) % 1.0))
+def test_eye_run_goes_on_into_the_next_shift():
+    # Bit j's eye lies on (0.7, 1.3) UI from t0: the end of shift 0 and the start of shift 1.
+    t, v = wave(BITS, shape)
     step = UI / 64
-    result = eye(t, v, BITS, UI, T_BEGIN + 0.3 * step)
+    t0 = T_BEGIN + 0.5 * UI + 0.3 * step
+    result = eye(t, v, BITS[1:-2], UI, t0, max_shift=1)
     assert result.height == pytest.approx(0.100, abs=1e-9)
     assert result.width == pytest.approx(0.6, abs=1 / 64)
-    assert offset_ui(result.centre, T_BEGIN, UI) < 1 / 64
+    assert result.centre == pytest.approx(T_BEGIN + 1.5 * UI, rel=0, abs=step)
+
+
+def test_eye_open_at_the_end_of_the_shifts_raises():
+    # the same eye with no shift after it: its right edge is never seen
+    t, v = wave(BITS, shape)
+    with pytest.raises(ValueError, match="open at an end"):
+        eye(t, v, BITS[1:-2], UI, T_BEGIN + 0.5 * UI + 0.3 * UI / 64)
 
 
 def test_closed_eye_reports_negative_height():

@@ -27,3 +27,24 @@ def test_table_deck_prints_only_tables():
     assert "khafe_phase_table" in text
     assert "monotonic_span_ps" not in text
     assert f"let nwin = {len(phasedeck.TABLE_CODES) + 3}" in text
+
+
+def clock_loads(text):
+    """Instances on the phase delays' outputs, as (name, clock net, cell)."""
+    loads = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        for net in ("ckd", "ckdb", "ckm", "ckmb"):
+            if net in fields[1:-1]:
+                loads.add((fields[0], net, fields[-1]))
+    return loads
+
+
+def test_both_decks_carry_the_slice_clock_loads():
+    slice_loads = clock_loads((phasedeck.ROOT / "circuits" / "khafe_rx.sp").read_text())
+    assert ("Xdiv4x", "ckdb", "khafe_div2") in slice_loads
+    assert ("Xsmonx", "ckmb", "khafe_slicer") in slice_loads
+    for table_only in (False, True):
+        assert clock_loads(phasedeck.deck_text(table_only=table_only)) == slice_loads

@@ -42,46 +42,41 @@ devices are silent in transient, so the lane's zero errors say only that those b
 |---|---|---|---|---|---|
 | PRBS7 bits compared at the deserialiser outputs | 272 | 279 | 272 | at least 254 | lane |
 | Bit errors | 0 | 0 | 0 | 0 | lane |
-| Eye height at the slicer input | 100.9 mVppd | 99.0 mVppd | 88.9 mVppd | at least 40 | lane |
-| Eye width at the slicer input | 0.86 UI | 0.91 UI | 0.66 UI | at least 0.40 | lane |
-| Trained sampling instant from the eye centre, worse of even and odd | 0.099 UI | 0.086 UI | 0.178 UI | at most 0.10 (not met at ff) | lane |
-| Model eye against the transistor eye | 4.1 % | 5.8 % | 50 % | at most 20 (not met at ff) | lane |
-| Eye scan against the transistor eye | 6.7 % | 11.0 % | 20.9 % | at most 20 (not met at ff) | lane |
-| Energy from termination to deserialiser outputs | 0.353 pJ/bit | 0.261 pJ/bit | 0.595 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
-| Eye height, FFE wire loads doubled | | 92.3 mVppd | | stretch, at least 40 at ss | lane |
-| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.74 UI | 0.63 UI | 0.66 UI | at least 0.20 | model |
-| Bring-up to a trained and scanned lane | 1,135,387 | 985,655 | 1,264,633 | at most 4,194,304 word clocks | model |
+| Eye height at the slicer input | 81.3 mVppd | 96.1 mVppd | 95.5 mVppd | at least 40 | lane |
+| Eye width at the slicer input | 0.83 UI | 0.94 UI | 0.88 UI | at least 0.40 | lane |
+| Trained sampling instant from the eye centre, worse of even and odd | 0.054 UI | 0.075 UI | 0.067 UI | at most 0.10 | lane |
+| Model eye against the transistor eye | 3.8 % | 4.7 % | 5.4 % | at most 20 | lane |
+| Eye scan against the transistor eye | 8.8 % | 12.6 % | 6.8 % | at most 20 | lane |
+| Energy from termination to deserialiser outputs | 0.352 pJ/bit | 0.263 pJ/bit | 0.575 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Eye height, FFE wire loads doubled | | 101.1 mVppd | | stretch, at least 40 at ss | lane |
+| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.61 UI | 0.58 UI | 0.69 UI | at least 0.20 | model |
+| Bring-up to a trained and scanned lane | 1,270,681 | 981,919 | 1,264,626 | at most 4,194,304 word clocks | model |
 | Tap delay, shortest code | 36.6 ps | 53.2 ps | 25.6 ps | at most 55 | delay |
 | Tap delay, longest code | 108.8 ps | 151.4 ps | 72.7 ps | at least 70 | delay |
 | Tap delay, largest step | 2.75 ps | 4.29 ps | 1.69 ps | at most 4.5 | delay |
 | Loaded delay cell, 8 GHz droop (project row) | 0.84 dB | 0.62 dB | 0.71 dB | at most 1 | delay |
 | FFE gain loss at ±0.4 V (project row) | 7.2 % | 6.0 % | 7.7 % | at most 10 | delay |
-| Monitor phase, monotonic span | 115.0 ps | 188.1 ps | 70.8 ps | at least 62.5 | phase |
-| Monitor phase, largest step | 2.13 ps | 3.60 ps | 1.76 ps | at most 4 | phase |
+| Monitor phase, monotonic span | 113.8 ps | 187.2 ps | 69.3 ps | at least 62.5 | phase |
+| Monitor phase, largest step | 2.17 ps | 3.56 ps | 1.83 ps | at most 4 | phase |
 | Monitor word slip at phase codes 0 and 63 (project rows) | 0, 0 | 0, 0 | 0, 0 | 0 | clocking |
 | Logic bench cases failed | 0 of 16 | | | 0 | logic, on the model |
 | Unreachable offset flagged | 1 | | | 1 | logic, on the model |
 | Outputs unknown after reset | 0 | | | 0 | reset, Icarus |
 
 The delay, logic and reset figures are from the clean-clone sign-off run of commit 5d1bd0c,
-whose circuits and logic they test are unchanged here. The timing margin and bring-up are the
-model bench's at tt; at ss and ff they are the same figures from the model part of the lane
-bench, which runs the same tables and training with the same seeds (the model bench at tt and
-the lane's model part gave equal figures). The model's rate is an estimate from a statistical
-eye with the noise of `.noise` at the trained codes (2.9, 3.5 and 4.1 mV rms at tt, ss and
-ff) and 0.3 ps rms clock jitter. At ff the training ends on large cancelling taps at a tap
-delay near half a UI, and the sampling instant and both agreement rows miss (design failures,
-section 18). The lane runs with nominal devices, without a mismatch draw.
+whose circuits and logic they test are unchanged here. The timing margin and bring-up are from
+the model part of the lane bench, which runs the model bench's tables and training with the
+same seeds. The model's rate is an estimate from a statistical
+eye with the noise of `.noise` at the trained codes (2.6, 3.4 and 3.2 mV rms at tt, ss and
+ff) and 0.3 ps rms clock jitter. The lane runs with nominal devices, without a mismatch draw.
 
-A clean-clone run of `.ci/run` on commit d157a5f (HOME empty, 8 cores) passed with SIGNOFF
-OPEN in 37 minutes and gave the same figures as the table at every corner. In that run the lane
-bench took 28.0, 26.6 and 30.4 CPU minutes at tt, ss and ff and 26.4 at ss with doubled wire
-loads, the model bench 9.3, 8.4 and 9.5, the phase bench 22.2, 21.1 and 23.4, the clocking bench
-7.5, 6.7 and 7.4, the delay bench 1.2 to 1.4, the logic bench 2.7 and the reset test under 0.1,
-about 234 CPU minutes in all. Every bench but the delay, logic and reset benches is over its
-CPU cap (architecture, section 8), and the whole run is over the 200 CPU minutes of the budget.
-On a 2-core machine it would take about two hours (an estimate, not run). Rows not yet met and
-parts not yet built stand in `signoff/pending`, which CI prints.
+In the design runs of the table, the lane bench took 24.3, 22.5 and 27.1 CPU minutes at tt, ss
+and ff (of which the model's tables 5.3, 5.1 and 6.0 and the training 2.3, 1.9 and 2.2), the
+phase bench 14.5, 13.2 and 16.0 and the clocking bench 3.7, 3.5 and 4.2. The phase bench, the
+phase-table deck and the clocking bench run at the lane's 2 ps step limit and charge tolerance.
+The lane at ff, the model, phase and clocking benches are over their CPU caps (architecture,
+section 8). Rows not yet met and parts not yet built stand in `signoff/pending`, which CI
+prints.
 
 ## 2 Set-up and commands
 
