@@ -70,13 +70,17 @@ same seeds. The model's rate is an estimate from a statistical
 eye with the noise of `.noise` at the trained codes (2.6, 3.4 and 3.2 mV rms at tt, ss and
 ff) and 0.3 ps rms clock jitter. The lane runs with nominal devices, without a mismatch draw.
 
-In the design runs of the table, the lane bench took 24.3, 22.5 and 27.1 CPU minutes at tt, ss
-and ff (of which the model's tables 5.3, 5.1 and 6.0 and the training 2.3, 1.9 and 2.2), the
-phase bench 14.5, 13.2 and 16.0 and the clocking bench 3.7, 3.5 and 4.2. The phase bench, the
-phase-table deck and the clocking bench run at the lane's 2 ps step limit and charge tolerance.
-The lane at ff, the model, phase and clocking benches are over their CPU caps (architecture,
-section 8). Rows not yet met and parts not yet built stand in `signoff/pending`, which CI
-prints.
+A clean-clone run of `.ci/run` on commit 9e214c0 (HOME empty, 8 cores) passed with SIGNOFF
+OPEN in 31 minutes and gave the same figures as the table at every corner. In that run the lane
+bench took 25.2, 23.2 and 29.6 CPU minutes at tt, ss and ff and 22.7 at ss with doubled wire
+loads, the model bench 6.5, 5.9 and 7.9, the phase bench 12.9, 11.9 and 15.0, the clocking
+bench 4.6, 4.1 and 5.2, the delay bench 0.6 to 0.8, the logic bench 3.0 and the reset test
+under 0.1, 180 CPU minutes in all, within the budget of 200. The phase bench, the model's
+phase-table deck and the clocking bench run at the lane's 2 ps step limit and charge
+tolerance. The lane at tt and ff and the model, phase and clocking benches are over their CPU
+caps (architecture, section 8). On a 2-core machine the run would take about 90 minutes (an
+estimate, not run). Rows not yet met and parts not yet built stand in `signoff/pending`, which
+CI prints.
 
 ## 2 Set-up and commands
 
