@@ -160,8 +160,8 @@ Xtmon    ckm  0 0 0 0 0 vdd tpm tnm vdd 0                khafe_dac
 Xvth     ckm  0 0 0 0 0 vdd tpm tnm vdd 0                khafe_vth
 Xsmonx   vdd  cmx ckmb tpx tnx qx qxb vdd 0               khafe_slicer
 
-* The lane's step limit and charge tolerance, so that the instants match the
-* lane's; the default charge tolerance stops ff at the clock pads.
+* The lane's step limit and charge tolerance, so that the instants come from
+* the same integration; the default charge tolerance stops ff at the clock pads.
 .options klu chgtol=1e-16
 
 .control

@@ -350,7 +350,7 @@ Cw_u31_1 u31_1  vss  {0.15f*cscale}
 * rise, so any skew between the two edges of z moves the odd instant.
 * With equal fins the rising edge came 2 ps late at tt and 4 ps at ss
 * under the splitter's load, and the splitter's inverter added as much
-* again. The wider PMOS takes out both.
+* again. Three NMOS to four PMOS fins take out both.
 Nnr      z      n31   vss  vss  nmos_slvt nfin=3 l=20n   $ same type as the line: even last step
 Npr      z      n31   vdd  vdd  pmos_slvt nfin=4 l=20n   $ 4:3 keeps ckd to ckdb within 1.6 ps, ff to ss
 Cw_z     z      vss  {0.15f*cscale}

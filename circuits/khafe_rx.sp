@@ -61,9 +61,9 @@ Xmdiv2  ckm4 rst ckm2 ckm2b vdd vss                           khafe_div2
 
 * ckdb and ckmb carry the same clock pins as ckd and ckm, because a lighter
 * phase leaves its driver earlier and skews the even and odd instants. The
-* dummy slicer loads ckmb within 1 % of the monitor slicer with its two DACs.
-* Its inputs at vdd and vcm both conduct, so it decides alike every cycle and
-* leaves no node floating for the operating point.
+* dummy slicer and divider add within 0.7 % of the delay that ckm's own load
+* adds to a 4-fin driver (tt and ss). The slicer's inputs at vdd and vcm both
+* conduct, so it decides alike every cycle and no node floats at DC.
 Xdiv4x  ckdb rst ck4x  ck4xb  vdd vss                         khafe_div2
 Xmdiv4x ckmb rst ckm4x ckm4xb vdd vss                         khafe_div2
 Xsmonx  vdd  vcm ckmb  tpx tnx qx qxb vdd vss                 khafe_slicer
