@@ -43,12 +43,49 @@ def code_figures(codes):
 # Eye of the logic's scan
 # ---------------------------------------------------------------------------
 
-def scan_eye(contour, threshold_mv, monitor_instants):
-    """Height (V) and width (UI) of the eye that the scan's contour describes.
+def joined_run(contour, centre, ui_codes):
+    """Open phase codes of the eye through centre, as (virtual, physical) pairs in order.
+
+    A run that reaches an end of the 64 codes goes on ui_codes codes back from the other
+    end, because codes one UI apart show the same eye. It is never longer than one UI.
+    """
+    if len(contour) != 64:
+        raise ValueError("the scan needs 64 phase codes")
+    if not 1 <= ui_codes <= 127:
+        raise ValueError(f"{ui_codes} phase codes in one UI is out of range")
+    if not 0 <= centre <= 63:
+        raise ValueError(f"centre code {centre} is out of range")
+
+    def physical(virtual):
+        while virtual > 63:
+            virtual -= ui_codes
+        while virtual < 0:
+            virtual += ui_codes
+        return virtual if 0 <= virtual <= 63 else None
+
+    if contour[centre] is None:
+        return []
+    low = high = centre
+    while high - low + 1 < ui_codes:
+        code = physical(high + 1)
+        if code is None or contour[code] is None:
+            break
+        high += 1
+    while high - low + 1 < ui_codes:
+        code = physical(low - 1)
+        if code is None or contour[code] is None:
+            break
+        low -= 1
+    return [(virtual, physical(virtual)) for virtual in range(low, high + 1)]
+
+
+def scan_eye(contour, threshold_mv, monitor_instants, centre, ui_codes):
+    """Height (V) and width (UI) of the scanned eye through the monitor's phase code.
 
     contour holds, for each monitor phase code, None or the lowest and highest
-    error-free threshold codes. A boundary lies between the last error-free code
-    and the next, so each side is taken half a step out.
+    error-free threshold codes. The eye is joined_run() through centre. A boundary
+    lies between the last error-free code and the next, so each side is taken half a
+    step out.
     """
     if len(contour) != 64 or len(threshold_mv) != 64 or len(monitor_instants) != 64:
         raise ValueError("the scan, the threshold table and the phase table need 64 codes")
@@ -56,21 +93,25 @@ def scan_eye(contour, threshold_mv, monitor_instants):
     step = float(np.mean(np.diff(threshold)))
     if not step > 0:
         raise ValueError("the threshold table must rise with its code")
-    open_codes = [code for code, row in enumerate(contour) if row is not None]
-    if not open_codes:
+    instants = np.asarray(monitor_instants, dtype=float)
+    phase_step = float(np.mean(np.diff(instants)))
+    if not phase_step > 0:
+        raise ValueError("the phase table must rise with its code")
+    run = joined_run(contour, centre, ui_codes)
+    if not run:
         return 0.0, 0.0
     heights = []
-    for code in open_codes:
+    for _, code in run:
         lowest, highest = contour[code]
         if highest < lowest:
             raise ValueError(f"phase code {code}: highest threshold below lowest")
         heights.append(threshold[highest] - threshold[lowest] + step)
-    instants = np.asarray(monitor_instants, dtype=float)
-    phase_step = float(np.mean(np.diff(instants)))
-    first, last = min(open_codes), max(open_codes)
-    if last - first + 1 != len(open_codes):
-        raise ValueError("the scan's open phases are not one run")
-    width = (instants[last] - instants[first] + phase_step) / UI
+
+    # each wrap of ui_codes codes is one UI
+    def instant(virtual, code):
+        return instants[code] + UI * (virtual - code) / ui_codes
+
+    width = (instant(*run[-1]) - instant(*run[0]) + phase_step) / UI
     return max(heights), width
 
 
@@ -136,7 +177,8 @@ def main(argv=None):
     figures["model_eye_height_mv"] = 1e3 * model_opening.height
     figures["model_eye_width_ui"] = model_opening.width
     scan_height, scan_width = scan_eye(trained.contour, tables.threshold_mv,
-                                       tables.phase["monitor"][codes.sel_mon])
+                                       tables.phase["monitor"][codes.sel_mon], codes.phase_mon,
+                                       trained.settings["ui_mon"])
     figures["scan_eye_height_mv"] = 1e3 * scan_height
     figures["scan_eye_width_ui"] = scan_width
     figures["tables_cpu_minutes"] = tables.figures["cpu_minutes_tables"]

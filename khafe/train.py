@@ -36,6 +36,11 @@ A_THRESHOLD    = 0x0C
 A_PHASE_DATA   = 0x0D
 A_PHASE_MON    = 0x0E
 A_SLIP         = 0x0F
+A_PRBS         = 0x10
+A_DATA_BITS    = 0x11
+A_DATA_ERRORS  = 0x12
+A_MON_BITS     = 0x13
+A_MON_ERRORS   = 0x14
 A_DWELL_TRIM   = 0x15
 A_DWELL_PHASE  = 0x16
 A_DWELL_SCAN   = 0x17
@@ -50,6 +55,7 @@ A_TRIM         = 0x23
 A_LATENCY      = 0x24
 A_TIMEOUT      = 0x25
 A_UI_CODES     = 0x2B
+A_DWELL_RANK   = 0x2C
 A_CONTOUR      = 0x40
 
 FLAG_NAMES = ["trim_even_rail", "trim_odd_rail", "trim_mon_rail", "no_data_eye", "no_mon_eye",
@@ -57,6 +63,7 @@ FLAG_NAMES = ["trim_even_rail", "trim_odd_rail", "trim_mon_rail", "no_data_eye",
 STEP_NAMES = ["idle", "offset", "phase", "delay", "lms", "recentre", "scan", "done"]
 
 PRESET_TAPS  = (0, 16, -8, 0, 0)     # reset value of the preset registers
+PATTERNS     = {"prbs7": 0, "prbs15": 1}   # A_PRBS mode bit of each pattern
 MAIN_TARGET  = 24                     # main tap code that dLev is chosen for
 
 
@@ -199,14 +206,16 @@ class Result:
     contour: list                    # 64 entries of [low, high], or None where no eye
     data_width: int
     mon_width: int
+    mon_height: int
     best_delay: int
-    best_width: int
+    best_figure: int
     slip: int
     phase_jumps: int
     words: int
     cpu_seconds: float
     settings: dict = field(default_factory=dict)
     trace: list = field(default_factory=list)        # TRACE_FIELDS at every code change
+    reads: dict = field(default_factory=dict)        # register reads of the case's script
 
     @property
     def last(self):
@@ -260,8 +269,8 @@ def read_result(path):
                              for tap in taps):
         raise ResultError(f"{path}: taps are not five codes in -31..31")
     runs = need(data, "runs", list)
-    if not runs:
-        raise ResultError(f"{path}: no run recorded")
+    if not runs and not data.get("reads"):
+        raise ResultError(f"{path}: no run or register read recorded")
     parsed = []
     for run in runs:
         if not isinstance(run, dict):
@@ -274,6 +283,10 @@ def read_result(path):
             raise ResultError(f"{path}: unreadable step word counts")
         record.step_words = steps
         parsed.append(record)
+    reads = data.get("reads", {})
+    if not isinstance(reads, dict) or not all(
+            isinstance(value, int) and not isinstance(value, bool) for value in reads.values()):
+        raise ResultError(f"{path}: unreadable register reads")
     contour = need(data, "contour", list)
     if len(contour) != 64:
         raise ResultError(f"{path}: the contour has {len(contour)} phases, not 64")
@@ -284,22 +297,25 @@ def read_result(path):
             raise ResultError(f"{path}: contour point {point!r} is unreadable")
     return Result(name=need(data, "name", str), codes=codes, runs=parsed, contour=contour,
                   data_width=need(data, "data_width", int), mon_width=need(data, "mon_width", int),
+                  mon_height=need(data, "mon_height", int),
                   best_delay=need(data, "best_delay", int),
-                  best_width=need(data, "best_width", int), slip=need(data, "slip", int),
+                  best_figure=need(data, "best_figure", int), slip=need(data, "slip", int),
                   phase_jumps=need(data, "phase_jumps", int), words=need(data, "words", int),
                   cpu_seconds=need(data, "cpu_seconds", float),
-                  settings=data.get("settings", {}) or {}, trace=data.get("trace", []) or [])
+                  settings=data.get("settings", {}) or {}, trace=data.get("trace", []) or [],
+                  reads=reads)
 
 
 # ---------------------------------------------------------------------------
 # Build and run
 # ---------------------------------------------------------------------------
 
-def nominal_case(tables, seed=1):
+def nominal_case(tables, seed=1, pattern="prbs7"):
     """Whole bring-up from reset, default registers except those set from the tables."""
     settings = register_settings(tables)
-    return {"name": "nominal", "link": {"rng_seed": seed},
-            "writes": setting_writes(settings), "settings": settings,
+    return {"name": "nominal", "link": {"rng_seed": seed, "pattern": pattern},
+            "writes": [[A_PRBS, PATTERNS[pattern]]] + setting_writes(settings),
+            "settings": settings,
             "runs": [{"start_step": 1, "single": False, "writes": []}],
             "max_words": 1 << 22}
 
@@ -360,15 +376,23 @@ def train(tables, folder, case=None, seed=1, build_dir=None):
 # ---------------------------------------------------------------------------
 
 class Bench:
-    """One word a clock: the codes out go to the link, its words come back in."""
+    """One word a clock: the codes out go to the link, its words come back in.
+
+    stuck, if 0 or 1, holds every data and monitor line at that level; flips
+    lists data word bits to invert, one in each of the next words.
+    """
 
     CODE_PORTS = ("delay", "tap_mag", "tap_sign", "trim_even", "trim_odd", "trim_mon",
                   "threshold", "phase_data", "sel_data", "phase_mon", "sel_mon")
 
-    def __init__(self, dut, link):
+    def __init__(self, dut, link, stuck=None):
         from cocotb.triggers import RisingEdge
+        if stuck not in (None, 0, 1):
+            raise ValueError(f"stuck must be 0 or 1, not {stuck!r}")
         self.dut = dut
         self.link = link
+        self.stuck = stuck
+        self.flips = []
         self.edge = RisingEdge(dut.clk)
         self.ports = [getattr(dut, name)._handle for name in self.CODE_PORTS]
         self.rdata = dut.rdata._handle
@@ -403,6 +427,10 @@ class Bench:
     async def clock(self):
         await self.edge
         data_word, mon_word = self.link.word(self.read_codes())
+        if self.stuck is not None:
+            data_word, mon_word = (0xFFFFFFFF, 0xFFFF) if self.stuck else (0, 0)
+        if self.flips:
+            data_word ^= 1 << self.flips.pop(0)
         self.dut.data_word.value = data_word
         self.dut.mon_word.value = mon_word
         self.status = int(self.rdata.get_signal_val_binstr(), 2)
@@ -473,7 +501,7 @@ async def _loop(dut):
         await RisingEdge(dut.clk)
     dut.rst.value = 0
 
-    bench = Bench(dut, link)
+    bench = Bench(dut, link, case.get("stuck"))
     for _ in range(RESET_WORDS):
         await bench.clock()
     for addr, value in case.get("writes", []):
@@ -488,6 +516,22 @@ async def _loop(dut):
         runs.append(record)
         if not record["finished"]:
             break
+
+    # Bus operations after the runs: write, wait, read, and one flipped data bit
+    reads = {}
+    for operation in case.get("script", []):
+        kind, *arguments = operation
+        if kind == "write":
+            await bench.write(*arguments)
+        elif kind == "wait":
+            for _ in range(arguments[0]):
+                await bench.clock()
+        elif kind == "read":
+            reads[arguments[1]] = await bench.read(arguments[0])
+        elif kind == "flip":
+            bench.flips.append(arguments[0])
+        else:
+            raise ValueError(f"unknown script operation {kind!r}")
 
     contour = []
     if case.get("contour", True):
@@ -505,11 +549,12 @@ async def _loop(dut):
                         **{name: getattr(codes, name) for name in CODE_FIELDS if name != "delay"}},
               "runs": runs, "contour": contour,
               "data_width": widths & 127, "mon_width": widths >> 8 & 127,
-              "best_delay": search >> 8 & 31, "best_width": search >> 16 & 127,
+              "mon_height": widths >> 16 & 127,
+              "best_delay": search >> 8 & 31, "best_figure": search >> 16 & 0x3FFF,
               "slip": slip - (1 << 32) if slip >> 31 else slip,
               "phase_jumps": bench.phase_jumps, "words": bench.words,
               "cpu_seconds": time.process_time() - start,
-              "settings": case.get("settings", {}), "trace": bench.trace}
+              "settings": case.get("settings", {}), "trace": bench.trace, "reads": reads}
     (folder / RESULT_FILE).write_text(json.dumps(result, indent=1))
 
 

@@ -28,6 +28,8 @@ module khafe_core (
     output logic             sel_mon
 );
 
+  localparam int LOCK_WORDS = 2;
+
   // -------------------------------------------------------------------------
   // Input words
   // -------------------------------------------------------------------------
@@ -54,7 +56,8 @@ module khafe_core (
   logic              go, single_step;
   logic [2:0]        start_step;
   logic [15:0]       dwell_trim, dwell_phase, dwell_scan, dwell_align, dwell_lms, lms_blocks;
-  logic [5:0]        dlev;
+  logic [15:0]       dwell_rank;
+  logic [4:0]        dlev;
   logic [4:0][5:0]   preset;
   logic [4:0]        coarse_step;
   logic [7:0]        trim_ratio;
@@ -68,6 +71,13 @@ module khafe_core (
   logic [5:0]        data_word_errors;
   logic [4:0]        mon_word_errors;
   logic [31:0]       data_bits, data_errors, mon_bits, mon_errors;
+  logic              data_locked, mon_locked, data_lost, mon_lost;
+  logic [3:0]        counter_load;
+  logic [31:0]       counter_value;
+  logic              code_write;
+  logic [4:0]        quiet_words;
+  logic [4:0]        quiet;
+  logic [81:0]       code_now, code_last;
 
   logic              measure_start, measure_done, measure_counting, lms_level;
   logic [2:0]        measure_kind;
@@ -80,7 +90,8 @@ module khafe_core (
   logic [3:0]        seq_procedure, seq_action, seq_timeout_procedure;
   logic [8:0]        seq_flags;
   logic [4:0]        seq_best_delay;
-  logic [6:0]        seq_best_width, seq_data_width, seq_mon_width;
+  logic [13:0]       seq_best_figure;
+  logic [6:0]        seq_data_width, seq_mon_width, seq_mon_height;
   logic [4:0]        seq_delay;
   logic [4:0][5:0]   seq_tap;
   logic [5:0]        seq_trim_even, seq_trim_odd, seq_trim_mon, seq_threshold;
@@ -96,33 +107,54 @@ module khafe_core (
     assign tap_sign[i] = tap[i][5];
   end
 
+  // Every code change, bus code write or clear holds the counters until the
+  // new code's words have reached the checker and it has locked again
+  assign code_now = {delay, tap, trim_even, trim_odd, trim_mon, threshold, phase_data, sel_data,
+                     phase_mon, sel_mon, slip, prbs15, prbs_invert};
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      code_last <= '0;
+      quiet     <= '0;
+    end else begin
+      code_last <= code_now;
+      if (code_now != code_last || code_write || check_clear) quiet <= quiet_words;
+      else if (quiet != '0)                                   quiet <= quiet - 5'd1;
+    end
+  end
+
   // While the sequencer runs, the checker counts only the dwell of each point
-  assign check_hold  = seq_busy ? !measure_counting : prbs_hold;
-  assign check_clear = seq_busy ? measure_start     : prbs_clear;
+  assign check_hold  = quiet != '0 || (seq_busy ? !measure_counting : prbs_hold);
+  assign check_clear = seq_busy ? measure_start : prbs_clear;
 
   // -------------------------------------------------------------------------
   // Checkers
   // -------------------------------------------------------------------------
 
-  khafe_prbs_check #(.WIDTH(32)) data_check (
+  khafe_prbs_check #(.WIDTH(32), .LOCK_WORDS(LOCK_WORDS)) data_check (
     .clk, .rst, .word(data_q), .prbs15, .invert(prbs_invert),
     .clear(check_clear), .hold(check_hold),
-    .word_errors(data_word_errors), .bits(data_bits), .errors(data_errors)
+    .load_bits(counter_load[0]), .load_errors(counter_load[1]), .load_value(counter_value),
+    .word_errors(data_word_errors), .locked(data_locked), .lost(data_lost),
+    .bits(data_bits), .errors(data_errors)
   );
 
-  khafe_prbs_check #(.WIDTH(16)) mon_check (
+  khafe_prbs_check #(.WIDTH(16), .LOCK_WORDS(LOCK_WORDS)) mon_check (
     .clk, .rst, .word(mon_q), .prbs15, .invert(prbs_invert),
     .clear(check_clear), .hold(check_hold),
-    .word_errors(mon_word_errors), .bits(mon_bits), .errors(mon_errors)
+    .load_bits(counter_load[2]), .load_errors(counter_load[3]), .load_value(counter_value),
+    .word_errors(mon_word_errors), .locked(mon_locked), .lost(mon_lost),
+    .bits(mon_bits), .errors(mon_errors)
   );
 
   // -------------------------------------------------------------------------
   // Measurement, sequencer and registers
   // -------------------------------------------------------------------------
 
-  khafe_measure measure (
+  khafe_measure #(.LOCK_WORDS(LOCK_WORDS)) measure (
     .clk, .rst, .data_word(data_q), .mon_word(mon_q),
-    .data_errors(data_word_errors), .mon_errors(mon_word_errors), .slip,
+    .data_errors(data_word_errors), .mon_errors(mon_word_errors), .data_locked, .mon_locked,
+    .slip, .quiet_words,
     .start(measure_start), .kind(measure_kind), .dwell(measure_dwell), .latency,
     .lms_level, .done(measure_done), .counting(measure_counting),
     .count_a, .count_b, .count_c, .vote
@@ -131,7 +163,7 @@ module khafe_core (
   khafe_seq seq (
     .clk, .rst,
     .go, .start_step, .single_step,
-    .dwell_trim, .dwell_phase, .dwell_scan, .dwell_align, .dwell_lms, .lms_blocks,
+    .dwell_trim, .dwell_phase, .dwell_scan, .dwell_align, .dwell_lms, .lms_blocks, .dwell_rank,
     .dlev, .preset, .coarse_step, .trim_ratio, .trim_invert, .ui_data, .ui_mon, .timeout_limit,
     .load_delay(delay), .load_tap(tap), .load_trim_even(trim_even), .load_trim_odd(trim_odd),
     .load_trim_mon(trim_mon), .load_threshold(threshold), .load_phase_data(phase_data),
@@ -145,8 +177,8 @@ module khafe_core (
     .busy(seq_busy), .done(seq_done), .failed(seq_failed), .step(seq_step),
     .procedure(seq_procedure), .action(seq_action), .flags(seq_flags),
     .timeout_step(seq_timeout_step), .timeout_procedure(seq_timeout_procedure),
-    .best_delay(seq_best_delay), .best_width(seq_best_width),
-    .data_width(seq_data_width), .mon_width(seq_mon_width),
+    .best_delay(seq_best_delay), .best_figure(seq_best_figure),
+    .data_width(seq_data_width), .mon_width(seq_mon_width), .mon_height(seq_mon_height),
     .contour_write, .contour_index, .contour_value
   );
 
@@ -155,16 +187,17 @@ module khafe_core (
     .delay, .tap, .trim_even, .trim_odd, .trim_mon, .threshold,
     .phase_data, .sel_data, .phase_mon, .sel_mon, .slip,
     .go, .start_step, .single_step,
-    .dwell_trim, .dwell_phase, .dwell_scan, .dwell_align, .dwell_lms, .lms_blocks,
+    .dwell_trim, .dwell_phase, .dwell_scan, .dwell_align, .dwell_lms, .lms_blocks, .dwell_rank,
     .dlev, .preset, .coarse_step, .trim_ratio, .trim_invert, .ui_data, .ui_mon, .latency,
-    .timeout_limit,
-    .prbs15, .prbs_invert, .prbs_hold, .prbs_clear,
+    .timeout_limit, .code_write,
+    .prbs15, .prbs_invert, .prbs_hold, .prbs_clear, .counter_load, .counter_value,
     .data_bits, .data_errors, .mon_bits, .mon_errors,
+    .data_locked, .mon_locked, .data_lost, .mon_lost,
     .seq_busy, .seq_delay, .seq_tap, .seq_trim_even, .seq_trim_odd, .seq_trim_mon,
     .seq_threshold, .seq_phase_data, .seq_sel_data, .seq_phase_mon, .seq_sel_mon, .seq_slip,
     .seq_done, .seq_failed, .seq_step, .seq_procedure, .seq_action, .seq_flags,
-    .seq_timeout_step, .seq_timeout_procedure, .seq_best_delay, .seq_best_width,
-    .seq_data_width, .seq_mon_width,
+    .seq_timeout_step, .seq_timeout_procedure, .seq_best_delay, .seq_best_figure,
+    .seq_data_width, .seq_mon_width, .seq_mon_height,
     .contour_write, .contour_index, .contour_value
   );
 

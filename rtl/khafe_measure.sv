@@ -2,13 +2,17 @@
 // khafe_measure.sv    settle, dwell and count for the sequencer
 // ---------------------------------------------------------------------------
 
-module khafe_measure (
+module khafe_measure #(
+    parameter int LOCK_WORDS = 2
+) (
     input  logic               clk,
     input  logic               rst,
     input  logic [31:0]        data_word,
     input  logic [15:0]        mon_word,
     input  logic [5:0]         data_errors,
     input  logic [4:0]         mon_errors,
+    input  logic               data_locked,
+    input  logic               mon_locked,
     input  logic signed [6:0]  slip,
     input  logic               start,
     input  logic [2:0]         kind,
@@ -17,6 +21,7 @@ module khafe_measure (
     input  logic               lms_level,
     output logic               done,
     output logic               counting,
+    output logic [4:0]         quiet_words,
     output logic [23:0]        count_a,
     output logic [23:0]        count_b,
     output logic [23:0]        count_c,
@@ -35,15 +40,18 @@ module khafe_measure (
 
   // Words from the code write to the first count, past the analog latency:
   // the code register copy and the input register, one spare word, then the
-  // checker history, or the two-word data delay plus a slip of up to two
-  // monitor words.
+  // checker history and its lock, or the two-word data delay plus a slip of
+  // up to two monitor words and the lock.
   function automatic logic [4:0] settle(input logic [2:0] which, input logic [3:0] words);
     case (which)
       ONES:                settle = 5'(words) + 5'd2;
-      PRBS_DATA, PRBS_MON: settle = 5'(words) + 5'd3;
-      default:             settle = 5'(words) + 5'd6;
+      PRBS_DATA, PRBS_MON: settle = 5'(words) + 5'd3 + 5'(LOCK_WORDS);
+      default:             settle = 5'(words) + 5'd6 + 5'(LOCK_WORDS);
     endcase
   endfunction
+
+  // The checker's own counters wait as long after a code write or a clear
+  assign quiet_words = settle(PRBS_DATA, latency);
 
   // -------------------------------------------------------------------------
   // Aligned streams
@@ -168,7 +176,8 @@ module khafe_measure (
               end
               PRBS_DATA: count_a <= count_a + 24'(data_errors);
               PRBS_MON:  count_a <= count_a + 24'(mon_errors);
-              MISMATCH:  count_a <= count_a + 24'(mismatches);
+              MISMATCH:  count_a <= count_a + ((data_locked && mon_locked) ? 24'(mismatches)
+                                                                           : 24'd16);
               LMS:
                 for (int i = 0; i < 5; i++)
                   vote[i] <= vote[i] + {{13{word_vote[i][6]}}, word_vote[i]};

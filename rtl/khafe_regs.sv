@@ -35,7 +35,8 @@ module khafe_regs (
     output logic [15:0]       dwell_align,
     output logic [15:0]       dwell_lms,
     output logic [15:0]       lms_blocks,
-    output logic [5:0]        dlev,
+    output logic [15:0]       dwell_rank,
+    output logic [4:0]        dlev,
     output logic [4:0][5:0]   preset,
     output logic [4:0]        coarse_step,
     output logic [7:0]        trim_ratio,
@@ -44,16 +45,23 @@ module khafe_regs (
     output logic [6:0]        ui_mon,
     output logic [3:0]        latency,
     output logic [5:0][23:0]  timeout_limit,
+    output logic              code_write,
 
     // Checker
     output logic              prbs15,
     output logic              prbs_invert,
     output logic              prbs_hold,
     output logic              prbs_clear,
+    output logic [3:0]        counter_load,
+    output logic [31:0]       counter_value,
     input  logic [31:0]       data_bits,
     input  logic [31:0]       data_errors,
     input  logic [31:0]       mon_bits,
     input  logic [31:0]       mon_errors,
+    input  logic              data_locked,
+    input  logic              mon_locked,
+    input  logic              data_lost,
+    input  logic              mon_lost,
 
     // Sequencer
     input  logic              seq_busy,
@@ -77,9 +85,10 @@ module khafe_regs (
     input  logic [2:0]        seq_timeout_step,
     input  logic [3:0]        seq_timeout_procedure,
     input  logic [4:0]        seq_best_delay,
-    input  logic [6:0]        seq_best_width,
+    input  logic [13:0]       seq_best_figure,
     input  logic [6:0]        seq_data_width,
     input  logic [6:0]        seq_mon_width,
+    input  logic [6:0]        seq_mon_height,
     input  logic              contour_write,
     input  logic [5:0]        contour_index,
     input  logic [12:0]       contour_value
@@ -120,6 +129,7 @@ module khafe_regs (
   localparam logic [7:0] A_LATENCY      = 8'h24;
   localparam logic [7:0] A_TIMEOUT      = 8'h25;   // 0x25 to 0x2A, steps 1 to 6
   localparam logic [7:0] A_UI_CODES     = 8'h2B;
+  localparam logic [7:0] A_DWELL_RANK   = 8'h2C;
   localparam logic [7:0] A_CONTOUR      = 8'h40;   // 0x40 to 0x7F, one a phase
 
   // -------------------------------------------------------------------------
@@ -131,9 +141,24 @@ module khafe_regs (
                                                 24'd2097152, 24'd65536, 24'd4096};
 
   logic [12:0] contour [64];
-  logic        code_write;
+  logic        bus_codes;
+  logic        code_address;
 
-  assign code_write = write && !seq_busy;
+  // Codes written over the bus while the sequencer runs are dropped
+  assign bus_codes     = write && !seq_busy;
+  assign code_address  = (addr >= A_DELAY && addr <= A_SLIP);
+  assign code_write    = bus_codes && code_address;
+  assign counter_value = wdata;
+
+  always_comb begin
+    counter_load = '0;
+    if (write) begin
+      counter_load[0] = addr == A_DATA_BITS;
+      counter_load[1] = addr == A_DATA_ERRORS;
+      counter_load[2] = addr == A_MON_BITS;
+      counter_load[3] = addr == A_MON_ERRORS;
+    end
+  end
 
   // -------------------------------------------------------------------------
   // Writes
@@ -148,7 +173,7 @@ module khafe_regs (
       prbs15 <= 1'b0;  prbs_invert <= 1'b0;  prbs_hold <= 1'b0;  prbs_clear <= 1'b0;
       dwell_trim <= 16'd128;  dwell_phase <= 16'd32;  dwell_scan <= 16'd128;
       dwell_align <= 16'd8;  dwell_lms <= 16'd16;  lms_blocks <= 16'd1024;
-      dlev <= 6'd20;  preset <= PRESET_RESET;  coarse_step <= 5'd4;
+      dwell_rank <= 16'd256;  dlev <= 5'd20;  preset <= PRESET_RESET;  coarse_step <= 5'd4;
       trim_ratio <= 8'd16;  trim_invert <= 1'b0;
       latency <= 4'd2;  timeout_limit <= TIMEOUT_RESET;
       ui_data <= '0;  ui_mon <= '0;
@@ -182,7 +207,8 @@ module khafe_regs (
           A_DWELL_ALIGN:  dwell_align <= wdata[15:0];
           A_DWELL_LMS:    dwell_lms   <= wdata[15:0];
           A_LMS_BLOCKS:   lms_blocks  <= wdata[15:0];
-          A_DLEV:         dlev        <= wdata[5:0];
+          A_DWELL_RANK:   dwell_rank  <= wdata[15:0];
+          A_DLEV:         dlev        <= (wdata[31:5] != '0) ? 5'd31 : wdata[4:0];
           A_DELAY_SEARCH: coarse_step <= wdata[4:0];
           A_TRIM: begin
             trim_ratio  <= wdata[7:0];
@@ -201,7 +227,7 @@ module khafe_regs (
           if (addr == A_TIMEOUT + 8'(i)) timeout_limit[i] <= wdata[23:0];
       end
 
-      if (code_write) begin
+      if (bus_codes) begin
         case (addr)
           A_DELAY:      delay <= wdata[4:0];
           A_TRIM_EVEN:  trim_even <= wdata[5:0];
@@ -250,7 +276,8 @@ module khafe_regs (
       A_PHASE_DATA:   read_value = {23'd0, sel_data, 2'd0, phase_data};
       A_PHASE_MON:    read_value = {23'd0, sel_mon, 2'd0, phase_mon};
       A_SLIP:         read_value = {{25{slip[6]}}, slip};
-      A_PRBS:         read_value = {29'd0, prbs_hold, prbs_invert, prbs15};
+      A_PRBS:         read_value = {25'd0, mon_lost, data_lost, mon_locked, data_locked,
+                                    prbs_hold, prbs_invert, prbs15};
       A_DATA_BITS:    read_value = data_bits;
       A_DATA_ERRORS:  read_value = data_errors;
       A_MON_BITS:     read_value = mon_bits;
@@ -261,9 +288,10 @@ module khafe_regs (
       A_DWELL_ALIGN:  read_value = {16'd0, dwell_align};
       A_DWELL_LMS:    read_value = {16'd0, dwell_lms};
       A_LMS_BLOCKS:   read_value = {16'd0, lms_blocks};
-      A_DLEV:         read_value = {26'd0, dlev};
-      A_DELAY_SEARCH: read_value = {9'd0, seq_best_width, 3'd0, seq_best_delay, 3'd0, coarse_step};
-      A_EYE_WIDTHS:   read_value = {17'd0, seq_mon_width, 1'b0, seq_data_width};
+      A_DWELL_RANK:   read_value = {16'd0, dwell_rank};
+      A_DLEV:         read_value = {27'd0, dlev};
+      A_DELAY_SEARCH: read_value = {2'd0, seq_best_figure, 3'd0, seq_best_delay, 3'd0, coarse_step};
+      A_EYE_WIDTHS:   read_value = {9'd0, seq_mon_height, 1'b0, seq_mon_width, 1'b0, seq_data_width};
       A_TRIM:         read_value = {23'd0, trim_invert, trim_ratio};
       A_LATENCY:      read_value = {28'd0, latency};
       A_UI_CODES:     read_value = {17'd0, ui_mon, 1'b0, ui_data};

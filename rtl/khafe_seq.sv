@@ -16,7 +16,8 @@ module khafe_seq (
     input  logic [15:0]       dwell_align,
     input  logic [15:0]       dwell_lms,
     input  logic [15:0]       lms_blocks,
-    input  logic [5:0]        dlev,
+    input  logic [15:0]       dwell_rank,
+    input  logic [4:0]        dlev,
     input  logic [4:0][5:0]   preset,
     input  logic [4:0]        coarse_step,
     input  logic [7:0]        trim_ratio,
@@ -69,9 +70,10 @@ module khafe_seq (
     output logic [2:0]        timeout_step,
     output logic [3:0]        timeout_procedure,
     output logic [4:0]        best_delay,
-    output logic [6:0]        best_width,
+    output logic [13:0]       best_figure,
     output logic [6:0]        data_width,
     output logic [6:0]        mon_width,
+    output logic [6:0]        mon_height,
 
     output logic              contour_write,
     output logic [5:0]        contour_index,
@@ -105,7 +107,8 @@ module khafe_seq (
                          P_DELAY_FIRST = 4'd11,
                          P_DELAY_SET   = 4'd12,
                          P_DELAY_NEXT  = 4'd13,
-                         P_DELAY_BEST  = 4'd14;
+                         P_DELAY_BEST  = 4'd14,
+                         P_MON_HEIGHT  = 4'd15;
 
   localparam logic [3:0] F_ENTRY       = 4'd0,
                          F_TRIM        = 4'd1,
@@ -121,7 +124,8 @@ module khafe_seq (
                          F_LMS         = 4'd11,
                          F_EYE_START   = 4'd12,
                          F_EYE         = 4'd13,
-                         F_EYE_BACK    = 4'd14;
+                         F_EYE_BACK    = 4'd14,
+                         F_PICK        = 4'd15;
 
   localparam logic [2:0] K_ONES        = 3'd0,
                          K_PRBS_DATA   = 3'd1,
@@ -141,7 +145,11 @@ module khafe_seq (
                  TIMEOUT        = 8;
 
   // Delay search program counters
-  localparam logic [3:0] PC_DELAY_SET = 4'd1, PC_DELAY_NEXT = 4'd8, PC_DELAY_BEST = 4'd9;
+  localparam logic [3:0] PC_DELAY_SET  = 4'd1,
+                         PC_RANK_WIDTH = 4'd7,
+                         PC_RANK_LEVEL = 4'd8,
+                         PC_DELAY_NEXT = 4'd9,
+                         PC_DELAY_BEST = 4'd10;
 
   logic [3:0] pc;
 
@@ -169,11 +177,12 @@ module khafe_seq (
           4'd5:  program_step = P_LMS;
           4'd6:  program_step = P_MON_TRIM;
           4'd7:  program_step = P_MON_SWEEP;
-          4'd8:  program_step = P_DELAY_NEXT;
-          4'd9:  program_step = P_DELAY_BEST;
-          4'd10: program_step = P_DATA_SWEEP;
-          4'd11: program_step = P_MON_SWEEP;
-          4'd12: program_step = P_ALIGN;
+          4'd8:  program_step = P_MON_HEIGHT;
+          4'd9:  program_step = P_DELAY_NEXT;
+          4'd10: program_step = P_DELAY_BEST;
+          4'd11: program_step = P_DATA_SWEEP;
+          4'd12: program_step = P_MON_SWEEP;
+          4'd13: program_step = P_ALIGN;
           default: program_step = P_END;
         endcase
       S_LMS:
@@ -191,7 +200,11 @@ module khafe_seq (
           default: program_step = P_END;
         endcase
       S_SCAN:
-        if (p == 4'd0) program_step = P_EYE;
+        case (p)
+          4'd0: program_step = P_MON_SWEEP;
+          4'd1: program_step = P_EYE;
+          default: program_step = P_END;
+        endcase
       default: program_step = P_END;
     endcase
   endfunction
@@ -269,9 +282,22 @@ module khafe_seq (
   logic [5:0]  mon_centre;
   logic [5:0]  delay_code;
   logic        delay_fine;
-  logic [4:0]  coarse_best;
   logic [5:0]  fine_last;
   logic [6:0]  last_width;
+  logic        low_rail_clean;
+  logic [13:0] figure [32];
+  logic [31:0] visited;
+  logic [4:0][5:0] warm_taps;
+  logic [4:0][5:0] best_taps;
+  logic        pick_final;
+  logic        pick_second;
+  logic [5:0]  pick_index;
+  logic        pick_in_run;
+  logic [4:0]  pick_start;
+  logic [5:0]  pick_length;
+  logic [4:0]  run_first;
+  logic [5:0]  run_length;
+  logic [5:0]  pick_seen;
   logic        head_valid;
   logic [5:0]  head_end;
   logic        tail_valid;
@@ -285,6 +311,7 @@ module khafe_seq (
   logic [23:0] half_count;
   logic [23:0] rail_margin;
   logic        in_delay_loop;
+  logic        ranking;
   logic [23:0] step_limit;
   logic        raises;
 
@@ -293,7 +320,8 @@ module khafe_seq (
                          (level_target == L_ODD)  ? trim_odd  : threshold;
   assign half_count    = {5'd0, dwell_trim, 3'd0};
   assign rail_margin   = {7'd0, dwell_trim, 1'b0};
-  assign in_delay_loop = step == S_DELAY && pc >= 4'd2 && pc <= 4'd7;
+  assign in_delay_loop = step == S_DELAY && pc >= 4'd2 && pc <= PC_RANK_LEVEL;
+  assign ranking       = step == S_DELAY && (pc == PC_RANK_WIDTH || pc == PC_RANK_LEVEL);
   assign step_limit    = (step >= S_OFFSET && step <= S_SCAN) ? timeout_limit[step - 3'd1]
                                                               : 24'hFFFFFF;
   assign busy          = step != S_IDLE && step != S_DONE && !failed;
@@ -355,19 +383,33 @@ module khafe_seq (
   assign trim_move    = 12'((trim_product + 17'sd16) >>> 5);
 
   // Delay search bookkeeping
-  logic [4:0] leader;
-  logic [5:0] fine_first;
-  logic [5:0] fine_next;
-  logic [5:0] fine_top;
-  logic [5:0] stride;
+  logic [5:0]  stride;
+  logic        railed;
+  logic [13:0] code_figure;
+  logic [5:0]  leader_low;
+  logic [5:0]  leader_high;
+  logic [4:0]  pick_code;
+  logic        pick_best;
+  logic [4:0]  run_from;
+  logic [5:0]  run_size;
+  logic        longer;
 
-  assign leader     = (last_width > best_width) ? delay_code[4:0] : best_delay;
-  assign stride     = (coarse_step == 5'd0) ? 6'd1 : {1'b0, coarse_step};
-  assign fine_first = ({1'b0, leader} + 6'd1 > stride) ? {1'b0, leader} + 6'd1 - stride : 6'd0;
-  assign fine_top   = ({1'b0, leader} + stride - 6'd1 > 6'd31) ? 6'd31
-                                                              : {1'b0, leader} + stride - 6'd1;
-  assign fine_next  = (delay_code + 6'd1 == {1'b0, coarse_best}) ? delay_code + 6'd2
-                                                                 : delay_code + 6'd1;
+  assign stride      = (coarse_step == 5'd0) ? 6'd1 : {1'b0, coarse_step};
+  assign pick_code   = pick_index[4:0];
+  assign pick_best   = visited[pick_code] && figure[pick_code] == best_figure;
+  assign run_from    = pick_in_run ? run_first : pick_code;
+  assign run_size    = pick_in_run ? run_length + 6'd1 : 6'd1;
+  assign longer      = pick_best && run_size > pick_length;
+  assign leader_low  = ({1'b0, pick_code} + 6'd1 > stride) ? {1'b0, pick_code} + 6'd1 - stride
+                                                           : 6'd0;
+  assign leader_high = ({1'b0, pick_code} + stride - 6'd1 > 6'd31) ? 6'd31
+                                                                   : {1'b0, pick_code} + stride - 6'd1;
+
+  // A code whose taps rail ranks last, with one that opens no eye
+  assign railed      = tap[0][4:0] == 5'd31 || tap[1][4:0] == 5'd31 || tap[2][4:0] == 5'd31 ||
+                       tap[3][4:0] == 5'd31 || tap[4][4:0] == 5'd31;
+  assign code_figure = (railed || last_width == 7'd0 || mon_height == 7'd0) ? 14'd0
+                       : 14'(last_width) * 14'(mon_height);
 
   // -------------------------------------------------------------------------
   // Sequencer
@@ -387,9 +429,14 @@ module khafe_seq (
       level_target <= L_MON;  saved_trim <= '0;  walk_goal <= '0;
       best_slip <= '0;  best_count <= '0;  block <= '0;
       eye_low <= '0;  eye_high <= '0;  eye_found <= 1'b0;  mon_centre <= '0;
-      delay_code <= '0;  delay_fine <= 1'b0;  coarse_best <= '0;  fine_last <= '0;
-      last_width <= '0;  best_delay <= '0;  best_width <= '0;
-      data_width <= '0;  mon_width <= '0;
+      delay_code <= '0;  delay_fine <= 1'b0;  fine_last <= '0;
+      last_width <= '0;  best_delay <= '0;  best_figure <= '0;
+      data_width <= '0;  mon_width <= '0;  mon_height <= '0;  low_rail_clean <= 1'b0;
+      for (int i = 0; i < 32; i++) figure[i] <= '0;
+      visited <= '0;  warm_taps <= '0;  best_taps <= '0;
+      pick_final <= 1'b0;  pick_second <= 1'b0;  pick_index <= '0;  pick_in_run <= 1'b0;
+      pick_start <= '0;  pick_length <= '0;  run_first <= '0;  run_length <= '0;
+      pick_seen <= '0;
       head_valid <= 1'b0;  head_end <= '0;  tail_valid <= 1'b0;  tail_start <= '0;
       contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
     end else begin
@@ -445,11 +492,14 @@ module khafe_seq (
                 measure_start <= 1'b1;  measure_kind <= K_MISMATCH;  measure_dwell <= dwell_align;
                 action <= F_ALIGN;
               end
-              P_MON_TRIM, P_EVEN_TRIM, P_ODD_TRIM: begin
-                in_run <= 1'b0;  best_length <= '0;
+              P_MON_TRIM, P_MON_HEIGHT, P_EVEN_TRIM, P_ODD_TRIM: begin
+                in_run <= 1'b0;  best_length <= '0;  low_rail_clean <= 1'b0;
                 measure_start <= 1'b1;  measure_dwell <= dwell_scan;
                 if (procedure == P_MON_TRIM) begin
                   level_target <= L_MON;  threshold <= 6'd0;  measure_kind <= K_MISMATCH;
+                end else if (procedure == P_MON_HEIGHT) begin
+                  level_target <= L_MON;  threshold <= 6'd0;  measure_kind <= K_PRBS_MON;
+                  measure_dwell <= dwell_rank;
                 end else if (procedure == P_EVEN_TRIM) begin
                   level_target <= L_EVEN;  saved_trim <= trim_even;  trim_even <= 6'd0;
                   measure_kind <= K_PRBS_DATA;
@@ -460,7 +510,7 @@ module khafe_seq (
                 action <= F_LEVEL;
               end
               P_LMS: begin
-                block <= '0;  lms_level <= 1'b1;  threshold <= 6'd32 + dlev;
+                block <= '0;  lms_level <= 1'b1;  threshold <= 6'd32 + 6'(dlev);
                 measure_start <= 1'b1;  measure_kind <= K_LMS;  measure_dwell <= dwell_lms;
                 action <= F_LMS;
               end
@@ -468,48 +518,50 @@ module khafe_seq (
                 mon_centre <= phase_mon;
                 action <= F_EYE_START;
               end
+
+              // Coarse codes from 0, warm-started from the last code that
+              // trained, then the unvisited codes within one stride of the
+              // leader, warm-started from the best code's taps
               P_DELAY_FIRST: begin
-                delay_code <= '0;  delay_fine <= 1'b0;
-                best_delay <= '0;  best_width <= '0;
+                delay_code <= '0;  delay_fine <= 1'b0;  visited <= '0;
+                best_delay <= '0;  best_figure <= '0;
+                warm_taps <= preset;  best_taps <= preset;
                 pc <= pc + 4'd1;
               end
               P_DELAY_SET: begin
-                delay <= delay_code[4:0];  tap <= preset;  threshold <= 6'd32;
-                pc <= pc + 4'd1;
+                if (delay_fine && delay_code > fine_last) begin
+                  pick_final <= 1'b1;  pick_second <= 1'b0;  pick_index <= '0;
+                  pick_in_run <= 1'b0;  pick_length <= '0;
+                  action <= F_PICK;
+                end else if (delay_fine && visited[delay_code[4:0]]) begin
+                  delay_code <= delay_code + 6'd1;
+                end else begin
+                  delay <= delay_code[4:0];  tap <= warm_taps;  threshold <= 6'd32;
+                  pc <= pc + 4'd1;
+                end
               end
               P_DELAY_NEXT: begin
-                if (last_width > best_width) begin
-                  best_width <= last_width;
-                  best_delay <= delay_code[4:0];
+                figure[delay_code[4:0]]  <= code_figure;
+                visited[delay_code[4:0]] <= 1'b1;
+                if (code_figure != 14'd0) warm_taps <= tap;
+                if (code_figure > best_figure) begin
+                  best_figure <= code_figure;
+                  best_taps   <= tap;
                 end
                 pc <= PC_DELAY_SET;
-                if (!delay_fine) begin
-                  if (delay_code + stride <= 6'd31) begin
-                    delay_code <= delay_code + stride;
-                  end else if (stride == 6'd1) begin
-                    pc <= PC_DELAY_BEST;
-                  end else begin
-                    // Fine codes within one coarse step either side of the leader
-                    delay_fine  <= 1'b1;
-                    coarse_best <= leader;
-                    fine_last   <= fine_top;
-                    delay_code  <= (fine_first == {1'b0, leader}) ? fine_first + 6'd1 : fine_first;
-                    if (fine_first == {1'b0, leader} && fine_first + 6'd1 > fine_top)
-                      pc <= PC_DELAY_BEST;
-                  end
+                if (delay_fine) begin
+                  delay_code <= delay_code + 6'd1;
+                end else if (delay_code + stride <= 6'd31) begin
+                  delay_code <= delay_code + stride;
                 end else begin
-                  if (fine_next > fine_last) pc <= PC_DELAY_BEST;
-                  else                       delay_code <= fine_next;
+                  pick_final <= stride == 6'd1;  pick_second <= 1'b0;  pick_index <= '0;
+                  pick_in_run <= 1'b0;  pick_length <= '0;
+                  action <= F_PICK;
                 end
               end
               P_DELAY_BEST: begin
-                delay <= best_delay;  tap <= preset;  threshold <= 6'd32;
-                if (best_width == 7'd0) begin
-                  failed <= 1'b1;
-                  flags[NO_MON_EYE] <= 1'b1;
-                end else begin
-                  pc <= pc + 4'd1;
-                end
+                delay <= best_delay;  tap <= best_taps;  threshold <= 6'd32;
+                pc <= pc + 4'd1;
               end
               default: begin
                 // End of a step
@@ -563,7 +615,7 @@ module khafe_seq (
               head_valid <= 1'b0;  tail_valid <= 1'b0;
               measure_start <= 1'b1;
               measure_kind  <= target_mon ? K_PRBS_MON : K_PRBS_DATA;
-              measure_dwell <= dwell_phase;
+              measure_dwell <= ranking ? dwell_rank : dwell_phase;
               action <= F_SWEEP;
             end
           end
@@ -691,6 +743,9 @@ module khafe_seq (
               best_length <= closed_length;
               best_start  <= closed_start;
             end
+            // A scan clean at both rails has no edge to centre on
+            if (level_code == 6'd0) low_rail_clean <= clean_point;
+            if (level_code == 6'd63 && clean_point && low_rail_clean) best_length <= '0;
             if (level_code == 6'd63) begin
               action <= F_LEVEL_END;
             end else begin
@@ -706,7 +761,10 @@ module khafe_seq (
           F_LEVEL_END: begin
             action <= F_ENTRY;
             pc <= pc + 4'd1;
-            if (level_target == L_MON) begin
+            if (procedure == P_MON_HEIGHT) begin
+              threshold  <= 6'd32;
+              mon_height <= best_length;
+            end else if (level_target == L_MON) begin
               threshold <= 6'd32;
               if (best_length != 7'd0)
                 trim_mon <= clamp_code(trim_invert ? $signed({7'd0, trim_mon}) - 13'(trim_move)
@@ -737,7 +795,7 @@ module khafe_seq (
             end else begin
               block <= block + 16'd1;
               lms_level <= !lms_level;
-              threshold <= lms_level ? 6'd32 - dlev : 6'd32 + dlev;
+              threshold <= lms_level ? 6'd32 - 6'(dlev) : 6'd32 + 6'(dlev);
               measure_start <= 1'b1;
             end
           end
@@ -750,7 +808,7 @@ module khafe_seq (
               phase_mon <= phase_mon - 6'd1;
             end else begin
               threshold <= 6'd0;  eye_found <= 1'b0;
-              measure_start <= 1'b1;  measure_kind <= K_MISMATCH;  measure_dwell <= dwell_scan;
+              measure_start <= 1'b1;  measure_kind <= K_PRBS_MON;  measure_dwell <= dwell_scan;
               action <= F_EYE;
             end
           end
@@ -764,7 +822,9 @@ module khafe_seq (
             if (threshold == 6'd63) begin
               contour_write <= 1'b1;
               contour_index <= phase_mon;
-              if (eye_found || clean_point)
+              if (clean_point && eye_found && eye_low == 6'd0)
+                contour_value <= {1'b0, 6'd0, 6'd63};
+              else if (eye_found || clean_point)
                 contour_value <= {1'b1, clean_point ? threshold : eye_high,
                                   eye_found ? eye_low : threshold};
               else
@@ -788,6 +848,49 @@ module khafe_seq (
               phase_mon <= toward(phase_mon, mon_centre);
             end else begin
               pc <= pc + 4'd1;
+              action <= F_ENTRY;
+            end
+          end
+
+          // -----------------------------------------------------------------
+          // Delay pick: the longest run of visited codes at the best figure,
+          // then its middle member; unvisited codes do not break a run
+          // -----------------------------------------------------------------
+          F_PICK: begin
+            if (!pick_second) begin
+              if (visited[pick_code]) begin
+                pick_in_run <= pick_best;
+                run_first   <= run_from;
+                run_length  <= run_size;
+              end
+              if (longer) begin
+                pick_start  <= run_from;
+                pick_length <= run_size;
+              end
+              if (pick_index == 6'd31) begin
+                if (best_figure == 14'd0) begin
+                  failed <= 1'b1;
+                  flags[NO_MON_EYE] <= 1'b1;
+                end
+                pick_second <= 1'b1;
+                pick_seen   <= '0;
+                pick_index  <= {1'b0, longer ? run_from : pick_start};
+              end else begin
+                pick_index <= pick_index + 6'd1;
+              end
+            end else if (!visited[pick_code] || pick_seen != (pick_length - 6'd1) >> 1) begin
+              if (visited[pick_code]) pick_seen <= pick_seen + 6'd1;
+              pick_index <= pick_index + 6'd1;
+            end else if (pick_final) begin
+              best_delay <= pick_code;
+              pc <= PC_DELAY_BEST;
+              action <= F_ENTRY;
+            end else begin
+              delay_fine <= 1'b1;
+              delay_code <= leader_low;
+              fine_last  <= leader_high;
+              warm_taps  <= best_taps;
+              pc <= PC_DELAY_SET;
               action <= F_ENTRY;
             end
           end

@@ -24,24 +24,81 @@ def test_scan_eye_of_a_known_contour():
     # 16 open phase codes of 2 ps, thresholds 24..40 open at the widest phase
     contour = contour_of(range(20, 36), 28, 36)
     contour[27] = [24, 40]
-    height, width = bench.scan_eye(contour, THRESHOLD_MV, INSTANTS)
+    height, width = bench.scan_eye(contour, THRESHOLD_MV, INSTANTS, 27, 31)
     assert height == pytest.approx(1e-3 * (2.0 * 16 + 2.0))
     assert width == pytest.approx(16 * 2e-12 / UI)
 
 
-def test_scan_eye_of_a_closed_scan_is_zero():
-    assert bench.scan_eye([None] * 64, THRESHOLD_MV, INSTANTS) == (0.0, 0.0)
+def test_scan_eye_takes_the_eye_through_the_centre():
+    # eyes one UI apart at 31 codes a UI: codes 2..9 and 33..40 are the same eye
+    contour = contour_of(list(range(2, 10)) + list(range(33, 41)), 30, 34)
+    contour[36] = [28, 37]
+    assert bench.scan_eye(contour, THRESHOLD_MV, INSTANTS, 36, 31) == \
+        pytest.approx((1e-3 * 20.0, 8 * 2e-12 / UI))
+    assert bench.scan_eye(contour, THRESHOLD_MV, INSTANTS, 5, 31) == \
+        pytest.approx((1e-3 * 10.0, 8 * 2e-12 / UI))
+
+
+def periodic_contour(start, width, ui_codes, lowest=30, highest=34):
+    """An eye of width codes from start, repeated every ui_codes codes of UI / ui_codes."""
+    return contour_of([code for code in range(64) if (code - start) % ui_codes < width],
+                      lowest, highest)
+
+
+def test_scan_eye_joins_an_eye_cut_at_code_63():
+    # 31 codes a UI; the eye runs from code 55 on to virtual code 70 (code 39)
+    contour = periodic_contour(55, 16, 31)
+    instants = 100e-12 + UI / 31 * np.arange(64)
+    for centre in (60, 35, 2):
+        height, width = bench.scan_eye(contour, THRESHOLD_MV, instants, centre, 31)
+        assert width == pytest.approx(16 / 31)
+        assert height == pytest.approx(1e-3 * 10.0)
+    run = bench.joined_run(contour, 60, 31)
+    assert [virtual for virtual, _ in run] == list(range(55, 71))
+    assert [code for _, code in run] == list(range(55, 64)) + list(range(33, 40))
+
+
+def test_scan_eye_joins_an_eye_cut_at_code_0():
+    # 52 codes a UI, so the eye from virtual code -6 to 4 shows once, cut at code 0
+    contour = periodic_contour(46, 11, 52)
+    assert [code for code in range(64) if contour[code]] == list(range(0, 5)) + \
+        list(range(46, 57))
+    run = bench.joined_run(contour, 2, 52)
+    assert [virtual for virtual, _ in run] == list(range(-6, 5))
+    assert [code for _, code in run] == list(range(46, 52)) + list(range(0, 5))
+    run = bench.joined_run(contour, 50, 52)
+    assert [virtual for virtual, _ in run] == list(range(46, 57))
+    instants = 100e-12 + UI / 52 * np.arange(64)
+    for centre in (2, 50):
+        height, width = bench.scan_eye(contour, THRESHOLD_MV, instants, centre, 52)
+        assert width == pytest.approx(11 / 52)
+
+
+def test_scan_eye_is_never_wider_than_one_ui():
+    contour = contour_of(range(64), 30, 34)
+    assert len(bench.joined_run(contour, 10, 31)) == 31
+    assert len(bench.joined_run(contour, 10, 20)) == 20
+
+
+def test_scan_eye_of_a_closed_centre_is_zero():
+    assert bench.scan_eye([None] * 64, THRESHOLD_MV, INSTANTS, 10, 31) == (0.0, 0.0)
+    contour = contour_of(range(20, 30), 30, 34)
+    assert bench.scan_eye(contour, THRESHOLD_MV, INSTANTS, 31, 31) == (0.0, 0.0)
 
 
 def test_scan_eye_refuses_garbled_input():
     with pytest.raises(ValueError):
-        bench.scan_eye(contour_of([3], 40, 20), THRESHOLD_MV, INSTANTS)
+        bench.scan_eye(contour_of([3], 40, 20), THRESHOLD_MV, INSTANTS, 3, 31)
     with pytest.raises(ValueError):
-        bench.scan_eye(contour_of([3], 20, 40)[:63], THRESHOLD_MV, INSTANTS)
+        bench.scan_eye(contour_of([3], 20, 40)[:63], THRESHOLD_MV, INSTANTS, 3, 31)
     with pytest.raises(ValueError):
-        bench.scan_eye(contour_of([3, 5], 20, 40), THRESHOLD_MV, INSTANTS)
+        bench.scan_eye(contour_of([3], 20, 40), THRESHOLD_MV[::-1], INSTANTS, 3, 31)
     with pytest.raises(ValueError):
-        bench.scan_eye(contour_of([3], 20, 40), THRESHOLD_MV[::-1], INSTANTS)
+        bench.scan_eye(contour_of([3], 20, 40), THRESHOLD_MV, INSTANTS[::-1], 3, 31)
+    with pytest.raises(ValueError):
+        bench.scan_eye(contour_of([3], 20, 40), THRESHOLD_MV, INSTANTS, 3, 0)
+    with pytest.raises(ValueError):
+        bench.scan_eye(contour_of([3], 20, 40), THRESHOLD_MV, INSTANTS, 64, 31)
 
 
 # ---------------------------------------------------------------------------

@@ -40,14 +40,19 @@ TRIM_TOLERANCE     = 2        # codes
 DELAY_TOLERANCE    = 0.10     # eye width lost against the exhaustive best, share of the best
 MIN_OPENING_MV     = 3.0      # noise-free opening that counts as an error-free eye
 MAX_MEAN_SHIFT     = 0.5      # eye scan edges against the model, mean over phases, steps
+SCAN_WIDTH_CODES   = 2        # joined scan eye width against the model's, phase codes
+SCAN_HEIGHT_STEPS  = 2        # joined scan eye height against the model's, threshold steps
+
+NOMINAL_OFFSETS_MV = {"even": 20.0, "odd": -20.0, "mon": 20.0}
 
 
 def bench_tables(gain=CHANNEL_GAIN, data_centre=DATA_CENTRE, delays=None, noise_mv=NOISE_MV,
-                 echo=0.0):
+                 echo=0.0, monitor_shift=0.0):
     """Reference tables behind a two-pole channel, with skewed slicers and scaled DACs.
 
     delays, if given, is the tap delay at codes 0 and 31, spread linearly over the codes.
-    echo adds a reflection of that size two UI after the main path.
+    echo adds a reflection of that size two UI after the main path. monitor_shift moves
+    the monitor's phase table against the data's, in s.
     """
     def channel(f):
         response = gain * np.exp(-2j * np.pi * f * CHANNEL_DELAY)
@@ -70,7 +75,7 @@ def bench_tables(gain=CHANNEL_GAIN, data_centre=DATA_CENTRE, delays=None, noise_
     even = start + PHASE_STEP * codes
     tables.phase = {"data_even": np.vstack([even, even + UI]),
                     "data_odd": np.vstack([even, even + UI]) + UI + ODD_SKEW,
-                    "monitor": np.vstack([even, even + UI]) + MONITOR_SKEW}
+                    "monitor": np.vstack([even, even + UI]) + MONITOR_SKEW + monitor_shift}
     tables.trim_mv = TRIM_STEP_MV * (codes - 32.0)
     tables.threshold_mv = THRESHOLD_STEP_MV * (codes - 32.0)
     return tables
@@ -173,32 +178,28 @@ class Truth:
         twice = main_even - main_mon - monitor_lag_bits
         return twice / 2
 
-    def contour(self, codes, main_phase=None):
+    def contour(self, codes):
         """Error-free threshold codes [low, high] of the monitor at each phase, or None.
 
-        The decided bit is the one at main_phase (the trained monitor phase), since the
-        scan compares the monitor with the aligned data bit.
+        The scan checks the monitor's own PRBS, so at each phase the decided bit is the
+        one with the largest cursor there, and it must not be inverted. A phase that is
+        clean at both threshold rails has no eye.
         """
         pulse = self.pulse(codes)
-        main_phase = codes.phase_mon if main_phase is None else main_phase
-        centre = Codes(**{**codes.__dict__, "phase_mon": main_phase})
-        _, _, monitor = self.link.sample_offsets(centre)
-        _, main = self.opening(pulse, monitor, 0.0)
         thresholds = np.arange(64)
         answer = []
         for phase in range(64):
             moved = Codes(**{**codes.__dict__, "phase_mon": phase})
             _, _, offset = self.link.sample_offsets(moved)
             values, state = self.samples(pulse, offset)
-            polarity = np.sign(state.cursors[main - state.lowest]) if \
-                0 <= main - state.lowest < state.cursors.size else 1.0
-            wanted = polarity * self.symbols[(np.arange(self.symbols.size) - main)
-                                             % self.symbols.size]
+            main = state.lowest + int(np.argmax(np.abs(state.cursors)))
+            wanted = self.symbols[(np.arange(self.symbols.size) - main) % self.symbols.size]
             steps = self.tables.threshold_mv - self.tables.threshold_mv[moved.threshold]
             levels = self.link.levels(moved)[2] + 1e-3 * steps
             ones, zeros = values[wanted > 0], values[wanted < 0]
-            clean = (levels < ones.min()) & (levels > zeros.max()) if ones.size and zeros.size \
-                else np.zeros(64, dtype=bool)
+            clean = (levels < ones.min()) & (levels > zeros.max())
+            if state.cursors[main - state.lowest] < 0 or (clean[0] and clean[-1]):
+                clean[:] = False
             answer.append([int(thresholds[clean][0]), int(thresholds[clean][-1])]
                           if clean.any() else None)
         return answer
@@ -265,9 +266,11 @@ class Case:
     data: dict = None
 
 
-def spec(name, runs, writes=(), link=None, max_words=1 << 22, contour=True):
+def spec(name, runs, writes=(), link=None, max_words=1 << 22, contour=True, script=(),
+         stuck=None):
     return {"name": name, "link": link or {}, "writes": list(writes), "runs": runs,
-            "max_words": max_words, "contour": contour}
+            "max_words": max_words, "contour": contour, "script": list(script),
+            "stuck": stuck}
 
 
 def finished_clean(result):
@@ -286,7 +289,8 @@ def finished_clean(result):
 
 def nominal(tables, seed):
     case_spec = train.nominal_case(tables, seed)
-    truth = Truth(tables)
+    case_spec["link"]["extra_offset_mv"] = NOMINAL_OFFSETS_MV
+    truth = Truth(tables, {"extra_offset_mv": NOMINAL_OFFSETS_MV})
     widths = delay_widths(truth, train.register_settings(tables))
 
     def check(case, result):
@@ -329,24 +333,22 @@ def common_writes(settings):
 
 # unreachable offset ----------------------------------------------------------
 
-def unreachable_offset(tables):
+def unreachable_offset(tables, slicer="even", extra=70.0, name="unreachable_offset"):
     settings = train.register_settings(tables)
-    extra = 70.0
-    case_spec = spec("unreachable_offset", [{"start_step": 1, "single": False}],
-                     common_writes(settings), link={"extra_offset_mv": {"even": extra}},
-                     contour=False)
+    flag = f"trim_{slicer}_rail"
+    case_spec = spec(name, [{"start_step": 1, "single": False}], common_writes(settings),
+                     link={"extra_offset_mv": {slicer: extra}}, contour=False)
 
     def check(case, result):
         run = result.last
-        flagged = run.finished and run.failed and "trim_even_rail" in run.flag_names \
-            and run.step == 1
+        flagged = run.finished and run.failed and flag in run.flag_names and run.step == 1
         reason = None if flagged else (f"ended in step {run.step} with flags {run.flag_names}, "
                                        f"failed {run.failed}")
         case.data["flagged"] = flagged
-        return [("unreachable_offset", flagged,
-                 reason or f"{extra:.0f} mV on the even slicer flagged trim_even_rail at "
-                           f"trim {result.codes['trim_even']}")]
-    return Case("unreachable_offset", tables, case_spec, check, None, {"flagged": False})
+        return [(name, flagged,
+                 reason or f"{extra:+.0f} mV on the {slicer} slicer flagged {flag} at "
+                           f"trim {result.codes[f'trim_{slicer}']}")]
+    return Case(name, tables, case_spec, check, None, {"flagged": False})
 
 
 def reachable_offset(tables):
@@ -629,6 +631,219 @@ def timeouts(tables):
     return Case("timeouts", tables, case_spec, check, truth, {})
 
 
+# checker lock and counters (L15, L16) ---------------------------------------
+
+LOCKED_DATA, LOCKED_MON, LOST_DATA = 1 << 3, 1 << 4, 1 << 5
+HOLD, CLEAR = 1 << 2, 1 << 3
+
+
+def counter_reads(mode=0):
+    """Hold the counters, then read both checkers' counts and the checker status."""
+    return [["write", train.A_PRBS, mode | HOLD],
+            ["read", train.A_DATA_BITS, "data_bits"],
+            ["read", train.A_DATA_ERRORS, "data_errors"],
+            ["read", train.A_MON_BITS, "mon_bits"],
+            ["read", train.A_MON_ERRORS, "mon_errors"],
+            ["read", train.A_PRBS, "status"],
+            ["write", train.A_PRBS, mode]]
+
+
+def counters_text(reads):
+    return (f"data {reads['data_errors']} of {reads['data_bits']}, monitor "
+            f"{reads['mon_errors']} of {reads['mon_bits']}, status {reads['status']:#x}")
+
+
+def stuck_lane(tables, level):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    name = f"stuck_at_{level}"
+    runs = [{"start_step": 5, "single": True}, {"start_step": 6, "single": True},
+            {"start_step": 1, "single": False}]
+    script = [["write", train.A_PRBS, CLEAR], ["wait", 40]] + counter_reads()
+    case_spec = spec(name, runs, common_writes(settings) + preload(start, round(truth.slip(start))),
+                     script=script, stuck=level)
+
+    def check(case, result):
+        by_step = {run.start_step: run for run in result.runs}
+        lines = []
+        for step, flag, what in ((5, "no_level_eye", "re-centring"),
+                                 (6, "no_mon_eye", "eye scan"),
+                                 (1, None, "bring-up")):
+            run = by_step.get(step)
+            if run is None:
+                lines.append((f"{name}_{STEP_LABELS[step]}", False, "not run"))
+                continue
+            if flag is None:
+                rails = [flag for flag in run.flag_names if flag.endswith("_rail")]
+                passed = run.finished and run.failed and run.step == 1 and bool(rails)
+            else:
+                passed = run.finished and run.failed and flag in run.flag_names
+            if step == 6:
+                passed = passed and all(point is None for point in result.contour)
+            lines.append((f"{name}_{STEP_LABELS[step]}", passed,
+                          f"{what} ended in step {run.step}, flags {run.flag_names}"))
+        reads = result.reads
+        passed = (reads["data_bits"] > 0 and reads["data_errors"] == reads["data_bits"]
+                  and reads["mon_bits"] > 0 and reads["mon_errors"] == reads["mon_bits"]
+                  and not reads["status"] & (LOCKED_DATA | LOCKED_MON))
+        lines.append((f"{name}_counters", passed, counters_text(reads)))
+        return lines
+    return Case(name, tables, case_spec, check, truth, {})
+
+
+STEP_LABELS = {1: "bringup", 5: "recentre", 6: "scan"}
+
+
+def flipped_bit(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    script = [["write", train.A_PRBS, CLEAR], ["wait", 30], ["flip", 5], ["wait", 30]] \
+        + counter_reads()
+    case_spec = spec("flipped_bit", [], common_writes(settings) + preload(start),
+                     link={"noise": False}, contour=False, script=script)
+
+    def check(case, result):
+        reads = result.reads
+        passed = (reads["data_errors"] == 1 and reads["mon_errors"] == 0
+                  and reads["status"] & LOCKED_DATA and not reads["status"] & LOST_DATA)
+        return [("flipped_bit", bool(passed), counters_text(reads))]
+    return Case("flipped_bit", tables, case_spec, check, truth, {})
+
+
+def prbs15_counters(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    prbs15 = train.PATTERNS["prbs15"]
+    words = 100
+    script = ([["write", train.A_PRBS, prbs15 | CLEAR], ["wait", words]] + counter_reads(prbs15)
+              + [["write", train.A_PRBS, prbs15 | CLEAR], ["wait", 2],
+                 ["read", train.A_DATA_BITS, "cleared_bits"],
+                 ["read", train.A_DATA_ERRORS, "cleared_errors"],
+                 ["write", train.A_DATA_BITS, 0xFFFFFF00], ["wait", 20],
+                 ["read", train.A_DATA_BITS, "saturated_bits"],
+                 ["write", train.A_DATA_ERRORS, 0xFFFFFFF0],
+                 ["write", train.A_TRIM_EVEN, 0],
+                 ["wait", 30],
+                 ["read", train.A_DATA_ERRORS, "saturated_errors"]])
+    case_spec = spec("prbs15_counters", [{"start_step": 4, "single": True}],
+                     common_writes(settings) + [[train.A_PRBS, prbs15]]
+                     + preload(start, round(truth.slip(start))),
+                     link={"pattern": "prbs15"}, contour=False, script=script)
+
+    def check(case, result):
+        reads = result.reads
+        lines = []
+        reason = finished_clean(result)
+        lines.append(("prbs15_lms", reason is None,
+                      reason or f"SS-LMS and realignment on PRBS15, data width "
+                                f"{result.data_width} codes, taps {result.codes['taps']}"))
+        bits = reads["data_bits"]
+        counted = (bits % 32 == 0 and 32 * (words - 16) <= bits <= 32 * (words + 4)
+                   and reads["data_errors"] == 0 and reads["mon_errors"] == 0
+                   and reads["status"] & (LOCKED_DATA | LOCKED_MON) == LOCKED_DATA | LOCKED_MON)
+        lines.append(("prbs15_counted", bool(counted), f"after {words} words: "
+                      + counters_text(reads)))
+        lines.append(("prbs15_cleared", reads["cleared_bits"] == 0
+                      and reads["cleared_errors"] == 0,
+                      f"read after a clear: {reads['cleared_bits']} bits, "
+                      f"{reads['cleared_errors']} errors"))
+        lines.append(("prbs15_saturated", reads["saturated_bits"] == 0xFFFFFFFF
+                      and reads["saturated_errors"] == 0xFFFFFFFF,
+                      f"bits {reads['saturated_bits']:#x}, errors "
+                      f"{reads['saturated_errors']:#x}"))
+        return lines
+    return Case("prbs15_counters", tables, case_spec, check, truth, {})
+
+
+def bus_hold(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    words = 100
+    # the even trim at its low rail puts the even slicer far below the eye
+    script = [["write", train.A_PRBS, CLEAR], ["wait", 30],
+              ["write", train.A_TRIM_EVEN, 0],
+              ["write", train.A_TRIM_EVEN, start.trim_even],
+              ["write", train.A_PRBS, CLEAR], ["wait", words]] + counter_reads()
+    case_spec = spec("bus_hold", [], common_writes(settings) + preload(start),
+                     link={"noise": False}, contour=False, script=script)
+
+    def check(case, result):
+        reads = result.reads
+        passed = reads["data_bits"] > 0 and reads["data_errors"] == 0 \
+            and reads["status"] & LOCKED_DATA
+        return [("bus_hold", bool(passed), f"even trim 0 then {start.trim_even} and a clear, "
+                 f"{words} words: " + counters_text(reads))]
+    return Case("bus_hold", tables, case_spec, check, truth, {})
+
+
+# dLev register (L17) ---------------------------------------------------------
+
+def dlev_limit(tables, value):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    start = Codes(**{**start.__dict__, "taps": train.PRESET_TAPS})
+    name = f"dlev_{value}"
+    case_spec = spec(name, [{"start_step": 4, "single": True}],
+                     common_writes(settings) + [[train.A_DLEV, value]]
+                     + preload(start, round(truth.slip(start))),
+                     contour=False, script=[["read", train.A_DLEV, "dlev"]])
+
+    def check(case, result):
+        run = result.last
+        codes = result_codes(result)
+        opening = truth.data_opening(codes)
+        held = result.reads["dlev"]
+        passed = (run.finished and held == min(value, 31) and codes.taps[1] > 0
+                  and opening * 1e3 >= MIN_OPENING_MV)
+        return [(name, passed, f"written {value}, read {held}, taps {list(codes.taps)}, "
+                 f"model opening {opening * 1e3:.1f} mV, flags {run.flag_names}")]
+    return Case(name, tables, case_spec, check, truth, {})
+
+
+# eye scan of a monitor eye cut by the ends of its codes (L18, L28) -----------
+
+def scan_straddle(name, centre_code):
+    """The monitor eye centred on virtual code centre_code, so the span's end cuts it."""
+    shift = (DATA_CENTRE - centre_code) * PHASE_STEP - MONITOR_SKEW
+    tables = bench_tables(monitor_shift=shift)
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    expected = truth.contour(start)
+    case_spec = spec(name, [{"start_step": 6, "single": True}],
+                     common_writes(settings) + preload(start, round(truth.slip(start))),
+                     link={"noise": False})
+
+    def check(case, result):
+        from khafe.bench import joined_run
+        reason = finished_clean(result)
+        centre, ui = result.codes["phase_mon"], settings["ui_mon"]
+        cut = expected[0] is not None and expected[63] is not None
+        if reason is None and not cut:
+            reason = "the model's monitor eye is not cut by the ends of the codes"
+        if reason is None:
+            model = joined_run(expected, centre, ui)
+            logic = joined_run(result.contour, centre, ui)
+            if not model:
+                reason = f"monitor centred at code {centre}, outside the model's eye"
+            else:
+                heights = [max(point[1] - point[0] + 1 for point in
+                               (contour[code] for _, code in run)) if run else 0
+                           for contour, run in ((expected, model), (result.contour, logic))]
+                text = (f"centre {centre}, joined width {len(logic)} codes against "
+                        f"{len(model)}, height {heights[1]} steps against {heights[0]}")
+                passed = (abs(len(logic) - len(model)) <= SCAN_WIDTH_CODES
+                          and abs(heights[1] - heights[0]) <= SCAN_HEIGHT_STEPS)
+                return [(name, passed, text)]
+        return [(name, False, reason)]
+    return Case(name, tables, case_spec, check, truth, {"expected": expected})
+
+
 def all_cases(seed=1):
     tables = bench_tables()
     spread = bench_tables(delays=DELAY_SPREAD, echo=ECHO)
@@ -642,4 +857,17 @@ def all_cases(seed=1):
             scan(tables),
             monitor_lag(tables),
             split_eye(bench_tables(data_centre=0)),
-            timeouts(tables)]
+            timeouts(tables),
+            unreachable_offset(tables, "odd", 70.0, "unreachable_offset_odd"),
+            unreachable_offset(tables, "mon", 70.0, "unreachable_offset_mon"),
+            unreachable_offset(tables, "even", -70.0, "unreachable_offset_low"),
+            stuck_lane(tables, 0),
+            stuck_lane(tables, 1),
+            flipped_bit(tables),
+            prbs15_counters(tables),
+            bus_hold(tables),
+            dlev_limit(tables, 31),
+            dlev_limit(tables, 32),
+            dlev_limit(tables, 40),
+            scan_straddle("scan_straddle_63", 62),
+            scan_straddle("scan_straddle_0", 0)]

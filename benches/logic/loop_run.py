@@ -31,6 +31,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(RUN_FOLDER / "logic"))
     parser.add_argument("--case", action="append", help="run only these cases")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--strict", action="store_true", help="exit 1 when a case fails")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder).resolve()
@@ -88,7 +89,9 @@ def main(argv=None):
               f"{codes['phase_data']} select {codes['sel_data']} monitor phase "
               f"{codes['phase_mon']} select {codes['sel_mon']}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.3f}")
-    return 2 if broken else 0
+    if broken:
+        return 2
+    return 1 if args.strict and failures else 0
 
 
 if __name__ == "__main__":
