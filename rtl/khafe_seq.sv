@@ -743,9 +743,11 @@ module khafe_seq (
               best_length <= closed_length;
               best_start  <= closed_start;
             end
-            // A scan clean at both rails has no edge to centre on
+            // A centring scan clean at both rails has no edge to centre on; a
+            // ranking height clean at both rails is as tall as the threshold reach
             if (level_code == 6'd0) low_rail_clean <= clean_point;
-            if (level_code == 6'd63 && clean_point && low_rail_clean) best_length <= '0;
+            if (level_code == 6'd63 && clean_point && low_rail_clean && procedure != P_MON_HEIGHT)
+              best_length <= '0;
             if (level_code == 6'd63) begin
               action <= F_LEVEL_END;
             end else begin

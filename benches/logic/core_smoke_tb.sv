@@ -277,6 +277,7 @@ module core_smoke_tb;
       bus_write(8'h18, 4);     // align
       bus_write(8'h19, 8);     // lms
       bus_write(8'h1A, 300);   // lms blocks
+      bus_write(8'h2C, 8);     // rank
       bus_write(8'h21, 8);     // coarse step
     end
     if ($value$plusargs("coarse_step=%d", value)) bus_write(8'h21, value);
@@ -312,7 +313,7 @@ module core_smoke_tb;
     bus_read(8'h21, search);
     $display("words = %0d", word_index - start_word);
     $display("status = 0x%08h flags = 0x%08h", status, flags);
-    $display("delay = %0d (best %0d, width %0d)", delay, search[12:8], search[22:16]);
+    $display("delay = %0d (best %0d, figure %0d)", delay, search[12:8], search[29:16]);
     $display("taps = %0d %0d %0d %0d %0d",
              tap_sign[0] ? -int'(tap_mag[0]) : int'(tap_mag[0]),
              tap_sign[1] ? -int'(tap_mag[1]) : int'(tap_mag[1]),
