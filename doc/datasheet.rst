@@ -455,8 +455,8 @@ the PRBS7 and PRBS15 checkers, the register block, the measurement unit and the 
 sequencer. The word clock is clk2g divided by four (500 MHz). The gearbox keeps its bit order
 when a select swaps the two clock phases, because clk2g moves with the swapped clock and the
 word only shifts by 1 UI. Yosys (``read_slang``, generic ``synth``) maps ``khafe_logic`` to
-14,735 cells with 2,189 flip-flops, and Verilator's lint is clean with one waiver (the unused
-``wdata[31:24]``). The OpenROAD flow is not built yet.
+18,354 cells with 2,923 flip-flops and no latch, and Verilator's lint is clean with one waiver
+(the unused high bits of ``wdata``). The OpenROAD flow is not built yet.
 
 The ports of ``khafe_logic`` are given in the table below. ``khafe_core`` has the same code
 outputs and register bus, and takes ``clk``, ``data_word[31:0]`` (bit 0 earliest) and
@@ -568,13 +568,14 @@ single step.
      - 0
    * - 0x10
      - PRBS
-     - [0] PRBS15, [1] invert, [2] hold, [3] clear (pulse)
+     - [0] PRBS15, [1] invert, [2] hold, [3] clear (pulse); read only: [3] data checker
+       locked, [4] monitor checker locked, [5] data and [6] monitor lock lost since the clear
      - RW
      - 0
    * - 0x11 to 0x14
      - DATA_BITS, DATA_ERRORS, MON_BITS, MON_ERRORS
-     - 32-bit saturating counters
-     - R
+     - 32-bit saturating counters; a write loads the counter (test)
+     - RW
      - 0
    * - 0x15 to 0x1A
      - DWELL_TRIM, DWELL_PHASE, DWELL_SCAN, DWELL_ALIGN, DWELL_LMS, LMS_BLOCKS
@@ -583,7 +584,7 @@ single step.
      - 128, 32, 128, 8, 16, 1024
    * - 0x1B
      - DLEV
-     - [5:0] threshold codes
+     - [4:0] threshold codes; a larger write is held at 31
      - RW
      - 20
    * - 0x1C to 0x20
@@ -593,12 +594,13 @@ single step.
      - 0, +16, −8, 0, 0
    * - 0x21
      - DELAY_SEARCH
-     - [4:0] coarse step (0 means 1), [12:8] best delay, [22:16] best monitor eye width
+     - [4:0] coarse step (0 means 1), [12:8] chosen delay, [29:16] best ranking figure
      - RW, R
      - 4
    * - 0x22
      - EYE_WIDTHS
-     - [6:0] data, [14:8] monitor, in phase codes
+     - [6:0] data and [14:8] monitor eye width in phase codes, [22:16] monitor eye height in
+       threshold codes
      - R
      - 0
    * - 0x23
@@ -621,6 +623,11 @@ single step.
      - [6:0] data line, [14:8] monitor line, phase codes in one UI (0 turns joining off)
      - RW
      - 0
+   * - 0x2C
+     - DWELL_RANK
+     - [15:0] word clocks a point of the delay search's ranking
+     - RW
+     - 256
    * - 0x40 to 0x7F
      - CONTOUR
      - [5:0] lowest and [13:8] highest error-free threshold, [16] valid, one a phase

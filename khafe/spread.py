@@ -32,6 +32,7 @@ def summary(margins):
 
 def corner_spread(corner, folder, seeds=SEEDS, patterns=PATTERNS):
     """Train at every seed and pattern on one corner's tables; returns the printed lines."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, vdd = corner_header(corner, folder)
     netlist = leaf_netlist(folder)
