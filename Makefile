@@ -5,8 +5,9 @@
 PYTHON  ?= python3
 CONFIG  := signoff/khafe.toml
 CORNER  ?= tt
+CORNERS ?= tt ss ff
 
-.PHONY: setup test pytest signoff model lane logic phasedeck channel clean
+.PHONY: setup test pytest signoff model lane logic spread phasedeck channel clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -44,6 +45,11 @@ lane: setup
 
 logic:
 	$(MAKE) -f benches/logic/Makefile all
+
+# Six trainings a corner on the model (three noise seeds, PRBS7 and PRBS15),
+# each with its timing margin; about 20 CPU minutes a corner, outside CI
+spread: setup
+	$(PYTHON) -m khafe.spread $(CORNERS)
 
 phasedeck:
 	$(PYTHON) -m khafe.phasedeck

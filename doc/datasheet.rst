@@ -634,10 +634,27 @@ single step.
      - R
      - 63, 0, 0
 
+The two PRBS checkers, one on the 32 data bits and one on the 16 monitor bits of a word, each
+run a local PRBS7 or PRBS15 generator. An unlocked checker checks the received stream against
+itself, and locks on the second of two words in a row that pass that check and are neither all
+zeros nor all ones. Its generator then runs on from the last 15 received bits, and every bit
+that differs from the generator counts as one error. Lock is lost on an all-zero or all-one
+word, on more than a quarter of a word's bits in error (8 data or 4 monitor bits), and on a
+change of pattern or invert, and the loss is kept in the PRBS register until a clear. Every
+bit of a word taken while unlocked counts as an error, so a stuck, dead or all-equal lane never
+reads error-free. The monitor's comparison with the data counts all 16 bits of a word in error
+while either checker is unlocked.
+
+After every code write, by the sequencer or over the bus, every change of pattern or invert,
+and every clear, the counters of both checkers hold for the LATENCY register plus five word
+clocks. These cover the code register copy, the input register, one spare word and the two
+lock words, so the counts that the bus reads start with the first word of the new code. A
+centring scan (monitor trim or data trim) or an eye-scan phase that is clean at both threshold
+rails has no edge and is rejected.
+
 The sequencer follows the steps below. Each step has its own time-out, and every phase code
-moves one step a word clock. After every code write the counters wait out the latency
-register plus the internal pipeline, one spare word included. The word clocks of each step
-are those of the nominal case of the logic bench (run given in section 9).
+moves one step a word clock. The word clocks of each step are those of the nominal case of the
+logic bench (run given below).
 
 .. list-table::
    :header-rows: 1
@@ -651,23 +668,30 @@ are those of the nominal case of the logic bench (run given in section 9).
    * - Phase alignment
      - Data phase centred on the PRBS checker's eye, monitor phase on its own eye, monitor
        against data alignment, monitor trim centred by a threshold scan
-     - 15,033
+     - 15,546
    * - Delay search
-     - Coarse then fine; at each code both phases realigned, SS-LMS from the preset, monitor
-       trim re-centred, widest monitor eye kept
-     - 640,336
+     - Coarse codes at the DELAY_SEARCH step, then the unvisited codes within one step of
+       the leader. Each code is warm-started from the taps of the last code that trained (a
+       fine code first from the leader's), both phases are realigned, SS-LMS runs and the
+       monitor trim is re-centred. The code is then ranked by the monitor eye's width at zero
+       threshold (a phase sweep) times its height at the monitor phase (a threshold scan),
+       each at DWELL_RANK word clocks a point. A code whose taps rail at ±31 or that opens no
+       eye ranks last, and the chosen code is the middle one of the longest run of codes at
+       the best figure
+     - 1,107,150
    * - SS-LMS
      - Five taps from the monitor's errors, dLev held, main tap at full code flagged
-     - 39,192
+     - 41,628
    * - Re-centring
      - Data trims moved by the eye's vertical centre
-     - 17,285
+     - 17,541
    * - Eye scan
-     - 64 phases × 64 thresholds × 128 word clocks
-     - 565,315
+     - Monitor phase re-centred on its own whole eye, then 64 phases × 64 thresholds × 128
+       word clocks on the monitor's own PRBS checker
+     - 563,910
    * - Total
      -
-     - 1,278,103 (2^22 is 4,194,304)
+     - 1,746,717 (2^22 is 4,194,304)
 
 9 Model
 -------

@@ -284,3 +284,97 @@ covers it, and whether that run exists in the project now.
        delay code's LMS.
      - logic case ``ffe_offset``; lane with its mismatch draw.
      - logic yes; lane no
+
+3 Findings of the review of the trained lane
+--------------------------------------------
+
+The lane trained by the logic at tt, ss and ff was reviewed against the logic's sequences, with
+short Icarus and Verilator runs and trainings at other noise seeds and with PRBS15. The table
+below gives the findings on the training logic, in the same form as section 2. The cases named
+are those of the logic bench (datasheet, section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 24 20 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+     - Run exists
+   * - L15
+     - serious
+     - The self-synchronising PRBS checker had no lock. A lane stuck at 0 read error-free, so
+       the scan read every point open and the re-centring moved the trims to a rail, and one
+       flipped bit counted three errors.
+     - Each checker locks a local generator, counts each bit error once, counts every bit of
+       an unlocked word in error and keeps a loss of lock until a clear. The monitor's
+       comparison with the data counts unlocked words in error, and a centring scan or scan
+       phase clean at both threshold rails is rejected.
+     - Cases ``stuck_at_0`` and ``stuck_at_1`` (re-centring, scan, bring-up and counters),
+       ``flipped_bit``; fault ``checker_without_lock``.
+     - yes
+   * - L16
+     - serious
+     - The counters that the bus reads waited out the pipeline only while the sequencer ran,
+       so a bad code, then a good code and a clear read 33 errors after 100 clean words.
+     - Every code change, bus code write, pattern change and clear holds both checkers'
+       counters for the LATENCY register plus five word clocks, in every mode.
+     - Cases ``bus_hold`` and ``prbs15_counters``.
+     - yes
+   * - L17
+     - moderate
+     - dLev 32 or more wrapped the 6-bit LMS thresholds and inverted the error sign.
+     - DLEV is 5 bits, and a larger write is held at 31.
+     - Cases ``dlev_31``, ``dlev_32`` and ``dlev_40``.
+     - yes
+   * - L18
+     - serious
+     - The eye scan swept the current select only, and after the last realignment the monitor
+       sat near code 11 of select 1 with its eye cut at code 0. The scan gave 0.567 UI against
+       0.875 UI on transistors.
+     - The scan step first re-centres the monitor on its own whole eye, and then checks the
+       monitor's own PRBS, so codes one UI apart show the same eye. The scanned eye is the
+       run of open codes through the monitor phase, joined across the ends of the codes
+       through UI_CODES.
+     - Cases ``eye_scan``, ``scan_straddle_63`` and ``scan_straddle_0``; row
+       ``scan_eye_agreement`` in ``lane``.
+     - yes
+   * - L19
+     - serious
+     - The delay search ranked codes by one zero-threshold width in phase codes, took the
+       lowest of tied codes, and restarted every code from the preset taps, so long codes
+       never trained and the trained code followed the noise draw (margins of 0.37 to
+       0.68 UI over six trainings at tt).
+     - Warm starts from the last code that trained, a ranking figure of width times height
+       at DWELL_RANK word clocks a point, railed taps ranked last, and the middle of the
+       longest run of codes at the best figure.
+     - Cases ``delay_search`` and ``nominal``; ``make spread`` (datasheet, section 8).
+     - yes
+   * - L24
+     - moderate
+     - The logic bench never ran PRBS15 through the core, never read the counters over the
+       bus, tested the unreachable offset only on the even slicer's high rail, and ran the
+       nominal bring-up with zero slicer offsets.
+     - Cases for each of these.
+     - Cases ``prbs15_phase``, ``prbs15_counters``, ``unreachable_offset_odd``,
+       ``unreachable_offset_mon``, ``unreachable_offset_low``; ``nominal`` with offsets of
+       +20, −20 and +20 mV on the even, odd and monitor slicers.
+     - yes
+   * - L28
+     - serious
+     - The select moves the instant by exactly one UI, so both selects show the eye at the same
+       codes and choosing a select cannot uncut it.
+     - The phase sweeps and the scan work within one select and join a cut eye through
+       UI_CODES.
+     - Cases ``split_eye``, ``scan_straddle_63`` and ``scan_straddle_0``.
+     - yes
+   * - L29
+     - serious
+     - A ranking point dwelt 32 word clocks (512 monitor bits), so a point at a bit error rate
+       of 1e-3 read clean 60 % of the time and widths moved about one code from run to run.
+     - DWELL_RANK is 256 word clocks (4,096 monitor bits), at which such a point reads clean
+       1.7 % of the time.
+     - ``make spread``; row ``bringup`` at every corner.
+     - yes

@@ -231,3 +231,15 @@ not increase. Near 15.8 ns ngspice cut its time step far below a picosecond, and
 printed with seven digits, gave three neighbouring time points as one time. The file is now
 printed with twelve digits.
 
+
+20 Delay ranked last where the monitor eye is taller than the threshold reach
+-----------------------------------------------------------------------------
+
+The delay search ranks each code by the monitor eye's width times its height, and the first
+version took the height from a threshold scan that, like the centring scans, rejected a scan
+clean at both threshold rails. On the smoke bench's behavioural lane, whose eye is taller than
+the ±62 mV reach, the best codes therefore ranked last, and the search chose delay 16 where the
+lane's best is 13. A centring scan needs both edges, but a ranking height only needs a size, so
+the height scan now counts a scan clean at both rails as the whole reach (64 codes). The smoke
+bench then chose 13. The trainings on the tt, ss and ff tables of the model bench gave the same
+codes and word counts before and after the change.

@@ -244,12 +244,29 @@ module khafe_seq (
   endfunction
 
   // Sign-sign update of a sign-magnitude tap, one code against the vote
+  function automatic logic signed [6:0] tap_value(input logic [5:0] code);
+    tap_value = code[5] ? -$signed({2'b00, code[4:0]}) : $signed({2'b00, code[4:0]});
+  endfunction
+
+  function automatic logic [5:0] tap_code(input logic signed [6:0] value);
+    tap_code = value < 0 ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
+  endfunction
+
   function automatic logic [5:0] adapt(input logic [5:0] code, input logic [19:0] tally);
     logic signed [6:0] value;
-    value = code[5] ? -$signed({2'b00, code[4:0]}) : $signed({2'b00, code[4:0]});
+    value = tap_value(code);
     if (!tally[19] && tally != 20'd0 && value > -7'sd31) value = value - 7'sd1;
     else if (tally[19] && value < 7'sd31)                 value = value + 7'sd1;
-    adapt = value < 0 ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
+    adapt = tap_code(value);
+  endfunction
+
+  // Rounded mean of the taps over the last AVERAGE_BLOCKS blocks
+  localparam int AVERAGE_BLOCKS = 64;
+
+  function automatic logic [5:0] tap_mean(input logic signed [13:0] total);
+    logic signed [6:0] mean;
+    mean = 7'((total + $signed(14'(AVERAGE_BLOCKS / 2))) >>> $clog2(AVERAGE_BLOCKS));
+    tap_mean = tap_code(mean);
   endfunction
 
   function automatic logic [5:0] clamp_code(input logic signed [12:0] value);
@@ -289,6 +306,7 @@ module khafe_seq (
   logic [31:0] visited;
   logic [4:0][5:0] warm_taps;
   logic [4:0][5:0] best_taps;
+  logic [4:0][13:0] tap_total;
   logic        pick_final;
   logic        pick_second;
   logic [5:0]  pick_index;
@@ -312,6 +330,7 @@ module khafe_seq (
   logic [23:0] rail_margin;
   logic        in_delay_loop;
   logic        ranking;
+  logic        averaging;
   logic [23:0] step_limit;
   logic        raises;
 
@@ -322,6 +341,8 @@ module khafe_seq (
   assign rail_margin   = {7'd0, dwell_trim, 1'b0};
   assign in_delay_loop = step == S_DELAY && pc >= 4'd2 && pc <= PC_RANK_LEVEL;
   assign ranking       = step == S_DELAY && (pc == PC_RANK_WIDTH || pc == PC_RANK_LEVEL);
+  assign averaging     = lms_blocks >= 16'(AVERAGE_BLOCKS) &&
+                         block + 16'(AVERAGE_BLOCKS) >= lms_blocks;
   assign step_limit    = (step >= S_OFFSET && step <= S_SCAN) ? timeout_limit[step - 3'd1]
                                                               : 24'hFFFFFF;
   assign busy          = step != S_IDLE && step != S_DONE && !failed;
@@ -436,7 +457,7 @@ module khafe_seq (
       visited <= '0;  warm_taps <= '0;  best_taps <= '0;
       pick_final <= 1'b0;  pick_second <= 1'b0;  pick_index <= '0;  pick_in_run <= 1'b0;
       pick_start <= '0;  pick_length <= '0;  run_first <= '0;  run_length <= '0;
-      pick_seen <= '0;
+      pick_seen <= '0;  tap_total <= '0;
       head_valid <= 1'b0;  head_end <= '0;  tail_valid <= 1'b0;  tail_start <= '0;
       contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
     end else begin
@@ -511,6 +532,7 @@ module khafe_seq (
               end
               P_LMS: begin
                 block <= '0;  lms_level <= 1'b1;  threshold <= 6'd32 + 6'(dlev);
+                tap_total <= '0;
                 measure_start <= 1'b1;  measure_kind <= K_LMS;  measure_dwell <= dwell_lms;
                 action <= F_LMS;
               end
@@ -787,10 +809,18 @@ module khafe_seq (
           // -----------------------------------------------------------------
           // Sign-sign LMS, blocks alternating between +dLev and -dLev
           // -----------------------------------------------------------------
+          // Sign-sign LMS dithers each tap by a code or two about its optimum,
+          // so the taps kept are the rounded mean over the last blocks
           F_LMS: if (measure_done) begin
             for (int i = 0; i < 5; i++) tap[i] <= adapt(tap[i], vote[i]);
             if (step == S_LMS && adapt(tap[1], vote[1]) ==? 6'b?11111) flags[MAIN_TAP_FULL] <= 1'b1;
+            if (averaging)
+              for (int i = 0; i < 5; i++)
+                tap_total[i] <= tap_total[i] + 14'(tap_value(adapt(tap[i], vote[i])));
             if (block + 16'd1 >= lms_blocks) begin
+              if (averaging)
+                for (int i = 0; i < 5; i++)
+                  tap[i] <= tap_mean(tap_total[i] + 14'(tap_value(adapt(tap[i], vote[i]))));
               threshold <= 6'd32;
               pc <= pc + 4'd1;
               action <= F_ENTRY;

@@ -758,6 +758,29 @@ def prbs15_counters(tables):
     return Case("prbs15_counters", tables, case_spec, check, truth, {})
 
 
+def prbs15_phase(tables):
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    start = Codes(**{**start.__dict__, "taps": train.PRESET_TAPS})
+    prbs15 = train.PATTERNS["prbs15"]
+    case_spec = spec("prbs15_phase", [{"start_step": 2, "single": True}],
+                     common_writes(settings) + [[train.A_PRBS, prbs15]] + preload(start),
+                     link={"pattern": "prbs15"}, contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        codes = result_codes(result)
+        if reason is None:
+            error = truth.instant_error_ui(codes)
+            if error > PHASE_TOLERANCE_UI:
+                reason = f"data instant {error:.3f} UI from the model's eye centre"
+        return [("prbs15_phase", reason is None,
+                 reason or f"phase alignment on PRBS15 from the preset taps, data width "
+                           f"{result.data_width}, monitor width {result.mon_width} codes")]
+    return Case("prbs15_phase", tables, case_spec, check, truth, {})
+
+
 def bus_hold(tables):
     settings = train.register_settings(tables)
     truth = Truth(tables)
@@ -864,6 +887,7 @@ def all_cases(seed=1):
             stuck_lane(tables, 0),
             stuck_lane(tables, 1),
             flipped_bit(tables),
+            prbs15_phase(tables),
             prbs15_counters(tables),
             bus_hold(tables),
             dlev_limit(tables, 31),
