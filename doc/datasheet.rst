@@ -320,7 +320,7 @@ default tolerance stopped the ff run at the clock pads; at tt, on the earlier st
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
 either. The table below gives the figures from ``signoff sim signoff/khafe.toml lane
---corner CORNER`` of this revision, from the schematic. A run of 272 to 279 compared bits
+--corner CORNER`` on the circuits and logic of commit 36eaeb3, from the schematic. A run of 272 to 279 compared bits
 proves no low error rate, and ngspice's devices are silent in transient.
 
 .. list-table::
@@ -334,7 +334,7 @@ proves no low error rate, and ngspice's devices are silent in transient.
    * - Bits compared
      - at least 254
      - 272
-     - 279
+     - 272
      - 272
    * - Bit errors
      - 0
@@ -343,44 +343,44 @@ proves no low error rate, and ngspice's devices are silent in transient.
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 81.3 mVppd
-     - 96.1 mVppd
-     - 95.5 mVppd
+     - 91.9 mVppd
+     - 90.9 mVppd
+     - 88.4 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
-     - 0.83 UI
-     - 0.94 UI
+     - 0.89 UI
      - 0.88 UI
+     - 0.92 UI
    * - Sampling instant from the eye centre, even and odd
      - at most 0.10 UI, worse of the two
-     - 0.035 and 0.054 UI
-     - 0.059 and 0.075 UI
-     - 0.047 and 0.067 UI
+     - 0.043 and 0.062 UI
+     - 0.061 and 0.077 UI
+     - 0.041 and 0.061 UI
    * - Model eye, height and width
      -
-     - 82.4 mVppd, 0.86 UI
-     - 100.6 mVppd, 0.91 UI
-     - 96.1 mVppd, 0.92 UI
+     - 97.3 mVppd, 0.95 UI
+     - 99.9 mVppd, 0.91 UI
+     - 88.3 mVppd, 0.89 UI
    * - Model eye against the lane's eye
      - at most 20 %
-     - 3.8 %
-     - 4.7 %
-     - 5.4 %
+     - 7.0 %
+     - 9.9 %
+     - 3.4 %
    * - Eye of the logic's scan, height and width
      -
-     - 74.2 mVppd, 0.82 UI
-     - 86.4 mVppd, 0.82 UI
-     - 89.0 mVppd, 0.85 UI
+     - 81.9 mVppd, 0.87 UI
+     - 84.7 mVppd, 0.87 UI
+     - 80.4 mVppd, 0.82 UI
    * - Scan eye against the lane's eye
      - at most 20 %
-     - 8.8 %
-     - 12.6 %
+     - 10.8 %
      - 6.8 %
+     - 11.0 %
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
-     - 0.352 pJ/bit
-     - 0.263 pJ/bit
-     - 0.575 pJ/bit
+     - 0.351 pJ/bit
+     - 0.264 pJ/bit
+     - 0.552 pJ/bit
    * - Monitor word slip at the trained monitor code
      - 
      - 0
@@ -388,14 +388,15 @@ proves no low error rate, and ngspice's devices are silent in transient.
      - 0
    * - CPU time of the lane bench, model and training included
      -
-     - 24.3 min
-     - 22.5 min
-     - 27.1 min
+     - 19.8 min
+     - 19.0 min
+     - 21.6 min
 
-With the FFE wire loads doubled, the lane at ss, trained at that setting, gave 101.1 mVppd and
-0.94 UI with no error (stretch row ``eye_height_double_wire``) and a sampling offset of
-0.060 UI, against a model eye of 106.1 mVppd and 0.92 UI. At tt the same setting gave
-85.3 mVppd, 0.92 UI and 0.065 UI. The margin table of that study is not built yet.
+With the FFE wire loads doubled, the lane at ss, trained at that setting, gave 98.5 mVppd and
+0.92 UI with no error over 279 bits (stretch row ``eye_height_double_wire``) and a sampling
+offset of 0.039 UI, against a model eye of 108.6 mVppd and 0.94 UI. The same setting gave
+99.0 mVppd, 0.92 UI and 0.065 UI at tt, and 102.8 mVppd, 0.94 UI and 0.037 UI at ff, with no
+error. The margin table of that study is not built yet.
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` from the lane folders
 of those runs by ``python3 -m khafe.eyeplot``, with the eye centres (dashed) and the two sampling
@@ -420,26 +421,26 @@ the sequencer from reset. The codes of the runs of section 6 are given in the ta
      - Trims even, odd, monitor
      - Bring-up (word clocks)
    * - tt
-     - 5
-     - −1, 14, −10, 4, −2
-     - 35, 0
-     - 37, 0
-     - 31, 31, 31
-     - 1,270,681
-   * - ss
-     - 0
-     - 1, 15, −14, 4, −4
-     - 15, 0
-     - 18, 0
-     - 32, 30, 31
-     - 981,919
-   * - ff
-     - 4
-     - −3, 23, −19, 12, −6
-     - 24, 0
+     - 3
+     - 2, 13, −11, 4, −2
      - 30, 0
-     - 32, 31, 30
-     - 1,264,626
+     - 29, 0
+     - 32, 32, 31
+     - 1,742,830
+   * - ss
+     - 2
+     - 4, 13, −14, 10, −4
+     - 16, 0
+     - 16, 0
+     - 31, 31, 32
+     - 1,749,548
+   * - ff
+     - 13
+     - 3, 13, −12, 4, −2
+     - 31, 0
+     - 30, 0
+     - 31, 31, 30
+     - 1,742,704
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the run's training result): the offset
@@ -678,10 +679,11 @@ logic bench (run given below).
        each at DWELL_RANK word clocks a point. A code whose taps rail at ±31 or that opens no
        eye ranks last, and the chosen code is the middle one of the longest run of codes at
        the best figure
-     - 1,107,150
+     - 1,108,401
    * - SS-LMS
-     - Five taps from the monitor's errors, dLev held, main tap at full code flagged
-     - 41,628
+     - Five taps from the monitor's errors, dLev held, main tap at full code flagged; the
+       taps kept are the rounded mean over the last 64 blocks
+     - 42,981
    * - Re-centring
      - Data trims moved by the eye's vertical centre
      - 17,541
@@ -691,7 +693,145 @@ logic bench (run given below).
      - 563,910
    * - Total
      -
-     - 1,746,717 (2^22 is 4,194,304)
+     - 1,749,321 (2^22 is 4,194,304)
+
+At DWELL_RANK = 256 a ranking point counts 4,096 monitor bits, so a point at a bit error
+rate of 1e-3 reads clean 1.7 % of the time. The scan's contour holds every phase code of the
+monitor's select, and the scanned eye is the run of open codes through the monitor's phase,
+joined across code 63 and code 0 through UI_CODES, because codes one UI apart show the same
+eye to the monitor's own checker.
+
+The logic bench (bench ``logic``, ``python3 -m benches.logic.loop_run``) drives the real
+``khafe_core`` in Verilator against the model's link, one callback per word clock, on model
+tables with a known answer that need no SPICE (a two-pole channel, a 1.2 ps phase step, 1.75
+and 1.9 mV DAC steps and 1 mV rms of noise). Except for the nominal bring-up, its cases start
+from preloaded registers with short dwells. Its 39 cases are given in the table below, with
+the results of one run of the bench (3.64 CPU minutes, all cases).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+     - Result
+   * - nominal
+     - Whole bring-up from reset with slicer offsets of +20, −20 and +20 mV on the even, odd
+       and monitor slicers, on tables with the ss delay spread and an echo; the model eye is
+       open at the trained codes, the data instant is within 0.10 UI of the model's centre,
+       the main tap is below 31, and the delay loses at most 10 % of the model's best width
+     - pass, delay 9 (9 % of the width lost), 1,749,321 word clocks
+   * - unreachable_offset
+     - 70 mV on the even slicer ends in ``trim_even_rail``
+     - pass
+   * - unreachable_offset_odd, unreachable_offset_mon, unreachable_offset_low
+     - 70 mV on the odd and on the monitor slicer, and −70 mV on the even slicer, end in the
+       matching rail flag
+     - pass
+   * - reachable_offset
+     - 45 mV on the even slicer trimmed within two codes, no flag
+     - pass
+   * - off_centre
+     - Phase alignment and SS-LMS from a data phase 0.5 UI off centre (R4)
+     - pass, 0.004 UI from the centre
+   * - main_tap_full
+     - A half-gain channel flags the main tap at 31 (L2)
+     - pass
+   * - ffe_offset
+     - An 18 mV FFE offset removed by the re-centring, every trim within two codes (R9, L14)
+     - pass
+   * - delay_search
+     - The delay search from register-preloaded codes with the ss delay spread, against the
+       model's widest eye over all 32 codes (R10, L19)
+     - pass, 5 % of the width lost
+   * - eye_scan
+     - Scan contour of a noise-free model eye within one step at every phase, mean shift
+       under half a step (R11)
+     - pass
+   * - scan_straddle_63, scan_straddle_0
+     - Monitor eye centred on code 62 and on code 0 (52 codes a UI), so that both ends of the
+       codes cut it; the joined scan eye within two codes and two steps of the model's (L18,
+       L28)
+     - pass, 48 codes and 39 steps against 48 and 39
+   * - monitor_lag
+     - Monitor started 32 UI out of alignment (S1)
+     - pass
+   * - split_eye
+     - Data eye cut at both ends of the span, joined through UI_CODES (S3, L12)
+     - pass
+   * - timeout 1 to 6
+     - Each step's time-out sets the flag with the right step
+     - pass
+   * - stuck_at_0, stuck_at_1
+     - Every data and monitor line held at one level: the re-centring ends in
+       ``no_level_eye``, the scan in ``no_mon_eye`` with no contour point, a bring-up in the
+       trim rail flags, and the counters read every bit in error with both checkers unlocked
+       (L15)
+     - pass
+   * - flipped_bit
+     - One data bit inverted in a locked, clean stream counts exactly one error (L15)
+     - pass
+   * - prbs15_phase
+     - Phase alignment on PRBS15 from the preset taps (L24)
+     - fail, ``mon_align``: the preset taps leave the bench channel's PRBS15 eye clean at one
+       phase code (design failures, section 22)
+   * - prbs15_counters
+     - On PRBS15: SS-LMS and realignment unflagged; 100 word clocks counted with no error and
+       both checkers locked; counters zero when read after a clear; bit and error counters
+       loaded near full scale saturate at 2^32 − 1 (L24, L16)
+     - pass
+   * - bus_hold
+     - The even trim at its rail, then its own code on the next word clock and a clear on the
+       one after; 100 word clocks later the counters read no error (L16)
+     - pass
+   * - dlev_31, dlev_32, dlev_40
+     - DLEV written as 31, 32 and 40 reads 31, and SS-LMS from the preset taps leaves the
+       main tap positive and the model eye open (L17)
+     - pass
+
+The fault ``checker_without_lock`` (``tests/faults/checker_without_lock.patch``) makes an
+unlocked checker count the received stream's own check, under which an all-zero word is
+clean. The logic bench's stuck-lane cases catch it (``stuck_at_0_counters``).
+
+The training spread is given in the table below, from one ``make spread`` on commit 36eaeb3.
+At each corner it builds the model's tables and trains ``khafe_core`` from reset six times, at
+noise seeds 1, 2 and 3 with PRBS7 and with PRBS15 as both the link's pattern and the checkers'
+mode. Each margin is the model's estimate at 1e-12 for the worse data slicer at its trained
+instant, with 0.3 ps rms of clock jitter and the FFE noise of ``.noise`` at that training's codes
+(2.4 to 3.5 mV rms with the slicer's). The design target is a worst margin of 0.40 UI at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PRBS7, seeds 1 to 3
+     - PRBS15, seeds 1 to 3
+     - Worst, spread
+     - Delay codes
+     - Bring-up (word clocks)
+   * - tt
+     - 0.711, 0.719, 0.727 UI
+     - 0.734, 0.723, 0.727 UI
+     - 0.711 UI, 0.023 UI
+     - 3, 5, 2, 0, 0, 0
+     - 1,507,909 to 1,745,435
+   * - ss
+     - 0.609, 0.648, 0.613 UI
+     - 0.645, 0.648, 0.648 UI
+     - 0.609 UI, 0.039 UI
+     - 2, 2, 1, 0, 2, 2
+     - 1,509,414 to 1,752,152
+   * - ff
+     - 0.684, 0.711, 0.770 UI
+     - 0.754, 0.746, 0.691 UI
+     - 0.684 UI, 0.086 UI
+     - 13, 6, 8, 7, 5, 4
+     - 1,742,704 to 1,745,326
+
+Every training ended done and unflagged. The trained delay code still varies with the seed at
+ff (4 to 13), where the monitor eye changes little over those codes, but the margin moves by
+less than 0.09 UI. Before the taps were averaged at the end of SS-LMS, the same target gave
+0.266 UI at ss (design failures, section 21).
 
 9 Model
 -------
@@ -711,52 +851,6 @@ the logic's preset codes for the link, and at the trained codes for the margin, 
 slicer's input pair, each taken in a window of half a UI, which is an assumption. The link (``khafe.model.link``) gives the data and monitor words at the
 logic's word interface, and a statistical eye (``khafe.model.stateye``) gives the timing margin
 at 1e-12 with 0.3 ps rms clock jitter.
-
-The logic bench (bench ``logic``, ``python3 -m benches.logic.loop_run``) drives the real
-``khafe_core`` in Verilator against the link, one callback per word clock, on model tables
-with a known answer that need no SPICE (a two-pole channel, a 1.2 ps phase step, 1.75 and
-1.9 mV DAC steps and 1 mV of noise). Its 16 cases and their results are given in the table
-below, from ``signoff sim signoff/khafe.toml logic`` (3.49 CPU minutes).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Check
-     - Result
-   * - nominal
-     - whole bring-up from reset; delay within 10 % of the model's best width
-     - pass, 1,278,103 word clocks
-   * - unreachable_offset
-     - 70 mV on the even slicer ends in a flagged failure
-     - pass, ``trim_even_rail``
-   * - reachable_offset
-     - 45 mV trimmed within a code, no flag
-     - pass
-   * - off_centre
-     - start 0.5 UI off centre (R4)
-     - pass, 0.012 UI from the centre
-   * - main_tap_full
-     - half-gain channel flags the main tap (L2)
-     - pass
-   * - ffe_offset
-     - 18 mV FFE offset removed by re-centring (R9, L14)
-     - pass
-   * - delay_search
-     - chosen code against the model's exhaustive best with the ss delay spread (R10, S2)
-     - pass, 5 % of the width lost
-   * - eye_scan
-     - contour of a known model eye within one step, mean shift under half a step (R11)
-     - pass
-   * - monitor_lag
-     - monitor started 32 UI out of alignment (S1)
-     - pass
-   * - split_eye
-     - eye cut at both ends of the span, joined through ``UI_CODES`` (S3, L12)
-     - pass
-   * - timeout 1 to 6
-     - each step's time-out sets the flag with the right step
-     - pass
 
 The model bench (``python3 -m khafe.bench model``) builds the tables at its corner, trains
 ``khafe_core`` on them from reset, and prints the bring-up's word clocks, the trained codes, each
@@ -778,25 +872,25 @@ table and 0.3 ps rms of clock jitter.
      - 0.549, 0.869, 0.718, 0.310, 0.257
      - 0.569, 1.112, 1.129, 0.594, 0.603
    * - FFE noise at the trained codes, and the total with the slicer's
-     - 2.40 and 2.58 mV rms
-     - 3.19 and 3.43 mV rms
-     - 3.13 and 3.23 mV rms
+     - 2.38 and 2.56 mV rms
+     - 3.15 and 3.39 mV rms
+     - 2.23 and 2.37 mV rms
    * - Bring-up to a trained and scanned lane (row ``bringup``)
-     - 1,270,681 word clocks
-     - 981,919 word clocks
-     - 1,264,626 word clocks
+     - 1,742,830 word clocks
+     - 1,749,548 word clocks
+     - 1,742,704 word clocks
    * - Timing margin at 1e-12, worse slicer (row ``timing_margin``, estimate)
+     - 0.71 UI
      - 0.61 UI
-     - 0.58 UI
-     - 0.69 UI
+     - 0.68 UI
    * - Model eye at the trained codes
-     - 82.4 mVppd, 0.86 UI
-     - 100.6 mVppd, 0.91 UI
-     - 96.1 mVppd, 0.92 UI
+     - 97.3 mVppd, 0.95 UI
+     - 99.9 mVppd, 0.91 UI
+     - 88.3 mVppd, 0.89 UI
    * - Tables and training CPU time
-     - 5.3 and 2.3 min
-     - 5.1 and 1.9 min
-     - 6.0 and 2.2 min
+     - 4.0 and 1.9 min
+     - 3.6 and 1.9 min
+     - 4.3 and 2.1 min
 
 The FFE noise exceeds its budget of 1.5 mV rms even at the trained codes (design failures,
 sections 12 and 14). Of the tables' CPU time, the phase-table deck takes about 3.8 minutes at tt.

@@ -351,7 +351,8 @@ are those of the logic bench (datasheet, section 8).
        at DWELL_RANK word clocks a point, railed taps ranked last, and the middle of the
        longest run of codes at the best figure.
      - Cases ``delay_search`` and ``nominal``; ``make spread`` (datasheet, section 8).
-     - yes
+     - yes; worst margins of six trainings 0.711, 0.609 and 0.684 UI at tt, ss and ff, after
+       the SS-LMS taps were averaged (design failures, section 21)
    * - L24
      - moderate
      - The logic bench never ran PRBS15 through the core, never read the counters over the
@@ -361,7 +362,8 @@ are those of the logic bench (datasheet, section 8).
      - Cases ``prbs15_phase``, ``prbs15_counters``, ``unreachable_offset_odd``,
        ``unreachable_offset_mon``, ``unreachable_offset_low``; ``nominal`` with offsets of
        +20, −20 and +20 mV on the even, odd and monitor slicers.
-     - yes
+     - yes; ``prbs15_phase`` fails and is listed in ``signoff/pending`` (design failures,
+       section 22)
    * - L28
      - serious
      - The select moves the instant by exactly one UI, so both selects show the eye at the same
@@ -377,4 +379,4 @@ are those of the logic bench (datasheet, section 8).
      - DWELL_RANK is 256 word clocks (4,096 monitor bits), at which such a point reads clean
        1.7 % of the time.
      - ``make spread``; row ``bringup`` at every corner.
-     - yes
+     - yes; bring-up 1.74 to 1.75 million word clocks at tt, ss and ff

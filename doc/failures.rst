@@ -243,3 +243,30 @@ lane's best is 13. A centring scan needs both edges, but a ranking height only n
 the height scan now counts a scan clean at both rails as the whole reach (64 codes). The smoke
 bench then chose 13. The trainings on the tt, ss and ff tables of the model bench gave the same
 codes and word counts before and after the change.
+
+21 Training spread at ss set by the SS-LMS dither
+-------------------------------------------------
+
+The first run of ``make spread`` with the repaired delay search gave worst timing margins of
+0.562, 0.266 and 0.602 UI at tt, ss and ff, so ss missed the 0.40 UI design target. The worst
+training (PRBS15, seed 1) ended at delay 2 with taps 5, 12, −18, 13 and −8. With the same delay
+code the search itself had converged to 6, 12, −16, 12 and −6, worth 0.65 UI. The trace of the
+last SS-LMS showed each tap dithering by one or two codes from block to block, and the margin at
+ss moved from 0 to 0.51 UI with a single code on one tap, because the eye there is limited by
+noise (3.4 to 3.8 mV rms at the trained codes). The taps kept were whatever the last block left.
+SS-LMS now keeps the rounded mean of each tap over its last 64 blocks. The six ss trainings on
+the same tables then gave 0.609 to 0.648 UI, and the mean of the last 64 blocks of the two worst
+first-run trainings is worth 0.69 and 0.60 UI.
+
+22 Phase alignment on PRBS15 from the preset taps on the logic bench's channel
+------------------------------------------------------------------------------
+
+The logic bench's case ``prbs15_phase`` runs the phase-alignment step on PRBS15 from the preset
+taps, on the bench's two-pole channel with 1 mV rms of noise. The data sweep found one clean
+phase code, at 0.5 UI from the eye centre, took it as the data eye, and the monitor alignment
+then failed with ``mon_align``. Without noise the same step finds a data eye of 41 codes. The
+preset taps leave this channel's PRBS15 eye a few millivolts high, so most of its phases read
+errors at a dwell of 8 word clocks. On the model's tables of the three corners every PRBS15
+training of ``make spread`` aligned its phases and trained. The case stays in the bench as a
+listed miss and is not fixed. A data eye of one or two codes is not treated as a failed sweep
+yet.

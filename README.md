@@ -40,17 +40,18 @@ devices are silent in transient, so the lane's zero errors say only that those b
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bits compared at the deserialiser outputs | 272 | 279 | 272 | at least 254 | lane |
+| PRBS7 bits compared at the deserialiser outputs | 272 | 272 | 272 | at least 254 | lane |
 | Bit errors | 0 | 0 | 0 | 0 | lane |
-| Eye height at the slicer input | 81.3 mVppd | 96.1 mVppd | 95.5 mVppd | at least 40 | lane |
-| Eye width at the slicer input | 0.83 UI | 0.94 UI | 0.88 UI | at least 0.40 | lane |
-| Trained sampling instant from the eye centre, worse of even and odd | 0.054 UI | 0.075 UI | 0.067 UI | at most 0.10 | lane |
-| Model eye against the transistor eye | 3.8 % | 4.7 % | 5.4 % | at most 20 | lane |
-| Eye scan against the transistor eye | 8.8 % | 12.6 % | 6.8 % | at most 20 | lane |
-| Energy from termination to deserialiser outputs | 0.352 pJ/bit | 0.263 pJ/bit | 0.575 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
-| Eye height, FFE wire loads doubled | | 101.1 mVppd | | stretch, at least 40 at ss | lane |
-| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.61 UI | 0.58 UI | 0.69 UI | at least 0.20 | model |
-| Bring-up to a trained and scanned lane | 1,270,681 | 981,919 | 1,264,626 | at most 4,194,304 word clocks | model |
+| Eye height at the slicer input | 91.9 mVppd | 90.9 mVppd | 88.4 mVppd | at least 40 | lane |
+| Eye width at the slicer input | 0.89 UI | 0.88 UI | 0.92 UI | at least 0.40 | lane |
+| Trained sampling instant from the eye centre, worse of even and odd | 0.062 UI | 0.077 UI | 0.061 UI | at most 0.10 | lane |
+| Model eye against the transistor eye | 7.0 % | 9.9 % | 3.4 % | at most 20 | lane |
+| Eye scan against the transistor eye | 10.8 % | 6.8 % | 11.0 % | at most 20 | lane |
+| Energy from termination to deserialiser outputs | 0.351 pJ/bit | 0.264 pJ/bit | 0.552 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Eye height, FFE wire loads doubled | 99.0 mVppd | 98.5 mVppd | 102.8 mVppd | stretch, at least 40 at ss | lane |
+| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.71 UI | 0.61 UI | 0.68 UI | at least 0.20 | model |
+| Worst timing margin of six trainings (estimate, design target) | 0.71 UI | 0.61 UI | 0.68 UI | at least 0.40 | `make spread` |
+| Bring-up to a trained and scanned lane | 1,742,830 | 1,749,548 | 1,742,704 | at most 4,194,304 word clocks | model |
 | Tap delay, shortest code | 36.6 ps | 53.2 ps | 25.6 ps | at most 55 | delay |
 | Tap delay, longest code | 108.8 ps | 151.4 ps | 72.7 ps | at least 70 | delay |
 | Tap delay, largest step | 2.75 ps | 4.29 ps | 1.69 ps | at most 4.5 | delay |
@@ -59,16 +60,18 @@ devices are silent in transient, so the lane's zero errors say only that those b
 | Monitor phase, monotonic span | 113.8 ps | 187.2 ps | 69.3 ps | at least 62.5 | phase |
 | Monitor phase, largest step | 2.17 ps | 3.56 ps | 1.83 ps | at most 4 | phase |
 | Monitor word slip at phase codes 0 and 63 (project rows) | 0, 0 | 0, 0 | 0, 0 | 0 | clocking |
-| Logic bench cases failed | 0 of 16 | | | 0 | logic, on the model |
+| Logic bench cases failed | 1 of 39 (`prbs15_phase`, pending) | | | 0 | logic, on the model |
 | Unreachable offset flagged | 1 | | | 1 | logic, on the model |
 | Outputs unknown after reset | 0 | | | 0 | reset, Icarus |
 
-The delay, logic and reset figures are from the clean-clone sign-off run of commit 5d1bd0c,
-whose circuits and logic they test are unchanged here. The timing margin and bring-up are from
-the model part of the lane bench, which runs the model bench's tables and training with the
-same seeds. The model's rate is an estimate from a statistical
-eye with the noise of `.noise` at the trained codes (2.6, 3.4 and 3.2 mV rms at tt, ss and
-ff) and 0.3 ps rms clock jitter. The lane runs with nominal devices, without a mismatch draw.
+The lane, model and logic figures are from design runs on commit 36eaeb3, and the six
+trainings a corner from one `make spread` on the same commit. The delay and reset figures are
+from the clean-clone sign-off run of commit 5d1bd0c, and the phase and clocking figures from
+that of commit 9e214c0, whose circuits they test are unchanged here. The timing margin and
+bring-up are from the model part of the lane bench, which runs the model bench's tables and
+training with the same seeds. The model's rate is an estimate from a statistical eye with the
+noise of `.noise` at the trained codes (2.56, 3.39 and 2.37 mV rms at tt, ss and ff) and
+0.3 ps rms clock jitter. The lane runs with nominal devices, without a mismatch draw.
 
 A clean-clone run of `.ci/run` on commit 9e214c0 (HOME empty, 8 cores) passed with SIGNOFF
 OPEN in 31 minutes and gave the same figures as the table at every corner. In that run the lane
@@ -93,6 +96,7 @@ needs (`requirements.txt`) before it runs.
 | `make lane` | The same, then the whole transistor lane on the trained codes (`signoff sim signoff/khafe.toml lane --corner tt`) |
 | `make test` | Runs the unit tests (`pytest`), prints `signoff/pending` and runs `signoff run signoff/khafe.toml` whole |
 | `make logic` | Runs the logic's lint, gearbox bench, reset test and a bring-up smoke bench (`benches/logic/Makefile`) |
+| `make spread` | Builds the model's tables at tt, ss and ff and trains the logic six times at each (noise seeds 1 to 3, PRBS7 and PRBS15), printing each training's codes and timing margin (`python3 -m khafe.spread`, outside CI, about 17 CPU minutes a corner) |
 
 `.ci/run` calls `make test` after installing what it uses.
 
