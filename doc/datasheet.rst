@@ -320,8 +320,9 @@ default tolerance stopped the ff run at the clock pads; at tt, on the earlier st
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
 either. The table below gives the figures from ``signoff sim signoff/khafe.toml lane
---corner CORNER`` on the circuits and logic of commit 36eaeb3, from the schematic. A run of 272 to 279 compared bits
-proves no low error rate, and ngspice's devices are silent in transient.
+--corner CORNER`` on the circuits and logic of commit 36eaeb3, from the schematic. A run of
+272 to 279 compared bits proves no low error rate, and ngspice's devices are silent in
+transient.
 
 .. list-table::
    :header-rows: 1

@@ -98,7 +98,7 @@ module khafe_core (
   logic [5:0]        seq_phase_data, seq_phase_mon;
   logic              seq_sel_data, seq_sel_mon;
   logic signed [6:0] seq_slip;
-  logic              contour_write;
+  logic              contour_clear, contour_write;
   logic [5:0]        contour_index;
   logic [12:0]       contour_value;
 
@@ -179,7 +179,7 @@ module khafe_core (
     .timeout_step(seq_timeout_step), .timeout_procedure(seq_timeout_procedure),
     .best_delay(seq_best_delay), .best_figure(seq_best_figure),
     .data_width(seq_data_width), .mon_width(seq_mon_width), .mon_height(seq_mon_height),
-    .contour_write, .contour_index, .contour_value
+    .contour_clear, .contour_write, .contour_index, .contour_value
   );
 
   khafe_regs regs (
@@ -198,7 +198,7 @@ module khafe_core (
     .seq_done, .seq_failed, .seq_step, .seq_procedure, .seq_action, .seq_flags,
     .seq_timeout_step, .seq_timeout_procedure, .seq_best_delay, .seq_best_figure,
     .seq_data_width, .seq_mon_width, .seq_mon_height,
-    .contour_write, .contour_index, .contour_value
+    .contour_clear, .contour_write, .contour_index, .contour_value
   );
 
 endmodule

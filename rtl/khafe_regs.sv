@@ -89,6 +89,7 @@ module khafe_regs (
     input  logic [6:0]        seq_data_width,
     input  logic [6:0]        seq_mon_width,
     input  logic [6:0]        seq_mon_height,
+    input  logic              contour_clear,
     input  logic              contour_write,
     input  logic [5:0]        contour_index,
     input  logic [12:0]       contour_value
@@ -248,6 +249,8 @@ module khafe_regs (
   // Eye contour, lowest and highest error-free threshold of each phase
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
+      for (int i = 0; i < 64; i++) contour[i] <= {1'b0, 6'd0, 6'd63};
+    end else if (contour_clear) begin
       for (int i = 0; i < 64; i++) contour[i] <= {1'b0, 6'd0, 6'd63};
     end else if (contour_write) begin
       contour[contour_index] <= contour_value;

@@ -75,6 +75,7 @@ module khafe_seq (
     output logic [6:0]        mon_width,
     output logic [6:0]        mon_height,
 
+    output logic              contour_clear,
     output logic              contour_write,
     output logic [5:0]        contour_index,
     output logic [12:0]       contour_value
@@ -307,6 +308,8 @@ module khafe_seq (
   logic [4:0][5:0] warm_taps;
   logic [4:0][5:0] best_taps;
   logic [4:0][13:0] tap_total;
+  logic signed [7:0] scan_virtual;
+  logic [6:0]  scan_left;
   logic        pick_final;
   logic        pick_second;
   logic [5:0]  pick_index;
@@ -347,6 +350,13 @@ module khafe_seq (
                                                               : 24'hFFFFFF;
   assign busy          = step != S_IDLE && step != S_DONE && !failed;
   assign raises        = !trim_invert;
+
+  // Physical code of a scan code that runs past an end, one UI of codes back
+  logic [5:0]  scan_code;
+
+  assign scan_code = (scan_virtual < 0)    ? 6'(scan_virtual + $signed({1'b0, ui_mon})) :
+                     (scan_virtual > 8'sd63) ? 6'(scan_virtual - $signed({1'b0, ui_mon})) :
+                                             6'(scan_virtual);
 
   // Runs of clean points
   logic [6:0]  closed_length;
@@ -459,9 +469,11 @@ module khafe_seq (
       pick_start <= '0;  pick_length <= '0;  run_first <= '0;  run_length <= '0;
       pick_seen <= '0;  tap_total <= '0;
       head_valid <= 1'b0;  head_end <= '0;  tail_valid <= 1'b0;  tail_start <= '0;
-      contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
+      contour_clear <= 1'b0;  contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
+      scan_virtual <= '0;  scan_left <= '0;
     end else begin
       measure_start <= 1'b0;
+      contour_clear <= 1'b0;
       contour_write <= 1'b0;
 
       if (go) begin
@@ -536,8 +548,18 @@ module khafe_seq (
                 measure_start <= 1'b1;  measure_kind <= K_LMS;  measure_dwell <= dwell_lms;
                 action <= F_LMS;
               end
+              // One UI of codes centred on the monitor, joined across the
+              // ends of the codes, or every code when joining is off
               P_EYE: begin
                 mon_centre <= phase_mon;
+                contour_clear <= 1'b1;
+                if (ui_mon != 7'd0 && ui_mon < 7'd64) begin
+                  scan_virtual <= $signed({2'b00, phase_mon}) - $signed({2'b00, ui_mon[6:1]});
+                  scan_left    <= ui_mon;
+                end else begin
+                  scan_virtual <= '0;
+                  scan_left    <= 7'd64;
+                end
                 action <= F_EYE_START;
               end
 
@@ -836,8 +858,8 @@ module khafe_seq (
           // Eye scan: monitor action by threshold, monitor against data
           // -----------------------------------------------------------------
           F_EYE_START: begin
-            if (phase_mon != 6'd0) begin
-              phase_mon <= phase_mon - 6'd1;
+            if (phase_mon != scan_code) begin
+              phase_mon <= toward(phase_mon, scan_code);
             end else begin
               threshold <= 6'd0;  eye_found <= 1'b0;
               measure_start <= 1'b1;  measure_kind <= K_PRBS_MON;  measure_dwell <= dwell_scan;
@@ -861,13 +883,13 @@ module khafe_seq (
                                   eye_found ? eye_low : threshold};
               else
                 contour_value <= {1'b0, 6'd0, 6'd63};
-              if (phase_mon == 6'd63) begin
-                threshold <= 6'd32;
+              threshold <= 6'd32;
+              if (scan_left == 7'd1) begin
                 action <= F_EYE_BACK;
               end else begin
-                phase_mon <= phase_mon + 6'd1;
-                threshold <= 6'd0;  eye_found <= 1'b0;
-                measure_start <= 1'b1;
+                scan_virtual <= scan_virtual + 8'sd1;
+                scan_left    <= scan_left - 7'd1;
+                action <= F_EYE_START;
               end
             end else begin
               threshold <= threshold + 6'd1;

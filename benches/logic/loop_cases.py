@@ -504,6 +504,16 @@ def delay_search(tables):
 
 # eye scan of a known eye (R11) -----------------------------------------------
 
+def scan_codes(centre, ui):
+    """Phase codes that the scan visits: one UI of codes centred on the monitor."""
+    if not 1 <= ui <= 63:
+        return list(range(64))
+    codes = []
+    for virtual in range(centre - ui // 2, centre - ui // 2 + ui):
+        codes.append(virtual + ui if virtual < 0 else virtual - ui if virtual > 63 else virtual)
+    return codes
+
+
 def scan(tables):
     settings = train.register_settings(tables)
     truth = Truth(tables)
@@ -523,7 +533,11 @@ def scan(tables):
             return [("eye_scan", False, reason)]
         bad = []
         shifts = []
-        for phase, (model, logic) in enumerate(zip(expected, result.contour)):
+        scanned = scan_codes(result.codes["phase_mon"], settings["ui_mon"])
+        bad += [f"phase {phase} outside the scan holds {result.contour[phase]}"
+                for phase in range(64) if phase not in scanned and result.contour[phase]]
+        for phase in scanned:
+            model, logic = expected[phase], result.contour[phase]
             if model is None and logic is None:
                 continue
             if model is None or logic is None:
@@ -535,13 +549,13 @@ def scan(tables):
             shifts.append((logic[0] - model[0], logic[1] - model[1]))
             if abs(model[0] - logic[0]) > 1 or abs(model[1] - logic[1]) > 1:
                 bad.append(f"phase {phase} model {model} logic {logic}")
-        open_phases = sum(point is not None for point in expected)
+        open_phases = sum(expected[phase] is not None for phase in scanned)
         # Stale samples after a threshold step shift one edge by a step at every phase
         mean = np.mean(shifts, axis=0) if shifts else np.zeros(2)
         if not bad and np.max(np.abs(mean)) > MAX_MEAN_SHIFT:
             bad.append(f"mean edge shift low {mean[0]:+.2f} high {mean[1]:+.2f} steps")
         return [("eye_scan", not bad and open_phases > 0,
-                 f"{open_phases} open phases in the model, "
+                 f"{len(scanned)} phases scanned, {open_phases} open in the model, "
                  + (f"every one within one step, mean shift {mean[0]:+.2f} {mean[1]:+.2f}"
                     if not bad else f"{len(bad)} off, first {bad[0]}"))]
     return Case("eye_scan", tables, case_spec, check, truth, {"expected": expected})
