@@ -370,13 +370,13 @@ transient.
    * - Eye of the logic's scan, height and width
      -
      - 81.9 mVppd, 0.87 UI
-     - 84.7 mVppd, 0.87 UI
-     - 80.4 mVppd, 0.82 UI
+     - 86.4 mVppd, 0.87 UI
+     - 80.4 mVppd, 0.84 UI
    * - Scan eye against the lane's eye
      - at most 20 %
      - 10.8 %
-     - 6.8 %
-     - 11.0 %
+     - 4.9 %
+     - 9.4 %
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
      - 0.351 pJ/bit
@@ -427,21 +427,21 @@ the sequencer from reset. The codes of the runs of section 6 are given in the ta
      - 30, 0
      - 29, 0
      - 32, 32, 31
-     - 1,742,830
+     - 1,488,597
    * - ss
      - 2
      - 4, 13, −14, 10, −4
      - 16, 0
      - 16, 0
      - 31, 31, 32
-     - 1,749,548
+     - 1,372,521
    * - ff
      - 13
      - 3, 13, −12, 4, −2
      - 31, 0
      - 30, 0
      - 31, 31, 30
-     - 1,742,704
+     - 1,681,433
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the run's training result): the offset
@@ -689,25 +689,28 @@ logic bench (run given below).
      - Data trims moved by the eye's vertical centre
      - 17,541
    * - Eye scan
-     - Monitor phase re-centred on its own whole eye, then 64 phases × 64 thresholds × 128
-       word clocks on the monitor's own PRBS checker
-     - 563,910
+     - Monitor phase re-centred on its own whole eye, then one UI of phase codes (UI_CODES of
+       the monitor line) centred on it × 64 thresholds × 128 word clocks on the monitor's own
+       PRBS checker
+     - 458,836
    * - Total
      -
-     - 1,749,321 (2^22 is 4,194,304)
+     - 1,644,247 (2^22 is 4,194,304)
 
 At DWELL_RANK = 256 a ranking point counts 4,096 monitor bits, so a point at a bit error
-rate of 1e-3 reads clean 1.7 % of the time. The scan's contour holds every phase code of the
-monitor's select, and the scanned eye is the run of open codes through the monitor's phase,
-joined across code 63 and code 0 through UI_CODES, because codes one UI apart show the same
-eye to the monitor's own checker.
+rate of 1e-3 reads clean 1.7 % of the time. The scan clears the contour, then visits UI_CODES
+phase codes of the monitor's select centred on the monitor's phase (every code when UI_CODES
+is 0), taking a code that runs past an end of the codes one UI of codes back and walking the
+phase there one step a word clock. The scanned eye is the run of open codes through the
+monitor's phase, joined across code 63 and code 0 through UI_CODES, because codes one UI apart
+show the same eye to the monitor's own checker.
 
 The logic bench (bench ``logic``, ``python3 -m benches.logic.loop_run``) drives the real
 ``khafe_core`` in Verilator against the model's link, one callback per word clock, on model
 tables with a known answer that need no SPICE (a two-pole channel, a 1.2 ps phase step, 1.75
 and 1.9 mV DAC steps and 1 mV rms of noise). Except for the nominal bring-up, its cases start
 from preloaded registers with short dwells. Its 39 cases are given in the table below, with
-the results of one run of the bench (3.64 CPU minutes, all cases).
+the results of one run of the bench on commit a31a21d (3.04 CPU minutes, all cases).
 
 .. list-table::
    :header-rows: 1
@@ -720,7 +723,7 @@ the results of one run of the bench (3.64 CPU minutes, all cases).
        and monitor slicers, on tables with the ss delay spread and an echo; the model eye is
        open at the trained codes, the data instant is within 0.10 UI of the model's centre,
        the main tap is below 31, and the delay loses at most 10 % of the model's best width
-     - pass, delay 9 (9 % of the width lost), 1,749,321 word clocks
+     - pass, delay 9 (9 % of the width lost), 1,644,247 word clocks
    * - unreachable_offset
      - 70 mV on the even slicer ends in ``trim_even_rail``
      - pass
@@ -745,8 +748,8 @@ the results of one run of the bench (3.64 CPU minutes, all cases).
        model's widest eye over all 32 codes (R10, L19)
      - pass, 5 % of the width lost
    * - eye_scan
-     - Scan contour of a noise-free model eye within one step at every phase, mean shift
-       under half a step (R11)
+     - Scan contour of a noise-free model eye within one step at every scanned phase, mean
+       shift under half a step, no contour outside the scanned codes (R11)
      - pass
    * - scan_straddle_63, scan_straddle_0
      - Monitor eye centred on code 62 and on code 0 (52 codes a UI), so that both ends of the
@@ -793,7 +796,7 @@ The fault ``checker_without_lock`` (``tests/faults/checker_without_lock.patch``)
 unlocked checker count the received stream's own check, under which an all-zero word is
 clean. The logic bench's stuck-lane cases catch it (``stuck_at_0_counters``).
 
-The training spread is given in the table below, from one ``make spread`` on commit 36eaeb3.
+The training spread is given in the table below, from one ``make spread`` on commit a31a21d.
 At each corner it builds the model's tables and trains ``khafe_core`` from reset six times, at
 noise seeds 1, 2 and 3 with PRBS7 and with PRBS15 as both the link's pattern and the checkers'
 mode. Each margin is the model's estimate at 1e-12 for the worse data slicer at its trained
@@ -815,19 +818,19 @@ corner.
      - 0.734, 0.723, 0.727 UI
      - 0.711 UI, 0.023 UI
      - 3, 5, 2, 0, 0, 0
-     - 1,507,909 to 1,745,435
+     - 1,253,676 to 1,491,202
    * - ss
      - 0.609, 0.648, 0.613 UI
      - 0.645, 0.648, 0.648 UI
      - 0.609 UI, 0.039 UI
      - 2, 2, 1, 0, 2, 2
-     - 1,509,414 to 1,752,152
+     - 1,132,387 to 1,375,125
    * - ff
      - 0.684, 0.711, 0.770 UI
      - 0.754, 0.746, 0.691 UI
      - 0.684 UI, 0.086 UI
      - 13, 6, 8, 7, 5, 4
-     - 1,742,704 to 1,745,326
+     - 1,681,433 to 1,684,111
 
 Every training ended done and unflagged. The trained delay code still varies with the seed at
 ff (4 to 13), where the monitor eye changes little over those codes, but the margin moves by
@@ -877,9 +880,9 @@ table and 0.3 ps rms of clock jitter.
      - 3.15 and 3.39 mV rms
      - 2.23 and 2.37 mV rms
    * - Bring-up to a trained and scanned lane (row ``bringup``)
-     - 1,742,830 word clocks
-     - 1,749,548 word clocks
-     - 1,742,704 word clocks
+     - 1,488,597 word clocks
+     - 1,372,521 word clocks
+     - 1,681,433 word clocks
    * - Timing margin at 1e-12, worse slicer (row ``timing_margin``, estimate)
      - 0.71 UI
      - 0.61 UI

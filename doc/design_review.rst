@@ -334,10 +334,10 @@ are those of the logic bench (datasheet, section 8).
      - The eye scan swept the current select only, and after the last realignment the monitor
        sat near code 11 of select 1 with its eye cut at code 0. The scan gave 0.567 UI against
        0.875 UI on transistors.
-     - The scan step first re-centres the monitor on its own whole eye, and then checks the
-       monitor's own PRBS, so codes one UI apart show the same eye. The scanned eye is the
-       run of open codes through the monitor phase, joined across the ends of the codes
-       through UI_CODES.
+     - The scan step first re-centres the monitor on its own whole eye, and then scans one UI
+       of codes centred on it with the monitor's own PRBS checker, so codes one UI apart show
+       the same eye. The scanned eye is the run of open codes through the monitor phase,
+       joined across the ends of the codes through UI_CODES.
      - Cases ``eye_scan``, ``scan_straddle_63`` and ``scan_straddle_0``; row
        ``scan_eye_agreement`` in ``lane``.
      - yes
@@ -379,4 +379,4 @@ are those of the logic bench (datasheet, section 8).
      - DWELL_RANK is 256 word clocks (4,096 monitor bits), at which such a point reads clean
        1.7 % of the time.
      - ``make spread``; row ``bringup`` at every corner.
-     - yes; bring-up 1.74 to 1.75 million word clocks at tt, ss and ff
+     - yes; bring-up 1.37 to 1.68 million word clocks at tt, ss and ff

@@ -46,12 +46,12 @@ devices are silent in transient, so the lane's zero errors say only that those b
 | Eye width at the slicer input | 0.89 UI | 0.88 UI | 0.92 UI | at least 0.40 | lane |
 | Trained sampling instant from the eye centre, worse of even and odd | 0.062 UI | 0.077 UI | 0.061 UI | at most 0.10 | lane |
 | Model eye against the transistor eye | 7.0 % | 9.9 % | 3.4 % | at most 20 | lane |
-| Eye scan against the transistor eye | 10.8 % | 6.8 % | 11.0 % | at most 20 | lane |
+| Eye scan against the transistor eye | 10.8 % | 4.9 % | 9.4 % | at most 20 | lane |
 | Energy from termination to deserialiser outputs | 0.351 pJ/bit | 0.264 pJ/bit | 0.552 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
 | Eye height, FFE wire loads doubled | 99.0 mVppd | 98.5 mVppd | 102.8 mVppd | stretch, at least 40 at ss | lane |
 | Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.71 UI | 0.61 UI | 0.68 UI | at least 0.20 | model |
 | Worst timing margin of six trainings (estimate, design target) | 0.71 UI | 0.61 UI | 0.68 UI | at least 0.40 | `make spread` |
-| Bring-up to a trained and scanned lane | 1,742,830 | 1,749,548 | 1,742,704 | at most 4,194,304 word clocks | model |
+| Bring-up to a trained and scanned lane | 1,488,597 | 1,372,521 | 1,681,433 | at most 4,194,304 word clocks | model |
 | Tap delay, shortest code | 36.6 ps | 53.2 ps | 25.6 ps | at most 55 | delay |
 | Tap delay, longest code | 108.8 ps | 151.4 ps | 72.7 ps | at least 70 | delay |
 | Tap delay, largest step | 2.75 ps | 4.29 ps | 1.69 ps | at most 4.5 | delay |
