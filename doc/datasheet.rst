@@ -319,10 +319,10 @@ rate. The transient runs at a 2 ps step limit with a charge tolerance of 1e-16, 
 default tolerance stopped the ff run at the clock pads; at tt, on the earlier static codes, a 2 ps
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
-either. The table below gives the figures from ``signoff sim signoff/khafe.toml lane
---corner CORNER`` on the circuits and logic of commit 36eaeb3, from the schematic. A run of
-272 to 279 compared bits proves no low error rate, and ngspice's devices are silent in
-transient.
+either. The table below gives the figures from the clean-clone sign-off run of commit 825b4ef,
+from the schematic. Its transistor figures equal those of ``signoff sim signoff/khafe.toml
+lane --corner CORNER`` on commit 36eaeb3, whose trained codes are the same. A run of 272 to 279
+compared bits proves no low error rate, and ngspice's devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -389,18 +389,18 @@ transient.
      - 0
    * - CPU time of the lane bench, model and training included
      -
-     - 19.8 min
-     - 19.0 min
-     - 21.6 min
+     - 15.1 min
+     - 14.2 min
+     - 16.5 min
 
 With the FFE wire loads doubled, the lane at ss, trained at that setting, gave 98.5 mVppd and
 0.92 UI with no error over 279 bits (stretch row ``eye_height_double_wire``) and a sampling
-offset of 0.039 UI, against a model eye of 108.6 mVppd and 0.94 UI. The same setting gave
+offset of 0.039 UI, against a model eye of 108.6 mVppd and 0.94 UI. In design runs of the lane bench on commit 36eaeb3 the same setting gave
 99.0 mVppd, 0.92 UI and 0.065 UI at tt, and 102.8 mVppd, 0.94 UI and 0.037 UI at ff, with no
 error. The margin table of that study is not built yet.
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` from the lane folders
-of those runs by ``python3 -m khafe.eyeplot``, with the eye centres (dashed) and the two sampling
+of the design runs on commit 36eaeb3 by ``python3 -m khafe.eyeplot``, with the eye centres (dashed) and the two sampling
 instants (solid).
 
 7 Trained codes
@@ -444,9 +444,10 @@ the sequencer from reset. The codes of the runs of section 6 are given in the ta
      - 1,681,433
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
-``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the run's training result): the offset
-calibration, the phase alignment, the coarse and fine delay search with LMS at every code, the
-final LMS, the re-centring and the eye scan over 64 phases and 64 thresholds.
+``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the training result of the tt lane in
+the clean-clone run): the offset calibration, the phase alignment, the coarse and fine delay
+search with LMS at every code (the taps of codes 24 and 28 rail, and those codes rank last), the
+final LMS, the re-centring and the eye scan over one UI of phases and 64 thresholds.
 
 8 Training logic
 ----------------
@@ -457,7 +458,7 @@ the PRBS7 and PRBS15 checkers, the register block, the measurement unit and the 
 sequencer. The word clock is clk2g divided by four (500 MHz). The gearbox keeps its bit order
 when a select swaps the two clock phases, because clk2g moves with the swapped clock and the
 word only shifts by 1 UI. Yosys (``read_slang``, generic ``synth``) maps ``khafe_logic`` to
-18,354 cells with 2,923 flip-flops and no latch, and Verilator's lint is clean with one waiver
+20,571 cells with 3,004 flip-flops and no latch, and Verilator's lint is clean with one waiver
 (the unused high bits of ``wdata``). The OpenROAD flow is not built yet.
 
 The ports of ``khafe_logic`` are given in the table below. ``khafe_core`` has the same code
@@ -859,9 +860,9 @@ at 1e-12 with 0.3 ps rms clock jitter.
 The model bench (``python3 -m khafe.bench model``) builds the tables at its corner, trains
 ``khafe_core`` on them from reset, and prints the bring-up's word clocks, the trained codes, each
 tap's full-code gain, the model eye, the eye of the logic's scan and the timing margin of the
-worse data slicer at its trained instant. Its figures are given in the table below, from
-``signoff sim`` of the lane bench's model part at each corner (the model bench's tables and
-training with the same seeds). The margin is an estimate from the model, with the noise in the
+worse data slicer at its trained instant. Its figures are given in the table below, from the
+lane bench's model part at each corner in the clean-clone run of commit 825b4ef (the model
+bench's tables and training with the same seeds). The margin is an estimate from the model, with the noise in the
 table and 0.3 ps rms of clock jitter.
 
 .. list-table::
@@ -892,9 +893,9 @@ table and 0.3 ps rms of clock jitter.
      - 99.9 mVppd, 0.91 UI
      - 88.3 mVppd, 0.89 UI
    * - Tables and training CPU time
-     - 4.0 and 1.9 min
-     - 3.6 and 1.9 min
-     - 4.3 and 2.1 min
+     - 2.8 and 1.2 min
+     - 2.6 and 1.2 min
+     - 3.0 and 1.3 min
 
 The FFE noise exceeds its budget of 1.5 mV rms even at the trained codes (design failures,
 sections 12 and 14). Of the tables' CPU time, the phase-table deck takes about 3.8 minutes at tt.

@@ -230,12 +230,12 @@ covers it, and whether that run exists in the project now.
      - The delay code is decoded once (``khafe_dcode``, 52 devices in place of four decoders),
        and the FFE has 128 fewer devices. The far-code monitor check moved from the lane to
        the clocking bench, and the lane, the phase bench, the phase-table deck and the
-       clocking bench run at a 2 ps step limit. In the clean-clone run the lane bench, with
-       its model and training, cost 22.7 to 29.6 CPU minutes a corner, the phase bench 12 to 15,
-       the clocking bench 4.1 to 5.2 and the model bench 5.9 to 7.9, 180 in all (README,
-       section 1).
+       clocking bench run at a 2 ps step limit. In the clean-clone run of commit 825b4ef the
+       lane bench, with its model and training, cost 13.7 to 16.5 CPU minutes a corner, the
+       phase bench 7.2 to 9.0, the clocking bench 2.1 to 2.5 and the model bench 3.8 to 4.3,
+       107.8 in all (README, section 1).
      - Every bench prints ``cpu_minutes``.
-     - yes, over the caps
+     - yes; the phase bench is over its cap at ff
    * - L9
      - moderate
      - Block benches loaded their blocks more lightly than the lane.
@@ -275,8 +275,8 @@ covers it, and whether that run exists in the project now.
      - Logic cases start from preloaded registers; bring-up is coarse then fine. The model's
        phase table takes every eighth code of the phase deck.
      - README records each bench's CPU minutes.
-     - yes; 180 CPU minutes in the clean-clone run, within the budget, with single benches over
-       their caps
+     - yes; 107.8 CPU minutes in the clean-clone run of commit 825b4ef, within the budget,
+       with the phase bench over its cap at ff
    * - L14
      - serious
      - An FFE offset stayed on the monitor through the delay search and LMS.

@@ -73,17 +73,24 @@ training with the same seeds. The model's rate is an estimate from a statistical
 noise of `.noise` at the trained codes (2.56, 3.39 and 2.37 mV rms at tt, ss and ff) and
 0.3 ps rms clock jitter. The lane runs with nominal devices, without a mismatch draw.
 
-A clean-clone run of `.ci/run` on commit 9e214c0 (HOME empty, 8 cores) passed with SIGNOFF
-OPEN in 31 minutes and gave the same figures as the table at every corner. In that run the lane
-bench took 25.2, 23.2 and 29.6 CPU minutes at tt, ss and ff and 22.7 at ss with doubled wire
-loads, the model bench 6.5, 5.9 and 7.9, the phase bench 12.9, 11.9 and 15.0, the clocking
-bench 4.6, 4.1 and 5.2, the delay bench 0.6 to 0.8, the logic bench 3.0 and the reset test
-under 0.1, 180 CPU minutes in all, within the budget of 200. The phase bench, the model's
-phase-table deck and the clocking bench run at the lane's 2 ps step limit and charge
-tolerance. The lane at tt and ff and the model, phase and clocking benches are over their CPU
-caps (architecture, section 8). On a 2-core machine the run would take about 90 minutes (an
-estimate, not run). Rows not yet met and parts not yet built stand in `signoff/pending`, which
-CI prints.
+A clean-clone run of `.ci/run` on commit 825b4ef (HOME empty, CI=true, on six cores with
+`taskset -c 2-7`) passed with SIGNOFF OPEN in 22 minutes and gave the same lane figures as the
+table at every corner. Its user plus system time was 107.8 CPU minutes. The lane bench took
+15.1, 14.2 and 16.5 CPU minutes at tt, ss and ff and 13.7 at ss with doubled wire loads, the
+model bench 3.9, 3.8 and 4.3, the phase bench 8.0, 7.2 and 9.0, the clocking bench 2.3, 2.1
+and 2.5, the delay bench 0.4 to 0.5, the logic bench 2.3 and the reset test under 0.1, and
+the logic fault 1.0. Within that run the training logic's repair costs 3.4 CPU minutes: 1.5
+more for the seven trainings (1.0 to 1.3 each), 0.9 more for the logic bench and 1.0 for the
+logic fault. The same run of commit 715ab01, before the repair, took 117.7 CPU minutes on this
+machine in the same set-up, but benches that did not change took 11 to 29 % longer in it, so
+the machine's speed varied between the two runs by about that much. A run of commit 825b4ef
+pinned to two cores (`taskset -c 0,1`, alongside the six-core run) passed in 65 minutes with
+the same verdict, and its user plus system time was 126.6 CPU minutes, 17 % more than the
+six-core run of the same commit. The phase bench, the
+model's phase-table deck and the clocking bench run at the lane's 2 ps step limit and charge
+tolerance. Only the phase bench at ff (9.0 against 8) is over its CPU cap (architecture,
+section 8). Rows not yet met and parts not yet built stand in
+`signoff/pending`, which CI prints.
 
 ## 2 Set-up and commands
 
