@@ -244,7 +244,7 @@ module khafe_seq (
     else                   rail_miss = 1'b0;
   endfunction
 
-  // Sign-sign update of a sign-magnitude tap, one code against the vote
+  // Sign-magnitude taps as signed values and back
   function automatic logic signed [6:0] tap_value(input logic [5:0] code);
     tap_value = code[5] ? -$signed({2'b00, code[4:0]}) : $signed({2'b00, code[4:0]});
   endfunction
@@ -253,6 +253,7 @@ module khafe_seq (
     tap_code = value < 0 ? {1'b1, 5'(-value)} : {1'b0, 5'(value)};
   endfunction
 
+  // Sign-sign update of a sign-magnitude tap, one code against the vote
   function automatic logic [5:0] adapt(input logic [5:0] code, input logic [19:0] tally);
     logic signed [6:0] value;
     value = tap_value(code);
@@ -831,8 +832,8 @@ module khafe_seq (
           // -----------------------------------------------------------------
           // Sign-sign LMS, blocks alternating between +dLev and -dLev
           // -----------------------------------------------------------------
-          // Sign-sign LMS dithers each tap by a code or two about its optimum,
-          // so the taps kept are the rounded mean over the last blocks
+          // Each tap dithers by a code or two about its optimum, so the taps
+          // kept are the rounded mean over the last blocks
           F_LMS: if (measure_done) begin
             for (int i = 0; i < 5; i++) tap[i] <= adapt(tap[i], vote[i]);
             if (step == S_LMS && adapt(tap[1], vote[1]) ==? 6'b?11111) flags[MAIN_TAP_FULL] <= 1'b1;
@@ -855,7 +856,7 @@ module khafe_seq (
           end
 
           // -----------------------------------------------------------------
-          // Eye scan: monitor action by threshold, monitor against data
+          // Eye scan: monitor threshold at each phase, monitor's own PRBS
           // -----------------------------------------------------------------
           F_EYE_START: begin
             if (phase_mon != scan_code) begin
