@@ -2,12 +2,13 @@
 # Makefile    build, test and sign-off targets of Khafe
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/khafe.toml
-CORNER  ?= tt
-CORNERS ?= tt ss ff
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+CONFIG   := signoff/khafe.toml
+CORNER   ?= tt
+CORNERS  ?= tt ss ff
 
-.PHONY: setup test pytest signoff model lane logic spread phasedeck channel clean
+.PHONY: setup test pytest signoff model lane logic spread phasedeck channel input clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -58,6 +59,22 @@ channel: setup
 	mkdir -p build/channel
 	cd build/channel && printf 'set num_threads=1\n' > .spiceinit && ngspice -b ../../benches/channel_ac.sp
 	$(PYTHON) channel/plot_loss.py build/channel/channel_loss.txt
+
+# Differential return loss of the loaded input at one corner. The deck carries
+# the tt models, so a copy under build/input takes the corner's header in their
+# place. The target fails unless every figure is printed as a number.
+INPUT_DIR := build/input/$(CORNER)
+
+input: setup
+	mkdir -p $(INPUT_DIR)
+	printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > $(INPUT_DIR)/.spiceinit
+	$(PYTHON) -c "from khafe.corner import corner_header; corner_header('$(CORNER)', '$(INPUT_DIR)')"
+	sed -e '/7nm_TT\.pm/{r $(INPUT_DIR)/header.spice' -e 'd;}' -e '/^\.param vdd=/d' -e '/^\.temp /d' \
+	    -e 's|\.\./circuits/|$(CURDIR)/circuits/|' benches/input_ac.sp > $(INPUT_DIR)/input_ac.sp
+	cd $(INPUT_DIR) && stdbuf -oL ngspice -b input_ac.sp > input_ac.log 2> input_ac.err
+	@grep -E '^(zdiff_100m_ohm|s11dd_[0-9a-z_]+|cpu_minutes) = ' $(INPUT_DIR)/input_ac.log
+	@test $$(grep -cE '^(zdiff_100m_ohm|s11dd_(1g|4g|8g|12g|worst_8g)_db|cpu_minutes) = -?[0-9.]+(e[-+]?[0-9]+)?$$' \
+	    $(INPUT_DIR)/input_ac.log) -eq 7
 
 clean:
 	rm -rf build

@@ -39,8 +39,8 @@ Rsn     srcn   inn    50
 * ---------------------------------------------------------------
 * FFE as in the receive slice
 * ---------------------------------------------------------------
-Xterm   inp inn vcm vdd 0 khafe_term
-Xffe    inp inn sp sn dly0 dly1 dly2 dly3 dly4
+Xterm   inp inn inp_t inn_t vcm vdd 0 khafe_term
+Xffe    inp_t inn_t sp sn dly0 dly1 dly2 dly3 dly4
 +       full full full full full 0  full full full full full 0
 +       full full full full full 0  full full full full full 0
 +       full full full full full 0  vdd 0 khafe_ffe
@@ -200,6 +200,15 @@ while stage < 5
   let stage = stage + 1
 end
 echo gain_loss_pct = $&loss
+
+* input stage and pad-to-tap-0 gains, signed slopes at zero
+let stage_in = v(inp_t)-v(inn_t)
+meas dc stage_in_zp find stage_in at=vzp
+meas dc stage_in_zm find stage_in at=vzm
+let input_gain = (nodes[6]-nodes[7])/(stage_in_zp-stage_in_zm)
+let pad_gain = (nodes[6]-nodes[7])/(nodes[2]-nodes[3])
+echo input_gain = $&input_gain
+echo pad_gain = $&pad_gain
 
 * supply current at code 16
 op

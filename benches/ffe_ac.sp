@@ -48,8 +48,8 @@ Ccpln       cpln  padn  1n
 * ---------------------------------------------------------------
 * device under test
 * ---------------------------------------------------------------
-Xterm       padp  padn  vcm   vdd   0     khafe_term
-Xffe        padp  padn  sp    sn    0 0 0 0 dhi
+Xterm       padp  padn  tapp  tapn  vcm   vdd   0     khafe_term
+Xffe        tapp  tapn  sp    sn    0 0 0 0 dhi
 + ca ca ca ca ca 0  cb cb cb cb cb sgb  ce ce ce ce ce 0
 + cf cf cf cf cf 0  cg cg cg cg cg 0
 + vdd 0  khafe_ffe
@@ -82,8 +82,8 @@ Vscoef3     vco3  0     {vdd}
 Vscoef4     vco4  0     {vdd}
 Vssum       vsum  0     {vdd}
 Vfull       full  0     {vdd}
-Xtermc      qadp  qadn  qcm   vterm 0     khafe_term
-Xinputc     qadp  qadn  q0p   q0n   vinp  0     khafe_input
+Xtermc      qadp  qadn  qapp  qapn  qcm   vterm 0     khafe_term
+Xinputc     qapp  qapn  q0p   q0n   vinp  0     khafe_input
 Xdcodec     0 0 0 0 full  k0b k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdec 0  khafe_dcode
 Xdelay1c    q0p   q0n   q1p   q1n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
 Xdelay2c    q1p   q1n   q2p   q2n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------
-* khafe_input.sp    attenuating feedback inverter input stage
+* khafe_input.sp    unity-gain feedback inverter input stage
 * ---------------------------------------------------------------
 
 .subckt khafe_input inp inn ap an vdd vss
@@ -7,12 +7,17 @@
 * ---------------------------------------------------------------
 * positive half
 * ---------------------------------------------------------------
-* Rf over Ri scales the +-0.4 V pad swing down to about half, so that
-* every delay cell behind it stays linear. Ri also shares the pad
-* termination with khafe_term. The stage inverts, as the coefficient
-* arrays do, so a tap with its sign bit clear is positive.
+* The stage is fed from the termination's tap at about half the pad
+* swing. With a loop gain near 9.5, Rf must be 1.2 times Ri for a
+* closed-loop gain of one. Ri also forms the lower termination leg
+* with khafe_term. The stage inverts, as the coefficient arrays do, so
+* a tap with its sign bit clear is positive.
+* At unity gain the feedback factor is only 0.45, which pulls the
+* closed-loop pole down to about 17 GHz. Cc across Ri puts a zero near
+* it, so the stage loses only 0.6 dB at 8 GHz (tt).
 Rip         inp   gp    {1k*rscale}
-Rfp         ap    gp    {620*rscale}
+Rfp         ap    gp    {1.2k*rscale}
+Ccp         inp   gp    {5f*cscale}                                $ zero near the closed-loop pole
 Nap_n       ap    gp    vss   vss   nmos_lvt  nfin=160       l=20n       $ loop gain and drive
 Nap_p       ap    gp    vdd   vdd   pmos_lvt  nfin=160       l=20n       $ loop gain and drive
 
@@ -20,7 +25,8 @@ Nap_p       ap    gp    vdd   vdd   pmos_lvt  nfin=160       l=20n       $ loop 
 * negative half
 * ---------------------------------------------------------------
 Rin         inn   gn    {1k*rscale}
-Rfn         an    gn    {620*rscale}
+Rfn         an    gn    {1.2k*rscale}
+Ccn         inn   gn    {5f*cscale}                                $ zero near the closed-loop pole
 Nan_n       an    gn    vss   vss   nmos_lvt  nfin=160       l=20n       $ loop gain and drive
 Nan_p       an    gn    vdd   vdd   pmos_lvt  nfin=160       l=20n       $ loop gain and drive
 

@@ -22,8 +22,8 @@
 * Termination and equaliser
 * ---------------------------------------------------------------------------
 
-Xterm   inp inn vcm vdd vss                                   khafe_term
-Xffe    inp inn sp sn dly0 dly1 dly2 dly3 dly4
+Xterm   inp inn inp_t inn_t vcm vdd vss                       khafe_term
+Xffe    inp_t inn_t sp sn dly0 dly1 dly2 dly3 dly4
 +       t0c0 t0c1 t0c2 t0c3 t0c4 t0s
 +       t1c0 t1c1 t1c2 t1c3 t1c4 t1s
 +       t2c0 t2c1 t2c2 t2c3 t2c4 t2s

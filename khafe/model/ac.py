@@ -21,9 +21,9 @@ OP_OPTIONS = ".options gminsteps=0 noopiter"
 # ---------------------------------------------------------------------------
 
 def loaded_ffe(delay_nets):
-    """Termination and FFE from inp/inn to sp/sn, loaded by three slicers in precharge."""
-    lines = ["Xterm inp inn vcm vdd 0 khafe_term",
-             "Xffe inp inn sp sn " + " ".join(delay_nets)]
+    """Split termination and FFE from inp/inn to sp/sn, loaded by three slicers in precharge."""
+    lines = ["Xterm inp inn inp_t inn_t vcm vdd 0 khafe_term",
+             "Xffe inp_t inn_t sp sn " + " ".join(delay_nets)]
     for tap in range(TAPS):
         lines.append("+ " + " ".join(tap_nets(tap)))
     lines += ["+ vdd 0 khafe_ffe",
