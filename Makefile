@@ -7,7 +7,7 @@ CONFIG  := signoff/khafe.toml
 CORNER  ?= tt
 CORNERS ?= tt ss ff
 
-.PHONY: setup test pytest signoff model lane logic spread phasedeck channel clean
+.PHONY: setup test pytest signoff model lane logic spread delaymargin phasedeck channel clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -50,6 +50,11 @@ logic:
 # each with its timing margin; about 20 CPU minutes a corner, outside CI
 spread: setup
 	$(PYTHON) -m khafe.spread $(CORNERS)
+
+# Model eye and timing margin at every delay code, taps fitted at each code by
+# least squares; about one CPU minute a corner, outside CI, plot in doc/
+delaymargin: setup
+	$(PYTHON) -m khafe.delaymargin $(CORNERS)
 
 phasedeck:
 	$(PYTHON) -m khafe.phasedeck

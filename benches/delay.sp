@@ -8,6 +8,7 @@ khafe delay bench: loaded tap delays, 8 GHz droop and linearity over the 32 code
 .include ../circuits/khafe_input.sp
 .include ../circuits/khafe_dcode.sp
 .include ../circuits/khafe_delay.sp
+.include ../circuits/khafe_dload.sp
 .include ../circuits/khafe_coef.sp
 .include ../circuits/khafe_sum.sp
 .include ../circuits/khafe_slicer.sp
@@ -63,6 +64,7 @@ let vsupply = op1.supply
 destroy all
 let delays = vector(128)*0
 let droops = vector(128)*0
+let phases = vector(32)*0
 let code = 0
 while code < 32
   let level0 = vsupply*(code - 2*floor(code/2))
@@ -95,6 +97,9 @@ while code < 32
   let const.delays[4*const.code+1] = -(p2[51]-p2[49])/(2*pi*0.04e9)*1e12
   let const.delays[4*const.code+2] = -(p3[51]-p3[49])/(2*pi*0.04e9)*1e12
   let const.delays[4*const.code+3] = -(p4[51]-p4[49])/(2*pi*0.04e9)*1e12
+  * phase delay that the taps see, counted from the 1 MHz phase of the cell
+  let turns = floor(p1[0]/(2*pi) + 0.5)
+  let const.phases[const.code] = -(p1[400]-2*pi*turns)/(2*pi*8.001e9)*1e12
   destroy all
   setplot const
   let code = code + 1
@@ -105,19 +110,25 @@ end
 * ---------------------------------------------------------------
 * Each row takes the worst of the four cells: the longest shortest delay,
 * the shortest longest delay and the largest step between adjacent codes.
+* The step ratio is the worst cell's largest step over its mean step.
 let dmin = 0
 let dmax = 1e6
 let smax = 0
+let ratio = 0
 let cell = 0
 while cell < 4
   let shortest = delays[cell]
   let longest = delays[cell]
+  let largest = 0
   let code = 1
   while code < 32
     let value = delays[4*code+cell]
     let step = abs(value - delays[4*code-4+cell])
     if step > smax
       let smax = step
+    end
+    if step > largest
+      let largest = step
     end
     if value < shortest
       let shortest = value
@@ -133,6 +144,10 @@ while cell < 4
   if longest < dmax
     let dmax = longest
   end
+  let mean_step = abs(delays[124+cell] - delays[cell])/31
+  if largest/mean_step > ratio
+    let ratio = largest/mean_step
+  end
   let cell = cell + 1
 end
 
@@ -140,7 +155,9 @@ end
 let code = 0
 while code < 32
   let value = delays[4*code]
+  let phase = phases[code]
   echo delay_code{$&code}_ps = $&value
+  echo phase8g_code{$&code}_ps = $&phase
   let code = code + 1
 end
 let droop = vecmax(droops)
@@ -148,6 +165,7 @@ let droop_least = vecmin(droops)
 echo delay_min_ps = $&dmin
 echo delay_max_ps = $&dmax
 echo step_max_ps = $&smax
+echo step_ratio = $&ratio
 echo droop_db = $&droop
 echo droop_min_db = $&droop_least
 

@@ -10,6 +10,7 @@ Khafe FFE AC bench: per-tap gain and bandwidth from the pads
 .include ../circuits/khafe_input.sp
 .include ../circuits/khafe_dcode.sp
 .include ../circuits/khafe_delay.sp
+.include ../circuits/khafe_dload.sp
 .include ../circuits/khafe_coef.sp
 .include ../circuits/khafe_sum.sp
 .include ../circuits/khafe_ffe.sp
@@ -74,6 +75,7 @@ Iinj        0     sp    dc 0  ac 0
 Vsterm      vterm 0     {vdd}
 Vsinput     vinp  0     {vdd}
 Vsdelay     vdel  0     {vdd}
+Vsdload     vlod  0     {vdd}
 Vsdcode     vdec  0     {vdd}
 Vscoef0     vco0  0     {vdd}
 Vscoef1     vco1  0     {vdd}
@@ -89,7 +91,7 @@ Xdelay1c    q0p   q0n   q1p   q1n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 
 Xdelay2c    q1p   q1n   q2p   q2n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
 Xdelay3c    q2p   q2n   q3p   q3n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
 Xdelay4c    q3p   q3n   q4p   q4n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
-Xdummyc     q4p   q4n   q5p   q5n   0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vdel 0  khafe_delay
+Xload4c     q4p   q4n               0 k0b 0 k1b  k1 k1b k2 k2b k3 k3b k4 k4b k5 k5b k6 k6b k7 k7b  vlod 0  khafe_dload
 Xcoef0c     q0p   q0n   qsp   qsn   full full full full full 0  vco0 0  khafe_coef unit=1
 Xcoef1c     q1p   q1n   qsp   qsn   full full full full full 0  vco1 0  khafe_coef unit=2
 Xcoef2c     q2p   q2n   qsp   qsn   full full full full full 0  vco2 0  khafe_coef unit=2
@@ -110,7 +112,8 @@ echo "bias with the main tap on; block currents from the copy at full code"
 print v(vcm) v(xffe.tap0p) v(xffe.tap1p) v(xffe.tap4p) v(sp) v(sn)
 let i_term  = -i(vsterm)*1e3
 let i_input = -i(vsinput)*1e3
-let i_delay = -i(vsdelay)*1e3/5
+let i_delay = -i(vsdelay)*1e3/4
+let i_dload = -i(vsdload)*1e3
 let i_dcode = -i(vsdcode)*1e3
 let i_coef0 = -i(vscoef0)*1e3
 let i_coef1 = -i(vscoef1)*1e3
@@ -118,11 +121,12 @@ let i_coef2 = -i(vscoef2)*1e3
 let i_coef3 = -i(vscoef3)*1e3
 let i_coef4 = -i(vscoef4)*1e3
 let i_sum   = -i(vssum)*1e3
-let i_ffe   = i_input + 5*i_delay + i_dcode + i_coef0 + i_coef1 + i_coef2 + i_coef3 + i_coef4 + i_sum
+let i_ffe   = i_input + 4*i_delay + i_dload + i_dcode + i_coef0 + i_coef1 + i_coef2 + i_coef3 + i_coef4 + i_sum
 echo "sp_cm_v = $&v(sp)"
 echo "term_ma = $&i_term"
 echo "input_ma = $&i_input"
 echo "delay_each_ma = $&i_delay"
+echo "dload_ma = $&i_dload"
 echo "dcode_ma = $&i_dcode"
 echo "coef0_full_ma = $&i_coef0"
 echo "coef1_full_ma = $&i_coef1"

@@ -25,9 +25,9 @@ Xdelay3     tap2p tap2n tap3p tap3n d0 d0b d1 d1b
 Xdelay4     tap3p tap3n tap4p tap4n d0 d0b d1 d1b
 +           t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b  vdd vss  khafe_delay
 * Every tap node carries the Miller load of a following section, so the
-* last one gets a dummy cell whose output is left unused.
-Xdummy      tap4p tap4n endp endn d0 d0b d1 d1b
-+           t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b  vdd vss  khafe_delay
+* last one gets a section of its own with no buffer behind it.
+Xload4      tap4p tap4n d0 d0b d1 d1b
++           t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b t6 t6b t7 t7b  vdd vss  khafe_dload
 
 * ---------------------------------------------------------------
 * coefficients
