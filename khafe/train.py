@@ -149,6 +149,32 @@ def dlev_code(tables, delay=None, main_target=MAIN_TARGET):
     return int(np.clip(round(level_mv / step), 1, 31))
 
 
+def preset_opening(tables, delay, t=None):
+    """Eye opening of the preset taps at one delay code, in V, at the best of 32 instants.
+
+    The opening is the main cursor less the sum of every other cursor's magnitude.
+    """
+    from khafe.model.link import PULSE_SPAN, PULSE_STEP
+    t = np.arange(0.0, PULSE_SPAN, PULSE_STEP) if t is None else t
+    pulse = tables.pulse(delay, list(PRESET_TAPS), t)
+    peak = float(t[int(np.argmax(pulse))])
+    best = None
+    for instant in peak + UI * (np.arange(32) / 32 - 0.5):
+        cursors = np.interp(instant + UI * np.arange(-2, 13), t, pulse, left=0.0, right=0.0)
+        opening = cursors[2] - np.sum(np.abs(np.delete(cursors, 2)))
+        best = opening if best is None else max(best, opening)
+    return float(best)
+
+
+def start_delay(tables):
+    """Delay code that bring-up starts from: the widest preset-tap eye, lowest code on a tie."""
+    codes = [int(code) for code in tables.delay_codes]
+    if not codes:
+        raise ValueError("the tables hold no delay code")
+    openings = [preset_opening(tables, code) for code in codes]
+    return codes[int(np.argmax(openings))]
+
+
 def register_settings(tables, delay=None, main_target=MAIN_TARGET):
     """Registers that follow from the tables; every other register keeps its reset value."""
     trim = dac_step(tables.trim_mv)
@@ -166,12 +192,14 @@ def register_settings(tables, delay=None, main_target=MAIN_TARGET):
             "trim_ratio": ratio,
             "trim_invert": int(trim < 0),
             "ui_data": ui_codes(tables.phase["data_even"]),
-            "ui_mon": ui_codes(tables.phase["monitor"])}
+            "ui_mon": ui_codes(tables.phase["monitor"]),
+            "start_delay": start_delay(tables)}
 
 
 def setting_writes(settings):
     """Bus writes of register_settings()."""
-    return [[A_DLEV, settings["dlev"]],
+    return [[A_DELAY, settings["start_delay"]],
+            [A_DLEV, settings["dlev"]],
             [A_TRIM, settings["trim_ratio"] | settings["trim_invert"] << 8],
             [A_UI_CODES, settings["ui_data"] | settings["ui_mon"] << 8]]
 
