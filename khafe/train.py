@@ -63,6 +63,7 @@ FLAG_NAMES = ["trim_even_rail", "trim_odd_rail", "trim_mon_rail", "no_data_eye",
 STEP_NAMES = ["idle", "offset", "phase", "delay", "lms", "recentre", "scan", "done"]
 
 PRESET_TAPS  = (0, 16, -8, 0, 0)     # reset value of the preset registers
+DELAY_RESET  = 0                      # reset value of the delay register
 PATTERNS     = {"prbs7": 0, "prbs15": 1}   # A_PRBS mode bit of each pattern
 MAIN_TARGET  = 24                     # main tap code that dLev is chosen for
 
@@ -197,11 +198,11 @@ def register_settings(tables, delay=None, main_target=MAIN_TARGET):
 
 
 def setting_writes(settings):
-    """Bus writes of register_settings()."""
-    return [[A_DELAY, settings["start_delay"]],
-            [A_DLEV, settings["dlev"]],
-            [A_TRIM, settings["trim_ratio"] | settings["trim_invert"] << 8],
-            [A_UI_CODES, settings["ui_data"] | settings["ui_mon"] << 8]]
+    """Bus writes of register_settings(); the delay code only where it leaves its reset value."""
+    start = [[A_DELAY, settings["start_delay"]]] if settings["start_delay"] != DELAY_RESET else []
+    return start + [[A_DLEV, settings["dlev"]],
+                    [A_TRIM, settings["trim_ratio"] | settings["trim_invert"] << 8],
+                    [A_UI_CODES, settings["ui_data"] | settings["ui_mon"] << 8]]
 
 
 # ---------------------------------------------------------------------------

@@ -201,8 +201,9 @@ def test_start_delay_without_codes_fails():
         train.start_delay(BumpTables(3, codes=[]))
 
 
-def test_settings_write_the_start_delay_first():
-    settings = train.register_settings(flat_tables())
-    writes = train.setting_writes(settings)
-    assert writes[0] == [train.A_DELAY, settings["start_delay"]]
-    assert 0 <= settings["start_delay"] <= 31
+def test_settings_write_the_start_delay_only_off_its_reset_value():
+    settings = {"dlev": 20, "trim_ratio": 17, "trim_invert": 1, "ui_data": 52, "ui_mon": 50}
+    writes = train.setting_writes(dict(settings, start_delay=9))
+    assert writes[0] == [train.A_DELAY, 9]
+    writes = train.setting_writes(dict(settings, start_delay=train.DELAY_RESET))
+    assert train.A_DELAY not in dict(writes)
