@@ -10,194 +10,150 @@
 * replica bias
 * ---------------------------------------------------------------
 * common mode from a self-biased inverter, like the summing node
-Nbiasn    vcm      vcm      vss           vss  nmos_lvt   nfin=1   l=20n  $ trip point replica
-Nbiasp    vcm      vcm      vdd           vdd  pmos_lvt   nfin=1   l=20n  $ trip point replica
+Nbiasn    vcm      vcm      vss      vss  nmos_lvt   nfin=1   l=20n  $ trip point replica
+Nbiasp    vcm      vcm      vdd      vdd  pmos_lvt   nfin=1   l=20n  $ trip point replica
 * slice of the slicer input pair with its share of the tail
-Nreptail  rtail    vdd      vss           vss  nmos_slvt  nfin=16  l=20n  $ tail share of the slice
-Nrepin    pcoarse  vcm      rtail         vss  nmos_slvt  nfin=8   l=20n  $ 8 fins of pair current
-Ndiode    pcoarse  pcoarse  vdd           vdd  pmos_lvt   nfin=8   l=20n  $ sets the unit current and so the step
-Cdecapc   pcoarse  vdd      {40f*cscale}                                  $ holds the bias against kicks from tp and tn
-* fine bias at one eighth of the coarse fin current
-Ndivp     ndiv     pcoarse  vdd           vdd  pmos_lvt   nfin=1   l=20n  $ one coarse fin
-Ndivn     ndiv     ndiv     vss           vss  nmos_lvt   nfin=12  l=20n  $ eight, plus mirror error
-Nfinen    pfine    ndiv     vss           vss  nmos_lvt   nfin=1   l=20n  $ divide by eight
-Nfinep    pfine    pfine    vdd           vdd  pmos_lvt   nfin=1   l=20n  $ one fine fin
-Cdecapf   pfine    vdd      {40f*cscale}                                  $ holds the bias against kicks from tp and tn
+Nreptail  rtail    vdd      vss      vss  nmos_slvt  nfin=32  l=20n  $ tail share of the slice
+Nrepin    pbias    vcm      rtail    vss  nmos_slvt  nfin=16  l=20n  $ 16 fins of pair current
+Ndiode    pbias    pbias    vdd      vdd  pmos_lvt   nfin=230 l=20n  $ sets the unit current and so the step
+Cdecap    pbias    vdd      {80f*cscale}                             $ holds the bias against kicks from tp and tn
 
 * ---------------------------------------------------------------
-* sign and magnitude decoder
+* code inverters
 * ---------------------------------------------------------------
-* Offset binary is used as sign (b5) and magnitude: above 32 the set low bits
-* feed tp, below 32 the clear low bits feed tn, so codes 31 and 32 both give zero.
-* Only one side ever carries DAC current, so mid codes leave the discharge of
-* tp and tn untouched.
-* current into tp slows its fall, so a code above 32 raises the threshold
-* bit 0: onp0 = b5 and b0, onn0 = not b5 and not b0
-Nndpa0    offp0    b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndpb0    offp0    b0       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndna0    offp0    b5       xp0           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nndnb0    xp0      b0       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nivpp0    onp0     offp0    vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivpn0    onp0     offp0    vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
-Nnrpa0    xn0      b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrpb0    onn0     b0       xn0           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrna0    onn0     b5       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nnrnb0    onn0     b0       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nivnp0    offn0    onn0     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivnn0    offn0    onn0     vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
-* bit 1: onp1 = b5 and b1, onn1 = not b5 and not b1
-Nndpa1    offp1    b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndpb1    offp1    b1       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndna1    offp1    b5       xp1           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nndnb1    xp1      b1       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nivpp1    onp1     offp1    vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivpn1    onp1     offp1    vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
-Nnrpa1    xn1      b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrpb1    onn1     b1       xn1           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrna1    onn1     b5       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nnrnb1    onn1     b1       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nivnp1    offn1    onn1     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivnn1    offn1    onn1     vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
-* bit 2: onp2 = b5 and b2, onn2 = not b5 and not b2
-Nndpa2    offp2    b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndpb2    offp2    b2       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndna2    offp2    b5       xp2           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nndnb2    xp2      b2       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nivpp2    onp2     offp2    vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivpn2    onp2     offp2    vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
-Nnrpa2    xn2      b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrpb2    onn2     b2       xn2           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrna2    onn2     b5       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nnrnb2    onn2     b2       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nivnp2    offn2    onn2     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivnn2    offn2    onn2     vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
-* bit 3: onp3 = b5 and b3, onn3 = not b5 and not b3
-Nndpa3    offp3    b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndpb3    offp3    b3       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndna3    offp3    b5       xp3           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nndnb3    xp3      b3       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nivpp3    onp3     offp3    vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivpn3    onp3     offp3    vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
-Nnrpa3    xn3      b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrpb3    onn3     b3       xn3           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrna3    onn3     b5       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nnrnb3    onn3     b3       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nivnp3    offn3    onn3     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivnn3    offn3    onn3     vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
-* bit 4: onp4 = b5 and b4, onn4 = not b5 and not b4
-Nndpa4    offp4    b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndpb4    offp4    b4       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nand
-Nndna4    offp4    b5       xp4           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nndnb4    xp4      b4       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nand
-Nivpp4    onp4     offp4    vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivpn4    onp4     offp4    vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
-Nnrpa4    xn4      b5       vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrpb4    onn4     b4       xn4           vdd  pmos_lvt   nfin=1   l=20n  $ static nor
-Nnrna4    onn4     b5       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nnrnb4    onn4     b4       vss           vss  nmos_lvt   nfin=1   l=20n  $ static nor
-Nivnp4    offn4    onn4     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ static inverter
-Nivnn4    offn4    onn4     vss           vss  nmos_lvt   nfin=1   l=20n  $ static inverter
+Ninvp0    nb0      b0       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvn0    nb0      b0       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvp1    nb1      b1       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvn1    nb1      b1       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvp2    nb2      b2       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvn2    nb2      b2       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvp3    nb3      b3       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvn3    nb3      b3       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvp4    nb4      b4       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvn4    nb4      b4       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvp5    nb5      b5       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvn5    nb5      b5       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, shared by both sides
 
 * ---------------------------------------------------------------
 * gate-switched mirrors
 * ---------------------------------------------------------------
-* Both halves of every bit stay on tp and tn and only their gates switch, so the
-* capacitance at the integrating nodes does not depend on the code. Switching the
-* sources instead leaves floating source nets that tp and tn charge and discharge.
-* An on gate reaches the decoupled bias through a transmission gate, so the kick
-* from tp and tn does not linger on it into the next decision.
-* bit 0
-Ntgpp0    gp0      offp0    pfine         vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgpn0    gp0      onp0     pfine         vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupp0     gp0      onp0     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirp0    tp       gp0      vdd           vdd  pmos_lvt   nfin=1   l=20n  $ 1 fine unit
-Ntgnp0    gn0      offn0    pfine         vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgnn0    gn0      onn0     pfine         vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupn0     gn0      onn0     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirn0    tn       gn0      vdd           vdd  pmos_lvt   nfin=1   l=20n  $ 1 fine unit
-* bit 1
-Ntgpp1    gp1      offp1    pfine         vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgpn1    gp1      onp1     pfine         vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupp1     gp1      onp1     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirp1    tp       gp1      vdd           vdd  pmos_lvt   nfin=2   l=20n  $ 2 fine units
-Ntgnp1    gn1      offn1    pfine         vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgnn1    gn1      onn1     pfine         vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupn1     gn1      onn1     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirn1    tn       gn1      vdd           vdd  pmos_lvt   nfin=2   l=20n  $ 2 fine units
-* bit 2
-Ntgpp2    gp2      offp2    pfine         vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgpn2    gp2      onp2     pfine         vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupp2     gp2      onp2     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirp2    tp       gp2      vdd           vdd  pmos_lvt   nfin=4   l=20n  $ 4 fine units
-Ntgnp2    gn2      offn2    pfine         vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgnn2    gn2      onn2     pfine         vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupn2     gn2      onn2     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirn2    tn       gn2      vdd           vdd  pmos_lvt   nfin=4   l=20n  $ 4 fine units
-* bit 3
-Ntgpp3    gp3      offp3    pcoarse       vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgpn3    gp3      onp3     pcoarse       vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupp3     gp3      onp3     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirp3    tp       gp3      vdd           vdd  pmos_lvt   nfin=1   l=20n  $ 1 coarse unit
-Ntgnp3    gn3      offn3    pcoarse       vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgnn3    gn3      onn3     pcoarse       vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupn3     gn3      onn3     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirn3    tn       gn3      vdd           vdd  pmos_lvt   nfin=1   l=20n  $ 1 coarse unit
-* bit 4
-Ntgpp4    gp4      offp4    pcoarse       vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgpn4    gp4      onp4     pcoarse       vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupp4     gp4      onp4     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirp4    tp       gp4      vdd           vdd  pmos_lvt   nfin=2   l=20n  $ 2 coarse units
-Ntgnp4    gn4      offn4    pcoarse       vdd  pmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Ntgnn4    gn4      onn4     pcoarse       vss  nmos_lvt   nfin=2   l=20n  $ low resistance to the bias
-Nupn4     gn4      onn4     vdd           vdd  pmos_lvt   nfin=1   l=20n  $ gate off, static
-Nmirn4    tn       gn4      vdd           vdd  pmos_lvt   nfin=2   l=20n  $ 2 coarse units
+* Offset binary is used as sign (b5) and magnitude: above 32 the set low bits
+* feed tp, below 32 the clear low bits feed tn, so codes 31 and 32 both give zero.
+* Only one side ever carries DAC current, so mid codes leave the discharge of
+* tp and tn untouched. Current into tp slows its fall, so a code above 32
+* raises the threshold.
+* Every mirror fin sits at the one bias, so the bits match by fin count. Each
+* mirror gate is a NAND whose pull-down reaches the decoupled bias through two
+* series passes, and every device of bit k scales with 2^k, so each gate settles
+* from the kick of tp and tn with the same time constant. The local wire on
+* each gate and pass node is padded to 2^k times that of bit 0 for the same
+* reason.
+* bit 0: 1 fin a side
+Nupa0     gp0      b5       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ gate off unless b5 and b0
+Nupb0     gp0      b0       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ gate off unless b5 and b0
+Npsa0     gp0      b0       sp0      vss  nmos_slvt  nfin=2   l=20n  $ low resistance to the bias
+Npsb0     sp0      b5       pbias    vss  nmos_slvt  nfin=2   l=20n  $ code edges kept off the bias
+Nmirp0    tp       gp0      vdd      vdd  pmos_lvt   nfin=1   l=20n  $ 1 unit
+Nuna0     gn0      nb5      vdd      vdd  pmos_lvt   nfin=1   l=20n  $ gate off unless b5 and b0 are low
+Nunb0     gn0      nb0      vdd      vdd  pmos_lvt   nfin=1   l=20n  $ gate off unless b5 and b0 are low
+Nnsa0     gn0      nb0      sn0      vss  nmos_slvt  nfin=2   l=20n  $ low resistance to the bias
+Nnsb0     sn0      nb5      pbias    vss  nmos_slvt  nfin=2   l=20n  $ code edges kept off the bias
+Nmirn0    tn       gn0      vdd      vdd  pmos_lvt   nfin=1   l=20n  $ 1 unit
+* bit 1: 2 fins a side
+Nupa1     gp1      b5       vdd      vdd  pmos_lvt   nfin=2   l=20n  $ gate off unless b5 and b1
+Nupb1     gp1      b1       vdd      vdd  pmos_lvt   nfin=2   l=20n  $ gate off unless b5 and b1
+Npsa1     gp1      b1       sp1      vss  nmos_slvt  nfin=4   l=20n  $ low resistance to the bias
+Npsb1     sp1      b5       pbias    vss  nmos_slvt  nfin=4   l=20n  $ code edges kept off the bias
+Nmirp1    tp       gp1      vdd      vdd  pmos_lvt   nfin=2   l=20n  $ 2 units
+Nuna1     gn1      nb5      vdd      vdd  pmos_lvt   nfin=2   l=20n  $ gate off unless b5 and b1 are low
+Nunb1     gn1      nb1      vdd      vdd  pmos_lvt   nfin=2   l=20n  $ gate off unless b5 and b1 are low
+Nnsa1     gn1      nb1      sn1      vss  nmos_slvt  nfin=4   l=20n  $ low resistance to the bias
+Nnsb1     sn1      nb5      pbias    vss  nmos_slvt  nfin=4   l=20n  $ code edges kept off the bias
+Nmirn1    tn       gn1      vdd      vdd  pmos_lvt   nfin=2   l=20n  $ 2 units
+* bit 2: 4 fins a side
+Nupa2     gp2      b5       vdd      vdd  pmos_lvt   nfin=4   l=20n  $ gate off unless b5 and b2
+Nupb2     gp2      b2       vdd      vdd  pmos_lvt   nfin=4   l=20n  $ gate off unless b5 and b2
+Npsa2     gp2      b2       sp2      vss  nmos_slvt  nfin=8   l=20n  $ low resistance to the bias
+Npsb2     sp2      b5       pbias    vss  nmos_slvt  nfin=8   l=20n  $ code edges kept off the bias
+Nmirp2    tp       gp2      vdd      vdd  pmos_lvt   nfin=4   l=20n  $ 4 units
+Nuna2     gn2      nb5      vdd      vdd  pmos_lvt   nfin=4   l=20n  $ gate off unless b5 and b2 are low
+Nunb2     gn2      nb2      vdd      vdd  pmos_lvt   nfin=4   l=20n  $ gate off unless b5 and b2 are low
+Nnsa2     gn2      nb2      sn2      vss  nmos_slvt  nfin=8   l=20n  $ low resistance to the bias
+Nnsb2     sn2      nb5      pbias    vss  nmos_slvt  nfin=8   l=20n  $ code edges kept off the bias
+Nmirn2    tn       gn2      vdd      vdd  pmos_lvt   nfin=4   l=20n  $ 4 units
+* bit 3: 8 fins a side
+Nupa3     gp3      b5       vdd      vdd  pmos_lvt   nfin=8   l=20n  $ gate off unless b5 and b3
+Nupb3     gp3      b3       vdd      vdd  pmos_lvt   nfin=8   l=20n  $ gate off unless b5 and b3
+Npsa3     gp3      b3       sp3      vss  nmos_slvt  nfin=16  l=20n  $ low resistance to the bias
+Npsb3     sp3      b5       pbias    vss  nmos_slvt  nfin=16  l=20n  $ code edges kept off the bias
+Nmirp3    tp       gp3      vdd      vdd  pmos_lvt   nfin=8   l=20n  $ 8 units
+Nuna3     gn3      nb5      vdd      vdd  pmos_lvt   nfin=8   l=20n  $ gate off unless b5 and b3 are low
+Nunb3     gn3      nb3      vdd      vdd  pmos_lvt   nfin=8   l=20n  $ gate off unless b5 and b3 are low
+Nnsa3     gn3      nb3      sn3      vss  nmos_slvt  nfin=16  l=20n  $ low resistance to the bias
+Nnsb3     sn3      nb5      pbias    vss  nmos_slvt  nfin=16  l=20n  $ code edges kept off the bias
+Nmirn3    tn       gn3      vdd      vdd  pmos_lvt   nfin=8   l=20n  $ 8 units
+* bit 4: 16 fins a side
+Nupa4     gp4      b5       vdd      vdd  pmos_lvt   nfin=16  l=20n  $ gate off unless b5 and b4
+Nupb4     gp4      b4       vdd      vdd  pmos_lvt   nfin=16  l=20n  $ gate off unless b5 and b4
+Npsa4     gp4      b4       sp4      vss  nmos_slvt  nfin=32  l=20n  $ low resistance to the bias
+Npsb4     sp4      b5       pbias    vss  nmos_slvt  nfin=32  l=20n  $ code edges kept off the bias
+Nmirp4    tp       gp4      vdd      vdd  pmos_lvt   nfin=16  l=20n  $ 16 units
+Nuna4     gn4      nb5      vdd      vdd  pmos_lvt   nfin=16  l=20n  $ gate off unless b5 and b4 are low
+Nunb4     gn4      nb4      vdd      vdd  pmos_lvt   nfin=16  l=20n  $ gate off unless b5 and b4 are low
+Nnsa4     gn4      nb4      sn4      vss  nmos_slvt  nfin=32  l=20n  $ low resistance to the bias
+Nnsb4     sn4      nb5      pbias    vss  nmos_slvt  nfin=32  l=20n  $ code edges kept off the bias
+Nmirn4    tn       gn4      vdd      vdd  pmos_lvt   nfin=16  l=20n  $ 16 units
+
+* ---------------------------------------------------------------
+* gate padding
+* ---------------------------------------------------------------
+Cpad_gp1  gp1      vdd  {0.15f*cscale}
+Cpad_sp1  sp1      vdd  {0.15f*cscale}
+Cpad_gn1  gn1      vdd  {0.15f*cscale}
+Cpad_sn1  sn1      vdd  {0.15f*cscale}
+Cpad_gp2  gp2      vdd  {0.45f*cscale}
+Cpad_sp2  sp2      vdd  {0.45f*cscale}
+Cpad_gn2  gn2      vdd  {0.45f*cscale}
+Cpad_sn2  sn2      vdd  {0.45f*cscale}
+Cpad_gp3  gp3      vdd  {1.05f*cscale}
+Cpad_sp3  sp3      vdd  {1.05f*cscale}
+Cpad_gn3  gn3      vdd  {1.05f*cscale}
+Cpad_sn3  sn3      vdd  {1.05f*cscale}
+Cpad_gp4  gp4      vdd  {2.25f*cscale}
+Cpad_sp4  sp4      vdd  {2.25f*cscale}
+Cpad_gn4  gn4      vdd  {2.25f*cscale}
+Cpad_sn4  sn4      vdd  {2.25f*cscale}
 
 * ---------------------------------------------------------------
 * wire
 * ---------------------------------------------------------------
-Cw_vcm      vcm      vss  {0.15f*cscale}
-Cw_rtail    rtail    vss  {0.15f*cscale}
-Cw_pcoarse  pcoarse  vss  {0.15f*cscale}
-Cw_ndiv     ndiv     vss  {0.15f*cscale}
-Cw_pfine    pfine    vss  {0.15f*cscale}
-Cw_offp0    offp0    vss  {0.15f*cscale}
-Cw_xp0      xp0      vss  {0.15f*cscale}
-Cw_onp0     onp0     vss  {0.15f*cscale}
-Cw_xn0      xn0      vss  {0.15f*cscale}
-Cw_onn0     onn0     vss  {0.15f*cscale}
-Cw_offn0    offn0    vss  {0.15f*cscale}
-Cw_gp0      gp0      vss  {0.15f*cscale}
-Cw_gn0      gn0      vss  {0.15f*cscale}
-Cw_offp1    offp1    vss  {0.15f*cscale}
-Cw_xp1      xp1      vss  {0.15f*cscale}
-Cw_onp1     onp1     vss  {0.15f*cscale}
-Cw_xn1      xn1      vss  {0.15f*cscale}
-Cw_onn1     onn1     vss  {0.15f*cscale}
-Cw_offn1    offn1    vss  {0.15f*cscale}
-Cw_gp1      gp1      vss  {0.15f*cscale}
-Cw_gn1      gn1      vss  {0.15f*cscale}
-Cw_offp2    offp2    vss  {0.15f*cscale}
-Cw_xp2      xp2      vss  {0.15f*cscale}
-Cw_onp2     onp2     vss  {0.15f*cscale}
-Cw_xn2      xn2      vss  {0.15f*cscale}
-Cw_onn2     onn2     vss  {0.15f*cscale}
-Cw_offn2    offn2    vss  {0.15f*cscale}
-Cw_gp2      gp2      vss  {0.15f*cscale}
-Cw_gn2      gn2      vss  {0.15f*cscale}
-Cw_offp3    offp3    vss  {0.15f*cscale}
-Cw_xp3      xp3      vss  {0.15f*cscale}
-Cw_onp3     onp3     vss  {0.15f*cscale}
-Cw_xn3      xn3      vss  {0.15f*cscale}
-Cw_onn3     onn3     vss  {0.15f*cscale}
-Cw_offn3    offn3    vss  {0.15f*cscale}
-Cw_gp3      gp3      vss  {0.15f*cscale}
-Cw_gn3      gn3      vss  {0.15f*cscale}
-Cw_offp4    offp4    vss  {0.15f*cscale}
-Cw_xp4      xp4      vss  {0.15f*cscale}
-Cw_onp4     onp4     vss  {0.15f*cscale}
-Cw_xn4      xn4      vss  {0.15f*cscale}
-Cw_onn4     onn4     vss  {0.15f*cscale}
-Cw_offn4    offn4    vss  {0.15f*cscale}
-Cw_gp4      gp4      vss  {0.15f*cscale}
-Cw_gn4      gn4      vss  {0.15f*cscale}
+Cw_vcm     vcm      vss  {0.15f*cscale}
+Cw_rtail   rtail    vss  {0.15f*cscale}
+Cw_pbias   pbias    vss  {0.15f*cscale}
+Cw_nb0     nb0      vss  {0.15f*cscale}
+Cw_nb1     nb1      vss  {0.15f*cscale}
+Cw_nb2     nb2      vss  {0.15f*cscale}
+Cw_nb3     nb3      vss  {0.15f*cscale}
+Cw_nb4     nb4      vss  {0.15f*cscale}
+Cw_nb5     nb5      vss  {0.15f*cscale}
+Cw_gp0     gp0      vss  {0.15f*cscale}
+Cw_sp0     sp0      vss  {0.15f*cscale}
+Cw_gn0     gn0      vss  {0.15f*cscale}
+Cw_sn0     sn0      vss  {0.15f*cscale}
+Cw_gp1     gp1      vss  {0.15f*cscale}
+Cw_sp1     sp1      vss  {0.15f*cscale}
+Cw_gn1     gn1      vss  {0.15f*cscale}
+Cw_sn1     sn1      vss  {0.15f*cscale}
+Cw_gp2     gp2      vss  {0.15f*cscale}
+Cw_sp2     sp2      vss  {0.15f*cscale}
+Cw_gn2     gn2      vss  {0.15f*cscale}
+Cw_sn2     sn2      vss  {0.15f*cscale}
+Cw_gp3     gp3      vss  {0.15f*cscale}
+Cw_sp3     sp3      vss  {0.15f*cscale}
+Cw_gn3     gn3      vss  {0.15f*cscale}
+Cw_sn3     sn3      vss  {0.15f*cscale}
+Cw_gp4     gp4      vss  {0.15f*cscale}
+Cw_sp4     sp4      vss  {0.15f*cscale}
+Cw_gn4     gn4      vss  {0.15f*cscale}
+Cw_sn4     sn4      vss  {0.15f*cscale}
 .ends khafe_vth
