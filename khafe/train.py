@@ -64,6 +64,9 @@ STEP_NAMES = ["idle", "offset", "phase", "delay", "lms", "recentre", "scan", "do
 
 PRESET_TAPS  = (0, 16, -8, 0, 0)     # reset value of the preset registers
 DELAY_RESET  = 0                      # reset value of the delay register
+# Bring-up starts at delay code 8. Code 0 spaces the taps by only 17.5 ps at 8 GHz at ff, where
+# the preset taps open no eye to align the phases on.
+START_DELAY  = 8
 PATTERNS     = {"prbs7": 0, "prbs15": 1}   # A_PRBS mode bit of each pattern
 MAIN_TARGET  = 24                     # main tap code that dLev is chosen for
 
@@ -150,32 +153,6 @@ def dlev_code(tables, delay=None, main_target=MAIN_TARGET):
     return int(np.clip(round(level_mv / step), 1, 31))
 
 
-def preset_opening(tables, delay, t=None):
-    """Eye opening of the preset taps at one delay code, in V, at the best of 32 instants.
-
-    The opening is the main cursor less the sum of every other cursor's magnitude.
-    """
-    from khafe.model.link import PULSE_SPAN, PULSE_STEP
-    t = np.arange(0.0, PULSE_SPAN, PULSE_STEP) if t is None else t
-    pulse = tables.pulse(delay, list(PRESET_TAPS), t)
-    peak = float(t[int(np.argmax(pulse))])
-    best = None
-    for instant in peak + UI * (np.arange(32) / 32 - 0.5):
-        cursors = np.interp(instant + UI * np.arange(-2, 13), t, pulse, left=0.0, right=0.0)
-        opening = cursors[2] - np.sum(np.abs(np.delete(cursors, 2)))
-        best = opening if best is None else max(best, opening)
-    return float(best)
-
-
-def start_delay(tables):
-    """Delay code that bring-up starts from: the widest preset-tap eye, lowest code on a tie."""
-    codes = [int(code) for code in tables.delay_codes]
-    if not codes:
-        raise ValueError("the tables hold no delay code")
-    openings = [preset_opening(tables, code) for code in codes]
-    return codes[int(np.argmax(openings))]
-
-
 def register_settings(tables, delay=None, main_target=MAIN_TARGET):
     """Registers that follow from the tables; every other register keeps its reset value."""
     trim = dac_step(tables.trim_mv)
@@ -194,7 +171,7 @@ def register_settings(tables, delay=None, main_target=MAIN_TARGET):
             "trim_invert": int(trim < 0),
             "ui_data": ui_codes(tables.phase["data_even"]),
             "ui_mon": ui_codes(tables.phase["monitor"]),
-            "start_delay": start_delay(tables)}
+            "start_delay": START_DELAY}
 
 
 def setting_writes(settings):

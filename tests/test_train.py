@@ -165,40 +165,8 @@ def test_wrong_field_fails(tmp_path, change):
 # Start delay code
 # ---------------------------------------------------------------------------
 
-class BumpTables:
-    """Main cursor of 1 V at 200 ps and a post-cursor that grows away from one code."""
-
-    def __init__(self, best, codes=range(32), tie=None):
-        self.best, self.tie = best, tie
-        self.delay_codes = np.array(list(codes))
-
-    def pulse(self, delay, taps, t):
-        distance = min(abs(delay - self.best), abs(delay - self.tie) if self.tie else 99)
-        width = 0.2 * UI
-        main = np.exp(-0.5 * ((t - 200e-12) / width) ** 2)
-        post = 0.02 * distance * np.exp(-0.5 * ((t - 200e-12 - UI) / width) ** 2)
-        return main + post
-
-
-@pytest.mark.parametrize("best", [3, 28])
-def test_start_delay_takes_the_widest_preset_eye(best):
-    assert train.start_delay(BumpTables(best)) == best
-
-
-def test_start_delay_opening_falls_with_the_post_cursor():
-    tables = BumpTables(10)
-    assert train.preset_opening(tables, 10) == pytest.approx(1.0, abs=0.01)
-    assert train.preset_opening(tables, 15) == pytest.approx(0.9, abs=0.01)
-
-
-def test_start_delay_tie_goes_to_the_lower_code():
-    assert train.start_delay(BumpTables(20, tie=6)) == 6
-    assert train.start_delay(BumpTables(6, tie=20)) == 6
-
-
-def test_start_delay_without_codes_fails():
-    with pytest.raises(ValueError):
-        train.start_delay(BumpTables(3, codes=[]))
+def test_settings_start_from_the_start_delay():
+    assert train.register_settings(flat_tables())["start_delay"] == train.START_DELAY
 
 
 def test_settings_write_the_start_delay_only_off_its_reset_value():
