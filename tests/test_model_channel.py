@@ -2,12 +2,15 @@
 # test_model_channel.py    channel fit, pulse and FFT route
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.signal import fftconvolve
 
 from khafe.model import ac, channel
 
+CASES = Path(__file__).resolve().parent / "cases"
 UI = channel.UI
 AMPLITUDE = channel.TX_AMPLITUDE
 RAMP = channel.TX_RISE / 0.8
@@ -80,9 +83,51 @@ def test_fit_recovers_delay_and_pulse():
     assert wrong > 0.3 * reference.max()
 
 
+def ladder_case():
+    """The ladder's .ac at tt up to 40 GHz (python3 -m tests.cases.channel_ladder)."""
+    f, columns = ac.read_table(CASES / "channel_ladder_tt.txt", ["h"])
+    return f, columns["h"]
+
+
+def test_fit_holds_the_ladder_dc_transfer():
+    # fitted from 50 MHz up alone, this ladder lands at 0.450 at 0 Hz
+    f, h = ladder_case()
+    assert f[0] == 0 and h[0].real == pytest.approx(0.486, abs=0.001)
+    for scale in (1.0, 0.9):
+        fit = channel.fit_channel(f, scale * h)
+        assert fit.dc() == pytest.approx(scale * h[0].real, rel=0.01)
+        below = np.linspace(0, f[1], 11)
+        assert np.abs(fit.response(below)) == pytest.approx(scale * np.abs(h[0]), rel=0.01)
+
+
+def test_ladder_fit_pulse():
+    f, h = ladder_case()
+    fit = channel.fit_channel(f, h)
+    t = np.arange(0, 4e-9, 0.5e-12)
+    error, reference = channel.pulse_error(fit, f, h, t)
+    assert error < 0.01 * reference.max()
+    # cursors over 200 UI add up to the 0 Hz transfer of the sent symbol
+    cursors = fit.pulse(fit.delay + UI / 2 + UI * np.arange(200))
+    assert cursors.sum() == pytest.approx(AMPLITUDE * h[0].real, rel=0.01)
+
+
+def test_fit_refuses_a_dc_miss(monkeypatch):
+    # the ladder's fit holds 0 Hz within about 0.1 %, so a tolerance of 1e-5 must trip
+    monkeypatch.setattr(channel, "FIT_DC_TOL", 1e-5)
+    f, h = ladder_case()
+    with pytest.raises(ValueError, match="0 Hz"):
+        channel.fit_channel(f, h)
+
+
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
+
+def test_fit_refuses_a_grid_without_zero():
+    f, h = ladder_case()
+    with pytest.raises(ValueError, match="0 Hz"):
+        channel.fit_channel(f[1:], h[1:])
+
 
 def test_fit_refuses_nan():
     f = channel.uniform_grid()

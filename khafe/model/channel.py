@@ -24,6 +24,8 @@ FIT_POINTS    = 200
 FIT_REAL      = 2
 FIT_COMPLEX   = 8
 DELAY_BAND_DB = 40            # group delay taken where |H| is within this of its peak
+FIT_DC_TOL    = 0.01          # fit below the first grid point against the ladder's 0 Hz
+FIT_GAP       = 4             # points filled in between 0 Hz and the first grid point
 
 
 # ---------------------------------------------------------------------------
@@ -86,6 +88,9 @@ class ChannelFit:
                 total = total + np.conj(residue) / (s - np.conj(pole))
         return total * np.exp(-s * self.delay)
 
+    def dc(self):
+        return float(self.response(np.array([0.0]))[0].real)
+
     def ramp_response(self, t):
         """Response to t u(t), without the delay."""
         t = np.asarray(t, dtype=float)
@@ -126,26 +131,50 @@ def fit_channel(f, h, real=FIT_REAL, complex_pairs=FIT_COMPLEX, fit_stop=FIT_STO
     h = np.asarray(h, dtype=complex)
     if f.ndim != 1 or f.size != h.size or f.size < 20:
         raise ValueError("the channel needs at least 20 frequency points")
+    if f[0] != 0:
+        raise ValueError("the channel needs its 0 Hz transfer first")
     if not np.all(np.isfinite(h)):
         raise ValueError("the channel response holds NaN or infinity")
     delay = causal_delay(f, h)
 
-    # log-spaced points up to fit_stop, without 0 Hz
+    # 0 Hz, the gap below the grid, then log-spaced points up to fit_stop
+    # Fitted from the first grid point up, the ladder lands 6 to 12 % low at
+    # 0 Hz, and with a 0 Hz point alone a weakly damped pole pair settles in
+    # the empty gap. Either leaves a long false tail on the pulse, so the gap
+    # is filled by interpolation. scikit-rf's enforce_dc is not used because
+    # it moves the constant term and spoils the pulse.
     inside = np.flatnonzero((f > 0) & (f <= fit_stop))
     pick = np.unique(np.round(np.geomspace(1, inside.size, points)).astype(int) - 1)
-    chosen = inside[pick]
+    chosen = np.concatenate(([0], inside[pick]))
     flat = h[chosen] * np.exp(2j * np.pi * f[chosen] * delay)
-    network = skrf.Network(frequency=skrf.Frequency.from_f(f[chosen], unit="hz"),
-                           s=flat.reshape(-1, 1, 1))
+    gap = f[chosen[1]] * np.arange(1, FIT_GAP + 1) / (FIT_GAP + 1)
+    fit_f = np.concatenate(([0.0], gap, f[chosen[1:]]))
+    fit_h = np.concatenate(([flat[0]], flat[0] + (flat[1] - flat[0]) * gap / f[chosen[1]],
+                            flat[1:]))
+    network = skrf.Network(frequency=skrf.Frequency.from_f(fit_f, unit="hz"),
+                           s=fit_h.reshape(-1, 1, 1))
     fitter = VectorFitting(network)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
         fitter.vector_fit(n_poles_real=real, n_poles_cmplx=complex_pairs,
-                          fit_constant=True, fit_proportional=False)
-    return ChannelFit(delay=delay, poles=np.asarray(fitter.poles),
-                      residues=np.asarray(fitter.residues)[0],
-                      constant=float(np.real(fitter.constant_coeff[0])),
-                      proportional=float(np.real(fitter.proportional_coeff[0])))
+                          fit_constant=True, fit_proportional=False, enforce_dc=False)
+    fit = ChannelFit(delay=delay, poles=np.asarray(fitter.poles),
+                     residues=np.asarray(fitter.residues)[0],
+                     constant=float(np.real(fitter.constant_coeff[0])),
+                     proportional=float(np.real(fitter.proportional_coeff[0])))
+
+    # 0 Hz and gap check
+    ladder = h[0].real
+    if abs(fit.dc() - ladder) > FIT_DC_TOL * abs(ladder):
+        raise ValueError(f"the fit's 0 Hz transfer {fit.dc():.4f} misses the channel's "
+                         f"{ladder:.4f} by more than {100 * FIT_DC_TOL:g} %")
+    below = np.linspace(0, f[chosen[1]], 41)
+    line = flat[0] + (flat[1] - flat[0]) * below / f[chosen[1]]
+    miss = np.max(np.abs(fit.response(below) * np.exp(2j * np.pi * below * delay) - line))
+    if miss > FIT_DC_TOL * abs(ladder):
+        raise ValueError(f"the fit strays {miss:.4f} from the channel below "
+                         f"{f[chosen[1]] / 1e6:g} MHz")
+    return fit
 
 
 # ---------------------------------------------------------------------------
@@ -200,5 +229,7 @@ def run_channel(header, netlist, folder, vdd):
     spice.run(deck, folder, timeout_s=600)
     f, columns = ac.read_table(table, ["h"])
     h = columns["h"]
-    # 0 Hz from the lowest point: the coupling corner lies far below the grid step
-    return np.concatenate(([0.0], f)), np.concatenate(([h[0].real], h))
+    # 0 Hz from the magnitude at the lowest point. The coupling corner lies far
+    # below the grid step, and the phase there is the channel's delay (about
+    # 8 degrees), so the real part alone would read 1 % low.
+    return np.concatenate(([0.0], f)), np.concatenate(([abs(h[0])], h))
