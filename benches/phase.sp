@@ -18,6 +18,8 @@ Khafe phase bench: lane-loaded clock path over every phase code and the select
 * Rising mid-level crossing k of the bench clock is at 20 ps + k*125 ps.
 * A code changes from tcode(k), settles before crossing k and is held
 * until both edges launched there have left the last loaded stage.
+* Changing it later moves the instants at the carries, by 0.7 ps at ss
+* for a change 10 ps after the crossing, and breaks the span at ff.
 .param tlead=15p tedge=5p
 .func tcode(k) {20p + k*125p - tlead}
 .csparam vddc={vdd}
@@ -29,21 +31,29 @@ Khafe phase bench: lane-loaded clock path over every phase code and the select
 * vck feeds the whole clock path (receiver, both phase delays and the
 * dividers) and drops 10 mV for the last two windows.
 Vdd      vdd    0     {vdd}
-Vck      vck    0     pwl(0 {vdd} {tcode(292)} {vdd} {tcode(292)+20p} {vdd-10m})
+Vck      vck    0     pwl(0 {vdd} {tcode(280)} {vdd} {tcode(280)+20p} {vdd-10m})
 
 * ---------------------------------------------------------------
 * 8 GHz clock, 50 ohm and pad per side
 * ---------------------------------------------------------------
 * Each side rests at its mean level until the first edge, as in the lane.
-* 18.75 ps ramps give 15 ps from 10 to 90 %.
+* 18.75 ps ramps give 15 ps from 10 to 90 %. The sides are behavioural
+* sources because a repeating PWL source puts a breakpoint on every corner,
+* and the short steps after them cost 15 % of the time points at ss.
 .param ckmean=0.35 ckhigh=0.55 cklow=0.15
 .csparam ckmeanc={ckmean}
-Vckp     ckps   0     pwl(0 {ckmean} 10.625p {ckmean} 29.375p {ckhigh} 73.125p {ckhigh}
-+                     91.875p {cklow} 135.625p {cklow} 154.375p {ckhigh}
-+                     198.125p {ckhigh}) r=73.125p
-Vckn     ckns   0     pwl(0 {ckmean} 10.625p {ckmean} 29.375p {cklow} 73.125p {cklow}
-+                     91.875p {ckhigh} 135.625p {ckhigh} 154.375p {cklow}
-+                     198.125p {cklow}) r=73.125p
+Bckp     ckps   0     v = time < 73.125p
++                     ? pwl(time, 0, {ckmean}, 10.625p, {ckmean}, 29.375p, {ckhigh},
++                           73.125p, {ckhigh})
++                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
++                           0, {ckhigh}, 18.75p, {cklow}, 62.5p, {cklow},
++                           81.25p, {ckhigh}, 125p, {ckhigh})
+Bckn     ckns   0     v = time < 73.125p
++                     ? pwl(time, 0, {ckmean}, 10.625p, {ckmean}, 29.375p, {cklow},
++                           73.125p, {cklow})
++                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
++                           0, {cklow}, 18.75p, {ckhigh}, 62.5p, {ckhigh},
++                           81.25p, {cklow}, 125p, {cklow})
 Rckp     ckps   ckp   50
 Rckn     ckns   ckn   50
 Cckp     ckp    0     50f
@@ -60,72 +70,72 @@ Vp0      p0     0     pwl(0 0 {tcode(11)} 0 {tcode(11)+tedge} {vdd}
 + {tcode(20)} {vdd} {tcode(20)+tedge} 0 {tcode(23)} 0 {tcode(23)+tedge} {vdd}
 + {tcode(26)} {vdd} {tcode(26)+tedge} 0 {tcode(29)} 0 {tcode(29)+tedge} {vdd}
 + {tcode(32)} {vdd} {tcode(32)+tedge} 0 {tcode(35)} 0 {tcode(35)+tedge} {vdd}
-+ {tcode(39)} {vdd} {tcode(39)+tedge} 0 {tcode(43)} 0 {tcode(43)+tedge} {vdd}
-+ {tcode(47)} {vdd} {tcode(47)+tedge} 0 {tcode(51)} 0 {tcode(51)+tedge} {vdd}
-+ {tcode(55)} {vdd} {tcode(55)+tedge} 0 {tcode(59)} 0 {tcode(59)+tedge} {vdd}
-+ {tcode(63)} {vdd} {tcode(63)+tedge} 0 {tcode(67)} 0 {tcode(67)+tedge} {vdd}
-+ {tcode(71)} {vdd} {tcode(71)+tedge} 0 {tcode(75)} 0 {tcode(75)+tedge} {vdd}
-+ {tcode(79)} {vdd} {tcode(79)+tedge} 0 {tcode(83)} 0 {tcode(83)+tedge} {vdd}
-+ {tcode(87)} {vdd} {tcode(87)+tedge} 0 {tcode(91)} 0 {tcode(91)+tedge} {vdd}
-+ {tcode(95)} {vdd} {tcode(95)+tedge} 0 {tcode(99)} 0 {tcode(99)+tedge} {vdd}
-+ {tcode(103)} {vdd} {tcode(103)+tedge} 0 {tcode(107)} 0 {tcode(107)+tedge} {vdd}
-+ {tcode(111)} {vdd} {tcode(111)+tedge} 0 {tcode(115)} 0 {tcode(115)+tedge} {vdd}
-+ {tcode(119)} {vdd} {tcode(119)+tedge} 0 {tcode(123)} 0 {tcode(123)+tedge} {vdd}
-+ {tcode(127)} {vdd} {tcode(127)+tedge} 0 {tcode(131)} 0 {tcode(131)+tedge} {vdd}
-+ {tcode(135)} {vdd} {tcode(135)+tedge} 0 {tcode(139)} 0 {tcode(139)+tedge} {vdd}
-+ {tcode(143)} {vdd} {tcode(143)+tedge} 0 {tcode(147)} 0 {tcode(147)+tedge} {vdd}
-+ {tcode(151)} {vdd} {tcode(151)+tedge} 0 {tcode(155)} 0 {tcode(155)+tedge} {vdd}
-+ {tcode(159)} {vdd} {tcode(159)+tedge} 0 {tcode(163)} 0 {tcode(163)+tedge} {vdd}
-+ {tcode(167)} {vdd} {tcode(167)+tedge} 0 {tcode(171)} 0 {tcode(171)+tedge} {vdd}
-+ {tcode(175)} {vdd} {tcode(175)+tedge} 0 {tcode(179)} 0 {tcode(179)+tedge} {vdd}
-+ {tcode(183)} {vdd} {tcode(183)+tedge} 0 {tcode(187)} 0 {tcode(187)+tedge} {vdd}
-+ {tcode(191)} {vdd} {tcode(191)+tedge} 0 {tcode(195)} 0 {tcode(195)+tedge} {vdd}
-+ {tcode(199)} {vdd} {tcode(199)+tedge} 0 {tcode(203)} 0 {tcode(203)+tedge} {vdd}
-+ {tcode(208)} {vdd} {tcode(208)+tedge} 0 {tcode(213)} 0 {tcode(213)+tedge} {vdd}
-+ {tcode(218)} {vdd} {tcode(218)+tedge} 0 {tcode(223)} 0 {tcode(223)+tedge} {vdd}
-+ {tcode(228)} {vdd} {tcode(228)+tedge} 0 {tcode(233)} 0 {tcode(233)+tedge} {vdd}
-+ {tcode(238)} {vdd} {tcode(238)+tedge} 0 {tcode(243)} 0 {tcode(243)+tedge} {vdd}
-+ {tcode(248)} {vdd} {tcode(248)+tedge} 0 {tcode(253)} 0 {tcode(253)+tedge} {vdd}
-+ {tcode(258)} {vdd} {tcode(258)+tedge} 0 {tcode(263)} 0 {tcode(263)+tedge} {vdd}
-+ {tcode(273)} {vdd} {tcode(273)+tedge} 0)
++ {tcode(38)} {vdd} {tcode(38)+tedge} 0 {tcode(41)} 0 {tcode(41)+tedge} {vdd}
++ {tcode(45)} {vdd} {tcode(45)+tedge} 0 {tcode(49)} 0 {tcode(49)+tedge} {vdd}
++ {tcode(53)} {vdd} {tcode(53)+tedge} 0 {tcode(57)} 0 {tcode(57)+tedge} {vdd}
++ {tcode(61)} {vdd} {tcode(61)+tedge} 0 {tcode(65)} 0 {tcode(65)+tedge} {vdd}
++ {tcode(69)} {vdd} {tcode(69)+tedge} 0 {tcode(73)} 0 {tcode(73)+tedge} {vdd}
++ {tcode(77)} {vdd} {tcode(77)+tedge} 0 {tcode(81)} 0 {tcode(81)+tedge} {vdd}
++ {tcode(85)} {vdd} {tcode(85)+tedge} 0 {tcode(89)} 0 {tcode(89)+tedge} {vdd}
++ {tcode(93)} {vdd} {tcode(93)+tedge} 0 {tcode(97)} 0 {tcode(97)+tedge} {vdd}
++ {tcode(101)} {vdd} {tcode(101)+tedge} 0 {tcode(105)} 0 {tcode(105)+tedge} {vdd}
++ {tcode(109)} {vdd} {tcode(109)+tedge} 0 {tcode(113)} 0 {tcode(113)+tedge} {vdd}
++ {tcode(117)} {vdd} {tcode(117)+tedge} 0 {tcode(121)} 0 {tcode(121)+tedge} {vdd}
++ {tcode(125)} {vdd} {tcode(125)+tedge} 0 {tcode(129)} 0 {tcode(129)+tedge} {vdd}
++ {tcode(133)} {vdd} {tcode(133)+tedge} 0 {tcode(137)} 0 {tcode(137)+tedge} {vdd}
++ {tcode(141)} {vdd} {tcode(141)+tedge} 0 {tcode(145)} 0 {tcode(145)+tedge} {vdd}
++ {tcode(149)} {vdd} {tcode(149)+tedge} 0 {tcode(153)} 0 {tcode(153)+tedge} {vdd}
++ {tcode(157)} {vdd} {tcode(157)+tedge} 0 {tcode(161)} 0 {tcode(161)+tedge} {vdd}
++ {tcode(165)} {vdd} {tcode(165)+tedge} 0 {tcode(169)} 0 {tcode(169)+tedge} {vdd}
++ {tcode(173)} {vdd} {tcode(173)+tedge} 0 {tcode(177)} 0 {tcode(177)+tedge} {vdd}
++ {tcode(181)} {vdd} {tcode(181)+tedge} 0 {tcode(185)} 0 {tcode(185)+tedge} {vdd}
++ {tcode(189)} {vdd} {tcode(189)+tedge} 0 {tcode(193)} 0 {tcode(193)+tedge} {vdd}
++ {tcode(197)} {vdd} {tcode(197)+tedge} 0 {tcode(201)} 0 {tcode(201)+tedge} {vdd}
++ {tcode(205)} {vdd} {tcode(205)+tedge} 0 {tcode(209)} 0 {tcode(209)+tedge} {vdd}
++ {tcode(213)} {vdd} {tcode(213)+tedge} 0 {tcode(218)} 0 {tcode(218)+tedge} {vdd}
++ {tcode(223)} {vdd} {tcode(223)+tedge} 0 {tcode(228)} 0 {tcode(228)+tedge} {vdd}
++ {tcode(233)} {vdd} {tcode(233)+tedge} 0 {tcode(238)} 0 {tcode(238)+tedge} {vdd}
++ {tcode(243)} {vdd} {tcode(243)+tedge} 0 {tcode(248)} 0 {tcode(248)+tedge} {vdd}
++ {tcode(253)} {vdd} {tcode(253)+tedge} 0 {tcode(258)} 0 {tcode(258)+tedge} {vdd}
++ {tcode(268)} {vdd} {tcode(268)+tedge} 0)
 Vp1      p1     0     pwl(0 0 {tcode(14)} 0 {tcode(14)+tedge} {vdd}
 + {tcode(20)} {vdd} {tcode(20)+tedge} 0 {tcode(26)} 0 {tcode(26)+tedge} {vdd}
-+ {tcode(32)} {vdd} {tcode(32)+tedge} 0 {tcode(39)} 0 {tcode(39)+tedge} {vdd}
-+ {tcode(47)} {vdd} {tcode(47)+tedge} 0 {tcode(55)} 0 {tcode(55)+tedge} {vdd}
-+ {tcode(63)} {vdd} {tcode(63)+tedge} 0 {tcode(71)} 0 {tcode(71)+tedge} {vdd}
-+ {tcode(79)} {vdd} {tcode(79)+tedge} 0 {tcode(87)} 0 {tcode(87)+tedge} {vdd}
-+ {tcode(95)} {vdd} {tcode(95)+tedge} 0 {tcode(103)} 0 {tcode(103)+tedge} {vdd}
-+ {tcode(111)} {vdd} {tcode(111)+tedge} 0 {tcode(119)} 0 {tcode(119)+tedge} {vdd}
-+ {tcode(127)} {vdd} {tcode(127)+tedge} 0 {tcode(135)} 0 {tcode(135)+tedge} {vdd}
-+ {tcode(143)} {vdd} {tcode(143)+tedge} 0 {tcode(151)} 0 {tcode(151)+tedge} {vdd}
-+ {tcode(159)} {vdd} {tcode(159)+tedge} 0 {tcode(167)} 0 {tcode(167)+tedge} {vdd}
-+ {tcode(175)} {vdd} {tcode(175)+tedge} 0 {tcode(183)} 0 {tcode(183)+tedge} {vdd}
-+ {tcode(191)} {vdd} {tcode(191)+tedge} 0 {tcode(199)} 0 {tcode(199)+tedge} {vdd}
-+ {tcode(208)} {vdd} {tcode(208)+tedge} 0 {tcode(218)} 0 {tcode(218)+tedge} {vdd}
-+ {tcode(228)} {vdd} {tcode(228)+tedge} 0 {tcode(238)} 0 {tcode(238)+tedge} {vdd}
-+ {tcode(248)} {vdd} {tcode(248)+tedge} 0 {tcode(258)} 0 {tcode(258)+tedge} {vdd}
-+ {tcode(273)} {vdd} {tcode(273)+tedge} 0)
++ {tcode(32)} {vdd} {tcode(32)+tedge} 0 {tcode(38)} 0 {tcode(38)+tedge} {vdd}
++ {tcode(45)} {vdd} {tcode(45)+tedge} 0 {tcode(53)} 0 {tcode(53)+tedge} {vdd}
++ {tcode(61)} {vdd} {tcode(61)+tedge} 0 {tcode(69)} 0 {tcode(69)+tedge} {vdd}
++ {tcode(77)} {vdd} {tcode(77)+tedge} 0 {tcode(85)} 0 {tcode(85)+tedge} {vdd}
++ {tcode(93)} {vdd} {tcode(93)+tedge} 0 {tcode(101)} 0 {tcode(101)+tedge} {vdd}
++ {tcode(109)} {vdd} {tcode(109)+tedge} 0 {tcode(117)} 0 {tcode(117)+tedge} {vdd}
++ {tcode(125)} {vdd} {tcode(125)+tedge} 0 {tcode(133)} 0 {tcode(133)+tedge} {vdd}
++ {tcode(141)} {vdd} {tcode(141)+tedge} 0 {tcode(149)} 0 {tcode(149)+tedge} {vdd}
++ {tcode(157)} {vdd} {tcode(157)+tedge} 0 {tcode(165)} 0 {tcode(165)+tedge} {vdd}
++ {tcode(173)} {vdd} {tcode(173)+tedge} 0 {tcode(181)} 0 {tcode(181)+tedge} {vdd}
++ {tcode(189)} {vdd} {tcode(189)+tedge} 0 {tcode(197)} 0 {tcode(197)+tedge} {vdd}
++ {tcode(205)} {vdd} {tcode(205)+tedge} 0 {tcode(213)} 0 {tcode(213)+tedge} {vdd}
++ {tcode(223)} {vdd} {tcode(223)+tedge} 0 {tcode(233)} 0 {tcode(233)+tedge} {vdd}
++ {tcode(243)} {vdd} {tcode(243)+tedge} 0 {tcode(253)} 0 {tcode(253)+tedge} {vdd}
++ {tcode(268)} {vdd} {tcode(268)+tedge} 0)
 Vp2      p2     0     pwl(0 0 {tcode(20)} 0 {tcode(20)+tedge} {vdd}
-+ {tcode(32)} {vdd} {tcode(32)+tedge} 0 {tcode(47)} 0 {tcode(47)+tedge} {vdd}
-+ {tcode(63)} {vdd} {tcode(63)+tedge} 0 {tcode(79)} 0 {tcode(79)+tedge} {vdd}
-+ {tcode(95)} {vdd} {tcode(95)+tedge} 0 {tcode(111)} 0 {tcode(111)+tedge} {vdd}
-+ {tcode(127)} {vdd} {tcode(127)+tedge} 0 {tcode(143)} 0 {tcode(143)+tedge} {vdd}
-+ {tcode(159)} {vdd} {tcode(159)+tedge} 0 {tcode(175)} 0 {tcode(175)+tedge} {vdd}
-+ {tcode(191)} {vdd} {tcode(191)+tedge} 0 {tcode(208)} 0 {tcode(208)+tedge} {vdd}
-+ {tcode(228)} {vdd} {tcode(228)+tedge} 0 {tcode(248)} 0 {tcode(248)+tedge} {vdd}
-+ {tcode(273)} {vdd} {tcode(273)+tedge} 0)
++ {tcode(32)} {vdd} {tcode(32)+tedge} 0 {tcode(45)} 0 {tcode(45)+tedge} {vdd}
++ {tcode(61)} {vdd} {tcode(61)+tedge} 0 {tcode(77)} 0 {tcode(77)+tedge} {vdd}
++ {tcode(93)} {vdd} {tcode(93)+tedge} 0 {tcode(109)} 0 {tcode(109)+tedge} {vdd}
++ {tcode(125)} {vdd} {tcode(125)+tedge} 0 {tcode(141)} 0 {tcode(141)+tedge} {vdd}
++ {tcode(157)} {vdd} {tcode(157)+tedge} 0 {tcode(173)} 0 {tcode(173)+tedge} {vdd}
++ {tcode(189)} {vdd} {tcode(189)+tedge} 0 {tcode(205)} 0 {tcode(205)+tedge} {vdd}
++ {tcode(223)} {vdd} {tcode(223)+tedge} 0 {tcode(243)} 0 {tcode(243)+tedge} {vdd}
++ {tcode(268)} {vdd} {tcode(268)+tedge} 0)
 Vp3      p3     0     pwl(0 0 {tcode(32)} 0 {tcode(32)+tedge} {vdd}
-+ {tcode(63)} {vdd} {tcode(63)+tedge} 0 {tcode(95)} 0 {tcode(95)+tedge} {vdd}
-+ {tcode(127)} {vdd} {tcode(127)+tedge} 0 {tcode(159)} 0 {tcode(159)+tedge} {vdd}
-+ {tcode(191)} {vdd} {tcode(191)+tedge} 0 {tcode(228)} 0 {tcode(228)+tedge} {vdd}
-+ {tcode(273)} {vdd} {tcode(273)+tedge} 0)
-Vp4      p4     0     pwl(0 0 {tcode(63)} 0 {tcode(63)+tedge} {vdd}
-+ {tcode(127)} {vdd} {tcode(127)+tedge} 0 {tcode(191)} 0 {tcode(191)+tedge} {vdd}
-+ {tcode(273)} {vdd} {tcode(273)+tedge} 0)
-Vp5      p5     0     pwl(0 0 {tcode(127)} 0 {tcode(127)+tedge} {vdd}
-+ {tcode(280)} {vdd} {tcode(280)+tedge} 0 {tcode(286)} 0 {tcode(286)+tedge} {vdd})
-Vsel     sel    0     pwl(0 0 {tcode(268)} 0 {tcode(268)+tedge} {vdd}
-+ {tcode(286)} {vdd} {tcode(286)+tedge} 0)
++ {tcode(61)} {vdd} {tcode(61)+tedge} 0 {tcode(93)} 0 {tcode(93)+tedge} {vdd}
++ {tcode(125)} {vdd} {tcode(125)+tedge} 0 {tcode(157)} 0 {tcode(157)+tedge} {vdd}
++ {tcode(189)} {vdd} {tcode(189)+tedge} 0 {tcode(223)} 0 {tcode(223)+tedge} {vdd}
++ {tcode(268)} {vdd} {tcode(268)+tedge} 0)
+Vp4      p4     0     pwl(0 0 {tcode(61)} 0 {tcode(61)+tedge} {vdd}
++ {tcode(125)} {vdd} {tcode(125)+tedge} 0 {tcode(189)} 0 {tcode(189)+tedge} {vdd}
++ {tcode(268)} {vdd} {tcode(268)+tedge} 0)
+Vp5      p5     0     pwl(0 0 {tcode(125)} 0 {tcode(125)+tedge} {vdd}
++ {tcode(272)} {vdd} {tcode(272)+tedge} 0 {tcode(276)} 0 {tcode(276)+tedge} {vdd})
+Vsel     sel    0     pwl(0 0 {tcode(263)} 0 {tcode(263)+tedge} {vdd}
++ {tcode(276)} {vdd} {tcode(276)+tedge} 0)
 
 * ---------------------------------------------------------------
 * clock path as in the receive slice
@@ -170,21 +180,21 @@ Xsmonx   vdd  cmx ckmb tpx tnx qx qxb vdd 0               khafe_slicer
 * ---------------------------------------------------------------
 * Windows 0 to 63 sweep the codes, 64 to 66 take select 1, 67 is the
 * supply reference and 68 and 69 run 10 mV lower.
-compose change values 8 11 14 17 20 23 26 29 32 35 39 43 47 51 55 59 63 67 71 75 79 83
-+ 87 91 95 99 103 107 111 115 119 123 127 131 135 139 143 147 151 155 159 163 167 171
-+ 175 179 183 187 191 195 199 203 208 213 218 223 228 233 238 243 248 253 258 263 268
-+ 273 280 286 292 298
-compose launch values 8 11 14 17 20 23 26 29 32 35 39 43 47 51 55 59 63 67 71 75 79 83
-+ 87 91 95 99 103 107 111 115 119 123 127 131 135 139 143 147 151 155 159 163 167 171
-+ 175 179 183 187 191 195 199 203 208 213 218 223 228 233 238 243 248 253 258 263 268
-+ 275 282 288 294 298
+compose change values 8 11 14 17 20 23 26 29 32 35 38 41 45 49 53 57 61 65 69 73 77 81
++ 85 89 93 97 101 105 109 113 117 121 125 129 133 137 141 145 149 153 157 161 165 169
++ 173 177 181 185 189 193 197 201 205 209 213 218 223 228 233 238 243 248 253 258 263
++ 268 272 276 280 286
+compose launch values 8 11 14 17 20 23 26 29 32 35 38 41 45 49 53 57 61 65 69 73 77 81
++ 85 89 93 97 101 105 109 113 117 121 125 129 133 137 141 145 149 153 157 161 165 169
++ 173 177 181 185 189 193 197 201 205 209 213 218 223 228 233 238 243 248 253 258 263
++ 268 272 276 282 286
 compose code   values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
 + 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53
 + 54 55 56 57 58 59 60 61 62 63 63 32 0 32 32 32
 compose sel    values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 0 0
 let nwin = 70
-let tstop = 20e-12 + 302*125e-12
+let tstop = 20e-12 + 290*125e-12
 let half = vddc/2
 let mean = ckmeanc
 let lead = tleadc

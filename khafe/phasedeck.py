@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # the line's units are identical, so its steps are nearly even.
 TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 SELECT_CODES = (63, 32, 0)
-SELECT_HOLD  = (5, 5, 4)
+SELECT_HOLD  = (5, 4, 4)
 SUPPLY_CODE = 32
 
 
@@ -21,32 +21,34 @@ SUPPLY_CODE = 32
 # ---------------------------------------------------------------------------
 
 def hold(code):
-    """Clock periods a code is held: the line must launch and empty its edges."""
-    return 3 if code <= 8 else 4 if code <= 50 else 5
+    """Clock periods a code is held: the line must launch and empty its edges.
+
+    At ss the odd edge leaves the last loaded stage 316 ps (code 0) to 501 ps
+    (code 63) after its window's launching crossing, so every window keeps
+    15 ps or more between that and the next code change.
+    """
+    return 3 if code <= 10 else 4 if code <= 53 else 5
 
 
 def schedule(codes, supply):
     """Windows (change period, launch period, code, select) and the last period.
 
-    A code jump waits two more periods, so that no edge in the line was
-    launched before the change.
+    Every window launches at its code change, jumps and select changes
+    included: waiting two periods after a jump moved no instant by more than
+    the 0.2 to 0.3 ps that the dividers' phase moves it. Only the supply step
+    waits two periods to settle.
     """
     windows = []
     k = 8
-    previous = None
     for code in codes:
-        wait = 0 if previous is None or abs(code - previous) <= 1 else 2
-        windows.append((k, k + wait, code, 0))
-        k += wait + hold(code)
-        previous = code
+        windows.append((k, k, code, 0))
+        k += hold(code)
     for code, length in zip(SELECT_CODES, SELECT_HOLD):
-        wait = 0 if code == previous else 2
-        windows.append((k, k + wait, code, 1))
-        k += wait + length
-        previous = code
+        windows.append((k, k, code, 1))
+        k += length
     if supply:
         # reference, then two windows 10 mV lower
-        for wait in (2, 2, 0):
+        for wait in (0, 2, 0):
             windows.append((k, k + wait, SUPPLY_CODE, 0))
             k += wait + 4
     return windows, k
@@ -153,6 +155,8 @@ COMMON = r'''{title}
 * Rising mid-level crossing k of the bench clock is at 20 ps + k*125 ps.
 * A code changes from tcode(k), settles before crossing k and is held
 * until both edges launched there have left the last loaded stage.
+* Changing it later moves the instants at the carries, by 0.7 ps at ss
+* for a change 10 ps after the crossing, and breaks the span at ff.
 .param tlead=15p tedge=5p
 .func tcode(k) {{20p + k*125p - tlead}}
 .csparam vddc={{vdd}}
@@ -170,15 +174,23 @@ Vck      vck    0     pwl(0 {{vdd}} {{tcode({kstep})}} {{vdd}} {{tcode({kstep})+
 * 8 GHz clock, 50 ohm and pad per side
 * ---------------------------------------------------------------
 * Each side rests at its mean level until the first edge, as in the lane.
-* 18.75 ps ramps give 15 ps from 10 to 90 %.
+* 18.75 ps ramps give 15 ps from 10 to 90 %. The sides are behavioural
+* sources because a repeating PWL source puts a breakpoint on every corner,
+* and the short steps after them cost 15 % of the time points at ss.
 .param ckmean=0.35 ckhigh=0.55 cklow=0.15
 .csparam ckmeanc={{ckmean}}
-Vckp     ckps   0     pwl(0 {{ckmean}} 10.625p {{ckmean}} 29.375p {{ckhigh}} 73.125p {{ckhigh}}
-+                     91.875p {{cklow}} 135.625p {{cklow}} 154.375p {{ckhigh}}
-+                     198.125p {{ckhigh}}) r=73.125p
-Vckn     ckns   0     pwl(0 {{ckmean}} 10.625p {{ckmean}} 29.375p {{cklow}} 73.125p {{cklow}}
-+                     91.875p {{ckhigh}} 135.625p {{ckhigh}} 154.375p {{cklow}}
-+                     198.125p {{cklow}}) r=73.125p
+Bckp     ckps   0     v = time < 73.125p
++                     ? pwl(time, 0, {{ckmean}}, 10.625p, {{ckmean}}, 29.375p, {{ckhigh}},
++                           73.125p, {{ckhigh}})
++                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
++                           0, {{ckhigh}}, 18.75p, {{cklow}}, 62.5p, {{cklow}},
++                           81.25p, {{ckhigh}}, 125p, {{ckhigh}})
+Bckn     ckns   0     v = time < 73.125p
++                     ? pwl(time, 0, {{ckmean}}, 10.625p, {{ckmean}}, 29.375p, {{cklow}},
++                           73.125p, {{cklow}})
++                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
++                           0, {{cklow}}, 18.75p, {{ckhigh}}, 62.5p, {{ckhigh}},
++                           81.25p, {{cklow}}, 125p, {{cklow}})
 Rckp     ckps   ckp   50
 Rckn     ckns   ckn   50
 Cckp     ckp    0     50f

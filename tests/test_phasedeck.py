@@ -2,6 +2,8 @@
 # test_phasedeck.py    phase deck generator and its committed bench
 # ---------------------------------------------------------------------------
 
+import numpy as np
+
 from khafe import phasedeck
 
 
@@ -17,9 +19,26 @@ def test_every_code_waits_for_its_launch():
             assert following[0] - launch >= phasedeck.hold(code) - 1
 
 
-def test_a_code_jump_waits_two_periods():
+def test_only_the_supply_step_waits():
     windows, _ = phasedeck.schedule((0, 1, 9), supply=False)
-    assert [launch - change for change, launch, _, _ in windows[:3]] == [0, 0, 2]
+    assert [launch - change for change, launch, _, _ in windows] == [0] * 6
+    windows, _ = phasedeck.schedule(range(64), supply=True)
+    waits = [launch - change for change, launch, _, _ in windows]
+    assert waits[-2] == 2 and sum(waits) == 2
+
+
+def test_holds_cover_the_line_at_ss():
+    # odd edge at the last loaded stage after its own launching crossing, ss,
+    # from the phase table deck at every eighth code
+    codes = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+    stage = [253.9, 275.6, 296.2, 320.1, 343.9, 368.2, 391.4, 416.9, 439.0]
+    lead, half = 15.0, 62.5
+    for code in range(64):
+        margin = 125 * phasedeck.hold(code) - lead - half - np.interp(code, codes, stage)
+        assert 15 <= margin < 15 + 125, code
+    for code, length in zip(phasedeck.SELECT_CODES, phasedeck.SELECT_HOLD):
+        margin = 125 * length - lead - 2 * half - np.interp(code, codes, stage)
+        assert 15 <= margin < 15 + 125, code
 
 
 def test_table_deck_prints_only_tables():
