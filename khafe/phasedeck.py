@@ -34,9 +34,9 @@ def schedule(codes, supply):
     """Windows (change period, launch period, code, select) and the last period.
 
     Every window launches at its code change, jumps and select changes
-    included: waiting two periods after a jump moved no instant by more than
-    the 0.2 to 0.3 ps that the dividers' phase moves it. Only the supply step
-    waits two periods to settle.
+    included. Waiting two periods after a jump moved no instant at ss by more
+    than 0.13 ps, less than the dividers' phase moves them (0.2 ps). Only the
+    supply step waits two periods to settle.
     """
     windows = []
     k = 8
