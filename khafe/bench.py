@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from khafe import lane, train
+from khafe import lane, mismatch, train
 from khafe.model import stateye, tables as block_tables
 from khafe.model.link import Codes
 from khafe.model.tables import UI
@@ -152,8 +152,17 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
 
-    # block tables and training
+    # block tables, the offsets of the lane's draw, and training
     tables = block_tables.build(header, netlist, folder / "tables", corner, vdd)
+    seed = lane.MISMATCH_SEED
+    tables.offsets_mv, slicers = block_tables.lane_offsets(header, netlist, folder / "offsets",
+                                                           vdd, seed)
+    print(f"mismatch seed {seed}: threshold offset sigma {mismatch.SIGMA_VT * 1e3:g} mV on "
+          f"every transistor of the receive slice")
+    for result in slicers:
+        print(f"note: {result.unit.slicer} slicer under the draw: trip point "
+              f"{result.untrimmed_mv:+.3f} mV at trim code 32, the slicer bench's search "
+              f"gives code {result.code} and {result.trimmed_mv:+.3f} mV")
     trained = train.train(tables, folder / "train")
     last = trained.last
     if not last.done or last.failed:
@@ -161,7 +170,9 @@ def main(argv=None):
               f"{', '.join(last.flag_names) or 'none'}", file=sys.stderr)
         return 1
     codes = Codes(**trained.codes)
-    figures = {"bringup_clocks": trained.bringup_words}
+    figures = {"bringup_clocks": trained.bringup_words, "mismatch_seed": seed}
+    for name, value in tables.offsets_mv.items():
+        figures[f"model_offset_{name}_mv"] = value
     tables.noise_ffe_mv = block_tables.ffe_noise_mv(header, netlist, folder / "noise", vdd,
                                                     codes.delay, codes.taps)
     margin, tubs = stateye.timing_margin(tables, codes)

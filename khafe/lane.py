@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from khafe import compare, energy, eye, prbs, spice, waves
+from khafe import compare, energy, eye, mismatch, prbs, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -35,6 +35,7 @@ MAX_LEAD     = 16             # received bits that may precede the first sent bi
 BITS         = 300            # bits sent; the first 24 settle and about 274 are compared
 MONITOR_LATENCY = 1           # words by which a retimed monitor word trails its data word
 MAX_STEP     = 2e-12         # about half the CPU of 1 ps
+MISMATCH_SEED = 1            # threshold draw on every transistor of the receive slice
 
 
 @dataclass
@@ -139,8 +140,25 @@ def clock_pwl(stop_time):
     return prbs.pwl_text(positive), prbs.pwl_text(negative)
 
 
-def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_STEP):
+def mismatched_rx(netlist, folder, seed):
+    """The receive slice with the seed's draw on every transistor, written to folder.
+
+    Returns the file and the name of its top subcircuit.
+    """
+    subckts = mismatch.read_subckts([netlist, ROOT / "circuits" / "khafe_ffe.sp",
+                                     ROOT / "circuits" / "khafe_rx.sp"])
+    copy = mismatch.mismatched(subckts, "khafe_rx", "xrx", seed, "lane")
+    path = Path(folder) / "khafe_rx_mismatch.sp"
+    path.write_text(copy.text)
+    return path, copy.name
+
+
+def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_STEP,
+               receiver=None):
+    """The lane deck; receiver is (file, subcircuit) of a mismatched receive slice."""
     vdd_line = "Vddrx vddrx 0 {vdd}"
+    extra = [f".include {receiver[0]}"] if receiver else []
+    cell = receiver[1] if receiver else "khafe_rx"
     pwl_p = prbs.pwl_text(prbs.nrz_pwl(bits, UI, TX_RISE, TX_COMMON - TX_SWING / 2,
                                        TX_COMMON + TX_SWING / 2, TX_START, TX_COMMON))
     pwl_n = prbs.pwl_text(prbs.nrz_pwl(1 - bits, UI, TX_RISE, TX_COMMON - TX_SWING / 2,
@@ -154,6 +172,7 @@ def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_
         f".include {ROOT / 'channel' / 'khafe_txpad.sp'}",
         f".include {ROOT / 'circuits' / 'khafe_ffe.sp'}",
         f".include {ROOT / 'circuits' / 'khafe_rx.sp'}",
+        *extra,
         "",
         "* transmitter and channel",
         f"Vtxp txp 0 PWL({pwl_p})",
@@ -177,7 +196,7 @@ def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_
         "",
         "* receive slice",
         vdd_line,
-        "Xrx " + " ".join(rx_ports()) + " khafe_rx",
+        "Xrx " + " ".join(rx_ports()) + f" {cell}",
         "",
         "* At ff and a 2 ps limit the default charge tolerance stops the run at the",
         "* clock pads within 0.2 ns (time step too small); a tighter one passes.",
@@ -318,7 +337,8 @@ def monitor_alignment(data, bits, vdd):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run_lane(header, netlist, codes, folder, bit_count, seed=0x7F, max_step=MAX_STEP):
+def run_lane(header, netlist, codes, folder, bit_count, seed=0x7F, max_step=MAX_STEP,
+             mismatch_seed=MISMATCH_SEED):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -326,19 +346,23 @@ def run_lane(header, netlist, codes, folder, bit_count, seed=0x7F, max_step=MAX_
     stop_time = TX_START + bit_count * UI
     deck = folder / "lane.sp"
     data_file = folder / "lane.dat"
-    deck.write_text(build_deck(header, netlist, codes, bits, stop_time, data_file, max_step))
+    receiver = mismatched_rx(netlist, folder, mismatch_seed)
+    deck.write_text(build_deck(header, netlist, codes, bits, stop_time, data_file, max_step,
+                               receiver))
     spice.run(deck, folder, timeout_s=3600)
     data = spice.read_wrdata(data_file, SAVED)
     return bits, stop_time, data
 
 
-def run_and_measure(header, netlist, codes, folder, vdd, bit_count=BITS, max_step=MAX_STEP):
+def run_and_measure(header, netlist, codes, folder, vdd, bit_count=BITS, max_step=MAX_STEP,
+                    mismatch_seed=MISMATCH_SEED):
     """Lane on codes: bit compare, eye, sampling instants, energy and the monitor's words."""
     bits, stop_time, data = run_lane(header, netlist, codes, folder, bit_count,
-                                     max_step=max_step)
+                                     max_step=max_step, mismatch_seed=mismatch_seed)
     result = measure(data, bits, vdd, stop_time)
     slip, errors, count = monitor_alignment(data, bits, vdd)
     result.figures["monitor_slip_words"] = slip
+    result.figures["mismatch_seed"] = mismatch_seed
     result.notes.append(f"monitor at code {codes.phase_mon}: {errors} of {count} bits differ "
                         f"from the sent bits at the best alignment")
     return result

@@ -155,3 +155,35 @@ def test_clock_starts_at_its_mean_and_toggles_every_ui():
     assert rises[0] == pytest.approx(lane.CLK_DELAY + 2 * lane.UI, abs=0.2e-12)
     assert falls[0] == pytest.approx(lane.CLK_DELAY + lane.UI, abs=0.2e-12)
     assert np.diff(rises) == pytest.approx(np.full(len(rises) - 1, 2 * lane.UI), abs=0.2e-12)
+
+
+# ---------------------------------------------------------------------------
+# Mismatch draw
+# ---------------------------------------------------------------------------
+
+def test_lane_carries_the_same_draw_as_the_slicer_bench(tmp_path):
+    from pathlib import Path
+    from khafe import mismatch
+    circuits = Path(__file__).resolve().parent.parent / "circuits"
+    netlist = tmp_path / "leaves.sp"
+    netlist.write_text("".join(f".include {leaf}\n" for leaf in sorted(circuits.glob("khafe_*.sp"))
+                               if leaf.stem not in ("khafe_ffe", "khafe_rx")))
+    path, name = lane.mismatched_rx(netlist, tmp_path, lane.MISMATCH_SEED)
+    text = path.read_text()
+    devices = [line for line in text.splitlines() if line[:1].lower() == "n"]
+    assert len(devices) > 2000 and all("delvtrand=" in line for line in devices)
+
+    # the even slicer's input device, as the slicer bench writes it for the same seed
+    subckts = mismatch.read_subckts([netlist])
+    bench = mismatch.mismatched(subckts, "khafe_slicer", "xrx.xseven", lane.MISMATCH_SEED, "b")
+    shift = bench.devices["xrx.xseven.ninp"]
+    written = [float(line.split("delvtrand=")[1]) for line in devices
+               if line.startswith("Ninp ")]
+    assert any(abs(value + shift) < 1e-8 for value in written)
+
+    codes = lane.Codes(dly=8, taps=[(0, 0), (16, 0), (8, 1), (0, 0), (0, 0)], trim_even=32,
+                       trim_odd=32, trim_mon=32, vth=32, phase_data=0, phase_mon=0)
+    deck = lane.build_deck("h.spice", netlist, codes, prbs.prbs7(20), 1e-9, tmp_path / "d.dat",
+                           receiver=(path, name)).splitlines()
+    assert f".include {path}" in deck
+    assert [line.split()[-1] for line in deck if line.startswith("Xrx ")] == [name]

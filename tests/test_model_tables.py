@@ -179,3 +179,87 @@ def test_phase_table_interpolates_between_given_codes():
         tables.parse_phase_table("\n".join(lines), (0, 16, 63))
     with pytest.raises(ValueError):
         tables.parse_phase_table("\n".join(lines), (8, 63))
+
+
+# ---------------------------------------------------------------
+# offsets under the lane's mismatch draw
+# ---------------------------------------------------------------
+def slicer_results(trips):
+    from khafe import mismatch
+    return [mismatch.Result(mismatch.Unit(1, name), trip, 32, 0.0)
+            for name, trip in zip(("even", "odd", "mon"), trips)]
+
+
+def test_lane_offsets_negate_the_trip_points(tmp_path, monkeypatch):
+    from khafe import mismatch
+    seen = {}
+
+    def units_run(header, netlist, folder, vdd, units, untrimmed_steps):
+        seen["paths"] = [mismatch.SLICERS[unit.slicer]["slicer"] for unit in units]
+        seen["seeds"] = {unit.seed for unit in units}
+        return slicer_results([8.5, -20.0, 0.0])
+
+    monkeypatch.setattr(mismatch, "run_units", units_run)
+    monkeypatch.setattr(tables, "ffe_offset_mv", lambda *args: 3.4)
+    offsets, _ = tables.lane_offsets("h", "n", tmp_path, 0.7, 5)
+    # a trip point above zero reads as a negative offset in the link
+    assert offsets == {"even": -8.5, "odd": 20.0, "mon": -0.0, "ffe": 3.4}
+    assert seen["paths"] == ["xrx.xseven", "xrx.xsodd", "xrx.xsmon"]
+    assert seen["seeds"] == {5}
+
+
+def test_lane_offsets_fail_beyond_the_bracket(tmp_path, monkeypatch):
+    from khafe import mismatch
+    monkeypatch.setattr(mismatch, "run_units", lambda *args, **kwargs:
+                        slicer_results([8.5, 127.9, 0.0]))
+    monkeypatch.setattr(tables, "ffe_offset_mv", lambda *args: 0.0)
+    with pytest.raises(ValueError):
+        tables.lane_offsets("h", "n", tmp_path, 0.7, 5)
+
+
+def test_ffe_offset_deck_takes_the_mismatched_copies():
+    deck = tables.ffe_offset_deck("h.spice", "n.spice", 0.7,
+                                  ("copies.sp", {"term": "term_copy", "ffe": "ffe_copy"}),
+                                  8, (0, 16, -8, 0, 0))
+    lines = deck.splitlines()
+    assert ".include copies.sp" in lines
+    assert any(line.startswith("Xterm ") and line.endswith(" term_copy") for line in lines)
+    assert any(line.endswith(" ffe_copy") for line in lines)
+    assert not any(line.split() and line.split()[-1] in ("khafe_term", "khafe_ffe")
+                   for line in lines)
+    assert "let offset = 1000*(v(sp) - v(sn))" in lines
+
+
+def leaf_netlist(folder):
+    circuits = Path(__file__).resolve().parent.parent / "circuits"
+    path = Path(folder) / "leaves.sp"
+    path.write_text("".join(f".include {leaf}\n" for leaf in sorted(circuits.glob("khafe_*.sp"))
+                            if leaf.stem not in ("khafe_ffe", "khafe_rx")))
+    return path
+
+
+def fake_spice(monkeypatch, text):
+    from khafe import spice
+
+    def fake_run(deck, folder, timeout_s):
+        log = Path(folder) / "ffe_offset.log"
+        log.write_text(text)
+        return log
+
+    monkeypatch.setattr(spice, "run", fake_run)
+
+
+def test_ffe_offset_is_read_from_its_log(tmp_path, monkeypatch):
+    fake_spice(monkeypatch, "Doing analysis\nkhafe_ffe_offset -2.75\n")
+    value = tables.ffe_offset_mv("h.spice", leaf_netlist(tmp_path), tmp_path / "run", 0.7, 1)
+    assert value == -2.75
+    copies = (tmp_path / "run" / "ffe_mismatch.sp").read_text()
+    assert copies.count("delvtrand=") > 200
+
+
+@pytest.mark.parametrize("text", ["khafe_ffe_offset 3.4x\n", "no offset here\n",
+                                  "khafe_ffe_offset 1\nkhafe_ffe_offset 2\n"])
+def test_ffe_offset_log_must_hold_one_value(tmp_path, monkeypatch, text):
+    fake_spice(monkeypatch, text)
+    with pytest.raises(ValueError):
+        tables.ffe_offset_mv("h.spice", leaf_netlist(tmp_path), tmp_path / "run", 0.7, 1)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from khafe import phasedeck, spice
+from khafe import mismatch, phasedeck, spice
 from khafe.model import ac, channel
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -542,6 +542,78 @@ def ffe_noise_mv(header, netlist, folder, vdd, dly, taps):
     deck.write_text(noise_deck(header, netlist, vdd, folder / "noise.txt", dly, taps))
     spice.run(deck, folder, timeout_s=1800)
     return 1e3 * noise_rms(folder / "noise.txt")
+
+
+# ---------------------------------------------------------------------------
+# Offsets under the lane's mismatch draw
+# ---------------------------------------------------------------------------
+
+# finer than the bench's own bisection, because the logic trains against these
+OFFSET_STEPS = 10
+OFFSET_LINE = re.compile(rf"^\s*khafe_ffe_offset\s+({NUMBER})\s*$")
+
+
+def ffe_offset_deck(header, netlist, vdd, receiver, dly, taps):
+    """Operating point of the mismatched termination and FFE, pads open at DC."""
+    path, names = receiver
+    lines = ["* khafe model: FFE output offset under the lane's mismatch draw",
+             *includes(header, netlist, ["circuits/khafe_ffe.sp"]), f".include {path}", "",
+             "Vdd vdd 0 {vdd}",
+             *fifty_ohm_drive()]
+    for line in ac.receiver_lines():
+        words = line.split()
+        if words and words[0] == "Xterm":
+            line = line.replace(" khafe_term", f" {names['term']}")
+        elif words and words[-1] == "khafe_ffe":
+            line = line.replace(" khafe_ffe", f" {names['ffe']}")
+        lines.append(line)
+    lines += [*ac.code_sources(), ac.OP_OPTIONS,
+              ".control", *ac.code_alters(dly, list(taps), vdd), "op",
+              "let offset = 1000*(v(sp) - v(sn))",
+              'echo "khafe_ffe_offset $&offset"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ffe_offset_mv(header, netlist, folder, vdd, seed, dly=REFERENCE_DELAY, taps=NOISE_TAPS):
+    """Differential offset at the summing node, in mV, of the lane's termination and FFE."""
+    folder = Path(folder)
+    spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    subckts = mismatch.read_subckts([netlist, ROOT / "circuits" / "khafe_ffe.sp"])
+    term = mismatch.mismatched(subckts, "khafe_term", "xrx.xterm", seed, "lane")
+    ffe = mismatch.mismatched(subckts, "khafe_ffe", "xrx.xffe", seed, "lane")
+    path = folder / "ffe_mismatch.sp"
+    path.write_text(term.text + "\n" + ffe.text)
+    deck = folder / "ffe_offset.sp"
+    deck.write_text(ffe_offset_deck(header, netlist, vdd,
+                                    (path, {"term": term.name, "ffe": ffe.name}), dly, taps))
+    log = spice.run(deck, folder, timeout_s=1800)
+    values = [OFFSET_LINE.match(line) for line in log.read_text(errors="replace").splitlines()]
+    values = [float(match.group(1)) for match in values if match]
+    if len(values) != 1:
+        raise ValueError(f"{log}: {len(values)} FFE offset lines, one expected")
+    return values[0]
+
+
+def lane_offsets(header, netlist, folder, vdd, seed):
+    """Offsets of the lane's own instances under its draw, as the link takes them (mV).
+
+    A slicer's offset is the negated trip point of the slicer bench at trim code 32
+    (the monitor's with its threshold DAC at code 32 too), because the link decides
+    a one above the trim level less the offset. The FFE's is its output offset at
+    the preset taps, which adds to the signal.
+    """
+    folder = Path(folder)
+    units = [mismatch.Unit(seed, name) for name in ("even", "odd", "mon")]
+    results = mismatch.run_units(header, netlist, folder / "slicers", vdd, units,
+                                 untrimmed_steps=OFFSET_STEPS)
+    offsets = {}
+    for result in results:
+        if mismatch.bracket_edge(result.untrimmed_mv, mismatch.UNTRIMMED_MV, OFFSET_STEPS):
+            raise ValueError(f"{result.unit.slicer} slicer: trip point beyond "
+                             f"{mismatch.UNTRIMMED_MV} mV")
+        offsets[result.unit.slicer] = -result.untrimmed_mv
+    offsets["ffe"] = ffe_offset_mv(header, netlist, folder / "ffe", vdd, seed)
+    return offsets, results
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,655 @@
+# ---------------------------------------------------------------------------
+# mismatch.py    seeded threshold draws and the slicer mismatch bench
+# ---------------------------------------------------------------------------
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from statistics import NormalDist
+
+from khafe import prbs, spice
+
+# ---------------------------------------------------------------------------
+# Draws
+# ---------------------------------------------------------------------------
+
+SIGMA_VT = 10e-3              # V, threshold offset of every transistor, one sigma
+# The kit's BSIM-CMG lowers the threshold by delvtrand for both polarities: a
+# delvtrand of +10 mV gives an NMOS the drain current of a gate 10 mV higher.
+# A drawn threshold shift is therefore written with its sign reversed.
+DELVTRAND_SIGN = -1
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def threshold_shift(seed, path):
+    """Threshold shift (V) of the device at a hierarchical path, for one seed.
+
+    The value depends only on the seed and the lower-case path, so a device named
+    by the same path gets the same shift in every deck.
+    """
+    if not isinstance(seed, int) or seed < 0:
+        raise ValueError(f"seed must be a non-negative integer, not {seed!r}")
+    path = path.strip().lower()
+    if not path:
+        raise ValueError("a device path is needed")
+    digest = hashlib.sha256(f"khafe-delvt/{seed}/{path}".encode()).digest()
+    uniform = ((int.from_bytes(digest[:8], "big") >> 11) + 0.5) / 2**53
+    return SIGMA_VT * NormalDist().inv_cdf(uniform)
+
+
+# ---------------------------------------------------------------------------
+# Netlist reading
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    lines: list = field(default_factory=list)     # joined element lines, no comments
+
+
+def logical_lines(text, source):
+    """Lines with continuations joined and comments removed, with their line numbers."""
+    joined = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split(" $ ", 1)[0].split("\t$ ", 1)[0].rstrip()
+        if line.startswith("$"):
+            continue
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise NetlistError(f"{source}:{number}: continuation with no line before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:].strip())
+            continue
+        joined.append((number, stripped))
+    return joined
+
+
+def read_subckts(paths):
+    """Every .subckt of the files, following .include; names in lower case."""
+    subckts = {}
+    seen = set()
+
+    def read(path):
+        path = Path(path).resolve()
+        if path in seen:
+            return
+        seen.add(path)
+        if not path.is_file():
+            raise NetlistError(f"no netlist at {path}")
+        current = None
+        for number, line in logical_lines(path.read_text(errors="replace"), path):
+            words = line.split()
+            keyword = words[0].lower()
+            where = f"{path}:{number}"
+            if keyword in (".include", ".inc"):
+                if len(words) != 2:
+                    raise NetlistError(f"{where}: .include needs one file")
+                target = Path(words[1].strip("'\""))
+                read(target if target.is_absolute() else path.parent / target)
+            elif keyword == ".subckt":
+                if current is not None:
+                    raise NetlistError(f"{where}: .subckt inside {current.name}")
+                if len(words) < 3:
+                    raise NetlistError(f"{where}: .subckt needs a name and ports")
+                name = words[1].lower()
+                if name in subckts:
+                    raise NetlistError(f"{where}: {name} is defined twice")
+                current = Subckt(name, [port.lower() for port in words[2:]])
+            elif keyword == ".ends":
+                if current is None:
+                    raise NetlistError(f"{where}: .ends with no .subckt")
+                subckts[current.name] = current
+                current = None
+            elif current is not None:
+                check_element(line, where)
+                current.lines.append(line)
+        if current is not None:
+            raise NetlistError(f"{path}: {current.name} has no .ends")
+
+    for path in paths:
+        read(path)
+    return subckts
+
+
+def check_element(line, where):
+    words = line.split()
+    letter = words[0][0].lower()
+    if letter == "n":
+        # name, drain, gate, source, bulk, model and at least one parameter
+        if len(words) < 7 or any("=" in word for word in words[1:6]):
+            raise NetlistError(f"{where}: transistor line not understood: {line}")
+        if any(word.lower().startswith("delvtrand") for word in words):
+            raise NetlistError(f"{where}: {words[0]} already carries delvtrand")
+    elif letter == "x":
+        if instance_cell(words) is None:
+            raise NetlistError(f"{where}: instance line not understood: {line}")
+    elif letter in "rcvie":
+        if len(words) < 4:
+            raise NetlistError(f"{where}: element line not understood: {line}")
+    elif letter == ".":
+        raise NetlistError(f"{where}: {words[0]} inside a subcircuit is not supported")
+    else:
+        raise NetlistError(f"{where}: element {words[0]} is not supported")
+
+
+def instance_cell(words):
+    """Index of the subcircuit name in an instance line's words, before any parameters."""
+    index = len(words) - 1
+    while index > 0 and "=" in words[index]:
+        index -= 1
+    return index if index >= 2 and "=" not in words[index] else None
+
+
+# ---------------------------------------------------------------------------
+# Mismatched copies
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Copy:
+    name: str                 # subcircuit to instantiate
+    text: str                 # its definition and those of its own copies
+    devices: dict             # device path -> threshold shift, V
+
+
+def mismatched(subckts, cell, path, seed, tag):
+    """A copy of cell and everything below it, with a drawn shift on every transistor.
+
+    path is the instance path that the draws are keyed by (for example xrx.xseven),
+    and tag makes the copies' names unique within one deck.
+    """
+    cell = cell.lower()
+    if cell not in subckts:
+        raise NetlistError(f"no subcircuit {cell} in the netlist")
+    definitions = []
+    devices = {}
+    names = {}
+
+    def copy(name, where):
+        new_name = f"{name}_{tag}_{len(names)}"
+        names[where] = new_name
+        body = []
+        for line in subckts[name].lines:
+            words = line.split()
+            letter = words[0][0].lower()
+            device = f"{where}.{words[0].lower()}"
+            if letter == "n":
+                shift = threshold_shift(seed, device)
+                devices[device] = shift
+                body.append(f"{line} delvtrand={DELVTRAND_SIGN * shift:.6e}")
+            elif letter == "x":
+                index = instance_cell(words)
+                child = words[index].lower()
+                if child not in subckts:
+                    raise NetlistError(f"{name}: {words[0]} instantiates unknown {child}")
+                words[index] = copy(child, device)
+                body.append(" ".join(words))
+            else:
+                body.append(line)
+        definitions.append("\n".join([f".subckt {new_name} {' '.join(subckts[name].ports)}",
+                                      *body, f".ends {new_name}"]))
+        return new_name
+
+    top = copy(cell, path.lower())
+    return Copy(top, "\n\n".join(reversed(definitions)) + "\n", devices)
+
+
+# ---------------------------------------------------------------------------
+# Slicer mismatch bench
+# ---------------------------------------------------------------------------
+
+SEEDS           = tuple(range(1, 25))
+PERIOD          = 125e-12     # 8 GHz slicer clock
+CLOCK_EDGE      = 15e-12      # 10 to 90 %
+FIRST_EDGE      = 20e-12      # the source clocks rest at their mean level until here
+READ_DELAY      = 95e-12      # decision read after a falling source edge, in precharge
+MAX_STEP        = 4e-12
+UNTRIMMED_MV    = 128         # bisection bracket of the untrimmed trip point, +-
+UNTRIMMED_STEPS = 7
+TRIMMED_MV      = 16          # bisection bracket at the chosen trim code, +-
+TRIMMED_STEPS   = 6
+TRIM_BITS       = 6
+TRIM_ZERO       = 32          # offset binary, the logic's start code
+THRESHOLD_ZERO  = 32
+
+# Each slicer of khafe_rx by the instance paths of its slicer and DACs
+SLICERS = {
+    "even": {"slicer": "xrx.xseven", "trim": "xrx.xteven", "threshold": None},
+    "odd":  {"slicer": "xrx.xsodd",  "trim": "xrx.xtodd",  "threshold": None},
+    "mon":  {"slicer": "xrx.xsmon",  "trim": "xrx.xtmon",  "threshold": "xrx.xvth"},
+}
+
+
+@dataclass
+class Unit:
+    seed: int
+    slicer: str
+
+
+@dataclass
+class Step:
+    kind: str                 # untrimmed, search or trimmed
+    segment: int              # transient from its own operating point
+    cycle: int                # clock cycle of the segment whose decision is read
+
+
+def bench_units(seeds=SEEDS):
+    """One slicer a seed, taken in turn from the even, odd and monitor slicers."""
+    kinds = list(SLICERS)
+    return [Unit(seed, kinds[index % len(kinds)]) for index, seed in enumerate(seeds)]
+
+
+def schedule(untrimmed_steps=UNTRIMMED_STEPS):
+    """Decision steps in order.
+
+    A trim code change kicks the DAC's fine bias, which then takes nanoseconds to
+    recover, while the logic dwells 128 word clocks on every code. So each trim
+    code gets a transient of its own from the operating point, where the bias is
+    settled, and inputs alone change between the decisions of one transient. The
+    search reads the start code and each trial code as the logic's offset
+    calibration does. Its reading at the start code is the first step of the
+    untrimmed bisection, and its verification reading is the first step of the
+    trimmed bisection, both at zero input.
+    """
+    steps = [Step("untrimmed", 0, cycle) for cycle in range(untrimmed_steps)]
+    steps += [Step("search", segment, 0) for segment in range(1, TRIM_BITS)]
+    steps += [Step("trimmed", TRIM_BITS, cycle) for cycle in range(TRIMMED_STEPS)]
+    return steps
+
+
+def read_time(cycle):
+    return FIRST_EDGE + cycle * PERIOD + READ_DELAY
+
+
+def clock_pwl(divide, cycles, vdd, rising_first):
+    """Source clock at 8 GHz / divide that rests at its mean level until its first edge."""
+    first, second = (1, 0) if rising_first else (0, 1)
+    half = divide * [first] + divide * [second]
+    bits = (half * (cycles // divide + 2))[: 2 * (cycles + 2)]
+    return prbs.pwl_text(prbs.nrz_pwl(bits, PERIOD / 2, CLOCK_EDGE, 0.0, vdd,
+                                      FIRST_EDGE, vdd / 2))
+
+
+def unit_lines(index, unit, copies, deserialiser):
+    """Netlist of one slicer with its DACs, sources and loads, nets suffixed u<index>."""
+    u = f"u{index}"
+    names = copies[(unit.seed, unit.slicer)]
+    lines = [f"* unit {index}: seed {unit.seed}, {unit.slicer} slicer",
+             f"Nckap{u}  cka{u}  ck0    vdd  vdd  pmos_lvt  nfin=2  l=20n",
+             f"Nckan{u}  cka{u}  ck0    0    0    nmos_lvt  nfin=2  l=20n",
+             f"Nckbp{u}  ckb{u}  cka{u} vdd  vdd  pmos_lvt  nfin=3  l=20n",
+             f"Nckbn{u}  ckb{u}  cka{u} 0    0    nmos_lvt  nfin=3  l=20n",
+             f"Nckcp{u}  ck{u}   ckb{u} vdd  vdd  pmos_lvt  nfin=6  l=20n",
+             f"Nckcn{u}  ck{u}   ckb{u} 0    0    nmos_lvt  nfin=6  l=20n",
+             f"Xsum{u}   ap{u} an{u} vdd 0  khafe_sum",
+             f"Vinp{u}   sp{u} ap{u}  dc 0",
+             f"Vinn{u}   sn{u} an{u}  dc 0",
+             f"Xslc{u}   sp{u} sn{u} ck{u} tp{u} tn{u} q{u} qb{u} vdd 0  {names['slicer']}",
+             f"Xtrim{u}  ck{u} " + " ".join(f"b{bit}{u}" for bit in range(TRIM_BITS))
+             + f" tp{u} tn{u} vdd 0  {names['trim']}"]
+    for bit in range(TRIM_BITS):
+        level = "{vdd}" if (TRIM_ZERO >> bit) & 1 else "0"
+        lines.append(f"Vcode{bit}{u}  b{bit}{u} 0  dc {level}")
+    if names["threshold"]:
+        levels = ["vdd" if (THRESHOLD_ZERO >> bit) & 1 else "0" for bit in range(TRIM_BITS)]
+        lines.append(f"Xvth{u}   ck{u} {' '.join(levels)} tp{u} tn{u} vdd 0  "
+                     f"{names['threshold']}")
+    if deserialiser:
+        lines.append(f"Xdes{u}   q{u} ck4b clk2g o0{u} o1{u} o2{u} o3{u} vdd 0  khafe_deser")
+    return lines
+
+
+def control_lines(count, vdd, steps):
+    """The .control block: the search runs between the stops of each transient."""
+    # one spare entry, because ngspice treats a vector of length 1 as a scalar
+    size = count + 1
+    lines = [".control",
+             f"save {' '.join(f'v(qu{k})' for k in range(count))}",
+             f"let vhalf = {vdd / 2:.6g}",
+             f"let vsupply = {vdd:.6g}",
+             f"let ulo = unitvec({size})*({-UNTRIMMED_MV * 1e-3:.6g})",
+             f"let uhi = unitvec({size})*({UNTRIMMED_MV * 1e-3:.6g})",
+             f"let tlo = unitvec({size})*({-TRIMMED_MV * 1e-3:.6g})",
+             f"let thi = unitvec({size})*({TRIMMED_MV * 1e-3:.6g})",
+             f"let code = unitvec({size})*{TRIM_ZERO}",
+             f"let x = unitvec({size})*0",
+             f"let d = unitvec({size})*0"]
+
+    def loop(body):
+        return ["let k = 0", f"while k lt {count}", *[f"  {line}" for line in body],
+                "  let k = k + 1", "end"]
+
+    apply_inputs = loop(["let half = x[k]/2", "let minus = -x[k]/2",
+                         "alter vinpu$&k dc = $&half", "alter vinnu$&k dc = $&minus"])
+    code_body = ["let c = code[k]"]
+    for bit in range(TRIM_BITS):
+        code_body += [f"let level = (floor(c/{2**bit}) - 2*floor(c/{2**(bit + 1)}))*vsupply",
+                      f"alter vcode{bit}u$&k dc = $&level"]
+    apply_code = loop(code_body)
+    read = loop(["let qv = v(qu$&k)", "let d[k] = qv[length(qv)-1] gt vhalf"])
+
+    position = TRIM_BITS
+    for index, step in enumerate(steps):
+        following = steps[index + 1] if index + 1 < len(steps) else None
+        first = index == 0 or steps[index - 1].segment != step.segment
+        last = following is None or following.segment != step.segment
+        end_time = max(read_time(entry.cycle) for entry in steps
+                       if entry.segment == step.segment)
+        lines += [f"* step {index}: {step.kind}, segment {step.segment}, cycle {step.cycle}",
+                  "delete all"]
+        if first and index > 0:
+            # a second transient after stops needs a reset, which drops every alter
+            lines += ["destroy all", "reset", *apply_inputs, *apply_code]
+        if not last:
+            lines.append(f"stop when time > {read_time(step.cycle):.6e}")
+        if first:
+            lines.append(f"tran 0.5p {end_time:.6e} 0 {MAX_STEP:.1e}")
+        else:
+            lines.append("resume")
+        lines += read
+        if last:
+            lines += ["let tend = time[length(time)-1]",
+                      f'echo "mismatch_segment {step.segment} ended at $&tend"']
+        if step.kind == "untrimmed":
+            if index == 0:
+                lines.append("let start = d")
+            lines += ["let uhi = d*x + (1-d)*uhi", "let ulo = d*ulo + (1-d)*x"]
+            if following.kind == "untrimmed":
+                lines += ["let x = (ulo + uhi)/2", *apply_inputs]
+            else:
+                # the first bisection step, at zero input and code 32, is also the
+                # search's first decision
+                position -= 1
+                lines += [f"let code = code - (1-start)*{2**position}",
+                          f"let code = code + {2**(position - 1)}",
+                          f"let x = unitvec({size})*0", *apply_inputs, *apply_code]
+        elif step.kind == "search":
+            # the trial bit stays while the slicer reads ones, because a higher
+            # code raises the trip point
+            position -= 1
+            lines.append(f"let code = code - (1-d)*{2**position}")
+            if position > 0:
+                lines.append(f"let code = code + {2**(position - 1)}")
+            lines += apply_code
+        else:
+            lines += ["let thi = d*x + (1-d)*thi", "let tlo = d*tlo + (1-d)*x"]
+            if following is not None:
+                lines += ["let x = (tlo + thi)/2", *apply_inputs]
+    lines += loop(["let ru = 1000*(ulo[k] + uhi[k])/2", "let rc = code[k]",
+                   "let rt = 1000*(tlo[k] + thi[k])/2",
+                   'echo "mismatch_unit $&k untrimmed_mv $&ru code $&rc trimmed_mv $&rt"'])
+    lines += ['echo "mismatch_done"', ".endc"]
+    return lines
+
+
+def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserialisers=False):
+    cycles = max(step.cycle for step in steps) + 2
+    lines = ["khafe slicer mismatch bench: seeded threshold draws and the trim search",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {copies_file}",
+             "",
+             "Vdd    vdd   0  {vdd}",
+             "",
+             "* 8 GHz slicer clock, and the deserialisers' 4 and 2 GHz clocks, 50 ohm each",
+             "* Three inverters bring the slicer clock to each unit, so the mean level of the",
+             "* source holds the slicers in precharge at the operating point, and its first",
+             "* edge, falling, starts the first decision. An even chain leaves every slicer",
+             "* regenerating there, and at some trim codes no operating point is found.",
+             f"Vck    cks   0  PWL({clock_pwl(1, cycles, vdd, False)})",
+             "Rck    cks   ck0    {50*rscale}"]
+    if deserialisers:
+        lines += [f"Vck4   ck4s  0  PWL({clock_pwl(2, cycles, vdd, False)})",
+                  "Rck4   ck4s  ck4b   {50*rscale}",
+                  f"Vck2   ck2s  0  PWL({clock_pwl(4, cycles, vdd, False)})",
+                  "Rck2   ck2s  clk2g  {50*rscale}"]
+    lines.append("")
+    for index, unit in enumerate(units):
+        lines += unit_lines(index, unit, copies, deserialisers) + [""]
+    # With KLU alone the operating point at code 32 failed, and the default solver
+    # was too slow on the whole deck. A 1 Tohm shunt on every node lets KLU
+    # converge, and the first plain Newton try that always failed is skipped.
+    lines += [".options klu chgtol=1e-16 rshunt=1e12 noopiter",
+              *control_lines(len(units), vdd, steps), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def unit_copies(subckts, units):
+    """Mismatched copies of every unit's slicer and DACs, keyed by (seed, slicer)."""
+    copies, texts = {}, []
+    for unit in units:
+        paths = SLICERS[unit.slicer]
+        names = {}
+        for role, cell in (("slicer", "khafe_slicer"), ("trim", "khafe_dac"),
+                           ("threshold", "khafe_vth")):
+            if paths[role] is None:
+                names[role] = None
+                continue
+            copy = mismatched(subckts, cell, paths[role], unit.seed,
+                              f"s{unit.seed}{unit.slicer}")
+            names[role] = copy.name
+            texts.append(copy.text)
+        copies[(unit.seed, unit.slicer)] = names
+    return copies, "\n".join(texts)
+
+
+# ---------------------------------------------------------------------------
+# Run and results
+# ---------------------------------------------------------------------------
+
+UNIT_LINE    = re.compile(r"^mismatch_unit (\S+) untrimmed_mv (\S+) code (\S+) trimmed_mv (\S+)$")
+SEGMENT_LINE = re.compile(r"^mismatch_segment (\d+) ended at (\S+)$")
+# Each stop prints a pause from doAnalyses; the first one of a run is worded as a
+# convergence failure by ngspice 45, although the transient goes on unharmed.
+PAUSE_LINES = ("doAnalyses: pause requested",
+               "doAnalyses: Too many iterations without convergence")
+
+
+@dataclass
+class Result:
+    unit: Unit
+    untrimmed_mv: float
+    code: int
+    trimmed_mv: float
+
+
+def check_log(text, steps):
+    """The log less the pauses of its stops must show no failure, and every transient its end."""
+    lines = [line.strip() for line in text.splitlines()]
+    kept, met = [], 0
+    for number, line in enumerate(lines):
+        if "condition met: stop" in line:
+            met += 1
+            continue
+        if line in PAUSE_LINES or line.endswith("simulation interrupted"):
+            if any("condition met: stop" in entry for entry in lines[max(0, number - 3):number]):
+                continue
+        kept.append(line)
+    problem = spice.log_problem("\n".join(kept))
+    if problem is not None:
+        raise spice.SpiceError(f"mismatch run failed: {problem}")
+
+    segments = sorted({step.segment for step in steps})
+    stops = len(steps) - len(segments)
+    if met != stops:
+        raise spice.SpiceError(f"mismatch run stopped {met} times, {stops} expected")
+    ends = {}
+    for line in lines:
+        match = SEGMENT_LINE.match(line)
+        if match:
+            ends[int(match.group(1))] = float(match.group(2))
+    for segment in segments:
+        wanted = max(read_time(step.cycle) for step in steps if step.segment == segment)
+        if segment not in ends:
+            raise spice.SpiceError(f"mismatch run: transient {segment} has no end")
+        if ends[segment] < wanted * (1 - 1e-6):
+            raise spice.SpiceError(f"mismatch run: transient {segment} ended at "
+                                   f"{ends[segment]:g} s, before {wanted:g} s")
+    if "mismatch_done" not in lines:
+        raise spice.SpiceError("mismatch run has no end line")
+
+
+def parse_results(text, units):
+    """Untrimmed offset, chosen code and trimmed offset of every unit, from the log."""
+    found = {}
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped.startswith("mismatch_unit"):
+            continue
+        match = UNIT_LINE.match(stripped)
+        if not match:
+            raise ValueError(f"result line not understood: {stripped}")
+        try:
+            index = int(match.group(1))
+        except ValueError as error:
+            raise ValueError(f"result line not understood: {stripped}") from error
+        if index in found or not 0 <= index < len(units):
+            raise ValueError(f"unit {index} is repeated or unknown")
+        try:
+            untrimmed, code, trimmed = (float(match.group(k)) for k in (2, 3, 4))
+        except ValueError as error:
+            raise ValueError(f"result line not understood: {stripped}") from error
+        if not all(math.isfinite(value) for value in (untrimmed, code, trimmed)):
+            raise ValueError(f"result line not finite: {stripped}")
+        if code != int(code) or not 0 <= code < 2**TRIM_BITS:
+            raise ValueError(f"unit {index}: trim code {code} out of range")
+        found[index] = Result(units[index], untrimmed, int(code), trimmed)
+    missing = [index for index in range(len(units)) if index not in found]
+    if missing:
+        raise ValueError(f"no result for units {missing}")
+    return [found[index] for index in range(len(units))]
+
+
+def bracket_edge(value_mv, half_range_mv, steps):
+    """True when a bisection ended in its outermost interval, so the trip point may lie beyond."""
+    return abs(value_mv) >= half_range_mv * (1 - 2.0 ** (1 - steps))
+
+
+def summary(results):
+    """Figures of the bench from every unit's result."""
+    if not results:
+        raise ValueError("no mismatch results")
+    notes = []
+    trimmed, untrimmed = [], []
+    for result in results:
+        name = f"seed {result.unit.seed} {result.unit.slicer}"
+        value = abs(result.trimmed_mv)
+        if bracket_edge(result.trimmed_mv, TRIMMED_MV, TRIMMED_STEPS):
+            value = max(value, TRIMMED_MV)
+            notes.append(f"{name}: trimmed trip point at or beyond {TRIMMED_MV} mV")
+        trimmed.append(value)
+        if bracket_edge(result.untrimmed_mv, UNTRIMMED_MV, UNTRIMMED_STEPS):
+            notes.append(f"{name}: untrimmed trip point at or beyond {UNTRIMMED_MV} mV")
+        untrimmed.append(result.untrimmed_mv)
+    worst = max(range(len(results)), key=lambda index: trimmed[index])
+    mean = sum(untrimmed) / len(untrimmed)
+    sigma = (math.sqrt(sum((value - mean) ** 2 for value in untrimmed) / (len(untrimmed) - 1))
+             if len(untrimmed) > 1 else 0.0)
+    figures = {
+        "offset_trimmed_mv": trimmed[worst],
+        "samples": len({result.unit.seed for result in results}),
+        "offset_untrimmed_sigma_mv": sigma,
+        "offset_untrimmed_worst_mv": max(abs(value) for value in untrimmed),
+    }
+    for kind in SLICERS:
+        values = [trimmed[index] for index, result in enumerate(results)
+                  if result.unit.slicer == kind]
+        if values:
+            figures[f"offset_trimmed_{kind}_mv"] = max(values)
+    notes.insert(0, f"worst trimmed offset: seed {results[worst].unit.seed} "
+                    f"{results[worst].unit.slicer}, code {results[worst].code}, "
+                    f"{results[worst].trimmed_mv:+.3f} mV")
+    return figures, notes
+
+
+def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STEPS,
+              deserialisers=False):
+    """Write and run the bench deck for the units; their results in order.
+
+    The deserialiser behind each slicer is left out unless asked for. It costs
+    about 60 % of the run and changed no code and no offset of six units at tt.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    subckts = read_subckts([netlist])
+    copies, text = unit_copies(subckts, units)
+    copies_file = folder / "mismatched.sp"
+    copies_file.write_text(text)
+    steps = schedule(untrimmed_steps)
+    deck = folder / "slicer_mismatch.sp"
+    deck.write_text(bench_deck(header, netlist, copies_file, units, copies, vdd, steps,
+                               deserialisers))
+    log = folder / "slicer_mismatch.log"
+    if log.exists():
+        log.unlink()
+    try:
+        finished = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                                  stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise spice.SpiceError("ngspice is not on PATH") from error
+    if not log.is_file():
+        raise spice.SpiceError(f"ngspice wrote no log: {finished.stderr.strip()}")
+    text = log.read_text(errors="replace") + "\n" + finished.stderr
+    if finished.returncode != 0:
+        raise spice.SpiceError(f"ngspice exit code {finished.returncode}\n{spice.tail(text)}")
+    check_log(text, steps)
+    return parse_results(text, units)
+
+
+def cpu_minutes():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in used) / 60
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Khafe slicer mismatch bench")
+    parser.add_argument("--deserialisers", action="store_true",
+                        help="load every slicer with its deserialiser as in khafe_rx")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS),
+                        help="the first seeds only (design runs)")
+    args = parser.parse_args(argv)
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"{', '.join(missing)} must be set", file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "mismatch"
+    try:
+        results = run_units(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
+                            float(os.environ["SIGNOFF_VDD"]), bench_units(SEEDS[:args.seeds]),
+                            deserialisers=args.deserialisers)
+        figures, notes = summary(results)
+    except (spice.SpiceError, NetlistError, ValueError) as error:
+        print(f"slicer mismatch bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"threshold offset sigma {SIGMA_VT * 1e3:g} mV on every transistor, seeds "
+          f"{SEEDS[0]} to {SEEDS[args.seeds - 1]}, deserialiser loads "
+          f"{'in' if args.deserialisers else 'left out'}")
+    for result in results:
+        print(f"seed {result.unit.seed:3d} {result.unit.slicer:4s}  untrimmed "
+              f"{result.untrimmed_mv:+8.3f} mV  code {result.code:2d}  trimmed "
+              f"{result.trimmed_mv:+7.3f} mV")
+    for note in notes:
+        print(f"note: {note}")
+    figures["cpu_minutes"] = cpu_minutes()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

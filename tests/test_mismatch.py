@@ -1,0 +1,213 @@
+# ---------------------------------------------------------------
+# test_mismatch.py    threshold draws and the slicer mismatch bench
+# ---------------------------------------------------------------
+import statistics
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from khafe import mismatch
+from khafe.mismatch import NetlistError, Result, Step, Unit
+from khafe.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.7
+
+
+# ---------------------------------------------------------------
+# draws
+# ---------------------------------------------------------------
+def test_draws_have_the_stated_sigma():
+    shifts = [mismatch.threshold_shift(3, f"xrx.xffe.xcoef{k % 5}.n{k}") for k in range(4000)]
+    assert statistics.pstdev(shifts) == pytest.approx(mismatch.SIGMA_VT, rel=0.05)
+    assert abs(statistics.fmean(shifts)) < 0.1 * mismatch.SIGMA_VT
+
+
+def test_same_path_gives_same_value():
+    first = mismatch.threshold_shift(7, "xrx.xseven.ninp")
+    assert mismatch.threshold_shift(7, "XRX.Xseven.Ninp") == first
+    assert mismatch.threshold_shift(8, "xrx.xseven.ninp") != first
+    assert mismatch.threshold_shift(7, "xrx.xseven.ninn") != first
+    with pytest.raises(ValueError):
+        mismatch.threshold_shift(-1, "xrx.xseven.ninp")
+    with pytest.raises(ValueError):
+        mismatch.threshold_shift(7, " ")
+
+
+def test_copy_writes_a_draw_on_every_transistor():
+    subckts = mismatch.read_subckts([CASES / "mismatch_good.sp"])
+    copy = mismatch.mismatched(subckts, "pair_top", "xdut", 5, "a")
+    assert sorted(copy.devices) == ["xdut.xfirst.nn1", "xdut.xfirst.np1",
+                                    "xdut.xsecond.nn1", "xdut.xsecond.np1"]
+    lines = [line for line in copy.text.splitlines() if line.lower().startswith("n")]
+    assert len(lines) == 4
+    # the kit's delvtrand lowers the threshold, so a drawn shift is written negated
+    written = sorted(float(line.split("delvtrand=")[1]) for line in lines)
+    assert written == pytest.approx(sorted(-shift for shift in copy.devices.values()), abs=1e-8)
+    assert all("l=20n" in line for line in lines)
+    assert "scale=1" in copy.text and copy.text.count(".ends") == 3
+
+
+def test_same_device_same_draw_in_two_decks():
+    subckts = mismatch.read_subckts([CASES / "mismatch_good.sp"])
+    whole = mismatch.mismatched(subckts, "pair_top", "xdut", 5, "a")
+    alone = mismatch.mismatched(subckts, "pair_leaf", "xdut.xsecond", 5, "b")
+    assert alone.devices["xdut.xsecond.nn1"] == whole.devices["xdut.xsecond.nn1"]
+    assert alone.devices["xdut.xsecond.np1"] == whole.devices["xdut.xsecond.np1"]
+    assert whole.devices["xdut.xfirst.nn1"] != whole.devices["xdut.xsecond.nn1"]
+
+
+@pytest.mark.parametrize("name", ["mismatch_no_ends.sp", "mismatch_short_device.sp",
+                                  "mismatch_drawn_twice.sp", "missing_file.sp"])
+def test_garbled_netlist_fails(name):
+    with pytest.raises(NetlistError):
+        mismatch.read_subckts([CASES / name])
+
+
+def test_unknown_subcircuit_fails():
+    subckts = mismatch.read_subckts([CASES / "mismatch_unknown_cell.sp"])
+    with pytest.raises(NetlistError):
+        mismatch.mismatched(subckts, "pair_top", "xdut", 1, "a")
+    with pytest.raises(NetlistError):
+        mismatch.mismatched(subckts, "pair_absent", "xdut", 1, "a")
+
+
+# ---------------------------------------------------------------
+# search against slicers of known offset
+# ---------------------------------------------------------------
+STEP_MV = 1.8
+
+
+def trip_mv(offset_mv, code):
+    """Trip point of an ideal slicer whose sign-magnitude DAC zeroes at codes 31 and 32."""
+    return offset_mv + STEP_MV * (code - 32 if code >= 32 else code - 31)
+
+
+def logic_search(offset_mv):
+    """The logic's successive approximation with the slicer reading its zero input."""
+    code, position = 32, 5
+    while True:
+        ones = 0 > trip_mv(offset_mv, code)
+        if not ones:
+            code &= ~(1 << position)
+        if position == 0:
+            return code
+        code |= 1 << (position - 1)
+        position -= 1
+
+
+def stand_in_deck(offsets_mv, steps):
+    lines = ["ideal slicers of known offset behind the bench's sources", "Vcm cm 0 0.35"]
+    for index, offset in enumerate(offsets_mv):
+        u = f"u{index}"
+        code = " + ".join(f"{2**bit}*(v(b{bit}{u}) > {VDD / 2})" for bit in range(6))
+        lines += [f"Vinp{u} sp{u} cm dc 0", f"Vinn{u} sn{u} cm dc 0",
+                  *[f"Vcode{bit}{u} b{bit}{u} 0 dc {VDD if (32 >> bit) & 1 else 0}"
+                    for bit in range(6)],
+                  f"Bcode{u} c{u} 0 V = {code}",
+                  f"Btrip{u} t{u} 0 V = {offset * 1e-3} + {STEP_MV * 1e-3}*"
+                  f"(v(c{u}) > 31.5 ? v(c{u}) - 32 : v(c{u}) - 31)",
+                  f"Bq{u} q{u} 0 V = v(sp{u}) - v(sn{u}) > v(t{u}) ? {VDD} : 0",
+                  f"Rq{u} q{u} 0 1k"]
+    lines += mismatch.control_lines(len(offsets_mv), VDD, steps) + [".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_stand_in(tmp_path, offsets_mv, steps=None):
+    steps = steps or mismatch.schedule()
+    deck = tmp_path / "stand_in.sp"
+    deck.write_text(stand_in_deck(offsets_mv, steps))
+    finished = subprocess.run(["ngspice", "-b", deck.name, "-o", "stand_in.log"], cwd=tmp_path,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert finished.returncode == 0
+    text = (tmp_path / "stand_in.log").read_text()
+    mismatch.check_log(text, steps)
+    units = [Unit(index + 1, "even") for index in range(len(offsets_mv))]
+    return mismatch.parse_results(text, units)
+
+
+def test_known_offsets_found_and_trimmed_as_the_logic_does(tmp_path):
+    offsets = [8.3, -20.6, 0.4, 41.0, -3.7]
+    results = run_stand_in(tmp_path, offsets)
+    for offset, result in zip(offsets, results):
+        code = logic_search(offset)
+        assert result.code == code
+        # bracket of 256 mV in 7 steps and of 32 mV in 6 steps
+        assert result.untrimmed_mv == pytest.approx(offset, abs=1.0)
+        assert result.trimmed_mv == pytest.approx(trip_mv(offset, code), abs=0.25)
+        assert -STEP_MV <= trip_mv(offset, code) <= 0
+
+
+def test_offset_beyond_reach_rails_and_reads_beyond_bracket(tmp_path):
+    result = run_stand_in(tmp_path, [80.0, -90.0])
+    assert [entry.code for entry in result] == [0, 63]
+    figures, notes = mismatch.summary(result)
+    assert figures["offset_trimmed_mv"] >= mismatch.TRIMMED_MV
+    assert any("beyond" in note for note in notes)
+
+
+# ---------------------------------------------------------------
+# summary
+# ---------------------------------------------------------------
+def make_results(values):
+    return [Result(Unit(seed, kind), untrimmed, 30, trimmed)
+            for seed, (kind, untrimmed, trimmed) in enumerate(values, start=1)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_picks_the_worst_in_either_order(order):
+    values = [("even", 10.0, -3.1), ("mon", -10.0, 2.0), ("odd", 4.0, 0.5)][::order]
+    figures, notes = mismatch.summary(make_results(values))
+    assert figures["offset_trimmed_mv"] == pytest.approx(3.1)
+    assert figures["offset_trimmed_mon_mv"] == pytest.approx(2.0)
+    assert figures["offset_trimmed_odd_mv"] == pytest.approx(0.5)
+    assert figures["samples"] == 3
+    assert figures["offset_untrimmed_worst_mv"] == pytest.approx(10.0)
+    assert figures["offset_untrimmed_sigma_mv"] == pytest.approx(statistics.stdev([10, -10, 4]))
+    assert "-3.100 mV" in notes[0]
+
+
+def test_summary_of_nothing_fails():
+    with pytest.raises(ValueError):
+        mismatch.summary([])
+
+
+def test_bench_units_cover_every_slicer():
+    units = mismatch.bench_units()
+    assert len({unit.seed for unit in units}) == len(units) >= 20
+    assert {unit.slicer for unit in units} == {"even", "odd", "mon"}
+
+
+# ---------------------------------------------------------------
+# logs
+# ---------------------------------------------------------------
+LOG_STEPS = [Step("untrimmed", 0, 0), Step("untrimmed", 0, 1), Step("untrimmed", 0, 2),
+             Step("search", 1, 0)]
+LOG_UNITS = [Unit(1, "even"), Unit(2, "mon")]
+
+
+def test_good_log_is_read():
+    text = (CASES / "mismatch_log_good.txt").read_text()
+    mismatch.check_log(text, LOG_STEPS)
+    results = mismatch.parse_results(text, LOG_UNITS)
+    assert [(entry.code, entry.trimmed_mv) for entry in results] == [(25, -2.125), (42, -0.125)]
+    assert results[1].unit.slicer == "mon" and results[1].untrimmed_mv == -20.5
+
+
+@pytest.mark.parametrize("name", ["mismatch_log_garbled.txt", "mismatch_log_missing_unit.txt"])
+def test_garbled_results_fail(name):
+    with pytest.raises(ValueError):
+        mismatch.parse_results((CASES / name).read_text(), LOG_UNITS)
+
+
+@pytest.mark.parametrize("name", ["mismatch_log_short_segment.txt", "mismatch_log_failed_op.txt"])
+def test_failed_run_fails(name):
+    with pytest.raises(SpiceError):
+        mismatch.check_log((CASES / name).read_text(), LOG_STEPS)
+
+
+def test_missing_stop_fails():
+    text = (CASES / "mismatch_log_good.txt").read_text()
+    with pytest.raises(SpiceError):
+        mismatch.check_log(text, LOG_STEPS + [Step("search", 1, 1)])
