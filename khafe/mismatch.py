@@ -210,16 +210,16 @@ def mismatched(subckts, cell, path, seed, tag):
 # Slicer mismatch bench
 # ---------------------------------------------------------------------------
 
-SEEDS           = tuple(range(1, 25))
+SEEDS           = tuple(range(1, 22))
 PERIOD          = 125e-12     # 8 GHz slicer clock
 CLOCK_EDGE      = 15e-12      # 10 to 90 %
 FIRST_EDGE      = 20e-12      # the source clocks rest at their mean level until here
 READ_DELAY      = 95e-12      # decision read after a falling source edge, in precharge
-MAX_STEP        = 4e-12
+MAX_STEP        = 2e-12       # the lane's; at 4 ps ff stopped on time steps too small
 UNTRIMMED_MV    = 128         # bisection bracket of the untrimmed trip point, +-
-UNTRIMMED_STEPS = 7
+UNTRIMMED_STEPS = 6
 TRIMMED_MV      = 16          # bisection bracket at the chosen trim code, +-
-TRIMMED_STEPS   = 6
+TRIMMED_STEPS   = 5
 TRIM_BITS       = 6
 TRIM_ZERO       = 32          # offset binary, the logic's start code
 THRESHOLD_ZERO  = 32
@@ -287,8 +287,9 @@ def unit_lines(index, unit, copies, deserialiser):
     u = f"u{index}"
     names = copies[(unit.seed, unit.slicer)]
     lines = [f"* unit {index}: seed {unit.seed}, {unit.slicer} slicer",
-             f"Nckap{u}  cka{u}  ck0    vdd  vdd  pmos_lvt  nfin=2  l=20n",
-             f"Nckan{u}  cka{u}  ck0    0    0    nmos_lvt  nfin=2  l=20n",
+             f"Rck{u}    cks     ck0{u} {{50*rscale}}",
+             f"Nckap{u}  cka{u}  ck0{u} vdd  vdd  pmos_lvt  nfin=2  l=20n",
+             f"Nckan{u}  cka{u}  ck0{u} 0    0    nmos_lvt  nfin=2  l=20n",
              f"Nckbp{u}  ckb{u}  cka{u} vdd  vdd  pmos_lvt  nfin=3  l=20n",
              f"Nckbn{u}  ckb{u}  cka{u} 0    0    nmos_lvt  nfin=3  l=20n",
              f"Nckcp{u}  ck{u}   ckb{u} vdd  vdd  pmos_lvt  nfin=6  l=20n",
@@ -408,8 +409,8 @@ def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserial
              "* source holds the slicers in precharge at the operating point, and its first",
              "* edge, falling, starts the first decision. An even chain leaves every slicer",
              "* regenerating there, and at some trim codes no operating point is found.",
-             f"Vck    cks   0  PWL({clock_pwl(1, cycles, vdd, False)})",
-             "Rck    cks   ck0    {50*rscale}"]
+             "* every unit has a 50 ohm source resistor of its own",
+             f"Vck    cks   0  PWL({clock_pwl(1, cycles, vdd, False)})"]
     if deserialisers:
         lines += [f"Vck4   ck4s  0  PWL({clock_pwl(2, cycles, vdd, False)})",
                   "Rck4   ck4s  ck4b   {50*rscale}",

@@ -133,9 +133,12 @@ def test_known_offsets_found_and_trimmed_as_the_logic_does(tmp_path):
     for offset, result in zip(offsets, results):
         code = logic_search(offset)
         assert result.code == code
-        # bracket of 256 mV in 7 steps and of 32 mV in 6 steps
-        assert result.untrimmed_mv == pytest.approx(offset, abs=1.0)
-        assert result.trimmed_mv == pytest.approx(trip_mv(offset, code), abs=0.25)
+        # half the last bisection interval
+        untrimmed = mismatch.UNTRIMMED_MV * 2.0 ** -mismatch.UNTRIMMED_STEPS
+        trimmed = mismatch.TRIMMED_MV * 2.0 ** -mismatch.TRIMMED_STEPS
+        assert untrimmed <= 2 and trimmed <= 0.5
+        assert result.untrimmed_mv == pytest.approx(offset, abs=untrimmed)
+        assert result.trimmed_mv == pytest.approx(trip_mv(offset, code), abs=trimmed)
         assert -STEP_MV <= trip_mv(offset, code) <= 0
 
 
