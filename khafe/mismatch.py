@@ -419,6 +419,10 @@ def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserial
     lines.append("")
     for index, unit in enumerate(units):
         lines += unit_lines(index, unit, copies, deserialisers) + [""]
+    # Every slicer's latch starts the operating point holding a 0, as in the DAC
+    # bench; without it the search for a point failed at tt with 21 units.
+    lines.append(".nodeset " + " ".join(f"v(qu{index})=0 v(qbu{index})={{vdd}}"
+                                       for index in range(len(units))))
     # With KLU alone the operating point at code 32 failed, and the default solver
     # was too slow on the whole deck. A 1 Tohm shunt on every node lets KLU
     # converge, and the first plain Newton try that always failed is skipped.
