@@ -395,7 +395,7 @@ def control_lines(count, vdd, steps):
     return lines
 
 
-def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserialisers=False):
+def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserialisers=True):
     cycles = max(step.cycle for step in steps) + 2
     lines = ["khafe slicer mismatch bench: seeded threshold draws and the trim search",
              f".include {header}",
@@ -580,11 +580,11 @@ def summary(results):
 
 
 def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STEPS,
-              deserialisers=False):
+              deserialisers=True):
     """Write and run the bench deck for the units; their results in order.
 
-    The deserialiser behind each slicer is left out unless asked for. It costs
-    about 60 % of the run and changed no code and no offset of six units at tt.
+    Every slicer drives its deserialiser as in khafe_rx. Leaving them out
+    (tests only) saves about 60 % of the run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -621,8 +621,6 @@ def cpu_minutes():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Khafe slicer mismatch bench")
-    parser.add_argument("--deserialisers", action="store_true",
-                        help="load every slicer with its deserialiser as in khafe_rx")
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help="the first seeds only (design runs)")
     args = parser.parse_args(argv)
@@ -634,16 +632,14 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"]) / "mismatch"
     try:
         results = run_units(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
-                            float(os.environ["SIGNOFF_VDD"]), bench_units(SEEDS[:args.seeds]),
-                            deserialisers=args.deserialisers)
+                            float(os.environ["SIGNOFF_VDD"]), bench_units(SEEDS[:args.seeds]))
         figures, notes = summary(results)
     except (spice.SpiceError, NetlistError, ValueError) as error:
         print(f"slicer mismatch bench failed: {error}", file=sys.stderr)
         return 1
 
     print(f"threshold offset sigma {SIGMA_VT * 1e3:g} mV on every transistor, seeds "
-          f"{SEEDS[0]} to {SEEDS[args.seeds - 1]}, deserialiser loads "
-          f"{'in' if args.deserialisers else 'left out'}")
+          f"{SEEDS[0]} to {SEEDS[args.seeds - 1]}, each slicer loaded by its deserialiser")
     for result in results:
         print(f"seed {result.unit.seed:3d} {result.unit.slicer:4s}  untrimmed "
               f"{result.untrimmed_mv:+8.3f} mV  code {result.code:2d}  trimmed "
