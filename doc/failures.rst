@@ -270,3 +270,68 @@ errors at a dwell of 8 word clocks. On the model's tables of the three corners e
 training of ``make spread`` aligned its phases and trained. The case stays in the bench as a
 listed miss and is not fixed. A data eye of one or two codes is not treated as a failed sweep
 yet.
+
+23 Unity-gain input stage lost its bandwidth
+--------------------------------------------
+
+The input stage became a unity-gain inverting stage (1.2 kΩ back over 1 kΩ in) behind a tap of
+the split termination. The first split (23.5 Ω and 27.2 Ω a side, aimed at the 0.53 of the old
+stage) gave a pad-to-tap-0 gain of 0.541 at tt and raised the worst gain loss at ±0.4 V from
+7.18 % to 7.79 %, because the old stage's gain was 0.516, not 0.53. The split is now 24.7 Ω and
+25.9 Ω, which gives 0.516. At unity gain the stage's feedback factor falls to 0.45, and the
+tap-0 bandwidth fell from 24.4 to 17.4 GHz at tt (``benches/ffe_ac.sp``). A 5 fF capacitor
+across each input resistor restores 25.2 GHz.
+
+24 Tap delay range moved down
+-----------------------------
+
+The delay range was moved down so that the trained code lies inside it at every corner. Cutting
+the fixed feed-through capacitor from 7.7 to 4.0 fF alone drove the 8 GHz droop to 1.41 dB at
+ss (codes 1 to 8), because the open switches' capacitance at the section output grew against the
+smaller feed-through. Lowering the section's resistors to 1.7 kΩ and 3.7 kΩ brought it to
+0.82 dB. A 6-fin Gm and load made the droop worse (1.72 dB at ss, 1.29 dB at ff) and was dropped.
+Graded thermometer segments alone left the ss step at 6.0 ps at the top codes, where the fixed
+1 and 2 fF binary capacitors give a smaller step than the segment transitions, so two more
+binary pairs (0.25 and 0.5 fF from segment 3, 0.4 and 0.8 fF from segment 6) are switched in
+with the upper segments. The largest ss step is now 1.157 times the mean (1.339 before).
+
+25 Bring-up from delay code 0 on the moved range
+------------------------------------------------
+
+With the delay range moved down, code 0 spaces the taps by 17.5 ps at 8 GHz at ff and the preset
+taps' eye at ss falls to 24 mV. Bring-up starts phase alignment at the delay register's reset
+code 0, so the model bench failed at ss with ``mon_align`` and at ff with ``no_level_eye``.
+The bring-up now writes delay code 8 before it starts the sequencer (``START_DELAY`` in the
+training script), and the model benches at ss and ff then trained to codes 5 and 14. A reset
+value of 8 in the register file was tried first and failed the smoke bench's case
+``split_eye_joined`` (delay 19 chosen, best 13), so the register keeps its reset value.
+
+The start code moves the logic bench's case ``nominal`` too. It chose delay 12 against the
+model's best 10 (26 % of the data eye's width lost, 20 % allowed) where it chose 9 from code 0.
+Over noise seeds 2, 3 and 4 the same case chose 13, 10 and 11 (17, 0 and 23 % lost), so the
+delay search's choice still follows the noise draw on this channel (review finding L19). The
+case stays in the bench as a listed miss.
+
+26 Threshold DAC carry steps
+----------------------------
+
+The threshold DAC's coarse and fine cells ran from separate biases, and their carry steps were
+3.76 mV by operating point and 4.57 mV in transient at tt, against 2 mV. Every mirror fin now
+sits at one replica bias and the bits differ only by fin count, which gives a largest step of
+1.675 mV at tt and 1.575 mV at ff. At ss the settled transient shows bits 2 to 4 giving about
+25 % more per fin than bits 0 and 1, so every fourth step reads 2.1 to 2.7 mV. Operating points
+do not show it, and a smaller unit does not remove it, so it comes from the switching of the
+integrating nodes into the mirror gates and from leakage at 105 °C.
+
+27 Slicer mismatch bench
+------------------------
+
+A positive ``delvtrand`` lowers the threshold magnitude of both device types in this kit (a
+single 6-fin device at tt: +10 mV gives the drain current of a 10 mV larger gate drive), so the
+draws are written negated. A trim code change kicks the trim DAC's fine bias by about 3 mV,
+which recovers over nanoseconds; with one cycle of settling one of three units chose a
+neighbouring code. Every trim code of the search now gets its own transient from an operating
+point. The operating point failed with an even clock chain (the slicers regenerating) and at
+code 32 with KLU, fixed by a three-inverter chain, a shunt conductance and nodesets on the
+latches. Where a trial code's trip point lies within about 0.3 mV of zero, small numerical
+differences pick either neighbour, so the worst figure can move by one DAC step between runs.
