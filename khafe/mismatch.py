@@ -423,12 +423,30 @@ def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserial
     # bench; without it the search for a point failed at tt with 21 units.
     lines.append(".nodeset " + " ".join(f"v(qu{index})=0 v(qbu{index})={{vdd}}"
                                        for index in range(len(units))))
+    # Each deserialiser starts holding 0 in every flip-flop. Its clocks rest at their
+    # mean level, where every transmission gate is half on, and without a start the
+    # operating point of three units failed at tt.
+    if deserialisers:
+        lines += [".nodeset " + " ".join(deserialiser_nodesets(f"xdesu{index}", f"u{index}"))
+                  for index in range(len(units))]
     # With KLU alone the operating point at code 32 failed, and the default solver
     # was too slow on the whole deck. A 1 Tohm shunt on every node lets KLU
     # converge, and the first plain Newton try that always failed is skipped.
     lines += [".options klu chgtol=1e-16 rshunt=1e12 noopiter",
               *control_lines(len(units), vdd, steps), ".end"]
     return "\n".join(lines) + "\n"
+
+
+def deserialiser_nodesets(instance, suffix):
+    """Node voltages of a khafe_deser instance holding 0 in every flip-flop."""
+    values = []
+    for flop in "abcdefghi":
+        for node, level in (("m1", "0"), ("m2", "{vdd}"), ("mf", "0"), ("s1", "{vdd}"),
+                            ("sf", "{vdd}")):
+            values.append(f"v({instance}.f{flop}{node})={level}")
+    values += [f"v({instance}.{node})=0" for node in ("a1", "a2", "a3", "e1", "l1")]
+    values += [f"v(o{bit}{suffix})=0" for bit in range(4)]
+    return values
 
 
 def unit_copies(subckts, units):
