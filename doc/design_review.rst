@@ -380,3 +380,84 @@ are those of the logic bench (datasheet, section 8).
        1.7 % of the time.
      - ``make spread``; row ``bringup`` at every corner.
      - yes; bring-up 1.37 to 1.68 million word clocks at tt, ss and ff
+
+4 Findings on the circuits of the trained lane
+----------------------------------------------
+
+The same review read the trained lane's circuits, the delay code range against the model's
+margin at every code, the DAC and mismatch benches that were still missing, and the cost of a
+whole run. The table below gives those findings in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 24 20 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+     - Run exists
+   * - L20
+     - moderate
+     - The taps see a cell's 8 GHz phase delay (44 to 67 ps at ss over the 32 codes), not the
+       1 GHz group delay of the delay rows, and ss trained to the low end of the range, where
+       the model's margin was still rising.
+     - The fixed feed-through capacitor is 4.0 fF (7.7 fF before), the thermometer segments
+       are graded and two more binary pairs switch in with the upper segments, and the
+       section's resistors are 1.7 kΩ and 3.7 kΩ. The range now spans 34.5 to 151.5 ps of
+       group delay and 32.1 to 67.1 ps of phase delay at ss, and the model's best code lies
+       inside it at every corner. Bring-up starts at delay code 8 (design failures,
+       section 25).
+     - ``delay`` prints both delays for every code; ``make delaymargin`` prints the model's
+       eye and margin at every code (datasheet, section 5).
+     - yes; trained codes CI_DELAY_CODES
+   * - L21
+     - serious
+     - The input stage was an attenuating stage of gain 0.53, not a unity-gain stage.
+     - A unity-gain inverting stage (1.2 kΩ back over 1 kΩ in, 5 fF across the input
+       resistor) fed from a tap of the split termination (24.7 Ω and 25.9 Ω a side, 50 Ω with
+       the stage's input).
+     - ``delay`` prints ``input_gain`` and ``pad_gain``; ``ffe_linearity``; lane rows.
+     - yes; gain −1.020, −0.980 and −1.031 at tt, ss and ff
+   * - L22
+     - serious
+     - The clean-clone run cost 203 CPU minutes with 70 more to come, on a CI machine that may
+       have two cores.
+     - Caps of the architecture's table for every bench; the phase bench's clock from
+       behavioural sources and holds sized to the line delay (15 % fewer Newton iterations).
+     - README records each bench's CPU minutes from the clean-clone run.
+     - yes; CI_CPU_TOTAL
+   * - L23
+     - minor
+     - The channel fit's DC value was 0.451 against 0.486 from the ladder's ``.ac``.
+     - The fit takes 0 Hz from the magnitude at 50 MHz and fills the gap below the grid; it
+       fails beyond 1 %.
+     - ``tests/test_model_channel.py``.
+     - yes; 0.4855, 0.5207 and 0.4453 against 0.4860, 0.5211 and 0.4455 at tt, ss and ff
+   * - L25
+     - serious
+     - A feedback resistor equal to the input resistor gives a gain of only 0.83.
+     - The ratio is 1.2.
+     - ``delay`` prints ``input_gain`` at every corner.
+     - yes, as L21
+   * - L26
+     - serious
+     - With the largest ss step 1.34 times the mean, the range could not move down.
+     - Graded steps: the largest ss step is 1.157 times the mean.
+     - ``delay`` rows and ``step_ratio`` at every corner.
+     - yes
+   * - L27
+     - serious
+     - The plan's CPU cuts did not add up.
+     - Caps set from measured costs.
+     - README's CPU table.
+     - yes; CI_CPU_TOTAL
+   * - L30
+     - moderate
+     - The dummy fifth delay cell's 80-fin buffer drove nothing and drew 0.64 mW at tt.
+     - ``khafe_dload``: the Padé section with its switched capacitors, its output held by its
+       input resistor (1.85 kΩ) into a 2-fin self-biased inverter with 100 fF of decoupling.
+     - Tap 4's ``.ac`` at 8 GHz within 0.045 dB and 0.052 ps of the full cell at codes 0, 16
+       and 31 at tt, ss and ff; FFE supply 6.86 to 6.07 mA at tt; row ``energy``.
+     - yes

@@ -430,9 +430,10 @@ def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserial
         lines += [".nodeset " + " ".join(deserialiser_nodesets(f"xdesu{index}", f"u{index}"))
                   for index in range(len(units))]
     # With KLU alone the operating point at code 32 failed, and the default solver
-    # was too slow on the whole deck. A 1 Tohm shunt on every node lets KLU
-    # converge, and the first plain Newton try that always failed is skipped.
-    lines += [".options klu chgtol=1e-16 rshunt=1e12 noopiter",
+    # was too slow on the whole deck. A 1 Gohm shunt on every node lets KLU converge
+    # where an off DAC switch leaves a node between two open devices; it draws under
+    # 1 nA. The first plain Newton try, which always failed, is skipped.
+    lines += [".options klu chgtol=1e-16 rshunt=1e9 noopiter",
               *control_lines(len(units), vdd, steps), ".end"]
     return "\n".join(lines) + "\n"
 
