@@ -86,8 +86,8 @@ let zerowindow = 1e-3
 let widewindow = 0.4e-3
 let narrowwindow = 0.2e-3
 let trimwindow = 6e-3
-let firststep = 1.2e-3
-let trimratio = 1.8
+let firststep = 1.8e-3
+let trimratio = 1.25
 let retries = 3
 * Cycles held at a new code before its first decision, once three or more
 * bits change. The logic waits out a word clock (four cycles) after a code
