@@ -87,13 +87,13 @@ let widewindow = 0.4e-3
 let narrowwindow = 0.2e-3
 let trimwindow = 6e-3
 let firststep = 1.8e-3
-let trimratio = 1.25
+let trimratio = 1.45
 let retries = 3
 * Cycles held at a new code before its first decision, once three or more
 * bits change. The logic waits out a word clock (four cycles) after a code
 * write, and the carries read up to 0.6 mV smaller after one or two cycles.
-let settle = 4
-let trimsettle = 2
+let settle = 1
+let trimsettle = 1
 let tstop = firstread + 600*period
 
 save v(q) v(vdd)
@@ -146,10 +146,11 @@ while job lt 66
         let window = narrowwindow
       else
         let centre = thoffset[thcode-1] + upstep[0]
-        let window = widewindow
+        let window = narrowwindow
       end
       if job eq 1
         let centre = thoffset[32] + firststep
+        let window = widewindow
       end
     end
   end
@@ -171,10 +172,10 @@ while job lt 66
           let window = narrowwindow
         else
           let centre = thoffset[thcode+1] - downstep[0]
-          let window = widewindow
+          let window = narrowwindow
         end
         if job eq 33
-          let centre = thoffset[31] - firststep
+          let centre = thoffset[31] - upstep[0]
         end
       end
     end
