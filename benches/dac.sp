@@ -75,25 +75,28 @@ Vh5    h5  0  {vdd}
 * on a clock edge restarts the integration with tiny steps.
 let period = 125e-12
 let firstread = 155e-12
-let warmup = 3
+let warmup = 2
 let maxstep = 2e-12
 let resolution = 0.05e-3
 let trimresolution = 0.1e-3
-* windows around the predicted trip point: the zero code, the first step of
-* each carry, a repeated carry, and the trim DAC's ends, with the guesses
-* for the first step and for the trim reach against the threshold reach
-let zerowindow = 1e-3
+* windows around the predicted trip point: the zero code, the first step,
+* every later step, the upper trim end and the lower trim end mirrored from
+* it, with the guesses for the first step and for the trim reach
+let zerowindow = 0.4e-3
 let widewindow = 0.4e-3
 let narrowwindow = 0.2e-3
-let trimwindow = 6e-3
+let trimwindow = 3.2e-3
+let mirrorwindow = 0.4e-3
 let firststep = 1.8e-3
-let trimratio = 1.45
+let trimreach = 72e-3
 let retries = 3
 * Cycles held at a new code before its first decision, once three or more
 * bits change. The logic waits out a word clock (four cycles) after a code
-* write, and the carries read up to 0.6 mV smaller after one or two cycles.
+* write. The threshold mirror gates never move with the code, but the
+* switched sources kick the shared bias, and a carry read at once comes out
+* about 0.15 mV small. The trim DAC's fine bias needs two cycles.
 let settle = 1
-let trimsettle = 1
+let trimsettle = 2
 let tstop = firstread + 600*period
 
 save v(q) v(vdd)
@@ -182,13 +185,13 @@ while job lt 66
   end
   if job eq 64
     let trimcode = 63
-    let centre = trimratio*thoffset[63]
+    let centre = trimreach
     let window = trimwindow
   end
   if job eq 65
     let trimcode = 0
-    let centre = trimratio*thoffset[0]
-    let window = trimwindow
+    let centre = -trimoffset[2]
+    let window = mirrorwindow
   end
 
   * codes
@@ -225,7 +228,8 @@ while job lt 66
     let hold = hold - 1
   end
 
-  * bisection, widened and repeated while every decision points one way
+  * bisection, moved past its end and then widened while every decision
+  * points one way
   let attempt = 0
   let open = 1
   while open gt 0
@@ -269,8 +273,14 @@ while job lt 66
     end
     if open gt 0
       let attempt = attempt + 1
-      let centre = (low + high)/2
-      let window = 2*window
+      if ups eq 0
+        let centre = low + window
+      else
+        let centre = high - window
+      end
+      if attempt gt 1
+        let window = 2*window
+      end
       if attempt gt retries
         echo dac bench: no trip point within the widened window, job $&job
         quit 1

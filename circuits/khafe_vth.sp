@@ -31,8 +31,8 @@ Ninvp3    nb3      b3       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ static, s
 Ninvn3    nb3      b3       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, shared by both sides
 Ninvp4    nb4      b4       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ static, shared by both sides
 Ninvn4    nb4      b4       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, shared by both sides
-Ninvp5    nb5      b5       vdd      vdd  pmos_lvt   nfin=1   l=20n  $ static, shared by both sides
-Ninvn5    nb5      b5       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, shared by both sides
+Ninvp5    nb5      b5       vdd      vdd  pmos_lvt   nfin=4   l=20n  $ drives the sign switches of every bit
+Ninvn5    nb5      b5       vss      vss  nmos_lvt   nfin=4   l=20n  $ drives the sign switches of every bit
 
 * ---------------------------------------------------------------
 * source-switched mirrors
@@ -43,12 +43,13 @@ Ninvn5    nb5      b5       vss      vss  nmos_lvt   nfin=1   l=20n  $ static, s
 * tp and tn untouched. Current into tp slows its fall, so a code above 32
 * raises the threshold.
 * Every mirror gate sits on the decoupled bias and every mirror drain stays
-* on tp or tn, so the load on tp and tn and the kick into the bias do not
-* depend on the code. The code switches the mirror source between vdd,
-* through two series devices, and the bias, where the mirror is off. A switch
-* at the drain would add its own capacitance to tp or tn and step the
-* threshold by over 10 mV a fin.
-* Every device of bit k scales with 2^k, so the bits match by fin count.
+* on tp or tn, so neither the load on tp and tn nor the coupling of their
+* swing into the bias changes with the code. The code switches the mirror
+* source between vdd, through two series devices, and the bias, where the
+* mirror is off. A switch at the drain would add its own capacitance to tp
+* or tn and step the threshold by over 10 mV a fin.
+* Every device and local wire of bit k scales with 2^k, so the bits match
+* by fin count.
 * bit 0: 1 fin a side
 Npona0    pm0      nb5      vdd      vdd  pmos_lvt   nfin=1   l=20n  $ source to vdd on the sign
 Nponb0    sp0      nb0      pm0      vdd  pmos_lvt   nfin=1   l=20n  $ and on the bit
