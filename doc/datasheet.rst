@@ -10,8 +10,9 @@ Khafe 16 Gb/s NRZ receive slice
 -------------
 
 Khafe receives 16 Gb/s NRZ on the host-side electrical input of an optical-module retimer. The
-equaliser is an inverter-based analog receive FFE with five taps: an inverting feedback input
-stage that scales the pad swing by about 0.53, four single-path Padé-inspired delays tuned by
+equaliser is an inverter-based analog receive FFE with five taps: a unity-gain inverting input
+stage fed from a tap of the 50 Ω termination that scales the pad swing by about 0.52, four
+single-path Padé-inspired delays tuned by
 one shared 5-bit capacitor code and each buffered by a resistive-feedback inverter, five
 coefficient arrays of 5 bits plus sign and an inverter summing node. Two half-rate StrongARM
 slicers sample the FFE output on the two edges of the data clock, and a monitor slicer with its
@@ -93,9 +94,10 @@ never aligned by hand. The data phase code moves the sampling instant instead.
 --------
 
 The table below lists the leaf blocks of ``khafe_rx`` with their supply current at tt, measured
-on each block's own bench. The whole FFE, arrays at full code and termination excluded, draws
-7.90 mA at tt, 6.08 mA at ss and 12.08 mA at ff (``benches/ffe_ac.sp`` run with ngspice at each
-corner).
+on each block's own bench. The whole FFE at delay code 16, every array at full code, draws
+7.42 mA at tt, 5.72 mA at ss and 11.34 mA at ff (``ffe_supply_ma`` of bench ``delay``, design
+runs of commit 5135f24). The bufferless load of tap 4 saved 0.79 mA at tt against the dummy
+delay cell that it replaces (8.21 mA).
 
 .. list-table::
    :header-rows: 1
@@ -105,12 +107,13 @@ corner).
      - Current at tt
      - Bench
    * - khafe_term
-     - 52.63 Ω per side to a replica-biased VCM with 2 pF decoupling (50 Ω with the input
-       stage's 1 kΩ)
+     - 24.7 Ω from each pad to a tap and 25.9 Ω from the tap to a replica-biased VCM with 2 pF
+       decoupling (50 Ω per side with the input stage's input resistor)
      - 0.30 mA
      - ``benches/ffe_ac.sp``
    * - khafe_input
-     - Inverting feedback stage, 160 fins a side, 1 kΩ in and 620 Ω back (gain about 0.53)
+     - Unity-gain inverting feedback stage fed from the termination's taps, 160 fins a side,
+       1 kΩ in with 5 fF across it and 1.2 kΩ back
      - 1.61 mA
      - ``benches/ffe_ac.sp``
    * - khafe_dcode
@@ -118,9 +121,15 @@ corner).
      - 0.034 mA
      - ``benches/ffe_ac.sp``
    * - khafe_delay
-     - Padé section (5-fin Gm, 7.7 fF fixed and switched feed-through) into an 80-fin
-       resistive-feedback buffer (2.4 kΩ in, 4.4 kΩ back); four cells and a dummy fifth
+     - Padé section (5-fin Gm, 4.0 fF fixed and graded switched feed-through) into an 80-fin
+       resistive-feedback buffer (1.7 kΩ in, 3.7 kΩ back); four cells
      - 0.90 mA each
+     - ``benches/delay.sp``
+   * - khafe_dload
+     - Tap 4's load: the Padé section of a delay cell with its switched capacitors, its
+       output held by a 1.85 kΩ resistor into a 2-fin self-biased inverter with 100 fF of
+       decoupling, without the buffer
+     - 0.11 mA
      - ``benches/delay.sp``
    * - khafe_coef
      - Binary unit inverters with enable switches, sign by transmission gates
