@@ -110,6 +110,23 @@ Nnsb4     sn4      nb5      pcoarse  vss  nmos_slvt  nfin=2   l=20n  $ code edge
 Nmirn4    tn       gn4      vdd      vdd  pmos_lvt   nfin=2   l=20n  $ 2 coarse units
 
 * ---------------------------------------------------------------
+* bleeders
+* ---------------------------------------------------------------
+* With both series passes of a bit open, the node between them sits on
+* leakage alone and the operating point fails at ff cold. 100 Mohm to the
+* bias sets it and draws under a nanoampere.
+Rbsp0     sp0      pfine    {100meg*rscale}
+Rbsn0     sn0      pfine    {100meg*rscale}
+Rbsp1     sp1      pfine    {100meg*rscale}
+Rbsn1     sn1      pfine    {100meg*rscale}
+Rbsp2     sp2      pfine    {100meg*rscale}
+Rbsn2     sn2      pfine    {100meg*rscale}
+Rbsp3     sp3      pcoarse  {100meg*rscale}
+Rbsn3     sn3      pcoarse  {100meg*rscale}
+Rbsp4     sp4      pcoarse  {100meg*rscale}
+Rbsn4     sn4      pcoarse  {100meg*rscale}
+
+* ---------------------------------------------------------------
 * wire
 * ---------------------------------------------------------------
 Cw_vcm     vcm      vss  {0.15f*cscale}

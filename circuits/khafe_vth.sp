@@ -107,6 +107,22 @@ Nnofb4    sn4      nb4      pbias    vdd  pmos_lvt   nfin=16  l=20n  $ or off th
 Nmirn4    tn       pbias    sn4      vdd  pmos_lvt   nfin=16  l=20n  $ 16 units
 
 * ---------------------------------------------------------------
+* bleeders
+* ---------------------------------------------------------------
+* With both series devices of an on path open, the node between them sits
+* on leakage alone. 100 Mohm to vdd sets it and draws under a nanoampere.
+Rbpm0     pm0      vdd      {100meg*rscale}
+Rbnm0     nm0      vdd      {100meg*rscale}
+Rbpm1     pm1      vdd      {100meg*rscale}
+Rbnm1     nm1      vdd      {100meg*rscale}
+Rbpm2     pm2      vdd      {100meg*rscale}
+Rbnm2     nm2      vdd      {100meg*rscale}
+Rbpm3     pm3      vdd      {100meg*rscale}
+Rbnm3     nm3      vdd      {100meg*rscale}
+Rbpm4     pm4      vdd      {100meg*rscale}
+Rbnm4     nm4      vdd      {100meg*rscale}
+
+* ---------------------------------------------------------------
 * wire
 * ---------------------------------------------------------------
 Cw_vcm     vcm      vss  {0.15f*cscale}

@@ -184,8 +184,8 @@ below with the run that made each figure. The delay bench instantiates ``khafe_f
 ``khafe_term``, with the three slicers held in precharge and every tap at full code, and reads
 each of the four cells between its tap nodes over the 32 codes, by one ``.ac`` sweep a code
 and a DC sweep for the linearity. The delay and phase rows are judged by ``signoff run`` at
-every corner. The margins are thin on three rows: 1.8 ps on the shortest delay at ss, 2.7 ps on
-the longest delay at ff and 0.21 ps on the largest step at ss.
+every corner. The margins are thin on two rows: 1.8 ps on the longest delay at ff and 0.13 ps
+on the largest step at ss.
 
 .. list-table::
    :header-rows: 1
@@ -198,33 +198,51 @@ the longest delay at ff and 0.21 ps on the largest step at ss.
      - Run
    * - Tap delay, shortest code
      - at most 55 ps
-     - 36.62 ps
-     - 53.17 ps
-     - 25.63 ps
-     - bench ``delay``, clean-clone ``signoff run`` of 5d1bd0c
+     - 25.02 ps
+     - 34.95 ps
+     - 18.34 ps
+     - bench ``delay``, clean-clone ``signoff run`` of @CI@
    * - Tap delay, longest code
      - at least 70 ps
-     - 108.84 ps
-     - 151.41 ps
-     - 72.68 ps
+     - 107.63 ps
+     - 150.19 ps
+     - 71.84 ps
      - as above
    * - Tap delay, largest step
      - at most 4.5 ps
-     - 2.75 ps
-     - 4.29 ps
-     - 1.69 ps
+     - 3.74 ps
+     - 4.37 ps
+     - 2.62 ps
+     - as above
+   * - Tap delay, largest step over the mean step (project figure)
+     -
+     - 1.38
+     - 1.16
+     - 1.47
      - as above
    * - Loaded cell, 8 GHz gain below its low-frequency gain, worst cell and code (project row)
      - at most 1 dB
-     - 0.843 dB
-     - 0.618 dB
-     - 0.713 dB
+     - 0.755 dB
+     - 0.821 dB
+     - 0.658 dB
      - as above
    * - Input stage or cell, gain loss at ±0.4 V at the pads (project row)
      - at most 10 %
-     - 7.18 %
-     - 6.04 %
-     - 7.72 %
+     - 7.28 %
+     - 6.11 %
+     - 7.74 %
+     - as above
+   * - Input stage gain at low frequency (project figure)
+     - 0.95 to 1.05 in magnitude
+     - −1.020
+     - −0.980
+     - −1.031
+     - as above
+   * - Pads to tap 0 at low frequency (project figure)
+     -
+     - −0.516
+     - −0.496
+     - −0.522
      - as above
    * - Monitor phase, monotonic span
      - at least 62.5 ps
@@ -276,16 +294,40 @@ the longest delay at ff and 0.21 ps on the largest step at ss.
      - bench ``clocking``, ``signoff sim`` of this revision at each corner
    * - Trim DAC reach, smaller sign
      - at least 50 mV
-     - 66.96 mV
-     - not run
-     - not run
-     - ``benches/dac.sp`` by hand, not yet in the configuration
+     - @TRIM_TT@ mV
+     - @TRIM_SS@ mV
+     - @TRIM_FF@ mV
+     - bench ``dac``, clean-clone ``signoff run`` of @CI@
    * - Threshold DAC, largest step
      - at most 2 mV
-     - 2.73 mV (not met)
-     - not run
-     - not run
-     - ``benches/dac.sp`` by hand, not yet in the configuration
+     - @STEP_TT@ mV
+     - @STEP_SS@ mV
+     - @STEP_FF@ mV
+     - as above
+   * - Threshold DAC reach, smaller sign (project figure)
+     -
+     - @REACH_TT@ mV
+     - @REACH_SS@ mV
+     - @REACH_FF@ mV
+     - as above
+   * - Slicer offset after trim, worst of 21 samples
+     - at most 8 mV
+     - @SLOFF_TT@ mV
+     - @SLOFF_SS@ mV
+     - @SLOFF_FF@ mV
+     - bench ``slicer_mismatch``, as above
+   * - Mismatch samples
+     - at least 20
+     - 21
+     - 21
+     - 21
+     - as above
+   * - Slicer offset before trim, sigma of 21 samples (project figure)
+     - about 14 mV
+     - @SIG_TT@ mV
+     - @SIG_SS@ mV
+     - @SIG_FF@ mV
+     - as above
 
 The phase bench is written by ``python3 -m khafe.phasedeck``. It carries both phase delays
 from one clock receiver, with the three slicers, their trim and threshold DACs and the four
@@ -293,8 +335,10 @@ dividers as in ``khafe_rx``, with the dummy dividers on ``ckdb`` and ``ckmb`` an
 slicer on ``ckmb`` that give both phases of each delay equal loads, and steps both phase codes
 while the lane's bench clock runs:
 all 64 codes at select 0, codes 63, 32 and 0 at select 1, then code 32 with the clock path's
-supply 10 mV lower. Each code is held until the edges launched after the change have left the
-line, and each edge is followed in hops along the line from the bench clock edge that
+supply 10 mV lower. The bench clock comes from behavioural sources of the lane's waveform,
+because a repeating PWL source forces a time step at every corner of it. Each code is held for
+three to five periods, sized on the odd edge's line delay at ss so that the code settles 15 ps
+before the edge it launches enters the line, and each edge is followed in hops along the line from the bench clock edge that
 launched it. Each phase delay has a half-period select, two matched transmission-gate muxes
 after the splitter that swap its two outputs. The clocking bench runs the clock path, the
 slicers on a PRBS7 input, the deserialisers and the retimer with the monitor at phase codes 0
@@ -304,9 +348,7 @@ instants come from the same integration as the lane's. Against a 1 ps limit this
 instants by 1 to 2 ps. On the circuit before the dummy loads it gave a largest step of 2.14 ps
 against 2.13 ps and a span of 114.2 ps against 115.0 ps at tt.
 
-The slicer resolves ±5 mV at tt and ss, and its clock-to-output delay is 31.0 ps at tt and
-42.2 ps at ss (``benches/slicer.sp`` run by hand). The slicer offset after trim needs the
-mismatch bench, which is not built.
+@SEC5TAIL@
 
 6 Lane results
 --------------

@@ -46,7 +46,8 @@ covers it, and whether that run exists in the project now.
      - The monitor has its own trim DAC, and the threshold DAC is its own cell. Both take their
        unit current from a replica of the slicer input pair.
      - ``dac`` rows ``trim_range`` and ``threshold_step``; ``slicer_mismatch`` with the monitor.
-     - no
+     - yes; worst trimmed offsets @SLOFF@ mV at tt, ss and ff over 21 samples, monitor
+       included (datasheet, section 5.4)
    * - R3
      - serious
      - A delay of 4C/Gm over 9 to 26 fF/mS was 56 ps at its shortest at ss, over the 55 ps limit.
@@ -74,9 +75,11 @@ covers it, and whether that run exists in the project now.
      - serious
      - The model had no clock-path insertion delay and no channel delay, so its sampling instant
        could land up to a UI from the lane's.
-     - The model keeps the channel delay and the clock-path delays, and uses the lane's offsets.
+     - The model keeps the channel delay and the clock-path delays, and uses the offsets of the
+       lane's own slicers under the lane's mismatch draw (seed 1), measured at each corner by
+       the slicer mismatch bench's method.
      - ``sampling_offset``, ``model_eye_agreement``, ``scan_eye_agreement``.
-     - yes, all three rows in ``lane`` at every corner
+     - yes, all three rows in ``lane`` at every corner under the draw; @R6@
    * - R7
      - serious
      - A whole run could take 311 CPU minutes, over the CI limit on two cores.
@@ -89,14 +92,15 @@ covers it, and whether that run exists in the project now.
      - 63 steps of 1.6 mV reach 50.4 mV, and a zero code misses 50 mV at tt.
      - Trim reach of at least 55 mV at the weakest corner, unit current tracking the input pair.
      - ``dac`` row ``trim_range``.
-     - no
+     - yes; @TRIMS@ mV at tt, ss and ff
    * - R9
      - moderate
      - Offsets of the input stage and delays reach the slicer through the trained taps, about
        6 mV sigma.
      - A re-centring step after SS-LMS moves the data trims by the eye's vertical centre.
      - ``lane`` with a mismatch draw; logic case with a 3-sigma FFE offset.
-     - logic case yes (``ffe_offset``); lane with mismatch no
+     - yes; logic case ``ffe_offset``, and the lane at every corner under draw seed 1
+       (FFE offset @FFEOFF@ mV at the preset taps at tt)
    * - R10
      - moderate
      - The delay search gave each code 12 % of the LMS time that convergence takes.
@@ -210,9 +214,11 @@ covers it, and whether that run exists in the project now.
    * - L6
      - moderate
      - The threshold DAC's largest step was 2.73 mV at tt.
-     - Not fixed yet. The model's DAC tables give 3.76 mV at tt.
+     - Every mirror gate on one decoupled bias with the code switching the mirror sources, the
+       bits matched by fin count (design failures, section 26). The reach is about ±44 to
+       ±51 mV, below the ±62 mV of the plan, because the largest step at ss caps the unit.
      - ``dac`` rows ``trim_range`` and ``threshold_step``.
-     - no
+     - yes; largest steps @STEPS@ mV at tt, ss and ff
    * - L7
      - moderate
      - ckd and ckdb saw unequal loads and the line amplified a small duty error.
@@ -283,7 +289,7 @@ covers it, and whether that run exists in the project now.
      - The monitor trim is centred by a threshold scan after phase alignment and after each
        delay code's LMS.
      - logic case ``ffe_offset``; lane with its mismatch draw.
-     - logic yes; lane no
+     - yes; the lane at every corner under draw seed 1
 
 3 Findings of the review of the trained lane
 --------------------------------------------

@@ -321,7 +321,14 @@ sits at one replica bias and the bits differ only by fin count, which gives a la
 1.675 mV at tt and 1.575 mV at ff. At ss the settled transient shows bits 2 to 4 giving about
 25 % more per fin than bits 0 and 1, so every fourth step reads 2.1 to 2.7 mV. Operating points
 do not show it, and a smaller unit does not remove it, so it comes from the switching of the
-integrating nodes into the mirror gates and from leakage at 105 °C.
+integrating nodes into the mirror gates and from leakage at 105 °C. A switch between each
+mirror's drain and the integrating node was tried next: it changed the capacitance on the
+integrating nodes with the code, so the DAC acted as a capacitor DAC with a unit step of 13 to
+14.5 mV. The mirror gates now sit on the decoupled bias for good and the code switches each
+mirror's source, to the supply through two series devices for an on bit or to the bias for an
+off bit. The largest steps are 1.60, 1.85 and 1.55 mV at tt, ss and ff in the design runs.
+Holding no settling cycle after a code change read the ss carries at codes 56 and 60 about
+0.15 mV low, so the bench keeps one.
 
 27 Slicer mismatch bench
 ------------------------
