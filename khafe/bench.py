@@ -152,9 +152,9 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
 
-    # block tables, the offsets of the lane's draw, and training
-    tables = block_tables.build(header, netlist, folder / "tables", corner, vdd)
+    # block tables and offsets under the lane's draw, and training
     seed = lane.MISMATCH_SEED
+    tables = block_tables.build(header, netlist, folder / "tables", corner, vdd, seed=seed)
     tables.offsets_mv, slicers = block_tables.lane_offsets(header, netlist, folder / "offsets",
                                                            vdd, seed)
     print(f"mismatch seed {seed}: threshold offset sigma {mismatch.SIGMA_VT * 1e3:g} mV on "
@@ -174,7 +174,7 @@ def main(argv=None):
     for name, value in tables.offsets_mv.items():
         figures[f"model_offset_{name}_mv"] = value
     tables.noise_ffe_mv = block_tables.ffe_noise_mv(header, netlist, folder / "noise", vdd,
-                                                    codes.delay, codes.taps)
+                                                    codes.delay, codes.taps, seed)
     margin, tubs = stateye.timing_margin(tables, codes)
     figures["margin_ui"] = margin
     figures["margin_ui_even"] = tubs[0].margin_ui

@@ -206,6 +206,64 @@ def mismatched(subckts, cell, path, seed, tag):
     return Copy(top, "\n\n".join(reversed(definitions)) + "\n", devices)
 
 
+@dataclass
+class Draw:
+    path: Path                # file that defines every copy
+    cells: dict               # instance name -> (cell, copy)
+
+
+def write_draw(subckts, instances, seed, path):
+    """Copies of a deck's instances under the lane's draw, written to path.
+
+    instances maps a deck's instance name to its cell and the path of the lane's
+    instance that it stands for, for example xseven: (khafe_slicer, xrx.xseven).
+    """
+    cells = {}
+    texts = []
+    for instance, (cell, where) in instances.items():
+        copy = mismatched(subckts, cell, where, seed, where.lower().replace(".", "_"))
+        cells[instance.lower()] = (cell.lower(), copy.name)
+        texts.append(copy.text)
+    path = Path(path)
+    path.write_text("\n".join(texts))
+    return Draw(path, cells)
+
+
+def renamed_instances(lines, cells):
+    """Deck lines with the cell of each named instance replaced by its copy.
+
+    A named instance's continuation lines are joined to it. Every named instance
+    must appear exactly once and instantiate the cell it is given with.
+    """
+    joined = []
+    for line in lines:
+        words = joined[-1].split() if joined else []
+        if line.startswith("+") and words and words[0].lower() in cells:
+            joined[-1] = joined[-1] + " " + line[1:].strip()
+        else:
+            joined.append(line)
+    found = set()
+    renamed = []
+    for line in joined:
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name in cells:
+            cell, copy = cells[name]
+            index = instance_cell(words)
+            if index is None or words[index].lower() != cell:
+                raise NetlistError(f"{words[0]} is not an instance of {cell}: {line}")
+            if name in found:
+                raise NetlistError(f"{words[0]} appears twice")
+            found.add(name)
+            words[index] = copy
+            line = " ".join(words)
+        renamed.append(line)
+    missing = sorted(set(cells) - found)
+    if missing:
+        raise NetlistError(f"no instance {missing[0]} in the deck")
+    return renamed
+
+
 # ---------------------------------------------------------------------------
 # Slicer mismatch bench
 # ---------------------------------------------------------------------------

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from khafe import mismatch
+
 TAPS      = 5
 TAP_FULL  = 31
 DELAY_BITS = 5
@@ -36,10 +38,25 @@ def tap_nets(tap):
     return [f"t{tap}c{bit}" for bit in range(5)] + [f"t{tap}s"]
 
 
-def receiver_lines():
-    """Termination, FFE and three slicer loads on inp/inn, codes on named nets."""
-    return ["* receiver as in the lane, slicers in precharge",
-            *loaded_ffe([f"dly{bit}" for bit in range(DELAY_BITS)])]
+# Lane instance behind each receiver instance of the model's decks
+RECEIVER_DRAW = {"xterm": ("khafe_term",   "xrx.xterm"),
+                 "xffe":  ("khafe_ffe",    "xrx.xffe"),
+                 "xs0":   ("khafe_slicer", "xrx.xseven"),
+                 "xs1":   ("khafe_slicer", "xrx.xsodd"),
+                 "xs2":   ("khafe_slicer", "xrx.xsmon")}
+
+
+def receiver_lines(draw=None):
+    """Termination, FFE and three slicer loads on inp/inn, codes on named nets.
+
+    With a draw (mismatch.Draw of RECEIVER_DRAW) every instance is the lane's
+    mismatched copy, and the copies' file is included.
+    """
+    lines = ["* receiver as in the lane, slicers in precharge",
+             *loaded_ffe([f"dly{bit}" for bit in range(DELAY_BITS)])]
+    if draw is None:
+        return lines
+    return [f".include {draw.path}", *mismatch.renamed_instances(lines, draw.cells)]
 
 
 def code_sources():

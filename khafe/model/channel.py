@@ -191,7 +191,7 @@ def pulse_error(fit, f, h, t):
 # ngspice .ac of the ladder between the lane's source and receiver
 # ---------------------------------------------------------------------------
 
-def channel_deck(header, netlist, table, vdd):
+def channel_deck(header, netlist, table, vdd, draw=None):
     """Transmitter pads, ladder and the receiver loaded as in the lane, codes at zero."""
     points = int(round(F_STOP / F_STEP))
     lines = ["* khafe model: channel transfer from the source to the pads",
@@ -206,7 +206,7 @@ def channel_deck(header, netlist, table, vdd):
              "Vtxn txn 0 dc 0.35 ac -0.5",
              "Xtx txp txn chp chn 0 khafe_txpad",
              "Xch chp chn inp inn 0 khafe_channel",
-             *ac.receiver_lines(),
+             *ac.receiver_lines(draw),
              *ac.code_sources(),
              ac.OP_OPTIONS,
              ".control",
@@ -218,14 +218,14 @@ def channel_deck(header, netlist, table, vdd):
     return "\n".join(lines) + "\n"
 
 
-def run_channel(header, netlist, folder, vdd):
+def run_channel(header, netlist, folder, vdd, draw=None):
     """Transfer from the source to the pads on the uniform grid, 0 Hz included."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
     deck = folder / "channel.sp"
     table = folder / "channel.txt"
-    deck.write_text(channel_deck(header, netlist, table, vdd))
+    deck.write_text(channel_deck(header, netlist, table, vdd, draw))
     spice.run(deck, folder, timeout_s=600)
     f, columns = ac.read_table(table, ["h"])
     h = columns["h"]

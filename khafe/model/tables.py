@@ -221,7 +221,7 @@ def tap_node(tap):
     return f"(v(xffe.tap{tap}p) - v(xffe.tap{tap}n))"
 
 
-def ffe_deck(header, netlist, folder, vdd, delay_codes):
+def ffe_deck(header, netlist, folder, vdd, delay_codes, draw=None):
     """Line transfers at every delay code, then each array and the summing load."""
     sweep = f"ac lin {TAP_F_POINTS} {TAP_F_START:.6g} {TAP_F_STOP:.6g}"
     lines = ["* khafe model: FFE tap transfers against delay code",
@@ -229,7 +229,7 @@ def ffe_deck(header, netlist, folder, vdd, delay_codes):
              "Vdd vdd 0 {vdd}",
              *fifty_ohm_drive(),
              "Iinj sn sp dc 0 ac 0",
-             *ac.receiver_lines(),
+             *ac.receiver_lines(draw),
              *ac.code_sources(),
              ac.OP_OPTIONS,
              ".control"]
@@ -275,7 +275,8 @@ TRAN_VECTORS = ["v(sp)", "v(sn)"] + [f"v(xffe.tap{tap}{side})" for tap in range(
                                        for side in "pn"]
 
 
-def pulse_deck(header, netlist, vdd, dly, data_file, taps=(ac.TAP_FULL,) * ac.TAPS):
+def pulse_deck(header, netlist, vdd, dly, data_file, taps=(ac.TAP_FULL,) * ac.TAPS,
+               draw=None):
     """One symbol through pads and channel, every tap at full code unless given."""
     lines = ["* khafe model: tap node pulses at the operating amplitude",
              *includes(header, netlist, ["circuits/khafe_ffe.sp", "channel/khafe_channel.sp",
@@ -285,7 +286,7 @@ def pulse_deck(header, netlist, vdd, dly, data_file, taps=(ac.TAP_FULL,) * ac.TA
              f"Vtxn txn 0 PWL({symbol_pwl(-1)})",
              "Xtx txp txn chp chn 0 khafe_txpad",
              "Xch chp chn inp inn 0 khafe_channel",
-             *ac.receiver_lines(),
+             *ac.receiver_lines(draw),
              *ac.code_sources(),
              ac.OP_OPTIONS,
              ".options klu",
@@ -361,13 +362,13 @@ def slicer_deck(header, netlist, vdd):
 
 
 def noise_deck(header, netlist, vdd, data_file, dly=REFERENCE_DELAY,
-               taps=(ac.TAP_FULL,) * ac.TAPS):
+               taps=(ac.TAP_FULL,) * ac.TAPS, draw=None):
     """Output noise of the FFE at the summing node, pads driven from 50 ohm per side."""
     lines = ["* khafe model: FFE noise at the summing node",
              *includes(header, netlist, ["circuits/khafe_ffe.sp"]), "",
              "Vdd vdd 0 {vdd}",
              *fifty_ohm_drive(),
-             *ac.receiver_lines(),
+             *ac.receiver_lines(draw),
              *ac.code_sources(),
              ac.OP_OPTIONS,
              "* no KLU: it breaks .noise",
@@ -440,8 +441,12 @@ def parse_phase_table(text, codes=None):
     return tables
 
 
-def phase_body(deck_text, header, netlist):
-    """The phase bench with the corner's header and netlist in place of its own."""
+def phase_body(deck_text, header, netlist, draw=None):
+    """The phase bench with the corner's header and netlist in place of its own.
+
+    With a draw (mismatch.Draw of PHASE_DRAW) every instance is the lane's
+    mismatched copy.
+    """
     lines = deck_text.splitlines()
     if not lines:
         raise ValueError("empty phase deck")
@@ -458,14 +463,18 @@ def phase_body(deck_text, header, netlist):
                                        for name in words[1:]):
             continue
         body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+    head = [lines[0], f".include {header}", f".include {netlist}"]
+    if draw is not None:
+        head.append(f".include {draw.path}")
+        body = mismatch.renamed_instances(body, draw.cells)
+    return "\n".join([*head, *body]) + "\n"
 
 
-def phase_tables(header, netlist, folder):
+def phase_tables(header, netlist, folder, draw=None):
     """Phase tables from the lane-loaded phase deck at every eighth code."""
     folder = Path(folder)
     run = folder / "phase_table.sp"
-    run.write_text(phase_body(phasedeck.deck_text(table_only=True), header, netlist))
+    run.write_text(phase_body(phasedeck.deck_text(table_only=True), header, netlist, draw))
     log = spice.run(run, folder, timeout_s=3600)
     return parse_phase_table(Path(log).read_text(errors="replace"), phasedeck.TABLE_CODES)
 
@@ -534,14 +543,49 @@ def noise_rms(data_file):
     return float(np.sqrt(np.trapezoid(density ** 2 * window, f)))
 
 
-def ffe_noise_mv(header, netlist, folder, vdd, dly, taps):
+def ffe_noise_mv(header, netlist, folder, vdd, dly, taps, seed=None):
     """FFE noise at the slicer input, rms in mV, at one delay code and signed tap codes."""
     folder = Path(folder)
     spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    draw = None if seed is None else lane_draw(netlist, folder, seed, ac.RECEIVER_DRAW,
+                                               "receiver")
     deck = folder / "noise.sp"
-    deck.write_text(noise_deck(header, netlist, vdd, folder / "noise.txt", dly, taps))
+    deck.write_text(noise_deck(header, netlist, vdd, folder / "noise.txt", dly, taps, draw))
     spice.run(deck, folder, timeout_s=1800)
     return 1e3 * noise_rms(folder / "noise.txt")
+
+
+# ---------------------------------------------------------------------------
+# The lane's mismatch draw
+# ---------------------------------------------------------------------------
+
+# Lane instance behind each instance of the phase-table deck
+PHASE_DRAW = {name.lower(): (cell, f"xrx.{name.lower()}") for name, cell in (
+    ("Xckrx",   "khafe_clkrx"),
+    ("Xpdata",  "khafe_phase"),
+    ("Xpmon",   "khafe_phase"),
+    ("Xdiv4",   "khafe_div2"),
+    ("Xdiv2",   "khafe_div2"),
+    ("Xmdiv4",  "khafe_div2"),
+    ("Xmdiv2",  "khafe_div2"),
+    ("Xdiv4x",  "khafe_div2"),
+    ("Xmdiv4x", "khafe_div2"),
+    ("Xseven",  "khafe_slicer"),
+    ("Xsodd",   "khafe_slicer"),
+    ("Xsmon",   "khafe_slicer"),
+    ("Xteven",  "khafe_dac"),
+    ("Xtodd",   "khafe_dac"),
+    ("Xtmon",   "khafe_dac"),
+    ("Xvth",    "khafe_vth"),
+    ("Xsmonx",  "khafe_slicer"))}
+
+
+def lane_draw(netlist, folder, seed, instances, name):
+    """Copies of a deck's instances under the lane's draw, in folder/<name>_mismatch.sp."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    subckts = mismatch.read_subckts([netlist, ROOT / "circuits" / "khafe_ffe.sp"])
+    return mismatch.write_draw(subckts, instances, seed, folder / f"{name}_mismatch.sp")
 
 
 # ---------------------------------------------------------------------------
@@ -658,8 +702,12 @@ def read_pulse(data_file):
 
 
 def build(header, netlist, folder, corner, vdd, delay_codes=range(32), tran_codes=TRAN_CODES,
-          phase=True):
-    """Every table at one corner; prints what each took."""
+          phase=True, seed=None):
+    """Every table at one corner; prints what each took.
+
+    With a seed, every deck but the slicer's takes the lane's instances under
+    that mismatch draw.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -668,6 +716,10 @@ def build(header, netlist, folder, corner, vdd, delay_codes=range(32), tran_code
     if REFERENCE_DELAY not in delay_codes or any(code not in delay_codes for code in tran_codes):
         raise ValueError("the delay codes must hold the reference and transient codes")
     figures = {}
+    receiver = phase_draw = None
+    if seed is not None:
+        receiver = lane_draw(netlist, folder / "draw", seed, ac.RECEIVER_DRAW, "receiver")
+        phase_draw = lane_draw(netlist, folder / "draw", seed, PHASE_DRAW, "phase")
 
     def timed(name, work):
         start = time.process_time()
@@ -685,15 +737,15 @@ def build(header, netlist, folder, corner, vdd, delay_codes=range(32), tran_code
 
     # ngspice jobs
     def channel_job():
-        return channel.run_channel(header, netlist, folder / "channel", vdd)
+        return channel.run_channel(header, netlist, folder / "channel", vdd, receiver)
 
     def ffe_job():
-        run_deck("ffe", lambda run: ffe_deck(header, netlist, run, vdd, delay_codes))
+        run_deck("ffe", lambda run: ffe_deck(header, netlist, run, vdd, delay_codes, receiver))
         return folder / "ffe"
 
     def pulse_job(dly):
         run_deck(f"pulse{dly:02d}", lambda run: pulse_deck(header, netlist, vdd, dly,
-                                                           run / "pulse.txt"))
+                                                           run / "pulse.txt", draw=receiver))
         return read_pulse(folder / f"pulse{dly:02d}" / "pulse.txt")
 
     def slicer_job():
@@ -701,13 +753,13 @@ def build(header, netlist, folder, corner, vdd, delay_codes=range(32), tran_code
 
     def noise_job():
         run_deck("noise", lambda run: noise_deck(header, netlist, vdd, run / "noise.txt",
-                                                 REFERENCE_DELAY, NOISE_TAPS))
+                                                 REFERENCE_DELAY, NOISE_TAPS, receiver))
         return noise_rms(folder / "noise" / "noise.txt")
 
     def phase_job():
         run = folder / "phase"
         spice.write_spiceinit(run, pdk)
-        return phase_tables(header, netlist, run)
+        return phase_tables(header, netlist, run, phase_draw)
 
     # one ngspice run at a time, so each table's CPU time is its own
     results = {}
