@@ -214,3 +214,41 @@ def test_missing_stop_fails():
     text = (CASES / "mismatch_log_good.txt").read_text()
     with pytest.raises(SpiceError):
         mismatch.check_log(text, LOG_STEPS + [Step("search", 1, 1)])
+
+
+# ---------------------------------------------------------------
+# a deck's instances under the lane's draw
+# ---------------------------------------------------------------
+PAIRS = {"xa": ("pair_leaf", "xdut.xfirst"), "xb": ("pair_leaf", "xdut.xsecond")}
+
+
+def test_draw_keys_each_copy_by_its_lane_path(tmp_path):
+    subckts = mismatch.read_subckts([CASES / "mismatch_good.sp"])
+    draw = mismatch.write_draw(subckts, PAIRS, 5, tmp_path / "copies.sp")
+    whole = mismatch.mismatched(subckts, "pair_top", "xdut", 5, "a")
+    text = draw.path.read_text()
+    for instance, path in (("xa", "xdut.xfirst"), ("xb", "xdut.xsecond")):
+        cell, copy = draw.cells[instance]
+        assert cell == "pair_leaf" and f".subckt {copy} " in text
+        shift = whole.devices[f"{path}.nn1"]
+        assert f"delvtrand={-shift:.6e}" in text
+    assert draw.cells["xa"][1] != draw.cells["xb"][1]
+
+
+def test_instances_take_their_copies():
+    cells = {"xa": ("pair_leaf", "copy_a"), "xb": ("pair_leaf", "copy_b")}
+    lines = ["* deck", "Xa in mid vdd 0", "+ pair_leaf", "Xb mid out vdd 0 pair_leaf scale=1",
+             "Xc out in vdd 0 pair_leaf", "Bsrc s 0 v = time", "+ * 2"]
+    renamed = mismatch.renamed_instances(lines, cells)
+    assert renamed == ["* deck", "Xa in mid vdd 0 copy_a", "Xb mid out vdd 0 copy_b scale=1",
+                       "Xc out in vdd 0 pair_leaf", "Bsrc s 0 v = time", "+ * 2"]
+
+
+@pytest.mark.parametrize("lines", [["Xa in mid vdd 0 pair_leaf"],
+                                   ["Xa in mid vdd 0 pair_top", "Xb mid out vdd 0 pair_leaf"],
+                                   ["Xa in mid vdd 0 pair_leaf", "Xb mid out vdd 0 pair_leaf",
+                                    "XA in out vdd 0 pair_leaf"]])
+def test_missing_wrong_or_repeated_instance_fails(lines):
+    cells = {"xa": ("pair_leaf", "copy_a"), "xb": ("pair_leaf", "copy_b")}
+    with pytest.raises(NetlistError):
+        mismatch.renamed_instances(lines, cells)

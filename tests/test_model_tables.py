@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from khafe.model import tables
+from khafe import mismatch
+from khafe.model import ac, channel, tables
 from khafe.model.tables import UI
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -64,6 +65,43 @@ def test_phase_body_takes_the_corner():
     assert ".param vcm=0.35 vsw=0.2" in body
     assert not any("7nm_TT" in line or "khafe_phase.sp" in line or line.startswith(".temp")
                    or "rscale" in line for line in body)
+
+
+def test_phase_body_takes_the_lane_draw(tmp_path):
+    from khafe import phasedeck
+    cells = {name: (cell, f"{cell}_copy_{name}") for name, (cell, _) in tables.PHASE_DRAW.items()}
+    draw = mismatch.Draw(tmp_path / "phase_mismatch.sp", cells)
+    deck = phasedeck.deck_text(table_only=True)
+    body = tables.phase_body(deck, "h.spice", "n.spice", draw).splitlines()
+    assert body[3] == f".include {draw.path}"
+    instances = {line.split()[0].lower(): line.split()[-1] for line in body
+                 if line.startswith("X")}
+    assert instances == {name: copy for name, (_, copy) in cells.items()}
+    assert sum(line.startswith("+") for line in body) == deck.count("\n+")
+    assert all(path == f"xrx.{name}" for name, (_, path) in tables.PHASE_DRAW.items())
+
+
+def test_receiver_decks_take_the_lane_draw(tmp_path):
+    cells = {name: (cell, f"{cell}_copy_{name}") for name, (cell, _) in ac.RECEIVER_DRAW.items()}
+    draw = mismatch.Draw(tmp_path / "receiver_mismatch.sp", cells)
+    assert ac.RECEIVER_DRAW["xs1"][1] == "xrx.xsodd"
+    for deck in (tables.noise_deck("h", "n", 0.7, "noise.txt", draw=draw),
+                 tables.pulse_deck("h", "n", 0.7, 8, "pulse.txt", draw=draw),
+                 tables.ffe_deck("h", "n", tmp_path, 0.7, [8], draw),
+                 channel.channel_deck("h", "n", "channel.txt", 0.7, draw)):
+        lines = deck.splitlines()
+        assert f".include {draw.path}" in lines
+        ends = [line.split()[-1] for line in lines if line.startswith("X")
+                and line.split()[0].lower() in cells]
+        assert sorted(ends) == sorted(copy for _, copy in cells.values())
+        assert not any(line.split() and line.split()[-1] in ("khafe_term", "khafe_ffe",
+                                                             "khafe_slicer") for line in lines)
+
+
+def test_receiver_decks_without_a_draw_stay_nominal():
+    lines = tables.noise_deck("h", "n", 0.7, "noise.txt").splitlines()
+    assert not any("mismatch" in line for line in lines)
+    assert sum(line.endswith(" khafe_slicer") for line in lines) == 3
 
 
 # ---------------------------------------------------------------------------

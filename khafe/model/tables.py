@@ -841,6 +841,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--no-phase", action="store_true",
                         help="leave the phase bench out (design runs only)")
+    parser.add_argument("--seed", type=int, default=None,
+                        help="build under the lane's mismatch draw of this seed")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder or ROOT / "build" / "model" / args.corner).resolve()
@@ -852,7 +854,8 @@ def main(argv=None):
     else:
         header, vdd = corner.corner_header(args.corner, folder)
         netlist = corner.leaf_netlist(folder)
-    tables = build(header, netlist, folder, args.corner, vdd, phase=not args.no_phase)
+    tables = build(header, netlist, folder, args.corner, vdd, phase=not args.no_phase,
+                   seed=args.seed)
     for name, value in tables.figures.items():
         print(f"{name} = {value:.6g}")
     tables.save(folder / "tables.npz")
