@@ -366,7 +366,10 @@ straddles a slot boundary. The sampling offset is the distance from the eye cent
 rising edges of ``ckd`` and ``ckdb`` at the slicer pins, and the row takes the worse of the two.
 The model and scan agreement rows take the larger of the relative height and width errors
 against this eye. The energy is the mean supply current of ``khafe_rx`` times VDD over the bit
-rate. The transient runs at a 2 ps step limit with a charge tolerance of 1e-16, because the
+rate. The lane carries one fixed mismatch draw on every transistor of ``khafe_rx``: seed 1,
+10 mV sigma of threshold from SHA-256 of the seed and the device's path, written as
+``delvtrand`` (``MISMATCH_SEED`` in ``khafe/lane.py``). The model takes the offsets of the
+lane's own slicers and FFE under that draw, and the table gives them. The transient runs at a 2 ps step limit with a charge tolerance of 1e-16, because the
 default tolerance stopped the ff run at the clock pads; at tt, on the earlier static codes, a 2 ps
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
@@ -459,8 +462,11 @@ instants (solid).
 
 Every code of the lane comes from the logic's training on the model's tables at the same
 corner, in the same run. The bench writes only the registers that follow from the tables (dLev
-for a main tap near 24, the trim-to-threshold ratio and the phase codes in one UI) and starts
-the sequencer from reset. The codes of the runs of section 6 are given in the table below.
+for a main tap near 24, the trim-to-threshold ratio and the phase codes in one UI) and the
+start delay code 8, and starts the sequencer from reset. At delay code 0, the register's reset
+value, the preset taps leave no eye at ff to align the phases on (design failures, section
+25). dLev asks for about 90 mV at every corner and is held at 31 codes, so the threshold DAC's
+reach sets the level that SS-LMS trains the main cursor to. The codes of the runs of section 6 are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -895,11 +901,17 @@ less than 0.09 UI. Before the taps were averaged at the end of SS-LMS, the same 
 The Python model in ``khafe/model/`` works bit by bit on tables that it takes from ngspice at
 each corner. The channel comes from ``.ac`` of the transmitter pads and the ladder into the
 lane's receiver, by a scikit-rf vector fit with the delay taken out and put back as a pure
-delay, and its pulse is checked against an FFT of S21. Each tap's transfer comes from ``.ac``
+delay, and its pulse is checked against an FFT of S21. The fit takes its 0 Hz point from the
+ladder's magnitude at 50 MHz and four points filled in below the grid, and fails if it strays
+from that value by more than 1 %. It gives 0.4855, 0.5207 and 0.4453 against the ladder's
+0.4860, 0.5211 and 0.4455 at tt, ss and ff, so the pulse carries no false tail. Each tap's transfer comes from ``.ac``
 at all 32 delay codes with the receiver loaded as in the lane, the summing node's admittance
 with and without each array, and a large-signal scale of each tap from three transients at
 the operating amplitude. The DAC tables come from operating points of a slicer with its trim
-and threshold DACs. The phase tables hold the instants of the even, odd and monitor slicers' clocks from the
+and threshold DACs. The slicer offsets are those of the lane's own even, odd and monitor
+slicers under the lane's mismatch draw (seed 1), found by the slicer mismatch bench's method
+at the corner, and the FFE's offset is the summing node's offset under the same draw at the
+preset taps and delay code 8. The phase tables hold the instants of the even, odd and monitor slicers' clocks from the
 bench clock's pins at every eighth phase code, interpolated between them, and at codes 0, 32
 and 63 at select 1; they come from the phase bench's circuit, written as a shorter deck by
 ``khafe.phasedeck``. The noise is ``.noise`` of the FFE from 50 Ω pads to the summing node at
@@ -949,5 +961,6 @@ table and 0.3 ps rms of clock jitter.
      - 3.0 and 1.3 min
 
 The FFE noise exceeds its budget of 1.5 mV rms even at the trained codes (design failures,
-sections 12 and 14). Of the tables' CPU time, the phase-table deck takes about 3.8 minutes at tt.
-The threshold DAC's step exceeds its row, which is still open.
+sections 12 and 14). The model adds the FFE offset to every slicer at every code, where it
+should scale with the trained taps, so the offset calibration at zero taps takes it up and the
+re-centring has little left to remove (``signoff/pending``, ``ffe_offset_model``).

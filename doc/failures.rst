@@ -307,7 +307,7 @@ value of 8 in the register file was tried first and failed the smoke bench's cas
 ``split_eye_joined`` (delay 19 chosen, best 13), so the register keeps its reset value.
 
 The start code moves the logic bench's case ``nominal`` too. It chose delay 12 against the
-model's best 10 (26 % of the data eye's width lost, 20 % allowed) where it chose 9 from code 0.
+model's best 10 (26 % of the data eye's width lost, 10 % allowed) where it chose 9 from code 0.
 Over noise seeds 2, 3 and 4 the same case chose 13, 10 and 11 (17, 0 and 23 % lost), so the
 delay search's choice still follows the noise draw on this channel (review finding L19). The
 case stays in the bench as a listed miss.
@@ -342,3 +342,15 @@ point. The operating point failed with an even clock chain (the slicers regenera
 code 32 with KLU, fixed by a three-inverter chain, a shunt conductance and nodesets on the
 latches. Where a trial code's trip point lies within about 0.3 mV of zero, small numerical
 differences pick either neighbour, so the worst figure can move by one DAC step between runs.
+
+28 DAC switch nodes without an operating point at ff
+----------------------------------------------------
+
+The rebuilt DACs put two switches in series on each bit's path. With both open, the node
+between them sits on leakage alone, and at ff and 0 °C the operating point of the phase bench
+and of the model's phase-table deck failed (``Transient op failed, timestep too small``, first
+singular node ``xteven.sp1``) in the clean-clone run of commit c1877c4, which also stopped the
+model and lane benches at ff. Each such node now has a 100 MΩ bleeder, to the bias in the trim
+DAC and to the supply in the threshold DAC, which draws under a nanoampere. The phase bench at
+ff then found its operating point by source stepping, and the DAC bench at ss gave the same
+figures as before.

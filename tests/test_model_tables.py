@@ -232,8 +232,9 @@ def test_lane_offsets_negate_the_trip_points(tmp_path, monkeypatch):
     from khafe import mismatch
     seen = {}
 
-    def units_run(header, netlist, folder, vdd, units, untrimmed_steps):
+    def units_run(header, netlist, folder, vdd, units, untrimmed_steps, deserialisers):
         seen["paths"] = [mismatch.SLICERS[unit.slicer]["slicer"] for unit in units]
+        seen["deserialisers"] = deserialisers
         seen["seeds"] = {unit.seed for unit in units}
         return slicer_results([8.5, -20.0, 0.0])
 

@@ -13,7 +13,7 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
  800 mVppd             (channel/khafe_channel.sp, 14.0 dB at 8 GHz)    │ inp/inn
                                                                         ▼
  ┌──────────────────────────────── khafe_rx ─────────────────────────────────┐
- │ khafe_term ─► khafe_input ─► khafe_delay ×4 (+1 dummy) ◄─ khafe_dcode     │
+ │ khafe_term ─► khafe_input ─► khafe_delay ×4 ─► khafe_dload ◄─ khafe_dcode │
  │                   │            │      │      │      │                     │
  │              khafe_coef ×5 (5 bits + sign) ──► khafe_sum ─► sp/sn          │
  │   sp/sn ─► khafe_slicer even (ckd) + khafe_dac ─► khafe_deser ─► d0..d3    │
@@ -50,7 +50,9 @@ devices are silent in transient, so the lane's zero errors say only that those b
 | Energy from termination to deserialiser outputs | 0.351 pJ/bit | 0.264 pJ/bit | 0.552 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
 | Eye height, FFE wire loads doubled | 99.0 mVppd | 98.5 mVppd | 102.8 mVppd | stretch, at least 40 at ss | lane |
 | Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.71 UI | 0.61 UI | 0.68 UI | at least 0.20 | model |
-| Worst timing margin of six trainings (estimate, design target) | 0.71 UI | 0.61 UI | 0.68 UI | at least 0.40 | `make spread` |
+| Worst timing margin of six trainings (estimate, design target) | 0.71 UI | 0.61 UI | 0.68 UI | at least 0.40 | `make input CORNER=tt` | Return loss of the termination and input stage behind the pad and ESD, from `.ac` at one corner (`benches/input_ac.sp`) |
+| `make delaymargin` | Builds the model's tables at tt, ss and ff and prints, at every delay code, the model's eye and timing margin with taps fitted at that code, and draws `doc/delay_margin.png` (`python3 -m khafe.delaymargin`, outside CI, about 4.3 CPU minutes for the three corners) |
+| `make spread` |
 | Bring-up to a trained and scanned lane | 1,488,597 | 1,372,521 | 1,681,433 | at most 4,194,304 word clocks | model |
 | Tap delay, shortest code | 36.6 ps | 53.2 ps | 25.6 ps | at most 55 | delay |
 | Tap delay, longest code | 108.8 ps | 151.4 ps | 72.7 ps | at least 70 | delay |
@@ -135,5 +137,7 @@ by `python3 -m khafe.phasedeck`, which also writes the model's shorter phase-tab
 time. `doc/channel_loss.png` is drawn by `channel/plot_loss.py` from the table that
 `benches/channel_ac.sp` writes, `doc/eye_tt.png` and `doc/eye_ss.png` by `python3 -m
 khafe.eyeplot` from the folders of the tt and ss lane runs, and `doc/training_tt.png` by
-`python3 -m khafe.traceplot` from the tt lane run's training result.
+`python3 -m khafe.traceplot` from the tt lane run's training result. `doc/delay_margin.png` is
+drawn by `python3 -m khafe.delaymargin` (`make delaymargin`), and
+`tests/cases/channel_ladder_tt.txt` is written by `python3 -m tests.cases.channel_ladder`.
 
