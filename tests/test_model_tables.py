@@ -76,7 +76,8 @@ def test_phase_body_takes_the_lane_draw(tmp_path):
     assert body[3] == f".include {draw.path}"
     instances = {line.split()[0].lower(): line.split()[-1] for line in body
                  if line.startswith("X")}
-    assert instances == {name: copy for name, (_, copy) in cells.items()}
+    assert instances == {**{name: copy for name, (_, copy) in cells.items()},
+                         "xckrx": "khafe_clkrx"}
     assert sum(line.startswith("+") for line in body) == deck.count("\n+")
     assert all(path == f"xrx.{name}" for name, (_, path) in tables.PHASE_DRAW.items())
 
