@@ -201,7 +201,7 @@ on the largest step at ss.
      - 25.02 ps
      - 34.95 ps
      - 18.34 ps
-     - bench ``delay``, clean-clone ``signoff run`` of @CI@
+     - bench ``delay``, clean-clone ``signoff run`` of ba80970
    * - Tap delay, longest code
      - at least 70 ps
      - 107.63 ps
@@ -294,27 +294,27 @@ on the largest step at ss.
      - bench ``clocking``, ``signoff sim`` of this revision at each corner
    * - Trim DAC reach, smaller sign
      - at least 50 mV
-     - @TRIM_TT@ mV
-     - @TRIM_SS@ mV
-     - @TRIM_FF@ mV
-     - bench ``dac``, clean-clone ``signoff run`` of @CI@
+     - 70.1 mV
+     - 75.6 mV
+     - 73.9 mV
+     - bench ``dac``, clean-clone ``signoff run`` of ba80970
    * - Threshold DAC, largest step
      - at most 2 mV
-     - @STEP_TT@ mV
-     - @STEP_SS@ mV
-     - @STEP_FF@ mV
+     - 1.600 mV
+     - 1.850 mV
+     - 1.600 mV
      - as above
    * - Threshold DAC reach, smaller sign (project figure)
      -
-     - @REACH_TT@ mV
-     - @REACH_SS@ mV
-     - @REACH_FF@ mV
+     - 43.7 mV
+     - 50.7 mV
+     - 44.7 mV
      - as above
    * - Slicer offset after trim, worst of 21 samples
      - at most 8 mV
-     - @SLOFF_TT@ mV
-     - @SLOFF_SS@ mV
-     - @SLOFF_FF@ mV
+     - 4.25 mV
+     - 4.75 mV
+     - 4.25 mV
      - bench ``slicer_mismatch``, as above
    * - Mismatch samples
      - at least 20
@@ -324,9 +324,9 @@ on the largest step at ss.
      - as above
    * - Slicer offset before trim, sigma of 21 samples (project figure)
      - about 14 mV
-     - @SIG_TT@ mV
-     - @SIG_SS@ mV
-     - @SIG_FF@ mV
+     - 15.0 mV
+     - 15.0 mV
+     - 15.2 mV
      - as above
 
 The phase bench is written by ``python3 -m khafe.phasedeck``. It carries both phase delays
@@ -348,7 +348,635 @@ instants come from the same integration as the lane's. Against a 1 ps limit this
 instants by 1 to 2 ps. On the circuit before the dummy loads it gave a largest step of 2.14 ps
 against 2.13 ps and a span of 114.2 ps against 115.0 ps at tt.
 
-@SEC5TAIL@
+The slicer resolves ±5 mV at tt and ss, and its clock-to-output delay is 31.0 ps at tt and
+42.2 ps at ss (``benches/slicer.sp`` run by hand).
+
+5.1 Input stage
+~~~~~~~~~~~~~~~
+
+The termination is split on each side into 24.7 Ω from the pad to a tap and 25.9 Ω from the tap
+to the replica common mode, and the unity-gain input stage (1 kΩ in, 1.2 kΩ back) takes the
+taps. With the stage's input resistor into its virtual ground the pads see 50 Ω a side at low
+frequency, and tap 0 sees 0.52 of the pad swing, as with the attenuating stage before. A 5 fF
+capacitor across each input resistor keeps the stage's bandwidth at 25 GHz at tt, which unity
+gain would otherwise cut to 17 GHz. The differential return loss below is from ``.ac`` of the
+termination and input stage behind the 150 fF of pad and ESD, with a 50 Ω source a side
+(``make input CORNER=...``, ``benches/input_ac.sp``, schematic, commit cb22737). The old
+termination gave the same figures within 0.05 dB at 8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential input at 100 MHz
+     - 1 GHz
+     - 4 GHz
+     - 8 GHz
+     - 12 GHz
+   * - tt
+     - 100.0 Ω
+     - −32.5 dB
+     - −20.5 dB
+     - −14.6 dB
+     - −11.2 dB
+   * - ss
+     - 115.0 Ω
+     - −22.6 dB
+     - −18.2 dB
+     - −13.5 dB
+     - −10.5 dB
+   * - ff
+     - 85.0 Ω
+     - −21.5 dB
+     - −18.5 dB
+     - −14.5 dB
+     - −11.5 dB
+
+The resistors carry the ±15 % spread of the corners, so the termination is 115 Ω and 85 Ω
+differential at ss and ff.
+
+5.2 Delay codes
+~~~~~~~~~~~~~~~
+
+The taps see a cell's phase delay at 8 GHz, which is shorter than the 1 GHz group delay of the
+delay rows and bends over at the top codes. The table below gives both for every code of the
+first cell (bench ``delay``, ``delay_code{N}_ps`` and ``phase8g_code{N}_ps``, design runs of
+commit 5135f24 at each corner, whose delay cells are those of this revision). The fixed
+feed-through capacitor is 4.0 fF, and the seven thermometer segments grow from 3.63 to 6.32 fF,
+with two more binary pairs switched in from segments 3 and 6, so that the steps stay even at
+ss where the group delay bends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Group, tt
+     - Phase, tt
+     - Group, ss
+     - Phase, ss
+     - Group, ff
+     - Phase, ff
+   * - 0
+     - 24.9
+     - 23.5
+     - 34.5
+     - 32.1
+     - 18.3
+     - 17.5
+   * - 1
+     - 27.3
+     - 25.8
+     - 38.4
+     - 35.3
+     - 19.8
+     - 18.9
+   * - 2
+     - 29.7
+     - 27.8
+     - 42.2
+     - 37.9
+     - 21.3
+     - 20.3
+   * - 3
+     - 32.1
+     - 30.0
+     - 46.1
+     - 40.6
+     - 22.8
+     - 21.7
+   * - 4
+     - 34.3
+     - 31.7
+     - 49.8
+     - 42.6
+     - 24.1
+     - 22.9
+   * - 5
+     - 36.7
+     - 33.7
+     - 53.6
+     - 44.8
+     - 25.6
+     - 24.3
+   * - 6
+     - 39.0
+     - 35.4
+     - 57.3
+     - 46.6
+     - 27.0
+     - 25.5
+   * - 7
+     - 41.4
+     - 37.2
+     - 61.1
+     - 48.5
+     - 28.5
+     - 26.9
+   * - 8
+     - 43.7
+     - 38.6
+     - 64.7
+     - 49.7
+     - 29.8
+     - 28.0
+   * - 9
+     - 46.1
+     - 40.2
+     - 68.5
+     - 51.2
+     - 31.3
+     - 29.3
+   * - 10
+     - 48.4
+     - 41.5
+     - 72.0
+     - 52.4
+     - 32.7
+     - 30.5
+   * - 11
+     - 50.7
+     - 43.0
+     - 75.6
+     - 53.7
+     - 34.2
+     - 31.7
+   * - 12
+     - 53.2
+     - 44.1
+     - 79.5
+     - 54.6
+     - 35.7
+     - 32.8
+   * - 13
+     - 56.1
+     - 45.6
+     - 83.8
+     - 56.0
+     - 37.6
+     - 34.3
+   * - 14
+     - 58.9
+     - 46.9
+     - 88.0
+     - 57.0
+     - 39.3
+     - 35.5
+   * - 15
+     - 61.8
+     - 48.2
+     - 92.2
+     - 58.1
+     - 41.1
+     - 36.9
+   * - 16
+     - 64.5
+     - 49.0
+     - 96.1
+     - 58.6
+     - 42.8
+     - 37.9
+   * - 17
+     - 67.3
+     - 50.2
+     - 100.1
+     - 59.6
+     - 44.6
+     - 39.1
+   * - 18
+     - 69.9
+     - 51.1
+     - 103.9
+     - 60.3
+     - 46.3
+     - 40.1
+   * - 19
+     - 72.7
+     - 52.1
+     - 107.8
+     - 61.1
+     - 48.1
+     - 41.2
+   * - 20
+     - 75.6
+     - 52.7
+     - 111.6
+     - 61.4
+     - 49.9
+     - 42.1
+   * - 21
+     - 78.2
+     - 53.6
+     - 115.2
+     - 62.2
+     - 51.7
+     - 43.1
+   * - 22
+     - 80.8
+     - 54.3
+     - 118.6
+     - 62.7
+     - 53.4
+     - 43.9
+   * - 23
+     - 83.5
+     - 55.1
+     - 122.1
+     - 63.4
+     - 55.2
+     - 44.9
+   * - 24
+     - 86.8
+     - 55.7
+     - 126.2
+     - 63.7
+     - 57.4
+     - 45.7
+   * - 25
+     - 90.1
+     - 56.6
+     - 130.3
+     - 64.4
+     - 59.6
+     - 46.8
+   * - 26
+     - 93.3
+     - 57.3
+     - 134.2
+     - 64.8
+     - 61.8
+     - 47.7
+   * - 27
+     - 96.6
+     - 58.1
+     - 137.9
+     - 65.5
+     - 64.0
+     - 48.6
+   * - 28
+     - 100.3
+     - 58.5
+     - 142.0
+     - 65.7
+     - 66.6
+     - 49.4
+   * - 29
+     - 103.4
+     - 59.3
+     - 145.4
+     - 66.3
+     - 68.9
+     - 50.3
+   * - 30
+     - 106.4
+     - 59.7
+     - 148.5
+     - 66.6
+     - 71.0
+     - 50.9
+   * - 31
+     - 109.4
+     - 60.4
+     - 151.5
+     - 67.1
+     - 73.1
+     - 51.7
+``make delaymargin`` builds the model's tables at each corner and, at every delay code, sets
+the taps by a least-squares fit of the five taps to a lone main cursor (main tap scaled to 24),
+centres the trims and prints the model's eye and its timing margin at 1e-12 with the noise of
+the preset codes and 0.3 ps rms of jitter. The table below is from one run of it on commit
+b2e8a54 (4.3 CPU minutes for the three corners), and ``doc/delay_margin.png`` plots the
+margins. The best codes are 9, 5 and 19 at tt, ss and ff, with codes 4 to 20, 1 to 10 and 9 to
+30 within 0.03 UI of the best, so the best code lies inside the range at every corner. The fit
+leaves no eye at 1e-12 at tt code 0 and ff codes 0 to 5 (below 25 ps of phase delay), and at ff
+code 8 it settles on a pre-cursor tap of −9 that closes the eye, an artefact of the fit. The
+preset taps leave no eye to align the phases on at ff code 0, so bring-up starts at delay code
+8 (section 7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt eye
+     - tt margin
+     - ss eye
+     - ss margin
+     - ff eye
+     - ff margin
+   * - 0
+     - 20 mV, 0.98 UI
+     - 0.00 UI
+     - 92 mV, 0.97 UI
+     - 0.72 UI
+     - 14 mV, 0.95 UI
+     - 0.00 UI
+   * - 1
+     - 64 mV, 0.98 UI
+     - 0.72 UI
+     - 122 mV, 0.97 UI
+     - 0.78 UI
+     - 7 mV, 0.92 UI
+     - 0.00 UI
+   * - 2
+     - 90 mV, 0.95 UI
+     - 0.76 UI
+     - 90 mV, 0.98 UI
+     - 0.75 UI
+     - 14 mV, 0.97 UI
+     - 0.00 UI
+   * - 3
+     - 114 mV, 0.97 UI
+     - 0.80 UI
+     - 118 mV, 0.94 UI
+     - 0.74 UI
+     - 17 mV, 0.94 UI
+     - 0.00 UI
+   * - 4
+     - 128 mV, 0.97 UI
+     - 0.81 UI
+     - 143 mV, 0.94 UI
+     - 0.77 UI
+     - 17 mV, 0.95 UI
+     - 0.00 UI
+   * - 5
+     - 119 mV, 0.95 UI
+     - 0.80 UI
+     - 168 mV, 0.94 UI
+     - 0.78 UI
+     - 18 mV, 0.98 UI
+     - 0.00 UI
+   * - 6
+     - 151 mV, 0.98 UI
+     - 0.83 UI
+     - 170 mV, 0.94 UI
+     - 0.77 UI
+     - 57 mV, 0.91 UI
+     - 0.64 UI
+   * - 7
+     - 146 mV, 0.95 UI
+     - 0.81 UI
+     - 186 mV, 0.94 UI
+     - 0.77 UI
+     - 92 mV, 0.95 UI
+     - 0.79 UI
+   * - 8
+     - 155 mV, 0.95 UI
+     - 0.82 UI
+     - 182 mV, 0.95 UI
+     - 0.78 UI
+     - 18 mV, 0.98 UI
+     - 0.00 UI
+   * - 9
+     - 179 mV, 0.97 UI
+     - 0.83 UI
+     - 205 mV, 0.92 UI
+     - 0.77 UI
+     - 95 mV, 0.97 UI
+     - 0.82 UI
+   * - 10
+     - 171 mV, 0.94 UI
+     - 0.82 UI
+     - 193 mV, 0.92 UI
+     - 0.77 UI
+     - 114 mV, 0.92 UI
+     - 0.79 UI
+   * - 11
+     - 202 mV, 0.95 UI
+     - 0.82 UI
+     - 183 mV, 0.91 UI
+     - 0.75 UI
+     - 87 mV, 0.94 UI
+     - 0.79 UI
+   * - 12
+     - 211 mV, 0.95 UI
+     - 0.83 UI
+     - 190 mV, 0.89 UI
+     - 0.75 UI
+     - 138 mV, 0.95 UI
+     - 0.82 UI
+   * - 13
+     - 222 mV, 0.95 UI
+     - 0.82 UI
+     - 192 mV, 0.89 UI
+     - 0.73 UI
+     - 120 mV, 0.95 UI
+     - 0.82 UI
+   * - 14
+     - 228 mV, 0.94 UI
+     - 0.82 UI
+     - 174 mV, 0.83 UI
+     - 0.68 UI
+     - 151 mV, 0.97 UI
+     - 0.84 UI
+   * - 15
+     - 219 mV, 0.95 UI
+     - 0.82 UI
+     - 198 mV, 0.84 UI
+     - 0.69 UI
+     - 162 mV, 0.97 UI
+     - 0.84 UI
+   * - 16
+     - 211 mV, 0.94 UI
+     - 0.82 UI
+     - 201 mV, 0.83 UI
+     - 0.66 UI
+     - 161 mV, 0.97 UI
+     - 0.84 UI
+   * - 17
+     - 247 mV, 0.94 UI
+     - 0.82 UI
+     - 199 mV, 0.83 UI
+     - 0.65 UI
+     - 151 mV, 0.94 UI
+     - 0.83 UI
+   * - 18
+     - 238 mV, 0.94 UI
+     - 0.81 UI
+     - 213 mV, 0.81 UI
+     - 0.63 UI
+     - 187 mV, 0.97 UI
+     - 0.85 UI
+   * - 19
+     - 244 mV, 0.94 UI
+     - 0.81 UI
+     - 199 mV, 0.75 UI
+     - 0.57 UI
+     - 198 mV, 0.95 UI
+     - 0.85 UI
+   * - 20
+     - 265 mV, 0.92 UI
+     - 0.81 UI
+     - 219 mV, 0.77 UI
+     - 0.59 UI
+     - 173 mV, 0.92 UI
+     - 0.82 UI
+   * - 21
+     - 218 mV, 0.89 UI
+     - 0.78 UI
+     - 197 mV, 0.72 UI
+     - 0.54 UI
+     - 198 mV, 0.94 UI
+     - 0.84 UI
+   * - 22
+     - 235 mV, 0.91 UI
+     - 0.79 UI
+     - 216 mV, 0.72 UI
+     - 0.52 UI
+     - 201 mV, 0.94 UI
+     - 0.84 UI
+   * - 23
+     - 261 mV, 0.91 UI
+     - 0.79 UI
+     - 216 mV, 0.70 UI
+     - 0.49 UI
+     - 222 mV, 0.95 UI
+     - 0.84 UI
+   * - 24
+     - 226 mV, 0.86 UI
+     - 0.75 UI
+     - 196 mV, 0.66 UI
+     - 0.45 UI
+     - 218 mV, 0.92 UI
+     - 0.82 UI
+   * - 25
+     - 243 mV, 0.86 UI
+     - 0.75 UI
+     - 183 mV, 0.64 UI
+     - 0.40 UI
+     - 236 mV, 0.94 UI
+     - 0.84 UI
+   * - 26
+     - 245 mV, 0.86 UI
+     - 0.73 UI
+     - 165 mV, 0.64 UI
+     - 0.38 UI
+     - 248 mV, 0.95 UI
+     - 0.84 UI
+   * - 27
+     - 245 mV, 0.84 UI
+     - 0.71 UI
+     - 154 mV, 0.59 UI
+     - 0.30 UI
+     - 251 mV, 0.94 UI
+     - 0.85 UI
+   * - 28
+     - 272 mV, 0.84 UI
+     - 0.70 UI
+     - 140 mV, 0.58 UI
+     - 0.25 UI
+     - 265 mV, 0.94 UI
+     - 0.84 UI
+   * - 29
+     - 251 mV, 0.81 UI
+     - 0.67 UI
+     - 119 mV, 0.58 UI
+     - 0.17 UI
+     - 205 mV, 0.94 UI
+     - 0.82 UI
+   * - 30
+     - 244 mV, 0.80 UI
+     - 0.64 UI
+     - 112 mV, 0.53 UI
+     - 0.10 UI
+     - 263 mV, 0.94 UI
+     - 0.84 UI
+   * - 31
+     - 250 mV, 0.78 UI
+     - 0.63 UI
+     - 96 mV, 0.55 UI
+     - 0.05 UI
+     - 208 mV, 0.91 UI
+     - 0.81 UI
+5.3 DACs
+~~~~~~~~
+
+Both DACs take their unit current from a replica of the slicer's input pair. The threshold DAC
+ties every mirror gate to one decoupled bias and switches each mirror's source, to the supply
+through two series devices for an on bit or to the bias for an off bit, so that neither the
+load on the integrating nodes nor the kick into the bias changes with the code. Every device
+and local wire of bit k scales with 2^k. Bench ``dac`` runs the monitor slicer with both DACs
+and its deserialiser in one transient at 8 GHz, and bisects the trip point of every threshold
+code and of trim codes 0 and 63 to 0.05 mV and 0.1 mV by the slicer's own decisions, with
+the input and the codes changed in precharge. The table below is from the clean-clone run of
+ba80970.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Trim reach, negative and positive
+     - 70.1 and 70.3 mV
+     - 75.6 and 75.7 mV
+     - 73.9 and 74.0 mV
+   * - Trim zero code
+     - 31.99
+     - 31.99
+     - 31.99
+   * - Threshold, largest and smallest step
+     - 1.600 and 0.025 mV
+     - 1.850 and −0.025 mV
+     - 1.600 and 0.025 mV
+   * - Threshold reach, negative and positive
+     - 43.8 and 43.7 mV
+     - 50.7 and 50.7 mV
+     - 44.8 and 44.7 mV
+   * - Threshold zero code
+     - 31
+     - 32
+     - 31
+   * - Decisions and clock cycles of the run
+     - 210 and 230
+     - 232 and 252
+     - 203 and 223
+   * - CPU time
+     - 1.61 min
+     - 1.82 min
+     - 1.69 min
+The threshold reach sets dLev, which the logic asks near 90 mV and holds at 31 codes, so the
+trained eye follows the threshold reach (section 6).
+
+5.4 Slicer mismatch
+~~~~~~~~~~~~~~~~~~~
+
+Bench ``slicer_mismatch`` (``python3 -m khafe.mismatch``) draws a threshold offset of 10 mV
+sigma for every transistor of a slicer, its trim DAC and, for the monitor, its threshold DAC at
+code 32, from SHA-256 of the seed and the device's path, and writes it as ``delvtrand``
+(negated, because a positive ``delvtrand`` lowers the threshold magnitude in this kit). Seeds 1
+to 21 draw one slicer each, in turn even, odd and monitor, each with its own summing-node load,
+clock chain and deserialiser as in ``khafe_rx``. The bench searches the trim code as the logic's
+offset calibration does (successive approximation from code 32, one transient a code), and
+bisects the trip point before trim (4 mV steps) and at the chosen code (0.5 mV). The table
+below is from the clean-clone run of ba80970.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Worst offset after trim, all slicers
+     - 4.25 mV
+     - 4.75 mV
+     - 4.25 mV
+   * - Worst after trim, even, odd and monitor
+     - 4.25, 2.75 and 3.75 mV
+     - 4.75, 3.25 and 4.25 mV
+     - 3.25, 3.25 and 4.25 mV
+   * - Before trim, sigma and worst
+     - 15.0 and 30 mV
+     - 15.0 and 30 mV
+     - 15.2 and 30 mV
+   * - Samples
+     - 21
+     - 21
+     - 21
+   * - CPU time
+     - 5.94 min
+     - 5.84 min
+     - 6.34 min
 
 6 Lane results
 --------------
@@ -373,10 +1001,11 @@ lane's own slicers and FFE under that draw, and the table gives them. The transi
 default tolerance stopped the ff run at the clock pads; at tt, on the earlier static codes, a 2 ps
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
-either. The table below gives the figures from the clean-clone sign-off run of commit 825b4ef,
-from the schematic. Its transistor figures equal those of ``signoff sim signoff/khafe.toml
-lane --corner CORNER`` on commit 36eaeb3, whose trained codes are the same. A run of 272 to 279
-compared bits proves no low error rate, and ngspice's devices are silent in transient.
+either. The table below gives the figures from the clean-clone sign-off run of commit ba80970,
+from the schematic, with the lane under its mismatch draw. Three rows miss at ff (eye height,
+scan agreement and, from the model, the timing margin): the training there left the main tap at
+8 codes (design failures, section 31). A run of 272 to 279 compared bits proves no low error
+rate, and ngspice's devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -389,7 +1018,7 @@ compared bits proves no low error rate, and ngspice's devices are silent in tran
    * - Bits compared
      - at least 254
      - 272
-     - 272
+     - 279
      - 272
    * - Bit errors
      - 0
@@ -398,60 +1027,64 @@ compared bits proves no low error rate, and ngspice's devices are silent in tran
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 91.9 mVppd
-     - 90.9 mVppd
-     - 88.4 mVppd
+     - 50.2 mVppd
+     - 63.2 mVppd
+     - 31.8 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
-     - 0.89 UI
+     - 0.91 UI
      - 0.88 UI
-     - 0.92 UI
+     - 0.61 UI
    * - Sampling instant from the eye centre, even and odd
      - at most 0.10 UI, worse of the two
-     - 0.043 and 0.062 UI
-     - 0.061 and 0.077 UI
-     - 0.041 and 0.061 UI
+     - 0.026 and 0.074 UI
+     - 0.010 and 0.079 UI
+     - 0.040 and 0.002 UI
    * - Model eye, height and width
-     -
-     - 97.3 mVppd, 0.95 UI
-     - 99.9 mVppd, 0.91 UI
-     - 88.3 mVppd, 0.89 UI
+     - 
+     - 57.5 mVppd, 0.95 UI
+     - 67.1 mVppd, 0.94 UI
+     - 26.0 mVppd, 0.56 UI
    * - Model eye against the lane's eye
      - at most 20 %
-     - 7.0 %
-     - 9.9 %
-     - 3.4 %
+     - 14.5 %
+     - 7.1 %
+     - 18.2 %
    * - Eye of the logic's scan, height and width
-     -
-     - 81.9 mVppd, 0.87 UI
-     - 86.4 mVppd, 0.87 UI
-     - 80.4 mVppd, 0.84 UI
+     - 
+     - 47.3 mVppd, 0.84 UI
+     - 53.2 mVppd, 0.82 UI
+     - 17.4 mVppd, 0.44 UI
    * - Scan eye against the lane's eye
      - at most 20 %
-     - 10.8 %
-     - 4.9 %
-     - 9.4 %
+     - 7.9 %
+     - 15.9 %
+     - 45.1 %
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
-     - 0.351 pJ/bit
-     - 0.264 pJ/bit
-     - 0.552 pJ/bit
+     - 0.350 pJ/bit
+     - 0.242 pJ/bit
+     - 0.504 pJ/bit
    * - Monitor word slip at the trained monitor code
      - 
      - 0
      - 0
      - 0
+   * - Offsets under the draw, even, odd, monitor and FFE (model input)
+     - 
+     - −8.6, 20.1, −17.4, 3.5 mV
+     - −8.9, 20.6, −18.1, 5.0 mV
+     - −8.6, 20.1, −17.4, 1.8 mV
    * - CPU time of the lane bench, model and training included
-     -
-     - 15.1 min
-     - 14.2 min
-     - 16.5 min
+     - 
+     - 19.1 min
+     - 17.7 min
+     - 20.7 min
 
-With the FFE wire loads doubled, the lane at ss, trained at that setting, gave 98.5 mVppd and
-0.92 UI with no error over 279 bits (stretch row ``eye_height_double_wire``) and a sampling
-offset of 0.039 UI, against a model eye of 108.6 mVppd and 0.94 UI. In design runs of the lane bench on commit 36eaeb3 the same setting gave
-99.0 mVppd, 0.92 UI and 0.065 UI at tt, and 102.8 mVppd, 0.94 UI and 0.037 UI at ff, with no
-error. The margin table of that study is not built yet.
+With the FFE wire loads doubled, the lane at ss stopped at its transient operating point in the
+clean-clone run of commit ba80970, so the stretch row ``eye_height_double_wire`` was not
+measured. In a design run of the lane bench on commit 8f6959c at tt the same setting gave
+55.6 mVppd and 0.86 UI with no error. The margin table of that study is not built yet.
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` from the lane folders
 of the design runs on commit 36eaeb3 by ``python3 -m khafe.eyeplot``, with the eye centres (dashed) and the two sampling
@@ -479,26 +1112,26 @@ reach sets the level that SS-LMS trains the main cursor to. The codes of the run
      - Trims even, odd, monitor
      - Bring-up (word clocks)
    * - tt
-     - 3
-     - 2, 13, −11, 4, −2
-     - 30, 0
-     - 29, 0
-     - 32, 32, 31
-     - 1,488,597
+     - 1
+     - 0, 16, −24, 29, −11
+     - 17, 0
+     - 15, 0
+     - 29, 42, 24
+     - 1,256,330
    * - ss
-     - 2
-     - 4, 13, −14, 10, −4
-     - 16, 0
-     - 16, 0
-     - 31, 31, 32
-     - 1,372,521
+     - 5
+     - 2, 9, −10, 6, −2
+     - 14, 0
+     - 13, 0
+     - 29, 43, 25
+     - 1,371,163
    * - ff
-     - 13
-     - 3, 13, −12, 4, −2
-     - 31, 0
-     - 30, 0
-     - 31, 31, 30
-     - 1,681,433
+     - 16
+     - 2, 8, −6, 3, 0
+     - 33, 1
+     - 36, 1
+     - 29, 43, 23
+     - 1,609,853
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the training result of the tt lane in
@@ -768,7 +1401,8 @@ The logic bench (bench ``logic``, ``python3 -m benches.logic.loop_run``) drives 
 tables with a known answer that need no SPICE (a two-pole channel, a 1.2 ps phase step, 1.75
 and 1.9 mV DAC steps and 1 mV rms of noise). Except for the nominal bring-up, its cases start
 from preloaded registers with short dwells. Its 39 cases are given in the table below, with
-the results of one run of the bench on commit a31a21d (3.04 CPU minutes, all cases).
+the results of one run of the bench on commit a31a21d (3.04 CPU minutes, all cases), and the
+nominal case from the run of commit 21446a7, whose bring-up writes the start delay code.
 
 .. list-table::
    :header-rows: 1
@@ -781,7 +1415,8 @@ the results of one run of the bench on commit a31a21d (3.04 CPU minutes, all cas
        and monitor slicers, on tables with the ss delay spread and an echo; the model eye is
        open at the trained codes, the data instant is within 0.10 UI of the model's centre,
        the main tap is below 31, and the delay loses at most 10 % of the model's best width
-     - pass, delay 9 (9 % of the width lost), 1,644,247 word clocks
+     - fail, delay 12 (26 % of the width lost) from the start delay code 8, 1,642,990 word
+       clocks; noise seeds 2, 3 and 4 chose 13, 10 and 11 (design failures, section 25)
    * - unreachable_offset
      - 70 mV on the even slicer ends in ``trim_even_rail``
      - pass
@@ -908,10 +1543,14 @@ from that value by more than 1 %. It gives 0.4855, 0.5207 and 0.4453 against the
 at all 32 delay codes with the receiver loaded as in the lane, the summing node's admittance
 with and without each array, and a large-signal scale of each tap from three transients at
 the operating amplitude. The DAC tables come from operating points of a slicer with its trim
-and threshold DACs. The slicer offsets are those of the lane's own even, odd and monitor
-slicers under the lane's mismatch draw (seed 1), found by the slicer mismatch bench's method
-at the corner, and the FFE's offset is the summing node's offset under the same draw at the
-preset taps and delay code 8. The phase tables hold the instants of the even, odd and monitor slicers' clocks from the
+and threshold DACs. Every other table is built on the lane's own instances under the lane's
+mismatch draw (seed 1): the termination, the FFE and the three slicer loads of the FFE, channel
+and noise decks, and every instance of the phase-table deck, each a copy with the ``delvtrand``
+of the lane's device at the same path. The DAC tables stay nominal, and so does the committed
+phase bench. The slicer offsets are those of the lane's own even, odd and monitor slicers
+under the draw, found by the slicer mismatch bench's method at the corner without the
+deserialisers, and the FFE's offset is the summing node's offset under the draw at the preset
+taps and delay code 8. The phase tables hold the instants of the even, odd and monitor slicers' clocks from the
 bench clock's pins at every eighth phase code, interpolated between them, and at codes 0, 32
 and 63 at select 1; they come from the phase bench's circuit, written as a shorter deck by
 ``khafe.phasedeck``. The noise is ``.noise`` of the FFE from 50 Ω pads to the summing node at
@@ -936,29 +1575,29 @@ table and 0.3 ps rms of clock jitter.
      - ss
      - ff
    * - Full-code tap gain, taps 0 to 4
-     - 0.582, 1.061, 1.002, 0.491, 0.465
-     - 0.549, 0.869, 0.718, 0.310, 0.257
-     - 0.569, 1.112, 1.129, 0.594, 0.603
+     - 0.576, 1.092, 1.182, 0.613, 0.612
+     - 0.552, 0.845, 0.787, 0.353, 0.300
+     - 0.559, 1.198, 1.386, 0.789, 0.861
    * - FFE noise at the trained codes, and the total with the slicer's
-     - 2.38 and 2.56 mV rms
-     - 3.15 and 3.39 mV rms
-     - 2.23 and 2.37 mV rms
+     - 3.59 and 3.72 mV rms
+     - 2.29 and 2.62 mV rms
+     - 1.36 and 1.58 mV rms
    * - Bring-up to a trained and scanned lane (row ``bringup``)
-     - 1,488,597 word clocks
-     - 1,372,521 word clocks
-     - 1,681,433 word clocks
+     - 1,256,330 word clocks
+     - 1,371,163 word clocks
+     - 1,609,853 word clocks
    * - Timing margin at 1e-12, worse slicer (row ``timing_margin``, estimate)
-     - 0.71 UI
-     - 0.61 UI
-     - 0.68 UI
+     - 0.44 UI
+     - 0.57 UI
+     - 0.00 UI
    * - Model eye at the trained codes
-     - 97.3 mVppd, 0.95 UI
-     - 99.9 mVppd, 0.91 UI
-     - 88.3 mVppd, 0.89 UI
+     - 57.5 mVppd, 0.95 UI
+     - 67.1 mVppd, 0.94 UI
+     - 26.0 mVppd, 0.56 UI
    * - Tables and training CPU time
-     - 2.8 and 1.2 min
-     - 2.6 and 1.2 min
-     - 3.0 and 1.3 min
+     - 2.6 and 1.4 min
+     - 2.6 and 1.5 min
+     - 3.0 and 1.8 min
 
 The FFE noise exceeds its budget of 1.5 mV rms even at the trained codes (design failures,
 sections 12 and 14). The model adds the FFE offset to every slicer at every code, where it

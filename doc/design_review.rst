@@ -46,7 +46,7 @@ covers it, and whether that run exists in the project now.
      - The monitor has its own trim DAC, and the threshold DAC is its own cell. Both take their
        unit current from a replica of the slicer input pair.
      - ``dac`` rows ``trim_range`` and ``threshold_step``; ``slicer_mismatch`` with the monitor.
-     - yes; worst trimmed offsets @SLOFF@ mV at tt, ss and ff over 21 samples, monitor
+     - yes; worst trimmed offsets 4.25, 4.75, 4.25 mV at tt, ss and ff over 21 samples, monitor
        included (datasheet, section 5.4)
    * - R3
      - serious
@@ -79,7 +79,8 @@ covers it, and whether that run exists in the project now.
        lane's own slicers under the lane's mismatch draw (seed 1), measured at each corner by
        the slicer mismatch bench's method.
      - ``sampling_offset``, ``model_eye_agreement``, ``scan_eye_agreement``.
-     - yes, all three rows in ``lane`` at every corner under the draw; @R6@
+     - yes, all three rows in ``lane`` at every corner under the draw; sampling offsets 0.074, 0.079 and 0.040 UI at tt, ss and ff in the clean-clone run of
+       ba80970, with the model's tables built under the draw (design failures, section 29)
    * - R7
      - serious
      - A whole run could take 311 CPU minutes, over the CI limit on two cores.
@@ -92,7 +93,7 @@ covers it, and whether that run exists in the project now.
      - 63 steps of 1.6 mV reach 50.4 mV, and a zero code misses 50 mV at tt.
      - Trim reach of at least 55 mV at the weakest corner, unit current tracking the input pair.
      - ``dac`` row ``trim_range``.
-     - yes; @TRIMS@ mV at tt, ss and ff
+     - yes; 70.1, 75.6, 73.9 mV at tt, ss and ff
    * - R9
      - moderate
      - Offsets of the input stage and delays reach the slicer through the trained taps, about
@@ -100,7 +101,7 @@ covers it, and whether that run exists in the project now.
      - A re-centring step after SS-LMS moves the data trims by the eye's vertical centre.
      - ``lane`` with a mismatch draw; logic case with a 3-sigma FFE offset.
      - yes; logic case ``ffe_offset``, and the lane at every corner under draw seed 1
-       (FFE offset @FFEOFF@ mV at the preset taps at tt)
+       (FFE offsets 3.5, 5.0 and 1.8 mV at the preset taps at tt, ss and ff)
    * - R10
      - moderate
      - The delay search gave each code 12 % of the LMS time that convergence takes.
@@ -218,7 +219,7 @@ covers it, and whether that run exists in the project now.
        bits matched by fin count (design failures, section 26). The reach is about ±44 to
        ±51 mV, below the ±62 mV of the plan, because the largest step at ss caps the unit.
      - ``dac`` rows ``trim_range`` and ``threshold_step``.
-     - yes; largest steps @STEPS@ mV at tt, ss and ff
+     - yes; largest steps 1.60, 1.85, 1.60 mV at tt, ss and ff
    * - L7
      - moderate
      - ckd and ckdb saw unequal loads and the line amplified a small duty error.
@@ -417,7 +418,8 @@ whole run. The table below gives those findings in the same form as section 2.
        section 25).
      - ``delay`` prints both delays for every code; ``make delaymargin`` prints the model's
        eye and margin at every code (datasheet, section 5).
-     - yes; trained codes CI_DELAY_CODES
+     - yes; trained codes 1, 5 and 16 at tt, ss and ff in the clean-clone run of ba80970,
+       so tt lies one code inside the range, not two
    * - L21
      - serious
      - The input stage was an attenuating stage of gain 0.53, not a unity-gain stage.
@@ -433,7 +435,8 @@ whole run. The table below gives those findings in the same form as section 2.
      - Caps of the architecture's table for every bench; the phase bench's clock from
        behavioural sources and holds sized to the line delay (15 % fewer Newton iterations).
      - README records each bench's CPU minutes from the clean-clone run.
-     - yes; CI_CPU_TOTAL
+     - yes; 143.0 CPU minutes in the clean-clone run of ba80970, with four benches over
+       their caps (``signoff/pending``, ``cpu_budget``)
    * - L23
      - minor
      - The channel fit's DC value was 0.451 against 0.486 from the ladder's ``.ac``.
@@ -458,7 +461,8 @@ whole run. The table below gives those findings in the same form as section 2.
      - The plan's CPU cuts did not add up.
      - Caps set from measured costs.
      - README's CPU table.
-     - yes; CI_CPU_TOTAL
+     - yes; 143.0 CPU minutes in the clean-clone run of ba80970, with four benches over
+       their caps (``signoff/pending``, ``cpu_budget``)
    * - L30
      - moderate
      - The dummy fifth delay cell's 80-fin buffer drove nothing and drew 0.64 mW at tt.

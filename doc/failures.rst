@@ -354,3 +354,46 @@ model and lane benches at ff. Each such node now has a 100 MΩ bleeder, to the b
 DAC and to the supply in the threshold DAC, which draws under a nanoampere. The phase bench at
 ff then found its operating point by source stepping, and the DAC bench at ss gave the same
 figures as before.
+
+29 Lane rows under the mismatch draw
+------------------------------------
+
+With one fixed draw on every transistor of the lane and the model's tables still nominal
+except for the slicer and FFE offsets, the clean-clone run of commit c1877c4 missed two lane
+rows: ``model_eye_agreement`` at tt (20.005 %, model 60.7 mVppd against 50.6) and
+``sampling_offset`` at ss (0.110 UI, odd slicer), and that of commit ac384e9 missed
+``sampling_offset`` at tt (0.083 and 0.131 UI, even and odd). The draw moves the tap gains
+(full-code gains of taps 2 to 4 rise from 1.04, 0.52 and 0.50 to 1.18, 0.61 and 0.61 at tt) and
+the clock path, where the odd slicer's clock runs 1.3 to 4.5 ps early against the even one.
+The model's tables are now built on the lane's own instances under the draw, phase tables
+included. In a design run of the lane bench at tt on commit 8f6959c the model then agreed with
+the lane within 2.3 % and the sampling offsets fell to 0.012 and 0.067 UI, but the training
+chose delay code 8, where the eye was 39.2 mVppd against the 40 of ``eye_height``, and the
+scan read 28.7 % low, while the same tables give about 58 mVppd at codes 16 to 22 with the
+same taps. At ff the phase-table deck under the draw stopped on a time step too small at the
+clock receiver's input, so the clock receiver stays nominal in that deck (a run with gear
+integration and the receiver under the draw moved the even-to-odd spacing by 0.3 ps). The logic centres one data phase code on the
+data eye, so the odd slicer still carries the whole even-to-odd skew of the draw.
+
+30 Lane offsets at ss with the deserialisers
+--------------------------------------------
+
+The model measures the lane slicers' offsets with the slicer mismatch bench's method on three
+units. With the deserialisers in that deck, the operating point at ss failed at the fourth
+search code (every node NaN, singular warnings in the deserialiser flip-flops), which stopped
+the model and lane benches at ss. The offset deck now leaves the deserialisers out. On six units
+at tt they changed no trim code and no offset, and the slicer mismatch bench itself keeps them.
+
+31 Small trained eye at ff
+--------------------------
+
+In the clean-clone run of commit ba80970 the lane at ff had no error over 272 bits but an eye of
+31.8 mVppd and 0.61 UI, against 40 mVppd, and the model's timing margin at the trained codes
+was 0 UI. The training ended at delay 16 with taps 2, 8, −6, 3 and 0. SS-LMS drives the main
+cursor to dLev, which the threshold DAC's reach holds at 31 codes (44.8 mV at ff, about 55 mV
+before the DAC met its step row), and under the lane's draw the full-code gains of taps 1 to 4
+are 1.20, 1.39, 0.79 and 0.86 at ff. So the main tap settles at 8 codes, where one code of a
+post-cursor tap is an eighth of the main cursor, and the residual ISI closes most of the eye.
+Model margins near 0.8 UI at ff come from main taps near 24 (section 5.2 of the datasheet).
+The trained main tap must come back near 24: the FFE's full-scale gain should be lowered to
+match the threshold reach that the step row allows. Not fixed yet.

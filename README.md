@@ -29,70 +29,61 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
 
 ## 1 Results
 
-The table below gives the figures of the specification's rows at each corner, from one
-`signoff sim signoff/khafe.toml BENCH --corner CORNER` run of each bench on the committed
-circuits (design runs of this revision, not the clean-clone sign-off run). Every analog figure
-is from the schematic (nothing is drawn on ASAP7). The lane bench first builds the model's
-tables at its corner, trains `khafe_core` on the model with cocotb and Verilator, and then runs
-the whole transistor lane on the trained codes, at a 2 ps step limit. It sends 300 bits of
-PRBS7 and compares 272 to 279. A short transistor run proves no low error rate, and ngspice's
-devices are silent in transient, so the lane's zero errors say only that those bits were right.
+The table below gives the figures of the specification's rows at each corner from the
+clean-clone sign-off run of commit ba80970 (`.ci/run`, HOME empty). Every analog figure is from
+the schematic (nothing is drawn on ASAP7). The lane bench first builds the model's tables at
+its corner, on the lane's own instances under its mismatch draw (seed 1, 10 mV sigma of
+threshold on every transistor), trains `khafe_core` on the model with cocotb and Verilator, and
+then runs the whole transistor lane, under the same draw, on the trained codes at a 2 ps step
+limit. It sends 300 bits of PRBS7 and compares 272 to 279. A short transistor run proves no
+low error rate, and ngspice's devices are silent in transient, so the lane's zero errors say
+only that those bits were right.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bits compared at the deserialiser outputs | 272 | 272 | 272 | at least 254 | lane |
+| PRBS7 bits compared at the deserialiser outputs | 272 | 279 | 272 | at least 254 | lane |
 | Bit errors | 0 | 0 | 0 | 0 | lane |
-| Eye height at the slicer input | 91.9 mVppd | 90.9 mVppd | 88.4 mVppd | at least 40 | lane |
-| Eye width at the slicer input | 0.89 UI | 0.88 UI | 0.92 UI | at least 0.40 | lane |
-| Trained sampling instant from the eye centre, worse of even and odd | 0.062 UI | 0.077 UI | 0.061 UI | at most 0.10 | lane |
-| Model eye against the transistor eye | 7.0 % | 9.9 % | 3.4 % | at most 20 | lane |
-| Eye scan against the transistor eye | 10.8 % | 4.9 % | 9.4 % | at most 20 | lane |
-| Energy from termination to deserialiser outputs | 0.351 pJ/bit | 0.264 pJ/bit | 0.552 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
-| Eye height, FFE wire loads doubled | 99.0 mVppd | 98.5 mVppd | 102.8 mVppd | stretch, at least 40 at ss | lane |
-| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.71 UI | 0.61 UI | 0.68 UI | at least 0.20 | model |
-| Worst timing margin of six trainings (estimate, design target) | 0.71 UI | 0.61 UI | 0.68 UI | at least 0.40 | `make input CORNER=tt` | Return loss of the termination and input stage behind the pad and ESD, from `.ac` at one corner (`benches/input_ac.sp`) |
-| `make delaymargin` | Builds the model's tables at tt, ss and ff and prints, at every delay code, the model's eye and timing margin with taps fitted at that code, and draws `doc/delay_margin.png` (`python3 -m khafe.delaymargin`, outside CI, about 4.3 CPU minutes for the three corners) |
-| `make spread` |
-| Bring-up to a trained and scanned lane | 1,488,597 | 1,372,521 | 1,681,433 | at most 4,194,304 word clocks | model |
-| Tap delay, shortest code | 36.6 ps | 53.2 ps | 25.6 ps | at most 55 | delay |
-| Tap delay, longest code | 108.8 ps | 151.4 ps | 72.7 ps | at least 70 | delay |
-| Tap delay, largest step | 2.75 ps | 4.29 ps | 1.69 ps | at most 4.5 | delay |
-| Loaded delay cell, 8 GHz droop (project row) | 0.84 dB | 0.62 dB | 0.71 dB | at most 1 | delay |
-| FFE gain loss at ±0.4 V (project row) | 7.2 % | 6.0 % | 7.7 % | at most 10 | delay |
-| Monitor phase, monotonic span | 113.8 ps | 187.2 ps | 69.3 ps | at least 62.5 | phase |
-| Monitor phase, largest step | 2.17 ps | 3.56 ps | 1.83 ps | at most 4 | phase |
-| Monitor word slip at phase codes 0 and 63 (project rows) | 0, 0 | 0, 0 | 0, 0 | 0 | clocking |
-| Logic bench cases failed | 1 of 39 (`prbs15_phase`, pending) | | | 0 | logic, on the model |
+| Eye height at the slicer input | 50.2 mVppd | 63.2 mVppd | 31.8 mVppd | at least 40 | lane |
+| Eye width at the slicer input | 0.91 UI | 0.88 UI | 0.61 UI | at least 0.40 | lane |
+| Trained sampling instant from the eye centre, worse of even and odd | 0.074 UI | 0.079 UI | 0.040 UI | at most 0.10 | lane |
+| Model eye against the transistor eye | 14.5 % | 7.1 % | 18.2 % | at most 20 | lane |
+| Eye scan against the transistor eye | 7.9 % | 15.9 % | 45.1 % | at most 20 | lane |
+| Energy from termination to deserialiser outputs | 0.350 pJ/bit | 0.242 pJ/bit | 0.504 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.44 UI | 0.57 UI | 0.00 UI | at least 0.20 | model |
+| Bring-up to a trained and scanned lane | 1,256,330 | 1,371,163 | 1,609,853 | at most 4,194,304 word clocks | model |
+| Tap delay, shortest code | 25.0 ps | 35.0 ps | 18.3 ps | at most 55 | delay |
+| Tap delay, longest code | 107.6 ps | 150.2 ps | 71.8 ps | at least 70 | delay |
+| Tap delay, largest step | 3.74 ps | 4.37 ps | 2.62 ps | at most 4.5 | delay |
+| Loaded delay cell, 8 GHz droop (project row) | 0.76 dB | 0.82 dB | 0.66 dB | at most 1 | delay |
+| FFE gain loss at ±0.4 V (project row) | 7.3 % | 6.1 % | 7.7 % | at most 10 | delay |
+| Input stage gain (project figure) | −1.020 | −0.980 | −1.031 | 0.95 to 1.05 in magnitude | delay |
+| Monitor phase, monotonic span | 113.9 ps | 187.0 ps | 69.5 ps | at least 62.5 | phase |
+| Monitor phase, largest step | 2.16 ps | 3.64 ps | 1.78 ps | at most 4 | phase |
+| Trim DAC reach, smaller sign | 70.1 mV | 75.6 mV | 73.9 mV | at least 50 | dac |
+| Threshold DAC, largest step | 1.600 mV | 1.850 mV | 1.600 mV | at most 2 | dac |
+| Slicer offset after trim, worst of 21 samples | 4.25 mV | 4.75 mV | 4.25 mV | at most 8 | slicer_mismatch |
+| Logic bench cases failed | 2 of 39 (`nominal`, `prbs15_phase`, pending) | | | 0 | logic, on the model |
 | Unreachable offset flagged | 1 | | | 1 | logic, on the model |
 | Outputs unknown after reset | 0 | | | 0 | reset, Icarus |
 
-The lane, model and logic figures are from design runs on commit 36eaeb3, and the six
-trainings a corner from one `make spread` on the same commit. The delay and reset figures are
-from the clean-clone sign-off run of commit 5d1bd0c, and the phase and clocking figures from
-that of commit 9e214c0, whose circuits they test are unchanged here. The timing margin and
-bring-up are from the model part of the lane bench, which runs the model bench's tables and
-training with the same seeds. The model's rate is an estimate from a statistical eye with the
-noise of `.noise` at the trained codes (2.56, 3.39 and 2.37 mV rms at tt, ss and ff) and
-0.3 ps rms clock jitter. The lane runs with nominal devices, without a mismatch draw.
+The timing margin and bring-up are from the model part of the lane bench, which runs the model
+bench's tables and training with the same seeds. The model's rate is an estimate from a
+statistical eye with the noise of `.noise` at the trained codes and 0.3 ps rms clock jitter.
+Rows that the table shows unmet stand in `signoff/pending` with their reasons.
 
-A clean-clone run of `.ci/run` on commit 825b4ef (HOME empty, CI=true, on six cores with
-`taskset -c 2-7`) passed with SIGNOFF OPEN in 22 minutes and gave the same lane figures as the
-table at every corner. Its user plus system time was 107.8 CPU minutes. The lane bench took
-15.1, 14.2 and 16.5 CPU minutes at tt, ss and ff and 13.7 at ss with doubled wire loads, the
-model bench 3.9, 3.8 and 4.3, the phase bench 8.0, 7.2 and 9.0, the clocking bench 2.3, 2.1
-and 2.5, the delay bench 0.4 to 0.5, the logic bench 2.3 and the reset test under 0.1, and
-the logic fault 1.0. Within that run the training logic's repair costs 3.4 CPU minutes: 1.5
-more for the seven trainings (1.0 to 1.3 each), 0.9 more for the logic bench and 1.0 for the
-logic fault. The same run of commit 715ab01, before the repair, took 117.7 CPU minutes on this
-machine in the same set-up, but benches that did not change took 11 to 29 % longer in it, so
-the machine's speed varied between the two runs by about that much. A run of commit 825b4ef
-pinned to two cores (`taskset -c 0,1`, alongside the six-core run) passed in 65 minutes with
-the same verdict, and its user plus system time was 126.6 CPU minutes, 17 % more than the
-six-core run of the same commit. The phase bench, the
-model's phase-table deck and the clocking bench run at the lane's 2 ps step limit and charge
-tolerance. Only the phase bench at ff (9.0 against 8) is over its CPU cap (architecture,
-section 8). Rows not yet met and parts not yet built stand in
-`signoff/pending`, which CI prints.
+The clean-clone run of commit ba80970 (`.ci/run`, HOME empty, CI=true, all eight cores of
+this machine) ended with SIGNOFF FAIL only because the three rows missed at ff were not yet in
+`signoff/pending`; they are listed now. It took 28.8 minutes, and its user plus system time
+was 143.0 CPU minutes, within the 200 of the budget. The CPU minutes of each bench a corner
+(tt, ss, ff) were: lane 19.1, 17.7 and 20.7, model 4.8, 4.8 and 5.2, phase 8.0, 7.1 and 8.6,
+slicer_mismatch 5.9, 5.8 and 6.3, clocking 3.6, 3.2 and 3.8, dac 1.6, 1.8 and 1.7, delay 1.1,
+0.8 and 0.7, logic 3.4 and reset 0.05; the logic fault took about 1.1. Eight benches ran at
+once, and CPU time on this machine grows with the load by 15 to 30 %. Against the caps of the
+architecture (section 8) the slicer mismatch bench is over its 4 minutes at every corner (each
+slicer drives its deserialiser), the clocking bench over its 3, the phase bench over its 8 at
+ff and the model bench over its 5 at ff (`signoff/pending`, `cpu_budget`). The lane at ss with
+doubled wire loads stopped at its transient operating point in that run, so the stretch row
+`eye_height_double_wire` was not measured.
 
 ## 2 Set-up and commands
 
