@@ -640,6 +640,7 @@ ss where the group delay bends.
      - 67.1
      - 73.1
      - 51.7
+
 ``make delaymargin`` builds the model's tables at each corner and, at every delay code, sets
 the taps by a least-squares fit of the five taps to a lone main cursor (main tap scaled to 24),
 centres the trims and prints the model's eye and its timing margin at 1e-12 with the noise of
@@ -886,6 +887,7 @@ preset taps leave no eye to align the phases on at ff code 0, so bring-up starts
      - 0.05 UI
      - 208 mV, 0.91 UI
      - 0.81 UI
+
 5.3 DACs
 ~~~~~~~~
 
@@ -934,6 +936,7 @@ ba80970.
      - 1.61 min
      - 1.82 min
      - 1.69 min
+
 The threshold reach sets dLev, which the logic asks near 90 mV and holds at 31 codes, so the
 trained eye follows the threshold reach (section 6).
 
@@ -1086,9 +1089,10 @@ clean-clone run of commit ba80970, so the stretch row ``eye_height_double_wire``
 measured. In a design run of the lane bench on commit 8f6959c at tt the same setting gave
 55.6 mVppd and 0.86 UI with no error. The margin table of that study is not built yet.
 
-The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` from the lane folders
-of the design runs on commit 36eaeb3 by ``python3 -m khafe.eyeplot``, with the eye centres (dashed) and the two sampling
-instants (solid).
+The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` by ``python3 -m
+khafe.eyeplot`` from the lane folders of the clean-clone run of commit ba80970, with the eye
+centres (dashed) and the two sampling instants (solid). The eye sits about 12 mV below zero at
+tt, the FFE's offset under the draw, which the trims carry.
 
 7 Trained codes
 ---------------
@@ -1135,8 +1139,8 @@ reach sets the level that SS-LMS trains the main cursor to. The codes of the run
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the training result of the tt lane in
-the clean-clone run): the offset calibration, the phase alignment, the coarse and fine delay
-search with LMS at every code (the taps of codes 24 and 28 rail, and those codes rank last), the
+the clean-clone run of commit ba80970): the offset calibration, the phase alignment, the coarse and fine delay
+search with LMS at every code, the
 final LMS, the re-centring and the eye scan over one UI of phases and 64 thresholds.
 
 8 Training logic

@@ -206,7 +206,7 @@ section 16, inputs at the rails, it took 12.1 CPU minutes at tt at a 1 ps limit.
 charge tolerance, at 3.5 to 4.2 CPU minutes a corner.
 
 18 Eye width cut at a slot boundary
-----------------------------------
+-----------------------------------
 
 At ff the lane's eye measured 0.66 UI and its centre lay 0.178 UI from the trained data
 instant, while the model's eye on the same codes measured 0.33 UI, so three rows missed. The
