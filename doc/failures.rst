@@ -302,9 +302,11 @@ With the delay range moved down, code 0 spaces the taps by 17.5 ps at 8 GHz at f
 taps' eye at ss falls to 24 mV. Bring-up starts phase alignment at the delay register's reset
 code 0, so the model bench failed at ss with ``mon_align`` and at ff with ``no_level_eye``.
 The bring-up now writes delay code 8 before it starts the sequencer (``START_DELAY`` in the
-training script), and the model benches at ss and ff then trained to codes 5 and 14. A reset
-value of 8 in the register file was tried first and failed the smoke bench's case
-``split_eye_joined`` (delay 19 chosen, best 13), so the register keeps its reset value.
+training script). Starting from the code of the widest preset-tap eye instead, the model
+benches at ss and ff trained to codes 5 and 14; from code 8, the clean-clone run of commit
+ba80970 trained to 1, 5 and 16 at tt, ss and ff. A reset value of 8 in the register file was
+tried first and failed the smoke bench's case ``split_eye_joined`` (delay 19 chosen, best 13),
+so the register keeps its reset value.
 
 The start code moves the logic bench's case ``nominal`` too. It chose delay 12 against the
 model's best 10 (26 % of the data eye's width lost, 10 % allowed) where it chose 9 from code 0.
