@@ -435,8 +435,9 @@ whole run. The table below gives those findings in the same form as section 2.
      - Caps of the architecture's table for every bench; the phase bench's clock from
        behavioural sources and holds sized to the line delay (15 % fewer Newton iterations).
      - README records each bench's CPU minutes from the clean-clone run.
-     - yes; 143.0 CPU minutes in the clean-clone run of ba80970, with four benches over
-       their caps (``signoff/pending``, ``cpu_budget``)
+     - yes; 129.2 CPU minutes in the clean-clone run of beb82e3 (143.0 for the same code in
+       that of ba80970), with three benches over their caps (``signoff/pending``,
+       ``cpu_budget``)
    * - L23
      - minor
      - The channel fit's DC value was 0.451 against 0.486 from the ladder's ``.ac``.
@@ -461,8 +462,9 @@ whole run. The table below gives those findings in the same form as section 2.
      - The plan's CPU cuts did not add up.
      - Caps set from measured costs.
      - README's CPU table.
-     - yes; 143.0 CPU minutes in the clean-clone run of ba80970, with four benches over
-       their caps (``signoff/pending``, ``cpu_budget``)
+     - yes; 129.2 CPU minutes in the clean-clone run of beb82e3 (143.0 for the same code in
+       that of ba80970), with three benches over their caps (``signoff/pending``,
+       ``cpu_budget``)
    * - L30
      - moderate
      - The dummy fifth delay cell's 80-fin buffer drove nothing and drew 0.64 mW at tt.
