@@ -63,7 +63,6 @@ FLAG_NAMES = ["trim_even_rail", "trim_odd_rail", "trim_mon_rail", "no_data_eye",
 STEP_NAMES = ["idle", "offset", "phase", "delay", "lms", "recentre", "scan", "done"]
 
 PRESET_TAPS  = (0, 16, -8, 0, 0)     # reset value of the preset registers
-DELAY_RESET  = 0                      # reset value of the delay register
 # Bring-up starts at delay code 8. Code 0 spaces the taps by only 17.5 ps at 8 GHz at ff, where
 # the preset taps open no eye to align the phases on.
 START_DELAY  = 8
@@ -175,11 +174,11 @@ def register_settings(tables, delay=None, main_target=MAIN_TARGET):
 
 
 def setting_writes(settings):
-    """Bus writes of register_settings(); the delay code only where it leaves its reset value."""
-    start = [[A_DELAY, settings["start_delay"]]] if settings["start_delay"] != DELAY_RESET else []
-    return start + [[A_DLEV, settings["dlev"]],
-                    [A_TRIM, settings["trim_ratio"] | settings["trim_invert"] << 8],
-                    [A_UI_CODES, settings["ui_data"] | settings["ui_mon"] << 8]]
+    """Bus writes of register_settings(), the start delay code first."""
+    return [[A_DELAY, settings["start_delay"]],
+            [A_DLEV, settings["dlev"]],
+            [A_TRIM, settings["trim_ratio"] | settings["trim_invert"] << 8],
+            [A_UI_CODES, settings["ui_data"] | settings["ui_mon"] << 8]]
 
 
 # ---------------------------------------------------------------------------

@@ -169,9 +169,7 @@ def test_settings_start_from_the_start_delay():
     assert train.register_settings(flat_tables())["start_delay"] == train.START_DELAY
 
 
-def test_settings_write_the_start_delay_only_off_its_reset_value():
-    settings = {"dlev": 20, "trim_ratio": 17, "trim_invert": 1, "ui_data": 52, "ui_mon": 50}
-    writes = train.setting_writes(dict(settings, start_delay=9))
-    assert writes[0] == [train.A_DELAY, 9]
-    writes = train.setting_writes(dict(settings, start_delay=train.DELAY_RESET))
-    assert train.A_DELAY not in dict(writes)
+def test_settings_write_the_start_delay_first():
+    settings = {"dlev": 20, "trim_ratio": 17, "trim_invert": 1, "ui_data": 52, "ui_mon": 50,
+                "start_delay": 9}
+    assert train.setting_writes(settings)[0] == [train.A_DELAY, 9]
