@@ -397,5 +397,17 @@ before the DAC met its step row), and under the lane's draw the full-code gains 
 are 1.20, 1.39, 0.79 and 0.86 at ff. So the main tap settles at 8 codes, where one code of a
 post-cursor tap is an eighth of the main cursor, and the residual ISI closes most of the eye.
 Model margins near 0.8 UI at ff come from main taps near 24 (section 5.2 of the datasheet).
-The trained main tap must come back near 24: the FFE's full-scale gain should be lowered to
-match the threshold reach that the step row allows. Not fixed yet.
+The summing load went from 16 to 24 fins a side, which lowers every tap's full-scale gain by
+about a third (main tap 0.83 at ff under the draw). In design runs of the lane on that change
+the main tap trained to 12, 16 and 10 at tt, ss and ff, and the ff lane gave 57.1 mVppd and
+0.91 UI with no error over 272 bits, with scan agreement 1.9 % and a model margin of 0.65 UI.
+
+32 Lane offsets with KLU and the 24-fin summing load
+----------------------------------------------------
+
+With the 24-fin summing load, the lane-offset deck (the slicer mismatch method on the lane's
+three slicers) found no operating point at tt: KLU reported singular matrices in the slicer's
+buffer and the trim DAC's mirrors, and gmin stepping, source stepping and the transient
+operating point all failed. The default sparse solver finds the point, and on three units it
+costs no more. With it the deck also keeps the deserialisers, which it had left out for the
+ss failure of section 30; they moved the offsets by 0.25 mV at most at tt and ss.

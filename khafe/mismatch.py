@@ -453,7 +453,8 @@ def control_lines(count, vdd, steps):
     return lines
 
 
-def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserialisers=True):
+def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserialisers=True,
+               solver="klu"):
     cycles = max(step.cycle for step in steps) + 2
     lines = ["khafe slicer mismatch bench: seeded threshold draws and the trim search",
              f".include {header}",
@@ -491,7 +492,8 @@ def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserial
     # was too slow on the whole deck. A 1 Gohm shunt on every node lets KLU converge
     # where an off DAC switch leaves a node between two open devices; it draws under
     # 1 nA. The first plain Newton try, which always failed, is skipped.
-    lines += [".options klu chgtol=1e-16 rshunt=1e9 noopiter",
+    options = "klu " if solver == "klu" else ""
+    lines += [f".options {options}chgtol=1e-16 rshunt=1e9 noopiter",
               *control_lines(len(units), vdd, steps), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -657,7 +659,7 @@ def summary(results):
 
 
 def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STEPS,
-              deserialisers=True):
+              deserialisers=True, solver="klu"):
     """Write and run the bench deck for the units; their results in order.
 
     Every slicer drives its deserialiser as in khafe_rx. Leaving them out
@@ -673,7 +675,7 @@ def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STE
     steps = schedule(untrimmed_steps)
     deck = folder / "slicer_mismatch.sp"
     deck.write_text(bench_deck(header, netlist, copies_file, units, copies, vdd, steps,
-                               deserialisers))
+                               deserialisers, solver))
     log = folder / "slicer_mismatch.log"
     if log.exists():
         log.unlink()

@@ -650,11 +650,10 @@ def lane_offsets(header, netlist, folder, vdd, seed):
     """
     folder = Path(folder)
     units = [mismatch.Unit(seed, name) for name in ("even", "odd", "mon")]
-    # The deserialisers are left out of this deck. On six units at tt they changed no trim
-    # code and no offset, and with them the operating point at ss failed at the fourth
-    # search code. The slicer mismatch bench keeps them.
+    # KLU found no operating point for these three units at tt with the 24-fin summing
+    # load, where the default solver does, and at three units it costs no more.
     results = mismatch.run_units(header, netlist, folder / "slicers", vdd, units,
-                                 untrimmed_steps=OFFSET_STEPS, deserialisers=False)
+                                 untrimmed_steps=OFFSET_STEPS, solver="sparse")
     offsets = {}
     for result in results:
         if mismatch.bracket_edge(result.untrimmed_mv, mismatch.UNTRIMMED_MV, OFFSET_STEPS):
