@@ -7,6 +7,7 @@ khafe delay bench: loaded tap delays, 8 GHz droop and linearity over the 32 code
 .include ../circuits/khafe_term.sp
 .include ../circuits/khafe_input.sp
 .include ../circuits/khafe_dcode.sp
+.include ../circuits/khafe_dsec.sp
 .include ../circuits/khafe_delay.sp
 .include ../circuits/khafe_dload.sp
 .include ../circuits/khafe_coef.sp

@@ -9,6 +9,7 @@ Khafe FFE AC bench: per-tap gain and bandwidth from the pads
 .include ../circuits/khafe_term.sp
 .include ../circuits/khafe_input.sp
 .include ../circuits/khafe_dcode.sp
+.include ../circuits/khafe_dsec.sp
 .include ../circuits/khafe_delay.sp
 .include ../circuits/khafe_dload.sp
 .include ../circuits/khafe_coef.sp
@@ -208,6 +209,8 @@ let h = (v(sp)-v(sn))/(v(padp)-v(padn))
 let hre = real(h)
 meas ac hneg_re find hre at=100meg
 echo "tap1_negative_gain = $&hneg_re"
+echo
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().split(); s = s if 'ngspice' in s[1] else open('/proc/%s/stat' % s[3]).read().split(); print('%s %s %.3f' % ('cpu_minutes', chr(61), (int(s[13]) + int(s[14])) / 6000))"
 .endc
 
 .end

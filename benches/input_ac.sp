@@ -8,7 +8,9 @@ khafe input AC bench: differential return loss at the pads
 .include ../circuits/khafe_term.sp
 .include ../circuits/khafe_input.sp
 .include ../circuits/khafe_dcode.sp
+.include ../circuits/khafe_dsec.sp
 .include ../circuits/khafe_delay.sp
+.include ../circuits/khafe_dload.sp
 .include ../circuits/khafe_coef.sp
 .include ../circuits/khafe_sum.sp
 .include ../circuits/khafe_slicer.sp
