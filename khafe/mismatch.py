@@ -496,16 +496,46 @@ def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserial
     return "\n".join(lines) + "\n"
 
 
-def deserialiser_nodesets(instance, suffix):
-    """Node voltages of a khafe_deser instance holding 0 in every flip-flop."""
-    values = []
+def deserialiser_start():
+    """Internal node levels of khafe_deser holding 0 in every flip-flop."""
+    levels = {}
     for flop in "abcdefghi":
         for node, level in (("m1", "0"), ("m2", "{vdd}"), ("mf", "0"), ("s1", "{vdd}"),
                             ("sf", "{vdd}")):
-            values.append(f"v({instance}.f{flop}{node})={level}")
-    values += [f"v({instance}.{node})=0" for node in ("a1", "a2", "a3", "e1", "l1")]
+            levels[f"f{flop}{node}"] = level
+    levels.update({node: "0" for node in ("a1", "a2", "a3", "e1", "l1")})
+    return levels
+
+
+def deserialiser_nodesets(instance, suffix):
+    """Node voltages of a khafe_deser instance holding 0 in every flip-flop."""
+    values = [f"v({instance}.{node})={level}" for node, level in deserialiser_start().items()]
     values += [f"v(o{bit}{suffix})=0" for bit in range(4)]
     return values
+
+
+def subckt_nets(subckt):
+    """Every net of a subcircuit: its ports and the nodes of its elements."""
+    nets = set(subckt.ports)
+    for line in subckt.lines:
+        words = line.lower().split()
+        letter = words[0][0]
+        if letter in "ne":
+            nets.update(words[1:5])
+        elif letter == "x":
+            nets.update(words[1:instance_cell(words)])
+        else:
+            nets.update(words[1:3])
+    return nets
+
+
+def check_deserialiser_start(subckts):
+    """The start levels must name nets of khafe_deser, so a renamed node fails the bench."""
+    if "khafe_deser" not in subckts:
+        raise NetlistError("no subcircuit khafe_deser in the netlist")
+    missing = sorted(set(deserialiser_start()) - subckt_nets(subckts["khafe_deser"]))
+    if missing:
+        raise NetlistError(f"khafe_deser has no node {', '.join(missing)} for its start levels")
 
 
 def unit_copies(subckts, units):
@@ -559,6 +589,9 @@ def check_log(text, steps):
             if any("condition met: stop" in entry for entry in lines[max(0, number - 3):number]):
                 continue
         kept.append(line)
+    unknown = [line for line in kept if "nodeset on non-existent node" in line.lower()]
+    if unknown:
+        raise spice.SpiceError(f"mismatch run: {unknown[0]}")
     problem = spice.log_problem("\n".join(kept))
     if problem is not None:
         raise spice.SpiceError(f"mismatch run failed: {problem}")
@@ -667,6 +700,8 @@ def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STE
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
     subckts = read_subckts([netlist])
+    if deserialisers:
+        check_deserialiser_start(subckts)
     copies, text = unit_copies(subckts, units)
     copies_file = folder / "mismatched.sp"
     copies_file.write_text(text)

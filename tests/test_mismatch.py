@@ -204,7 +204,8 @@ def test_garbled_results_fail(name):
         mismatch.parse_results((CASES / name).read_text(), LOG_UNITS)
 
 
-@pytest.mark.parametrize("name", ["mismatch_log_short_segment.txt", "mismatch_log_failed_op.txt"])
+@pytest.mark.parametrize("name", ["mismatch_log_short_segment.txt", "mismatch_log_failed_op.txt",
+                                  "mismatch_log_unknown_nodeset.txt"])
 def test_failed_run_fails(name):
     with pytest.raises(SpiceError):
         mismatch.check_log((CASES / name).read_text(), LOG_STEPS)
@@ -252,3 +253,28 @@ def test_missing_wrong_or_repeated_instance_fails(lines):
     cells = {"xa": ("pair_leaf", "copy_a"), "xb": ("pair_leaf", "copy_b")}
     with pytest.raises(NetlistError):
         mismatch.renamed_instances(lines, cells)
+
+
+# ---------------------------------------------------------------
+# deserialiser start levels
+# ---------------------------------------------------------------
+DESER = Path(__file__).parent.parent / "circuits" / "khafe_deser.sp"
+
+
+def test_start_levels_name_nets_of_the_deserialiser():
+    subckts = mismatch.read_subckts([DESER])
+    mismatch.check_deserialiser_start(subckts)
+    nets = mismatch.subckt_nets(subckts["khafe_deser"])
+    assert {"d", "ck4", "fam1", "k4b", "o3"} <= nets
+    sets = mismatch.deserialiser_nodesets("xdesu3", "u3")
+    assert "v(xdesu3.fam1)=0" in sets and "v(xdesu3.fas1)={vdd}" in sets
+    assert "v(o2u3)=0" in sets
+
+
+def test_renamed_deserialiser_node_fails(tmp_path):
+    renamed = tmp_path / "khafe_deser.sp"
+    renamed.write_text(DESER.read_text().replace("fam1", "fmaster1"))
+    with pytest.raises(NetlistError, match="fam1"):
+        mismatch.check_deserialiser_start(mismatch.read_subckts([renamed]))
+    with pytest.raises(NetlistError):
+        mismatch.check_deserialiser_start(mismatch.read_subckts([CASES / "mismatch_good.sp"]))
