@@ -104,14 +104,15 @@ def read_subckts(paths):
                     raise NetlistError(f"{where}: .subckt inside {current.name}")
                 if len(words) < 3:
                     raise NetlistError(f"{where}: .subckt needs a name and ports")
-                name = words[1].lower()
-                if name in subckts:
-                    raise NetlistError(f"{where}: {name} is defined twice")
-                current = Subckt(name, [port.lower() for port in words[2:]])
+                current = Subckt(words[1].lower(), [port.lower() for port in words[2:]])
             elif keyword == ".ends":
                 if current is None:
                     raise NetlistError(f"{where}: .ends with no .subckt")
-                subckts[current.name] = current
+                # signoff repeats a shared child in each parent's netlist, so an
+                # identical second definition is taken as the first
+                earlier = subckts.setdefault(current.name, current)
+                if (earlier.ports, earlier.lines) != (current.ports, current.lines):
+                    raise NetlistError(f"{where}: {current.name} is defined twice, differently")
                 current = None
             elif current is not None:
                 check_element(line, where)

@@ -58,8 +58,15 @@ def test_same_device_same_draw_in_two_decks():
     assert whole.devices["xdut.xfirst.nn1"] != whole.devices["xdut.xsecond.nn1"]
 
 
+def test_identical_repeat_is_taken_once():
+    subckts = mismatch.read_subckts([CASES / "mismatch_repeated_same.sp"])
+    copy = mismatch.mismatched(subckts, "pair_top", "xdut", 5, "a")
+    assert len(copy.devices) == 4
+
+
 @pytest.mark.parametrize("name", ["mismatch_no_ends.sp", "mismatch_short_device.sp",
-                                  "mismatch_drawn_twice.sp", "missing_file.sp"])
+                                  "mismatch_drawn_twice.sp", "missing_file.sp",
+                                  "mismatch_repeated_differing.sp"])
 def test_garbled_netlist_fails(name):
     with pytest.raises(NetlistError):
         mismatch.read_subckts([CASES / name])
