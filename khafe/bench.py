@@ -161,8 +161,7 @@ def main(argv=None):
           f"every transistor of the receive slice")
     for result in slicers:
         print(f"note: {result.unit.slicer} slicer under the draw: trip point "
-              f"{result.untrimmed_mv:+.3f} mV at trim code 32, the slicer bench's search "
-              f"gives code {result.code} and {result.trimmed_mv:+.3f} mV")
+              f"{result.untrimmed_mv:+.3f} mV at trim code 32")
     trained = train.train(tables, folder / "train")
     last = trained.last
     if not last.done or last.failed:

@@ -310,7 +310,7 @@ def bench_units(seeds=SEEDS):
     return [Unit(seed, kinds[index % len(kinds)]) for index, seed in enumerate(seeds)]
 
 
-def schedule(untrimmed_steps=UNTRIMMED_STEPS):
+def schedule(untrimmed_steps=UNTRIMMED_STEPS, search=True):
     """Decision steps in order.
 
     A trim code change kicks the DAC's fine bias, which then takes nanoseconds to
@@ -323,6 +323,8 @@ def schedule(untrimmed_steps=UNTRIMMED_STEPS):
     trimmed bisection, both at zero input.
     """
     steps = [Step("untrimmed", 0, cycle) for cycle in range(untrimmed_steps)]
+    if not search:
+        return steps
     steps += [Step("search", segment, 0) for segment in range(1, TRIM_BITS)]
     steps += [Step("trimmed", TRIM_BITS, cycle) for cycle in range(TRIMMED_STEPS)]
     return steps
@@ -426,7 +428,9 @@ def control_lines(count, vdd, steps):
             if index == 0:
                 lines.append("let start = d")
             lines += ["let uhi = d*x + (1-d)*uhi", "let ulo = d*ulo + (1-d)*x"]
-            if following.kind == "untrimmed":
+            if following is None:
+                pass
+            elif following.kind == "untrimmed":
                 lines += ["let x = (ulo + uhi)/2", *apply_inputs]
             else:
                 # the first bisection step, at zero input and code 32, is also the
@@ -693,11 +697,12 @@ def summary(results):
 
 
 def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STEPS,
-              deserialisers=True, solver="klu"):
+              deserialisers=True, solver="klu", search=True):
     """Write and run the bench deck for the units; their results in order.
 
     Every slicer drives its deserialiser as in khafe_rx. Leaving them out
-    (tests only) saves about 60 % of the run.
+    (tests only) saves about 60 % of the run. Without the search only the
+    untrimmed bisection runs, and each result holds code 32 and no trimmed offset.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -708,7 +713,7 @@ def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STE
     copies, text = unit_copies(subckts, units)
     copies_file = folder / "mismatched.sp"
     copies_file.write_text(text)
-    steps = schedule(untrimmed_steps)
+    steps = schedule(untrimmed_steps, search)
     deck = folder / "slicer_mismatch.sp"
     deck.write_text(bench_deck(header, netlist, copies_file, units, copies, vdd, steps,
                                deserialisers, solver))

@@ -285,3 +285,13 @@ def test_renamed_deserialiser_node_fails(tmp_path):
         mismatch.check_deserialiser_start(mismatch.read_subckts([renamed]))
     with pytest.raises(NetlistError):
         mismatch.check_deserialiser_start(mismatch.read_subckts([CASES / "mismatch_good.sp"]))
+
+
+def test_schedule_without_search_keeps_the_untrimmed_bisection():
+    steps = mismatch.schedule(5, search=False)
+    assert [step.kind for step in steps] == ["untrimmed"] * 5
+    assert {step.segment for step in steps} == {0}
+    lines = mismatch.control_lines(3, VDD, steps)
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert sum(line.startswith("stop when") for line in lines) == 4
+    assert not any("vcode" in line for line in lines)

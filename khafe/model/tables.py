@@ -653,7 +653,7 @@ def lane_offsets(header, netlist, folder, vdd, seed):
     # KLU found no operating point for these three units at tt with the 24-fin summing
     # load, where the default solver does, and at three units it costs no more.
     results = mismatch.run_units(header, netlist, folder / "slicers", vdd, units,
-                                 untrimmed_steps=OFFSET_STEPS, solver="sparse")
+                                 untrimmed_steps=OFFSET_STEPS, solver="sparse", search=False)
     offsets = {}
     for result in results:
         if mismatch.bracket_edge(result.untrimmed_mv, mismatch.UNTRIMMED_MV, OFFSET_STEPS):
