@@ -24,11 +24,23 @@ Vcmx     cmx    0     {vdd/2}
 * 8 GHz clock, 50 ohm and 50 fF per side
 * ---------------------------------------------------------------
 * Both sides rest at the mean until the first edge, which crosses at
-* 20 ps; 18.75 ps full ramps give 15 ps from 10 to 90 %.
-Vckp     ckps   0     pwl(0 0.35 10.625p 0.35 29.375p 0.55 73.125p 0.55 91.875p 0.15
-+                     135.625p 0.15 154.375p 0.55) r=29.375p
-Vckn     ckns   0     pwl(0 0.35 10.625p 0.35 29.375p 0.15 73.125p 0.15 91.875p 0.55
-+                     135.625p 0.55 154.375p 0.15) r=29.375p
+* 20 ps; 18.75 ps full ramps give 15 ps from 10 to 90 %. The sides are
+* behavioural sources because a repeating PWL source puts a breakpoint on
+* every corner, and the short steps after them cost a tenth of the
+* Newton iterations.
+.param ckmean=0.35 ckhigh=0.55 cklow=0.15
+Bckp     ckps   0     v = time < 73.125p
++                     ? pwl(time, 0, {ckmean}, 10.625p, {ckmean}, 29.375p, {ckhigh},
++                           73.125p, {ckhigh})
++                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
++                           0, {ckhigh}, 18.75p, {cklow}, 62.5p, {cklow},
++                           81.25p, {ckhigh}, 125p, {ckhigh})
+Bckn     ckns   0     v = time < 73.125p
++                     ? pwl(time, 0, {ckmean}, 10.625p, {ckmean}, 29.375p, {cklow},
++                           73.125p, {cklow})
++                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
++                           0, {cklow}, 18.75p, {ckhigh}, 62.5p, {ckhigh},
++                           81.25p, {cklow}, 125p, {cklow})
 Rckp     ckps   ckp   50
 Rckn     ckns   ckn   50
 Cckp     ckp    0     50f
@@ -61,78 +73,30 @@ Vpms     pms    0     0
 * each monitor code from a run of its own, and the phase delays would lose
 * their real clock load.
 * tdat is set from the data clock so that the even slicer samples the
-* middle of its bits.
+* middle of its bits. The bits come from a behavioural source for the
+* same reason as the clock. Its pwl() extends the end segments linearly,
+* so flat points at -1 s and 1 s hold the idle and last levels.
 .param vdc=0.35 vds=0.025 tdat=50p
-Vdp      dp     0     pwl(0 {vdc} {tdat+0p-9.375p} {vdc} {tdat+0p+9.375p} {vdc+vds}
-+                     {tdat+437.5p-9.375p} {vdc+vds} {tdat+437.5p+9.375p} {vdc-vds}
-+                     {tdat+812.5p-9.375p} {vdc-vds} {tdat+812.5p+9.375p} {vdc+vds}
-+                     {tdat+875p-9.375p} {vdc+vds} {tdat+875p+9.375p} {vdc-vds}
-+                     {tdat+1187.5p-9.375p} {vdc-vds} {tdat+1187.5p+9.375p} {vdc+vds}
-+                     {tdat+1312.5p-9.375p} {vdc+vds} {tdat+1312.5p+9.375p} {vdc-vds}
-+                     {tdat+1562.5p-9.375p} {vdc-vds} {tdat+1562.5p+9.375p} {vdc+vds}
-+                     {tdat+1625p-9.375p} {vdc+vds} {tdat+1625p+9.375p} {vdc-vds}
-+                     {tdat+1687.5p-9.375p} {vdc-vds} {tdat+1687.5p+9.375p} {vdc+vds}
-+                     {tdat+1750p-9.375p} {vdc+vds} {tdat+1750p+9.375p} {vdc-vds}
-+                     {tdat+1937.5p-9.375p} {vdc-vds} {tdat+1937.5p+9.375p} {vdc+vds}
-+                     {tdat+2187.5p-9.375p} {vdc+vds} {tdat+2187.5p+9.375p} {vdc-vds}
-+                     {tdat+2312.5p-9.375p} {vdc-vds} {tdat+2312.5p+9.375p} {vdc+vds}
-+                     {tdat+2375p-9.375p} {vdc+vds} {tdat+2375p+9.375p} {vdc-vds}
-+                     {tdat+2562.5p-9.375p} {vdc-vds} {tdat+2562.5p+9.375p} {vdc+vds}
-+                     {tdat+2625p-9.375p} {vdc+vds} {tdat+2625p+9.375p} {vdc-vds}
-+                     {tdat+2687.5p-9.375p} {vdc-vds} {tdat+2687.5p+9.375p} {vdc+vds}
-+                     {tdat+2812.5p-9.375p} {vdc+vds} {tdat+2812.5p+9.375p} {vdc-vds}
-+                     {tdat+2937.5p-9.375p} {vdc-vds} {tdat+2937.5p+9.375p} {vdc+vds}
-+                     {tdat+3125p-9.375p} {vdc+vds} {tdat+3125p+9.375p} {vdc-vds}
-+                     {tdat+3187.5p-9.375p} {vdc-vds} {tdat+3187.5p+9.375p} {vdc+vds}
-+                     {tdat+3250p-9.375p} {vdc+vds} {tdat+3250p+9.375p} {vdc-vds}
-+                     {tdat+3312.5p-9.375p} {vdc-vds} {tdat+3312.5p+9.375p} {vdc+vds}
-+                     {tdat+3375p-9.375p} {vdc+vds} {tdat+3375p+9.375p} {vdc-vds}
-+                     {tdat+3500p-9.375p} {vdc-vds} {tdat+3500p+9.375p} {vdc+vds}
-+                     {tdat+3812.5p-9.375p} {vdc+vds} {tdat+3812.5p+9.375p} {vdc-vds}
-+                     {tdat+3875p-9.375p} {vdc-vds} {tdat+3875p+9.375p} {vdc+vds}
-+                     {tdat+3937.5p-9.375p} {vdc+vds} {tdat+3937.5p+9.375p} {vdc-vds}
-+                     {tdat+4187.5p-9.375p} {vdc-vds} {tdat+4187.5p+9.375p} {vdc+vds}
-+                     {tdat+4375p-9.375p} {vdc+vds} {tdat+4375p+9.375p} {vdc-vds}
-+                     {tdat+4562.5p-9.375p} {vdc-vds} {tdat+4562.5p+9.375p} {vdc+vds}
-+                     {tdat+4625p-9.375p} {vdc+vds} {tdat+4625p+9.375p} {vdc-vds}
-+                     {tdat+4750p-9.375p} {vdc-vds} {tdat+4750p+9.375p} {vdc+vds}
-+                     {tdat+4812.5p-9.375p} {vdc+vds} {tdat+4812.5p+9.375p} {vdc-vds}
-+                     {tdat+4937.5p-9.375p} {vdc-vds} {tdat+4937.5p+9.375p} {vdc+vds})
-Vdn      dn     0     pwl(0 {vdc} {tdat+0p-9.375p} {vdc} {tdat+0p+9.375p} {vdc-vds}
-+                     {tdat+437.5p-9.375p} {vdc-vds} {tdat+437.5p+9.375p} {vdc+vds}
-+                     {tdat+812.5p-9.375p} {vdc+vds} {tdat+812.5p+9.375p} {vdc-vds}
-+                     {tdat+875p-9.375p} {vdc-vds} {tdat+875p+9.375p} {vdc+vds}
-+                     {tdat+1187.5p-9.375p} {vdc+vds} {tdat+1187.5p+9.375p} {vdc-vds}
-+                     {tdat+1312.5p-9.375p} {vdc-vds} {tdat+1312.5p+9.375p} {vdc+vds}
-+                     {tdat+1562.5p-9.375p} {vdc+vds} {tdat+1562.5p+9.375p} {vdc-vds}
-+                     {tdat+1625p-9.375p} {vdc-vds} {tdat+1625p+9.375p} {vdc+vds}
-+                     {tdat+1687.5p-9.375p} {vdc+vds} {tdat+1687.5p+9.375p} {vdc-vds}
-+                     {tdat+1750p-9.375p} {vdc-vds} {tdat+1750p+9.375p} {vdc+vds}
-+                     {tdat+1937.5p-9.375p} {vdc+vds} {tdat+1937.5p+9.375p} {vdc-vds}
-+                     {tdat+2187.5p-9.375p} {vdc-vds} {tdat+2187.5p+9.375p} {vdc+vds}
-+                     {tdat+2312.5p-9.375p} {vdc+vds} {tdat+2312.5p+9.375p} {vdc-vds}
-+                     {tdat+2375p-9.375p} {vdc-vds} {tdat+2375p+9.375p} {vdc+vds}
-+                     {tdat+2562.5p-9.375p} {vdc+vds} {tdat+2562.5p+9.375p} {vdc-vds}
-+                     {tdat+2625p-9.375p} {vdc-vds} {tdat+2625p+9.375p} {vdc+vds}
-+                     {tdat+2687.5p-9.375p} {vdc+vds} {tdat+2687.5p+9.375p} {vdc-vds}
-+                     {tdat+2812.5p-9.375p} {vdc-vds} {tdat+2812.5p+9.375p} {vdc+vds}
-+                     {tdat+2937.5p-9.375p} {vdc+vds} {tdat+2937.5p+9.375p} {vdc-vds}
-+                     {tdat+3125p-9.375p} {vdc-vds} {tdat+3125p+9.375p} {vdc+vds}
-+                     {tdat+3187.5p-9.375p} {vdc+vds} {tdat+3187.5p+9.375p} {vdc-vds}
-+                     {tdat+3250p-9.375p} {vdc-vds} {tdat+3250p+9.375p} {vdc+vds}
-+                     {tdat+3312.5p-9.375p} {vdc+vds} {tdat+3312.5p+9.375p} {vdc-vds}
-+                     {tdat+3375p-9.375p} {vdc-vds} {tdat+3375p+9.375p} {vdc+vds}
-+                     {tdat+3500p-9.375p} {vdc+vds} {tdat+3500p+9.375p} {vdc-vds}
-+                     {tdat+3812.5p-9.375p} {vdc-vds} {tdat+3812.5p+9.375p} {vdc+vds}
-+                     {tdat+3875p-9.375p} {vdc+vds} {tdat+3875p+9.375p} {vdc-vds}
-+                     {tdat+3937.5p-9.375p} {vdc-vds} {tdat+3937.5p+9.375p} {vdc+vds}
-+                     {tdat+4187.5p-9.375p} {vdc+vds} {tdat+4187.5p+9.375p} {vdc-vds}
-+                     {tdat+4375p-9.375p} {vdc-vds} {tdat+4375p+9.375p} {vdc+vds}
-+                     {tdat+4562.5p-9.375p} {vdc+vds} {tdat+4562.5p+9.375p} {vdc-vds}
-+                     {tdat+4625p-9.375p} {vdc-vds} {tdat+4625p+9.375p} {vdc+vds}
-+                     {tdat+4750p-9.375p} {vdc+vds} {tdat+4750p+9.375p} {vdc-vds}
-+                     {tdat+4812.5p-9.375p} {vdc-vds} {tdat+4812.5p+9.375p} {vdc+vds}
-+                     {tdat+4937.5p-9.375p} {vdc+vds} {tdat+4937.5p+9.375p} {vdc-vds})
+Bbit     bit    0     v = pwl(time - {tdat}, -1, 0,
++                     -9.375p, 0, 9.375p, 1, 428.125p, 1, 446.875p, -1, 803.125p, -1,
++                     821.875p, 1, 865.625p, 1, 884.375p, -1, 1178.125p, -1, 1196.875p, 1,
++                     1303.125p, 1, 1321.875p, -1, 1553.125p, -1, 1571.875p, 1,
++                     1615.625p, 1, 1634.375p, -1, 1678.125p, -1, 1696.875p, 1,
++                     1740.625p, 1, 1759.375p, -1, 1928.125p, -1, 1946.875p, 1,
++                     2178.125p, 1, 2196.875p, -1, 2303.125p, -1, 2321.875p, 1,
++                     2365.625p, 1, 2384.375p, -1, 2553.125p, -1, 2571.875p, 1,
++                     2615.625p, 1, 2634.375p, -1, 2678.125p, -1, 2696.875p, 1,
++                     2803.125p, 1, 2821.875p, -1, 2928.125p, -1, 2946.875p, 1,
++                     3115.625p, 1, 3134.375p, -1, 3178.125p, -1, 3196.875p, 1,
++                     3240.625p, 1, 3259.375p, -1, 3303.125p, -1, 3321.875p, 1,
++                     3365.625p, 1, 3384.375p, -1, 3490.625p, -1, 3509.375p, 1,
++                     3803.125p, 1, 3821.875p, -1, 3865.625p, -1, 3884.375p, 1,
++                     3928.125p, 1, 3946.875p, -1, 4178.125p, -1, 4196.875p, 1,
++                     4365.625p, 1, 4384.375p, -1, 4553.125p, -1, 4571.875p, 1,
++                     4615.625p, 1, 4634.375p, -1, 4740.625p, -1, 4759.375p, 1,
++                     4803.125p, 1, 4821.875p, -1, 4928.125p, -1, 4946.875p, 1, 1, 1)
+Bdp      dp     0     v = {vdc} + {vds}*v(bit)
+Bdn      dn     0     v = {vdc} - {vds}*v(bit)
 Rdp      dp     sp    50
 Rdn      dn     sn    50
 Cw_sp    sp     0     {0.15f*cscale}
@@ -211,8 +175,9 @@ while k < nsent/2
   let k = k + 1
 end
 
-* Words are read half a clk2g period after its rising edges 4 to 7
-* after reset, the first with every flop of both paths flushed.
+* Words are read at rising edges 4 to 7 of clk2g after reset, the first
+* with every flop of both paths flushed. Data and monitor lines change on
+* its falling edges, so each rising edge is the middle of a word.
 let nword = 4
 let firstedge = 4
 let ndata = 8*nword
@@ -221,19 +186,34 @@ let nmon = 4*nword
 * ---------------------------------------------------------------
 * data timing
 * ---------------------------------------------------------------
-* A short run from zero state times the data clock. Its receiver starts
-* near its trip point, which moves ckd by a few ps at most.
-tran 1p 0.7n 0 2p uic
+* A short run from zero state times the data clock and the first word
+* clock edge. Its receiver starts near its trip point, which moves ckd by
+* a few ps at most. The word clock edge is sought from the reset on,
+* because clk2g rises almost to the threshold at power-up in this run.
+tran 1p 0.55n 0 2p uic
 let tckd = -1
+let tword = -1
 meas tran tckd when v(ckd)=$&half rise=last
+meas tran tword when v(clk2g)=$&half rise=1 td=0.4n
 if tckd < 0
   echo "error: no data clock edge in the timing run"
+  quit 1
+end
+if tword < 0
+  echo "error: no word clock edge in the timing run"
   quit 1
 end
 let tbit = tckd - ui/2
 let tstart = tbit - ui*floor((tbit - 20e-12)/ui)
 let tps = tstart*1e12
 echo "data start $&tps ps, even sampling mid-bit"
+
+* The monitor runs stop 50 ps after the last word clock edge read. A run
+* whose word clock starts later than here fails on its missing edge.
+let tend = tword + (firstedge + nword - 2)*500e-12 + 50e-12
+let tendps = tend*1e12
+echo "word clock edge 1 at $&tword s, runs end at $&tendps ps"
+set tend = "$&tend"
 alterparam tdat = $&tstart
 reset
 
@@ -261,7 +241,7 @@ foreach code 0 63
   let rest = floor(rest/2)
   let level = vd*(rest - 2*floor(rest/2))
   alter vpm5 dc = level
-  tran 1p 3.85n 0 2p
+  tran 1p $tend 0 2p
 
   * words, lines in serial order with the earliest bit first
   let data = vector(ndata)
@@ -275,11 +255,10 @@ foreach code 0 63
     if tk < 0
       let bad = bad + 12
     else
-      let tw = tk + 250e-12
       let slot = 0
       foreach line d0 d4 d1 d5 d2 d6 d3 d7 m0 m1 m2 m3
         let vs = -1
-        meas tran vs find v($line) at=$&tw
+        meas tran vs find v($line) at=$&tk
         let b = 0
         if vs > 0.8*vd
           let b = 1
