@@ -151,8 +151,9 @@ Xretime  mr0 mr1 mr2 mr3 ckm2 clk2g m0 m1 m2 m3 vdd 0        khafe_retime
 .ic v(xretime.g2m1)=0 v(xretime.g2s1)=0 v(xretime.r3m1)=0 v(xretime.r3s1)=0
 .ic v(xretime.g3m1)=0 v(xretime.g3s1)=0
 
-* The lane's step limit and charge tolerance; the default charge tolerance
-* stops ff at the clock pads.
+* The lane's step limit and charge tolerance. At ff a charge tolerance of
+* 1e-15 or above, or a relative tolerance of 2e-3, stops the run at the
+* clock pads, and a 3 ps step limit stops it at the data inputs.
 .options klu chgtol=1e-16
 
 .control
@@ -175,9 +176,10 @@ while k < nsent/2
   let k = k + 1
 end
 
-* Words are read at rising edges 4 to 7 of clk2g after reset, the first
-* with every flop of both paths flushed. Data and monitor lines change on
-* its falling edges, so each rising edge is the middle of a word.
+* Words are read 125 ps after falling edges 3 to 6 of clk2g after reset,
+* the first with every flop of both paths flushed. Data and monitor lines
+* change on those edges and settle within 35 ps at tt, so the words read
+* are those held at rising edges 4 to 7.
 let nword = 4
 let firstedge = 4
 let ndata = 8*nword
@@ -208,9 +210,9 @@ let tstart = tbit - ui*floor((tbit - 20e-12)/ui)
 let tps = tstart*1e12
 echo "data start $&tps ps, even sampling mid-bit"
 
-* The monitor runs stop 50 ps after the last word clock edge read. A run
-* whose word clock starts later than here fails on its missing edge.
-let tend = tword + (firstedge + nword - 2)*500e-12 + 50e-12
+* The monitor runs stop 50 ps after the last word is read. A run whose
+* word clock starts later than here fails on its missing edge.
+let tend = tword + (firstedge + nword - 3)*500e-12 + 250e-12 + 125e-12 + 50e-12
 let tendps = tend*1e12
 echo "word clock edge 1 at $&tword s, runs end at $&tendps ps"
 set tend = "$&tend"
@@ -249,12 +251,13 @@ foreach code 0 63
   let bad = 0
   let w = 0
   while w < nword
-    let edge = firstedge + w
+    let edge = firstedge + w - 1
     let tk = -1
-    meas tran tk when v(clk2g)=$&half rise=$&edge
+    meas tran tk when v(clk2g)=$&half fall=$&edge
     if tk < 0
       let bad = bad + 12
     else
+      let tk = tk + 125e-12
       let slot = 0
       foreach line d0 d4 d1 d5 d2 d6 d3 d7 m0 m1 m2 m3
         let vs = -1
