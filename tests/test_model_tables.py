@@ -233,9 +233,11 @@ def test_lane_offsets_negate_the_trip_points(tmp_path, monkeypatch):
     from khafe import mismatch
     seen = {}
 
-    def units_run(header, netlist, folder, vdd, units, untrimmed_steps, deserialisers):
+    def units_run(header, netlist, folder, vdd, units, untrimmed_steps, deserialisers=True,
+                  solver="klu", search=True):
         seen["paths"] = [mismatch.SLICERS[unit.slicer]["slicer"] for unit in units]
         seen["deserialisers"] = deserialisers
+        seen["search"] = search
         seen["seeds"] = {unit.seed for unit in units}
         return slicer_results([8.5, -20.0, 0.0])
 
@@ -246,6 +248,7 @@ def test_lane_offsets_negate_the_trip_points(tmp_path, monkeypatch):
     assert offsets == {"even": -8.5, "odd": 20.0, "mon": -0.0, "ffe": 3.4}
     assert seen["paths"] == ["xrx.xseven", "xrx.xsodd", "xrx.xsmon"]
     assert seen["seeds"] == {5}
+    assert seen["deserialisers"] and not seen["search"]
 
 
 def test_lane_offsets_fail_beyond_the_bracket(tmp_path, monkeypatch):
