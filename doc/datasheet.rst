@@ -55,6 +55,99 @@ wire, scaled by ``cscale``.
      - 0
      - 0.85
 
+2.1 Crossed corners
+~~~~~~~~~~~~~~~~~~~
+
+The locked corners pair slow devices with high resistors and fast devices with low ones. Each
+block's shortest bench was also run once, outside CI, at the crossings that the operating range
+allows: ss devices at 0 °C (0.665 V), ff devices at 105 °C and 0.665 V, and each process corner
+with the passives of the other (ss with ``rscale`` and ``cscale`` at 0.85, ff at 1.15, each at
+its own corner's supply and temperature). The first two ran through ``signoff sim`` with
+``--at``; the passive crossings ran on copies of the corner decks with the scale parameters
+changed, because the sign-off command sets ``rscale`` only for a deck that names it. The runs
+are design runs of commit bb48350 on the schematic, before the summing load went to 24 fins.
+Every block found its operating point at every
+crossing. The table below gives each row's figure; a figure in bold misses its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss, 0 °C
+     - ff, 105 °C, 0.665 V
+     - ss, passives 0.85
+     - ff, passives 1.15
+   * - tap_delay_low (≤ 55 ps)
+     - 34.7
+     - 21.3
+     - 26.6
+     - 24.1
+   * - tap_delay_high (≥ 70 ps)
+     - 149.5
+     - 86.8
+     - 115.7
+     - 97.2
+   * - tap_delay_step (≤ 4.5 ps)
+     - 4.38
+     - 3.10
+     - 3.93
+     - 3.47
+   * - tap_delay_droop (≤ 1 dB)
+     - 0.77
+     - 0.62
+     - 0.35
+     - **1.45**
+   * - ffe_linearity (≤ 10 %)
+     - 5.7
+     - 6.6
+     - 5.5
+     - **11.3**
+   * - input stage gain (0.95 to 1.05)
+     - 1.013
+     - 0.986
+     - **0.942**
+     - 1.050
+   * - trim_range (≥ 50 mV)
+     - 58.4
+     - 79.9
+     - 76.1
+     - 73.5
+   * - threshold_step (≤ 2 mV)
+     - 1.30
+     - 1.93
+     - 1.85
+     - 1.65
+   * - phase_span (≥ 62.5 ps)
+     - 172.9
+     - 84.4
+     - 138.8
+     - 94.8
+   * - phase_step (≤ 4 ps)
+     - 3.18
+     - 1.84
+     - 2.47
+     - 2.05
+   * - monitor slip at codes 0 and 63 (0 words)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - slicer_offset (≤ 8 mV)
+     - **11.75**
+     - 4.75
+     - 6.25
+     - 6.25
+
+The droop and linearity misses with fast devices and slow passives come from the section's
+balance: the Gm inverter's transconductance must equal the load's conductance plus that of the
+buffer's input resistor, and the resistor does not follow the devices. With ``rscale`` alone at
+1.15 the droop is 1.22 dB and the gain loss 11.3 %. The input stage's gain of 0.942 with slow
+devices and fast passives comes from its loop gain, which falls with the devices while the
+feedback ratio is fixed. The slicer offset at ss and 0 °C is seed 16's even slicer, whose trim
+codes 15 and 16 trip at about −13 mV and +0.5 mV: the fine units of the trim DAC then gave a
+quarter of their intended share of a coarse unit (section 5.3). The return loss of section 5.1
+follows ``rscale`` alone and is −13.5 dB or better at 8 GHz at every crossing.
+
 3 Test environment
 ------------------
 
@@ -120,14 +213,19 @@ delay cell that it replaces (8.21 mA).
      - Shared thermometer decoder of the delay code, single-fin static logic
      - 0.034 mA
      - ``benches/ffe_ac.sp``
+   * - khafe_dsec
+     - One half of the Padé section: 5-fin Gm inverter with a matched 5-fin load, 4.0 fF fixed
+       and graded switched feed-through capacitors with 100 MΩ bleeders
+     - included in its cell
+     - ``benches/delay.sp``
    * - khafe_delay
-     - Padé section (5-fin Gm, 4.0 fF fixed and graded switched feed-through) into an 80-fin
-       resistive-feedback buffer (1.7 kΩ in, 3.7 kΩ back); four cells
+     - Two ``khafe_dsec`` halves into an 80-fin resistive-feedback buffer (1.7 kΩ in, 3.7 kΩ
+       back); four cells
      - 0.90 mA each
      - ``benches/delay.sp``
    * - khafe_dload
-     - Tap 4's load: the Padé section of a delay cell with its switched capacitors, its
-       output held by a 1.85 kΩ resistor into a 2-fin self-biased inverter with 100 fF of
+     - Tap 4's load: two ``khafe_dsec`` halves as in a delay cell, their outputs held by a
+       1.85 kΩ resistor into a 2-fin self-biased inverter with 100 fF of
        decoupling, without the buffer
      - 0.11 mA
      - ``benches/delay.sp``
@@ -136,7 +234,7 @@ delay cell that it replaces (8.21 mA).
      - included in the FFE total
      - ``benches/ffe_ac.sp``
    * - khafe_sum
-     - Self-biased 16-fin summing load
+     - Self-biased 24-fin summing load
      - included in the FFE total
      - ``benches/ffe_ac.sp``
    * - khafe_slicer
@@ -342,7 +440,10 @@ before the edge it launches enters the line, and each edge is followed in hops a
 launched it. Each phase delay has a half-period select, two matched transmission-gate muxes
 after the splitter that swap its two outputs. The clocking bench runs the clock path, the
 slicers on a PRBS7 input, the deserialisers and the retimer with the monitor at phase codes 0
-and 63, and compares the monitor's word with the data word. Both benches and the model's
+and 63, and compares the monitor's word with the data word. Its clock and data also come from
+behavioural sources, each word is read 125 ps after the ``clk2g`` falling edge that launches
+it, and each run stops 50 ps after its last word, which cut its Newton iterations by 24 % at
+tt. Its slicers carry no trim or threshold DAC on ``tp`` and ``tn``, unlike ``khafe_rx``. Both benches and the model's
 phase-table deck run at the lane's 2 ps step limit and charge tolerance of 1e-16, so that their
 instants come from the same integration as the lane's. Against a 1 ps limit this moves the
 instants by 1 to 2 ps. On the circuit before the dummy loads it gave a largest step of 2.14 ps

@@ -473,3 +473,84 @@ whole run. The table below gives those findings in the same form as section 2.
      - Tap 4's ``.ac`` at 8 GHz within 0.045 dB and 0.052 ps of the full cell at codes 0, 16
        and 31 at tt, ss and ff; FFE supply 6.86 to 6.07 mA at tt; row ``energy``.
      - yes
+
+5 Findings of the corner closing
+--------------------------------
+
+Closing the corners on the lane under its mismatch draw, and running each block's shortest
+bench at the crossings of the operating range (datasheet, section 2.1), gave the findings in
+the table below. They are numbered C1 onwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 24 20 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+     - Run exists
+   * - C1
+     - serious
+     - At ff the lane trained a 31.8 mVppd eye, because dLev is held at 31 threshold codes
+       and the full-code tap gains under the draw left the main tap at 8 (design failures,
+       section 31).
+     - The summing load is 24 fins a side (16 before).
+     - Lane rows ``eye_height``, ``scan_eye_agreement`` and ``timing_margin`` at every corner.
+     - CIRUN_C1
+   * - C2
+     - moderate
+     - The lane-offset deck left the deserialisers out to find its operating point, and with
+       the 24-fin load KLU found none at tt.
+     - The default solver, with the deserialisers; only the untrimmed bisection runs
+       (design failures, section 32).
+     - ``model`` and ``lane`` at every corner.
+     - CIRUN_C2
+   * - C3
+     - minor
+     - ``khafe_dload`` copied the Padé section of ``khafe_delay`` line for line.
+     - One subcircuit, ``khafe_dsec``, in both cells. Its devices took new instance paths and
+       so new draws.
+     - ``delay`` gave every printed figure equal to the last digit at tt, ss and ff, and tap
+       4's ``.ac`` at 8 GHz was equal to 11 digits (design runs of 94d787b).
+     - yes
+   * - C4
+     - minor
+     - The slicer mismatch bench named the deserialiser's inner nodes in its nodesets by hand.
+     - The names are checked against ``khafe_deser``'s nets, and a nodeset on a missing node
+       fails the bench.
+     - ``tests/test_mismatch.py``.
+     - yes
+   * - C5
+     - moderate
+     - With the new draws the lane at ff with doubled FFE wire found no operating point.
+     - A 1 GΩ shunt on every node of the lane deck (design failures, section 33).
+     - Stretch row ``eye_height_double_wire`` at every corner.
+     - CIRUN_C5
+   * - C6
+     - serious
+     - At the crossings of the operating range, four figures miss: droop and linearity with
+       ff devices and slow passives, the input stage's gain with ss devices and fast
+       passives, and the slicer offset at ss and 0 °C.
+     - Not fixed. Fine trim units as stacks on the coarse bias closed the carry gap at ss and
+       0 °C but broke the mismatch bench's operating point at tt and ss (design failures,
+       section 34). The droop needs a section balance that follows the devices.
+     - Datasheet, section 2.1; ``signoff/pending``, ``crossed_corners``.
+     - yes; design runs of bb48350 outside CI, figures missed as listed
+   * - C7
+     - moderate
+     - The clocking bench cost 3.1 to 3.4 CPU minutes a corner against its cap of 3.
+     - Behavioural clock and data sources, each word read 125 ps after the edge that launches
+       it, and each run stopped 50 ps after its last word: 24 % fewer Newton iterations at tt.
+     - README's CPU table.
+     - CIRUN_C7
+   * - C8
+     - moderate
+     - The slicer mismatch bench cost 4.8 to 5.7 CPU minutes a corner against its cap of 4.
+     - Not fixed. Every operating point needs gmin stepping (31 % of the run), and a 3 or
+       4 ps step limit stops at ff through KLU's singular refactoring; nodesets from a solved
+       point do not carry over to another trim code, and holding the deserialiser clocks saved
+       1.5 %.
+     - README's CPU table; ``signoff/pending``, ``cpu_budget``.
+     - CIRUN_C8

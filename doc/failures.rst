@@ -383,8 +383,8 @@ data eye, so the odd slicer still carries the whole even-to-odd skew of the draw
 The model measures the lane slicers' offsets with the slicer mismatch bench's method on three
 units. With the deserialisers in that deck, the operating point at ss failed at the fourth
 search code (every node NaN, singular warnings in the deserialiser flip-flops), which stopped
-the model and lane benches at ss. The offset deck now leaves the deserialisers out. On six units
-at tt they changed no trim code and no offset, and the slicer mismatch bench itself keeps them.
+the model and lane benches at ss. The offset deck then left the deserialisers out; section 32
+gives the fix that put them back.
 
 31 Small trained eye at ff
 --------------------------
@@ -410,4 +410,32 @@ three slicers) found no operating point at tt: KLU reported singular matrices in
 buffer and the trim DAC's mirrors, and gmin stepping, source stepping and the transient
 operating point all failed. The default sparse solver finds the point, and on three units it
 costs no more. With it the deck also keeps the deserialisers, which it had left out for the
-ss failure of section 30; they moved the offsets by 0.25 mV at most at tt and ss.
+ss failure of section 30; they moved the offsets by 0.25 mV at most at tt and ss. The deck now
+runs only the untrimmed bisection, because the model takes the trip point at code 32 and not
+the trim search's result, which cut its cost from 1.25 to 0.33 CPU minutes at tt.
+
+33 Lane operating point at ff with doubled FFE wire
+---------------------------------------------------
+
+After the delay section became one subcircuit, the devices of the section took new instance
+paths and so new mismatch draws, and the lane at ff with doubled FFE wire stopped at its
+operating point: KLU reported singular matrices at the switched capacitor nodes of the delay
+sections, and gmin stepping, source stepping and the transient operating point failed. The
+lane deck now puts a 1 GΩ shunt on every node (``rshunt``), which draws under 1 nA a node, and
+the operating point of that deck is found in 4.8 CPU seconds.
+
+34 Trim DAC carry gap at ss and 0 °C
+------------------------------------
+
+At ss and 0 °C the slicer mismatch bench gave a worst trimmed offset of 11.75 mV against 8 mV.
+Seed 16's even slicer trips at about −12.5 mV at trim code 15 and +0.5 mV at code 16, so the
+search stops at 15. The fine units come from a divider and mirrors at an eighth of the coarse
+current density, in deep subthreshold at ss and 0 °C, where the threshold draws scale every
+fine unit together; seven fine units gave about a quarter of a coarse unit. Fine units built as
+stacks of one-fin devices on the coarse bias closed the gap at the carry (seed 16 trimmed to
+−3.75 mV, worst 4.25 mV at ss and 0 °C), and also cut the DAC's static current from 135 to
+46 µA by operating point. But the stacks' inner nodes charge in precharge and dump into tp and
+tn early in evaluation, so their steps in transient were two to four times those at DC (worst
+7.75 mV at ff), and with them the slicer mismatch bench found no operating point at tt and ss.
+Not fixed; the design keeps the divider (``signoff/pending``, ``crossed_corners``).
+
