@@ -188,9 +188,9 @@ never aligned by hand. The data phase code moves the sampling instant instead.
 
 The table below lists the leaf blocks of ``khafe_rx`` with their supply current at tt, measured
 on each block's own bench. The whole FFE at delay code 16, every array at full code, draws
-7.42 mA at tt, 5.72 mA at ss and 11.34 mA at ff (``ffe_supply_ma`` of bench ``delay``, design
-runs of commit 5135f24). The bufferless load of tap 4 saved 0.79 mA at tt against the dummy
-delay cell that it replaces (8.21 mA).
+7.50 mA at tt, 5.78 mA at ss and 11.47 mA at ff (``ffe_supply_ma`` of bench ``delay``,
+clean-clone run of commit 76de831), with the 24-fin summing load. The bufferless load of tap 4
+saved 0.79 mA at tt against the dummy delay cell that it replaces (design runs of 5135f24).
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +282,7 @@ below with the run that made each figure. The delay bench instantiates ``khafe_f
 ``khafe_term``, with the three slicers held in precharge and every tap at full code, and reads
 each of the four cells between its tap nodes over the 32 codes, by one ``.ac`` sweep a code
 and a DC sweep for the linearity. The delay and phase rows are judged by ``signoff run`` at
-every corner. The margins are thin on two rows: 1.8 ps on the longest delay at ff and 0.13 ps
+every corner. The margins are thin on two rows: 1.9 ps on the longest delay at ff and 0.12 ps
 on the largest step at ss.
 
 .. list-table::
@@ -296,33 +296,33 @@ on the largest step at ss.
      - Run
    * - Tap delay, shortest code
      - at most 55 ps
-     - 25.02 ps
-     - 34.95 ps
-     - 18.34 ps
-     - bench ``delay``, clean-clone ``signoff run`` of ba80970
+     - 24.55 ps
+     - 34.36 ps
+     - 18.00 ps
+     - bench ``delay``, clean-clone ``signoff run`` of 76de831
    * - Tap delay, longest code
      - at least 70 ps
-     - 107.63 ps
-     - 150.19 ps
-     - 71.84 ps
+     - 107.87 ps
+     - 150.43 ps
+     - 71.88 ps
      - as above
    * - Tap delay, largest step
      - at most 4.5 ps
-     - 3.74 ps
-     - 4.37 ps
+     - 3.75 ps
+     - 4.38 ps
      - 2.62 ps
      - as above
    * - Tap delay, largest step over the mean step (project figure)
      -
-     - 1.38
+     - 1.37
      - 1.16
      - 1.47
      - as above
    * - Loaded cell, 8 GHz gain below its low-frequency gain, worst cell and code (project row)
      - at most 1 dB
-     - 0.755 dB
-     - 0.821 dB
-     - 0.658 dB
+     - 0.742 dB
+     - 0.807 dB
+     - 0.599 dB
      - as above
    * - Input stage or cell, gain loss at ±0.4 V at the pads (project row)
      - at most 10 %
@@ -395,7 +395,7 @@ on the largest step at ss.
      - 70.1 mV
      - 75.6 mV
      - 73.9 mV
-     - bench ``dac``, clean-clone ``signoff run`` of ba80970
+     - bench ``dac``, clean-clone ``signoff run`` of 76de831
    * - Threshold DAC, largest step
      - at most 2 mV
      - 1.600 mV
@@ -1000,7 +1000,7 @@ and local wire of bit k scales with 2^k. Bench ``dac`` runs the monitor slicer w
 and its deserialiser in one transient at 8 GHz, and bisects the trip point of every threshold
 code and of trim codes 0 and 63 to 0.05 mV and 0.1 mV by the slicer's own decisions, with
 the input and the codes changed in precharge. The table below is from the clean-clone run of
-ba80970.
+76de831.
 
 .. list-table::
    :header-rows: 1
@@ -1034,12 +1034,13 @@ ba80970.
      - 232 and 252
      - 203 and 223
    * - CPU time
-     - 1.61 min
-     - 1.82 min
-     - 1.69 min
+     - 1.66 min
+     - 1.73 min
+     - 1.66 min
 
-The threshold reach sets dLev, which the logic asks near 90 mV and holds at 31 codes, so the
-trained eye follows the threshold reach (section 6).
+The threshold reach sets dLev, which the logic asks near 90 mV and holds at 31 codes. The
+summing load is sized so that SS-LMS brings the main cursor to that level at a main tap of 14
+to 16 codes of 31 (section 7), where one code of a post-cursor tap is small against it.
 
 5.4 Slicer mismatch
 ~~~~~~~~~~~~~~~~~~~
@@ -1052,7 +1053,7 @@ to 21 draw one slicer each, in turn even, odd and monitor, each with its own sum
 clock chain and deserialiser as in ``khafe_rx``. The bench searches the trim code as the logic's
 offset calibration does (successive approximation from code 32, one transient a code), and
 bisects the trip point before trim (4 mV steps) and at the chosen code (0.5 mV). The table
-below is from the clean-clone run of ba80970.
+below is from the clean-clone run of 76de831, with the 24-fin summing load.
 
 .. list-table::
    :header-rows: 1
@@ -1078,9 +1079,9 @@ below is from the clean-clone run of ba80970.
      - 21
      - 21
    * - CPU time
-     - 5.94 min
-     - 5.84 min
-     - 6.34 min
+     - 4.98 min
+     - 5.17 min
+     - 5.52 min
 
 6 Lane results
 --------------
@@ -1105,11 +1106,11 @@ lane's own slicers and FFE under that draw, and the table gives them. The transi
 default tolerance stopped the ff run at the clock pads; at tt, on the earlier static codes, a 2 ps
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
-either. The table below gives the figures from the clean-clone sign-off run of commit ba80970,
-from the schematic, with the lane under its mismatch draw. Three rows miss at ff (eye height,
-scan agreement and, from the model, the timing margin): the training there left the main tap at
-8 codes (design failures, section 31). A run of 272 to 279 compared bits proves no low error
-rate, and ngspice's devices are silent in transient.
+either. The table below gives the figures from the clean-clone sign-off run of commit 76de831,
+from the schematic, with the lane under its mismatch draw. One row misses: the odd slicer's
+sampling instant at ss lies 0.104 UI from the eye centre against 0.10 (``signoff/pending``).
+A run of 272 to 279 compared bits proves no low error rate, and ngspice's devices are silent in
+transient.
 
 .. list-table::
    :header-rows: 1
@@ -1131,44 +1132,44 @@ rate, and ngspice's devices are silent in transient.
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 50.2 mVppd
-     - 63.2 mVppd
-     - 31.8 mVppd
+     - 56.6 mVppd
+     - 63.0 mVppd
+     - 55.4 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
-     - 0.91 UI
-     - 0.88 UI
-     - 0.61 UI
+     - 0.92 UI
+     - 0.94 UI
+     - 0.92 UI
    * - Sampling instant from the eye centre, even and odd
      - at most 0.10 UI, worse of the two
-     - 0.026 and 0.074 UI
-     - 0.010 and 0.079 UI
-     - 0.040 and 0.002 UI
+     - 0.021 and 0.071 UI
+     - 0.035 and 0.104 UI
+     - 0.061 and 0.026 UI
    * - Model eye, height and width
      - 
-     - 57.5 mVppd, 0.95 UI
-     - 67.1 mVppd, 0.94 UI
-     - 26.0 mVppd, 0.56 UI
+     - 62.6 mVppd, 0.98 UI
+     - 67.3 mVppd, 0.94 UI
+     - 60.7 mVppd, 0.95 UI
    * - Model eye against the lane's eye
      - at most 20 %
-     - 14.5 %
-     - 7.1 %
-     - 18.2 %
+     - 10.7 %
+     - 6.8 %
+     - 9.5 %
    * - Eye of the logic's scan, height and width
      - 
-     - 47.3 mVppd, 0.84 UI
-     - 53.2 mVppd, 0.82 UI
-     - 17.4 mVppd, 0.44 UI
+     - 52.7 mVppd, 0.86 UI
+     - 55.6 mVppd, 0.85 UI
+     - 53.4 mVppd, 0.89 UI
    * - Scan eye against the lane's eye
      - at most 20 %
-     - 7.9 %
-     - 15.9 %
-     - 45.1 %
+     - 7.1 %
+     - 11.8 %
+     - 4.0 %
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
-     - 0.350 pJ/bit
-     - 0.242 pJ/bit
-     - 0.504 pJ/bit
+     - 0.338 pJ/bit
+     - 0.251 pJ/bit
+     - 0.524 pJ/bit
    * - Monitor word slip at the trained monitor code
      - 
      - 0
@@ -1176,24 +1177,30 @@ rate, and ngspice's devices are silent in transient.
      - 0
    * - Offsets under the draw, even, odd, monitor and FFE (model input)
      - 
-     - −8.6, 20.1, −17.4, 3.5 mV
-     - −8.9, 20.6, −18.1, 5.0 mV
-     - −8.6, 20.1, −17.4, 1.8 mV
+     - −8.6, 19.9, −17.1, −0.8 mV
+     - −8.9, 20.9, −17.9, −0.6 mV
+     - −8.6, 20.1, −17.1, −1.4 mV
    * - CPU time of the lane bench, model and training included
      - 
-     - 19.1 min
-     - 17.7 min
-     - 20.7 min
+     - 18.8 min
+     - 16.9 min
+     - 21.1 min
 
-With the FFE wire loads doubled, the lane at ss stopped at its transient operating point in the
-clean-clone run of commit ba80970, so the stretch row ``eye_height_double_wire`` was not
-measured. In a design run of the lane bench on commit 8f6959c at tt the same setting gave
-55.6 mVppd and 0.86 UI with no error. The margin table of that study is not built yet.
+All three instants lie early in the transistor eye against the model's: by 0.017 to
+0.038 UI for each slicer at every corner (design runs of 41ec1ec and 5cd1897). The tap nodes'
+transient pulses agree with the model's linear prediction within 1.2 ps, while the summing
+node's pulse with every tap at full code leads it by 1.3 to 5 ps, so the timing error lies in
+the model's coefficient arrays or summing node. At ss the two data slicers also sit 2.9 ps
+apart in the model against one phase code, and the data sweep's clean window spans codes 2 to
+21, so the logic takes code 11 of the middle pair. With the FFE wire loads doubled the ss lane
+trained code 12 and gave 64.8 mVppd, 0.95 UI and instants 0.018 and 0.048 UI from the centre,
+with no error over 279 bits (stretch row ``eye_height_double_wire``). Design runs of the same
+setting at tt and ff gave 55.6 and 55.7 mVppd. The margin table of that study is not built yet.
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` by ``python3 -m
-khafe.eyeplot`` from the lane folders of the clean-clone run of commit ba80970, with the eye
-centres (dashed) and the two sampling instants (solid). The eye sits about 12 mV below zero at
-tt, the FFE's offset under the draw, which the trims carry.
+khafe.eyeplot`` from the lane folders of the clean-clone run of commit 76de831, with the eye
+centres (dashed) and the two sampling instants (solid). The eye sits about 8 mV below zero at
+tt, the summing node's offset under the draw at the trained taps, which the trims carry.
 
 7 Trained codes
 ---------------
@@ -1204,7 +1211,9 @@ for a main tap near 24, the trim-to-threshold ratio and the phase codes in one U
 start delay code 8, and starts the sequencer from reset. At delay code 0, the register's reset
 value, the preset taps leave no eye at ff to align the phases on (design failures, section
 25). dLev asks for about 90 mV at every corner and is held at 31 codes, so the threshold DAC's
-reach sets the level that SS-LMS trains the main cursor to. The codes of the runs of section 6 are given in the table below.
+reach sets the level that SS-LMS trains the main cursor to, and the 24-fin summing load brings
+the main tap to 14 to 16 codes there. The codes of the runs of section 6 are given in the
+table below. Every trained delay code lies at least two codes inside the range.
 
 .. list-table::
    :header-rows: 1
@@ -1217,30 +1226,30 @@ reach sets the level that SS-LMS trains the main cursor to. The codes of the run
      - Trims even, odd, monitor
      - Bring-up (word clocks)
    * - tt
-     - 1
-     - 0, 16, −24, 29, −11
-     - 17, 0
-     - 15, 0
-     - 29, 42, 24
-     - 1,256,330
-   * - ss
      - 5
-     - 2, 9, −10, 6, −2
-     - 14, 0
-     - 13, 0
-     - 29, 43, 25
-     - 1,371,163
+     - 2, 14, −14, 8, −4
+     - 24, 0
+     - 23, 0
+     - 27, 40, 22
+     - 1,422,189
+   * - ss
+     - 3
+     - 2, 16, −17, 6, −3
+     - 11, 0
+     - 11, 0
+     - 27, 40, 23
+     - 1,371,168
    * - ff
-     - 16
-     - 2, 8, −6, 3, 0
-     - 33, 1
-     - 36, 1
-     - 29, 43, 23
-     - 1,609,853
+     - 11
+     - 3, 14, −13, 6, −3
+     - 21, 1
+     - 21, 1
+     - 27, 39, 23
+     - 1,609,880
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the training result of the tt lane in
-the clean-clone run of commit ba80970): the offset calibration, the phase alignment, the coarse and fine delay
+the clean-clone run of commit 76de831): the offset calibration, the phase alignment, the coarse and fine delay
 search with LMS at every code, the
 final LMS, the re-centring and the eye scan over one UI of phases and 64 thresholds.
 
@@ -1653,8 +1662,8 @@ mismatch draw (seed 1): the termination, the FFE and the three slicer loads of t
 and noise decks, and every instance of the phase-table deck, each a copy with the ``delvtrand``
 of the lane's device at the same path. The DAC tables stay nominal, and so does the committed
 phase bench. The slicer offsets are those of the lane's own even, odd and monitor slicers
-under the draw, found by the slicer mismatch bench's method at the corner without the
-deserialisers, and the FFE's offset is the summing node's offset under the draw at the preset
+under the draw, found by the untrimmed bisection of the slicer mismatch bench at the corner
+with their deserialisers, and the FFE's offset is the summing node's offset under the draw at the preset
 taps and delay code 8. The phase tables hold the instants of the even, odd and monitor slicers' clocks from the
 bench clock's pins at every eighth phase code, interpolated between them, and at codes 0, 32
 and 63 at select 1; they come from the phase bench's circuit, written as a shorter deck by
@@ -1668,7 +1677,7 @@ The model bench (``python3 -m khafe.bench model``) builds the tables at its corn
 ``khafe_core`` on them from reset, and prints the bring-up's word clocks, the trained codes, each
 tap's full-code gain, the model eye, the eye of the logic's scan and the timing margin of the
 worse data slicer at its trained instant. Its figures are given in the table below, from the
-lane bench's model part at each corner in the clean-clone run of commit 825b4ef (the model
+lane bench's model part at each corner in the clean-clone run of commit 76de831 (the model
 bench's tables and training with the same seeds). The margin is an estimate from the model, with the noise in the
 table and 0.3 ps rms of clock jitter.
 
@@ -1680,31 +1689,31 @@ table and 0.3 ps rms of clock jitter.
      - ss
      - ff
    * - Full-code tap gain, taps 0 to 4
-     - 0.576, 1.092, 1.182, 0.613, 0.612
-     - 0.552, 0.845, 0.787, 0.353, 0.300
-     - 0.559, 1.198, 1.386, 0.789, 0.861
+     - 0.388, 0.727, 0.672, 0.334, 0.342
+     - 0.373, 0.554, 0.441, 0.199, 0.176
+     - 0.377, 0.815, 0.838, 0.438, 0.482
    * - FFE noise at the trained codes, and the total with the slicer's
-     - 3.59 and 3.72 mV rms
-     - 2.29 and 2.62 mV rms
-     - 1.36 and 1.58 mV rms
+     - 1.79 and 2.02 mV rms
+     - 2.35 and 2.67 mV rms
+     - 1.55 and 1.75 mV rms
    * - Bring-up to a trained and scanned lane (row ``bringup``)
-     - 1,256,330 word clocks
-     - 1,371,163 word clocks
-     - 1,609,853 word clocks
+     - 1,422,189 word clocks
+     - 1,371,168 word clocks
+     - 1,609,880 word clocks
    * - Timing margin at 1e-12, worse slicer (row ``timing_margin``, estimate)
-     - 0.44 UI
+     - 0.67 UI
      - 0.57 UI
-     - 0.00 UI
+     - 0.63 UI
    * - Model eye at the trained codes
-     - 57.5 mVppd, 0.95 UI
-     - 67.1 mVppd, 0.94 UI
-     - 26.0 mVppd, 0.56 UI
+     - 62.6 mVppd, 0.98 UI
+     - 67.3 mVppd, 0.94 UI
+     - 60.7 mVppd, 0.95 UI
    * - Tables and training CPU time
-     - 2.6 and 1.4 min
-     - 2.6 and 1.5 min
-     - 3.0 and 1.8 min
+     - 2.3 and 1.3 min
+     - 2.1 and 1.2 min
+     - 2.5 and 1.6 min
 
-The FFE noise exceeds its budget of 1.5 mV rms even at the trained codes (design failures,
-sections 12 and 14). The model adds the FFE offset to every slicer at every code, where it
+The FFE noise exceeds its budget of 1.5 mV rms at the trained codes at every corner, by less
+than before the 24-fin summing load (3.6 mV at tt; design failures, sections 12 and 14). The model adds the FFE offset to every slicer at every code, where it
 should scale with the trained taps, so the offset calibration at zero taps takes it up and the
 re-centring has little left to remove (``signoff/pending``, ``ffe_offset_model``).

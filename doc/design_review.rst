@@ -79,8 +79,10 @@ covers it, and whether that run exists in the project now.
        lane's own slicers under the lane's mismatch draw (seed 1), measured at each corner by
        the slicer mismatch bench's method.
      - ``sampling_offset``, ``model_eye_agreement``, ``scan_eye_agreement``.
-     - yes, all three rows in ``lane`` at every corner under the draw; sampling offsets 0.074, 0.079 and 0.040 UI at tt, ss and ff in the clean-clone run of
-       ba80970, with the model's tables built under the draw (design failures, section 29)
+     - yes, all three rows in ``lane`` at every corner under the draw; sampling offsets
+       0.071, 0.104 and 0.061 UI at tt, ss and ff in the clean-clone run of 76de831, so
+       ``sampling_offset`` misses at ss (``signoff/pending``); the lane's instants sit 0.017 to
+       0.038 UI earlier in their eyes than the model's at every corner
    * - R7
      - serious
      - A whole run could take 311 CPU minutes, over the CI limit on two cores.
@@ -418,8 +420,9 @@ whole run. The table below gives those findings in the same form as section 2.
        section 25).
      - ``delay`` prints both delays for every code; ``make delaymargin`` prints the model's
        eye and margin at every code (datasheet, section 5).
-     - yes; trained codes 1, 5 and 16 at tt, ss and ff in the clean-clone run of ba80970,
-       so tt lies one code inside the range, not two
+     - yes; trained codes 5, 3 and 11 at tt, ss and ff in the clean-clone run of 76de831,
+       each at least two codes inside the range (1, 5 and 16 in that of ba80970, before the
+       24-fin summing load)
    * - L21
      - serious
      - The input stage was an attenuating stage of gain 0.53, not a unity-gain stage.
@@ -435,9 +438,8 @@ whole run. The table below gives those findings in the same form as section 2.
      - Caps of the architecture's table for every bench; the phase bench's clock from
        behavioural sources and holds sized to the line delay (15 % fewer Newton iterations).
      - README records each bench's CPU minutes from the clean-clone run.
-     - yes; 129.2 CPU minutes in the clean-clone run of beb82e3 (143.0 for the same code in
-       that of ba80970), with three benches over their caps (``signoff/pending``,
-       ``cpu_budget``)
+     - yes; 143.5 CPU minutes in the clean-clone run of 76de831, with the slicer mismatch
+       bench over its cap (``signoff/pending``, ``cpu_budget``)
    * - L23
      - minor
      - The channel fit's DC value was 0.451 against 0.486 from the ladder's ``.ac``.
@@ -462,9 +464,8 @@ whole run. The table below gives those findings in the same form as section 2.
      - The plan's CPU cuts did not add up.
      - Caps set from measured costs.
      - README's CPU table.
-     - yes; 129.2 CPU minutes in the clean-clone run of beb82e3 (143.0 for the same code in
-       that of ba80970), with three benches over their caps (``signoff/pending``,
-       ``cpu_budget``)
+     - yes; 143.5 CPU minutes in the clean-clone run of 76de831, with the slicer mismatch
+       bench over its cap (``signoff/pending``, ``cpu_budget``)
    * - L30
      - moderate
      - The dummy fifth delay cell's 80-fin buffer drove nothing and drew 0.64 mW at tt.
@@ -498,7 +499,8 @@ the table below. They are numbered C1 onwards.
        section 31).
      - The summing load is 24 fins a side (16 before).
      - Lane rows ``eye_height``, ``scan_eye_agreement`` and ``timing_margin`` at every corner.
-     - CIRUN_C1
+     - yes; 56.6, 63.0 and 55.4 mVppd, scan agreement 7.1, 11.8 and 4.0 % and margins 0.67,
+       0.57 and 0.63 UI at tt, ss and ff in the clean-clone run of 76de831
    * - C2
      - moderate
      - The lane-offset deck left the deserialisers out to find its operating point, and with
@@ -506,7 +508,7 @@ the table below. They are numbered C1 onwards.
      - The default solver, with the deserialisers; only the untrimmed bisection runs
        (design failures, section 32).
      - ``model`` and ``lane`` at every corner.
-     - CIRUN_C2
+     - yes; clean-clone run of 76de831
    * - C3
      - minor
      - ``khafe_dload`` copied the Padé section of ``khafe_delay`` line for line.
@@ -527,7 +529,8 @@ the table below. They are numbered C1 onwards.
      - With the new draws the lane at ff with doubled FFE wire found no operating point.
      - A 1 GΩ shunt on every node of the lane deck (design failures, section 33).
      - Stretch row ``eye_height_double_wire`` at every corner.
-     - CIRUN_C5
+     - yes; 64.8 mVppd at ss in the clean-clone run of 76de831, 55.6 and 55.7 mVppd at tt
+       and ff in design runs of 41ec1ec and 5cd1897
    * - C6
      - serious
      - At the crossings of the operating range, four figures miss: droop and linearity with
@@ -544,7 +547,7 @@ the table below. They are numbered C1 onwards.
      - Behavioural clock and data sources, each word read 125 ps after the edge that launches
        it, and each run stopped 50 ps after its last word: 24 % fewer Newton iterations at tt.
      - README's CPU table.
-     - CIRUN_C7
+     - yes; 2.5, 2.2 and 2.8 CPU minutes in the clean-clone run of 76de831
    * - C8
      - moderate
      - The slicer mismatch bench cost 4.8 to 5.7 CPU minutes a corner against its cap of 4.
@@ -553,4 +556,4 @@ the table below. They are numbered C1 onwards.
        point do not carry over to another trim code, and holding the deserialiser clocks saved
        1.5 %.
      - README's CPU table; ``signoff/pending``, ``cpu_budget``.
-     - CIRUN_C8
+     - yes; 5.0, 5.2 and 5.5 CPU minutes in the clean-clone run of 76de831, over the cap

@@ -30,7 +30,7 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
 ## 1 Results
 
 The table below gives the figures of the specification's rows at each corner from the
-clean-clone sign-off run of commit ba80970 (`.ci/run`, HOME empty). Every analog figure is from
+clean-clone sign-off run of commit 76de831 (`.ci/run`, HOME empty). Every analog figure is from
 the schematic (nothing is drawn on ASAP7). The lane bench first builds the model's tables at
 its corner, on the lane's own instances under its mismatch draw (seed 1, 10 mV sigma of
 threshold on every transistor), trains `khafe_core` on the model with cocotb and Verilator, and
@@ -43,18 +43,18 @@ only that those bits were right.
 |---|---|---|---|---|---|
 | PRBS7 bits compared at the deserialiser outputs | 272 | 279 | 272 | at least 254 | lane |
 | Bit errors | 0 | 0 | 0 | 0 | lane |
-| Eye height at the slicer input | 50.2 mVppd | 63.2 mVppd | 31.8 mVppd | at least 40 | lane |
-| Eye width at the slicer input | 0.91 UI | 0.88 UI | 0.61 UI | at least 0.40 | lane |
-| Trained sampling instant from the eye centre, worse of even and odd | 0.074 UI | 0.079 UI | 0.040 UI | at most 0.10 | lane |
-| Model eye against the transistor eye | 14.5 % | 7.1 % | 18.2 % | at most 20 | lane |
-| Eye scan against the transistor eye | 7.9 % | 15.9 % | 45.1 % | at most 20 | lane |
-| Energy from termination to deserialiser outputs | 0.350 pJ/bit | 0.242 pJ/bit | 0.504 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
-| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.44 UI | 0.57 UI | 0.00 UI | at least 0.20 | model |
-| Bring-up to a trained and scanned lane | 1,256,330 | 1,371,163 | 1,609,853 | at most 4,194,304 word clocks | model |
-| Tap delay, shortest code | 25.0 ps | 35.0 ps | 18.3 ps | at most 55 | delay |
-| Tap delay, longest code | 107.6 ps | 150.2 ps | 71.8 ps | at least 70 | delay |
-| Tap delay, largest step | 3.74 ps | 4.37 ps | 2.62 ps | at most 4.5 | delay |
-| Loaded delay cell, 8 GHz droop (project row) | 0.76 dB | 0.82 dB | 0.66 dB | at most 1 | delay |
+| Eye height at the slicer input | 56.6 mVppd | 63.0 mVppd | 55.4 mVppd | at least 40 | lane |
+| Eye width at the slicer input | 0.92 UI | 0.94 UI | 0.92 UI | at least 0.40 | lane |
+| Trained sampling instant from the eye centre, worse of even and odd | 0.071 UI | 0.104 UI | 0.061 UI | at most 0.10 | lane |
+| Model eye against the transistor eye | 10.7 % | 6.8 % | 9.5 % | at most 20 | lane |
+| Eye scan against the transistor eye | 7.1 % | 11.8 % | 4.0 % | at most 20 | lane |
+| Energy from termination to deserialiser outputs | 0.338 pJ/bit | 0.251 pJ/bit | 0.524 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.67 UI | 0.57 UI | 0.63 UI | at least 0.20 | model |
+| Bring-up to a trained and scanned lane | 1,422,189 | 1,371,168 | 1,609,880 | at most 4,194,304 word clocks | model |
+| Tap delay, shortest code | 24.5 ps | 34.4 ps | 18.0 ps | at most 55 | delay |
+| Tap delay, longest code | 107.9 ps | 150.4 ps | 71.9 ps | at least 70 | delay |
+| Tap delay, largest step | 3.75 ps | 4.38 ps | 2.62 ps | at most 4.5 | delay |
+| Loaded delay cell, 8 GHz droop (project row) | 0.74 dB | 0.81 dB | 0.60 dB | at most 1 | delay |
 | FFE gain loss at ±0.4 V (project row) | 7.3 % | 6.1 % | 7.7 % | at most 10 | delay |
 | Input stage gain (project figure) | −1.020 | −0.980 | −1.031 | 0.95 to 1.05 in magnitude | delay |
 | Monitor phase, monotonic span | 113.9 ps | 187.0 ps | 69.5 ps | at least 62.5 | phase |
@@ -71,22 +71,19 @@ bench's tables and training with the same seeds. The model's rate is an estimate
 statistical eye with the noise of `.noise` at the trained codes and 0.3 ps rms clock jitter.
 Rows that the table shows unmet stand in `signoff/pending` with their reasons.
 
-The clean-clone run of commit ba80970 (`.ci/run`, HOME empty, CI=true, all eight cores of
-this machine) ended with SIGNOFF FAIL only because the three rows missed at ff were not yet in
-`signoff/pending`; they are listed now. The same run of commit beb82e3, whose circuits, benches
-and logic are those of ba80970 (documents and pending list only changed), passed with SIGNOFF
-OPEN in 29.0 minutes, with every figure equal to the first run's, and its user plus system time
-was 129.2 CPU minutes, within the 200 of the budget (143.0 in the first run on the same
-machine). The CPU minutes of each bench a corner (tt, ss, ff) in the run of beb82e3 were: lane
-18.3, 16.3 and 22.1, model 4.0, 4.0 and 4.2, phase 6.5, 6.2 and 7.6, slicer_mismatch 5.3, 4.8
-and 5.7, clocking 3.1, 2.8 and 3.4, dac 1.4, 1.6 and 1.4, delay 0.7, 0.5 and 0.6, logic 2.6 and
-reset under 0.1; the logic fault took about 1.1. Eight benches ran at once, and CPU time on this
-machine varies with the load by 10 to 30 %. Against the caps of the architecture (section 8)
-the slicer mismatch bench is over its 4 minutes at every corner (each slicer drives its
-deserialiser), the clocking bench over its 3 at tt and ff, and the lane at ff over its 22 by
-0.1 (`signoff/pending`, `cpu_budget`). The lane at ss with doubled wire loads stopped at its
-transient operating point in both runs, so the stretch row `eye_height_double_wire` was not
-measured.
+The clean-clone run of commit 76de831 (`.ci/run`, HOME empty, CI=true, all eight cores of
+this machine) passed with SIGNOFF OPEN in 28.2 minutes: 237 unit tests passed, 26 of the 36
+specification items passed, and the logic fault was caught. Its user plus system time was
+143.5 CPU minutes, within the 200 of the budget. The rows it missed are all in
+`signoff/pending`: the sampling offset at ss (0.104 UI against 0.10), the logic bench's two
+failing cases and the eight rows of the flow that is not built. The CPU minutes of each bench a
+corner (tt, ss, ff) in that run were: lane 18.8, 16.9 and 21.1 (17.9 at ss with doubled wire),
+model 4.4, 4.2 and 4.9, phase 6.6, 6.1 and 7.6, slicer_mismatch 5.0, 5.2 and 5.5, clocking
+2.5, 2.2 and 2.8, dac 1.7, 1.7 and 1.7, delay 1.0, 0.7 and 0.6, logic 2.8 and reset under
+0.1; the logic fault took about 1.2. Eight benches ran at once, and CPU time on this machine
+varies with the load by 10 to 30 %. Against the caps of the architecture (section 8) only the
+slicer mismatch bench is over its 4 minutes, at every corner (`signoff/pending`,
+`cpu_budget`). The stretch row `eye_height_double_wire` gave 64.8 mVppd at ss.
 
 ## 2 Set-up and commands
 
