@@ -702,7 +702,7 @@ def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STE
 
     Every slicer drives its deserialiser as in khafe_rx. Leaving them out
     (tests only) saves about 60 % of the run. Without the search only the
-    untrimmed bisection runs, and each result holds code 32 and no trimmed offset.
+    untrimmed bisection runs, and no result's code or trimmed offset is measured.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
