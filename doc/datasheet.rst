@@ -1186,11 +1186,13 @@ transient.
      - 16.9 min
      - 21.1 min
 
-All three instants lie early in the transistor eye against the model's: by 0.017 to
-0.038 UI for each slicer at every corner (design runs of 41ec1ec and 5cd1897). The tap nodes'
-transient pulses agree with the model's linear prediction within 1.2 ps, while the summing
-node's pulse with every tap at full code leads it by 1.3 to 5 ps, so the timing error lies in
-the model's coefficient arrays or summing node. At ss the two data slicers also sit 2.9 ps
+Both data instants lie early in the transistor eye against the model's, by 0.017 to 0.038 UI
+for each slicer at every corner (design runs of 41ec1ec and 5cd1897). The model's instants
+agree with the lane's clock edges within 1.1 ps, but the transistor eye's centre lies 2.0, 1.3
+and 1.8 ps later than the model's at tt, ss and ff. A single symbol with every tap at full
+code instead reaches the summing node 1.3 to 5 ps before the model's prediction, with the tap
+nodes within 1.2 ps, so the model's timing error lies in the coefficient arrays or the summing
+node and depends on the tap codes. At ss the two data slicers also sit 2.9 ps
 apart in the model against one phase code, and the data sweep's clean window spans codes 2 to
 21, so the logic takes code 11 of the middle pair. With the FFE wire loads doubled the ss lane
 trained code 12 and gave 64.8 mVppd, 0.95 UI and instants 0.018 and 0.048 UI from the centre,
