@@ -7,10 +7,10 @@
 * ---------------------------------------------------------------
 * summing loads
 * ---------------------------------------------------------------
-Nld_p       sp    sp    vss   vss   nmos_lvt  nfin=24        l=20n       $ main tap near 12 of 31 at dLev
-Npld_p      sp    sp    vdd   vdd   pmos_lvt  nfin=24        l=20n       $ main tap near 12 of 31 at dLev
-Nld_n       sn    sn    vss   vss   nmos_lvt  nfin=24        l=20n       $ main tap near 12 of 31 at dLev
-Npld_n      sn    sn    vdd   vdd   pmos_lvt  nfin=24        l=20n       $ main tap near 12 of 31 at dLev
+Nld_p       sp    sp    vss   vss   nmos_lvt  nfin=24        l=20n       $ main tap mid-range at dLev
+Npld_p      sp    sp    vdd   vdd   pmos_lvt  nfin=24        l=20n       $ main tap mid-range at dLev
+Nld_n       sn    sn    vss   vss   nmos_lvt  nfin=24        l=20n       $ main tap mid-range at dLev
+Npld_n      sn    sn    vdd   vdd   pmos_lvt  nfin=24        l=20n       $ main tap mid-range at dLev
 
 * ---------------------------------------------------------------
 * wire
