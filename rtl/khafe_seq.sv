@@ -325,6 +325,17 @@ module khafe_seq (
   logic        tail_valid;
   logic [5:0]  tail_start;
 
+  // Error counts of the codes that bound the runs, saturated
+  localparam int EDGE_BITS = 12;
+
+  logic [EDGE_BITS-1:0] edge_count;
+  logic [EDGE_BITS-1:0] last_count;
+  logic [EDGE_BITS-1:0] run_left;
+  logic [EDGE_BITS-1:0] best_left;
+  logic [EDGE_BITS-1:0] best_right;
+  logic [EDGE_BITS-1:0] tail_left;
+  logic [EDGE_BITS-1:0] head_right;
+
   localparam logic [1:0] L_MON = 2'd0, L_EVEN = 2'd1, L_ODD = 2'd2;
 
   // Codes under sweep
@@ -368,6 +379,7 @@ module khafe_seq (
 
   assign here        = (action == F_SWEEP) ? sweep_code : level_code;
   assign clean_point = count_a == 24'd0;
+  assign edge_count  = (count_a >> EDGE_BITS) != 24'd0 ? '1 : count_a[EDGE_BITS-1:0];
 
   always_comb begin
     closes_run    = 1'b0;
@@ -391,6 +403,14 @@ module khafe_seq (
     end
   end
 
+  // A run of an even number of codes has two middle codes. The centre takes
+  // the one on the side whose bounding code read fewer errors, because the eye
+  // reaches further there; equal counts keep the lower one.
+  logic [5:0] run_centre;
+
+  assign run_centre = best_start + 6'((best_length - 7'd1) >> 1)
+                      + 6'(!best_length[0] && best_right < best_left);
+
   // An eye cut by both ends of the span is one eye, a UI apart
   logic [6:0] ui_codes;
   logic [7:0] joined_twice;
@@ -400,7 +420,7 @@ module khafe_seq (
 
   assign ui_codes      = target_mon ? ui_mon : ui_data;
   assign joined_twice  = {2'b00, tail_start} + {2'b00, head_end} + {1'b0, ui_codes};
-  assign joined_half   = joined_twice >> 1;
+  assign joined_half   = (joined_twice >> 1) + 8'(joined_twice[0] && head_right < tail_left);
   assign joined_centre = 6'(joined_half > 8'd63 ? joined_half - {1'b0, ui_codes} : joined_half);
   assign joined_width  = {2'b00, head_end} + {1'b0, ui_codes} + 8'd1 - {2'b00, tail_start};
 
@@ -470,6 +490,8 @@ module khafe_seq (
       pick_start <= '0;  pick_length <= '0;  run_first <= '0;  run_length <= '0;
       pick_seen <= '0;  tap_total <= '0;
       head_valid <= 1'b0;  head_end <= '0;  tail_valid <= 1'b0;  tail_start <= '0;
+      last_count <= '1;  run_left <= '1;  best_left <= '1;  best_right <= '1;
+      tail_left <= '1;  head_right <= '1;
       contour_clear <= 1'b0;  contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
       scan_virtual <= '0;  scan_left <= '0;
     end else begin
@@ -658,6 +680,7 @@ module khafe_seq (
             end else begin
               in_run <= 1'b0;  best_length <= '0;
               head_valid <= 1'b0;  tail_valid <= 1'b0;
+              last_count <= '1;
               measure_start <= 1'b1;
               measure_kind  <= target_mon ? K_PRBS_MON : K_PRBS_DATA;
               measure_dwell <= ranking ? dwell_rank : dwell_phase;
@@ -666,22 +689,28 @@ module khafe_seq (
           end
 
           F_SWEEP: if (measure_done) begin
+            last_count <= edge_count;
             if (clean_point && !in_run) begin
               in_run <= 1'b1;
               run_start <= sweep_code;
+              run_left  <= last_count;
             end
             if (!clean_point) in_run <= 1'b0;
             if (closes_run && closed_length > best_length) begin
               best_length <= closed_length;
               best_start  <= closed_start;
+              best_left   <= run_left;
+              best_right  <= edge_count;
             end
             if (!clean_point && in_run && run_start == 6'd0) begin
               head_valid <= 1'b1;
               head_end   <= sweep_code - 6'd1;
+              head_right <= edge_count;
             end
             if (clean_point && sweep_code == 6'd63 && !(in_run && run_start == 6'd0)) begin
               tail_valid <= 1'b1;
               tail_start <= in_run ? run_start : sweep_code;
+              tail_left  <= in_run ? run_left : last_count;
             end
             if (sweep_code == 6'd63) begin
               action <= F_SWEEP_END;
@@ -697,7 +726,7 @@ module khafe_seq (
           // an eye cut at both ends is joined only with the UI in codes.
           F_SWEEP_END: begin
             if (best_length != 7'd0) begin
-              walk_goal <= best_start + 6'((best_length - 7'd1) >> 1);
+              walk_goal <= run_centre;
               if (target_mon) mon_width  <= best_length;
               else            data_width <= best_length;
               action <= F_WALK_BACK;

@@ -142,11 +142,26 @@ class Truth:
         return min(self.opening(pulse, even, level_even)[0],
                    self.opening(pulse, odd, level_odd)[0])
 
+    def eye_centre(self, pulse, instant, level):
+        """Middle of the open instants around an instant, on a 0.5 ps grid, or None."""
+        grid = instant + np.arange(-UI, UI, 0.5e-12)
+        open_ = np.array([self.opening(pulse, time, level)[0] > 0 for time in grid])
+        middle = np.argmin(np.abs(grid - instant))
+        if not open_[middle]:
+            return None
+        left = middle
+        while left > 0 and open_[left - 1]:
+            left -= 1
+        right = middle
+        while right < grid.size - 1 and open_[right + 1]:
+            right += 1
+        return 0.5 * (grid[left] + grid[right])
+
     def instant_error_ui(self, codes, path="data"):
         """Distance of a slicer's instant from the nearest eye centre, in UI.
 
         The centre is the middle of the open instants around it at the codes' taps and
-        level, searched on a 0.5 ps grid.
+        level.
         """
         pulse = self.pulse(codes)
         even, odd, monitor = self.link.sample_offsets(codes)
@@ -155,19 +170,26 @@ class Truth:
             instant, level = even, level_even
         else:
             instant, level = monitor, 0.0
-        grid = instant + np.arange(-UI, UI, 0.5e-12)
-        open_ = np.array([self.opening(pulse, time, level)[0] > 0 for time in grid])
-        middle = np.argmin(np.abs(grid - instant))
-        if not open_[middle]:
+        centre = self.eye_centre(pulse, instant, level)
+        if centre is None:
             return float("inf")
-        left = middle
-        while left > 0 and open_[left - 1]:
-            left -= 1
-        right = middle
-        while right < grid.size - 1 and open_[right + 1]:
-            right += 1
-        centre = 0.5 * (grid[left] + grid[right])
         return abs(instant - centre) / UI
+
+    def data_midpoint_ui(self, codes):
+        """Signed mean of the even and odd instants' offsets from their eye centres, in UI.
+
+        None where either instant sits in a closed eye.
+        """
+        pulse = self.pulse(codes)
+        even, odd, _ = self.link.sample_offsets(codes)
+        level_even, level_odd, _ = self.link.levels(codes)
+        offsets = []
+        for instant, level in ((even, level_even), (odd, level_odd)):
+            centre = self.eye_centre(pulse, instant, level)
+            if centre is None:
+                return None
+            offsets.append((instant - centre) / UI)
+        return 0.5 * (offsets[0] + offsets[1])
 
     def slip(self, codes, monitor_lag_bits=0):
         """Slip that pairs the monitor's decided bit with the data's even bit, in monitor bits."""
@@ -398,6 +420,43 @@ def off_centre(tables):
                          f"{error:.3f} UI from centre, opening {opening * 1e3:.1f} mV")]
         return [("off_centre", False, reason)]
     return Case("off_centre", tables, case_spec, check, truth, {})
+
+
+# data centre between two codes (L32) ------------------------------------------
+
+def centre_rounding(name, data_centre):
+    """Phase alignment alone on an eye whose centre falls between two phase codes.
+
+    The data phase must end on the code whose even and odd instants lie, on
+    average, nearest their eye centres.
+    """
+    tables = bench_tables(data_centre=data_centre)
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    centre = trained(tables, settings, truth)
+    ui = settings["ui_data"]
+    start = Codes(**{**centre.__dict__, "phase_data": (centre.phase_data + ui // 2) % 64})
+    case_spec = spec(name, [{"start_step": 2, "single": True}],
+                     common_writes(settings) + preload(start), contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        if reason is not None:
+            return [(name, False, reason)]
+        codes = result_codes(result)
+        offsets = {}
+        for move in (-1, 0, 1):
+            moved = Codes(**{**codes.__dict__, "phase_data": codes.phase_data + move})
+            offsets[move] = truth.data_midpoint_ui(moved)
+        if offsets[0] is None:
+            return [(name, False, f"data phase {codes.phase_data} sits in a closed eye")]
+        text = (f"window {result.data_width} codes, phase {codes.phase_data}, midpoint "
+                + ", ".join(f"{move:+d}: {value:+.4f}" for move, value in offsets.items()
+                            if value is not None) + " UI")
+        nearest = all(value is None or abs(offsets[0]) <= abs(value) + 1e-9
+                      for value in offsets.values())
+        return [(name, nearest, text if nearest else f"a neighbour lies nearer the centre; {text}")]
+    return Case(name, tables, case_spec, check, truth, {})
 
 
 # main tap at full code (L2) --------------------------------------------------
@@ -888,6 +947,8 @@ def all_cases(seed=1):
             unreachable_offset(tables),
             reachable_offset(tables),
             off_centre(tables),
+            centre_rounding("centre_rounding_up", DATA_CENTRE + 0.25),
+            centre_rounding("centre_rounding_down", DATA_CENTRE + 0.65),
             main_tap_full(bench_tables(gain=CHANNEL_GAIN / 2), tables),
             ffe_offset(tables),
             delay_search(spread),
