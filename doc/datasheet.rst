@@ -1461,6 +1461,13 @@ lock words, so the counts that the bus reads start with the first word of the ne
 centring scan (monitor trim or data trim) or an eye-scan phase that is clean at both threshold
 rails has no edge and is rejected.
 
+A phase sweep centres on the longest run of error-free codes bounded by errors on both sides,
+or on an eye cut by both ends of the span and joined across them with the UI_CODES of its line.
+Where that run has an even number of codes, its two middle codes lie equally far from the
+window's edges, and the sweep takes the one on the side whose bounding code read fewer errors,
+because the eye reaches further there. Equal counts keep the lower code. The counts are held
+to 12 bits for this comparison.
+
 The sequencer follows the steps below. Each step has its own time-out, and every phase code
 moves one step a word clock. The word clocks of each step are those of the nominal case of the
 logic bench (run given below).

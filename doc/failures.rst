@@ -439,3 +439,21 @@ tn early in evaluation, so their steps in transient were two to four times those
 7.75 mV at ff), and with them the slicer mismatch bench found no operating point at tt and ss.
 Not fixed; the design keeps the divider (``signoff/pending``, ``crossed_corners``).
 
+
+35 Odd slicer's instant at ss under the draw
+--------------------------------------------
+
+In the clean-clone runs of commits 76de831 and 79c7427 the odd slicer at ss sampled 0.104 UI
+from the transistor eye's centre, against 0.10. Three effects added up. Under the draw the odd
+slicer samples about 2.9 ps earlier than the even one against the same phase code, the model's
+eye centre lies 1.3 to 2.0 ps before the transistor eye's at the trained codes, and the data
+sweep's clean window (codes 2 to 21) had an even number of codes, of which the sequencer always
+took the lower middle one, half a phase step early. A model that took each coefficient array's
+transfer at full negative code for negative codes (not taken) moved ss to 0.080 UI but broke
+the model's agreement at tt (71 %). The sequencer now takes, for a window of an even number of
+codes, the middle code on the side whose bounding code read fewer errors, because the eye
+reaches further there, and keeps the lower one on equal counts. The monitor sweep and a window
+joined across the ends of the span follow the same rule. In design runs of the lane on that
+logic the worse instant lay 0.059, 0.080 and 0.058 UI from the centre at tt, ss and ff, and the
+logic bench's cases ``centre_rounding_up`` and ``centre_rounding_down`` check the rule against
+the model's centre.
