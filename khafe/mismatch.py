@@ -282,6 +282,11 @@ TRIMMED_STEPS   = 6
 TRIM_BITS       = 6
 TRIM_ZERO       = 32          # offset binary, the logic's start code
 THRESHOLD_ZERO  = 32
+# A Newton iteration on one unit costs about a third less a unit than on 21 units in
+# one deck, so the bench runs a deck a unit. KLU lost the operating point of six single
+# units at tt, where the default solver finds every one.
+UNITS_PER_DECK  = 1
+SOLVER          = "sparse"
 
 # Each slicer of khafe_rx by the instance paths of its slicer and DACs
 SLICERS = {
@@ -493,10 +498,11 @@ def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserial
     if deserialisers:
         lines += [".nodeset " + " ".join(deserialiser_nodesets(f"xdesu{index}", f"u{index}"))
                   for index in range(len(units))]
-    # With KLU alone the operating point at code 32 failed, and the default solver
-    # was too slow on the whole deck. A 1 Gohm shunt on every node lets KLU converge
-    # where an off DAC switch leaves a node between two open devices; it draws under
-    # 1 nA. The first plain Newton try, which always failed, is skipped.
+    # A 1 Gohm shunt on every node lets KLU converge where an off DAC switch leaves a
+    # node between two open devices, and draws under 1 nA. With KLU alone the operating
+    # point of 21 units at code 32 failed, and on one unit a deck KLU lost operating
+    # points that the default solver finds. The first plain Newton try, which always
+    # failed, is skipped.
     options = "klu " if solver == "klu" else ""
     lines += [f".options {options}chgtol=1e-16 rshunt=1e9 noopiter",
               *control_lines(len(units), vdd, steps), ".end"]
@@ -696,42 +702,77 @@ def summary(results):
     return figures, notes
 
 
-def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STEPS,
-              deserialisers=True, solver="klu", search=True):
-    """Write and run the bench deck for the units; their results in order.
+def deck_groups(units, per_deck=None):
+    """The units in decks of at most per_deck, in order, each with its file suffix.
 
-    Every slicer drives its deserialiser as in khafe_rx. Leaving them out
-    (tests only) saves about 60 % of the run. Without the search only the
-    untrimmed bisection runs, and no result's code or trimmed offset is measured.
+    With per_deck None every unit goes in one deck, whose files keep the plain names.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
-    subckts = read_subckts([netlist])
-    if deserialisers:
-        check_deserialiser_start(subckts)
+    units = list(units)
+    if not units:
+        raise ValueError("no units to simulate")
+    if per_deck is None:
+        return [("", units)]
+    if not isinstance(per_deck, int) or per_deck < 1:
+        raise ValueError(f"units per deck must be a positive integer, not {per_deck!r}")
+    return [(f"_{start // per_deck:02d}", units[start:start + per_deck])
+            for start in range(0, len(units), per_deck)]
+
+
+def run_deck(header, netlist, folder, suffix, subckts, units, vdd, steps, deserialisers,
+             solver):
+    """Write and run one deck of the bench; its units' results in order."""
     copies, text = unit_copies(subckts, units)
-    copies_file = folder / "mismatched.sp"
+    copies_file = folder / f"mismatched{suffix}.sp"
     copies_file.write_text(text)
-    steps = schedule(untrimmed_steps, search)
-    deck = folder / "slicer_mismatch.sp"
+    deck = folder / f"slicer_mismatch{suffix}.sp"
     deck.write_text(bench_deck(header, netlist, copies_file, units, copies, vdd, steps,
                                deserialisers, solver))
-    log = folder / "slicer_mismatch.log"
+    log = folder / f"slicer_mismatch{suffix}.log"
     if log.exists():
         log.unlink()
+    which = ", ".join(f"seed {unit.seed} {unit.slicer}" for unit in units)
     try:
         finished = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
                                   stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise spice.SpiceError("ngspice is not on PATH") from error
     if not log.is_file():
-        raise spice.SpiceError(f"ngspice wrote no log: {finished.stderr.strip()}")
+        raise spice.SpiceError(f"{deck.name} ({which}): ngspice wrote no log: "
+                               f"{finished.stderr.strip()}")
     text = log.read_text(errors="replace") + "\n" + finished.stderr
     if finished.returncode != 0:
-        raise spice.SpiceError(f"ngspice exit code {finished.returncode}\n{spice.tail(text)}")
-    check_log(text, steps)
-    return parse_results(text, units)
+        raise spice.SpiceError(f"{deck.name} ({which}): ngspice exit code "
+                               f"{finished.returncode}\n{spice.tail(text)}")
+    try:
+        check_log(text, steps)
+        return parse_results(text, units)
+    except (spice.SpiceError, ValueError) as error:
+        raise type(error)(f"{deck.name} ({which}): {error}") from error
+
+
+def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STEPS,
+              deserialisers=True, solver="klu", search=True, per_deck=None):
+    """Write and run the bench decks for the units; their results in order.
+
+    Every slicer drives its deserialiser as in khafe_rx. Leaving them out
+    (tests only) saves about 60 % of the run. Without the search only the
+    untrimmed bisection runs, and no result's code or trimmed offset is measured.
+    per_deck splits the units over decks run one after another; None keeps them
+    in one deck.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    groups = deck_groups(units, per_deck)
+    subckts = read_subckts([netlist])
+    if deserialisers:
+        check_deserialiser_start(subckts)
+    steps = schedule(untrimmed_steps, search)
+    results = []
+    for suffix, group in groups:
+        results += run_deck(header, netlist, folder, suffix, subckts, group, vdd, steps,
+                            deserialisers, solver)
+    return results
 
 
 def cpu_minutes():
@@ -752,7 +793,8 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"]) / "mismatch"
     try:
         results = run_units(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
-                            float(os.environ["SIGNOFF_VDD"]), bench_units(SEEDS[:args.seeds]))
+                            float(os.environ["SIGNOFF_VDD"]), bench_units(SEEDS[:args.seeds]),
+                            solver=SOLVER, per_deck=UNITS_PER_DECK)
         figures, notes = summary(results)
     except (spice.SpiceError, NetlistError, ValueError) as error:
         print(f"slicer mismatch bench failed: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------
 # test_mismatch.py    threshold draws and the slicer mismatch bench
 # ---------------------------------------------------------------
+import os
 import statistics
 import subprocess
 from pathlib import Path
@@ -295,3 +296,96 @@ def test_schedule_without_search_keeps_the_untrimmed_bisection():
     assert sum(line.startswith("tran ") for line in lines) == 1
     assert sum(line.startswith("stop when") for line in lines) == 4
     assert not any("vcode" in line for line in lines)
+
+
+# ---------------------------------------------------------------
+# one deck a unit
+# ---------------------------------------------------------------
+@pytest.mark.parametrize("count, per_deck, sizes", [(21, 1, [1] * 21), (5, 2, [2, 2, 1]),
+                                                    (3, None, [3]), (3, 7, [3])])
+def test_units_split_into_decks_in_order(count, per_deck, sizes):
+    units = mismatch.bench_units()[:count]
+    groups = mismatch.deck_groups(units, per_deck)
+    assert [len(group) for _, group in groups] == sizes
+    assert [unit for _, group in groups for unit in group] == units
+    suffixes = [suffix for suffix, _ in groups]
+    assert len(set(suffixes)) == len(suffixes)
+    assert suffixes[0] == ("" if per_deck is None else "_00")
+
+
+@pytest.mark.parametrize("per_deck", [0, -1, 1.0, "1"])
+def test_bad_deck_size_fails(per_deck):
+    with pytest.raises(ValueError):
+        mismatch.deck_groups(mismatch.bench_units()[:3], per_deck)
+    with pytest.raises(ValueError):
+        mismatch.deck_groups([], 1)
+
+
+CIRCUITS = Path(__file__).parent.parent / "circuits"
+
+# Stands in for ngspice: it answers every stop and segment of the deck's .control
+# block, and gives each unit untrimmed 1.5 mV a seed, code seed + 10 and trimmed
+# -seed/8 mV, read from the deck's unit comments. A seed in FAIL loses its op.
+FAKE_NGSPICE = r"""#!/usr/bin/env python3
+import re, sys
+deck, log = sys.argv[2], sys.argv[4]
+text = open(deck).read()
+lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
+for number, match in enumerate(re.finditer(r"stop when time > (\S+)", text)):
+    lines += [f"{number} : condition met: stop  when time > {match.group(1)}",
+              "doAnalyses: pause requested", "", "simulation interrupted"]
+for segment in re.findall(r'echo "mismatch_segment (\d+) ended', text):
+    lines += ["No. of Data Rows : 100", f"mismatch_segment {segment} ended at 1E-09"]
+for index, seed in re.findall(r"\* unit (\d+): seed (\d+),", text):
+    if seed in FAIL:
+        lines.append("Error: Transient op failed, timestep too small")
+    lines.append(f"mismatch_unit {index} untrimmed_mv {1.5 * int(seed)} code "
+                 f"{int(seed) + 10} trimmed_mv {-int(seed) / 8}")
+lines.append("mismatch_done")
+open(log, "w").write("\n".join(lines) + "\n")
+"""
+
+
+def fake_bench(tmp_path, monkeypatch, fail=()):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    fake = binary / "ngspice"
+    fake.write_text(FAKE_NGSPICE.replace("FAIL", repr({str(seed) for seed in fail})))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    osdi = tmp_path / "pdk" / "asap7" / "models" / "osdi"
+    osdi.mkdir(parents=True)
+    (osdi / "bsimcmg.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("".join(f".include {CIRCUITS / cell}.sp\n" for cell in
+                               ("khafe_slicer", "khafe_dac", "khafe_vth", "khafe_sum",
+                                "khafe_deser")))
+    return netlist
+
+
+def test_results_of_single_decks_come_back_in_unit_order(tmp_path, monkeypatch):
+    netlist = fake_bench(tmp_path, monkeypatch)
+    units = mismatch.bench_units()[:5]
+    results = mismatch.run_units(tmp_path / "header.sp", netlist, tmp_path / "run", VDD, units,
+                                 solver="sparse", per_deck=1)
+    assert [result.unit for result in results] == units
+    for result in results:
+        assert result.untrimmed_mv == pytest.approx(1.5 * result.unit.seed)
+        assert result.code == result.unit.seed + 10
+        assert result.trimmed_mv == pytest.approx(-result.unit.seed / 8)
+    decks = sorted((tmp_path / "run").glob("slicer_mismatch_*.sp"))
+    assert len(decks) == 5
+    for deck, unit in zip(decks, units):
+        text = deck.read_text()
+        assert sum(line.startswith("Xslc") for line in text.splitlines()) == 1
+        assert f"seed {unit.seed}, {unit.slicer} slicer" in text
+        assert ".options chgtol=1e-16" in text and "klu" not in text
+        assert (unit.slicer == "mon") == ("Xvthu0" in text)
+
+
+def test_one_failed_deck_fails_the_bench(tmp_path, monkeypatch):
+    netlist = fake_bench(tmp_path, monkeypatch, fail=[3])
+    with pytest.raises(SpiceError, match="seed 3 mon"):
+        mismatch.run_units(tmp_path / "header.sp", netlist, tmp_path / "run", VDD,
+                           mismatch.bench_units()[:5], solver="sparse", per_deck=1)
