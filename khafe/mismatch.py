@@ -378,8 +378,12 @@ def unit_lines(index, unit, copies, deserialiser):
     return lines
 
 
-def control_lines(count, vdd, steps):
-    """The .control block: the search runs between the stops of each transient."""
+def control_lines(count, vdd, steps, seeded=False):
+    """The .control block: the search runs between the stops of each transient.
+
+    seeded sets each unit's code parameter, which its trim DAC's nodesets follow,
+    before the circuit is reset for a new transient.
+    """
     # one spare entry, because ngspice treats a vector of length 1 as a scalar
     size = count + 1
     lines = [".control",
@@ -418,7 +422,10 @@ def control_lines(count, vdd, steps):
                   "delete all"]
         if first and index > 0:
             # a second transient after stops needs a reset, which drops every alter
-            lines += ["destroy all", "reset", *apply_inputs, *apply_code]
+            lines.append("destroy all")
+            if seeded:
+                lines += loop(["let c = code[k]", "alterparam codeu$&k = $&c"])
+            lines += ["reset", *apply_inputs, *apply_code]
         if not last:
             lines.append(f"stop when time > {read_time(step.cycle):.6e}")
         if first:
@@ -463,8 +470,8 @@ def control_lines(count, vdd, steps):
     return lines
 
 
-def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserialisers=True,
-               solver="klu"):
+def deck_body(header, netlist, copies_file, units, copies, vdd, steps, deserialisers):
+    """Title, sources and units of a bench deck, without starts, options or control."""
     cycles = max(step.cycle for step in steps) + 2
     lines = ["khafe slicer mismatch bench: seeded threshold draws and the trim search",
              f".include {header}",
@@ -488,25 +495,172 @@ def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserial
     lines.append("")
     for index, unit in enumerate(units):
         lines += unit_lines(index, unit, copies, deserialisers) + [""]
+    return lines
+
+
+def latch_nodesets(count, deserialisers):
     # Every slicer's latch starts the operating point holding a 0, as in the DAC
     # bench; without it the search for a point failed at tt with 21 units.
-    lines.append(".nodeset " + " ".join(f"v(qu{index})=0 v(qbu{index})={{vdd}}"
-                                       for index in range(len(units))))
+    lines = [".nodeset " + " ".join(f"v(qu{index})=0 v(qbu{index})={{vdd}}"
+                                    for index in range(count))]
     # Each deserialiser starts holding 0 in every flip-flop. Its clocks rest at their
     # mean level, where every transmission gate is half on, and without a start the
     # operating point of three units failed at tt.
     if deserialisers:
         lines += [".nodeset " + " ".join(deserialiser_nodesets(f"xdesu{index}", f"u{index}"))
-                  for index in range(len(units))]
+                  for index in range(count)]
+    return lines
+
+
+def deck_options(solver, newton_first=False):
     # A 1 Gohm shunt on every node lets KLU converge where an off DAC switch leaves a
     # node between two open devices, and draws under 1 nA. With KLU alone the operating
     # point of 21 units at code 32 failed, and on one unit a deck KLU lost operating
-    # points that the default solver finds. The first plain Newton try, which always
-    # failed, is skipped.
+    # points that the default solver finds. From the latch starts alone the first plain
+    # Newton try always failed, so it is skipped there.
     options = "klu " if solver == "klu" else ""
-    lines += [f".options {options}chgtol=1e-16 rshunt=1e9 noopiter",
-              *control_lines(len(units), vdd, steps), ".end"]
+    return f".options {options}chgtol=1e-16 rshunt=1e9" + ("" if newton_first else " noopiter")
+
+
+def bench_deck(header, netlist, copies_file, units, copies, vdd, steps, deserialisers=True,
+               solver="klu", start=None, biases=None):
+    """The bench deck; with start, every operating point begins at that solution.
+
+    start holds the node voltages of the units' operating point at the start code
+    and biases the bias net of each trim DAC bit (trim_biases).
+    """
+    lines = deck_body(header, netlist, copies_file, units, copies, vdd, steps, deserialisers)
+    if start is None:
+        lines += latch_nodesets(len(units), deserialisers)
+    else:
+        lines += start_nodesets(start, len(units), biases, source_nodes(lines))
+    lines += [deck_options(solver, newton_first=start is not None),
+              *control_lines(len(units), vdd, steps, seeded=start is not None), ".end"]
     return "\n".join(lines) + "\n"
+
+
+def op_deck(header, netlist, copies_file, units, copies, vdd, steps, deserialisers, solver,
+            values_file):
+    """A deck that solves the bench's first operating point and prints every node voltage."""
+    lines = deck_body(header, netlist, copies_file, units, copies, vdd, steps, deserialisers)
+    lines += latch_nodesets(len(units), deserialisers)
+    lines += [deck_options(solver), ".control", "op", f"print all > {values_file}", ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Operating point starts
+# ---------------------------------------------------------------------------
+
+# Each transient's operating point is found by Newton iteration from the one that
+# gmin stepping solves at the start code, which cost about 500 iterations a code and
+# 40 % of a unit's run. Newton failed when the trim DAC's code inverters and switch
+# nodes started at their start-code levels, so their nodesets follow the unit's code
+# parameter and take the levels that nodes of the same DAC hold in the same switch
+# state at code 32. Newton then converges in under ten iterations to the point that
+# gmin stepping finds, within the solver's tolerance.
+TRIM_SWITCH_NODES = re.compile(r"^(gp|gn|sp|sn)(\d)$|^nb(\d)$")
+
+
+def read_op_values(text):
+    """Node voltages from ngspice's print all of an operating point, less branch and
+    device-internal quantities."""
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        parts = line.split("=")
+        if len(parts) != 2 or not parts[0].strip():
+            raise ValueError(f"operating point line not understood: {line.strip()}")
+        name = parts[0].strip().lower()
+        try:
+            value = float(parts[1])
+        except ValueError as error:
+            raise ValueError(f"operating point line not understood: {line.strip()}") from error
+        if not math.isfinite(value):
+            raise ValueError(f"operating point value not finite: {line.strip()}")
+        if "#" not in name:
+            values[name] = value
+    if not values:
+        raise ValueError("no node voltage in the operating point")
+    return values
+
+
+def trim_biases(subckts):
+    """Bias net of each magnitude bit of khafe_dac, from the source of its p-side sign pass."""
+    if "khafe_dac" not in subckts:
+        raise NetlistError("no subcircuit khafe_dac in the netlist")
+    passes = {line.split()[0].lower(): line.lower().split()
+              for line in subckts["khafe_dac"].lines}
+    biases = []
+    for bit in range(TRIM_BITS - 1):
+        words = passes.get(f"npsb{bit}")
+        if words is None or words[2] != "b5":
+            raise NetlistError(f"khafe_dac has no sign pass npsb{bit} switched by b5")
+        biases.append(words[3])
+    return biases
+
+
+def source_nodes(lines):
+    """Nodes at a terminal of an independent voltage source of the deck lines."""
+    nodes = set()
+    for line in lines:
+        words = line.lower().split()
+        if words and words[0].startswith("v"):
+            nodes.update(words[1:3])
+    return nodes - {"0"}
+
+
+def start_nodesets(values, count, biases, sources):
+    """Nodesets from the operating point at the start code, those of each trim DAC's
+    code inverters and switch nodes following its unit's code parameter."""
+    if TRIM_ZERO not in (31, 32):
+        raise ValueError("the trim DAC starts are taken at code 31 or 32, where every "
+                         "mirror gate is off")
+    lines = []
+    trims = {f"xtrimu{index}." for index in range(count)}
+    for node, value in sorted(values.items()):
+        prefix = node[:node.index(".") + 1] if "." in node else ""
+        if node in sources or (prefix in trims and TRIM_SWITCH_NODES.match(node[len(prefix):])):
+            continue
+        lines.append(f".nodeset v({node})={value:.7g}")
+    for index in range(count):
+        lines += trim_nodesets(values, index, biases)
+    return lines
+
+
+def trim_nodesets(values, index, biases):
+    """Parameters of unit index's trim code and its DAC's code-dependent nodesets."""
+    trim, u = f"xtrimu{index}", f"u{index}"
+
+    def level(node):
+        name = f"{trim}.{node}"
+        if name not in values:
+            raise NetlistError(f"no node {name} in the operating point")
+        return values[name]
+
+    inverters = [level(f"nb{bit}") for bit in range(TRIM_BITS)]
+    high, low = max(inverters), min(inverters)
+    lines = [f".param code{u}={TRIM_ZERO}"]
+    lines += [f".param tb{bit}{u}={{floor(code{u}/{2**bit}) - 2*floor(code{u}/{2**(bit + 1)})}}"
+              for bit in range(TRIM_BITS)]
+    sign = f"tb{TRIM_BITS - 1}{u}"
+    for bit in range(TRIM_BITS):
+        lines.append(f".nodeset v({trim}.nb{bit})={{tb{bit}{u} > 0.5 ? {low:.7g} : {high:.7g}}}")
+    for bit, bias_net in enumerate(biases):
+        bias = level(bias_net)
+        gate_off = max(level(f"gp{bit}"), level(f"gn{bit}"))
+        between = max(level(f"sp{bit}"), level(f"sn{bit}"))
+        # a side is on with the sign (b5 for p, its inverse for n) and then takes
+        # its bit (b for p, the inverse for n)
+        for side, on_sign, on_bit in (("p", sign, f"tb{bit}{u}"),
+                                      ("n", f"(1 - {sign})", f"(1 - tb{bit}{u})")):
+            lines.append(f".nodeset v({trim}.g{side}{bit})="
+                         f"{{{on_sign}*{on_bit} > 0.5 ? {bias:.7g} : {gate_off:.7g}}}")
+            lines.append(f".nodeset v({trim}.s{side}{bit})="
+                         f"{{(1 - {on_sign})*{on_bit} > 0.5 ? {between:.7g} : {bias:.7g}}}")
+    return lines
 
 
 def deserialiser_start():
@@ -718,31 +872,68 @@ def deck_groups(units, per_deck=None):
             for start in range(0, len(units), per_deck)]
 
 
-def run_deck(header, netlist, folder, suffix, subckts, units, vdd, steps, deserialisers,
-             solver):
-    """Write and run one deck of the bench; its units' results in order."""
-    copies, text = unit_copies(subckts, units)
-    copies_file = folder / f"mismatched{suffix}.sp"
-    copies_file.write_text(text)
-    deck = folder / f"slicer_mismatch{suffix}.sp"
-    deck.write_text(bench_deck(header, netlist, copies_file, units, copies, vdd, steps,
-                               deserialisers, solver))
-    log = folder / f"slicer_mismatch{suffix}.log"
+def run_ngspice(folder, deck, which):
+    """Run ngspice on a deck in folder; the log with stderr, after a zero exit code."""
+    log = folder / f"{Path(deck).stem}.log"
     if log.exists():
         log.unlink()
-    which = ", ".join(f"seed {unit.seed} {unit.slicer}" for unit in units)
     try:
-        finished = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
-                                  stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        finished = subprocess.run(["ngspice", "-b", Path(deck).name, "-o", log.name],
+                                  cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
+                                  text=True)
     except FileNotFoundError as error:
         raise spice.SpiceError("ngspice is not on PATH") from error
     if not log.is_file():
-        raise spice.SpiceError(f"{deck.name} ({which}): ngspice wrote no log: "
+        raise spice.SpiceError(f"{Path(deck).name} ({which}): ngspice wrote no log: "
                                f"{finished.stderr.strip()}")
     text = log.read_text(errors="replace") + "\n" + finished.stderr
     if finished.returncode != 0:
-        raise spice.SpiceError(f"{deck.name} ({which}): ngspice exit code "
+        raise spice.SpiceError(f"{Path(deck).name} ({which}): ngspice exit code "
                                f"{finished.returncode}\n{spice.tail(text)}")
+    return text
+
+
+def start_point(header, netlist, folder, suffix, copies_file, units, copies, vdd, steps,
+                deserialisers, solver, which):
+    """Node voltages of the units' operating point at the start code, by gmin stepping."""
+    values_file = folder / f"slicer_mismatch{suffix}_op.txt"
+    if values_file.exists():
+        values_file.unlink()
+    deck = folder / f"slicer_mismatch{suffix}_op.sp"
+    deck.write_text(op_deck(header, netlist, copies_file, units, copies, vdd, steps,
+                            deserialisers, solver, values_file.name))
+    text = run_ngspice(folder, deck, which)
+    problem = spice.log_problem(text)
+    if problem is not None:
+        raise spice.SpiceError(f"{deck.name} ({which}): operating point failed: {problem}")
+    if not values_file.is_file():
+        raise spice.SpiceError(f"{deck.name} ({which}): no node voltages written")
+    try:
+        return read_op_values(values_file.read_text(errors="replace"))
+    except ValueError as error:
+        raise ValueError(f"{values_file.name} ({which}): {error}") from error
+
+
+def run_deck(header, netlist, folder, suffix, subckts, units, vdd, steps, deserialisers,
+             solver, seeded=False):
+    """Write and run one deck of the bench; its units' results in order.
+
+    seeded first solves the operating point at the start code in a deck of its own,
+    and every transient of the bench deck starts its Newton iteration there.
+    """
+    copies, text = unit_copies(subckts, units)
+    copies_file = folder / f"mismatched{suffix}.sp"
+    copies_file.write_text(text)
+    which = ", ".join(f"seed {unit.seed} {unit.slicer}" for unit in units)
+    start = biases = None
+    if seeded:
+        biases = trim_biases(subckts)
+        start = start_point(header, netlist, folder, suffix, copies_file, units, copies, vdd,
+                            steps, deserialisers, solver, which)
+    deck = folder / f"slicer_mismatch{suffix}.sp"
+    deck.write_text(bench_deck(header, netlist, copies_file, units, copies, vdd, steps,
+                               deserialisers, solver, start, biases))
+    text = run_ngspice(folder, deck, which)
     try:
         check_log(text, steps)
         return parse_results(text, units)
@@ -751,16 +942,16 @@ def run_deck(header, netlist, folder, suffix, subckts, units, vdd, steps, deseri
 
 
 def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STEPS,
-              deserialisers=True, solver="klu", search=True, per_deck=None):
+              deserialisers=True, solver="klu", search=True, per_deck=None, seeded=False):
     """Write and run the bench decks for the units; their results in order.
 
     Every slicer drives its deserialiser as in khafe_rx. Leaving them out
     (tests only) saves about 60 % of the run. Without the search only the
     untrimmed bisection runs, and no result's code or trimmed offset is measured.
     per_deck splits the units over decks run one after another; None keeps them
-    in one deck.
+    in one deck. seeded starts every operating point from the one at the start code.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
     groups = deck_groups(units, per_deck)
@@ -771,7 +962,7 @@ def run_units(header, netlist, folder, vdd, units, untrimmed_steps=UNTRIMMED_STE
     results = []
     for suffix, group in groups:
         results += run_deck(header, netlist, folder, suffix, subckts, group, vdd, steps,
-                            deserialisers, solver)
+                            deserialisers, solver, seeded)
     return results
 
 
@@ -794,7 +985,7 @@ def main(argv=None):
     try:
         results = run_units(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
                             float(os.environ["SIGNOFF_VDD"]), bench_units(SEEDS[:args.seeds]),
-                            solver=SOLVER, per_deck=UNITS_PER_DECK)
+                            solver=SOLVER, per_deck=UNITS_PER_DECK, seeded=True)
         figures, notes = summary(results)
     except (spice.SpiceError, NetlistError, ValueError) as error:
         print(f"slicer mismatch bench failed: {error}", file=sys.stderr)

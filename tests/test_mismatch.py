@@ -105,8 +105,10 @@ def logic_search(offset_mv):
         position -= 1
 
 
-def stand_in_deck(offsets_mv, steps):
+def stand_in_deck(offsets_mv, steps, seeded=False):
     lines = ["ideal slicers of known offset behind the bench's sources", "Vcm cm 0 0.35"]
+    if seeded:
+        lines += [f".param codeu{index}=32" for index in range(len(offsets_mv))]
     for index, offset in enumerate(offsets_mv):
         u = f"u{index}"
         code = " + ".join(f"{2**bit}*(v(b{bit}{u}) > {VDD / 2})" for bit in range(6))
@@ -118,14 +120,14 @@ def stand_in_deck(offsets_mv, steps):
                   f"(v(c{u}) > 31.5 ? v(c{u}) - 32 : v(c{u}) - 31)",
                   f"Bq{u} q{u} 0 V = v(sp{u}) - v(sn{u}) > v(t{u}) ? {VDD} : 0",
                   f"Rq{u} q{u} 0 1k"]
-    lines += mismatch.control_lines(len(offsets_mv), VDD, steps) + [".end"]
+    lines += mismatch.control_lines(len(offsets_mv), VDD, steps, seeded) + [".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_stand_in(tmp_path, offsets_mv, steps=None):
+def run_stand_in(tmp_path, offsets_mv, steps=None, seeded=False):
     steps = steps or mismatch.schedule()
     deck = tmp_path / "stand_in.sp"
-    deck.write_text(stand_in_deck(offsets_mv, steps))
+    deck.write_text(stand_in_deck(offsets_mv, steps, seeded))
     finished = subprocess.run(["ngspice", "-b", deck.name, "-o", "stand_in.log"], cwd=tmp_path,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert finished.returncode == 0
@@ -135,9 +137,10 @@ def run_stand_in(tmp_path, offsets_mv, steps=None):
     return mismatch.parse_results(text, units)
 
 
-def test_known_offsets_found_and_trimmed_as_the_logic_does(tmp_path):
+@pytest.mark.parametrize("seeded", [False, True])
+def test_known_offsets_found_and_trimmed_as_the_logic_does(tmp_path, seeded):
     offsets = [8.3, -20.6, 0.4, 41.0, -3.7]
-    results = run_stand_in(tmp_path, offsets)
+    results = run_stand_in(tmp_path, offsets, seeded=seeded)
     for offset, result in zip(offsets, results):
         code = logic_search(offset)
         assert result.code == code
@@ -325,12 +328,23 @@ CIRCUITS = Path(__file__).parent.parent / "circuits"
 
 # Stands in for ngspice: it answers every stop and segment of the deck's .control
 # block, and gives each unit untrimmed 1.5 mV a seed, code seed + 10 and trimmed
-# -seed/8 mV, read from the deck's unit comments. A seed in FAIL loses its op.
+# -seed/8 mV, read from the deck's unit comments. A seed in FAIL loses its op. It
+# prints the operating point of an op deck, except for a seed in NOVALUES.
 FAKE_NGSPICE = r"""#!/usr/bin/env python3
 import re, sys
 deck, log = sys.argv[2], sys.argv[4]
 text = open(deck).read()
 lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"]
+values = re.search(r"print all > (\S+)", text)
+if values:
+    seed = re.search(r"\* unit 0: seed (\d+),", text).group(1)
+    if seed not in NOVALUES:
+        nodes = [f"{side}{bit}" for side in ("gp", "gn", "sp", "sn") for bit in range(5)]
+        nodes += [f"nb{bit}" for bit in range(6)] + ["pfine", "pcoarse"]
+        open(values.group(1), "w").write("".join(f"xtrimu0.{node} = 5.0e-01\n"
+                                                 for node in nodes) + "qu0 = 0.0e+00\n")
+    open(log, "w").write("No. of Data Rows : 1\n")
+    sys.exit(0)
 for number, match in enumerate(re.finditer(r"stop when time > (\S+)", text)):
     lines += [f"{number} : condition met: stop  when time > {match.group(1)}",
               "doAnalyses: pause requested", "", "simulation interrupted"]
@@ -346,11 +360,12 @@ open(log, "w").write("\n".join(lines) + "\n")
 """
 
 
-def fake_bench(tmp_path, monkeypatch, fail=()):
+def fake_bench(tmp_path, monkeypatch, fail=(), no_values=()):
     binary = tmp_path / "bin"
     binary.mkdir()
     fake = binary / "ngspice"
-    fake.write_text(FAKE_NGSPICE.replace("FAIL", repr({str(seed) for seed in fail})))
+    fake.write_text(FAKE_NGSPICE.replace("NOVALUES", repr({str(seed) for seed in no_values}))
+                    .replace("FAIL", repr({str(seed) for seed in fail})))
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
     osdi = tmp_path / "pdk" / "asap7" / "models" / "osdi"
@@ -389,3 +404,126 @@ def test_one_failed_deck_fails_the_bench(tmp_path, monkeypatch):
     with pytest.raises(SpiceError, match="seed 3 mon"):
         mismatch.run_units(tmp_path / "header.sp", netlist, tmp_path / "run", VDD,
                            mismatch.bench_units()[:5], solver="sparse", per_deck=1)
+
+
+
+# ---------------------------------------------------------------
+# operating point starts
+# ---------------------------------------------------------------
+def test_op_values_are_read_without_branches_and_internal_nodes():
+    text = ("anu0 = 3.373805e-01\nXTRIMU0.pfine = 4.409790e-01\n"
+            "vcode0u0#branch = -1.2e-09\nn.xtrimu0.nmirn2#di = 6.9e-01\n\n")
+    assert mismatch.read_op_values(text) == {"anu0": pytest.approx(0.3373805),
+                                             "xtrimu0.pfine": pytest.approx(0.440979)}
+
+
+@pytest.mark.parametrize("text", ["", "vdd 7.0e-01\n", "vdd = seven\n", "vdd = nan\n",
+                                  " = 0.7\n", "a = 1 = 2\n", "x#branch = 1e-9\n"])
+def test_garbled_op_values_fail(text):
+    with pytest.raises(ValueError):
+        mismatch.read_op_values(text)
+
+
+def test_trim_biases_follow_the_sign_passes():
+    subckts = mismatch.read_subckts([CIRCUITS / "khafe_dac.sp"])
+    assert mismatch.trim_biases(subckts) == ["pfine"] * 3 + ["pcoarse"] * 2
+    with pytest.raises(NetlistError):
+        mismatch.trim_biases(mismatch.read_subckts([CASES / "mismatch_good.sp"]))
+
+
+def test_renamed_sign_pass_fails(tmp_path):
+    renamed = tmp_path / "khafe_dac.sp"
+    renamed.write_text((CIRCUITS / "khafe_dac.sp").read_text().replace("Npsb3 ", "Npsx3 "))
+    with pytest.raises(NetlistError, match="npsb3"):
+        mismatch.trim_biases(mismatch.read_subckts([renamed]))
+
+
+# levels of one trim DAC at code 32, each distinct so that a swapped rule shows
+START = {"xtrimu0.pfine": 0.44, "xtrimu0.pcoarse": 0.26, "xtrimu0.vcm": 0.34,
+         **{f"xtrimu0.nb{bit}": 0.69 for bit in range(5)}, "xtrimu0.nb5": 0.01,
+         **{f"xtrimu0.gp{bit}": 0.695 for bit in range(5)},
+         **{f"xtrimu0.gn{bit}": 0.698 for bit in range(5)},
+         **{f"xtrimu0.sp{bit}": (0.44 if bit < 3 else 0.26) for bit in range(5)},
+         **{f"xtrimu0.sn{bit}": 0.65 for bit in range(5)},
+         "b0u0": 0.0, "vdd": 0.7, "xslcu0.tail": 0.33}
+BIASES = ["pfine"] * 3 + ["pcoarse"] * 2
+
+
+def expected_start(code):
+    """Start levels of the switch nodes by their switch states at a code."""
+    bits = [(code >> bit) & 1 for bit in range(6)]
+    levels = {f"xtrimu0.nb{bit}": 0.01 if bits[bit] else 0.69 for bit in range(6)}
+    for bit in range(5):
+        bias = 0.44 if bit < 3 else 0.26
+        for side, sign, on in (("p", bits[5], bits[bit]), ("n", 1 - bits[5], 1 - bits[bit])):
+            levels[f"xtrimu0.g{side}{bit}"] = bias if sign and on else 0.698
+            levels[f"xtrimu0.s{side}{bit}"] = 0.65 if on and not sign else bias
+    return levels
+
+
+@pytest.mark.parametrize("code", [32, 16, 48, 0, 63, 31, 5, 58])
+def test_trim_starts_follow_the_code(tmp_path, code):
+    sources = {"b0u0", "vdd"}
+    lines = mismatch.start_nodesets(START, 1, BIASES, sources)
+    fixed = [line for line in lines if line.startswith(".nodeset") and "{" not in line]
+    assert {line.split("(")[1].split(")")[0] for line in fixed} == {
+        "xtrimu0.pfine", "xtrimu0.pcoarse", "xtrimu0.vcm", "xslcu0.tail"}
+    nodes = [name.split(".")[1] for name in START if name.startswith("xtrimu0.")]
+    deck = ["trim starts", "V1 vdd 0 0.7", ".subckt dac",
+            *[f"R{node} {node} 0 1meg" for node in nodes], ".ends", "xtrimu0 dac",
+            ".subckt slicer", "Rtail tail 0 1meg", ".ends", "xslcu0 slicer", *lines, ".control",
+            f"alterparam codeu0 = {code}", "reset", "listing expand", "op", ".endc", ".end"]
+    (tmp_path / "starts.sp").write_text("\n".join(deck) + "\n")
+    finished = subprocess.run(["ngspice", "-b", "starts.sp"], cwd=tmp_path,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert finished.returncode == 0
+    listed = {}
+    for line in finished.stdout.splitlines():
+        if ".nodeset v(" in line:
+            node = line.split("v(")[1].split(")")[0]
+            listed[node] = float(line.split("=")[-1])
+    expected = expected_start(code)
+    assert set(expected) <= set(listed)
+    for node, level in expected.items():
+        assert listed[node] == pytest.approx(level), node
+
+
+def test_missing_trim_node_fails():
+    start = {name: value for name, value in START.items() if name != "xtrimu0.sn3"}
+    with pytest.raises(NetlistError, match="sn3"):
+        mismatch.start_nodesets(start, 1, BIASES, set())
+
+
+def test_seeded_control_sets_each_code_before_each_reset():
+    steps = mismatch.schedule()
+    lines = mismatch.control_lines(2, VDD, steps, seeded=True)
+    resets = [index for index, line in enumerate(lines) if line == "reset"]
+    segments = len({step.segment for step in steps})
+    assert len(resets) == segments - 1
+    for index in resets:
+        assert lines[index - 4:index] == ["  let c = code[k]", "  alterparam codeu$&k = $&c",
+                                          "  let k = k + 1", "end"]
+    assert not any("alterparam" in line for line in mismatch.control_lines(2, VDD, steps))
+
+
+def test_seeded_units_start_every_transient_from_their_op(tmp_path, monkeypatch):
+    netlist = fake_bench(tmp_path, monkeypatch)
+    units = mismatch.bench_units()[:3]
+    results = mismatch.run_units(tmp_path / "header.sp", netlist, tmp_path / "run", VDD, units,
+                                 solver="sparse", per_deck=1, seeded=True)
+    assert [(result.unit, result.code) for result in results] == [
+        (unit, unit.seed + 10) for unit in units]
+    for number in range(3):
+        op = (tmp_path / "run" / f"slicer_mismatch_{number:02d}_op.sp").read_text()
+        assert "noopiter" in op and "print all > slicer_mismatch_" in op and "tran " not in op
+        bench = (tmp_path / "run" / f"slicer_mismatch_{number:02d}.sp").read_text()
+        assert ".nodeset v(xtrimu0.pfine)=0.5" in bench and ".nodeset v(qu0)=0" in bench
+        assert "noopiter" not in bench and "alterparam codeu$&k" in bench
+        assert ".param codeu0=32" in bench
+
+
+def test_op_without_node_voltages_fails(tmp_path, monkeypatch):
+    netlist = fake_bench(tmp_path, monkeypatch, no_values=[2])
+    with pytest.raises(SpiceError, match="seed 2 odd.*no node voltages"):
+        mismatch.run_units(tmp_path / "header.sp", netlist, tmp_path / "run", VDD,
+                           mismatch.bench_units()[:3], solver="sparse", per_deck=1, seeded=True)
