@@ -457,3 +457,23 @@ joined across the ends of the span follow the same rule. In design runs of the l
 logic the worse instant lay 0.059, 0.080 and 0.058 UI from the centre at tt, ss and ff, and the
 logic bench's cases ``centre_rounding_up`` and ``centre_rounding_down`` check the rule against
 the model's centre.
+
+36 Slicer mismatch bench over its CPU cap
+-----------------------------------------
+
+Run alone, the bench cost 4.1, 4.4 and 4.65 CPU minutes at tt, ss and ff against its cap of 4.
+Device evaluation took 92 % of the time, so the cost follows the Newton iterations. With all 21
+units in one deck an iteration cost 1.5 ms a unit, and with one unit a deck 0.95 ms, so the
+bench now runs one deck a unit. On single-unit decks KLU lost the operating point of six units
+at tt (singular matrices at the trim DAC's mirror drains), and the default solver finds every
+one. Each operating point still took about 500 iterations of gmin stepping, 40 % of a unit's
+run. Source stepping was cheaper but left two slicer latches in the other state, because the
+nodesets scale with the source factor, and Newton from the point at code 32 failed at other
+codes while the trim DAC's code inverters and switch nodes kept their code-32 levels. A deck of
+its own now solves the point at code 32 by gmin stepping and prints every node voltage. The
+bench deck takes them as nodesets, with each DAC switch node and code inverter at the level
+that its new switch state holds at code 32, and Newton converges in 6 or 7 iterations. The
+bench then cost 2.0 to 2.35 CPU minutes a corner alone, with every unit's trim code and trimmed
+offset unchanged. Seed 11's odd slicer at tt reads +6 mV untrimmed instead of +10 mV, because
+its trip point lies on the 8 mV boundary of the bisection (7.9 and 8.1 mV in finer runs of the
+two decks).
