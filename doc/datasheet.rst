@@ -1039,8 +1039,8 @@ the input and the codes changed in precharge. The table below is from the clean-
      - 1.66 min
 
 The threshold reach sets dLev, which the logic asks near 90 mV and holds at 31 codes. The
-summing load is sized so that SS-LMS brings the main cursor to that level at a main tap of 14
-to 16 codes of 31 (section 7), where one code of a post-cursor tap is small against it.
+summing load is sized so that SS-LMS brings the main cursor to that level at a main tap of 12
+to 18 codes of 31 (section 7), where one code of a post-cursor tap is small against it.
 
 5.4 Slicer mismatch
 ~~~~~~~~~~~~~~~~~~~
@@ -1052,8 +1052,12 @@ code 32, from SHA-256 of the seed and the device's path, and writes it as ``delv
 to 21 draw one slicer each, in turn even, odd and monitor, each with its own summing-node load,
 clock chain and deserialiser as in ``khafe_rx``. The bench searches the trim code as the logic's
 offset calibration does (successive approximation from code 32, one transient a code), and
-bisects the trip point before trim (4 mV steps) and at the chosen code (0.5 mV). The table
-below is from the clean-clone run of 76de831, with the 24-fin summing load.
+bisects the trip point before trim (4 mV steps) and at the chosen code (0.5 mV). Each unit
+runs in a deck of its own on the default solver. Its operating point at code 32 is first solved
+by gmin stepping in a short deck, and every later transient of the unit starts its operating
+point by Newton iteration from that solution, with the trim DAC's switch nodes at the levels
+of their new switch states (design failures, section 36). The table below is from the
+clean-clone run of 4a4a358, with the 24-fin summing load.
 
 .. list-table::
    :header-rows: 1
@@ -1079,9 +1083,9 @@ below is from the clean-clone run of 76de831, with the 24-fin summing load.
      - 21
      - 21
    * - CPU time
-     - 4.98 min
-     - 5.17 min
-     - 5.52 min
+     - 2.16 min
+     - 2.00 min
+     - 2.12 min
 
 6 Lane results
 --------------
@@ -1106,10 +1110,8 @@ lane's own slicers and FFE under that draw, and the table gives them. The transi
 default tolerance stopped the ff run at the clock pads; at tt, on the earlier static codes, a 2 ps
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
-either. The table below gives the figures from the clean-clone sign-off run of commit 76de831,
-from the schematic, with the lane under its mismatch draw. One row misses: the odd slicer's
-sampling instant at ss lies 0.104 UI from the eye centre against 0.10 (``signoff/pending``).
-A run of 272 to 279 compared bits proves no low error rate, and ngspice's devices are silent in
+either. The table below gives the figures from the clean-clone sign-off run of commit 4a4a358,
+from the schematic, with the lane under its mismatch draw. Every row is met. A run of 272 to 279 compared bits proves no low error rate, and ngspice's devices are silent in
 transient.
 
 .. list-table::
@@ -1132,44 +1134,44 @@ transient.
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 56.6 mVppd
-     - 63.0 mVppd
-     - 55.4 mVppd
+     - 52.3 mVppd
+     - 67.3 mVppd
+     - 49.6 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
-     - 0.92 UI
+     - 0.80 UI
      - 0.94 UI
-     - 0.92 UI
+     - 0.84 UI
    * - Sampling instant from the eye centre, even and odd
      - at most 0.10 UI, worse of the two
-     - 0.021 and 0.071 UI
-     - 0.035 and 0.104 UI
-     - 0.061 and 0.026 UI
+     - 0.006 and 0.059 UI
+     - 0.008 and 0.080 UI
+     - 0.058 and 0.026 UI
    * - Model eye, height and width
      - 
-     - 62.6 mVppd, 0.98 UI
-     - 67.3 mVppd, 0.94 UI
-     - 60.7 mVppd, 0.95 UI
+     - 53.5 mVppd, 0.84 UI
+     - 68.9 mVppd, 0.95 UI
+     - 57.7 mVppd, 0.94 UI
    * - Model eye against the lane's eye
      - at most 20 %
-     - 10.7 %
-     - 6.8 %
-     - 9.5 %
+     - 5.9 %
+     - 2.3 %
+     - 16.4 %
    * - Eye of the logic's scan, height and width
      - 
-     - 52.7 mVppd, 0.86 UI
-     - 55.6 mVppd, 0.85 UI
-     - 53.4 mVppd, 0.89 UI
+     - 46.3 mVppd, 0.76 UI
+     - 58.0 mVppd, 0.86 UI
+     - 51.2 mVppd, 0.88 UI
    * - Scan eye against the lane's eye
      - at most 20 %
-     - 7.1 %
-     - 11.8 %
-     - 4.0 %
+     - 11.5 %
+     - 13.8 %
+     - 4.7 %
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
-     - 0.338 pJ/bit
+     - 0.332 pJ/bit
      - 0.251 pJ/bit
-     - 0.524 pJ/bit
+     - 0.538 pJ/bit
    * - Monitor word slip at the trained monitor code
      - 
      - 0
@@ -1182,27 +1184,26 @@ transient.
      - −8.6, 20.1, −17.1, −1.4 mV
    * - CPU time of the lane bench, model and training included
      - 
-     - 18.8 min
-     - 16.9 min
-     - 21.1 min
+     - 13.3 min
+     - 12.1 min
+     - 14.6 min
 
-Both data instants lie early in the transistor eye against the model's, by 0.017 to 0.038 UI
-for each slicer at every corner (design runs of 41ec1ec and 5cd1897). The model's instants
-agree with the lane's clock edges within 1.1 ps, but the transistor eye's centre lies 2.0, 1.3
-and 1.8 ps later than the model's at tt, ss and ff. A single symbol with every tap at full
-code instead reaches the summing node 1.3 to 5 ps before the model's prediction, with the tap
-nodes within 1.2 ps, so the model's timing error lies in the coefficient arrays or the summing
-node and depends on the tap codes. At ss the two data slicers also sit 2.9 ps
-apart in the model against one phase code, and the data sweep's clean window spans codes 2 to
-21, so the logic takes code 11 of the middle pair. With the FFE wire loads doubled the ss lane
-trained code 12 and gave 64.8 mVppd, 0.95 UI and instants 0.018 and 0.048 UI from the centre,
-with no error over 279 bits (stretch row ``eye_height_double_wire``). Design runs of the same
-setting at tt and ff gave 55.6 and 55.7 mVppd. The margin table of that study is not built yet.
+Under the draw the odd slicer samples about 2.9 ps earlier than the even one against the same
+phase code, and the model's eye centre lies 1.3 to 2.0 ps before the transistor eye's at the
+trained codes (design runs of 41ec1ec and 5cd1897), so at tt and ss the odd instant is the
+worse one. The data sweep centres on the middle of its clean window and, for a window of an
+even number of codes, on the middle code on the more open side (section 8). At ss the data
+window of this run spans 18 codes at delay code 5 and the data phase trained to code 13. The
+clean-clone run of 76de831, whose sequencer always took the lower middle code, trained code 11
+of a 20-code window at delay code 3 there and gave 0.104 UI. With the FFE wire loads doubled the ss lane trained delay code 6 and phase code
+15 and gave 69.7 mVppd, 0.94 UI and instants 0.013 and 0.087 UI from the centre, with no
+error over 279 bits (stretch row ``eye_height_double_wire``). The margin table of that study
+is not built yet.
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` by ``python3 -m
-khafe.eyeplot`` from the lane folders of the clean-clone run of commit 76de831, with the eye
-centres (dashed) and the two sampling instants (solid). The eye sits about 8 mV below zero at
-tt, the summing node's offset under the draw at the trained taps, which the trims carry.
+khafe.eyeplot`` from the lane folders of the clean-clone run of commit 4a4a358, with the eye
+centres (dashed) and the two sampling instants (solid). The eye sits below zero, the summing
+node's offset under the draw at the trained taps, which the trims carry.
 
 7 Trained codes
 ---------------
@@ -1214,7 +1215,7 @@ start delay code 8, and starts the sequencer from reset. At delay code 0, the re
 value, the preset taps leave no eye at ff to align the phases on (design failures, section
 25). dLev asks for about 90 mV at every corner and is held at 31 codes, so the threshold DAC's
 reach sets the level that SS-LMS trains the main cursor to, and the 24-fin summing load brings
-the main tap to 14 to 16 codes there. The codes of the runs of section 6 are given in the
+the main tap to 12 to 18 codes there. The codes of the runs of section 6 are given in the
 table below. Every trained delay code lies at least two codes inside the range.
 
 .. list-table::
@@ -1228,30 +1229,30 @@ table below. Every trained delay code lies at least two codes inside the range.
      - Trims even, odd, monitor
      - Bring-up (word clocks)
    * - tt
-     - 5
-     - 2, 14, −14, 8, −4
-     - 24, 0
-     - 23, 0
+     - 10
+     - 3, 12, −10, 3, 0
+     - 31, 0
+     - 30, 0
      - 27, 40, 22
-     - 1,422,189
+     - 1,422,175
    * - ss
-     - 3
-     - 2, 16, −17, 6, −3
-     - 11, 0
-     - 11, 0
+     - 5
+     - 3, 14, −16, 9, −4
+     - 13, 0
+     - 13, 0
      - 27, 40, 23
-     - 1,371,168
+     - 1,371,164
    * - ff
-     - 11
-     - 3, 14, −13, 6, −3
-     - 21, 1
-     - 21, 1
+     - 8
+     - 1, 18, −19, 15, −5
+     - 17, 1
+     - 17, 1
      - 27, 39, 23
-     - 1,609,880
+     - 1,609,888
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the training result of the tt lane in
-the clean-clone run of commit 76de831): the offset calibration, the phase alignment, the coarse and fine delay
+the clean-clone run of commit 4a4a358): the offset calibration, the phase alignment, the coarse and fine delay
 search with LMS at every code, the
 final LMS, the re-centring and the eye scan over one UI of phases and 64 thresholds.
 
@@ -1523,9 +1524,9 @@ The logic bench (bench ``logic``, ``python3 -m benches.logic.loop_run``) drives 
 ``khafe_core`` in Verilator against the model's link, one callback per word clock, on model
 tables with a known answer that need no SPICE (a two-pole channel, a 1.2 ps phase step, 1.75
 and 1.9 mV DAC steps and 1 mV rms of noise). Except for the nominal bring-up, its cases start
-from preloaded registers with short dwells. Its 39 cases are given in the table below, with
-the results of one run of the bench on commit a31a21d (3.04 CPU minutes, all cases), and the
-nominal case from the run of commit 21446a7, whose bring-up writes the start delay code.
+from preloaded registers with short dwells. Its 41 cases are given in the table below, with
+the results of the bench in the clean-clone run of commit 4a4a358 (2.33 CPU minutes, all
+cases).
 
 .. list-table::
    :header-rows: 1
@@ -1552,7 +1553,14 @@ nominal case from the run of commit 21446a7, whose bring-up writes the start del
      - pass
    * - off_centre
      - Phase alignment and SS-LMS from a data phase 0.5 UI off centre (R4)
-     - pass, 0.004 UI from the centre
+     - pass, 0.012 UI from the centre
+   * - centre_rounding_up, centre_rounding_down
+     - Phase alignment alone on an eye whose centre lies between two phase codes (a quarter
+       and 0.65 of a code above the bench's centre code), with clean windows of 38 and 40
+       codes; the data phase ends on the code whose mean even and odd instant lies nearest
+       the model's eye centres (L32)
+     - pass, 0.000 and −0.008 UI from the centres, where the neighbours lie 0.016 and
+       0.016 UI off
    * - main_tap_full
      - A half-gain channel flags the main tap at 31 (L2)
      - pass
@@ -1686,7 +1694,7 @@ The model bench (``python3 -m khafe.bench model``) builds the tables at its corn
 ``khafe_core`` on them from reset, and prints the bring-up's word clocks, the trained codes, each
 tap's full-code gain, the model eye, the eye of the logic's scan and the timing margin of the
 worse data slicer at its trained instant. Its figures are given in the table below, from the
-lane bench's model part at each corner in the clean-clone run of commit 76de831 (the model
+lane bench's model part at each corner in the clean-clone run of commit 4a4a358 (the model
 bench's tables and training with the same seeds). The margin is an estimate from the model, with the noise in the
 table and 0.3 ps rms of clock jitter.
 
@@ -1702,27 +1710,29 @@ table and 0.3 ps rms of clock jitter.
      - 0.373, 0.554, 0.441, 0.199, 0.176
      - 0.377, 0.815, 0.838, 0.438, 0.482
    * - FFE noise at the trained codes, and the total with the slicer's
-     - 1.79 and 2.02 mV rms
-     - 2.35 and 2.67 mV rms
-     - 1.55 and 1.75 mV rms
+     - 1.53 and 1.80 mV rms
+     - 2.28 and 2.61 mV rms
+     - 1.96 and 2.12 mV rms
    * - Bring-up to a trained and scanned lane (row ``bringup``)
-     - 1,422,189 word clocks
-     - 1,371,168 word clocks
-     - 1,609,880 word clocks
+     - 1,422,175 word clocks
+     - 1,371,164 word clocks
+     - 1,609,888 word clocks
    * - Timing margin at 1e-12, worse slicer (row ``timing_margin``, estimate)
-     - 0.67 UI
-     - 0.57 UI
-     - 0.63 UI
+     - 0.50 UI
+     - 0.59 UI
+     - 0.56 UI
    * - Model eye at the trained codes
-     - 62.6 mVppd, 0.98 UI
-     - 67.3 mVppd, 0.94 UI
-     - 60.7 mVppd, 0.95 UI
+     - 53.5 mVppd, 0.84 UI
+     - 68.9 mVppd, 0.95 UI
+     - 57.7 mVppd, 0.94 UI
    * - Tables and training CPU time
-     - 2.3 and 1.3 min
-     - 2.1 and 1.2 min
-     - 2.5 and 1.6 min
+     - 1.7 and 1.1 min
+     - 1.7 and 1.1 min
+     - 1.9 and 1.2 min
 
 The FFE noise exceeds its budget of 1.5 mV rms at the trained codes at every corner, by less
-than before the 24-fin summing load (3.6 mV at tt; design failures, sections 12 and 14). The model adds the FFE offset to every slicer at every code, where it
+than before the 24-fin summing load (3.6 mV at tt; design failures, sections 12 and 14). It
+follows the trained taps, and the codes of this run carry more tap weight at ss and ff than
+those of the run before (1.79, 2.35 and 1.55 mV rms at tt, ss and ff). The model adds the FFE offset to every slicer at every code, where it
 should scale with the trained taps, so the offset calibration at zero taps takes it up and the
 re-centring has little left to remove (``signoff/pending``, ``ffe_offset_model``).

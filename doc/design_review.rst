@@ -80,9 +80,9 @@ covers it, and whether that run exists in the project now.
        the slicer mismatch bench's method.
      - ``sampling_offset``, ``model_eye_agreement``, ``scan_eye_agreement``.
      - yes, all three rows in ``lane`` at every corner under the draw; sampling offsets
-       0.071, 0.104 and 0.061 UI at tt, ss and ff in the clean-clone run of 76de831, so
-       ``sampling_offset`` misses at ss (``signoff/pending``); the lane's instants sit 0.017 to
-       0.038 UI earlier in their eyes than the model's at every corner
+       0.059, 0.080 and 0.058 UI, model agreement 5.9, 2.3 and 16.4 % and scan agreement
+       11.5, 13.8 and 4.7 % at tt, ss and ff in the clean-clone run of 4a4a358. The model's
+       eye centre lies 1.3 to 2.0 ps before the transistor eye's at the trained codes (L32)
    * - R7
      - serious
      - A whole run could take 311 CPU minutes, over the CI limit on two cores.
@@ -420,9 +420,8 @@ whole run. The table below gives those findings in the same form as section 2.
        section 25).
      - ``delay`` prints both delays for every code; ``make delaymargin`` prints the model's
        eye and margin at every code (datasheet, section 5).
-     - yes; trained codes 5, 3 and 11 at tt, ss and ff in the clean-clone run of 76de831,
-       each at least two codes inside the range (1, 5 and 16 in that of ba80970, before the
-       24-fin summing load)
+     - yes; trained codes 10, 5 and 8 at tt, ss and ff in the clean-clone run of 4a4a358,
+       each at least two codes inside the range (5, 3 and 11 in that of 76de831)
    * - L21
      - serious
      - The input stage was an attenuating stage of gain 0.53, not a unity-gain stage.
@@ -438,8 +437,7 @@ whole run. The table below gives those findings in the same form as section 2.
      - Caps of the architecture's table for every bench; the phase bench's clock from
        behavioural sources and holds sized to the line delay (15 % fewer Newton iterations).
      - README records each bench's CPU minutes from the clean-clone run.
-     - yes; 143.5 CPU minutes in the clean-clone run of 76de831, with the slicer mismatch
-       bench over its cap (``signoff/pending``, ``cpu_budget``)
+     - yes; 98.4 CPU minutes in the clean-clone run of 4a4a358, every bench within its cap
    * - L23
      - minor
      - The channel fit's DC value was 0.451 against 0.486 from the ladder's ``.ac``.
@@ -464,8 +462,7 @@ whole run. The table below gives those findings in the same form as section 2.
      - The plan's CPU cuts did not add up.
      - Caps set from measured costs.
      - README's CPU table.
-     - yes; 143.5 CPU minutes in the clean-clone run of 76de831, with the slicer mismatch
-       bench over its cap (``signoff/pending``, ``cpu_budget``)
+     - yes; 98.4 CPU minutes in the clean-clone run of 4a4a358, every bench within its cap
    * - L30
      - moderate
      - The dummy fifth delay cell's 80-fin buffer drove nothing and drew 0.64 mW at tt.
@@ -499,8 +496,8 @@ the table below. They are numbered C1 onwards.
        section 31).
      - The summing load is 24 fins a side (16 before).
      - Lane rows ``eye_height``, ``scan_eye_agreement`` and ``timing_margin`` at every corner.
-     - yes; 56.6, 63.0 and 55.4 mVppd, scan agreement 7.1, 11.8 and 4.0 % and margins 0.67,
-       0.57 and 0.63 UI at tt, ss and ff in the clean-clone run of 76de831
+     - yes; 52.3, 67.3 and 49.6 mVppd, scan agreement 11.5, 13.8 and 4.7 % and margins 0.50,
+       0.59 and 0.56 UI at tt, ss and ff in the clean-clone run of 4a4a358
    * - C2
      - moderate
      - The lane-offset deck left the deserialisers out to find its operating point, and with
@@ -508,7 +505,7 @@ the table below. They are numbered C1 onwards.
      - The default solver, with the deserialisers; only the untrimmed bisection runs
        (design failures, section 32).
      - ``model`` and ``lane`` at every corner.
-     - yes; clean-clone run of 76de831
+     - yes; clean-clone run of 4a4a358
    * - C3
      - minor
      - ``khafe_dload`` copied the Padé section of ``khafe_delay`` line for line.
@@ -529,8 +526,8 @@ the table below. They are numbered C1 onwards.
      - With the new draws the lane at ff with doubled FFE wire found no operating point.
      - A 1 GΩ shunt on every node of the lane deck (design failures, section 33).
      - Stretch row ``eye_height_double_wire`` at every corner.
-     - yes; 64.8 mVppd at ss in the clean-clone run of 76de831, 55.6 and 55.7 mVppd at tt
-       and ff in design runs of 41ec1ec and 5cd1897
+     - yes; 69.7 mVppd at ss in the clean-clone run of 4a4a358, 57.7 and 55.6 mVppd at tt
+       and ff in design runs of bb9588e
    * - C6
      - serious
      - At the crossings of the operating range, four figures miss: droop and linearity with
@@ -547,13 +544,100 @@ the table below. They are numbered C1 onwards.
      - Behavioural clock and data sources, each word read 125 ps after the edge that launches
        it, and each run stopped 50 ps after its last word: 24 % fewer Newton iterations at tt.
      - README's CPU table.
-     - yes; 2.5, 2.2 and 2.8 CPU minutes in the clean-clone run of 76de831
+     - yes; 1.7, 1.6 and 1.8 CPU minutes in the clean-clone run of 4a4a358
    * - C8
      - moderate
      - The slicer mismatch bench cost 4.8 to 5.7 CPU minutes a corner against its cap of 4.
-     - Not fixed. Every operating point needs gmin stepping (31 % of the run), and a 3 or
-       4 ps step limit stops at ff through KLU's singular refactoring; nodesets from a solved
-       point do not carry over to another trim code, and holding the deserialiser clocks saved
-       1.5 %.
-     - README's CPU table; ``signoff/pending``, ``cpu_budget``.
-     - yes; 5.0, 5.2 and 5.5 CPU minutes in the clean-clone run of 76de831, over the cap
+     - One deck a unit on the default solver, and every operating point after the first
+       found by Newton iteration from the point at code 32, with the trim DAC's switch nodes
+       at their new states' levels (design failures, section 36). Every unit's trim code and
+       trimmed offset is unchanged.
+     - README's CPU table; rows ``slicer_offset`` and ``slicer_samples``.
+     - yes; 2.16, 2.00 and 2.12 CPU minutes in the clean-clone run of 4a4a358
+   * - C9
+     - serious
+     - The odd slicer at ss sampled 0.104 UI from the transistor eye's centre, because its
+       instant lies 2.9 ps before the even one's, the model's eye centre lies 1.3 to 2.0 ps
+       early, and a clean window of an even number of codes was centred on its lower middle
+       code (design failures, section 35).
+     - A window of an even number of codes is centred on the middle code on the side whose
+       bounding code read fewer errors, in the data and monitor sweeps alike.
+     - Row ``sampling_offset`` at every corner; logic cases ``centre_rounding_up`` and
+       ``centre_rounding_down``.
+     - yes; 0.059, 0.080 and 0.058 UI at tt, ss and ff in the clean-clone run of 4a4a358
+
+6 Findings of the review of the closed corners
+----------------------------------------------
+
+The lane under its mismatch draw was read from its waves at the trained codes, and the plan
+revised for what was found. The table below gives those findings and how far each is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 24 20 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+     - Run exists
+   * - L31
+     - serious
+     - Under the draw the odd slicer samples 3.1 to 4.6 ps (0.050 to 0.073 UI) earlier than
+       the even one at select 0, against a budget of 0.03 UI, and no shared phase code takes
+       it out.
+     - Not built. A skew or duty trim, or a clock path that holds the spacing, with a
+       clock-path mismatch bench of at least 20 draws.
+     - Clock-path mismatch bench; the lane's signed instants.
+     - no
+   * - L32
+     - serious
+     - The midpoint of the two data instants lies 1.4 to 4.3 ps before the transistor eye's
+       centre: the model's centre is 1.3 to 2.0 ps early, and the data window was centred on
+       its lower middle code.
+     - Built in part: the sweep's centring rule of C9. The final centring on the FFE's timing
+       at the trained codes is not built.
+     - Row ``sampling_offset``; logic cases ``centre_rounding_up`` and
+       ``centre_rounding_down``; the lane's printed midpoint (not built).
+     - in part; the row and the two cases in the clean-clone run of 4a4a358
+   * - L33
+     - moderate
+     - The delay search follows the noise draw, and the logic bench's ``nominal`` and
+       ``prbs15_phase`` cases fail.
+     - Not built.
+     - Logic cases ``nominal`` and ``prbs15_phase``; the training spread.
+     - no; both cases fail and are listed in ``signoff/pending``
+   * - L34
+     - serious
+     - A skew trim after the half-period select would hand its correction to the other slicer
+       when the select swaps.
+     - Not built. The trim sits between the chain and the select.
+     - Logic case with a select swap after the trim is set.
+     - no
+   * - L35
+     - serious
+     - Whole-code windows cannot set a trim to 0.03 UI.
+     - Not built. The logic nulls the spacing with the trim at a window edge.
+     - Logic case with 4.6 ps of skew on a 3.5 ps phase step.
+     - no
+   * - L36
+     - serious
+     - A midpoint budget of 0.03 UI is out of reach with whole-code centring.
+     - The midpoint is budgeted at 0.05 UI.
+     - Row ``sampling_offset``; the lane's printed midpoint (not built).
+     - no
+   * - L37
+     - moderate
+     - A monitor whose select is swapped by the lag check sits up to 0.07 UI off its eye.
+     - Not built. The monitor is swept again after any change of its select.
+     - Logic case with the monitor's select swapped by the lag check.
+     - no
+   * - L38
+     - moderate
+     - A clock-path mismatch bench that searches a trim at every seed would cost about 9 CPU
+       minutes a corner.
+     - Not built. One untrimmed point a seed, the trimmed spacing from the trim's table, and
+       one seed trimmed on transistors.
+     - The bench's CPU minutes in the README.
+     - no

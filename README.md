@@ -30,7 +30,7 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
 ## 1 Results
 
 The table below gives the figures of the specification's rows at each corner from the
-clean-clone sign-off run of commit 76de831 (`.ci/run`, HOME empty). Every analog figure is from
+clean-clone sign-off run of commit 4a4a358 (`.ci/run`, HOME empty). Every analog figure is from
 the schematic (nothing is drawn on ASAP7). The lane bench first builds the model's tables at
 its corner, on the lane's own instances under its mismatch draw (seed 1, 10 mV sigma of
 threshold on every transistor), trains `khafe_core` on the model with cocotb and Verilator, and
@@ -43,14 +43,14 @@ only that those bits were right.
 |---|---|---|---|---|---|
 | PRBS7 bits compared at the deserialiser outputs | 272 | 279 | 272 | at least 254 | lane |
 | Bit errors | 0 | 0 | 0 | 0 | lane |
-| Eye height at the slicer input | 56.6 mVppd | 63.0 mVppd | 55.4 mVppd | at least 40 | lane |
-| Eye width at the slicer input | 0.92 UI | 0.94 UI | 0.92 UI | at least 0.40 | lane |
-| Trained sampling instant from the eye centre, worse of even and odd | 0.071 UI | 0.104 UI | 0.061 UI | at most 0.10 | lane |
-| Model eye against the transistor eye | 10.7 % | 6.8 % | 9.5 % | at most 20 | lane |
-| Eye scan against the transistor eye | 7.1 % | 11.8 % | 4.0 % | at most 20 | lane |
-| Energy from termination to deserialiser outputs | 0.338 pJ/bit | 0.251 pJ/bit | 0.524 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
-| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.67 UI | 0.57 UI | 0.63 UI | at least 0.20 | model |
-| Bring-up to a trained and scanned lane | 1,422,189 | 1,371,168 | 1,609,880 | at most 4,194,304 word clocks | model |
+| Eye height at the slicer input | 52.3 mVppd | 67.3 mVppd | 49.6 mVppd | at least 40 | lane |
+| Eye width at the slicer input | 0.80 UI | 0.94 UI | 0.84 UI | at least 0.40 | lane |
+| Trained sampling instant from the eye centre, worse of even and odd | 0.059 UI | 0.080 UI | 0.058 UI | at most 0.10 | lane |
+| Model eye against the transistor eye | 5.9 % | 2.3 % | 16.4 % | at most 20 | lane |
+| Eye scan against the transistor eye | 11.5 % | 13.8 % | 4.7 % | at most 20 | lane |
+| Energy from termination to deserialiser outputs | 0.332 pJ/bit | 0.251 pJ/bit | 0.538 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.50 UI | 0.59 UI | 0.56 UI | at least 0.20 | model |
+| Bring-up to a trained and scanned lane | 1,422,175 | 1,371,164 | 1,609,888 | at most 4,194,304 word clocks | model |
 | Tap delay, shortest code | 24.5 ps | 34.4 ps | 18.0 ps | at most 55 | delay |
 | Tap delay, longest code | 107.9 ps | 150.4 ps | 71.9 ps | at least 70 | delay |
 | Tap delay, largest step | 3.75 ps | 4.38 ps | 2.62 ps | at most 4.5 | delay |
@@ -62,7 +62,7 @@ only that those bits were right.
 | Trim DAC reach, smaller sign | 70.1 mV | 75.6 mV | 73.9 mV | at least 50 | dac |
 | Threshold DAC, largest step | 1.600 mV | 1.850 mV | 1.600 mV | at most 2 | dac |
 | Slicer offset after trim, worst of 21 samples | 4.25 mV | 4.75 mV | 4.25 mV | at most 8 | slicer_mismatch |
-| Logic bench cases failed | 2 of 39 (`nominal`, `prbs15_phase`, pending) | | | 0 | logic, on the model |
+| Logic bench cases failed | 2 of 41 (`nominal`, `prbs15_phase`, pending) | | | 0 | logic, on the model |
 | Unreachable offset flagged | 1 | | | 1 | logic, on the model |
 | Outputs unknown after reset | 0 | | | 0 | reset, Icarus |
 
@@ -71,19 +71,28 @@ bench's tables and training with the same seeds. The model's rate is an estimate
 statistical eye with the noise of `.noise` at the trained codes and 0.3 ps rms clock jitter.
 Rows that the table shows unmet stand in `signoff/pending` with their reasons.
 
-The clean-clone run of commit 76de831 (`.ci/run`, HOME empty, CI=true, all eight cores of
-this machine) passed with SIGNOFF OPEN in 28.2 minutes: 237 unit tests passed, 26 of the 36
+The clean-clone run of commit 4a4a358 (`.ci/run`, HOME empty, CI=true, all eight cores of
+this machine) passed with SIGNOFF OPEN in 18.6 minutes: 270 unit tests passed, 27 of the 36
 specification items passed, and the logic fault was caught. Its user plus system time was
-143.5 CPU minutes, within the 200 of the budget. The rows it missed are all in
-`signoff/pending`: the sampling offset at ss (0.104 UI against 0.10), the logic bench's two
-failing cases and the eight rows of the flow that is not built. The CPU minutes of each bench a
-corner (tt, ss, ff) in that run were: lane 18.8, 16.9 and 21.1 (17.9 at ss with doubled wire),
-model 4.4, 4.2 and 4.9, phase 6.6, 6.1 and 7.6, slicer_mismatch 5.0, 5.2 and 5.5, clocking
-2.5, 2.2 and 2.8, dac 1.7, 1.7 and 1.7, delay 1.0, 0.7 and 0.6, logic 2.8 and reset under
-0.1; the logic fault took about 1.2. Eight benches ran at once, and CPU time on this machine
-varies with the load by 10 to 30 %. Against the caps of the architecture (section 8) only the
-slicer mismatch bench is over its 4 minutes, at every corner (`signoff/pending`,
-`cpu_budget`). The stretch row `eye_height_double_wire` gave 64.8 mVppd at ss.
+98.4 CPU minutes, within the 200 of the budget. The rows it missed are all in
+`signoff/pending`: the logic bench's two failing cases and the eight rows of the flow that is
+not built. The CPU minutes of each bench a corner (tt, ss, ff) in that run are given in the
+table below, against the caps of the architecture (section 8). Eight benches ran at once, and
+CPU time on this machine varies with the load by 10 to 30 %. The stretch row
+`eye_height_double_wire` gave 69.7 mVppd at ss.
+
+| Bench | tt | ss | ff | Cap a corner |
+|---|---|---|---|---|
+| lane, model included | 13.3 | 12.1 (12.0 with doubled wire) | 14.6 | 22 |
+| model | 3.3 | 3.2 | 3.3 | 5 |
+| phase | 5.2 | 4.7 | 5.7 | 8 |
+| slicer_mismatch | 2.2 | 2.0 | 2.1 | 4 |
+| clocking | 1.7 | 1.6 | 1.8 | 3 |
+| dac | 1.3 | 1.4 | 1.3 | 2 |
+| delay | 0.8 | 0.5 | 0.5 | 2 |
+| logic | 2.3 | | | 5 |
+| reset | under 0.1 | | | 1 |
+| logic fault (`checker_without_lock`) | 0.5 | | | 25 for every fault |
 
 ## 2 Set-up and commands
 
