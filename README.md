@@ -79,7 +79,9 @@ specification items passed, and the logic fault was caught. Its user plus system
 not built. The CPU minutes of each bench a corner (tt, ss, ff) in that run are given in the
 table below, against the caps of the architecture (section 8). Eight benches ran at once, and
 CPU time on this machine varies with the load by 10 to 30 %. The stretch row
-`eye_height_double_wire` gave 69.7 mVppd at ss.
+`eye_height_double_wire` gave 69.7 mVppd at ss. A second clean-clone run, of commit 490e1c6
+(which adds only unit tests), pinned to two cores with `taskset -c 0,1`, passed with the same
+figures in 51.6 minutes of CI's 120, at 100.1 CPU minutes.
 
 | Bench | tt | ss | ff | Cap a corner |
 |---|---|---|---|---|
