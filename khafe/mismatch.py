@@ -287,6 +287,7 @@ THRESHOLD_ZERO  = 32
 # units at tt, where the default solver finds every one.
 UNITS_PER_DECK  = 1
 SOLVER          = "sparse"
+SOLVERS         = ("klu", "sparse")
 
 # Each slicer of khafe_rx by the instance paths of its slicer and DACs
 SLICERS = {
@@ -518,6 +519,8 @@ def deck_options(solver, newton_first=False):
     # point of 21 units at code 32 failed, and on one unit a deck KLU lost operating
     # points that the default solver finds. From the latch starts alone the first plain
     # Newton try always failed, so it is skipped there.
+    if solver not in SOLVERS:
+        raise ValueError(f"solver must be one of {', '.join(SOLVERS)}, not {solver!r}")
     options = "klu " if solver == "klu" else ""
     return f".options {options}chgtol=1e-16 rshunt=1e9" + ("" if newton_first else " noopiter")
 

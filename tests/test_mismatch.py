@@ -527,3 +527,10 @@ def test_op_without_node_voltages_fails(tmp_path, monkeypatch):
     with pytest.raises(SpiceError, match="seed 2 odd.*no node voltages"):
         mismatch.run_units(tmp_path / "header.sp", netlist, tmp_path / "run", VDD,
                            mismatch.bench_units()[:3], solver="sparse", per_deck=1, seeded=True)
+
+
+def test_solver_names():
+    assert mismatch.deck_options("klu").startswith(".options klu ")
+    assert "klu" not in mismatch.deck_options("sparse")
+    with pytest.raises(ValueError):
+        mismatch.deck_options("kul")

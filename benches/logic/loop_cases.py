@@ -394,13 +394,20 @@ def reachable_offset(tables):
 
 # start off centre (R4) -------------------------------------------------------
 
-def off_centre(tables):
+def half_ui_off(tables, taps=None):
+    """Settings, truth and trained codes with the data phase half a UI off centre."""
     settings = train.register_settings(tables)
     truth = Truth(tables)
     centre = trained(tables, settings, truth)
     ui = settings["ui_data"]
-    start = Codes(**{**centre.__dict__, "taps": train.PRESET_TAPS,
+    start = Codes(**{**centre.__dict__, "taps": centre.taps if taps is None else taps,
                      "phase_data": (centre.phase_data + ui // 2) % 64})
+    return settings, truth, start
+
+
+def off_centre(tables):
+    settings, truth, start = half_ui_off(tables, train.PRESET_TAPS)
+    ui = settings["ui_data"]
     case_spec = spec("off_centre", [{"start_step": 2, "single": True},
                                     {"start_step": 4, "single": True}],
                      common_writes(settings) + preload(start), contour=False)
@@ -431,11 +438,7 @@ def centre_rounding(name, data_centre):
     average, nearest their eye centres.
     """
     tables = bench_tables(data_centre=data_centre)
-    settings = train.register_settings(tables)
-    truth = Truth(tables)
-    centre = trained(tables, settings, truth)
-    ui = settings["ui_data"]
-    start = Codes(**{**centre.__dict__, "phase_data": (centre.phase_data + ui // 2) % 64})
+    settings, truth, start = half_ui_off(tables)
     case_spec = spec(name, [{"start_step": 2, "single": True}],
                      common_writes(settings) + preload(start), contour=False)
 
@@ -455,7 +458,9 @@ def centre_rounding(name, data_centre):
                             if value is not None) + " UI")
         nearest = all(value is None or abs(offsets[0]) <= abs(value) + 1e-9
                       for value in offsets.values())
-        return [(name, nearest, text if nearest else f"a neighbour lies nearer the centre; {text}")]
+        if not nearest:
+            text = f"a neighbour lies nearer the centre; {text}"
+        return [(name, nearest, text)]
     return Case(name, tables, case_spec, check, truth, {})
 
 
