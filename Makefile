@@ -8,7 +8,7 @@ CONFIG   := signoff/khafe.toml
 CORNER   ?= tt
 CORNERS  ?= tt ss ff
 
-.PHONY: setup test pytest signoff model lane logic spread delaymargin phasedeck channel input clean
+.PHONY: setup test pytest signoff model lane logic spread delaymargin crossings phasedeck channel input clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -56,6 +56,14 @@ spread: setup
 # least squares; about one CPU minute a corner, outside CI, plot in doc/
 delaymargin: setup
 	$(PYTHON) -m khafe.delaymargin $(CORNERS)
+
+# Each block's shortest bench at the four crossings of supply, temperature and
+# passives outside the locked corners; about 45 CPU minutes, outside CI.
+# Fails while any figure misses its limit or is not printed.
+JOBS ?= 2
+
+crossings: setup
+	$(PYTHON) -m khafe.crossings --jobs $(JOBS)
 
 phasedeck:
 	$(PYTHON) -m khafe.phasedeck
