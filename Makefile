@@ -58,7 +58,7 @@ delaymargin: setup
 	$(PYTHON) -m khafe.delaymargin $(CORNERS)
 
 # Each block's shortest bench at the four crossings of supply, temperature and
-# passives outside the locked corners; about 45 CPU minutes, outside CI.
+# passives outside the locked corners; about 50 CPU minutes, outside CI.
 # Fails while any figure misses its limit or is not printed.
 JOBS ?= 2
 

@@ -59,94 +59,223 @@ wire, scaled by ``cscale``.
 ~~~~~~~~~~~~~~~~~~~
 
 The locked corners pair slow devices with high resistors and fast devices with low ones. Each
-block's shortest bench was also run once, outside CI, at the crossings that the operating range
-allows: ss devices at 0 °C (0.665 V), ff devices at 105 °C and 0.665 V, and each process corner
-with the passives of the other (ss with ``rscale`` and ``cscale`` at 0.85, ff at 1.15, each at
-its own corner's supply and temperature). The first two ran through ``signoff sim`` with
-``--at``; the passive crossings ran on copies of the corner decks with the scale parameters
-changed, because the sign-off command sets ``rscale`` only for a deck that names it. The runs
-are design runs of commit bb48350 on the schematic, before the summing load went to 24 fins.
-Every block found its operating point at every
-crossing. The table below gives each row's figure; a figure in bold misses its limit.
+block's shortest bench is also run, outside CI, at the four crossings that the operating range
+allows. Two of them move temperature and supply and keep the corner's passives: ss devices at
+0 °C and 0.665 V (``ss_cold``), and ff devices at 105 °C and 0.665 V (``ff_hot_low``). The
+other two give each process corner the passives of the other at its own supply and temperature:
+ss devices with ``rscale`` and ``cscale`` at 0.85 (``ss_passives_low``), and ff devices with
+both at 1.15 (``ff_passives_high``).
+
+``make crossings`` (``python3 -m khafe.crossings``) writes a configuration under
+``build/cross`` that includes the project's configuration and adds the four crossings as
+corners, runs the benches ``delay``, ``dac``, ``phase``, ``clocking`` and ``slicer_mismatch``
+and a copy of ``benches/input_ac.sp`` through ``signoff sim`` at one crossing a run, and prints
+every figure with the sign-off's own verdict on each row. It fails while a figure misses its
+limit or is not printed. The crossings are corners of their own because ``signoff sim --at``
+cannot set ``rscale`` or ``cscale`` for a deck bench. It refuses a parameter that the deck text
+does not use, and the decks take both only through their cells (``the deck of bench delay
+never uses {rscale}``). The comma form ``--at rscale=0.85,cscale=0.85`` is read as a sweep of
+``rscale`` and is refused in the same way. A corner passes the parameters in the header, as
+the locked corners do. The copy of the return-loss deck drops the deck's own ``.temp``, which
+the sign-off refuses.
+
+The figures below are design runs on the schematic of commit 7e0ad7f, whose circuits and
+benches are those of 4aa4b53 (``python3 -m khafe.crossings --folder build/cross_final --jobs
+2``, two runs at a time on a shared machine). Every block found its operating point at every
+crossing. The table below gives each figure, and a figure in bold misses its limit.
 
 .. list-table::
    :header-rows: 1
 
    * - Row (limit)
-     - ss, 0 °C
-     - ff, 105 °C, 0.665 V
-     - ss, passives 0.85
-     - ff, passives 1.15
-   * - tap_delay_low (≤ 55 ps)
-     - 34.7
-     - 21.3
-     - 26.6
-     - 24.1
-   * - tap_delay_high (≥ 70 ps)
-     - 149.5
-     - 86.8
-     - 115.7
-     - 97.2
-   * - tap_delay_step (≤ 4.5 ps)
-     - 4.38
-     - 3.10
-     - 3.93
-     - 3.47
-   * - tap_delay_droop (≤ 1 dB)
-     - 0.77
-     - 0.62
-     - 0.35
-     - **1.45**
-   * - ffe_linearity (≤ 10 %)
-     - 5.7
-     - 6.6
-     - 5.5
-     - **11.3**
-   * - input stage gain (0.95 to 1.05)
-     - 1.013
-     - 0.986
-     - **0.942**
-     - 1.050
-   * - trim_range (≥ 50 mV)
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - tap_delay_low (at most 55 ps)
+     - 33.98
+     - 20.89
+     - 25.97
+     - 23.71
+   * - tap_delay_high (at least 70 ps)
+     - 149.78
+     - 86.98
+     - 116.36
+     - 97.25
+   * - tap_delay_step (at most 4.5 ps)
+     - 4.35
+     - 3.11
+     - 3.91
+     - 3.48
+   * - tap_delay_droop (at most 1 dB)
+     - 0.75
+     - 0.57
+     - 0.30
+     - **1.43**
+   * - ffe_linearity (at most 10 %)
+     - 5.68
+     - 6.56
+     - 5.52
+     - **11.29**
+   * - Input stage gain (0.95 to 1.05 in magnitude, project figure)
+     - −1.013
+     - −0.986
+     - **−0.942**
+     - −1.0496
+   * - FFE supply at delay code 16 (mA)
+     - 3.97
+     - 9.88
+     - 5.78
+     - 11.47
+   * - trim_range (at least 50 mV)
      - 58.4
      - 79.9
      - 76.1
      - 73.5
-   * - threshold_step (≤ 2 mV)
+   * - threshold_step (at most 2 mV)
      - 1.30
      - 1.93
      - 1.85
      - 1.65
-   * - phase_span (≥ 62.5 ps)
-     - 172.9
-     - 84.4
-     - 138.8
-     - 94.8
-   * - phase_step (≤ 4 ps)
+   * - phase_span (at least 62.5 ps)
+     - 172.85
+     - 84.39
+     - 138.78
+     - 94.76
+   * - phase_step (at most 4 ps)
      - 3.18
      - 1.84
      - 2.47
      - 2.05
-   * - monitor slip at codes 0 and 63 (0 words)
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-   * - slicer_offset (≤ 8 mV)
+   * - monitor_slip_code0 and monitor_slip_code63 (0 words)
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - slicer_offset (at most 8 mV), 21 samples
      - **11.75**
      - 4.75
      - 6.25
      - 6.25
+   * - Differential input at 100 MHz (Ω)
+     - 115.0
+     - 85.0
+     - 85.0
+     - 115.0
+   * - Differential return loss at 8 GHz (dB)
+     - −13.5
+     - −14.5
+     - −14.5
+     - −13.5
 
-The droop and linearity misses with fast devices and slow passives come from the section's
-balance: the Gm inverter's transconductance must equal the load's conductance plus that of the
-buffer's input resistor, and the resistor does not follow the devices. With ``rscale`` alone at
-1.15 the droop is 1.22 dB and the gain loss 11.3 %. The input stage's gain of 0.942 with slow
-devices and fast passives comes from its loop gain, which falls with the devices while the
-feedback ratio is fixed. The slicer offset at ss and 0 °C is seed 16's even slicer, whose trim
-codes 15 and 16 trip at about −13 mV and +0.5 mV: the fine units of the trim DAC then gave a
-quarter of their intended share of a coarse unit (section 5.3). The return loss of section 5.1
-follows ``rscale`` alone and is −13.5 dB or better at 8 GHz at every crossing.
+The CPU minutes of each bench at each crossing are given in the table below, 48 in all. Each is
+within its bench's cap at a locked corner. Other jobs shared the machine during these runs,
+which can raise CPU time by 10 to 30 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+   * - phase
+     - 5.39
+     - 5.61
+     - 5.15
+     - 6.33
+   * - slicer_mismatch
+     - 2.10
+     - 2.33
+     - 2.33
+     - 2.26
+   * - clocking
+     - 1.68
+     - 1.74
+     - 1.66
+     - 1.95
+   * - dac
+     - 1.51
+     - 1.62
+     - 1.72
+     - 1.49
+   * - delay
+     - 1.02
+     - 0.77
+     - 0.48
+     - 0.66
+   * - input
+     - 0.04
+     - 0.19
+     - 0.02
+     - 0.02
+
+The result for each block is listed below.
+
+- FFE (bench ``delay``). The delay range and steps hold at every crossing. With ff devices
+  and passives at 1.15 the droop misses by 0.43 dB and the gain loss by 1.3 %, and the input
+  stage gain lies 0.0004 inside its upper bound. With ss devices and passives at 0.85 the input
+  stage gain misses its lower bound by 0.008.
+- Trim and threshold DACs (bench ``dac``). Both rows hold. The trim reach is least at ss and
+  0 °C (58.4 mV).
+- Phase delays (bench ``phase``). Both rows hold. The span is least with ff devices at
+  105 °C (84.4 ps).
+- Clock path, deserialisers and retimer (bench ``clocking``). No monitor word slips at codes 0
+  and 63.
+- Slicers with their trim (bench ``slicer_mismatch``). At ss and 0 °C the worst offset after
+  trim misses by 3.75 mV (seed 16, even slicer, trim code 15). The other crossings hold.
+- Termination and input stage (return-loss copy of ``benches/input_ac.sp``). The input
+  follows ``rscale`` alone, and the return loss at 8 GHz is −13.5 dB or better.
+
+The causes and mends below come from design runs on the schematic. A mend runs on a copy of
+the circuits of 4aa4b53 with the one change, through ``signoff sim`` with a copy of the
+project's configuration that takes its cells from that copy (under ``build/mend``), and its
+figures at tt, ss and ff stand against those of section 5 (clean-clone runs of 76de831 and
+4a4a358, whose circuits differ from these only in comments). No mend is applied to the
+circuits.
+
+The droop and the gain loss with fast devices and high resistors come from the balance of the
+Padé section. Its low-frequency gain is the Gm inverter's transconductance over the load
+inverter's conductance plus that of the buffer's input resistor, and the resistor does not
+follow the devices. With fast devices its share is small, and high resistors make it smaller,
+so every cell's low-frequency gain rises above its 8 GHz gain and the swing grows down the
+line. The gain losses of cells 1 to 4 are 8.0, 9.1, 10.2 and 11.3 % there, against 5.5, 1.8,
+0.4 and −0.1 % with slow devices and low resistors. With ff devices at 0.735 V and 0 °C,
+``rscale`` alone at 1.15 gives 1.20 dB and 11.29 %, and ``cscale`` alone at 1.15 gives 0.68 dB
+and 7.74 %. The resistors therefore set the linearity miss and most of the droop. Lowering the
+cell's resistors by 9 % (``Ri`` 1.55 kΩ and ``Rf`` 3.37 kΩ, tap 4's load resistor 1.69 kΩ)
+gives 1.16 dB and 9.69 % at the crossing, but the longest delay at ff falls from 71.88 to
+70.37 ps (droop 0.57, 0.57 and 0.50 dB and gain loss 7.26, 6.04 and 7.73 % at tt, ss and ff).
+The droop therefore needs more switched capacitance at the top of the code range to hold the
+longest delay at ff, which costs step size at ss (4.38 ps against 4.5), and it is not mended.
+
+The input stage's gain is about 1.2 times T/(1 + T), where T is its loop gain. Worked back
+from the gains, T falls from about 4.5 at ss to 3.7 with passives at 0.85, because the lower
+feedback resistors load the stage's output, and it rises to about 7.0 with fast devices and
+passives at 1.15. The gain then spans 0.942 to 1.050, which is wider than its window. A stage
+of 240 fins a side with ``Rf`` at 1.165 kΩ was run as a mend. It gives −0.961 and −1.037 at
+the two passive crossings and −1.019, −0.987 and −1.025 at tt, ss and ff. The delay rows and
+the droop are unchanged, the gain loss moves by 0.18 % at most and the return loss by 0.05 dB
+at most. It costs 0.80, 0.62 and 1.24 mA of FFE supply at tt, ss and ff (7.50 to 8.30 mA at
+tt, about 0.035 pJ/bit), and the lane has not been run with it.
+
+The slicer offset at ss and 0 °C comes from the fine units of the trim DAC. Code 15 of seed 16's
+even slicer feeds two coarse units, and code 16 feeds one coarse and seven fine units. By
+operating point of ``khafe_dac`` alone at ss and 0 °C (ngspice, codes 0 to 31, with ``tp`` and
+``tn`` held at 0.45 of the supply, and seed 16's draw taken from the crossing run), seven fine
+units give 0.68 of a coarse unit without a draw and 0.14 under seed 16's draw. Every fine
+device runs at a tenth of the coarse current density or less, in weak inversion at ss and 0 °C,
+where 10 mV of threshold moves its current by about a third. Under seed 16's draw the divider's
+diode and mirror (``Ndivn`` and ``Nfinen``) differ by 32 mV in threshold, which scales all fine
+units together, and the three fine mirrors on ``tn`` are each 16 to 26 mV weaker. A divider at
+the coarse density (``Ndivn`` 12 fins and ``Nfinen`` 1 fin, the same ratio) was run as a mend.
+It gives a worst offset of 7.25 mV at ss and 0 °C (seed 17, odd slicer, seed 16 trimmed to
+−0.75 mV), and 4.75, 4.75 and 4.25 mV at tt, ss and ff (4.25, 4.75 and 4.25 mV before). The
+trim reach falls to 68.6, 71.9 and 71.9 mV at tt, ss and ff (70.1, 75.6 and 73.9 mV before) and
+57.3 mV at ss and 0 °C, and seven fine units give 0.64 of a coarse unit at tt without a draw
+(0.73 before). Under seed 16's draw at ss and 0 °C they give 0.21. Because the fine mirrors
+stay in weak inversion, this mend leaves only 0.75 mV of margin.
 
 3 Test environment
 ------------------
