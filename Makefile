@@ -8,7 +8,8 @@ CONFIG   := signoff/khafe.toml
 CORNER   ?= tt
 CORNERS  ?= tt ss ff
 
-.PHONY: setup test pytest signoff model lane logic spread delaymargin phasedeck channel input clean
+.PHONY: setup test pytest signoff model lane logic spread delaymargin phasedeck channel input \
+        tablecheck clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -59,6 +60,11 @@ delaymargin: setup
 
 phasedeck:
 	$(PYTHON) -m khafe.phasedeck
+
+# Threshold DAC table of the model at one corner, from the slicer deck alone.
+# It fails unless the table rises by even steps, codes 31 and 32 both at zero.
+tablecheck:
+	$(PYTHON) -m khafe.model.tablecheck threshold --corner $(CORNER)
 
 channel: setup
 	mkdir -p build/channel
