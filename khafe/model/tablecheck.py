@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -89,6 +90,11 @@ def slicer_log(corner_name, folder):
     return spice.run(deck, folder, timeout_s=600)
 
 
+def cpu_minutes():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in used) / 60
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check a model table built from the "
                                                  "transistors at one corner")
@@ -121,6 +127,7 @@ def main(argv=None):
               f"reach {threshold[0]:.2f} to {threshold[-1]:.2f} mV")
     for fault in faults:
         print(f"{label} fails: {fault}")
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
     print(f"{label}: {'FAIL' if faults else 'PASS'}")
     return 1 if faults else 0
 
