@@ -1661,6 +1661,111 @@ ff (4 to 13), where the monitor eye changes little over those codes, but the mar
 less than 0.09 UI. Before the taps were averaged at the end of SS-LMS, the same target gave
 0.266 UI at ss (design failures, section 21).
 
+8.1 Planted faults
+~~~~~~~~~~~~~~~~~~
+
+Each fault below is a deliberate slip, kept as a patch under ``tests/faults/``, that the sign-off
+run plants in a copy of the project. It must turn an item that passes on the clean design into
+one that fails. A fault aimed at a row reruns that row's bench at every corner and is judged
+against the clean figures of the same run. A fault with its own test runs that test on a clean
+copy and on the patched one. The faults are listed in the table below. Every catch is from one
+run of ``signoff run signoff/khafe.toml --only faults -j 2`` on commit 19448eb, and the CPU
+minutes are those printed for the patched copy. The fault in the flow's layout is not built,
+because the flow is not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted in
+     - Caught by
+     - CPU minutes
+     - Run
+   * - ``checker_without_lock``
+     - ``rtl/khafe_prbs_check.sv``
+     - Logic bench, cases ``stuck_at_0`` and ``stuck_at_1`` (own test, ``stuck_at_0_counters``
+       fails)
+     - 0.52
+     - Faults run of 19448eb
+   * - ``dcode_bits_swapped``
+     - ``circuits/khafe_dcode.sp``
+     - Row ``tap_delay_step`` of bench ``delay``: 21.30, 27.40 and 14.29 ps at tt, ss and ff
+       against at most 4.5 ps
+     - 1.96 (0.89, 0.56 and 0.51 at tt, ss and ff)
+     - Faults run of 19448eb
+   * - ``threshold_msb_halved``
+     - ``circuits/khafe_vth.sp``
+     - Threshold table check at tt (own test): the step from code 47 to 48 is −6.710 mV
+     - 0.025
+     - Faults run of 19448eb, CPU time from a design run of b12e768
+
+The decoder fault swaps delay bits d2 and d3 on the subcircuit line of ``khafe_dcode``, as a slip
+in pin order would. Every step of d2 then switches two capacitor segments of each delay cell,
+and every step of d3 only one. In the faults run the largest step between adjacent codes was
+3.75, 4.38 and 2.62 ps at tt, ss and ff on the clean design, and 21.30, 27.40 and 14.29 ps with
+the patch (bench ``delay`` on the schematic, 32 codes of four cells). Design runs of commit
+4aa4b53 at tt (``signoff sim signoff/khafe.toml delay --corner tt``, clean and patched) show the
+shortest and longest delays unchanged at 24.55 and 107.87 ps.
+
+The threshold fault draws the tp-side mirror of bit 4 in ``khafe_vth`` with 8 fins, where its
+comment and the tn side give 16. Codes 48 to 63 then carry close to half of bit 4's current, so
+the threshold falls from code 47 to 48, and +dLev (code 63) lies nearer zero than −dLev (code
+1). The model takes its threshold table from the transistors, so the fault moves its rows. The
+table below compares the model bench at tt on the clean tree and on a copy with the patch
+applied (design runs of commit 4aa4b53, ``signoff sim signoff/khafe.toml model --corner tt``).
+Every figure is from the model on tables built from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Clean
+     - Fault planted
+   * - Timing margin at 1e-12, worse slicer (row ``timing_margin``, estimate)
+     - 0.496 UI
+     - 0.625 UI
+   * - Bring-up to a trained and scanned lane (row ``bringup``)
+     - 1,422,175 word clocks
+     - 1,491,193 word clocks
+   * - Trained delay code, and taps 0 to 4 (signed)
+     - 10, and 3, 12, −10, 3, 0
+     - 16, and 4, 7, −8, 5, −2
+   * - Monitor slicer offset under the lane's draw
+     - −17.1 mV
+     - −9.9 mV
+   * - FFE noise at the trained codes
+     - 1.53 mV rms
+     - 1.24 mV rms
+   * - Model eye at the trained codes
+     - 53.5 mVppd, 0.84 UI
+     - 54.8 mVppd, 0.92 UI
+   * - Eye of the logic's scan
+     - 46.3 mVppd, 0.76 UI
+     - 45.9 mVppd, 0.82 UI
+   * - CPU time of the bench
+     - 3.62 min
+     - 3.60 min
+
+Both rows stay within their limits, and the margin is even larger with the fault, so neither
+row can catch it. The full-code tap gains and the even, odd and FFE offsets do not move. The
+fault is caught by a check of the threshold table against the register semantics (``make
+tablecheck``, which runs ``python3 -m khafe.model.tablecheck threshold --corner tt``). The check
+runs the model's slicer deck alone (22 operating points and one ``.noise`` of a slicer with its
+trim and threshold DACs), builds the threshold table as the model does, and prints a line with
+``fails`` for every step out of range. Every step other than code 31 to 32 must lie within 0.75
+to 1.25 of the median step, and the step from code 31 to 32 within a quarter of it, because the
+scan and dLev take one step size for every code. In design runs of commit b12e768 on the clean
+design, the median step was 1.076, 1.209 and 1.091 mV at tt, ss and ff, with every step within
+0.2 % of it, and each run took 0.024 CPU minutes. A log that is missing, garbled or short of an
+operating point gives no table, and the check then reports the table as not built.
+
+In a whole run the three faults take about 3.0 CPU minutes of the 25 allowed for all four. The
+logic fault's test runs on the clean and the patched copy (0.51 and 0.52), the decoder fault
+reruns bench ``delay`` at three corners (1.96), and the threshold check runs twice (0.024 and
+0.025). The clean figures of the decoder fault's row come from the same whole run. Under
+``--only faults`` the sign-off command first runs every row of the clean design, so that form
+costs one more specification run.
+
 9 Model
 -------
 
