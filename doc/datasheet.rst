@@ -1668,10 +1668,12 @@ Each fault below is a deliberate slip, kept as a patch under ``tests/faults/``, 
 run plants in a copy of the project. It must turn an item that passes on the clean design into
 one that fails. A fault aimed at a row reruns that row's bench at every corner and is judged
 against the clean figures of the same run. A fault with its own test runs that test on a clean
-copy and on the patched one. The faults are listed in the table below. Every catch is from one
-run of ``signoff run signoff/khafe.toml --only faults -j 2`` on commit 19448eb, and the CPU
-minutes are those printed for the patched copy. The fault in the flow's layout is not built,
-because the flow is not built.
+copy and on the patched one. The faults are listed in the table below, from one run of
+``signoff run signoff/khafe.toml --only faults -j 2`` on commit 19448eb (the faults run), with
+the CPU minutes printed for the patched copy. That run judged the logic and threshold faults
+caught. It ended the decoder fault in an error and not a catch, because its clean side was cut
+short, as the last paragraph of this section explains. The fault in the flow's layout is not
+built, because the flow is not built.
 
 .. list-table::
    :header-rows: 1
@@ -1690,7 +1692,7 @@ because the flow is not built.
    * - ``dcode_bits_swapped``
      - ``circuits/khafe_dcode.sp``
      - Row ``tap_delay_step`` of bench ``delay``: 21.30, 27.40 and 14.29 ps at tt, ss and ff
-       against at most 4.5 ps
+       against at most 4.5 ps (not yet judged caught by a sign-off run)
      - 1.96 (0.89, 0.56 and 0.51 at tt, ss and ff)
      - Faults run of 19448eb
    * - ``threshold_msb_halved``
@@ -1759,12 +1761,17 @@ design, the median step was 1.076, 1.209 and 1.091 mV at tt, ss and ff, with eve
 0.2 % of it, and each run took 0.024 CPU minutes. A log that is missing, garbled or short of an
 operating point gives no table, and the check then reports the table as not built.
 
-In a whole run the three faults take about 3.0 CPU minutes of the 25 allowed for all four. The
-logic fault's test runs on the clean and the patched copy (0.51 and 0.52), the decoder fault
-reruns bench ``delay`` at three corners (1.96), and the threshold check runs twice (0.024 and
-0.025). The clean figures of the decoder fault's row come from the same whole run. Under
-``--only faults`` the sign-off command first runs every row of the clean design, so that form
-costs one more specification run.
+A fault aimed at a row needs the clean figures of every row from the same run. As the sign-off
+command's code reads, a whole run takes them from its own spec check, so there the three faults
+should take about 3.0 CPU minutes of the 25 allowed for all four. No whole run with these faults
+has been made yet. The logic fault's test runs on the clean and the patched copy (0.51 and
+0.52), the decoder fault reruns bench ``delay`` at three corners (1.96), and the threshold check
+runs twice (0.024 and 0.025). Under ``--only faults`` the sign-off command runs the whole clean
+specification first, on one core at ``-j 2``. In the faults run it had finished benches
+``delay``, ``phase``, ``dac`` and ``slicer_mismatch`` and the lane at tt, ss and ff when it
+reached the command's 60-minute time-out, so the decoder fault ended in an error there. The
+clean delay runs in it gave the passing figures above. The faults run took 62.1 minutes and
+63.0 CPU minutes.
 
 9 Model
 -------
