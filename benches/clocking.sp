@@ -8,6 +8,7 @@ Khafe clocking bench: monitor word alignment at phase codes 0 and 63
 .include ../circuits/khafe_clkrx.sp
 .include ../circuits/khafe_phase.sp
 .include ../circuits/khafe_div2.sp
+.include ../circuits/khafe_rstsync.sp
 .include ../circuits/khafe_slicer.sp
 .include ../circuits/khafe_deser.sp
 .include ../circuits/khafe_retime.sp
@@ -113,12 +114,13 @@ Xsmon    sp sn ckm  tpm tnm qm qmb vdd 0                     khafe_slicer
 Xckrx    ckp ckn ck vdd 0                                    khafe_clkrx
 Xpdata   ck pd0 pd1 pd2 pd3 pd4 pd5 pds ckd ckdb vdd 0       khafe_phase
 Xpmon    ck pm0 pm1 pm2 pm3 pm4 pm5 pms ckm ckmb vdd 0       khafe_phase
-Xdiv4    ckd  rst ck4  ck4b  vdd 0                           khafe_div2
-Xdiv2    ck4  rst clk2g ck2b vdd 0                           khafe_div2
-Xmdiv4   ckm  rst ckm4 ckm4b vdd 0                           khafe_div2
-Xmdiv2   ckm4 rst ckm2 ckm2b vdd 0                           khafe_div2
-Xdiv4x   ckdb rst ck4x  ck4xb  vdd 0                         khafe_div2
-Xmdiv4x  ckmb rst ckm4x ckm4xb vdd 0                         khafe_div2
+Xrsync   rst  ckd  ckdb rsd   vdd 0                         khafe_rstsync
+Xdiv4    ckd  rsd ck4  ck4b  vdd 0                           khafe_div2
+Xdiv2    ck4  rsd clk2g ck2b vdd 0                           khafe_div2
+Xmdiv4   ckm  rsd ckm4 ckm4b vdd 0                           khafe_div2
+Xmdiv2   ckm4 rsd ckm2 ckm2b vdd 0                           khafe_div2
+Xdiv4x   ckdb rsd ck4x  ck4xb  vdd 0                         khafe_div2
+Xmdiv4x  ckmb rsd ckm4x ckm4xb vdd 0                         khafe_div2
 Xsmonx   vdd  cmx ckmb tpx tnx qx qxb vdd 0                  khafe_slicer
 Xdeven   qe ck4b  clk2g d0 d1 d2 d3 vdd 0                    khafe_deser
 Xdodd    qo ck4   clk2g d4 d5 d6 d7 vdd 0                    khafe_deser
@@ -192,7 +194,9 @@ let nmon = 4*nword
 * clock edge. Its receiver starts near its trip point, which moves ckd by
 * a few ps at most. The word clock edge is sought from the reset on,
 * because clk2g rises almost to the threshold at power-up in this run.
-tran 1p 0.55n 0 2p uic
+* The retimer releases the dividers two or three ckd periods after the
+* bench reset falls, so the run reaches past 0.8 ns.
+tran 1p 0.85n 0 2p uic
 let tckd = -1
 let tword = -1
 meas tran tckd when v(ckd)=$&half rise=last

@@ -50,10 +50,13 @@ Xvth    ckm  th0 th1 th2 th3 th4 th5 tpm tnm vdd vss          khafe_vth
 Xckrx   ckp ckn ck vdd vss                                    khafe_clkrx
 Xpdata  ck pd0 pd1 pd2 pd3 pd4 pd5 pds ckd ckdb vdd vss       khafe_phase
 Xpmon   ck pm0 pm1 pm2 pm3 pm4 pm5 pms ckm ckmb vdd vss       khafe_phase
-Xdiv4   ckd  rst ck4  ck4b  vdd vss                           khafe_div2
-Xdiv2   ck4  rst clk2g ck2b vdd vss                           khafe_div2
-Xmdiv4  ckm  rst ckm4 ckm4b vdd vss                           khafe_div2
-Xmdiv2  ckm4 rst ckm2 ckm2b vdd vss                           khafe_div2
+* The bench reset is released on a falling edge of ckd, so all six
+* dividers leave reset in the same clock cycle at equal phase codes.
+Xrsync  rst  ckd  ckdb rsd   vdd vss                          khafe_rstsync
+Xdiv4   ckd  rsd ck4  ck4b  vdd vss                           khafe_div2
+Xdiv2   ck4  rsd clk2g ck2b vdd vss                           khafe_div2
+Xmdiv4  ckm  rsd ckm4 ckm4b vdd vss                           khafe_div2
+Xmdiv2  ckm4 rsd ckm2 ckm2b vdd vss                           khafe_div2
 
 * ---------------------------------------------------------------------------
 * Dummy clock loads
@@ -64,8 +67,8 @@ Xmdiv2  ckm4 rst ckm2 ckm2b vdd vss                           khafe_div2
 * dummy slicer and divider add within 0.7 % of the delay that ckm's own load
 * adds to a 4-fin driver (tt and ss). The slicer's inputs at vdd and vcm both
 * conduct, so it decides alike every cycle and no node floats at DC.
-Xdiv4x  ckdb rst ck4x  ck4xb  vdd vss                         khafe_div2
-Xmdiv4x ckmb rst ckm4x ckm4xb vdd vss                         khafe_div2
+Xdiv4x  ckdb rsd ck4x  ck4xb  vdd vss                         khafe_div2
+Xmdiv4x ckmb rsd ckm4x ckm4xb vdd vss                         khafe_div2
 Xsmonx  vdd  vcm ckmb  tpx tnx qx qxb vdd vss                 khafe_slicer
 
 * ---------------------------------------------------------------------------

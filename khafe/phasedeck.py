@@ -145,6 +145,7 @@ COMMON = r'''{title}
 .include ../circuits/khafe_clkrx.sp
 .include ../circuits/khafe_phase.sp
 .include ../circuits/khafe_div2.sp
+.include ../circuits/khafe_rstsync.sp
 .include ../circuits/khafe_slicer.sp
 .include ../circuits/khafe_dac.sp
 .include ../circuits/khafe_vth.sp
@@ -207,17 +208,18 @@ Vrst     rst    0     pwl(0 {{vdd}} 400p {{vdd}} 420p 0)
 * clock path as in the receive slice
 * ---------------------------------------------------------------
 * The deserialisers load only the divider outputs and are left out. The
-* dummy dividers on ckdb and ckmb and the dummy slicer on ckmb are those of
-* the receive slice.
+* reset retimer, the dummy dividers on ckdb and ckmb and the dummy slicer
+* on ckmb are those of the receive slice.
 Xckrx    ckp ckn ck vck 0                                khafe_clkrx
 Xpdata   ck p0 p1 p2 p3 p4 p5 sel ckd ckdb vck 0         khafe_phase
 Xpmon    ck p0 p1 p2 p3 p4 p5 sel ckm ckmb vck 0         khafe_phase
-Xdiv4    ckd  rst ck4  ck4b  vck 0                       khafe_div2
-Xdiv2    ck4  rst clk2g ck2b vck 0                       khafe_div2
-Xmdiv4   ckm  rst ckm4 ckm4b vck 0                       khafe_div2
-Xmdiv2   ckm4 rst ckm2 ckm2b vck 0                       khafe_div2
-Xdiv4x   ckdb rst ck4x  ck4xb  vck 0                     khafe_div2
-Xmdiv4x  ckmb rst ckm4x ckm4xb vck 0                     khafe_div2
+Xrsync   rst  ckd  ckdb rsd   vck 0                     khafe_rstsync
+Xdiv4    ckd  rsd ck4  ck4b  vck 0                       khafe_div2
+Xdiv2    ck4  rsd clk2g ck2b vck 0                       khafe_div2
+Xmdiv4   ckm  rsd ckm4 ckm4b vck 0                       khafe_div2
+Xmdiv2   ckm4 rsd ckm2 ckm2b vck 0                       khafe_div2
+Xdiv4x   ckdb rsd ck4x  ck4xb  vck 0                     khafe_div2
+Xmdiv4x  ckmb rsd ckm4x ckm4xb vck 0                     khafe_div2
 
 * ---------------------------------------------------------------
 * slicers with their trim and threshold DACs

@@ -566,6 +566,7 @@ def ffe_noise_mv(header, netlist, folder, vdd, dly, taps, seed=None):
 PHASE_DRAW = {name.lower(): (cell, f"xrx.{name.lower()}") for name, cell in (
     ("Xpdata",  "khafe_phase"),
     ("Xpmon",   "khafe_phase"),
+    ("Xrsync",  "khafe_rstsync"),
     ("Xdiv4",   "khafe_div2"),
     ("Xdiv2",   "khafe_div2"),
     ("Xmdiv4",  "khafe_div2"),
