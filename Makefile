@@ -8,7 +8,8 @@ CONFIG   := signoff/khafe.toml
 CORNER   ?= tt
 CORNERS  ?= tt ss ff
 
-.PHONY: setup test pytest signoff model lane logic spread delaymargin phasedeck channel input clean
+.PHONY: setup test pytest signoff model lane logic spread delaymargin phasedeck channel input \
+        startstate clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -80,6 +81,26 @@ input: setup
 	@grep -E '^(zdiff_100m_ohm|s11dd_[0-9a-z_]+|cpu_minutes) = ' $(INPUT_DIR)/input_ac.log
 	@test $$(grep -cE '^(zdiff_100m_ohm|s11dd_(1g|4g|8g|12g|worst_8g)_db|cpu_minutes) = -?[0-9.]+(e[-+]?[0-9]+)?$$' \
 	    $(INPUT_DIR)/input_ac.log) -eq 7
+
+# Monitor against data words from each divider start state, with and without a
+# reset pulse, at one corner and one phase code shared by data and monitor.
+# Twelve transient runs, about 10 CPU minutes at tt, outside CI. The target
+# fails unless every figure is printed as a number.
+CODE           ?= 0
+STARTSTATE_DIR := build/startstate/$(CORNER)_code$(CODE)
+
+startstate:
+	mkdir -p $(STARTSTATE_DIR)
+	printf 'set num_threads=1\nosdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi\n' > $(STARTSTATE_DIR)/.spiceinit
+	$(PYTHON) -c "from khafe.corner import corner_header; corner_header('$(CORNER)', '$(STARTSTATE_DIR)')"
+	sed -e '/7nm_TT\.pm/{r $(STARTSTATE_DIR)/header.spice' -e 'd;}' -e 's/^\.param code=0$$/.param code=$(CODE)/' \
+	    -e 's|\.\./circuits/|$(CURDIR)/circuits/|' benches/startstate.sp > $(STARTSTATE_DIR)/startstate.sp
+	cd $(STARTSTATE_DIR) && stdbuf -oL ngspice -b startstate.sp > startstate.log 2> startstate.err
+	@grep -E '^run [0-9]+: ' $(STARTSTATE_DIR)/startstate.log
+	@grep -E '^(free_offset_ui_state[0-3]|reset_offset_m(in|ax)_ui|release_after_ck[dm]_m(in|ax)_ps|cpu_minutes) = ' \
+	    $(STARTSTATE_DIR)/startstate.log
+	@test $$(grep -cE '^(free_offset_ui_state[0-3]|reset_offset_m(in|ax)_ui|release_after_ck[dm]_m(in|ax)_ps|cpu_minutes) = -?[0-9.]+(e[-+]?[0-9]+)?$$' \
+	    $(STARTSTATE_DIR)/startstate.log) -eq 11
 
 clean:
 	rm -rf build
