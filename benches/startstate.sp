@@ -187,7 +187,10 @@ Xretime  mr0 mr1 mr2 mr3 ckm2 clk2g m0 m1 m2 m3 vdd 0        khafe_retime
 .ic v(xretime.g3m1)=0 v(xretime.g3s1)=0
 
 
-.options klu chgtol=1e-16
+* The lane's step limit, charge tolerance and 1 Gohm shunt on every node.
+* Without the shunt one ff run stopped on a time step too small at the
+* clock pads, 0.4 ns after the release.
+.options klu chgtol=1e-16 rshunt=1e9
 
 .control
 set noaskquit
@@ -399,9 +402,8 @@ end
 * figures
 * ---------------------------------------------------------------
 * Every run must read clean words, or no figure is printed.
-let nvalid = sum(valid)
-if nvalid < nrun
-  let nbad = nrun - nvalid
+if vecmin(valid) < 1
+  let nbad = nrun*(1 - mean(valid))
   echo "error: $&nbad runs without clean words"
 else
   foreach run 0 1 2 3
