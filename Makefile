@@ -85,7 +85,8 @@ input: setup
 # Monitor against data words from each divider start state, with and without a
 # reset pulse, at one corner and one phase code shared by data and monitor.
 # Twelve transient runs, about 10 to 12 CPU minutes a corner, outside CI. The
-# target fails on an aborted run, or unless every figure is printed as a number.
+# target fails on an aborted run that was not repeated, or unless every figure
+# is printed as a number.
 CODE           ?= 0
 STARTSTATE_DIR := build/startstate/$(CORNER)_code$(CODE)
 
@@ -96,8 +97,9 @@ startstate:
 	sed -e '/7nm_TT\.pm/{r $(STARTSTATE_DIR)/header.spice' -e 'd;}' -e 's/^\.param code=0$$/.param code=$(CODE)/' \
 	    -e 's|\.\./circuits/|$(CURDIR)/circuits/|' benches/startstate.sp > $(STARTSTATE_DIR)/startstate.sp
 	cd $(STARTSTATE_DIR) && stdbuf -oL ngspice -b startstate.sp > startstate.log 2> startstate.err
-	@! grep -iE 'aborted|timestep too small|no such function|^error' $(STARTSTATE_DIR)/startstate.log \
-	    $(STARTSTATE_DIR)/startstate.err
+	@! grep -iE 'no such function|^error' $(STARTSTATE_DIR)/startstate.log $(STARTSTATE_DIR)/startstate.err
+	@test $$(grep -ciE 'simulation\(s\) aborted' $(STARTSTATE_DIR)/startstate.err) \
+	    -eq $$(grep -c 'repeated with gear' $(STARTSTATE_DIR)/startstate.log)
 	@grep -E '^run [0-9]+: ' $(STARTSTATE_DIR)/startstate.log
 	@grep -E '^(free_offset_ui_state[0-3]|reset_offset_m(in|ax)_ui|release_after_ck[dm]_m(in|ax)_ps|cpu_minutes) = ' \
 	    $(STARTSTATE_DIR)/startstate.log

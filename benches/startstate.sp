@@ -187,10 +187,8 @@ Xretime  mr0 mr1 mr2 mr3 ckm2 clk2g m0 m1 m2 m3 vdd 0        khafe_retime
 .ic v(xretime.g3m1)=0 v(xretime.g3s1)=0
 
 
-* The lane's step limit, charge tolerance and 1 Gohm shunt on every node.
-* Without the shunt one ff run stopped on a time step too small at the
-* clock pads, 0.4 ns after the release.
-.options klu chgtol=1e-16 rshunt=1e9
+* the clocking bench's step limit and charge tolerance
+.options klu chgtol=1e-16
 
 .control
 set noaskquit
@@ -272,6 +270,19 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11
   let tend = tr + 3.0e-9
   set tend = "$&tend"
   tran 1p $tend 0 2p
+
+  * At ff one release instant in twelve stopped on a time step too small
+  * at the clock pads, and a 1 Gohm shunt on every node moved the stop to
+  * other runs. Such a run is repeated with gear integration, which passed
+  * at ff but takes 40 % more time points.
+  let tlast = vecmax(time)
+  if tlast < $tend - 1e-12
+    let tstop = tlast*1e12
+    echo "run $run: trapezoidal run stopped at $&tstop ps, repeated with gear integration"
+    option method=gear
+    tran 1p $tend 0 2p
+    option method=trap
+  end
   let state = runstate[$run]
   let pulse = runpulse[$run]
   let tr = trel0 + runslot[$run]*period/8
