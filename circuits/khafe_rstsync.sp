@@ -60,6 +60,10 @@ Nqd2     c2     ckb    e2    vdd   pmos_lvt nfin=1 l=20n
 * ---------------------------------------------------------------
 * output buffer
 * ---------------------------------------------------------------
+* rsd falls 27 ps after the falling edge of ck at tt (37 at ss, 21 at ff),
+* inside the low half period. A divider released before that edge starts
+* a clock period early, and one released at the rising edge races its
+* slave latch.
 Nnr1     g2     q2     vss   vss   nmos_lvt nfin=3 l=20n
 Npr1     g2     q2     vdd   vdd   pmos_lvt nfin=3 l=20n
 Nnr2     rsd    g2     vss   vss   nmos_lvt nfin=8 l=20n   $ six dividers, 36 fins of gate
