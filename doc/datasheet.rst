@@ -257,6 +257,10 @@ saved 0.79 mA at tt against the dummy delay cell that it replaces (design runs o
      - 32 inverter stages with 64 switched 0.45 fF loads, matched ckd and ckdb
      - 0.18 to 0.30 mA
      - ``benches/phase.sp``
+   * - khafe_rstsync
+     - Reset retimer: two flip-flops on ``ckd`` and ``ckdb``, asynchronous assertion
+     - not measured
+     - ``benches/startstate.sp``
    * - khafe_div2
      - Static master-slave divider with reset
      - 0.011 mA
@@ -448,6 +452,140 @@ phase-table deck run at the lane's 2 ps step limit and charge tolerance of 1e-16
 instants come from the same integration as the lane's. Against a 1 ps limit this moves the
 instants by 1 to 2 ps. On the circuit before the dummy loads it gave a largest step of 2.14 ps
 against 2.13 ps and a span of 114.2 ps against 115.0 ps at tt.
+
+The bench reset reaches the six dividers through the reset retimer ``khafe_rstsync``, two
+flip-flops clocked by ``ckd`` and ``ckdb``. It asserts the reset at once and releases it on the
+second falling edge of ``ckd`` after the bench reset falls. A divider released while its clock
+is high sets its output at once, one clock period earlier than a divider released while its
+clock is low, and a release at a rising edge races the divider's slave latch. The retimer
+therefore releases the dividers in the low half period of ``ckd``. It takes its clock from the
+data phase delay and not from the clock receiver, because the phase code moves ``ckd`` against
+the receiver's output by up to 187 ps at ss, more than a clock period, while the release
+follows ``ckd`` at every code. Each of its latch gates puts one fin on ``ckd`` and one on
+``ckdb``, so both outputs of the data phase delay stay equally loaded.
+
+The logic's reset leaves both phase codes at 0 and both selects at 0, so the dividers leave
+reset at equal codes. There ``ckm`` rises 0.87 to 0.93 ps before ``ckd`` at tt, 1.14 to
+1.19 ps at ss and 0.74 to 0.78 ps at ff, over all 64 codes at select 0 and codes 0, 32 and 63
+at select 1 (phase tables of the runs below), so the monitor dividers see the release within
+about a picosecond of the data dividers. The release then lies 26.8 ps after the falling edge
+of ``ckd`` at tt, 36.9 ps at ss and 21.1 to 21.2 ps at ff, against a low half period of 62.5 ps. A
+monitor code that differs from the data code at the release moves the release against ``ckm``
+by the difference in line delay. Up to 4 codes either way keep it 10 ps or more inside the low
+half period of ``ckm`` at every corner (9, 4 and 9 codes at tt, ss and ff, from the same phase
+tables). The clocking bench and the lane release the reset at the codes that they test, which
+may differ by more, and there the monitor chain may start one clock period off the relation
+at equal codes. That shows as an offset of 2 UI in the monitor's bits. The logic's alignment
+check slips the monitor's word pointer to correct such an offset. Its bench checks a lag of
+32 UI (section 8), and cases at 2, 4 and 6 UI are pending (``signoff/pending``,
+``divider_start_states``).
+
+The table below gives the phase and clocking benches' figures with the reset retimer in place
+(schematic, ``signoff sim`` of commit 754e446 at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Monitor phase, monotonic span
+     - 113.78 ps
+     - 187.08 ps
+     - 69.44 ps
+   * - Monitor phase, largest step
+     - 2.23 ps
+     - 3.65 ps
+     - 1.82 ps
+   * - Even against odd spacing, error from one UI
+     - 0.0226 UI
+     - 0.0220 UI
+     - 0.0272 UI
+   * - Duty error of ``ckd``
+     - 1.49 %
+     - 1.38 %
+     - 1.60 %
+   * - Half-period select, error from one UI
+     - 1.37 ps
+     - 0.37 ps
+     - 1.98 ps
+   * - Data clock against the clock path's supply
+     - 3.34 ps per 10 mV
+     - 5.49 ps per 10 mV
+     - 1.90 ps per 10 mV
+   * - Monitor word slip at phase codes 0 and 63
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - CPU minutes, phase and clocking
+     - 6.88 and 2.13
+     - 5.67 and 1.84
+     - 6.93 and 2.48
+
+The CPU minutes are from runs made two at a time on this machine. The lane at tt with the
+retimer in place read no error in 280 bits, with an eye of 59.4 mVppd by 0.92 UI and the
+worse sampling instant 0.066 UI from the eye centre. Its training chose delay code 8, taps
+3, 12, −11, 4 and −2 and phase code 27 for data and monitor, and the monitor's words sat in
+place (``signoff sim`` of commit 754e446, schematic under the lane's mismatch draw).
+
+The start-state bench (``benches/startstate.sp``, ``make startstate CORNER=...``) starts the
+monitor's divider chain in each of its four states against the data chain, by ``.ic`` on the
+divider latches, with the clock path, slicers, deserialisers and monitor retimer of the
+clocking bench at phase code 0 for data and monitor. Four runs take no reset pulse, and eight
+release the bench reset at eight instants 15.625 ps apart over one clock period, each start
+state at two of them. Each run reads three words after the release (24 data and 12 monitor
+bits) and places the monitor's bits against the data's as the clocking bench does, in whole
+UI. At 10 to 13 CPU minutes a corner it runs outside CI. The table below gives the monitor's
+offset from its place against the data word. Without the reset it follows the start state,
+and with the reset every run lands on the same relation. Every run read its words without an
+error. The figures are from the schematic, ``make startstate`` at commit 143f6b8. At ff one run
+of the twelve was repeated with gear integration (design failures, section 38).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - No reset, monitor chain in the data chain's state
+     - 0 UI
+     - 0 UI
+     - 0 UI
+   * - No reset, monitor chain one clock period ahead
+     - −2 UI
+     - −2 UI
+     - −2 UI
+   * - No reset, two periods ahead
+     - −4 UI
+     - −4 UI
+     - −4 UI
+   * - No reset, three periods ahead (−6 UI and one word later)
+     - +2 UI
+     - +2 UI
+     - +2 UI
+   * - Reset, every start state and release instant (eight runs)
+     - 0 UI
+     - 0 UI
+     - 0 UI
+   * - Release after the falling edge of ``ckd``, eight runs
+     - 26.76 to 26.84 ps
+     - 36.87 to 36.90 ps
+     - 21.11 to 21.20 ps
+   * - Release after the falling edge of ``ckm``, eight runs
+     - 27.66 to 27.70 ps
+     - 37.97 to 38.00 ps
+     - 21.86 to 21.96 ps
+   * - CPU minutes
+     - 11.0
+     - 10.1
+     - 13.0
+
+At ss with data and monitor at code 63, where the lines are longest, the bench gave the same
+offsets in every run, and the release lay 36.89 to 36.91 ps after the falling edge of ``ckd``
+and 37.98 to 38.03 ps after that of ``ckm`` (``make startstate CORNER=ss CODE=63`` at the same
+commit, 9.6 CPU minutes).
 
 The slicer resolves ±5 mV at tt and ss, and its clock-to-output delay is 31.0 ps at tt and
 42.2 ps at ss (``benches/slicer.sp`` run by hand).

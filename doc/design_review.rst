@@ -127,10 +127,14 @@ covers it, and whether that run exists in the project now.
      - serious
      - The data and monitor divider chains start in unrelated states, so monitor words are
        corrupted or sit 2, 4 or 6 UI from the assumed data bits.
-     - Each divider has a reset, and both chains are released from one reset at equal phase
-       codes. The reset's retiming to the 8 GHz clock is not built yet.
-     - A lane run from each of the four start states.
-     - logic case yes (``monitor_lag``); reset retiming not in the design
+     - Each divider has a reset, and ``khafe_rstsync`` retimes the bench reset to the falling
+       edge of ``ckd``, so both chains leave reset in the same clock cycle at equal phase
+       codes. The logic slips the monitor's word pointer when its alignment differs.
+     - Start-state bench at tt, ss and ff: each of the four start states without a reset
+       pulse and with the reset released at eight instants over one clock period. A lane run
+       from each of the four start states.
+     - start-state bench yes (``benches/startstate.sp``, outside CI); logic case yes
+       (``monitor_lag``, a lag of 32 UI only); lane from each start state no
    * - S2
      - serious
      - The delay search adapts the taps at a sampling phase that each delay code makes stale,

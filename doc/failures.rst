@@ -477,3 +477,28 @@ bench then cost 2.0 to 2.35 CPU minutes a corner alone, with every unit's trim c
 offset unchanged. Seed 11's odd slicer at tt reads +6 mV untrimmed instead of +10 mV, because
 its trip point lies on the 8 mV boundary of the bisection (7.9 and 8.1 mV in finer runs of the
 two decks).
+
+37 Reset retimer that passed the bench reset straight through
+-------------------------------------------------------------
+
+The first ``khafe_rstsync`` copied the divider's latches, with the reset on the NOR gate of
+each master and each slave. In reset such a master holds its NOR output low, which is the state
+that sets the slave's output once the reset falls, so a flop released while its slave was open
+set its output at once. Driven by a clock of its own at every corner, the retimer's output
+then fell a few gate delays after the bench reset whenever that fell while the clock was low,
+on no clock edge. Each slave's latch node is now pulled low in reset by a 2-fin device, which
+outdrives the 1-fin keeper, and the slave's output is a plain inverter. A released flop then
+changes its output only when its slave opens at a falling clock edge, and the retimer releases
+the dividers 26.8 ps after the second falling edge of ``ckd`` that follows the bench reset at tt
+(datasheet, section 5).
+
+38 Start-state bench stopped at ff
+----------------------------------
+
+At ff one run of the start-state bench in twelve stopped on a time step too small at the clock
+pads, 0.4 ns after the release. A 1 GOhm shunt on every node, as in the lane, let that run
+finish but stopped two others. The bench now repeats a run that ends early with gear
+integration, which finished those runs at ff with 40 % more time points, and its make target
+fails when an aborted run was not repeated. The first version's summary also called a function
+that ngspice lacks, so its check that every run read clean words never ran, and it printed
+figures over a failed run. The check now takes the smallest of the runs' flags.
