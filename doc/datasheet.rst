@@ -1791,7 +1791,7 @@ The logic bench (bench ``logic``, ``python3 -m benches.logic.loop_run``) drives 
 ``khafe_core`` in Verilator against the model's link, one callback per word clock, on model
 tables with a known answer that need no SPICE (a two-pole channel, a 1.2 ps phase step, 1.75
 and 1.9 mV DAC steps and 1 mV rms of noise). Except for the nominal bring-up, its cases start
-from preloaded registers with short dwells. Its 41 cases are given in the table below, with
+from preloaded registers with short dwells. Its 44 cases are given in the table below, with
 the results of the bench in the clean-clone run of commit 4a4a358 (2.33 CPU minutes, all
 cases).
 
@@ -1849,6 +1849,10 @@ cases).
      - pass, 48 codes and 39 steps against 48 and 39
    * - monitor_lag
      - Monitor started 32 UI out of alignment (S1)
+     - pass
+   * - monitor_lag_minus_4, monitor_lag_minus_2, monitor_lag_2
+     - Monitor started −4, −2 and +2 UI out of alignment, the three relations that the
+       start-state run gives without a reset pulse (S1, section 5)
      - pass
    * - split_eye
      - Data eye cut at both ends of the span, joined through UI_CODES (S3, L12)

@@ -628,26 +628,27 @@ def scan(tables):
 # monitor a word out of alignment (S1) ---------------------------------------
 
 def monitor_lag(tables, lag=32):
+    name = "monitor_lag" if lag == 32 else f"monitor_lag_{'minus_' if lag < 0 else ''}{abs(lag)}"
     settings = train.register_settings(tables)
     truth = Truth(tables)
     start = trained(tables, settings, truth)
     start = Codes(**{**start.__dict__, "taps": train.PRESET_TAPS})
-    case_spec = spec("monitor_lag", [{"start_step": 2, "single": True}],
+    case_spec = spec(name, [{"start_step": 2, "single": True}],
                      common_writes(settings) + preload(start),
                      link={"monitor_lag_bits": lag}, contour=False)
 
     def check(case, result):
         reason = finished_clean(result)
         if reason is not None:
-            return [("monitor_lag", False, reason)]
+            return [(name, False, reason)]
         codes = result_codes(result)
         wanted = truth.slip(codes, lag)
         # a slip one pattern period away pairs the same bits
         passed = (2 * result.slip - 2 * wanted) % truth.symbols.size == 0
-        return [("monitor_lag", passed,
+        return [(name, passed,
                  f"lag {lag} UI, slip {result.slip} monitor bits, model {wanted:g}, "
                  f"monitor select {codes.sel_mon}")]
-    return Case("monitor_lag", tables, case_spec, check, truth, {})
+    return Case(name, tables, case_spec, check, truth, {})
 
 
 # eye split at the span's ends (S3, L12) --------------------------------------
@@ -959,6 +960,9 @@ def all_cases(seed=1):
             delay_search(spread),
             scan(tables),
             monitor_lag(tables),
+            monitor_lag(tables, -4),
+            monitor_lag(tables, -2),
+            monitor_lag(tables, 2),
             split_eye(bench_tables(data_centre=0)),
             timeouts(tables),
             unreachable_offset(tables, "odd", 70.0, "unreachable_offset_odd"),
