@@ -8,7 +8,8 @@ CONFIG   := signoff/khafe.toml
 CORNER   ?= tt
 CORNERS  ?= tt ss ff
 
-.PHONY: setup test pytest signoff model lane logic spread delaymargin phasedeck channel input clean
+.PHONY: setup test pytest signoff model lane logic spread delaymargin phasedeck channel input clean \
+        wirestudy clockphases bathtub
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -80,6 +81,46 @@ input: setup
 	@grep -E '^(zdiff_100m_ohm|s11dd_[0-9a-z_]+|cpu_minutes) = ' $(INPUT_DIR)/input_ac.log
 	@test $$(grep -cE '^(zdiff_100m_ohm|s11dd_(1g|4g|8g|12g|worst_8g)_db|cpu_minutes) = -?[0-9.]+(e[-+]?[0-9]+)?$$' \
 	    $(INPUT_DIR)/input_ac.log) -eq 7
+
+# ---------------------------------------------------------------------------
+# Wire study, bench clock phases and bathtub (outside CI)
+# ---------------------------------------------------------------------------
+# Each recipe stamps its folder with the commit and the command before the
+# runs, and its generator names them in what it writes.  A failed lane run
+# leaves its figures missing, and the generator then stops.
+
+STAMP      = git describe --always --dirty --abbrev=7
+WIRE_DIR   := build/wirestudy
+WIRE_SIM   := signoff sim $(CONFIG) lane --corner tt,ss,ff --at ffe_wire=1,2 -j 3 --out $(WIRE_DIR)/runs
+PHASE_DIR  := build/clockphases
+PHASE_SIM  := signoff sim $(CONFIG) lane --corner ss --at clock_phase=0.25,0.5 --at ffe_wire=1 -j 2 --out $(PHASE_DIR)/runs
+TUB_DIR    := build/bathtub
+TUB_SIM    := signoff sim $(CONFIG) model --corner tt --out $(TUB_DIR)/runs
+
+# Lane at tt, ss and ff with the FFE wire loads as estimated and doubled, six
+# runs of about 13 CPU minutes on three cores, then the margin table
+wirestudy: setup
+	rm -rf $(WIRE_DIR) && mkdir -p $(WIRE_DIR)
+	$(STAMP) > $(WIRE_DIR)/commit
+	echo '$(WIRE_SIM)' > $(WIRE_DIR)/command
+	-$(WIRE_SIM) 2>&1 | tee $(WIRE_DIR)/sim.log
+	$(PYTHON) -m khafe.wiretable $(WIRE_DIR) doc/margin_table.rst
+
+# Lane at ss with the bench clock a quarter and a half UI after its 20 ps edge
+clockphases: setup
+	rm -rf $(PHASE_DIR) && mkdir -p $(PHASE_DIR)
+	$(STAMP) > $(PHASE_DIR)/commit
+	echo '$(PHASE_SIM)' > $(PHASE_DIR)/command
+	-$(PHASE_SIM) 2>&1 | tee $(PHASE_DIR)/sim.log
+	$(PYTHON) -m khafe.wiretable --phases $(PHASE_DIR) $(PHASE_DIR)/clock_phases.rst
+
+# Model bathtubs of the even and odd slicers at tt, about 3 CPU minutes
+bathtub: setup
+	rm -rf $(TUB_DIR) && mkdir -p $(TUB_DIR)
+	$(STAMP) > $(TUB_DIR)/commit
+	echo '$(TUB_SIM)' > $(TUB_DIR)/command
+	$(TUB_SIM) 2>&1 | tee $(TUB_DIR)/sim.log
+	$(PYTHON) -m khafe.tubplot $(TUB_DIR) doc/bathtub_tt.png
 
 clean:
 	rm -rf build

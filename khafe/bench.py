@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import resource
 import sys
@@ -124,6 +125,26 @@ def eye_error_pct(height, width, reference_height, reference_width):
 
 
 # ---------------------------------------------------------------------------
+# Bathtubs
+# ---------------------------------------------------------------------------
+
+BATHTUB_FILE = "bathtub.json"
+
+
+def write_bathtubs(path, corner, tables, codes, tubs):
+    """Even and odd bathtubs of the timing margin, with their trained instants, as JSON."""
+    from khafe.model.link import Link
+    instants = Link(tables, noise=False).sample_offsets(codes)[:2]
+    record = {"corner": corner, "ber_target": stateye.BER_TARGET,
+              "jitter_rms_ps": 1e12 * stateye.JITTER_RMS, "noise_mv": tables.noise_mv,
+              "clock_edge_ps": 1e12 * lane.CLK_DELAY, "codes": code_figures(codes)}
+    for name, tub, instant in zip(("even", "odd"), tubs, instants):
+        record[name] = {"instant_ps": 1e12 * instant, "margin_ui": tub.margin_ui,
+                        "phases_ui": tub.phases.tolist(), "ber": tub.ber.tolist()}
+    Path(path).write_text(json.dumps(record, indent=1, default=int))
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
@@ -169,12 +190,14 @@ def main(argv=None):
               f"{', '.join(last.flag_names) or 'none'}", file=sys.stderr)
         return 1
     codes = Codes(**trained.codes)
-    figures = {"bringup_clocks": trained.bringup_words, "mismatch_seed": seed}
+    figures = {"bringup_clocks": trained.bringup_words, "mismatch_seed": seed,
+               "clock_edge_ps": 1e12 * lane.CLK_DELAY}
     for name, value in tables.offsets_mv.items():
         figures[f"model_offset_{name}_mv"] = value
     tables.noise_ffe_mv = block_tables.ffe_noise_mv(header, netlist, folder / "noise", vdd,
                                                     codes.delay, codes.taps, seed)
     margin, tubs = stateye.timing_margin(tables, codes)
+    write_bathtubs(folder / BATHTUB_FILE, corner, tables, codes, tubs)
     figures["margin_ui"] = margin
     figures["margin_ui_even"] = tubs[0].margin_ui
     figures["margin_ui_odd"] = tubs[1].margin_ui

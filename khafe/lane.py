@@ -28,7 +28,7 @@ TX_RISE      = 15e-12         # 10 to 90 %
 TX_START     = 12 * UI        # idle at mid level until here, so the op sets the coupling caps
 CLK_SWING    = 0.4            # V per side
 CLK_COMMON   = 0.35
-CLK_DELAY    = 20e-12         # fixed bench phase of the first rising edge of ckp
+CLK_BASE     = 20e-12         # first rising edge of ckp at clock phase 0
 RESET_END    = 0.4e-9         # divider reset released by the bench
 SETTLE_BITS  = 24             # bits left out of the eye and the compare at the start
 MAX_LEAD     = 16             # received bits that may precede the first sent bit
@@ -36,6 +36,28 @@ BITS         = 300            # bits sent; the first 24 settle and about 274 are
 MONITOR_LATENCY = 1           # words by which a retimed monitor word trails its data word
 MAX_STEP     = 2e-12         # about half the CPU of 1 ps
 MISMATCH_SEED = 1            # threshold draw on every transistor of the receive slice
+PHASE_ENV    = "SIGNOFF_CLOCK_PHASE"
+
+
+def clock_delay(environ=os.environ):
+    """First rising edge of ckp, CLK_BASE moved later by the clock phase in UI.
+
+    The phase is the corner parameter clock_phase (signoff sets it in the environment).
+    The model takes its sampling instants from this edge, so it is read here alone.
+    """
+    text = environ.get(PHASE_ENV)
+    if text is None:
+        return CLK_BASE
+    try:
+        phase = float(text)
+    except ValueError:
+        raise ValueError(f"{PHASE_ENV}={text!r} is not a number") from None
+    if not 0 <= phase < 2:
+        raise ValueError(f"{PHASE_ENV}={text!r} must lie in 0 to 2 UI (one clock period)")
+    return CLK_BASE + phase * UI
+
+
+CLK_DELAY    = clock_delay()
 
 
 @dataclass
