@@ -92,3 +92,32 @@ def training_png(trace, path, title):
     fig.tight_layout()
     save_small(fig, path)
     plt.close(fig)
+
+
+def bathtub_png(curves, target, path, title):
+    """Error rate against sampling instant for each slicer, the target and trained instants marked.
+
+    curves holds (name, instants in UI, error rates, trained instant in UI) for each slicer.
+    """
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    floor = 1e-20
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for (name, x, ber, trained), colour in zip(curves, ("tab:blue", "tab:orange")):
+        ax.semilogy(x, np.clip(ber, floor, None), color=colour, linewidth=1.0,
+                    label=f"{name} slicer")
+        ax.axvline(trained, color=colour, linewidth=0.8, linestyle="--")
+    ax.axhline(target, color="tab:red", linewidth=0.8)
+    ax.text(ax.get_xlim()[0], target, f" {target:g}", color="tab:red", fontsize=7, va="bottom")
+
+    ax.set_ylim(floor, 1)
+    ax.set_xlabel("sampling instant from the trained even instant (UI)")
+    ax.set_ylabel("bit error rate")
+    ax.set_title(title, fontsize=8)
+    ax.legend(fontsize=7, loc="lower right")
+    ax.grid(True, linewidth=0.3)
+    fig.tight_layout()
+    save_small(fig, path)
+    plt.close(fig)
