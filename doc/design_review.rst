@@ -276,8 +276,10 @@ covers it, and whether that run exists in the project now.
        codes. The logic therefore joins an eye cut at both ends of the span through the number
        of phase codes in one UI (register ``UI_CODES``), and sets the select where the joined
        centre lies. The select is in both phase delays.
-     - logic case ``split_eye``; lane at two more bench clock phases.
-     - logic yes; lane no
+     - logic case ``split_eye``; lane at ss with the bench clock 0.25 and 0.5 UI later
+       (``make clockphases``, corner parameter ``clock_phase``), both without error.
+     - logic yes; lane at ss yes, at ff no. At ss the span is about 3 UI, so the lane runs
+       needed no joined eye.
    * - L13
      - serious
      - The whole run would reach about 250 CPU minutes.
