@@ -1228,7 +1228,7 @@ wire takes 0.005 to 0.013 UI more of the 0.10 UI row. The model eye stayed withi
 lane's and the scan eye within 16.8 %. The trained delay code moved by 3, 1 and 4 codes and the
 main tap by 1, 0 and 5 codes. These moves are not attributed to the wire alone, because the
 delay search's choice also follows the noise draw (design failures, section 25). The lane bench
-took 13.3 to 17.6 CPU minutes a run.
+took 13.3 to 16.3 CPU minutes a run.
 
 6.2 Bench clock phase
 ~~~~~~~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
    ---------------------------------------------------------------------------
    margin_table.rst    wire study margin table, generated
    ---------------------------------------------------------------------------
-   Written by python3 -m khafe.wiretable from the lane runs of commit 1f80e66
+   Written by python3 -m khafe.wiretable from the lane runs of commit f58f2a5
    (make wirestudy: signoff sim signoff/khafe.toml lane --corner tt,ss,ff --at ffe_wire=1,2 -j 3 --out build/wirestudy/runs).
    Edit the generator, not the table.
 
@@ -106,4 +106,4 @@
      - 18
      - 13
 
-Lane runs of commit 1f80e66 (``make wirestudy``, which runs ``signoff sim signoff/khafe.toml lane --corner tt,ss,ff --at ffe_wire=1,2 -j 3 --out build/wirestudy/runs``), from the schematic under the lane's mismatch draw, each comparing the bits given in the table. The timing margin is from the model.
+Lane runs of commit f58f2a5 (``make wirestudy``, which runs ``signoff sim signoff/khafe.toml lane --corner tt,ss,ff --at ffe_wire=1,2 -j 3 --out build/wirestudy/runs``), from the schematic under the lane's mismatch draw, each comparing the bits given in the table. The timing margin is from the model.
