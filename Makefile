@@ -130,7 +130,7 @@ STAMP      = git describe --always --dirty --abbrev=7
 WIRE_DIR   := build/wirestudy
 WIRE_SIM   := signoff sim $(CONFIG) lane --corner tt,ss,ff --at ffe_wire=1,2 -j 3 --out $(WIRE_DIR)/runs
 PHASE_DIR  := build/clockphases
-PHASE_SIM  := signoff sim $(CONFIG) lane --corner ss --at clock_phase=0.25,0.5 --at ffe_wire=1 -j 2 --out $(PHASE_DIR)/runs
+PHASE_SIM  := signoff sim $(CONFIG) lane --corner ss,ff --at clock_phase=0.25,0.5 --at ffe_wire=1 -j 4 --out $(PHASE_DIR)/runs
 TUB_DIR    := build/bathtub
 TUB_SIM    := signoff sim $(CONFIG) model --corner tt --out $(TUB_DIR)/runs
 
@@ -143,7 +143,7 @@ wirestudy: setup
 	-$(WIRE_SIM) 2>&1 | tee $(WIRE_DIR)/sim.log
 	$(PYTHON) -m khafe.wiretable $(WIRE_DIR) doc/margin_table.rst
 
-# Lane at ss with the bench clock a quarter and a half UI after its 20 ps edge
+# Lane at ss and ff with the bench clock a quarter and a half UI after its 20 ps edge
 clockphases: setup
 	rm -rf $(PHASE_DIR) && mkdir -p $(PHASE_DIR)
 	$(STAMP) > $(PHASE_DIR)/commit

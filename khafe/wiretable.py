@@ -12,6 +12,7 @@ from pathlib import Path
 CORNERS = ("tt", "ss", "ff")
 WIRES   = (1.0, 2.0)
 PHASES  = (0.25, 0.5)
+PHASE_CORNERS = ("ss", "ff")
 COMMIT  = re.compile(r"^[0-9a-f]{7,40}(-dirty)?$")
 
 # label, unit, figure, format ("d" for a whole number)
@@ -185,15 +186,17 @@ def phase_table(root, source, reference=None):
     runs = read_runs(root)
     names = [row[2] for row in PHASE_ROWS]
     headers, columns = ["Figure", "Unit"], []
-    if reference is not None:
-        base_commit, _ = read_stamp(reference)
-        run = pick(read_runs(reference), "ss", ffe_wire=1.0, clock_phase=0.0)
-        columns.append(read_figures(run.log, names))
-        headers.append(f"ss, phase 0 ({base_commit})")
-    for phase in PHASES:
-        run = pick(runs, "ss", ffe_wire=1.0, clock_phase=phase)
-        columns.append(read_figures(run.log, names))
-        headers.append(f"ss, phase {phase:g} UI")
+    base_commit = read_stamp(reference)[0] if reference is not None else None
+    base_runs = read_runs(reference) if reference is not None else None
+    for corner in PHASE_CORNERS:
+        if reference is not None:
+            run = pick(base_runs, corner, ffe_wire=1.0, clock_phase=0.0)
+            columns.append(read_figures(run.log, names))
+            headers.append(f"{corner}, phase 0 ({base_commit})")
+        for phase in PHASES:
+            run = pick(runs, corner, ffe_wire=1.0, clock_phase=phase)
+            columns.append(read_figures(run.log, names))
+            headers.append(f"{corner}, phase {phase:g} UI")
     lines = banner("clock_phases.rst", "lane at more bench clock phases, generated", source,
                    commit, "make clockphases", command)
     lines += list_table(headers, PHASE_ROWS, columns)
@@ -209,7 +212,7 @@ def main(argv=None):
     parser.add_argument("root", help="folder of the make target (commit, command, runs)")
     parser.add_argument("output", help="reStructuredText file to write")
     parser.add_argument("--phases", action="store_true",
-                        help="the clock phase runs at ss in place of the wire study")
+                        help="the clock phase runs at ss and ff in place of the wire study")
     parser.add_argument("--reference", help="wire study folder for the phase 0 column")
     args = parser.parse_args(argv)
     source = "python3 -m khafe.wiretable"

@@ -203,12 +203,13 @@ def test_main_fails_and_leaves_the_table_alone(tmp_path):
 # ---------------------------------------------------------------------------
 
 def phases(root, skip=()):
-    stamp(root, "2a3b4c5", "signoff sim signoff/khafe.toml lane --corner ss")
-    for phase, edge, delay in (("0.25", "35.625", 6), ("0.5", "51.25", 4)):
-        if phase in skip:
-            continue
-        add_run(root, "ss", with_figures(GOOD, clock_edge_ps=edge, code_delay=delay),
-                clock_phase=phase, ffe_wire="1.0")
+    stamp(root, "2a3b4c5", "signoff sim signoff/khafe.toml lane --corner ss,ff")
+    for corner, shift in (("ss", 0), ("ff", 10)):
+        for phase, edge, delay in (("0.25", "35.625", 6), ("0.5", "51.25", 4)):
+            if (corner, phase) in skip:
+                continue
+            add_run(root, corner, with_figures(GOOD, clock_edge_ps=edge, code_delay=delay + shift),
+                    clock_phase=phase, ffe_wire="1.0")
     return root
 
 
@@ -216,14 +217,15 @@ def test_phase_table_puts_each_phase_in_its_column(tmp_path):
     reference = study(tmp_path / "study")
     text = wiretable.phase_table(phases(tmp_path / "phases"), "generator", reference)
     rows = table_rows(text)
-    assert rows[0][2:] == ["ss, phase 0 (1f80e66)", "ss, phase 0.25 UI", "ss, phase 0.5 UI"]
+    assert rows[0][2:] == ["ss, phase 0 (1f80e66)", "ss, phase 0.25 UI", "ss, phase 0.5 UI",
+                           "ff, phase 0 (1f80e66)", "ff, phase 0.25 UI", "ff, phase 0.5 UI"]
     figures = {row[0]: row[1:] for row in rows[1:]}
-    assert figures["First rising edge of the bench clock"] == ["ps", "20.00", "35.62", "51.25"]
-    assert figures["Trained delay code"] == ["", "4", "6", "4"]
+    assert figures["First rising edge of the bench clock"][:4] == ["ps", "20.00", "35.62", "51.25"]
+    assert figures["Trained delay code"] == ["", "4", "6", "4", "7", "16", "14"]
     assert figures["Eye height at the slicer input"][1] == "51.0"
     assert "commit 2a3b4c5" in text.splitlines()[4]
 
 
 def test_phase_table_without_a_phase_fails(tmp_path):
     with pytest.raises(ValueError, match="clock_phase 0.5"):
-        wiretable.phase_table(phases(tmp_path, skip=["0.5"]), "generator")
+        wiretable.phase_table(phases(tmp_path, skip=[("ff", "0.5")]), "generator")
