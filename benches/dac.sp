@@ -342,9 +342,10 @@ let smalleststep = 1
 let zerocode = 0
 let code = 1
 while code lt 64
+  * a falling step counts by its size, so a non-monotonic code fails the row
   let step = thoffset[code] - thoffset[code-1]
-  if step gt worststep
-    let worststep = step
+  if abs(step) gt worststep
+    let worststep = abs(step)
   end
   if step lt smalleststep
     let smalleststep = step
