@@ -1464,8 +1464,8 @@ window of this run spans 18 codes at delay code 5 and the data phase trained to 
 clean-clone run of 76de831, whose sequencer always took the lower middle code, trained code 11
 of a 20-code window at delay code 3 there and gave 0.104 UI. With the FFE wire loads doubled the ss lane trained delay code 6 and phase code
 15 and gave 69.7 mVppd, 0.94 UI and instants 0.013 and 0.087 UI from the centre, with no
-error over 279 bits (stretch row ``eye_height_double_wire``). The margin table of that study
-is not built yet.
+error over 279 bits (stretch row ``eye_height_double_wire``). The margin table of the
+study at every corner is given in section 6.1.
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` by ``python3 -m
 khafe.eyeplot`` from the lane folders of the clean-clone run of commit 4a4a358, with the eye
