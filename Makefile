@@ -149,7 +149,7 @@ clockphases: setup
 	$(STAMP) > $(PHASE_DIR)/commit
 	echo '$(PHASE_SIM)' > $(PHASE_DIR)/command
 	-$(PHASE_SIM) 2>&1 | tee $(PHASE_DIR)/sim.log
-	$(PYTHON) -m khafe.wiretable --phases --reference $(WIRE_DIR) $(PHASE_DIR) $(PHASE_DIR)/clock_phases.rst
+	$(PYTHON) -m khafe.wiretable --phases --reference $(WIRE_DIR) $(PHASE_DIR) doc/clock_phases.rst
 
 # Model bathtubs of the even and odd slicers at tt, about 3 CPU minutes
 bathtub: setup

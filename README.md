@@ -108,6 +108,13 @@ needs (`requirements.txt`) before it runs.
 | `make test` | Runs the unit tests (`pytest`), prints `signoff/pending` and runs `signoff run signoff/khafe.toml` whole |
 | `make logic` | Runs the logic's lint, gearbox bench, reset test and a bring-up smoke bench (`benches/logic/Makefile`) |
 | `make spread` | Builds the model's tables at tt, ss and ff and trains the logic six times at each (noise seeds 1 to 3, PRBS7 and PRBS15), printing each training's codes and timing margin (`python3 -m khafe.spread`, outside CI, about 17 CPU minutes a corner) |
+| `make crossings` | Runs each block's shortest bench at the four crossed corners (`python3 -m khafe.crossings`, outside CI, about 48 CPU minutes) |
+| `make startstate CORNER=tt` | Releases the dividers from each of their four start states, with and without a reset pulse (`benches/startstate.sp`, outside CI, 10 to 13 CPU minutes a corner) |
+| `make codesteps` | Steps both phase codes and both selects on the running clock path at tt, ss and ff (`python3 -m khafe.codesteps`, outside CI) |
+| `make wirestudy` | Runs the lane at tt, ss and ff with the FFE wire loads as estimated and doubled, and writes `doc/margin_table.rst` (`python3 -m khafe.wiretable`, outside CI, about 90 CPU minutes) |
+| `make clockphases` | Runs the lane at ss and ff with the bench clock 0.25 and 0.5 UI later, and writes the table of those runs (outside CI, about 55 CPU minutes) |
+| `make bathtub` | Runs the model bench at tt and draws `doc/bathtub_tt.png` (`python3 -m khafe.tubplot`, about 3.5 CPU minutes) |
+| `make tablecheck` | Builds the model's threshold table at tt and checks its steps (`python3 -m khafe.model.tablecheck threshold --corner tt`) |
 
 `.ci/run` calls `make test` after installing what it uses.
 
@@ -142,4 +149,7 @@ khafe.eyeplot` from the folders of the tt and ss lane runs, and `doc/training_tt
 `python3 -m khafe.traceplot` from the tt lane run's training result. `doc/delay_margin.png` is
 drawn by `python3 -m khafe.delaymargin` (`make delaymargin`), and
 `tests/cases/channel_ladder_tt.txt` is written by `python3 -m tests.cases.channel_ladder`.
+`doc/margin_table.rst` and `doc/clock_phases.rst` are written by `python3 -m khafe.wiretable`
+(`make wirestudy`, `make clockphases`), and `doc/bathtub_tt.png` by `python3 -m khafe.tubplot`
+(`make bathtub`).
 
