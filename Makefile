@@ -60,6 +60,12 @@ delaymargin: setup
 phasedeck:
 	$(PYTHON) -m khafe.phasedeck
 
+# Both phase codes walked over their range and back, and both selects toggled,
+# on the running transistor clock path; about 40 CPU minutes a corner, outside CI
+.PHONY: codesteps
+codesteps: setup
+	$(PYTHON) -m khafe.codesteps $(CORNERS)
+
 channel: setup
 	mkdir -p build/channel
 	cd build/channel && printf 'set num_threads=1\n' > .spiceinit && ngspice -b ../../benches/channel_ac.sp

@@ -347,7 +347,10 @@ def half_rate_pulses(name, t, v, vdd, selects, t_from, result, step_ps=STEP_PS,
     found = [pulse for pulse in pulses(t, v, vdd / 2) if pulse.start >= t_from]
     if len(found) < 4:
         raise ValueError(f"{name} has fewer than four whole pulses after {t_from:g} s")
-    limit = (step_ps + tolerance_ps) * 1e-12
+
+    # A pulse spans two 8 GHz intervals, and a code step that lands while edges are
+    # in the line can split over both, so each pulse gets the sum of their limits.
+    limit = 2 * (step_ps + tolerance_ps) * 1e-12
     nominal = HALF_RATE / 2
     widths = np.array([pulse.width for pulse in found])
     moved = np.zeros(widths.shape, dtype=bool)
@@ -488,13 +491,15 @@ def measure(data, vdd, states):
     for at, change in relation_jumps(times, offsets, data_selects + monitor_selects):
         result.notes.append(f"ckm2 against clk2g jumps {change * 1e12:.2f} ps at "
                             f"{at * 1e9:.4f} ns, away from any select change")
-    for name, selects in (("data", data_selects), ("monitor", monitor_selects)):
-        for mark in selects:
-            k = int(np.searchsorted(times, mark))
-            if 0 < k and k + 2 < len(times):
-                change = wrapped(offsets[k + 2] - offsets[k - 1], HALF_RATE)
-                result.notes.append(f"{name} select change at {mark * 1e9:.4f} ns moves ckm2 "
-                                    f"against clk2g by {change * 1e12:.2f} ps")
+    marks = sorted(data_selects + monitor_selects)
+    for first, second in zip(marks[0::2], marks[1::2]):
+        before_pair = offsets[times < first]
+        after_pair = offsets[times > second + 2 * HALF_RATE]
+        if before_pair.size and after_pair.size:
+            change = wrapped(after_pair[0] - before_pair[-1], HALF_RATE)
+            result.notes.append(f"the select changes at {first * 1e9:.4f} and "
+                                f"{second * 1e9:.4f} ns move ckm2 against clk2g by "
+                                f"{change * 1e12:.2f} ps")
     result.figures["misses"] = len(result.misses)
     return result
 

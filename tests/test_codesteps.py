@@ -205,13 +205,20 @@ def test_narrow_pulse_misses_and_is_allowed_only_beside_a_select():
     grid = np.arange(0, 6e-9, GRID)
     toggles = 0.3e-9 + 250e-12 * np.arange(20)
     toggles[9:] -= PERIOD / 2
+    toggles[15:] += 9e-12
     wave = half_rate(grid, toggles)
     result = Result()
     codesteps.half_rate_pulses("clk2g", grid, wave, VDD, [], 0.0, result)
     assert len(result.misses) == 1 and "187.50 ps" in result.misses[0]
+    assert result.figures["clk2g_width_max_ps"] == pytest.approx(259.0, abs=0.05)
     result = Result()
     codesteps.half_rate_pulses("clk2g", grid, wave, VDD, [toggles[8] - 100e-12], 0.0, result)
     assert result.misses == []
+    toggles[15:] += 2e-12
+    result = Result()
+    codesteps.half_rate_pulses("clk2g", grid, half_rate(grid, toggles), VDD,
+                               [toggles[8] - 100e-12], 0.0, result)
+    assert len(result.misses) == 1 and "261.00 ps" in result.misses[0]
     assert result.figures["clk2g_width_min_ps"] == pytest.approx(187.5, abs=0.05)
 
 
@@ -308,7 +315,11 @@ def test_large_step_and_lost_monitor_edge_miss():
     assert result.figures["ckd_interval_max_ps"] == pytest.approx(131.0, abs=0.05)
     assert result.figures["ckm_interval_min_ps"] == pytest.approx(119.0, abs=0.05)
     assert result.figures["ckd_intervals_out"] == 14
+    assert result.figures["clk2g_width_error_ps"] == pytest.approx(6.0, abs=0.05)
+    assert not any(miss.startswith("clk2g") for miss in result.misses)
+    result = codesteps.measure(synthetic_run(states, line_ps=11.0), VDD, states)
     assert any(miss.startswith("clk2g has 14 pulses") for miss in result.misses)
+    assert result.figures["clk2g_width_error_ps"] == pytest.approx(11.0, abs=0.05)
     waves = synthetic_run(states, drop_monitor=5.0e-9)
     result = codesteps.measure(waves, VDD, states)
     assert any("ckm rising interval of 250" in miss for miss in result.misses)
