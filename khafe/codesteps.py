@@ -283,10 +283,33 @@ class Result:
     figures: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
     notes: list = field(default_factory=list)
+    details: list = field(default_factory=list)
+
+
+@dataclass
+class Steps:
+    """Register changes of a run, to name the step behind an edge."""
+    times: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    states: list = field(default_factory=list)
+
+    def name(self, time):
+        index = int(np.searchsorted(self.times, time, side="right"))
+        if index == 0 or not self.states:
+            return "before the first step"
+        old = self.states[min(index - 1, len(self.states) - 1)]
+        new = self.states[min(index, len(self.states) - 1)]
+        parts = []
+        for label, code, select in (("data", 0, 1), ("monitor", 2, 3)):
+            if old[code] != new[code]:
+                parts.append(f"{label} code {old[code]} to {new[code]}")
+            if old[select] != new[select]:
+                parts.append(f"{label} select {old[select]} to {new[select]}")
+        moved = ", ".join(parts) or "no change"
+        return f"{(time - self.times[index - 1]) * 1e12:.0f} ps after step {index} ({moved})"
 
 
 def phase_edges(name, t, v, vdd, selects, t_from, result, step_ps=STEP_PS,
-                tolerance_ps=TOLERANCE_PS):
+                tolerance_ps=TOLERANCE_PS, steps=Steps()):
     """Rising-edge intervals of one 8 GHz phase, and its half-period jumps at the selects."""
     edges = waves.crossings(t, v, vdd / 2, "rise")
     edges = edges[edges >= t_from]
@@ -311,9 +334,13 @@ def phase_edges(name, t, v, vdd, selects, t_from, result, step_ps=STEP_PS,
         at = float(starts[held][worst])
         result.misses.append(f"{name} rising interval of {intervals[worst] * 1e12:.2f} ps from "
                              f"{at * 1e9:.4f} ns, against {PERIOD * 1e12:.1f} ps "
-                             f"+- {limit * 1e12:.1f} ps")
-    bad = int(np.count_nonzero(np.abs(deviation) > limit))
-    result.figures[f"{name}_intervals_out"] = bad
+                             f"+- {limit * 1e12:.1f} ps, {steps.name(at)}")
+    out = np.flatnonzero(np.abs(deviation) > limit)
+    for index in out:
+        at = float(starts[held][index])
+        result.details.append(f"{name} {intervals[index] * 1e12:.2f} ps from {at * 1e9:.4f} ns, "
+                              f"{steps.name(at)}")
+    result.figures[f"{name}_intervals_out"] = int(out.size)
 
     errors = []
     narrowest = np.inf
@@ -342,7 +369,7 @@ def phase_edges(name, t, v, vdd, selects, t_from, result, step_ps=STEP_PS,
 
 
 def half_rate_pulses(name, t, v, vdd, selects, t_from, result, step_ps=STEP_PS,
-                     tolerance_ps=TOLERANCE_PS):
+                     tolerance_ps=TOLERANCE_PS, steps=Steps()):
     """Width and swing of every pulse of clk2g or ckm2."""
     found = [pulse for pulse in pulses(t, v, vdd / 2) if pulse.start >= t_from]
     if len(found) < 4:
@@ -375,7 +402,12 @@ def half_rate_pulses(name, t, v, vdd, selects, t_from, result, step_ps=STEP_PS,
             pulse = found[worst]
             result.misses.append(f"{name} has {index.size} pulses outside {against}, the worst "
                                  f"a {'high' if pulse.high else 'low'} pulse of "
-                                 f"{widths[worst] * 1e12:.2f} ps at {pulse.start * 1e9:.4f} ns")
+                                 f"{widths[worst] * 1e12:.2f} ps at {pulse.start * 1e9:.4f} ns, "
+                                 f"{steps.name(pulse.start)}")
+            for each in index:
+                result.details.append(f"{name} {widths[each] * 1e12:.2f} ps from "
+                                      f"{found[each].start * 1e9:.4f} ns, "
+                                      f"{steps.name(found[each].start)}")
     result.figures[f"{name}_pulses_out"] = int(np.count_nonzero(wrong_held | wrong_moved))
 
     highs = [pulse.extreme for pulse in found if pulse.high]
@@ -475,12 +507,13 @@ def measure(data, vdd, states):
     if rises.size < 2:
         raise ValueError("clk2g has fewer than two rising edges after the reset")
     t_from = float(rises[1])
+    steps = Steps(rises + REGISTER_DELAY, states)
 
     for name in PHASES:
         selects = data_selects if name.startswith("ckd") else monitor_selects
-        phase_edges(name, t, wave[name], vdd, selects, t_from, result)
-    half_rate_pulses("clk2g", t, wave["clk2g"], vdd, data_selects, t_from, result)
-    half_rate_pulses("ckm2", t, wave["ckm2"], vdd, monitor_selects, t_from, result)
+        phase_edges(name, t, wave[name], vdd, selects, t_from, result, steps=steps)
+    half_rate_pulses("clk2g", t, wave["clk2g"], vdd, data_selects, t_from, result, steps=steps)
+    half_rate_pulses("ckm2", t, wave["ckm2"], vdd, monitor_selects, t_from, result, steps=steps)
 
     # chain relation in the two holds
     first = min(data_steps[0], monitor_steps[0])
@@ -530,6 +563,7 @@ def run_corner(corner, folder, hold=HOLD, max_step=MAX_STEP, reuse=False):
     data = read_run(data_file)
     result = measure(data, vdd, states)
     result.figures["cpu_minutes"] = cpu_minutes() - spent
+    (folder / "codesteps_out.txt").write_text("".join(f"{line}\n" for line in result.details))
     return result
 
 

@@ -343,3 +343,12 @@ def test_registers_that_did_not_step_fail():
 def test_garbled_or_missing_run_file_fails(name):
     with pytest.raises((ValueError, FileNotFoundError)):
         codesteps.read_run(CASES / name)
+
+
+def test_steps_are_named_by_their_codes_and_selects():
+    states = small_schedule()
+    steps = codesteps.Steps(1e-9 + HALF_RATE * np.arange(len(states) - 1), states)
+    assert steps.name(0.5e-9) == "before the first step"
+    assert steps.name(1e-9 + 3 * HALF_RATE + 20e-12) == (
+        "20 ps after step 4 (data code 0 to 1, monitor code 7 to 6)")
+    assert steps.name(1e-9 + 11 * HALF_RATE + 1e-12).endswith("(monitor select 0 to 1)")
