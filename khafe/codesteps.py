@@ -108,7 +108,7 @@ def flop_conditions():
     return [".ic " + " ".join(nodes[k:k + 6]) for k in range(0, len(nodes), 6)]
 
 
-def deck_text(header, state_file, data_file, stop, max_step=MAX_STEP):
+def deck_text(header, state_file, data_file, stop, max_step=MAX_STEP, saved=SAVED):
     circuits = ROOT / "circuits"
     includes = "\n".join(f".include {circuits / name}.sp" for name in
                          ("khafe_clkrx", "khafe_phase", "khafe_div2", "khafe_slicer",
@@ -119,7 +119,7 @@ def deck_text(header, state_file, data_file, stop, max_step=MAX_STEP):
                        data_file=data_file, stop=f"{stop:.4e}", max_step=f"{max_step:.1e}",
                        delay=f"{REGISTER_DELAY:.3e}", edge=f"{CODE_EDGE:.3e}",
                        bits=bits, lines=lines, conditions="\n".join(flop_conditions()),
-                       saved=" ".join(SAVED))
+                       saved=" ".join(saved))
 
 
 DECK = '''Khafe code-step bench: both phase codes and selects stepped while the clock runs
@@ -567,6 +567,90 @@ def run_corner(corner, folder, hold=HOLD, max_step=MAX_STEP, reuse=False):
     return result
 
 
+# ---------------------------------------------------------------------------
+# Probe of one step
+# ---------------------------------------------------------------------------
+
+def line_bits(path=ROOT / "circuits" / "khafe_phase.sp"):
+    """Stages that each code bit loads, read from the phase delay's switches."""
+    stages = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Ns") and words[2].startswith("p"):
+            stages.setdefault(words[2], []).append(int(words[0][2:].split("_")[0]))
+    if sorted(stages) != [f"p{bit}" for bit in range(6)]:
+        raise ValueError(f"{path} does not switch every code bit p0 to p5")
+    return stages
+
+
+def edge_stages(t, data, prefix, output_edge, vdd):
+    """Crossings of one rising output edge at each loaded stage, stage 0 first.
+
+    The output rises after the last stage rises, and the stages alternate, so the
+    hops run backwards from the output and never take an edge of another period.
+    """
+    times = []
+    latest = output_edge
+    for stage in range(31, -1, -1):
+        edge = "rise" if stage % 2 else "fall"
+        found = waves.crossings(t, data[f"v({prefix}.n{stage})"], vdd / 2, edge)
+        found = found[found < latest]
+        if found.size == 0:
+            raise ValueError(f"no {edge} of {prefix}.n{stage} before {latest:g} s")
+        latest = float(found[-1])
+        times.append(latest)
+    return times[::-1]
+
+
+def probe(corner, folder, path, start, end, max_step=MAX_STEP):
+    """One code step on the running clock, with every stage of the stepped line saved.
+
+    Prints each output edge near the step, its interval, and how far along the
+    line it had gone when the code lines crossed mid-level.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    header, vdd = corner_header(corner, folder)
+    output, prefix, column, line = (("ckd", "xpdata", 0, "pd0") if path == "data" else
+                                    ("ckm", "xpmon", 2, "pm0"))
+    if abs(start - end) != 1:
+        raise ValueError("a probe takes one step of one code")
+    def held(code):
+        state = [0, 0, CODES - 1, 0]
+        state[column] = code
+        return tuple(state)
+
+    states = [held(start)] * 3 + [held(end)] * 3
+    saved = [f"v({output})", f"v({line})", "v(clk2g)"]
+    saved += [f"v({prefix}.n{stage})" for stage in range(32)]
+    (folder / "codesteps_states.txt").write_text(state_file_text(states))
+    deck = folder / "probe.sp"
+    deck.write_text(deck_text(header, "codesteps_states.txt", "probe.txt", stop_time(states),
+                              max_step, saved))
+    spice.run(deck, folder, timeout_s=TIMEOUT_S)
+    data = spice.read_wrdata(folder / "probe.txt", saved)
+    t = data["time"]
+
+    change = code_changes(t, data[f"v({line})"], vdd)
+    if change.size != 1:
+        raise ValueError(f"{line} changed {change.size} times in the probe, not once")
+    change = float(change[0])
+    bits = [f"p{bit}" for bit in range(6) if ((start ^ end) >> bit) & 1]
+    loads = line_bits()
+    print(f"{corner} {path} code {start} to {end} at {change * 1e9:.4f} ns, bits "
+          + ", ".join(f"{bit} on stages {' '.join(map(str, loads[bit]))}" for bit in bits))
+    edges = waves.crossings(t, data[f"v({output})"], vdd / 2, "rise")
+    chosen = edges[(edges > change - 3 * PERIOD) & (edges < change + 8 * PERIOD)]
+    for previous, edge in zip(chosen[:-1], chosen[1:]):
+        reached = sum(1 for time in edge_stages(t, data, prefix, edge, vdd) if time <= change)
+        place = ("had left the line" if reached == 32 else
+                 "had not entered" if reached == 0 else f"was past stage {reached - 1}")
+        print(f"{corner} {output} edge at {edge * 1e9:.4f} ns, interval "
+              f"{(edge - previous) * 1e12:.2f} ps, at the change it {place}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
 def show(corner, result):
     for note in result.notes:
         print(f"{corner}: note: {note}")
@@ -584,7 +668,18 @@ def main(argv=None):
     parser.add_argument("--hold", type=int, default=HOLD)
     parser.add_argument("--reuse", action="store_true",
                         help="measure a corner's earlier waves again where they exist")
+    parser.add_argument("--probe", nargs=3, metavar=("PATH", "FROM", "TO"),
+                        help="one step of the data or monitor code, every stage saved")
     args = parser.parse_args(argv)
+
+    if args.probe:
+        path, start, end = args.probe[0], int(args.probe[1]), int(args.probe[2])
+        if path not in ("data", "monitor"):
+            parser.error("the probe's path is data or monitor")
+        for corner in args.corners:
+            probe(corner, Path(args.folder) / f"probe_{corner}_{path}_{start}_{end}", path,
+                  start, end)
+        return 0
 
     failed = 0
     for corner in args.corners:

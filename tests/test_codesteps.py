@@ -352,3 +352,36 @@ def test_steps_are_named_by_their_codes_and_selects():
     assert steps.name(1e-9 + 3 * HALF_RATE + 20e-12) == (
         "20 ps after step 4 (data code 0 to 1, monitor code 7 to 6)")
     assert steps.name(1e-9 + 11 * HALF_RATE + 1e-12).endswith("(monitor select 0 to 1)")
+
+
+# ---------------------------------------------------------------------------
+# Probe
+# ---------------------------------------------------------------------------
+
+def test_line_bits_read_from_the_phase_delay():
+    stages = codesteps.line_bits()
+    assert stages["p0"] == [29]
+    assert stages["p1"] == [13, 14]
+    assert len(stages["p4"]) == 16 and len(stages["p5"]) == 32
+
+
+def test_line_bits_refuse_a_delay_without_every_bit(tmp_path):
+    path = tmp_path / "khafe_phase.sp"
+    path.write_text("Ns0_0    u0_0   p5   vss  vss  nmos_lvt nfin=2 l=20n\n")
+    with pytest.raises(ValueError):
+        codesteps.line_bits(path)
+
+
+def test_edge_stages_follow_one_edge_through_a_line_longer_than_a_period():
+    grid = np.arange(0, 3e-9, GRID)
+    launches = 0.2e-9 + PERIOD * np.arange(16)
+    data = {}
+    for stage in range(32):
+        crossing = launches + 5e-12 * (stage + 1)
+        if stage % 2:
+            data[f"v(x.n{stage})"] = clock(grid, crossing)
+        else:
+            data[f"v(x.n{stage})"] = clock(grid, crossing - PERIOD / 2)
+    output = launches[6] + 5e-12 * 32 + 20e-12
+    times = codesteps.edge_stages(grid, data, "x", output, VDD)
+    assert np.allclose(times, launches[6] + 5e-12 * np.arange(1, 33), atol=0.05e-12)
