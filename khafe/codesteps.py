@@ -460,10 +460,15 @@ def chain_relation(t, clk2g, ckm2, vdd, before, after, result, step_ps=STEP_PS,
     return times, offsets
 
 
-def relation_jumps(times, offsets, selects, limit=2 * (STEP_PS + TOLERANCE_PS) * 1e-12):
-    """Where ckm2 against clk2g jumps between neighbouring edges, select changes aside."""
+def relation_jumps(times, offsets, selects, t_from, limit=PERIOD / 4):
+    """Where ckm2 against clk2g jumps between neighbouring edges, select changes aside.
+
+    A code step moves it by a few ps and a lost or extra 8 GHz edge by 125 ps.
+    """
     jumps = []
     for k in range(1, len(times)):
+        if times[k - 1] < t_from:
+            continue
         change = wrapped(offsets[k] - offsets[k - 1], HALF_RATE)
         if abs(change) > limit:
             if not near([times[k]], selects, HALF_RATE, 2 * HALF_RATE)[0]:
@@ -521,7 +526,7 @@ def measure(data, vdd, states):
     before = (t_from, first)
     after = (last + 2 * HALF_RATE, t[-1])
     times, offsets = chain_relation(t, wave["clk2g"], wave["ckm2"], vdd, before, after, result)
-    for at, change in relation_jumps(times, offsets, data_selects + monitor_selects):
+    for at, change in relation_jumps(times, offsets, data_selects + monitor_selects, t_from):
         result.notes.append(f"ckm2 against clk2g jumps {change * 1e12:.2f} ps at "
                             f"{at * 1e9:.4f} ns, away from any select change")
     marks = sorted(data_selects + monitor_selects)
