@@ -563,11 +563,15 @@ def run_corner(corner, folder, hold=HOLD, max_step=MAX_STEP, reuse=False):
     deck.write_text(deck_text(header, "codesteps_states.txt", data_file.name,
                               stop_time(states), max_step))
     spent = cpu_minutes()
-    if not (reuse and data_file.is_file()):
+    reused = reuse and data_file.is_file()
+    if not reused:
         spice.run(deck, folder, timeout_s=TIMEOUT_S)
     data = read_run(data_file)
     result = measure(data, vdd, states)
-    result.figures["cpu_minutes"] = cpu_minutes() - spent
+    if reused:
+        result.notes.append(f"waves of an earlier run measured again from {data_file}")
+    else:
+        result.figures["cpu_minutes"] = cpu_minutes() - spent
     (folder / "codesteps_out.txt").write_text("".join(f"{line}\n" for line in result.details))
     return result
 
