@@ -327,6 +327,7 @@ def phase_edges(name, t, v, vdd, selects, t_from, result, step_ps=STEP_PS,
         raise ValueError(f"{name} has no interval outside the select changes")
     deviation = intervals - PERIOD
     result.figures[f"{name}_edges"] = int(edges.size)
+    result.figures[f"{name}_intervals"] = int(intervals.size)
     result.figures[f"{name}_interval_min_ps"] = float(intervals.min() * 1e12)
     result.figures[f"{name}_interval_max_ps"] = float(intervals.max() * 1e12)
     worst = int(np.argmax(np.abs(deviation)))
@@ -547,8 +548,8 @@ def measure(data, vdd, states):
 # ---------------------------------------------------------------------------
 
 def cpu_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in used) / 60
 
 
 def run_corner(corner, folder, hold=HOLD, max_step=MAX_STEP, reuse=False):
