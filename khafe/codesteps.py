@@ -43,7 +43,6 @@ SELECT_REACH   = 500e-12        # clk2g or ckm2 pulses that a select change may 
 SWING          = 0.1            # every pulse within this share of vdd of its rail
 
 PHASES   = ("ckd", "ckdb", "ckm", "ckmb")
-HALVES   = ("clk2g", "ckm2")
 CODE_BITS = ("pd0", "pd1", "pd2", "pd3", "pd4", "pd5", "pds",
              "pm0", "pm1", "pm2", "pm3", "pm4", "pm5", "pms")
 SAVED = [f"v({name})" for name in ("ck", "ckd", "ckdb", "ckm", "ckmb", "ck4", "ckm4", "clk2g",
