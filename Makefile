@@ -61,7 +61,7 @@ phasedeck:
 	$(PYTHON) -m khafe.phasedeck
 
 # Both phase codes walked over their range and back, and both selects toggled,
-# on the running transistor clock path; about 40 CPU minutes a corner, outside CI
+# on the running transistor clock path; 26 to 44 CPU minutes a corner, outside CI
 .PHONY: codesteps
 codesteps: setup
 	$(PYTHON) -m khafe.codesteps $(CORNERS)

@@ -1087,6 +1087,147 @@ clean-clone run of 4a4a358, with the 24-fin summing load.
      - 2.00 min
      - 2.12 min
 
+5.5 Phase code steps
+~~~~~~~~~~~~~~~~~~~~
+
+The logic moves a phase code one step a word clock and walks back the same way after a sweep,
+and it changes a select only while the checker's counts are ignored. Bench ``codesteps``
+(``python3 -m khafe.codesteps``, ``make codesteps``) runs these moves on the transistor clock
+path of ``khafe_rx`` while the clock runs. It has the clocking bench's clock sources, reset and
+loads: the receiver, both phase delays, the six dividers, the three slicers and the dummy
+slicer, the deserialisers and the retimer. Registers clocked by the run's own ``clk2g`` change
+all fourteen code and select lines together 50 ps after each rising edge, with 10 ps ramps.
+They step once a ``clk2g`` period, four times as often as the logic, because four 8 GHz periods
+are about the longest line delay at ss and so still let each step settle. The data code walks
+from 0 to 63 while the monitor code walks from 63 to 0, the data select and one period later
+the monitor select go to 1, the codes walk back, and both selects return to 0. The start codes
+are held for four periods at each end.
+
+The checks are listed in the table below. One code step is taken as the specification's 4 ps
+bound on a phase step, and 1 ps is allowed for the crossings at the 2 ps step limit. A
+``clk2g`` or ``ckm2`` pulse spans two 8 GHz intervals, so it is allowed the sum of their
+limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+   * - Every rising-edge interval of ``ckd``, ``ckdb``, ``ckm`` and ``ckmb``
+     - 125 ps ± 5 ps
+   * - Rising edges across a select change of their phase delay
+     - moved by half a period ± 5 ps
+   * - Every high and low pulse of ``clk2g`` and ``ckm2``
+     - 250 ps ± 10 ps
+   * - The same within 500 ps after a select change of its own chain
+     - 182.5 to 317.5 ps
+   * - Peak of every such pulse
+     - within 10 % of ``vdd`` of its rail
+   * - ``ckm2`` against ``clk2g``, hold after the steps against hold before
+     - within 5 ps
+
+The figures below are from design runs of ``make codesteps CORNERS="tt ss ff"`` on the
+schematic, with the deck that commit fb0a131 writes (unchanged since), measured again by commit
+cc36ec2
+(``python3 -m khafe.codesteps tt ss ff --reuse``). Each run checks 550 to 553 rising edges of
+each 8 GHz phase and 274 to 276 pulses of each 2 GHz clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Rising intervals of ``ckd`` and ``ckdb``, shortest and longest
+     - 120.8 and 128.7 ps
+     - 118.1 and 132.2 ps
+     - 122.4 and 127.5 ps
+   * - Rising intervals of ``ckm`` and ``ckmb``, shortest and longest
+     - 120.9 and 129.0 ps
+     - 117.8 and 132.0 ps
+     - 122.4 and 127.6 ps
+   * - Intervals outside 125 ps ± 5 ps, four phases
+     - 0
+     - 164
+     - 0
+   * - Half-period jumps at the select changes, largest error
+     - 1.24 ps
+     - 0.32 ps
+     - 1.54 ps
+   * - Narrowest pulse of a phase at a select change, data and monitor
+     - 60.6 and 6.5 ps
+     - 5.8 and 6.5 ps
+     - 16.5 and 23.9 ps
+   * - ``clk2g`` pulses, narrowest and widest
+     - 243.0 and 316.7 ps
+     - 238.4 and 317.8 ps
+     - 188.3 and 254.0 ps
+   * - ``ckm2`` pulses, narrowest and widest
+     - 243.1 and 316.8 ps
+     - 238.1 and 317.4 ps
+     - 215.8 and 313.4 ps
+   * - ``clk2g`` and ``ckm2`` pulses outside their limits
+     - 0 and 0
+     - 21 and 16
+     - 0 and 0
+   * - ``clk2g`` and ``ckm2``, lowest peak of a high pulse
+     - 102.9 and 103.2 % of vdd
+     - 102.6 and 102.8 % of vdd
+     - 103.3 and 103.6 % of vdd
+   * - ``clk2g`` and ``ckm2``, highest trough of a low pulse
+     - −2.3 and −2.5 % of vdd
+     - −1.8 and −1.9 % of vdd
+     - −2.9 and −3.1 % of vdd
+   * - ``ckm2`` after ``clk2g``, holds before and after the steps
+     - 488.32 and 488.29 ps
+     - 60.39 and 60.44 ps
+     - 444.71 and 69.80 ps
+   * - Monitor chain slip
+     - −0.02 ps
+     - 0.04 ps
+     - 125.09 ps
+   * - CPU time
+     - 37.6 min
+     - 26.0 min
+     - 43.5 min
+
+No edge was lost or merged away from the select changes, and no ``clk2g`` or ``ckm2`` pulse was
+a runt at any corner. Each select change moved its phases by half a period. A select change
+swaps complementary phases at an instant that the word clock sets, so it either leaves a short
+pulse, which the divider counts, or merges two pulses into one, and its chain moves half a
+period earlier or later. At tt and ss both chains moved alike over the run, and the monitor kept
+its place. At ff they did not. The data select's change to 1 left a 19.8 ps high pulse on
+``ckd``, which the divider counted, while the monitor select's change one period later merged
+two low pulses of ``ckm`` into one of 125.2 ps. The monitor chain therefore ended the run
+125.1 ps (one 8 GHz edge, one monitor bit) from its place against the data chain, with equal
+codes and selects. The return of both selects to 0 left short pulses on both phases, counted
+alike. These runs try only the two instants that the schedule gives each select at each corner,
+so a slip may follow a select change at other instants at any corner.
+
+At ss, 164 of the 2,180 intervals checked lie outside 125 ps ± 5 ps (117.8 to 132.2 ps), and
+21 ``clk2g`` and 16 ``ckm2`` pulses outside 250 ps ± 10 ps (238.1 to 264.8 ps), although a step
+is about 3.6 ps there. Every one of them follows a step that carries from bit 0 or borrows into
+it, such as 51 to 52 or 60 to 59. The unit of bit 0 sits on stage 29, behind the units of bit 1
+(stages 13 and 14) and bit 2 (stages 5, 6, 21 and 22), and the line holds one to three edges at
+any instant. An edge that lies between those stages when the code changes keeps the load of the
+old code on the stages it has passed and meets the load of the new code on those ahead, so its
+delay is neither code's. In a short run of the step from 1 to 2 at ss (``python3 -m
+khafe.codesteps ss --probe data 1 2``), the edge past stage 17 at the change came 2.6 ps early,
+at code 0's delay, and the next edge followed 130.4 ps after it, for a step of 2.8 ps. The step
+from 60 to 59 caught three edges (past stages 23, 12 and 2) and gave intervals of 128.4, 121.4
+and 121.1 ps. At tt and ff the same steps move the intervals by up to 4.2 and 2.6 ps, within
+the limit, because the unit is smaller there.
+
+Two mends are proposed. In ``khafe_phase`` the loads should be switched so that a step turns one
+unit on or off, by a thermometer decode of the code or by an order of the units in which every
+stretch of the line that ends at the output holds at least as many of the units that a carry
+turns on as of those it turns off, and at most one more. An edge caught in the line then takes
+a delay between those of the two codes. In the logic, the monitor should be aligned against
+the data again after every select change, before a monitor count is used. Otherwise the select
+must be retimed in ``khafe_phase`` to its own output, so that every change moves its chain the
+same way. No circuit was changed, and both misses stand in ``signoff/pending``.
+
 6 Lane results
 --------------
 

@@ -145,7 +145,9 @@ covers it, and whether that run exists in the project now.
        lands 0.13 UI off and the scan halves the width.
      - Phase delays span more than 1 UI at ff (1.14 UI on the phase bench, short of the
        1.5 UI suggested); the logic accepts only eyes with both edges.
-     - ``phase`` rows at every corner; lane at several bench clock phases.
+     - ``phase`` rows at every corner; lane at several bench clock phases; ``codesteps`` walks
+       both phase codes over their whole range and back on the running transistor clock path
+       (datasheet, section 5.5).
      - phase rows yes; logic case yes (``split_eye``); several clock phases no
    * - S4
      - serious
@@ -161,7 +163,9 @@ covers it, and whether that run exists in the project now.
      - Large phase-code jumps shorten clk2g and can drop monitor clock pulses, so the monitor
        divider slips.
      - The logic moves both phase codes one step at a time and decodes them without glitches.
-     - Transistor run that steps the codes while the clock runs.
+     - Transistor run that steps the codes while the clock runs: bench ``codesteps``
+       (``make codesteps``) steps both phase codes one code a ``clk2g`` period over their
+       range and back, and toggles both selects, at tt, ss and ff (datasheet, section 5.5).
      - logic moves every phase code one step a word clock; transistor run no
    * - #
      - Severity
