@@ -9,7 +9,7 @@ CORNER   ?= tt
 CORNERS  ?= tt ss ff
 
 .PHONY: setup test pytest signoff model lane logic spread delaymargin crossings phasedeck channel \
-        input tablecheck startstate wirestudy clockphases bathtub clean
+        input tablecheck startstate codesteps wirestudy clockphases bathtub clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -73,6 +73,10 @@ phasedeck:
 # It fails unless the table rises by even steps, codes 31 and 32 both at zero.
 tablecheck:
 	$(PYTHON) -m khafe.model.tablecheck threshold --corner $(CORNER)
+# Both phase codes walked over their range and back, and both selects toggled,
+# on the running transistor clock path; 26 to 44 CPU minutes a corner, outside CI
+codesteps: setup
+	$(PYTHON) -m khafe.codesteps $(CORNERS)
 
 channel: setup
 	mkdir -p build/channel
