@@ -133,8 +133,10 @@ covers it, and whether that run exists in the project now.
      - Start-state bench at tt, ss and ff: each of the four start states without a reset
        pulse and with the reset released at eight instants over one clock period. A lane run
        from each of the four start states.
-     - start-state bench yes (``benches/startstate.sp``, outside CI); logic case yes
-       (``monitor_lag``, a lag of 32 UI only); lane from each start state no
+     - start-state bench yes (``benches/startstate.sp``, outside CI); logic cases yes
+       (``monitor_lag`` at 32 UI, and ``monitor_lag_minus_4``, ``monitor_lag_minus_2`` and
+       ``monitor_lag_2``, the relations that the start-state bench gives without a reset);
+       lane from each start state no
    * - S2
      - serious
      - The delay search adapts the taps at a sampling phase that each delay code makes stale,
@@ -152,7 +154,9 @@ covers it, and whether that run exists in the project now.
      - ``phase`` rows at every corner; lane at several bench clock phases; ``codesteps`` walks
        both phase codes over their whole range and back on the running transistor clock path
        (datasheet, section 5.5).
-     - phase rows yes; logic case yes (``split_eye``); several clock phases no
+     - phase rows yes; logic case yes (``split_eye``); lane at ss with the bench clock 0.25
+       and 0.5 UI later yes (datasheet, section 6.2); at ff no (see L12); ``codesteps`` yes at
+       tt, ss and ff, with the misses of S5
    * - S4
      - serious
      - The odd slicer samples on the complementary clock, which the monitor never sees, so its
@@ -170,7 +174,11 @@ covers it, and whether that run exists in the project now.
      - Transistor run that steps the codes while the clock runs: bench ``codesteps``
        (``make codesteps``) steps both phase codes one code a ``clk2g`` period over their
        range and back, and toggles both selects, at tt, ss and ff (datasheet, section 5.5).
-     - logic moves every phase code one step a word clock; transistor run no
+     - transistor run yes (``codesteps``, outside CI). It misses at two corners: at ss a
+       step that carries into bit 0 moves a clock period by about two unit steps (117.8 to
+       132.2 ps), and at ff the selects' changes left a 19.8 ps pulse on ``ckd`` and merged
+       two ``ckm`` pulses, so the monitor chain ended one 8 GHz period from its place.
+       Listed under ``phase_code_steps``
    * - #
      - Severity
      - Failing case
