@@ -110,8 +110,8 @@ def flop_conditions():
 def deck_text(header, state_file, data_file, stop, max_step=MAX_STEP, saved=SAVED):
     circuits = ROOT / "circuits"
     includes = "\n".join(f".include {circuits / name}.sp" for name in
-                         ("khafe_clkrx", "khafe_phase", "khafe_div2", "khafe_slicer",
-                          "khafe_deser", "khafe_retime"))
+                         ("khafe_clkrx", "khafe_phase", "khafe_rstsync", "khafe_div2",
+                          "khafe_slicer", "khafe_deser", "khafe_retime"))
     lines = " ".join(CODE_BITS)
     bits = " ".join(f"b{name}" for name in CODE_BITS)
     return DECK.format(header=header, includes=includes, state_file=state_file,
@@ -193,12 +193,13 @@ Xsmon    sp sn ckm  tpm tnm qm qmb vdd 0                     khafe_slicer
 Xckrx    ckp ckn ck vdd 0                                    khafe_clkrx
 Xpdata   ck pd0 pd1 pd2 pd3 pd4 pd5 pds ckd ckdb vdd 0       khafe_phase
 Xpmon    ck pm0 pm1 pm2 pm3 pm4 pm5 pms ckm ckmb vdd 0       khafe_phase
-Xdiv4    ckd  rst ck4  ck4b  vdd 0                           khafe_div2
-Xdiv2    ck4  rst clk2g ck2b vdd 0                           khafe_div2
-Xmdiv4   ckm  rst ckm4 ckm4b vdd 0                           khafe_div2
-Xmdiv2   ckm4 rst ckm2 ckm2b vdd 0                           khafe_div2
-Xdiv4x   ckdb rst ck4x  ck4xb  vdd 0                         khafe_div2
-Xmdiv4x  ckmb rst ckm4x ckm4xb vdd 0                         khafe_div2
+Xrsync   rst  ckd  ckdb rsd   vdd 0                         khafe_rstsync
+Xdiv4    ckd  rsd ck4  ck4b  vdd 0                           khafe_div2
+Xdiv2    ck4  rsd clk2g ck2b vdd 0                           khafe_div2
+Xmdiv4   ckm  rsd ckm4 ckm4b vdd 0                           khafe_div2
+Xmdiv2   ckm4 rsd ckm2 ckm2b vdd 0                           khafe_div2
+Xdiv4x   ckdb rsd ck4x  ck4xb  vdd 0                         khafe_div2
+Xmdiv4x  ckmb rsd ckm4x ckm4xb vdd 0                         khafe_div2
 Xsmonx   vdd  cmx ckmb tpx tnx qx qxb vdd 0                  khafe_slicer
 Xdeven   qe ck4b  clk2g d0 d1 d2 d3 vdd 0                    khafe_deser
 Xdodd    qo ck4   clk2g d4 d5 d6 d7 vdd 0                    khafe_deser
