@@ -39,7 +39,7 @@ PHASE_SEL1      = tuple(sorted(phasedeck.SELECT_CODES))
 PHASE_LIMIT_PS  = 2000
 # The DAC tables hold the slicer's integrating nodes 0.25 V below vdd. There
 # the operating-point trim reach at tt (66 mV) meets the transient bisection of
-# the DAC bench (67 mV), and the threshold reach agrees to 2 %.
+# the DAC bench (67 mV). The threshold reach does not: 33.4 mV against 43.8 mV.
 PIN_DROP        = 0.25
 # Noise is taken in a window of half a UI, a rough figure for the time the
 # slicer integrates before it regenerates.
