@@ -1393,11 +1393,10 @@ limits.
    * - ``ckm2`` against ``clk2g``, hold after the steps against hold before
      - within 5 ps
 
-The figures below are from design runs of ``make codesteps CORNERS="tt ss ff"`` on the
-schematic, with the deck that commit fb0a131 writes (unchanged since), measured again by commit
-cc36ec2
-(``python3 -m khafe.codesteps tt ss ff --reuse``). Each run checks 550 to 553 rising edges of
-each 8 GHz phase and 274 to 276 pulses of each 2 GHz clock.
+The figures below are from design runs of ``python3 -m khafe.codesteps tt``, ``ss`` and ``ff``
+on the schematic at commit f3f59fa, whose deck carries the reset retimer as ``khafe_rx`` places
+it. Each run checks 548 to 551 rising edges of each 8 GHz phase and 273 to 275 pulses of each
+2 GHz clock. The runs of fb0a131 without the retimer gave the same misses.
 
 .. list-table::
    :header-rows: 1
@@ -1407,73 +1406,74 @@ each 8 GHz phase and 274 to 276 pulses of each 2 GHz clock.
      - ss
      - ff
    * - Rising intervals of ``ckd`` and ``ckdb``, shortest and longest
-     - 120.8 and 128.7 ps
-     - 118.1 and 132.2 ps
-     - 122.4 and 127.5 ps
+     - 120.8 and 128.8 ps
+     - 118.1 and 132.1 ps
+     - 122.4 and 127.4 ps
    * - Rising intervals of ``ckm`` and ``ckmb``, shortest and longest
      - 120.9 and 129.0 ps
-     - 117.8 and 132.0 ps
+     - 117.9 and 132.0 ps
      - 122.4 and 127.6 ps
    * - Intervals outside 125 ps ± 5 ps, four phases
      - 0
-     - 164
+     - 172
      - 0
    * - Half-period jumps at the select changes, largest error
-     - 1.24 ps
-     - 0.32 ps
-     - 1.54 ps
+     - 1.28 ps
+     - 0.31 ps
+     - 1.53 ps
    * - Narrowest pulse of a phase at a select change, data and monitor
-     - 60.6 and 6.5 ps
-     - 5.8 and 6.5 ps
-     - 16.5 and 23.9 ps
+     - 60.7 and 60.6 ps
+     - 8.8 and 9.4 ps
+     - 14.0 and 23.8 ps
    * - ``clk2g`` pulses, narrowest and widest
      - 243.0 and 316.7 ps
-     - 238.4 and 317.8 ps
+     - 238.3 and 317.9 ps
      - 188.3 and 254.0 ps
    * - ``ckm2`` pulses, narrowest and widest
      - 243.1 and 316.8 ps
-     - 238.1 and 317.4 ps
+     - 239.2 and 317.1 ps
      - 215.8 and 313.4 ps
    * - ``clk2g`` and ``ckm2`` pulses outside their limits
      - 0 and 0
-     - 21 and 16
+     - 21 and 14
      - 0 and 0
    * - ``clk2g`` and ``ckm2``, lowest peak of a high pulse
-     - 102.9 and 103.2 % of vdd
-     - 102.6 and 102.8 % of vdd
+     - 103.0 and 103.1 % of vdd
+     - 102.5 and 102.8 % of vdd
      - 103.3 and 103.6 % of vdd
    * - ``clk2g`` and ``ckm2``, highest trough of a low pulse
-     - −2.3 and −2.5 % of vdd
+     - −2.4 and −2.4 % of vdd
      - −1.8 and −1.9 % of vdd
-     - −2.9 and −3.1 % of vdd
+     - −2.9 and −3.0 % of vdd
    * - ``ckm2`` after ``clk2g``, holds before and after the steps
-     - 488.32 and 488.29 ps
-     - 60.39 and 60.44 ps
-     - 444.71 and 69.80 ps
+     - 487.20 and 487.20 ps
+     - 433.91 and 433.94 ps
+     - 443.81 and 68.85 ps
    * - Monitor chain slip
-     - −0.02 ps
-     - 0.04 ps
-     - 125.09 ps
+     - 0.01 ps
+     - 0.03 ps
+     - 125.04 ps
    * - CPU time
-     - 37.6 min
-     - 26.0 min
-     - 43.5 min
+     - 40.2 min
+     - 29.8 min
+     - 49.7 min
 
 No edge was lost or merged away from the select changes, and no ``clk2g`` or ``ckm2`` pulse was
 a runt at any corner. Each select change moved its phases by half a period. A select change
 swaps complementary phases at an instant that the word clock sets, so it either leaves a short
 pulse, which the divider counts, or merges two pulses into one, and its chain moves half a
 period earlier or later. At tt and ss both chains moved alike over the run, and the monitor kept
-its place. At ff they did not. The data select's change to 1 left a 19.8 ps high pulse on
-``ckd``, which the divider counted, while the monitor select's change one period later merged
-two low pulses of ``ckm`` into one of 125.2 ps. The monitor chain therefore ended the run
-125.1 ps (one 8 GHz edge, one monitor bit) from its place against the data chain, with equal
-codes and selects. The return of both selects to 0 left short pulses on both phases, counted
+its place. At ff they did not. The selects' changes to 1 moved ``ckm2`` against ``clk2g`` by
+127.2 ps. In the run of fb0a131, whose waves were probed, the data select's change to 1 left a
+19.8 ps high pulse on ``ckd``, which the divider counted, while the monitor select's change one
+period later merged two low pulses of ``ckm`` into one of 125.2 ps. The monitor chain therefore
+ended the run 125.0 ps (one 8 GHz edge, one monitor bit) from its place against the data chain,
+with equal codes and selects. The return of both selects to 0 left short pulses on both phases, counted
 alike. These runs try only the two instants that the schedule gives each select at each corner,
 so a slip may follow a select change at other instants at any corner.
 
-At ss, 164 of the 2,180 intervals checked lie outside 125 ps ± 5 ps (117.8 to 132.2 ps), and
-21 ``clk2g`` and 16 ``ckm2`` pulses outside 250 ps ± 10 ps (238.1 to 264.8 ps), although a step
+At ss, 172 of the 2,172 intervals checked lie outside 125 ps ± 5 ps (117.9 to 132.1 ps), and
+21 ``clk2g`` and 14 ``ckm2`` pulses outside 250 ps ± 10 ps (238.3 to 264.8 ps), although a step
 is about 3.6 ps there. Every one of them follows a step that carries from bit 0 or borrows into
 it, such as 51 to 52 or 60 to 59. The unit of bit 0 sits on stage 29, behind the units of bit 1
 (stages 13 and 14) and bit 2 (stages 5, 6, 21 and 22), and the line holds one to three edges at
