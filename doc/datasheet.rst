@@ -277,6 +277,21 @@ trim reach falls to 68.6, 71.9 and 71.9 mV at tt, ss and ff (70.1, 75.6 and 73.9
 (0.73 before). Under seed 16's draw at ss and 0 °C they give 0.21. Because the fine mirrors
 stay in weak inversion, this mend leaves only 0.75 mV of margin.
 
+Both mends were then tried together and apart on further copies, each with the lane at tt, ss
+and ff (``signoff sim signoff/khafe.toml lane --corner tt,ss,ff``, which also runs the doubled
+wire). A fine divider of 10 fins (10:1) gave the most margin over the corners run: a worst
+trimmed offset of 5.25 mV at ss and 0 °C, 5.75, 4.25 and 4.75 mV at the other three crossings,
+and 4.75, 4.25 and 4.75 mV at tt, ss and ff, with a trim reach of at least 59.1 mV anywhere
+(9:1 gave 6.75 mV with ff devices at 105 °C and 11:1 gave 5.75 mV at ss and 0 °C). With the
+input stage's mend as well, the ff lane trained its monitor at phase code 49 and select 1, on
+the eye's crossing, so the scanned eye was one code wide (scan agreement 100 % against 20 %),
+while each mend alone trained an open monitor eye on the model. With the divider alone the lane
+compared 272, 279 and 272 bits without an error and met every row at tt, ss and ff (eyes of
+54.4, 67.3 and 50.9 mVppd), on circuits without the reset retimer. The divider's mend is not in
+the circuits yet, because the whole sign-off has not been run with it, and the input stage's
+mend is not applied, because of the ff monitor. The sequencer's choice of a monitor phase on
+the eye's crossing is not traced.
+
 3 Test environment
 ------------------
 
