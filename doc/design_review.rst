@@ -553,9 +553,14 @@ the table below. They are numbered C1 onwards.
        passives, and the slicer offset at ss and 0 °C.
      - Not fixed. Fine trim units as stacks on the coarse bias closed the carry gap at ss and
        0 °C but broke the mismatch bench's operating point at tt and ss (design failures,
-       section 34). The droop needs a section balance that follows the devices.
-     - Datasheet, section 2.1; ``signoff/pending``, ``crossed_corners``.
-     - yes; design runs of bb48350 outside CI, figures missed as listed
+       section 34). A fine divider of 10 fins meets the slicer offset at every crossing and
+       the lane at tt, ss and ff in design runs on a copy, and is not yet in the circuits. An
+       input stage of 240 fins meets its gain at every crossing, but with the divider's mend
+       the ff lane trained its monitor on the eye's crossing. The droop needs a section
+       balance that follows the devices.
+     - Datasheet, section 2.1; ``make crossings``; ``signoff/pending``, ``crossed_corners``.
+     - yes; ``make crossings`` at 7e0ad7f outside CI (the same four figures miss), and the
+       clocking bench with the reset retimer at the crossings
    * - C7
      - moderate
      - The clocking bench cost 3.1 to 3.4 CPU minutes a corner against its cap of 3.
