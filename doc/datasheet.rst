@@ -222,7 +222,9 @@ The result for each block is listed below.
 - Phase delays (bench ``phase``). Both rows hold. The span is least with ff devices at
   105 °C (84.4 ps).
 - Clock path, deserialisers and retimer (bench ``clocking``). No monitor word slips at codes 0
-  and 63.
+  and 63. The bench was run again at the four crossings with the reset retimer
+  ``khafe_rstsync`` in place (``python3 -m khafe.crossings clocking``, commit 882d819), and no
+  word slipped (2.1 to 2.4 CPU minutes a crossing).
 - Slicers with their trim (bench ``slicer_mismatch``). At ss and 0 °C the worst offset after
   trim misses by 3.75 mV (seed 16, even slicer, trim code 15). The other crossings hold.
 - Termination and input stage (return-loss copy of ``benches/input_ac.sp``). The input
