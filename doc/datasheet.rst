@@ -1535,8 +1535,8 @@ lane's own slicers and FFE under that draw, and the table gives them. The transi
 default tolerance stopped the ff run at the clock pads; at tt, on the earlier static codes, a 2 ps
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
-either. The table below gives the figures from the clean-clone sign-off run of commit 4a4a358,
-from the schematic, with the lane under its mismatch draw. Every row is met. A run of 272 to 279 compared bits proves no low error rate, and ngspice's devices are silent in
+either. The table below gives the figures from the clean-clone sign-off run of commit 882d819,
+from the schematic, with the lane under its mismatch draw. Every row is met. A run of 272 to 280 compared bits proves no low error rate, and ngspice's devices are silent in
 transient.
 
 .. list-table::
@@ -1549,9 +1549,9 @@ transient.
      - ff
    * - Bits compared
      - at least 254
+     - 280
      - 272
-     - 279
-     - 272
+     - 280
    * - Bit errors
      - 0
      - 0
@@ -1559,44 +1559,44 @@ transient.
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 52.3 mVppd
-     - 67.3 mVppd
-     - 49.6 mVppd
+     - 59.4 mVppd
+     - 64.6 mVppd
+     - 54.6 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
-     - 0.80 UI
+     - 0.92 UI
      - 0.94 UI
-     - 0.84 UI
+     - 0.92 UI
    * - Sampling instant from the eye centre, even and odd
      - at most 0.10 UI, worse of the two
-     - 0.006 and 0.059 UI
-     - 0.008 and 0.080 UI
-     - 0.058 and 0.026 UI
+     - 0.015 and 0.066 UI
+     - 0.007 and 0.077 UI
+     - 0.035 and 0.005 UI
    * - Model eye, height and width
      - 
-     - 53.5 mVppd, 0.84 UI
-     - 68.9 mVppd, 0.95 UI
-     - 57.7 mVppd, 0.94 UI
+     - 63.9 mVppd, 0.97 UI
+     - 68.2 mVppd, 0.91 UI
+     - 58.3 mVppd, 0.97 UI
    * - Model eye against the lane's eye
      - at most 20 %
-     - 5.9 %
-     - 2.3 %
-     - 16.4 %
+     - 7.6 %
+     - 5.6 %
+     - 6.8 %
    * - Eye of the logic's scan, height and width
      - 
-     - 46.3 mVppd, 0.76 UI
-     - 58.0 mVppd, 0.86 UI
+     - 54.9 mVppd, 0.89 UI
+     - 56.8 mVppd, 0.82 UI
      - 51.2 mVppd, 0.88 UI
    * - Scan eye against the lane's eye
      - at most 20 %
-     - 11.5 %
-     - 13.8 %
-     - 4.7 %
+     - 7.6 %
+     - 12.7 %
+     - 6.2 %
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
-     - 0.332 pJ/bit
-     - 0.251 pJ/bit
-     - 0.538 pJ/bit
+     - 0.333 pJ/bit
+     - 0.250 pJ/bit
+     - 0.537 pJ/bit
    * - Monitor word slip at the trained monitor code
      - 
      - 0
@@ -1609,24 +1609,23 @@ transient.
      - −8.6, 20.1, −17.1, −1.4 mV
    * - CPU time of the lane bench, model and training included
      - 
-     - 13.3 min
-     - 12.1 min
-     - 14.6 min
+     - 16.6 min
+     - 14.8 min
+     - 17.7 min
 
 Under the draw the odd slicer samples about 2.9 ps earlier than the even one against the same
 phase code, and the model's eye centre lies 1.3 to 2.0 ps before the transistor eye's at the
 trained codes (design runs of 41ec1ec and 5cd1897), so at tt and ss the odd instant is the
 worse one. The data sweep centres on the middle of its clean window and, for a window of an
-even number of codes, on the middle code on the more open side (section 8). At ss the data
-window of this run spans 18 codes at delay code 5 and the data phase trained to code 13. The
-clean-clone run of 76de831, whose sequencer always took the lower middle code, trained code 11
-of a 20-code window at delay code 3 there and gave 0.104 UI. With the FFE wire loads doubled the ss lane trained delay code 6 and phase code
-15 and gave 69.7 mVppd, 0.94 UI and instants 0.013 and 0.087 UI from the centre, with no
-error over 279 bits (stretch row ``eye_height_double_wire``). The margin table of the
-study at every corner is given in section 6.1.
+even number of codes, on the middle code on the more open side (section 8). At ff the data and
+monitor phases trained at select 1. With the FFE wire loads doubled the ss lane trained delay
+code 6 and phase code 15 and gave 74.0 mVppd, 0.94 UI and instants 0.005 and 0.069 UI from the
+centre, with no error over 272 bits (stretch row ``eye_height_double_wire``). The margin table
+of the study at every corner is given in section 6.1. The CPU times of this run are 10 to 25 %
+above those of earlier runs, because other design runs shared the machine.
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` by ``python3 -m
-khafe.eyeplot`` from the lane folders of the clean-clone run of commit 4a4a358, with the eye
+khafe.eyeplot`` from the lane folders of the clean-clone run of commit 882d819, with the eye
 centres (dashed) and the two sampling instants (solid). The eye sits below zero, the summing
 node's offset under the draw at the trained taps, which the trims carry.
 
@@ -1772,7 +1771,7 @@ start delay code 8, and starts the sequencer from reset. At delay code 0, the re
 value, the preset taps leave no eye at ff to align the phases on (design failures, section
 25). dLev asks for about 90 mV at every corner and is held at 31 codes, so the threshold DAC's
 reach sets the level that SS-LMS trains the main cursor to, and the 24-fin summing load brings
-the main tap to 12 to 18 codes there. The codes of the runs of section 6 are given in the
+the main tap to 12 to 17 codes there. The codes of the runs of section 6 are given in the
 table below. Every trained delay code lies at least two codes inside the range.
 
 .. list-table::
@@ -1786,30 +1785,30 @@ table below. Every trained delay code lies at least two codes inside the range.
      - Trims even, odd, monitor
      - Bring-up (word clocks)
    * - tt
-     - 10
-     - 3, 12, −10, 3, 0
-     - 31, 0
-     - 30, 0
-     - 27, 40, 22
-     - 1,422,175
-   * - ss
-     - 5
-     - 3, 14, −16, 9, −4
-     - 13, 0
-     - 13, 0
-     - 27, 40, 23
-     - 1,371,164
-   * - ff
      - 8
-     - 1, 18, −19, 15, −5
-     - 17, 1
-     - 17, 1
+     - 3, 12, −11, 4, −2
+     - 27, 0
+     - 27, 0
+     - 28, 40, 23
+     - 1,420,819
+   * - ss
+     - 7
+     - 4, 12, −15, 9, −3
+     - 14, 0
+     - 14, 0
+     - 27, 40, 23
+     - 1,371,162
+   * - ff
+     - 9
+     - 2, 17, −18, 14, −6
+     - 18, 1
+     - 18, 1
      - 27, 39, 23
-     - 1,609,888
+     - 1,609,886
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the training result of the tt lane in
-the clean-clone run of commit 4a4a358): the offset calibration, the phase alignment, the coarse and fine delay
+the clean-clone run of commit 882d819): the offset calibration, the phase alignment, the coarse and fine delay
 search with LMS at every code, the
 final LMS, the re-centring and the eye scan over one UI of phases and 64 thresholds.
 
@@ -2229,12 +2228,9 @@ Each fault below is a deliberate slip, kept as a patch under ``tests/faults/``, 
 run plants in a copy of the project. It must turn an item that passes on the clean design into
 one that fails. A fault aimed at a row reruns that row's bench at every corner and is judged
 against the clean figures of the same run. A fault with its own test runs that test on a clean
-copy and on the patched one. The faults are listed in the table below, from one run of
-``signoff run signoff/khafe.toml --only faults -j 2`` on commit 19448eb (the faults run), with
-the CPU minutes printed for the patched copy. That run judged the logic and threshold faults
-caught. It ended the decoder fault in an error and not a catch, because its clean side was cut
-short, as the last paragraph of this section explains. The fault in the flow's layout is not
-built, because the flow is not built.
+copy and on the patched one. The faults are listed in the table below. The clean-clone
+sign-off run of commit 882d819 judged all three caught, with the CPU minutes given for the
+patched copies. The fault in the flow's layout is not built, because the flow is not built.
 
 .. list-table::
    :header-rows: 1
@@ -2248,19 +2244,19 @@ built, because the flow is not built.
      - ``rtl/khafe_prbs_check.sv``
      - Logic bench, cases ``stuck_at_0`` and ``stuck_at_1`` (own test, ``stuck_at_0_counters``
        fails)
-     - 0.52
-     - Faults run of 19448eb
+     - 0.60 (and 0.52 for the clean copy)
+     - Clean-clone run of 882d819
    * - ``dcode_bits_swapped``
      - ``circuits/khafe_dcode.sp``
      - Row ``tap_delay_step`` of bench ``delay``: 21.30, 27.40 and 14.29 ps at tt, ss and ff
-       against at most 4.5 ps (not yet judged caught by a sign-off run)
-     - 1.96 (0.89, 0.56 and 0.51 at tt, ss and ff)
-     - Faults run of 19448eb
+       against at most 4.5 ps in the faults run of 19448eb
+     - 1.94 (0.87, 0.54 and 0.53 at tt, ss and ff)
+     - Clean-clone run of 882d819
    * - ``threshold_msb_halved``
      - ``circuits/khafe_vth.sp``
      - Threshold table check at tt (own test): the step from code 47 to 48 is −6.710 mV
-     - 0.025
-     - Faults run of 19448eb, CPU time from a design run of b12e768
+     - 0.020 (and 0.021 for the clean copy)
+     - Clean-clone run of 882d819
 
 The decoder fault swaps delay bits d2 and d3 on the subcircuit line of ``khafe_dcode``, as a slip
 in pin order would. Every step of d2 then switches two capacitor segments of each delay cell,
@@ -2322,17 +2318,12 @@ design, the median step was 1.076, 1.209 and 1.091 mV at tt, ss and ff, with eve
 0.2 % of it, and each run took 0.024 CPU minutes. A log that is missing, garbled or short of an
 operating point gives no table, and the check then reports the table as not built.
 
-A fault aimed at a row needs the clean figures of every row from the same run. As the sign-off
-command's code reads, a whole run takes them from its own spec check, so there the three faults
-should take about 3.0 CPU minutes of the 25 allowed for all four. No whole run with these faults
-has been made yet. The logic fault's test runs on the clean and the patched copy (0.51 and
-0.52), the decoder fault reruns bench ``delay`` at three corners (1.96), and the threshold check
-runs twice (0.024 and 0.025). Under ``--only faults`` the sign-off command runs the whole clean
-specification first, on one core at ``-j 2``. In the faults run it had finished benches
-``delay``, ``phase``, ``dac`` and ``slicer_mismatch`` and the lane at tt, ss and ff when it
-reached the command's 60-minute time-out, so the decoder fault ended in an error there. The
-clean delay runs in it gave the passing figures above. The faults run took 62.1 minutes and
-63.0 CPU minutes.
+A fault aimed at a row needs the clean figures of every row from the same run. A whole run takes
+them from its own spec check, so in the clean-clone run of 882d819 the three faults took 2.6
+CPU minutes of the 25 allowed for all four, and 3.1 with the clean copies of the own tests.
+Under ``--only faults`` the sign-off command runs the whole clean specification first. In a
+run of that form on commit 19448eb at ``-j 2`` it reached the command's 60-minute time-out
+before the decoder fault was judged, so that form is not a quick check.
 
 9 Model
 -------

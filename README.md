@@ -22,6 +22,7 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
  │                                   ─► khafe_deser ─► khafe_retime ─► m0..m3 │
  │ khafe_clkrx ─┬─► khafe_phase (data) ─► ckd, ckdb ─► khafe_div2 ×2 ─► clk2g │
  │              └─► khafe_phase (monitor) ─► ckm ─► khafe_div2 ×2             │
+ │ rst ─► khafe_rstsync (on ckd, ckdb) ─► reset of all six khafe_div2        │
  └───────────────────────────────────────────────────────────────────────────┘
    d0..d7, m0..m3, clk2g ─► khafe_logic (rtl/): gearbox 4:1, PRBS7/15 checker,
                             registers, sequencer (trims, phases, delay, SS-LMS, eye scan)
@@ -30,39 +31,39 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
 ## 1 Results
 
 The table below gives the figures of the specification's rows at each corner from the
-clean-clone sign-off run of commit 4a4a358 (`.ci/run`, HOME empty). Every analog figure is from
+clean-clone sign-off run of commit 882d819 (`.ci/run`, HOME empty). Every analog figure is from
 the schematic (nothing is drawn on ASAP7). The lane bench first builds the model's tables at
 its corner, on the lane's own instances under its mismatch draw (seed 1, 10 mV sigma of
 threshold on every transistor), trains `khafe_core` on the model with cocotb and Verilator, and
 then runs the whole transistor lane, under the same draw, on the trained codes at a 2 ps step
-limit. It sends 300 bits of PRBS7 and compares 272 to 279. A short transistor run proves no
+limit. It sends 300 bits of PRBS7 and compares 272 to 280. A short transistor run proves no
 low error rate, and ngspice's devices are silent in transient, so the lane's zero errors say
 only that those bits were right.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bits compared at the deserialiser outputs | 272 | 279 | 272 | at least 254 | lane |
+| PRBS7 bits compared at the deserialiser outputs | 280 | 272 | 280 | at least 254 | lane |
 | Bit errors | 0 | 0 | 0 | 0 | lane |
-| Eye height at the slicer input | 52.3 mVppd | 67.3 mVppd | 49.6 mVppd | at least 40 | lane |
-| Eye width at the slicer input | 0.80 UI | 0.94 UI | 0.84 UI | at least 0.40 | lane |
-| Trained sampling instant from the eye centre, worse of even and odd | 0.059 UI | 0.080 UI | 0.058 UI | at most 0.10 | lane |
-| Model eye against the transistor eye | 5.9 % | 2.3 % | 16.4 % | at most 20 | lane |
-| Eye scan against the transistor eye | 11.5 % | 13.8 % | 4.7 % | at most 20 | lane |
-| Energy from termination to deserialiser outputs | 0.332 pJ/bit | 0.251 pJ/bit | 0.538 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
-| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.50 UI | 0.59 UI | 0.56 UI | at least 0.20 | model |
-| Bring-up to a trained and scanned lane | 1,422,175 | 1,371,164 | 1,609,888 | at most 4,194,304 word clocks | model |
+| Eye height at the slicer input | 59.4 mVppd | 64.6 mVppd | 54.6 mVppd | at least 40 | lane |
+| Eye width at the slicer input | 0.92 UI | 0.94 UI | 0.92 UI | at least 0.40 | lane |
+| Trained sampling instant from the eye centre, worse of even and odd | 0.066 UI | 0.077 UI | 0.035 UI | at most 0.10 | lane |
+| Model eye against the transistor eye | 7.6 % | 5.6 % | 6.8 % | at most 20 | lane |
+| Eye scan against the transistor eye | 7.6 % | 12.7 % | 6.2 % | at most 20 | lane |
+| Energy from termination to deserialiser outputs | 0.333 pJ/bit | 0.250 pJ/bit | 0.537 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.64 UI | 0.57 UI | 0.60 UI | at least 0.20 | model |
+| Bring-up to a trained and scanned lane | 1,420,819 | 1,371,162 | 1,609,886 | at most 4,194,304 word clocks | model |
 | Tap delay, shortest code | 24.5 ps | 34.4 ps | 18.0 ps | at most 55 | delay |
 | Tap delay, longest code | 107.9 ps | 150.4 ps | 71.9 ps | at least 70 | delay |
 | Tap delay, largest step | 3.75 ps | 4.38 ps | 2.62 ps | at most 4.5 | delay |
 | Loaded delay cell, 8 GHz droop (project row) | 0.74 dB | 0.81 dB | 0.60 dB | at most 1 | delay |
 | FFE gain loss at ±0.4 V (project row) | 7.3 % | 6.1 % | 7.7 % | at most 10 | delay |
 | Input stage gain (project figure) | −1.020 | −0.980 | −1.031 | 0.95 to 1.05 in magnitude | delay |
-| Monitor phase, monotonic span | 113.9 ps | 187.0 ps | 69.5 ps | at least 62.5 | phase |
-| Monitor phase, largest step | 2.16 ps | 3.64 ps | 1.78 ps | at most 4 | phase |
+| Monitor phase, monotonic span | 113.8 ps | 187.1 ps | 69.4 ps | at least 62.5 | phase |
+| Monitor phase, largest step | 2.23 ps | 3.65 ps | 1.82 ps | at most 4 | phase |
 | Trim DAC reach, smaller sign | 70.1 mV | 75.6 mV | 73.9 mV | at least 50 | dac |
 | Threshold DAC, largest step | 1.600 mV | 1.850 mV | 1.600 mV | at most 2 | dac |
 | Slicer offset after trim, worst of 21 samples | 4.25 mV | 4.75 mV | 4.25 mV | at most 8 | slicer_mismatch |
-| Logic bench cases failed | 2 of 41 (`nominal`, `prbs15_phase`, pending) | | | 0 | logic, on the model |
+| Logic bench cases failed | 2 of 44 (`nominal`, `prbs15_phase`, pending) | | | 0 | logic, on the model |
 | Unreachable offset flagged | 1 | | | 1 | logic, on the model |
 | Outputs unknown after reset | 0 | | | 0 | reset, Icarus |
 
@@ -71,30 +72,32 @@ bench's tables and training with the same seeds. The model's rate is an estimate
 statistical eye with the noise of `.noise` at the trained codes and 0.3 ps rms clock jitter.
 Rows that the table shows unmet stand in `signoff/pending` with their reasons.
 
-The clean-clone run of commit 4a4a358 (`.ci/run`, HOME empty, CI=true, all eight cores of
-this machine) passed with SIGNOFF OPEN in 18.6 minutes: 270 unit tests passed, 27 of the 36
-specification items passed, and the logic fault was caught. Its user plus system time was
-98.4 CPU minutes, within the 200 of the budget. The rows it missed are all in
+The clean-clone run of commit 882d819 (`.ci/run`, HOME empty, CI=true, on this machine's eight
+cores) passed with SIGNOFF OPEN in 42.3 minutes: 387 unit tests passed, 27 of the 36
+specification items passed, and all three faults were caught. Its user plus system time was
+123.5 CPU minutes, within the 200 of the budget. The rows it missed are all in
 `signoff/pending`: the logic bench's two failing cases and the eight rows of the flow that is
-not built. The CPU minutes of each bench a corner (tt, ss, ff) in that run are given in the
-table below, against the caps of the architecture (section 8). Eight benches ran at once, and
-CPU time on this machine varies with the load by 10 to 30 %. The stretch row
-`eye_height_double_wire` gave 69.7 mVppd at ss. A second clean-clone run, of commit 490e1c6
-(which adds only unit tests), pinned to two cores with `taskset -c 0,1`, passed with the same
-figures in 51.6 minutes of CI's 120, at 100.1 CPU minutes.
+not built. Design runs of the lane (the wire study and the clock phases of datasheet sections
+6.1 and 6.2) shared the machine during this run, so its wall time is long and its CPU times
+are 10 to 25 % above those of earlier runs. The CPU minutes of each bench a corner (tt, ss, ff)
+in that run are given in the table below, against the caps of the architecture (section 8).
+The stretch row `eye_height_double_wire` gave 74.0 mVppd at ss. The last run pinned to two
+cores (`taskset -c 0,1`), of commit 490e1c6, passed in 51.6 minutes of CI's 120 at 100.1 CPU
+minutes, before the reset retimer, the logic's three monitor-lag cases and the two circuit
+faults were added; this commit has not been run on two cores.
 
 | Bench | tt | ss | ff | Cap a corner |
 |---|---|---|---|---|
-| lane, model included | 13.3 | 12.1 (12.0 with doubled wire) | 14.6 | 22 |
-| model | 3.3 | 3.2 | 3.3 | 5 |
-| phase | 5.2 | 4.7 | 5.7 | 8 |
-| slicer_mismatch | 2.2 | 2.0 | 2.1 | 4 |
-| clocking | 1.7 | 1.6 | 1.8 | 3 |
-| dac | 1.3 | 1.4 | 1.3 | 2 |
-| delay | 0.8 | 0.5 | 0.5 | 2 |
-| logic | 2.3 | | | 5 |
+| lane, model included | 16.6 | 14.8 (14.5 with doubled wire) | 17.7 | 22 |
+| model | 3.9 | 3.5 | 3.9 | 5 |
+| phase | 6.7 | 6.4 | 7.8 | 8 |
+| slicer_mismatch | 2.6 | 2.4 | 2.6 | 4 |
+| clocking | 2.2 | 2.0 | 2.7 | 3 |
+| dac | 1.5 | 1.6 | 1.6 | 2 |
+| delay | 0.9 | 0.6 | 0.6 | 2 |
+| logic | 2.5 | | | 5 |
 | reset | under 0.1 | | | 1 |
-| logic fault (`checker_without_lock`) | 0.5 | | | 25 for every fault |
+| faults: `checker_without_lock`, `dcode_bits_swapped` (delay at three corners), `threshold_msb_halved` (own check at tt) | 0.6 (and 0.5 for its clean run), 1.9, under 0.1 | | | 25 for every fault |
 
 ## 2 Set-up and commands
 
