@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from khafe import spice, waves
+from khafe import phasedeck, spice, waves
 from khafe.corner import corner_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,7 +118,7 @@ def deck_text(header, state_file, data_file, stop, max_step=MAX_STEP, saved=SAVE
                        data_file=data_file, stop=f"{stop:.4e}", max_step=f"{max_step:.1e}",
                        delay=f"{REGISTER_DELAY:.3e}", edge=f"{CODE_EDGE:.3e}",
                        bits=bits, lines=lines, conditions="\n".join(flop_conditions()),
-                       saved=" ".join(saved))
+                       saved=" ".join(saved), clock_sources=phasedeck.CLOCK_SOURCES)
 
 
 DECK = '''Khafe code-step bench: both phase codes and selects stepped while the clock runs
@@ -146,22 +146,7 @@ Vzero    zero   0     0
 * The clocking bench's sources: both sides rest at the mean until the
 * first edge, which crosses at 20 ps.
 .param ckmean=0.35 ckhigh=0.55 cklow=0.15
-Bckp     ckps   0     v = time < 73.125p
-+                     ? pwl(time, 0, {{ckmean}}, 10.625p, {{ckmean}}, 29.375p, {{ckhigh}},
-+                           73.125p, {{ckhigh}})
-+                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
-+                           0, {{ckhigh}}, 18.75p, {{cklow}}, 62.5p, {{cklow}},
-+                           81.25p, {{ckhigh}}, 125p, {{ckhigh}})
-Bckn     ckns   0     v = time < 73.125p
-+                     ? pwl(time, 0, {{ckmean}}, 10.625p, {{ckmean}}, 29.375p, {{cklow}},
-+                           73.125p, {{cklow}})
-+                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
-+                           0, {{cklow}}, 18.75p, {{ckhigh}}, 62.5p, {{ckhigh}},
-+                           81.25p, {{cklow}}, 125p, {{cklow}})
-Rckp     ckps   ckp   50
-Rckn     ckns   ckn   50
-Cckp     ckp    0     50f
-Cckn     ckn    0     50f
+{clock_sources}
 
 * ---------------------------------------------------------------
 * code and select registers

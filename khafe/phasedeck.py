@@ -102,6 +102,26 @@ def window_vectors(windows):
     return lines
 
 
+# Bench clock sources shared by the generated decks, with single braces
+# because the text goes in as a format value
+CLOCK_SOURCES = '''Bckp     ckps   0     v = time < 73.125p
++                     ? pwl(time, 0, {ckmean}, 10.625p, {ckmean}, 29.375p, {ckhigh},
++                           73.125p, {ckhigh})
++                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
++                           0, {ckhigh}, 18.75p, {cklow}, 62.5p, {cklow},
++                           81.25p, {ckhigh}, 125p, {ckhigh})
+Bckn     ckns   0     v = time < 73.125p
++                     ? pwl(time, 0, {ckmean}, 10.625p, {ckmean}, 29.375p, {cklow},
++                           73.125p, {cklow})
++                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
++                           0, {cklow}, 18.75p, {ckhigh}, 62.5p, {ckhigh},
++                           81.25p, {cklow}, 125p, {cklow})
+Rckp     ckps   ckp   50
+Rckn     ckns   ckn   50
+Cckp     ckp    0     50f
+Cckn     ckn    0     50f'''
+
+
 def deck_text(table_only=False, tmax="2p"):
     """The phase bench (every code, select and supply) or the model's shorter table deck."""
     codes = TABLE_CODES if table_only else range(64)
@@ -123,6 +143,7 @@ def deck_text(table_only=False, tmax="2p"):
                        "* supply reference and 68 and 69 run 10 mV lower.")
         step = windows[-2][0]
     fields = dict(title=title, banner=banner, schedule_note=schedule_note,
+                  clock_sources=CLOCK_SOURCES,
                   window_note=window_note, sources="\n".join(code_sources(windows)),
                   vectors="\n".join(window_vectors(windows)), nwin=len(windows), kstep=step,
                   kend=end, tmax=tmax, ntable=count, reference=count, low1=count + 1,
@@ -180,22 +201,7 @@ Vck      vck    0     pwl(0 {{vdd}} {{tcode({kstep})}} {{vdd}} {{tcode({kstep})+
 * and the short steps after them cost 15 % of the time points at ss.
 .param ckmean=0.35 ckhigh=0.55 cklow=0.15
 .csparam ckmeanc={{ckmean}}
-Bckp     ckps   0     v = time < 73.125p
-+                     ? pwl(time, 0, {{ckmean}}, 10.625p, {{ckmean}}, 29.375p, {{ckhigh}},
-+                           73.125p, {{ckhigh}})
-+                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
-+                           0, {{ckhigh}}, 18.75p, {{cklow}}, 62.5p, {{cklow}},
-+                           81.25p, {{ckhigh}}, 125p, {{ckhigh}})
-Bckn     ckns   0     v = time < 73.125p
-+                     ? pwl(time, 0, {{ckmean}}, 10.625p, {{ckmean}}, 29.375p, {{cklow}},
-+                           73.125p, {{cklow}})
-+                     : pwl(time - 73.125p - 125p*floor((time - 73.125p)/125p),
-+                           0, {{cklow}}, 18.75p, {{ckhigh}}, 62.5p, {{ckhigh}},
-+                           81.25p, {{cklow}}, 125p, {{cklow}})
-Rckp     ckps   ckp   50
-Rckn     ckns   ckn   50
-Cckp     ckp    0     50f
-Cckn     ckn    0     50f
+{clock_sources}
 
 * ---------------------------------------------------------------
 * divider reset, phase codes and select
