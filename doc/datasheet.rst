@@ -1643,16 +1643,18 @@ mismatch draw except the timing margin, which is from the model.
 .. include:: margin_table.rst
 
 No block broke with the doubled wire. Every run compared all its bits without an error, trained
-to a done lane and met every row of the lane, and the monitor word slip stayed 0. The eye
-height rose by 5.4, 2.3 and 6.1 mVppd at tt, ss and ff and the eye width by 0.11, 0 and 0.06
-UI. The model's timing margin at 1e-12 rose from 0.50 to 0.65 UI at tt and from 0.56 to 0.65
-UI at ff, and fell from 0.59 to 0.52 UI at ss. The worse sampling instant moved from 0.059 to
-0.072 UI at tt, from 0.080 to 0.087 UI at ss and from 0.058 to 0.063 UI at ff, so the doubled
-wire takes 0.005 to 0.013 UI more of the 0.10 UI row. The model eye stayed within 12.6 % of the
-lane's and the scan eye within 16.8 %. The trained delay code moved by 3, 1 and 4 codes and the
-main tap by 1, 0 and 5 codes. These moves are not attributed to the wire alone, because the
-delay search's choice also follows the noise draw (design failures, section 25). The lane bench
-took 13.3 to 16.3 CPU minutes a run.
+to a done lane and met every row of the lane, and the monitor word slip stayed 0. The runs at
+the estimated wire are the same as those of the clean-clone run in section 6. Doubling the
+wire moved the eye height by −1.5, +9.4 and +2.8 mVppd at tt, ss and ff and the eye width by
+−0.01, 0 and −0.03 UI. The model's timing margin at 1e-12 moved from 0.64 to 0.62 UI at tt,
+stayed at 0.57 UI at ss and rose from 0.60 to 0.64 UI at ff. The worse sampling instant moved
+from 0.066 to 0.041 UI at tt, from 0.077 to 0.069 UI at ss and from 0.035 to 0.059 UI at ff,
+so at ff the doubled wire takes 0.024 UI more of the 0.10 UI row. The model eye stayed within
+10.0 % of the lane's and the scan eye within 13.5 %. The trained delay code moved by 7, 1 and
+3 codes and the main tap by 3, 3 and 3 codes. These moves are not attributed to the wire
+alone, because the delay search's choice also follows the noise draw (design failures,
+section 25). The lane bench took 14.8 to 18.2 CPU minutes a run, two or three runs at a time
+beside a clean-clone sign-off run.
 
 6.2 Bench clock phase
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1662,93 +1664,31 @@ instants from the same edge. Corner parameter ``clock_phase`` moves that edge la
 fraction of a UI in the lane deck and in the model alike, so the logic trains on the phases that
 the transistors then see. It is read once, as ``SIGNOFF_CLOCK_PHASE`` in ``khafe/lane.py``, and
 a value outside 0 to 2 UI or one that is not a number stops the bench. Without the parameter,
-or at 0, the lane deck is unchanged byte for byte (compared on one set of codes against commit
-4aa4b53). ``make clockphases`` runs the lane at ss
-with the clock 0.25 and 0.5 UI later (``signoff sim signoff/khafe.toml lane --corner ss --at
-clock_phase=0.25,0.5 --at ffe_wire=1``), outside CI. The table below gives those two runs of
-commit 6098747 beside the ss run of section 6.1 at the 20 ps edge, all from the schematic under
-the lane's mismatch draw except the timing margin, which is from the model.
+or at 0, the lane deck is unchanged byte for byte. ``make clockphases`` runs the lane at ss and
+ff with the clock 0.25 and 0.5 UI later (``signoff sim signoff/khafe.toml lane --corner ss,ff
+--at clock_phase=0.25,0.5 --at ffe_wire=1``), outside CI, and ``python3 -m khafe.wiretable
+--phases`` writes the table below beside the runs of section 6.1 at the 20 ps edge. All figures
+are from the schematic under the lane's mismatch draw, except the timing margin, which is from
+the model.
 
-.. list-table::
-   :header-rows: 1
+.. include:: clock_phases.rst
 
-   * - Figure
-     - ss, clock 0 UI later
-     - ss, clock 0.25 UI later
-     - ss, clock 0.5 UI later
-   * - First rising edge of the bench clock
-     - 20.00 ps
-     - 35.62 ps
-     - 51.25 ps
-   * - Bits compared
-     - 279
-     - 272
-     - 272
-   * - Bit errors
-     - 0
-     - 0
-     - 0
-   * - Eye height at the slicer input
-     - 67.3 mVppd
-     - 64.0 mVppd
-     - 63.8 mVppd
-   * - Eye width at the slicer input
-     - 0.94 UI
-     - 0.95 UI
-     - 0.92 UI
-   * - Sampling instant from the eye centre, even and odd
-     - 0.008 and 0.080 UI
-     - 0.008 and 0.050 UI
-     - 0.004 and 0.055 UI
-   * - Model eye against the lane's eye
-     - 2.3 %
-     - 7.5 %
-     - 8.5 %
-   * - Scan eye against the lane's eye
-     - 13.8 %
-     - 10.2 %
-     - 7.4 %
-   * - Timing margin at 1e-12 (model)
-     - 0.59 UI
-     - 0.54 UI
-     - 0.57 UI
-   * - Delay code
-     - 5
-     - 3
-     - 9
-   * - Taps 0 to 4 (signed)
-     - 3, 14, −16, 9, −4
-     - 2, 16, −17, 7, −4
-     - 4, 11, −14, 10, −5
-   * - Data phase, select
-     - 13, 0
-     - 28, 0
-     - 27, 0
-   * - Monitor phase, select
-     - 13, 0
-     - 28, 0
-     - 27, 0
-   * - Monitor word slip
-     - 0
-     - 0
-     - 0
-
-Both moved clocks trained to a done lane, compared every bit without an error and met every row
-of the lane. The eye height fell by 3.3 and 3.5 mVppd and the worse sampling instant improved to
-0.050 and 0.055 UI. The trained delay code moved to 3 and 9, and because the delay search's
-choice also follows the noise draw (design failures, section 25), the change in the eye is not
-attributed to the clock phase alone. Both trainings
-kept select 0 with the phase codes inside the span. At ss the monitor phase's monotonic span is
-187 ps, about 3 UI, so these runs need no eye joined across the span's ends. That case is held
-by the logic case ``split_eye`` on the model, and the lane at ff, where the span is 1.1 UI, has
-not been run at a moved clock. Each run took 13.1 to 13.3 CPU minutes.
+All four moved clocks trained to a done lane, compared 280 bits each without an error and met
+every row of the lane. At ss the monitor phase spans 187 ps, about 3 UI, so these runs need no
+eye joined across the span's ends, and the phase codes stayed at select 0. At ff the span is
+69 ps, 1.1 UI, and every run trained both phases at select 1. With the clock half a UI later
+the ff lane trained delay code 25 and gave the smallest eye of these runs, 45.2 mVppd and
+0.78 UI. The delay search's choice also follows the noise draw (design failures, section 25),
+so the change in the eye is not attributed to the clock phase alone. The joined eye of review
+case L12 is held by the logic case ``split_eye`` on the model. Each run took 14.6 to 18.1 CPU
+minutes.
 
 6.3 Timing bathtub
 ~~~~~~~~~~~~~~~~~~
 
 The timing margin of the model is read from the bathtubs of the two data slicers, error rate
 against sampling instant around the trained instant. Each bathtub takes the pulse at the
-trained codes, the ISI of every other cursor, the slicer and FFE noise of ``.noise`` (1.80 mV
+trained codes, the ISI of every other cursor, the slicer and FFE noise of ``.noise`` (1.83 mV
 rms at tt) and 0.3 ps rms of clock jitter, and the margin is the open run of instants below
 1e-12 around the trained one. The figure below gives both bathtubs at tt, with the odd curve
 placed at its own instant against the even one.
@@ -1756,10 +1696,10 @@ placed at its own instant against the even one.
 .. figure:: bathtub_tt.png
 
    Model bathtubs of the even and odd data slicers at tt, with the 1e-12 level (red) and the
-   trained instants (dashed), from the run of commit 6098747 (``make bathtub``, which runs
+   trained instants (dashed), from the run of commit 882d819 (``make bathtub``, which runs
    ``signoff sim signoff/khafe.toml model --corner tt`` and ``python3 -m khafe.tubplot``).
-   The model bench trained delay code 10 and main tap 12, and the margins are 0.50 UI (even)
-   and 0.51 UI (odd). Rates below 1e-20 are drawn at 1e-20.
+   The model bench trained delay code 8 and main tap 12, and the margins are 0.64 UI (even)
+   and 0.69 UI (odd). Rates below 1e-20 are drawn at 1e-20.
 
 7 Trained codes
 ---------------

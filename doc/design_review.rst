@@ -155,7 +155,7 @@ covers it, and whether that run exists in the project now.
        both phase codes over their whole range and back on the running transistor clock path
        (datasheet, section 5.5).
      - phase rows yes; logic case yes (``split_eye``); lane at ss with the bench clock 0.25
-       and 0.5 UI later yes (datasheet, section 6.2); at ff no (see L12); ``codesteps`` yes at
+       and 0.5 UI later yes, and at ff (datasheet, section 6.2); ``codesteps`` yes at
        tt, ss and ff, with the misses of S5
    * - S4
      - serious
@@ -292,10 +292,11 @@ covers it, and whether that run exists in the project now.
        codes. The logic therefore joins an eye cut at both ends of the span through the number
        of phase codes in one UI (register ``UI_CODES``), and sets the select where the joined
        centre lies. The select is in both phase delays.
-     - logic case ``split_eye``; lane at ss with the bench clock 0.25 and 0.5 UI later
-       (``make clockphases``, corner parameter ``clock_phase``), both without error.
-     - logic yes; lane at ss yes, at ff no. At ss the span is about 3 UI, so the lane runs
-       needed no joined eye.
+     - logic case ``split_eye``; lane at ss and ff with the bench clock 0.25 and 0.5 UI later
+       (``make clockphases``, corner parameter ``clock_phase``), all four without error.
+     - logic yes; lane at ss and ff yes (datasheet, section 6.2, design runs of 882d819). At ss
+       the span is about 3 UI, so those runs needed no joined eye; at ff (1.1 UI) every run
+       trained at select 1.
    * - L13
      - serious
      - The whole run would reach about 250 CPU minutes.
