@@ -72,32 +72,33 @@ bench's tables and training with the same seeds. The model's rate is an estimate
 statistical eye with the noise of `.noise` at the trained codes and 0.3 ps rms clock jitter.
 Rows that the table shows unmet stand in `signoff/pending` with their reasons.
 
-The clean-clone run of commit 882d819 (`.ci/run`, HOME empty, CI=true, on this machine's eight
-cores) passed with SIGNOFF OPEN in 42.3 minutes: 387 unit tests passed, 27 of the 36
+The clean-clone run of commit 49d3432 (`.ci/run`, HOME empty, CI=true, on this machine's eight
+cores) passed with SIGNOFF OPEN in 24.2 minutes: 387 unit tests passed, 27 of the 36
 specification items passed, and all three faults were caught. Its user plus system time was
-123.5 CPU minutes, within the 200 of the budget. The rows it missed are all in
+119.3 CPU minutes, within the 200 of the budget. It gave the same figures as the run of 882d819
+above, whose circuits, benches and logic it shares. The rows it missed are all in
 `signoff/pending`: the logic bench's two failing cases and the eight rows of the flow that is
-not built. Design runs of the lane (the wire study and the clock phases of datasheet sections
-6.1 and 6.2) shared the machine during this run, so its wall time is long and its CPU times
-are 10 to 25 % above those of earlier runs. The CPU minutes of each bench a corner (tt, ss, ff)
-in that run are given in the table below, against the caps of the architecture (section 8).
-The stretch row `eye_height_double_wire` gave 74.0 mVppd at ss. The last run pinned to two
-cores (`taskset -c 0,1`), of commit 490e1c6, passed in 51.6 minutes of CI's 120 at 100.1 CPU
-minutes, before the reset retimer, the logic's three monitor-lag cases and the two circuit
-faults were added; this commit has not been run on two cores.
+not built. For its first ten minutes the last lanes of the wire study (datasheet section 6.1)
+shared the machine. The CPU minutes of each bench a corner (tt, ss, ff) in that run are given
+in the table below, against the caps of the architecture (section 8). The phase bench at ff
+is within 0.2 CPU minutes of its cap. The stretch row `eye_height_double_wire` gave 74.0 mVppd
+at ss. The last run pinned to two cores (`taskset -c 0,1`), of commit 490e1c6, passed in 51.6
+minutes of CI's 120 at 100.1 CPU minutes, before the reset retimer, the logic's three
+monitor-lag cases and the two circuit faults were added. This commit has not been run on two
+cores.
 
 | Bench | tt | ss | ff | Cap a corner |
 |---|---|---|---|---|
-| lane, model included | 16.6 | 14.8 (14.5 with doubled wire) | 17.7 | 22 |
-| model | 3.9 | 3.5 | 3.9 | 5 |
-| phase | 6.7 | 6.4 | 7.8 | 8 |
-| slicer_mismatch | 2.6 | 2.4 | 2.6 | 4 |
-| clocking | 2.2 | 2.0 | 2.7 | 3 |
-| dac | 1.5 | 1.6 | 1.6 | 2 |
-| delay | 0.9 | 0.6 | 0.6 | 2 |
-| logic | 2.5 | | | 5 |
+| lane, model included | 15.1 | 14.0 (14.0 with doubled wire) | 16.4 | 22 |
+| model | 3.8 | 3.6 | 3.9 | 5 |
+| phase | 7.0 | 6.4 | 7.8 | 8 |
+| slicer_mismatch | 2.5 | 2.2 | 2.5 | 4 |
+| clocking | 2.3 | 1.8 | 2.3 | 3 |
+| dac | 1.6 | 1.8 | 1.5 | 2 |
+| delay | 1.1 | 0.7 | 0.6 | 2 |
+| logic | 2.6 | | | 5 |
 | reset | under 0.1 | | | 1 |
-| faults: `checker_without_lock`, `dcode_bits_swapped` (delay at three corners), `threshold_msb_halved` (own check at tt) | 0.6 (and 0.5 for its clean run), 1.9, under 0.1 | | | 25 for every fault |
+| faults: `checker_without_lock`, `dcode_bits_swapped` (delay at three corners), `threshold_msb_halved` (own check at tt) | 0.5 (and 0.5 for its clean run), 1.9, under 0.1 | | | 25 for every fault |
 
 ## 2 Set-up and commands
 
