@@ -124,6 +124,28 @@ def offset_ui(sample_time, centre, ui):
     return float(abs((distance + 0.5) % 1.0 - 0.5))
 
 
+def signed_offset_ui(sample_time, centre, ui):
+    """Signed distance in UI from the nearest eye centre, late positive, in [-0.5, 0.5)."""
+    if not ui > 0:
+        raise ValueError(f"ui must be > 0, got {ui}")
+    if np.isnan(sample_time) or np.isnan(centre):
+        raise ValueError("NaN time")
+    return float((sample_time - centre) / ui + 0.5) % 1.0 - 0.5
+
+
+def instant_pair(even, odd, centre, ui):
+    """Signed even and odd instants, odd less even, and their midpoint, in UI.
+
+    The odd slicer samples the next bit, so both are taken modulo one UI and the
+    spacing and midpoint are unwrapped around the even instant.
+    """
+    early = signed_offset_ui(even, centre, ui)
+    late = signed_offset_ui(odd, centre, ui)
+    spacing = (late - early + 0.5) % 1.0 - 0.5
+    midpoint = (early + spacing / 2 + 0.5) % 1.0 - 0.5
+    return early, late, spacing, midpoint
+
+
 def worst_offset_ui(sample_times, centre, ui):
     """Largest offset_ui over sample_times."""
     sample_times = list(sample_times)

@@ -362,6 +362,11 @@ def measure(data, bits, vdd, stop_time):
     result.figures["sampling_offset_ui"] = eye.worst_offset_ui(instants, opening.centre, UI)
     for name, instant in zip(("even", "odd"), instants):
         result.figures[f"sampling_offset_{name}_ui"] = eye.offset_ui(instant, opening.centre, UI)
+    early, late, spacing, midpoint = eye.instant_pair(*instants, opening.centre, UI)
+    result.figures["sampling_instant_even_ui"] = early
+    result.figures["sampling_instant_odd_ui"] = late
+    result.figures["sampling_spacing_ui"] = spacing
+    result.figures["sampling_midpoint_ui"] = midpoint
     result.centre = opening.centre
     result.instants = instants
 

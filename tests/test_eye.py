@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from khafe.eye import eye, offset_ui, worst_offset_ui
+from khafe.eye import eye, instant_pair, offset_ui, signed_offset_ui, worst_offset_ui
 from khafe.prbs import prbs7
 
 UI = 62.5e-12
@@ -122,3 +122,40 @@ def test_worst_offset_ui_takes_larger_in_either_order():
     assert worst_offset_ui([far, near], centre, UI) == pytest.approx(0.3)
     with pytest.raises(ValueError):
         worst_offset_ui([], centre, UI)
+
+
+def test_signed_offset_ui_keeps_the_sign():
+    centre = 1e-9
+    assert signed_offset_ui(centre + 0.1 * UI, centre, UI) == pytest.approx(0.1)
+    assert signed_offset_ui(centre - 0.2 * UI, centre, UI) == pytest.approx(-0.2)
+    assert signed_offset_ui(centre + 3.2 * UI, centre, UI) == pytest.approx(0.2)
+    assert signed_offset_ui(centre - 4.1 * UI, centre, UI) == pytest.approx(-0.1)
+    with pytest.raises(ValueError):
+        signed_offset_ui(float("nan"), centre, UI)
+    with pytest.raises(ValueError):
+        signed_offset_ui(centre, centre, 0.0)
+
+
+def test_instant_pair_spacing_and_midpoint():
+    centre = 1e-9
+    # odd 0.06 UI early against even, one UI later in time
+    even = centre + 0.02 * UI
+    odd = centre + UI - 0.04 * UI
+    early, late, spacing, midpoint = instant_pair(even, odd, centre, UI)
+    assert early == pytest.approx(0.02)
+    assert late == pytest.approx(-0.04)
+    assert spacing == pytest.approx(-0.06)
+    assert midpoint == pytest.approx(-0.01)
+    # swapped roles give the opposite spacing and the same midpoint
+    early, late, spacing, midpoint = instant_pair(odd, even + UI, centre, UI)
+    assert spacing == pytest.approx(0.06)
+    assert midpoint == pytest.approx(-0.01)
+
+
+def test_instant_pair_unwraps_across_half_ui():
+    centre = 1e-9
+    even = centre + 0.48 * UI
+    odd = centre + UI - 0.48 * UI + UI
+    early, late, spacing, midpoint = instant_pair(even, odd, centre, UI)
+    assert spacing == pytest.approx(0.04)
+    assert abs(midpoint) == pytest.approx(0.5)
