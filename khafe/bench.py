@@ -35,7 +35,7 @@ def code_figures(codes):
     for tap, value in enumerate(codes.taps):
         figures[f"code_tap{tap}"] = value
     for name in ("trim_even", "trim_odd", "trim_mon", "threshold", "phase_data", "sel_data",
-                 "phase_mon", "sel_mon"):
+                 "phase_mon", "sel_mon", "skew"):
         figures[f"code_{name}"] = getattr(codes, name)
     return figures
 

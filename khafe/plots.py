@@ -58,8 +58,9 @@ def training_png(trace, path, title):
     import matplotlib.pyplot as plt
 
     rows = np.asarray(trace, dtype=float)
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != 11:
-        raise ValueError("the trace needs two or more rows of eleven fields")
+    # traces written before the skew trim carry eleven fields
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] not in (11, 12):
+        raise ValueError("the trace needs two or more rows of eleven or twelve fields")
     words = np.append(rows[:, 0], rows[-1, 0]) / 1e3
     fig, (taps, phases) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     for tap in range(5):
@@ -67,12 +68,13 @@ def training_png(trace, path, title):
                   linewidth=0.8, label=f"tap {tap}")
     taps.set_ylabel("tap code")
     taps.legend(fontsize=7, ncol=5, loc="lower right")
-    for column, name in ((8, "data phase"), (9, "monitor phase"), (10, "threshold")):
+    columns = [(8, "data phase"), (9, "monitor phase"), (10, "threshold"), (11, "skew trim")]
+    for column, name in columns[:rows.shape[1] - 8]:
         phases.step(words, np.append(rows[:, column], rows[-1, column]), where="post",
                     linewidth=0.8, label=name)
     phases.set_ylabel("code (select adds 64)")
     phases.set_xlabel("word clocks (thousands)")
-    phases.legend(fontsize=7, ncol=3, loc="upper right")
+    phases.legend(fontsize=7, ncol=4, loc="upper right")
 
     # steps of the sequencer
     names = ["idle", "offset", "phase", "delay", "lms", "recentre", "scan", "done"]

@@ -59,10 +59,12 @@ A_LATENCY      = 0x24
 A_TIMEOUT      = 0x25
 A_UI_CODES     = 0x2B
 A_DWELL_RANK   = 0x2C
+A_SKEW         = 0x2D
+A_DWELL_SKEW   = 0x2E
 A_CONTOUR      = 0x40
 
 FLAG_NAMES = ["trim_even_rail", "trim_odd_rail", "trim_mon_rail", "no_data_eye", "no_mon_eye",
-              "mon_align", "no_level_eye", "main_tap_full", "timeout"]
+              "mon_align", "no_level_eye", "main_tap_full", "timeout", "skew_rail", "no_skew_edge"]
 STEP_NAMES = ["idle", "offset", "phase", "delay", "lms", "recentre", "scan", "done"]
 
 PRESET_TAPS  = (0, 16, -8, 0, 0)     # reset value of the preset registers
@@ -237,9 +239,9 @@ class Result:
 RUN_FIELDS = {"start_step": int, "words": int, "finished": bool, "done": bool, "failed": bool,
               "step": int, "flags": int, "timeout_step": int, "timeout_procedure": int}
 TRACE_FIELDS = ("word", "step", "delay", "tap0", "tap1", "tap2", "tap3", "tap4", "phase_data",
-                "phase_mon", "threshold")
+                "phase_mon", "threshold", "skew")
 CODE_FIELDS = ("delay", "trim_even", "trim_odd", "trim_mon", "threshold", "phase_data",
-               "sel_data", "phase_mon", "sel_mon")
+               "sel_data", "phase_mon", "sel_mon", "skew")
 
 
 def read_result(path):
@@ -394,7 +396,7 @@ class Bench:
     """
 
     CODE_PORTS = ("delay", "tap_mag", "tap_sign", "trim_even", "trim_odd", "trim_mon",
-                  "threshold", "phase_data", "sel_data", "phase_mon", "sel_mon")
+                  "threshold", "phase_data", "sel_data", "phase_mon", "sel_mon", "skew")
 
     def __init__(self, dut, link, stuck=None):
         from cocotb.triggers import RisingEdge
@@ -420,7 +422,7 @@ class Bench:
         raw = tuple(int(port.get_signal_val_binstr(), 2) for port in self.ports)
         if raw != self.last_raw:
             delay, mag, sign, even, odd, mon, threshold, phase_data, sel_data, phase_mon, \
-                sel_mon = raw
+                sel_mon, skew = raw
             taps = [-(mag >> 5 * i & 31) if sign >> i & 1 else mag >> 5 * i & 31
                     for i in range(5)]
             if self.watching and self.last_raw is not None:
@@ -429,10 +431,12 @@ class Bench:
                     self.phase_jumps += 1
             self.codes = Codes(delay=delay, taps=taps, trim_even=even, trim_odd=odd,
                                trim_mon=mon, threshold=threshold, phase_data=phase_data,
-                               sel_data=sel_data, phase_mon=phase_mon, sel_mon=sel_mon)
+                               sel_data=sel_data, phase_mon=phase_mon, sel_mon=sel_mon,
+                               skew=skew)
             self.last_raw = raw
             self.trace.append([self.words, self.status & 7, delay, *taps,
-                               phase_data + 64 * sel_data, phase_mon + 64 * sel_mon, threshold])
+                               phase_data + 64 * sel_data, phase_mon + 64 * sel_mon, threshold,
+                               skew])
         return self.codes
 
     async def clock(self):
@@ -479,7 +483,7 @@ class Bench:
                 if (self.words - start) % REPORT_WORDS == 0:
                     print(f"{progress.TAG} word clock {self.words - start:,}, step {name}",
                           flush=True)
-                if self.status >> 12 & 3:
+                if self.status >> 14 & 3:
                     break
             if self.words - start >= max_words:
                 break
@@ -489,9 +493,9 @@ class Bench:
         status = await self.read(A_STATUS)
         flags = await self.read(A_FLAGS)
         return {"start_step": start_step, "words": words,
-                "finished": bool(status >> 12 & 3), "done": bool(status >> 12 & 1),
-                "failed": bool(status >> 13 & 1), "step": status & 7, "flags": flags & 0x1FF,
-                "timeout_step": flags >> 12 & 7, "timeout_procedure": flags >> 16 & 15,
+                "finished": bool(status >> 14 & 3), "done": bool(status >> 14 & 1),
+                "failed": bool(status >> 15 & 1), "step": status & 7, "flags": flags & 0x7FF,
+                "timeout_step": flags >> 12 & 7, "timeout_procedure": flags >> 16 & 31,
                 "step_words": step_words}
 
 

@@ -25,7 +25,8 @@ module khafe_core (
     output logic [5:0]       phase_data,
     output logic             sel_data,
     output logic [5:0]       phase_mon,
-    output logic             sel_mon
+    output logic             sel_mon,
+    output logic [5:0]       skew
 );
 
   localparam int LOCK_WORDS = 2;
@@ -56,7 +57,7 @@ module khafe_core (
   logic              go, single_step;
   logic [2:0]        start_step;
   logic [15:0]       dwell_trim, dwell_phase, dwell_scan, dwell_align, dwell_lms, lms_blocks;
-  logic [15:0]       dwell_rank;
+  logic [15:0]       dwell_rank, dwell_skew;
   logic [4:0]        dlev;
   logic [4:0][5:0]   preset;
   logic [4:0]        coarse_step;
@@ -69,6 +70,7 @@ module khafe_core (
   logic              prbs15, prbs_invert, prbs_hold, prbs_clear;
   logic              check_hold, check_clear;
   logic [5:0]        data_word_errors;
+  logic [4:0]        even_word_errors, odd_word_errors;
   logic [4:0]        mon_word_errors;
   logic [31:0]       data_bits, data_errors, mon_bits, mon_errors;
   logic              data_locked, mon_locked, data_lost, mon_lost;
@@ -77,7 +79,7 @@ module khafe_core (
   logic              code_write;
   logic [4:0]        quiet_words;
   logic [4:0]        quiet;
-  logic [81:0]       code_now, code_last;
+  logic [87:0]       code_now, code_last;
 
   logic              measure_start, measure_done, measure_counting, lms_level;
   logic [2:0]        measure_kind;
@@ -87,8 +89,8 @@ module khafe_core (
 
   logic              seq_busy, seq_done, seq_failed;
   logic [2:0]        seq_step, seq_timeout_step;
-  logic [3:0]        seq_procedure, seq_action, seq_timeout_procedure;
-  logic [8:0]        seq_flags;
+  logic [4:0]        seq_procedure, seq_action, seq_timeout_procedure;
+  logic [10:0]       seq_flags;
   logic [4:0]        seq_best_delay;
   logic [13:0]       seq_best_figure;
   logic [6:0]        seq_data_width, seq_mon_width, seq_mon_height;
@@ -98,6 +100,7 @@ module khafe_core (
   logic [5:0]        seq_phase_data, seq_phase_mon;
   logic              seq_sel_data, seq_sel_mon;
   logic signed [6:0] seq_slip;
+  logic [5:0]        seq_skew;
   logic              contour_clear, contour_write;
   logic [5:0]        contour_index;
   logic [12:0]       contour_value;
@@ -110,7 +113,7 @@ module khafe_core (
   // Every code change, bus code write or clear holds the counters until the
   // new code's words have reached the checker and it has locked again
   assign code_now = {delay, tap, trim_even, trim_odd, trim_mon, threshold, phase_data, sel_data,
-                     phase_mon, sel_mon, slip, prbs15, prbs_invert};
+                     phase_mon, sel_mon, slip, skew, prbs15, prbs_invert};
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
@@ -135,7 +138,8 @@ module khafe_core (
     .clk, .rst, .word(data_q), .prbs15, .invert(prbs_invert),
     .clear(check_clear), .hold(check_hold),
     .load_bits(counter_load[0]), .load_errors(counter_load[1]), .load_value(counter_value),
-    .word_errors(data_word_errors), .locked(data_locked), .lost(data_lost),
+    .word_errors(data_word_errors), .even_errors(even_word_errors),
+    .odd_errors(odd_word_errors), .locked(data_locked), .lost(data_lost),
     .bits(data_bits), .errors(data_errors)
   );
 
@@ -143,7 +147,8 @@ module khafe_core (
     .clk, .rst, .word(mon_q), .prbs15, .invert(prbs_invert),
     .clear(check_clear), .hold(check_hold),
     .load_bits(counter_load[2]), .load_errors(counter_load[3]), .load_value(counter_value),
-    .word_errors(mon_word_errors), .locked(mon_locked), .lost(mon_lost),
+    .word_errors(mon_word_errors), .even_errors(), .odd_errors(),
+    .locked(mon_locked), .lost(mon_lost),
     .bits(mon_bits), .errors(mon_errors)
   );
 
@@ -153,7 +158,8 @@ module khafe_core (
 
   khafe_measure #(.LOCK_WORDS(LOCK_WORDS)) measure (
     .clk, .rst, .data_word(data_q), .mon_word(mon_q),
-    .data_errors(data_word_errors), .mon_errors(mon_word_errors), .data_locked, .mon_locked,
+    .data_errors(data_word_errors), .even_errors(even_word_errors),
+    .odd_errors(odd_word_errors), .mon_errors(mon_word_errors), .data_locked, .mon_locked,
     .slip, .quiet_words,
     .start(measure_start), .kind(measure_kind), .dwell(measure_dwell), .latency,
     .lms_level, .done(measure_done), .counting(measure_counting),
@@ -164,14 +170,16 @@ module khafe_core (
     .clk, .rst,
     .go, .start_step, .single_step,
     .dwell_trim, .dwell_phase, .dwell_scan, .dwell_align, .dwell_lms, .lms_blocks, .dwell_rank,
+    .dwell_skew,
     .dlev, .preset, .coarse_step, .trim_ratio, .trim_invert, .ui_data, .ui_mon, .timeout_limit,
     .load_delay(delay), .load_tap(tap), .load_trim_even(trim_even), .load_trim_odd(trim_odd),
     .load_trim_mon(trim_mon), .load_threshold(threshold), .load_phase_data(phase_data),
     .load_sel_data(sel_data), .load_phase_mon(phase_mon), .load_sel_mon(sel_mon),
-    .load_slip(slip),
+    .load_slip(slip), .load_skew(skew),
     .delay(seq_delay), .tap(seq_tap), .trim_even(seq_trim_even), .trim_odd(seq_trim_odd),
     .trim_mon(seq_trim_mon), .threshold(seq_threshold), .phase_data(seq_phase_data),
     .sel_data(seq_sel_data), .phase_mon(seq_phase_mon), .sel_mon(seq_sel_mon), .slip(seq_slip),
+    .skew(seq_skew),
     .measure_start, .measure_kind, .measure_dwell, .lms_level,
     .measure_done, .count_a, .count_b, .count_c, .vote,
     .busy(seq_busy), .done(seq_done), .failed(seq_failed), .step(seq_step),
@@ -185,16 +193,17 @@ module khafe_core (
   khafe_regs regs (
     .clk, .rst, .addr, .wdata, .write, .read, .rdata,
     .delay, .tap, .trim_even, .trim_odd, .trim_mon, .threshold,
-    .phase_data, .sel_data, .phase_mon, .sel_mon, .slip,
+    .phase_data, .sel_data, .phase_mon, .sel_mon, .slip, .skew,
     .go, .start_step, .single_step,
     .dwell_trim, .dwell_phase, .dwell_scan, .dwell_align, .dwell_lms, .lms_blocks, .dwell_rank,
-    .dlev, .preset, .coarse_step, .trim_ratio, .trim_invert, .ui_data, .ui_mon, .latency,
+    .dwell_skew, .dlev, .preset, .coarse_step, .trim_ratio, .trim_invert, .ui_data, .ui_mon, .latency,
     .timeout_limit, .code_write,
     .prbs15, .prbs_invert, .prbs_hold, .prbs_clear, .counter_load, .counter_value,
     .data_bits, .data_errors, .mon_bits, .mon_errors,
     .data_locked, .mon_locked, .data_lost, .mon_lost,
     .seq_busy, .seq_delay, .seq_tap, .seq_trim_even, .seq_trim_odd, .seq_trim_mon,
     .seq_threshold, .seq_phase_data, .seq_sel_data, .seq_phase_mon, .seq_sel_mon, .seq_slip,
+    .seq_skew,
     .seq_done, .seq_failed, .seq_step, .seq_procedure, .seq_action, .seq_flags,
     .seq_timeout_step, .seq_timeout_procedure, .seq_best_delay, .seq_best_figure,
     .seq_data_width, .seq_mon_width, .seq_mon_height,

@@ -25,7 +25,8 @@ module khafe_logic (
     output logic [5:0]       phase_data,
     output logic             sel_data,
     output logic [5:0]       phase_mon,
-    output logic             sel_mon
+    output logic             sel_mon,
+    output logic [5:0]       skew
 );
 
   logic [31:0] data_word;
@@ -42,7 +43,7 @@ module khafe_logic (
     .clk(clk_word), .rst(rst_word), .data_word, .mon_word,
     .addr, .wdata, .write, .read, .rdata,
     .delay, .tap_mag, .tap_sign, .trim_even, .trim_odd, .trim_mon, .threshold,
-    .phase_data, .sel_data, .phase_mon, .sel_mon
+    .phase_data, .sel_data, .phase_mon, .sel_mon, .skew
   );
 
 endmodule

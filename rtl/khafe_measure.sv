@@ -10,6 +10,8 @@ module khafe_measure #(
     input  logic [31:0]        data_word,
     input  logic [15:0]        mon_word,
     input  logic [5:0]         data_errors,
+    input  logic [4:0]         even_errors,
+    input  logic [4:0]         odd_errors,
     input  logic [4:0]         mon_errors,
     input  logic               data_locked,
     input  logic               mon_locked,
@@ -37,6 +39,7 @@ module khafe_measure #(
   localparam logic [2:0] PRBS_MON   = 3'd2;
   localparam logic [2:0] MISMATCH   = 3'd3;
   localparam logic [2:0] LMS        = 3'd4;
+  localparam logic [2:0] PRBS_SPLIT = 3'd5;
 
   // Words from the code write to the first count, past the analog latency:
   // the code register copy and the input register, one spare word, then the
@@ -45,7 +48,7 @@ module khafe_measure #(
   function automatic logic [4:0] settle(input logic [2:0] which, input logic [3:0] words);
     case (which)
       ONES:                settle = 5'(words) + 5'd2;
-      PRBS_DATA, PRBS_MON: settle = 5'(words) + 5'd3 + 5'(LOCK_WORDS);
+      PRBS_DATA, PRBS_MON, PRBS_SPLIT: settle = 5'(words) + 5'd3 + 5'(LOCK_WORDS);
       default:             settle = 5'(words) + 5'd6 + 5'(LOCK_WORDS);
     endcase
   endfunction
@@ -176,6 +179,10 @@ module khafe_measure #(
               end
               PRBS_DATA: count_a <= count_a + 24'(data_errors);
               PRBS_MON:  count_a <= count_a + 24'(mon_errors);
+              PRBS_SPLIT: begin
+                count_a <= count_a + 24'(even_errors);
+                count_b <= count_b + 24'(odd_errors);
+              end
               MISMATCH:  count_a <= count_a + ((data_locked && mon_locked) ? 24'(mismatches)
                                                                            : 24'd16);
               LMS:

@@ -5,6 +5,7 @@
 module khafe_prbs_check #(
     parameter int WIDTH      = 32,
     parameter int COUNT      = $clog2(WIDTH + 1),
+    parameter int HALF       = $clog2(WIDTH / 2 + 1),
     parameter int LOCK_WORDS = 2,
     parameter int LOSS_BITS  = WIDTH / 4
 ) (
@@ -19,6 +20,8 @@ module khafe_prbs_check #(
     input  logic             load_errors,
     input  logic [31:0]      load_value,
     output logic [COUNT-1:0] word_errors,
+    output logic [HALF-1:0]  even_errors,
+    output logic [HALF-1:0]  odd_errors,
     output logic             locked,
     output logic             lost,
     output logic [31:0]      bits,
@@ -33,6 +36,8 @@ module khafe_prbs_check #(
   logic [WIDTH-1:0]  local_errors;
   logic [COUNT-1:0]  own_count;
   logic [COUNT-1:0]  local_count;
+  logic [HALF-1:0]   local_even;
+  logic [HALF-1:0]   local_odd;
   logic              all_equal;
   logic              own_clean;
   logic              locking;
@@ -68,14 +73,19 @@ module khafe_prbs_check #(
   assign local_bits   = generate_bits(history, prbs15);
   assign local_errors = received ^ local_bits;
 
+  // Errors of the even and odd word bits apart, which the two data slicers decide
   always_comb begin
-    own_count   = '0;
-    local_count = '0;
-    for (int i = 0; i < WIDTH; i++) begin
-      own_count   = own_count   + COUNT'(own_errors[i]);
-      local_count = local_count + COUNT'(local_errors[i]);
+    own_count  = '0;
+    local_even = '0;
+    local_odd  = '0;
+    for (int i = 0; i < WIDTH; i++) own_count = own_count + COUNT'(own_errors[i]);
+    for (int i = 0; i < WIDTH / 2; i++) begin
+      local_even = local_even + HALF'(local_errors[2*i]);
+      local_odd  = local_odd  + HALF'(local_errors[2*i + 1]);
     end
   end
+
+  assign local_count = COUNT'(local_even) + COUNT'(local_odd);
 
   // Lock after LOCK_WORDS clean words in a row; lost on an all-equal word or
   // on more than LOSS_BITS errors in one word. Unlocked words count every bit.
@@ -84,6 +94,10 @@ module khafe_prbs_check #(
   assign losing      = locked && (all_equal || 32'(local_count) > 32'(LOSS_BITS));
   assign word_errors = locked   ? (all_equal ? COUNT'(WIDTH) : local_count) :
                        locking  ? '0 : COUNT'(WIDTH);
+  assign even_errors = locked   ? (all_equal ? HALF'(WIDTH / 2) : local_even) :
+                       locking  ? '0 : HALF'(WIDTH / 2);
+  assign odd_errors  = locked   ? (all_equal ? HALF'(WIDTH / 2) : local_odd) :
+                       locking  ? '0 : HALF'(WIDTH / 2);
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin

@@ -24,6 +24,7 @@ module khafe_regs (
     output logic [5:0]        phase_mon,
     output logic              sel_mon,
     output logic signed [6:0] slip,
+    output logic [5:0]        skew,
 
     // Sequencer settings
     output logic              go,
@@ -36,6 +37,7 @@ module khafe_regs (
     output logic [15:0]       dwell_lms,
     output logic [15:0]       lms_blocks,
     output logic [15:0]       dwell_rank,
+    output logic [15:0]       dwell_skew,
     output logic [4:0]        dlev,
     output logic [4:0][5:0]   preset,
     output logic [4:0]        coarse_step,
@@ -76,14 +78,15 @@ module khafe_regs (
     input  logic [5:0]        seq_phase_mon,
     input  logic              seq_sel_mon,
     input  logic signed [6:0] seq_slip,
+    input  logic [5:0]        seq_skew,
     input  logic              seq_done,
     input  logic              seq_failed,
     input  logic [2:0]        seq_step,
-    input  logic [3:0]        seq_procedure,
-    input  logic [3:0]        seq_action,
-    input  logic [8:0]        seq_flags,
+    input  logic [4:0]        seq_procedure,
+    input  logic [4:0]        seq_action,
+    input  logic [10:0]       seq_flags,
     input  logic [2:0]        seq_timeout_step,
-    input  logic [3:0]        seq_timeout_procedure,
+    input  logic [4:0]        seq_timeout_procedure,
     input  logic [4:0]        seq_best_delay,
     input  logic [13:0]       seq_best_figure,
     input  logic [6:0]        seq_data_width,
@@ -131,6 +134,8 @@ module khafe_regs (
   localparam logic [7:0] A_TIMEOUT      = 8'h25;   // 0x25 to 0x2A, steps 1 to 6
   localparam logic [7:0] A_UI_CODES     = 8'h2B;
   localparam logic [7:0] A_DWELL_RANK   = 8'h2C;
+  localparam logic [7:0] A_SKEW         = 8'h2D;
+  localparam logic [7:0] A_DWELL_SKEW   = 8'h2E;
   localparam logic [7:0] A_CONTOUR      = 8'h40;   // 0x40 to 0x7F, one a phase
 
   // -------------------------------------------------------------------------
@@ -147,7 +152,7 @@ module khafe_regs (
 
   // Codes written over the bus while the sequencer runs are dropped
   assign bus_codes     = write && !seq_busy;
-  assign code_address  = (addr >= A_DELAY && addr <= A_SLIP);
+  assign code_address  = (addr >= A_DELAY && addr <= A_SLIP) || addr == A_SKEW;
   assign code_write    = bus_codes && code_address;
   assign counter_value = wdata;
 
@@ -171,10 +176,11 @@ module khafe_regs (
       delay <= '0;  tap <= '0;
       trim_even <= 6'd32;  trim_odd <= 6'd32;  trim_mon <= 6'd32;  threshold <= 6'd32;
       phase_data <= '0;  sel_data <= 1'b0;  phase_mon <= '0;  sel_mon <= 1'b0;  slip <= '0;
+      skew <= 6'd32;
       prbs15 <= 1'b0;  prbs_invert <= 1'b0;  prbs_hold <= 1'b0;  prbs_clear <= 1'b0;
       dwell_trim <= 16'd128;  dwell_phase <= 16'd32;  dwell_scan <= 16'd128;
       dwell_align <= 16'd8;  dwell_lms <= 16'd16;  lms_blocks <= 16'd1024;
-      dwell_rank <= 16'd256;  dlev <= 5'd20;  preset <= PRESET_RESET;  coarse_step <= 5'd4;
+      dwell_rank <= 16'd256;  dwell_skew <= 16'd256;  dlev <= 5'd20;  preset <= PRESET_RESET;  coarse_step <= 5'd4;
       trim_ratio <= 8'd16;  trim_invert <= 1'b0;
       latency <= 4'd2;  timeout_limit <= TIMEOUT_RESET;
       ui_data <= '0;  ui_mon <= '0;
@@ -189,6 +195,7 @@ module khafe_regs (
         trim_mon <= seq_trim_mon;  threshold <= seq_threshold;
         phase_data <= seq_phase_data;  sel_data <= seq_sel_data;
         phase_mon <= seq_phase_mon;  sel_mon <= seq_sel_mon;  slip <= seq_slip;
+        skew <= seq_skew;
       end
 
       if (write) begin
@@ -209,6 +216,7 @@ module khafe_regs (
           A_DWELL_LMS:    dwell_lms   <= wdata[15:0];
           A_LMS_BLOCKS:   lms_blocks  <= wdata[15:0];
           A_DWELL_RANK:   dwell_rank  <= wdata[15:0];
+          A_DWELL_SKEW:   dwell_skew  <= wdata[15:0];
           A_DLEV:         dlev        <= (wdata[31:5] != '0) ? 5'd31 : wdata[4:0];
           A_DELAY_SEARCH: coarse_step <= wdata[4:0];
           A_TRIM: begin
@@ -238,6 +246,7 @@ module khafe_regs (
           A_PHASE_DATA: begin phase_data <= wdata[5:0];  sel_data <= wdata[8]; end
           A_PHASE_MON:  begin phase_mon  <= wdata[5:0];  sel_mon  <= wdata[8]; end
           A_SLIP:       slip <= wdata[6:0];
+          A_SKEW:       skew <= wdata[5:0];
           default: ;
         endcase
         for (int i = 0; i < 5; i++)
@@ -267,10 +276,10 @@ module khafe_regs (
     read_value = '0;
     case (addr)
       A_CONTROL:      read_value = {27'd0, single_step, start_step, 1'b0};
-      A_STATUS:       read_value = {18'd0, seq_failed, seq_done, seq_busy,
+      A_STATUS:       read_value = {16'd0, seq_failed, seq_done, seq_busy,
                                     seq_action, seq_procedure, seq_step};
-      A_FLAGS:        read_value = {12'd0, seq_timeout_procedure, 1'b0, seq_timeout_step,
-                                    3'd0, seq_flags};
+      A_FLAGS:        read_value = {11'd0, seq_timeout_procedure, 1'b0, seq_timeout_step,
+                                    1'b0, seq_flags};
       A_DELAY:        read_value = {27'd0, delay};
       A_TRIM_EVEN:    read_value = {26'd0, trim_even};
       A_TRIM_ODD:     read_value = {26'd0, trim_odd};
@@ -292,6 +301,8 @@ module khafe_regs (
       A_DWELL_LMS:    read_value = {16'd0, dwell_lms};
       A_LMS_BLOCKS:   read_value = {16'd0, lms_blocks};
       A_DWELL_RANK:   read_value = {16'd0, dwell_rank};
+      A_SKEW:         read_value = {26'd0, skew};
+      A_DWELL_SKEW:   read_value = {16'd0, dwell_skew};
       A_DLEV:         read_value = {27'd0, dlev};
       A_DELAY_SEARCH: read_value = {2'd0, seq_best_figure, 3'd0, seq_best_delay, 3'd0, coarse_step};
       A_EYE_WIDTHS:   read_value = {9'd0, seq_mon_height, 1'b0, seq_mon_width, 1'b0, seq_data_width};

@@ -17,6 +17,7 @@ module khafe_seq (
     input  logic [15:0]       dwell_lms,
     input  logic [15:0]       lms_blocks,
     input  logic [15:0]       dwell_rank,
+    input  logic [15:0]       dwell_skew,
     input  logic [4:0]        dlev,
     input  logic [4:0][5:0]   preset,
     input  logic [4:0]        coarse_step,
@@ -37,6 +38,7 @@ module khafe_seq (
     input  logic [5:0]        load_phase_mon,
     input  logic              load_sel_mon,
     input  logic signed [6:0] load_slip,
+    input  logic [5:0]        load_skew,
 
     output logic [4:0]        delay,
     output logic [4:0][5:0]   tap,
@@ -49,6 +51,7 @@ module khafe_seq (
     output logic [5:0]        phase_mon,
     output logic              sel_mon,
     output logic signed [6:0] slip,
+    output logic [5:0]        skew,
 
     output logic              measure_start,
     output logic [2:0]        measure_kind,
@@ -64,11 +67,11 @@ module khafe_seq (
     output logic              done,
     output logic              failed,
     output logic [2:0]        step,
-    output logic [3:0]        procedure,
-    output logic [3:0]        action,
-    output logic [8:0]        flags,
+    output logic [4:0]        procedure,
+    output logic [4:0]        action,
+    output logic [10:0]       flags,
     output logic [2:0]        timeout_step,
-    output logic [3:0]        timeout_procedure,
+    output logic [4:0]        timeout_procedure,
     output logic [4:0]        best_delay,
     output logic [13:0]       best_figure,
     output logic [6:0]        data_width,
@@ -94,45 +97,49 @@ module khafe_seq (
                          S_SCAN        = 3'd6,
                          S_DONE        = 3'd7;
 
-  localparam logic [3:0] P_END         = 4'd0,
-                         P_TRIM        = 4'd1,
-                         P_PRESET      = 4'd2,
-                         P_DATA_SWEEP  = 4'd3,
-                         P_MON_SWEEP   = 4'd4,
-                         P_ALIGN       = 4'd5,
-                         P_MON_TRIM    = 4'd6,
-                         P_LMS         = 4'd7,
-                         P_EVEN_TRIM   = 4'd8,
-                         P_ODD_TRIM    = 4'd9,
-                         P_EYE         = 4'd10,
-                         P_DELAY_FIRST = 4'd11,
-                         P_DELAY_SET   = 4'd12,
-                         P_DELAY_NEXT  = 4'd13,
-                         P_DELAY_BEST  = 4'd14,
-                         P_MON_HEIGHT  = 4'd15;
+  localparam logic [4:0] P_END         = 5'd0,
+                         P_TRIM        = 5'd1,
+                         P_PRESET      = 5'd2,
+                         P_DATA_SWEEP  = 5'd3,
+                         P_MON_SWEEP   = 5'd4,
+                         P_ALIGN       = 5'd5,
+                         P_MON_TRIM    = 5'd6,
+                         P_LMS         = 5'd7,
+                         P_EVEN_TRIM   = 5'd8,
+                         P_ODD_TRIM    = 5'd9,
+                         P_EYE         = 5'd10,
+                         P_DELAY_FIRST = 5'd11,
+                         P_DELAY_SET   = 5'd12,
+                         P_DELAY_NEXT  = 5'd13,
+                         P_DELAY_BEST  = 5'd14,
+                         P_MON_HEIGHT  = 5'd15,
+                         P_SKEW        = 5'd16;
 
-  localparam logic [3:0] F_ENTRY       = 4'd0,
-                         F_TRIM        = 4'd1,
-                         F_VERIFY      = 4'd2,
-                         F_WALK_START  = 4'd3,
-                         F_SWEEP       = 4'd4,
-                         F_SWEEP_END   = 4'd5,
-                         F_WALK_BACK   = 4'd6,
-                         F_ALIGN       = 4'd7,
-                         F_ALIGN_END   = 4'd8,
-                         F_LEVEL       = 4'd9,
-                         F_LEVEL_END   = 4'd10,
-                         F_LMS         = 4'd11,
-                         F_EYE_START   = 4'd12,
-                         F_EYE         = 4'd13,
-                         F_EYE_BACK    = 4'd14,
-                         F_PICK        = 4'd15;
+  localparam logic [4:0] F_ENTRY       = 5'd0,
+                         F_TRIM        = 5'd1,
+                         F_VERIFY      = 5'd2,
+                         F_WALK_START  = 5'd3,
+                         F_SWEEP       = 5'd4,
+                         F_SWEEP_END   = 5'd5,
+                         F_WALK_BACK   = 5'd6,
+                         F_ALIGN       = 5'd7,
+                         F_ALIGN_END   = 5'd8,
+                         F_LEVEL       = 5'd9,
+                         F_LEVEL_END   = 5'd10,
+                         F_LMS         = 5'd11,
+                         F_EYE_START   = 5'd12,
+                         F_EYE         = 5'd13,
+                         F_EYE_BACK    = 5'd14,
+                         F_PICK        = 5'd15,
+                         F_SKEW_WALK   = 5'd16,
+                         F_SKEW        = 5'd17;
 
   localparam logic [2:0] K_ONES        = 3'd0,
                          K_PRBS_DATA   = 3'd1,
                          K_PRBS_MON    = 3'd2,
                          K_MISMATCH    = 3'd3,
-                         K_LMS         = 3'd4;
+                         K_LMS         = 3'd4,
+                         K_PRBS_SPLIT  = 3'd5;
 
   // Fail flags
   localparam int TRIM_EVEN_RAIL = 0,
@@ -143,7 +150,9 @@ module khafe_seq (
                  MON_ALIGN      = 5,
                  NO_LEVEL_EYE   = 6,
                  MAIN_TAP_FULL  = 7,
-                 TIMEOUT        = 8;
+                 TIMEOUT        = 8,
+                 SKEW_RAIL      = 9,
+                 NO_SKEW_EDGE   = 10;
 
   // Delay search program counters
   localparam logic [3:0] PC_DELAY_SET  = 4'd1,
@@ -154,7 +163,7 @@ module khafe_seq (
 
   logic [3:0] pc;
 
-  function automatic logic [3:0] program_step(input logic [2:0] s, input logic [3:0] p);
+  function automatic logic [4:0] program_step(input logic [2:0] s, input logic [3:0] p);
     program_step = P_END;
     case (s)
       S_OFFSET:
@@ -163,9 +172,11 @@ module khafe_seq (
         case (p)
           4'd0: program_step = P_PRESET;
           4'd1: program_step = P_DATA_SWEEP;
-          4'd2: program_step = P_MON_SWEEP;
-          4'd3: program_step = P_ALIGN;
-          4'd4: program_step = P_MON_TRIM;
+          4'd2: program_step = P_SKEW;
+          4'd3: program_step = P_DATA_SWEEP;
+          4'd4: program_step = P_MON_SWEEP;
+          4'd5: program_step = P_ALIGN;
+          4'd6: program_step = P_MON_TRIM;
           default: program_step = P_END;
         endcase
       S_DELAY:
@@ -190,8 +201,10 @@ module khafe_seq (
         case (p)
           4'd0: program_step = P_LMS;
           4'd1: program_step = P_DATA_SWEEP;
-          4'd2: program_step = P_ALIGN;
-          4'd3: program_step = P_MON_TRIM;
+          4'd2: program_step = P_SKEW;
+          4'd3: program_step = P_DATA_SWEEP;
+          4'd4: program_step = P_ALIGN;
+          4'd5: program_step = P_MON_TRIM;
           default: program_step = P_END;
         endcase
       S_RECENTRE:
@@ -324,6 +337,12 @@ module khafe_seq (
   logic [5:0]  head_end;
   logic        tail_valid;
   logic [5:0]  tail_start;
+  logic [5:0]  skew_hold;
+  logic        skew_started;
+  logic        skew_up;
+  logic [15:0] skew_last_gap;
+  logic        mon_resweep;
+  logic        mon_reswept;
 
   // Error counts of the codes that bound the runs, saturated
   localparam int EDGE_BITS = 12;
@@ -463,6 +482,21 @@ module khafe_seq (
   assign code_figure = (railed || last_width == 7'd0 || mon_height == 7'd0) ? 14'd0
                        : 14'(last_width) * 14'(mon_height);
 
+  // Skew trim: the even (count_a) against the odd (count_b) errors at the
+  // window's low edge. The slicer with more errors there samples early, and a
+  // higher code delays the even instant at select 0 and the odd one at select 1.
+  logic [23:0] skew_difference;
+  logic [15:0] skew_gap;
+  logic [24:0] skew_total;
+  logic        skew_wants_up;
+  logic        skew_at_rail;
+
+  assign skew_difference = (count_a > count_b) ? count_a - count_b : count_b - count_a;
+  assign skew_gap        = (skew_difference >> 16) != 24'd0 ? '1 : skew_difference[15:0];
+  assign skew_total      = {1'b0, count_a} + {1'b0, count_b};
+  assign skew_wants_up   = (count_a > count_b) ^ sel_data;
+  assign skew_at_rail    = skew_wants_up ? skew == 6'd63 : skew == 6'd0;
+
   // -------------------------------------------------------------------------
   // Sequencer
   // -------------------------------------------------------------------------
@@ -475,6 +509,7 @@ module khafe_seq (
       delay <= '0;  tap <= '0;
       trim_even <= 6'd32;  trim_odd <= 6'd32;  trim_mon <= 6'd32;  threshold <= 6'd32;
       phase_data <= '0;  sel_data <= 1'b0;  phase_mon <= '0;  sel_mon <= 1'b0;  slip <= '0;
+      skew <= 6'd32;
       measure_start <= 1'b0;  measure_kind <= K_ONES;  measure_dwell <= '0;  lms_level <= 1'b1;
       bit_position <= '0;  target_mon <= 1'b0;  tried_select <= 1'b0;
       in_run <= 1'b0;  run_start <= '0;  best_start <= '0;  best_length <= '0;
@@ -494,6 +529,8 @@ module khafe_seq (
       tail_left <= '1;  head_right <= '1;
       contour_clear <= 1'b0;  contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
       scan_virtual <= '0;  scan_left <= '0;
+      skew_hold <= '0;  skew_started <= 1'b0;  skew_up <= 1'b0;  skew_last_gap <= '0;
+      mon_resweep <= 1'b0;  mon_reswept <= 1'b0;
     end else begin
       measure_start <= 1'b0;
       contour_clear <= 1'b0;
@@ -510,6 +547,8 @@ module khafe_seq (
         threshold <= load_threshold;  slip <= load_slip;
         phase_data <= load_phase_data;  sel_data <= load_sel_data;
         phase_mon <= load_phase_mon;  sel_mon <= load_sel_mon;
+        skew <= load_skew;
+        mon_resweep <= 1'b0;  mon_reswept <= 1'b0;
       end else if (busy && step_timer >= step_limit) begin
         failed <= 1'b1;
         flags[TIMEOUT] <= 1'b1;
@@ -547,6 +586,11 @@ module khafe_seq (
                 slip <= -7'sd32;  best_count <= '1;
                 measure_start <= 1'b1;  measure_kind <= K_MISMATCH;  measure_dwell <= dwell_align;
                 action <= F_ALIGN;
+              end
+              P_SKEW: begin
+                skew_started <= 1'b0;
+                threshold <= 6'd32;
+                action <= F_SKEW_WALK;
               end
               P_MON_TRIM, P_MON_HEIGHT, P_EVEN_TRIM, P_ODD_TRIM: begin
                 in_run <= 1'b0;  best_length <= '0;  low_rail_clean <= 1'b0;
@@ -727,12 +771,14 @@ module khafe_seq (
           F_SWEEP_END: begin
             if (best_length != 7'd0) begin
               walk_goal <= run_centre;
+              skew_hold <= best_start - 6'd1;
               if (target_mon) mon_width  <= best_length;
               else            data_width <= best_length;
               action <= F_WALK_BACK;
             end else if (ui_codes != 7'd0 && head_valid && tail_valid &&
                          joined_width <= {1'b0, ui_codes}) begin
               walk_goal <= joined_centre;
+              skew_hold <= tail_start - 6'd1;
               best_length <= joined_width[6:0];
               if (target_mon) mon_width  <= joined_width[6:0];
               else            data_width <= joined_width[6:0];
@@ -745,6 +791,7 @@ module khafe_seq (
             end else begin
               if (target_mon) begin mon_width <= '0;  flags[NO_MON_EYE] <= !in_delay_loop; end
               else            begin data_width <= '0; flags[NO_DATA_EYE] <= !in_delay_loop; end
+              mon_resweep <= 1'b0;  mon_reswept <= 1'b0;
               if (in_delay_loop) begin
                 last_width <= '0;
                 pc <= PC_DELAY_NEXT;
@@ -761,7 +808,8 @@ module khafe_seq (
               else            phase_data <= toward(sweep_code, walk_goal);
             end else begin
               if (target_mon) last_width <= best_length;
-              pc <= pc + 4'd1;
+              mon_resweep <= 1'b0;
+              if (!mon_resweep) pc <= pc + 4'd1;
               action <= F_ENTRY;
             end
           end
@@ -782,25 +830,81 @@ module khafe_seq (
             end
           end
 
-          // An odd lag is made even by the monitor select
+          // An odd lag is made even by the monitor select. The select moves the
+          // monitor's instant by one UI plus its own line's even-against-odd
+          // error, so the monitor is swept again at the new select and aligned
+          // once more; a second select change after that is a failure.
           F_ALIGN_END: begin
             slip <= best_slip;
-            if (best_count == 24'd0) begin
+            if (best_count == 24'd0 && !tried_select) begin
+              mon_reswept <= 1'b0;
               pc <= pc + 4'd1;
               action <= F_ENTRY;
-            end else if (!tried_select) begin
+            end else if (best_count == 24'd0 && !mon_reswept) begin
+              mon_resweep <= 1'b1;  mon_reswept <= 1'b1;
+              target_mon <= 1'b1;  tried_select <= 1'b0;
+              threshold <= 6'd32;
+              action <= F_WALK_START;
+            end else if (best_count != 24'd0 && !tried_select) begin
               tried_select <= 1'b1;
               sel_mon <= !sel_mon;
               slip <= -7'sd32;  best_count <= '1;
               measure_start <= 1'b1;
               action <= F_ALIGN;
             end else if (in_delay_loop) begin
+              mon_reswept <= 1'b0;
               last_width <= '0;
               pc <= PC_DELAY_NEXT;
               action <= F_ENTRY;
             end else begin
               flags[MON_ALIGN] <= 1'b1;
               failed <= 1'b1;
+            end
+          end
+
+          // -----------------------------------------------------------------
+          // Skew trim at the data window's low edge
+          // -----------------------------------------------------------------
+          F_SKEW_WALK: begin
+            if (phase_data != skew_hold) begin
+              phase_data <= toward(phase_data, skew_hold);
+            end else begin
+              measure_start <= 1'b1;  measure_kind <= K_PRBS_SPLIT;  measure_dwell <= dwell_skew;
+              action <= F_SKEW;
+            end
+          end
+
+          // A point read clean moves the hold one code further out, because a
+          // trim that narrows the spacing widens the window. Counts over half
+          // the bits come from a checker out of lock and compare nothing.
+          F_SKEW: if (measure_done) begin
+            if (skew_total == 25'd0) begin
+              if (phase_data == 6'd0) begin
+                flags[NO_SKEW_EDGE] <= 1'b1;  failed <= 1'b1;
+              end else begin
+                phase_data <= phase_data - 6'd1;
+                skew_hold  <= skew_hold - 6'd1;
+                skew_started <= 1'b0;
+                measure_start <= 1'b1;
+              end
+            end else if (skew_total >= {5'd0, measure_dwell, 4'd0}) begin
+              flags[NO_SKEW_EDGE] <= 1'b1;  failed <= 1'b1;
+            end else if (skew_gap == 16'd0) begin
+              action <= F_WALK_BACK;
+            end else if (!skew_started || skew_wants_up == skew_up) begin
+              skew_started  <= 1'b1;
+              skew_up       <= skew_wants_up;
+              skew_last_gap <= skew_gap;
+              if (skew_at_rail) begin
+                flags[SKEW_RAIL] <= 1'b1;  failed <= 1'b1;
+              end else begin
+                skew <= skew_wants_up ? skew + 6'd1 : skew - 6'd1;
+                measure_start <= 1'b1;
+              end
+            end else begin
+              // The counts crossed: keep the nearer of the last two codes
+              if (skew_gap > skew_last_gap) skew <= skew_wants_up ? skew + 6'd1 : skew - 6'd1;
+              action <= F_WALK_BACK;
             end
           end
 

@@ -102,6 +102,7 @@ def test_setting_writes_pack_the_fields():
 def test_good_result_is_read():
     result = train.read_result(CASES / "train_result_good.json")
     assert result.codes["taps"] == [-1, 24, -9, 1, 0]
+    assert result.codes["skew"] == 29
     assert result.bringup_words == 1234567
     assert result.last.done and not result.last.failed
     assert result.contour[10] == [20, 44] and result.contour[0] is None
@@ -123,6 +124,8 @@ def test_flag_names_follow_the_bits():
     assert run.flag_names == ["trim_even_rail", "timeout"]
     run.flags = 1 << 7
     assert run.flag_names == ["main_tap_full"]
+    run.flags = 1 << 10 | 1 << 9
+    assert run.flag_names == ["skew_rail", "no_skew_edge"]
 
 
 def test_missing_result_fails(tmp_path):
@@ -144,6 +147,8 @@ def test_incomplete_result_fails():
     lambda data: data["codes"].update(taps=[0, 32, 0, 0, 0]),
     lambda data: data["codes"].update(taps=[0, 1, 0, 0]),
     lambda data: data["codes"].pop("trim_even"),
+    lambda data: data["codes"].pop("skew"),
+    lambda data: data["codes"].update(skew="32"),
     lambda data: data.update(contour=data["contour"][:63]),
     lambda data: data["contour"].__setitem__(20, [20]),
     lambda data: data["runs"][0].update(done="yes"),

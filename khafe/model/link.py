@@ -36,6 +36,7 @@ class Codes:
     sel_data: int = 0
     phase_mon: int = 0
     sel_mon: int = 0
+    skew: int = 32
 
     def __post_init__(self):
         object.__setattr__(self, "taps", tuple(int(tap) for tap in self.taps))
@@ -44,7 +45,7 @@ class Codes:
         if not 0 <= self.delay <= 31:
             raise ValueError(f"bad delay code {self.delay}")
         for name in ("trim_even", "trim_odd", "trim_mon", "threshold", "phase_data",
-                     "phase_mon"):
+                     "phase_mon", "skew"):
             if not 0 <= getattr(self, name) <= 63:
                 raise ValueError(f"bad {name} code {getattr(self, name)}")
         for name in ("sel_data", "sel_mon"):
@@ -148,8 +149,8 @@ class Link:
     def sample_offsets(self, codes):
         """Delay from bit 0's start at the source to each slicer's sample of bit 0."""
         tables = self.tables
-        even = tables.instant("data_even", codes.phase_data, codes.sel_data)
-        odd = tables.instant("data_odd", codes.phase_data, codes.sel_data)
+        even = tables.instant("data_even", codes.phase_data, codes.sel_data, codes.skew)
+        odd = tables.instant("data_odd", codes.phase_data, codes.sel_data, codes.skew)
         monitor = tables.instant("monitor", codes.phase_mon, codes.sel_mon)
         base = CLOCK_EDGE - TX_START
         # the odd slicer's sample belongs to the position one UI after the edge
@@ -157,7 +158,7 @@ class Link:
 
     def state(self, codes):
         key = (codes.delay, codes.taps, codes.phase_data, codes.sel_data, codes.phase_mon,
-               codes.sel_mon)
+               codes.sel_mon, codes.skew)
         if key in self.states:
             self.states.move_to_end(key)
             return self.states[key]

@@ -37,6 +37,14 @@ PHASE_PATHS     = ("data_even", "data_odd", "monitor")
 PHASE_CODES     = 64
 PHASE_SEL1      = tuple(sorted(phasedeck.SELECT_CODES))
 PHASE_LIMIT_PS  = 2000
+SKEW_PATHS      = ("skew_even", "skew_odd")
+SKEW_CODES      = (0, 16, 32, 48, 63)   # the least set of trim codes the deck must give
+SKEW_NOMINAL    = 32
+SKEW_PHASE_CODE = 32                    # data phase code of the skew lines
+# The skew lines at the nominal code repeat the data_even and data_odd lines at phase code
+# 32 and select 0; a larger gap means paths mixed up or a second measure.
+SKEW_MATCH_PS   = 2.0
+REFERENCE       = "reference"
 # The DAC tables hold the slicer's integrating nodes 0.25 V below vdd. There
 # the operating-point trim reach at tt (66 mV) meets the transient bisection of
 # the DAC bench (67 mV). The threshold reach does not: 33.4 mV against 43.8 mV.
@@ -70,6 +78,9 @@ class Tables:
     offsets_mv: dict = field(default_factory=lambda: {"even": 0.0, "odd": 0.0, "mon": 0.0,
                                                       "ffe": 0.0})
     figures: dict = field(default_factory=dict)
+    # [phase, code] shift of the data skew trim against code 32, s. Row 0 is the phase
+    # that clocks the even slicer at select 0, row 1 the odd slicer's.
+    skew: np.ndarray = None
 
     @property
     def noise_mv(self):
@@ -81,6 +92,8 @@ class Tables:
                    "load_on", "compression", "trim_mv", "threshold_mv")}
         for path_name, table in (self.phase or {}).items():
             arrays[f"phase_{path_name}"] = table
+        if self.skew is not None:
+            arrays["skew"] = self.skew
         scalars = {"corner": self.corner, "vdd": float(self.vdd),
                    "noise_ffe_mv": float(self.noise_ffe_mv),
                    "noise_slicer_mv": float(self.noise_slicer_mv)}
@@ -94,11 +107,15 @@ class Tables:
         scalars = json.loads(str(data["scalars"][0]))
         phase = {name: data[f"phase_{name}"] for name in PHASE_PATHS
                  if f"phase_{name}" in data} or None
+        skew = data["skew"] if "skew" in data else None
+        if phase is not None and skew is None and scalars["corner"] != REFERENCE:
+            raise ValueError(f"{path}: phase tables of corner {scalars['corner']} without the "
+                             "skew trim's table")
         return cls(f=data["f"], channel=data["channel"], delay_codes=data["delay_codes"],
                    line=data["line"], transadmittance=data["transadmittance"],
                    load_off=data["load_off"], load_on=data["load_on"],
                    compression=data["compression"], trim_mv=data["trim_mv"],
-                   threshold_mv=data["threshold_mv"], phase=phase,
+                   threshold_mv=data["threshold_mv"], phase=phase, skew=skew,
                    offsets_mv=json.loads(str(data["offsets"][0])), **scalars)
 
     def tap_transfers(self, dly):
@@ -136,19 +153,33 @@ class Tables:
         return float(np.abs(self.transadmittance[tap, 1] * self.line[index, tap, 1]
                             / self.load_on[tap, 1]))
 
-    def instant(self, path, code, sel):
-        """Sampling instant from the clock pins, select included."""
-        if not 0 <= code < PHASE_CODES or sel not in (0, 1):
-            raise ValueError(f"bad phase code {code}, select {sel}")
-        return float(self.phase[path][sel, code])
+    def instant(self, path, code, sel, skew=SKEW_NOMINAL):
+        """Sampling instant from the clock pins, select and data skew trim included.
+
+        The select swaps the two phases of the data line, so at select 1 the even
+        slicer takes the odd one's shift. The monitor's trim is tied to code 32.
+        """
+        if not 0 <= code < PHASE_CODES or sel not in (0, 1) or not 0 <= skew < PHASE_CODES:
+            raise ValueError(f"bad phase code {code}, select {sel}, skew code {skew}")
+        base = float(self.phase[path][sel, code])
+        if path == "monitor":
+            return base
+        if self.skew is None:
+            if self.corner != REFERENCE:
+                raise ValueError(f"tables of corner {self.corner} hold no skew table")
+            return base
+        return base + float(self.skew[int(path == "data_odd") ^ sel, skew])
 
 
 def reference_tables(channel_transfer=None, tap_delay=UI, phase_start=0.0, phase_step=1e-12,
-                     noise_mv=0.0, corner="reference"):
+                     noise_mv=0.0, corner=REFERENCE, odd_skew=0.0, skew_step=0.0):
     """Tables of an ideal FFE (tap k delayed k tap_delay, unit gain) behind a channel.
 
     channel_transfer(f) defaults to a lossless one. The phase tables rise
-    linearly from phase_start, the odd path one UI after the even, and the DACs
+    linearly from phase_start, the odd path one UI plus odd_skew after the even
+    at select 0; select 1 swaps the two phases, so there the odd path follows
+    the even by one UI less odd_skew. Each skew trim code above 32 delays the
+    even slicer's phase at select 0 by skew_step and leaves the other. The DACs
     are linear at 2 mV a code.
     """
     f = channel.uniform_grid()
@@ -160,16 +191,18 @@ def reference_tables(channel_transfer=None, tap_delay=UI, phase_start=0.0, phase
     line = np.repeat(line, 32, axis=0)
     codes = np.arange(PHASE_CODES)
     even = phase_start + phase_step * codes
-    phase = {"data_even": np.vstack([even, even + UI]),
-             "data_odd": np.vstack([even + UI, even + 2 * UI]),
+    phase = {"data_even": np.vstack([even, even + UI + odd_skew]),
+             "data_odd": np.vstack([even + UI + odd_skew, even + 2 * UI]),
              "monitor": np.vstack([even, even + UI])}
+    skew = np.vstack([skew_step * (codes - SKEW_NOMINAL), np.zeros(PHASE_CODES)])
     dac = 2.0 * (np.arange(64) - 32)
     return Tables(corner=corner, vdd=0.7, f=f, channel=transfer, delay_codes=delay_codes,
                   line=line, transadmittance=np.ones((ac.TAPS, f.size), dtype=complex),
                   load_off=np.ones(f.size, dtype=complex),
                   load_on=np.ones((ac.TAPS, f.size), dtype=complex),
                   compression=np.ones((ac.TAPS, 32)), phase=phase, trim_mv=dac,
-                  threshold_mv=dac.copy(), noise_ffe_mv=noise_mv, noise_slicer_mv=0.0)
+                  threshold_mv=dac.copy(), noise_ffe_mv=noise_mv, noise_slicer_mv=0.0,
+                  skew=skew)
 
 
 # ---------------------------------------------------------------------------
@@ -413,6 +446,8 @@ def parse_phase_table(text, codes=None):
             raise ValueError(f"line {number}: unreadable phase table line {line.strip()!r}")
         path, sel, code, instant = row.group(1), int(row.group(2)), int(row.group(3)), \
             float(row.group(4))
+        if path in SKEW_PATHS:
+            continue
         if path not in PHASE_PATHS or sel not in (0, 1) or not 0 <= code < PHASE_CODES:
             raise ValueError(f"line {number}: unknown path, select or code in {line.strip()!r}")
         # a failed measure in the bench leaves a wild number, never a clock-path delay
@@ -439,6 +474,56 @@ def parse_phase_table(text, codes=None):
             shifted[code] = found[(path, 1, code)]
         tables[path] = np.vstack([base, shifted])
     return tables
+
+
+def parse_skew_table(text, phase=None):
+    """Shift of the data skew trim in s, array [phase, code], from the bench's echo lines.
+
+    Each of skew_even and skew_odd needs at least SKEW_CODES at select 0; the shift
+    T(code) - T(32) is interpolated linearly over the 64 codes. Given the phase
+    tables, the lines at code 32 must repeat data_even and data_odd at
+    SKEW_PHASE_CODE within SKEW_MATCH_PS.
+    """
+    found = {path: {} for path in SKEW_PATHS}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = PHASE_LINE.match(line)
+        if not match:
+            continue
+        words = match.group(1).split()
+        if not words or words[0] not in SKEW_PATHS:
+            continue
+        row = PHASE_ROW.match(match.group(1))
+        if not row:
+            raise ValueError(f"line {number}: unreadable skew line {line.strip()!r}")
+        path, sel, code, instant = row.group(1), int(row.group(2)), int(row.group(3)), \
+            float(row.group(4))
+        if sel != 0 or not 0 <= code < PHASE_CODES:
+            raise ValueError(f"line {number}: skew lines take select 0 and codes 0 to 63, "
+                             f"not {line.strip()!r}")
+        if not 0 < instant < PHASE_LIMIT_PS:
+            raise ValueError(f"line {number}: instant {instant} ps is outside 0 to "
+                             f"{PHASE_LIMIT_PS} ps")
+        if code in found[path]:
+            raise ValueError(f"line {number}: {path} code {code} given twice")
+        found[path][code] = instant * 1e-12
+
+    rows = []
+    for path in SKEW_PATHS:
+        missing = [code for code in SKEW_CODES if code not in found[path]]
+        if missing:
+            raise ValueError(f"skew table misses {len(missing)} lines, first {path} code "
+                             f"{missing[0]}")
+        codes = sorted(found[path])
+        instants = np.array([found[path][code] for code in codes])
+        rows.append(np.interp(np.arange(PHASE_CODES), codes,
+                              instants - found[path][SKEW_NOMINAL]))
+        if phase is not None:
+            listed = phase["data_even" if path == "skew_even" else "data_odd"]
+            gap = abs(found[path][SKEW_NOMINAL] - listed[0, SKEW_PHASE_CODE])
+            if gap > SKEW_MATCH_PS * 1e-12:
+                raise ValueError(f"{path} at code {SKEW_NOMINAL} lies {gap * 1e12:.2f} ps from "
+                                 f"its phase table line, more than {SKEW_MATCH_PS} ps")
+    return np.vstack(rows)
 
 
 def phase_body(deck_text, header, netlist, draw=None):
@@ -471,12 +556,14 @@ def phase_body(deck_text, header, netlist, draw=None):
 
 
 def phase_tables(header, netlist, folder, draw=None):
-    """Phase tables from the lane-loaded phase deck at every eighth code."""
+    """Phase tables at every eighth code and the skew table, from the lane-loaded deck."""
     folder = Path(folder)
     run = folder / "phase_table.sp"
     run.write_text(phase_body(phasedeck.deck_text(table_only=True), header, netlist, draw))
     log = spice.run(run, folder, timeout_s=3600)
-    return parse_phase_table(Path(log).read_text(errors="replace"), phasedeck.TABLE_CODES)
+    text = Path(log).read_text(errors="replace")
+    phase = parse_phase_table(text, phasedeck.TABLE_CODES)
+    return phase, parse_skew_table(text, phase)
 
 
 # ---------------------------------------------------------------------------
@@ -812,11 +899,11 @@ def build(header, netlist, folder, corner, vdd, delay_codes=range(32), tran_code
     compression = compression_factors(f, source_channel, line, delay_codes, pulses)
 
     trim, threshold, density = results["slicer"]
-    phase_table = results.get("phase")
+    phase_table, skew_table = results.get("phase", (None, None))
     tables = Tables(corner=corner, vdd=vdd, f=f, channel=h_fit, delay_codes=delay_codes,
                     line=line, transadmittance=transadmittance, load_off=load_off,
                     load_on=load_on, compression=compression, phase=phase_table,
-                    trim_mv=trim, threshold_mv=threshold,
+                    skew=skew_table, trim_mv=trim, threshold_mv=threshold,
                     noise_ffe_mv=1e3 * results["noise"],
                     noise_slicer_mv=1e3 * density * np.sqrt(1 / (2 * INTEGRATION)))
 
