@@ -87,7 +87,7 @@ module khafe_core (
   logic [23:0]       count_a, count_b, count_c;
   logic [4:0][19:0]  vote;
 
-  logic              seq_busy, seq_done, seq_failed;
+  logic              seq_busy, seq_done, seq_failed, seq_keep_lock;
   logic [2:0]        seq_step, seq_timeout_step;
   logic [4:0]        seq_procedure, seq_action, seq_timeout_procedure;
   logic [10:0]       seq_flags;
@@ -136,7 +136,7 @@ module khafe_core (
 
   khafe_prbs_check #(.WIDTH(32), .LOCK_WORDS(LOCK_WORDS)) data_check (
     .clk, .rst, .word(data_q), .prbs15, .invert(prbs_invert),
-    .clear(check_clear), .hold(check_hold),
+    .clear(check_clear), .hold(check_hold), .keep_lock(seq_keep_lock),
     .load_bits(counter_load[0]), .load_errors(counter_load[1]), .load_value(counter_value),
     .word_errors(data_word_errors), .even_errors(even_word_errors),
     .odd_errors(odd_word_errors), .locked(data_locked), .lost(data_lost),
@@ -145,7 +145,7 @@ module khafe_core (
 
   khafe_prbs_check #(.WIDTH(16), .LOCK_WORDS(LOCK_WORDS)) mon_check (
     .clk, .rst, .word(mon_q), .prbs15, .invert(prbs_invert),
-    .clear(check_clear), .hold(check_hold),
+    .clear(check_clear), .hold(check_hold), .keep_lock(1'b0),
     .load_bits(counter_load[2]), .load_errors(counter_load[3]), .load_value(counter_value),
     .word_errors(mon_word_errors), .even_errors(), .odd_errors(),
     .locked(mon_locked), .lost(mon_lost),
@@ -181,7 +181,7 @@ module khafe_core (
     .sel_data(seq_sel_data), .phase_mon(seq_phase_mon), .sel_mon(seq_sel_mon), .slip(seq_slip),
     .skew(seq_skew),
     .measure_start, .measure_kind, .measure_dwell, .lms_level,
-    .measure_done, .count_a, .count_b, .count_c, .vote,
+    .measure_done, .count_a, .count_b, .count_c, .vote, .keep_lock(seq_keep_lock),
     .busy(seq_busy), .done(seq_done), .failed(seq_failed), .step(seq_step),
     .procedure(seq_procedure), .action(seq_action), .flags(seq_flags),
     .timeout_step(seq_timeout_step), .timeout_procedure(seq_timeout_procedure),

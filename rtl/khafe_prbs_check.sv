@@ -16,6 +16,7 @@ module khafe_prbs_check #(
     input  logic             invert,
     input  logic             clear,
     input  logic             hold,
+    input  logic             keep_lock,
     input  logic             load_bits,
     input  logic             load_errors,
     input  logic [31:0]      load_value,
@@ -89,9 +90,11 @@ module khafe_prbs_check #(
 
   // Lock after LOCK_WORDS clean words in a row; lost on an all-equal word or
   // on more than LOSS_BITS errors in one word. Unlocked words count every bit.
+  // While keep_lock is set the local generator runs on through any error rate,
+  // so a point past the eye's edge is counted bit by bit.
   assign own_clean   = own_count == '0 && !all_equal;
   assign locking     = !locked && own_clean && 32'(clean_run) + 32'd1 >= 32'(LOCK_WORDS);
-  assign losing      = locked && (all_equal || 32'(local_count) > 32'(LOSS_BITS));
+  assign losing      = locked && !keep_lock && (all_equal || 32'(local_count) > 32'(LOSS_BITS));
   assign word_errors = locked   ? (all_equal ? COUNT'(WIDTH) : local_count) :
                        locking  ? '0 : COUNT'(WIDTH);
   assign even_errors = locked   ? (all_equal ? HALF'(WIDTH / 2) : local_even) :

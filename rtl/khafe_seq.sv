@@ -62,6 +62,7 @@ module khafe_seq (
     input  logic [23:0]       count_b,
     input  logic [23:0]       count_c,
     input  logic [4:0][19:0]  vote,
+    output logic              keep_lock,
 
     output logic              busy,
     output logic              done,
@@ -338,11 +339,14 @@ module khafe_seq (
   logic        tail_valid;
   logic [5:0]  tail_start;
   logic [5:0]  skew_hold;
+  logic        skew_high;
   logic        skew_started;
   logic        skew_up;
   logic [15:0] skew_last_gap;
   logic        mon_resweep;
   logic        mon_reswept;
+  logic [5:0]  anchor;
+  logic        anchor_held;
 
   // Error counts of the codes that bound the runs, saturated
   localparam int EDGE_BITS = 12;
@@ -443,6 +447,27 @@ module khafe_seq (
   assign joined_centre = 6'(joined_half > 8'd63 ? joined_half - {1'b0, ui_codes} : joined_half);
   assign joined_width  = {2'b00, head_end} + {1'b0, ui_codes} + 8'd1 - {2'b00, tail_start};
 
+  // A monitor swept again after its select changed keeps the eye that holds
+  // the phase it was aligned at, because the eyes of the other UIs pair it
+  // with the odd bits
+  logic anchored;
+  logic anchor_joined;
+
+  assign anchored      = mon_resweep && closed_start <= anchor &&
+                         7'(anchor) < 7'(closed_start) + closed_length;
+  assign anchor_joined = mon_resweep && !anchor_held && ui_codes != 7'd0 && head_valid &&
+                         tail_valid && joined_width <= {1'b0, ui_codes} &&
+                         (anchor <= head_end || anchor >= tail_start);
+
+  // The joined centre in the anchor's own part of the codes; where that part
+  // ends short of the centre, its end code is the nearest reachable instant
+  logic [5:0] anchor_centre;
+
+  assign anchor_centre = (anchor <= head_end) ?
+                           (joined_half >= {1'b0, ui_codes} ? 6'(joined_half - {1'b0, ui_codes})
+                                                            : 6'd0) :
+                           (joined_half > 8'd63 ? 6'd63 : 6'(joined_half));
+
   // Monitor trim move from the eye's vertical centre
   logic signed [7:0]  centre_twice;
   logic signed [16:0] trim_product;
@@ -482,9 +507,10 @@ module khafe_seq (
   assign code_figure = (railed || last_width == 7'd0 || mon_height == 7'd0) ? 14'd0
                        : 14'(last_width) * 14'(mon_height);
 
-  // Skew trim: the even (count_a) against the odd (count_b) errors at the
-  // window's low edge. The slicer with more errors there samples early, and a
-  // higher code delays the even instant at select 0 and the odd one at select 1.
+  // Skew trim: the even (count_a) against the odd (count_b) errors at an edge
+  // of the window. The slicer with more errors samples early at the low edge
+  // and late at the high one, and a higher code delays the even instant at
+  // select 0 and the odd one at select 1.
   logic [23:0] skew_difference;
   logic [15:0] skew_gap;
   logic [24:0] skew_total;
@@ -494,8 +520,9 @@ module khafe_seq (
   assign skew_difference = (count_a > count_b) ? count_a - count_b : count_b - count_a;
   assign skew_gap        = (skew_difference >> 16) != 24'd0 ? '1 : skew_difference[15:0];
   assign skew_total      = {1'b0, count_a} + {1'b0, count_b};
-  assign skew_wants_up   = (count_a > count_b) ^ sel_data;
+  assign skew_wants_up   = (count_a > count_b) ^ sel_data ^ skew_high;
   assign skew_at_rail    = skew_wants_up ? skew == 6'd63 : skew == 6'd0;
+  assign keep_lock       = busy && action == F_SKEW;
 
   // -------------------------------------------------------------------------
   // Sequencer
@@ -529,8 +556,8 @@ module khafe_seq (
       tail_left <= '1;  head_right <= '1;
       contour_clear <= 1'b0;  contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
       scan_virtual <= '0;  scan_left <= '0;
-      skew_hold <= '0;  skew_started <= 1'b0;  skew_up <= 1'b0;  skew_last_gap <= '0;
-      mon_resweep <= 1'b0;  mon_reswept <= 1'b0;
+      skew_hold <= '0;  skew_high <= 1'b0;  skew_started <= 1'b0;  skew_up <= 1'b0;  skew_last_gap <= '0;
+      mon_resweep <= 1'b0;  mon_reswept <= 1'b0;  anchor <= '0;  anchor_held <= 1'b0;
     end else begin
       measure_start <= 1'b0;
       contour_clear <= 1'b0;
@@ -722,7 +749,7 @@ module khafe_seq (
               if (target_mon) phase_mon  <= sweep_code - 6'd1;
               else            phase_data <= sweep_code - 6'd1;
             end else begin
-              in_run <= 1'b0;  best_length <= '0;
+              in_run <= 1'b0;  best_length <= '0;  anchor_held <= 1'b0;
               head_valid <= 1'b0;  tail_valid <= 1'b0;
               last_count <= '1;
               measure_start <= 1'b1;
@@ -740,11 +767,12 @@ module khafe_seq (
               run_left  <= last_count;
             end
             if (!clean_point) in_run <= 1'b0;
-            if (closes_run && closed_length > best_length) begin
+            if (closes_run && !anchor_held && (anchored || closed_length > best_length)) begin
               best_length <= closed_length;
               best_start  <= closed_start;
               best_left   <= run_left;
               best_right  <= edge_count;
+              anchor_held <= anchored;
             end
             if (!clean_point && in_run && run_start == 6'd0) begin
               head_valid <= 1'b1;
@@ -769,16 +797,21 @@ module khafe_seq (
           // moves the instant by exactly one UI and so shows the same eyes;
           // an eye cut at both ends is joined only with the UI in codes.
           F_SWEEP_END: begin
-            if (best_length != 7'd0) begin
+            if (best_length != 7'd0 && !anchor_joined) begin
               walk_goal <= run_centre;
               skew_hold <= best_start - 6'd1;
+              skew_high <= 1'b0;
               if (target_mon) mon_width  <= best_length;
               else            data_width <= best_length;
               action <= F_WALK_BACK;
             end else if (ui_codes != 7'd0 && head_valid && tail_valid &&
                          joined_width <= {1'b0, ui_codes}) begin
-              walk_goal <= joined_centre;
-              skew_hold <= tail_start - 6'd1;
+              walk_goal <= anchor_joined ? anchor_centre : joined_centre;
+              // The skew hold is reached from the centre without crossing the
+              // closed part, where the sampled bit changes and the checker's
+              // generator would run one bit off
+              skew_hold <= (joined_half > 8'd63) ? head_end + 6'd1 : tail_start - 6'd1;
+              skew_high <= joined_half > 8'd63;
               best_length <= joined_width[6:0];
               if (target_mon) mon_width  <= joined_width[6:0];
               else            data_width <= joined_width[6:0];
@@ -841,7 +874,7 @@ module khafe_seq (
               pc <= pc + 4'd1;
               action <= F_ENTRY;
             end else if (best_count == 24'd0 && !mon_reswept) begin
-              mon_resweep <= 1'b1;  mon_reswept <= 1'b1;
+              mon_resweep <= 1'b1;  mon_reswept <= 1'b1;  anchor <= phase_mon;
               target_mon <= 1'b1;  tried_select <= 1'b0;
               threshold <= 6'd32;
               action <= F_WALK_START;
@@ -863,7 +896,7 @@ module khafe_seq (
           end
 
           // -----------------------------------------------------------------
-          // Skew trim at the data window's low edge
+          // Skew trim at an edge of the data window
           // -----------------------------------------------------------------
           F_SKEW_WALK: begin
             if (phase_data != skew_hold) begin
@@ -875,19 +908,19 @@ module khafe_seq (
           end
 
           // A point read clean moves the hold one code further out, because a
-          // trim that narrows the spacing widens the window. Counts over half
-          // the bits come from a checker out of lock and compare nothing.
+          // trim that narrows the spacing widens the window. Errors in a
+          // quarter of the bits or more mean a checker that lost the stream.
           F_SKEW: if (measure_done) begin
             if (skew_total == 25'd0) begin
-              if (phase_data == 6'd0) begin
+              if (phase_data == (skew_high ? 6'd63 : 6'd0)) begin
                 flags[NO_SKEW_EDGE] <= 1'b1;  failed <= 1'b1;
               end else begin
-                phase_data <= phase_data - 6'd1;
-                skew_hold  <= skew_hold - 6'd1;
+                phase_data <= skew_high ? phase_data + 6'd1 : phase_data - 6'd1;
+                skew_hold  <= skew_high ? skew_hold + 6'd1 : skew_hold - 6'd1;
                 skew_started <= 1'b0;
                 measure_start <= 1'b1;
               end
-            end else if (skew_total >= {5'd0, measure_dwell, 4'd0}) begin
+            end else if (skew_total >= {6'd0, measure_dwell, 3'd0}) begin
               flags[NO_SKEW_EDGE] <= 1'b1;  failed <= 1'b1;
             end else if (skew_gap == 16'd0) begin
               action <= F_WALK_BACK;

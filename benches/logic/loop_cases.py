@@ -22,6 +22,7 @@ CHANNEL_DELAY  = 300e-12
 PHASE_STEP     = 1.2e-12      # 52 codes a UI, a span of 1.2 UI
 DATA_CENTRE    = 22           # data eye centre code at select 0
 ODD_SKEW       = 1e-12
+SKEW_STEP      = 0.6e-12      # data skew trim, the largest step allowed at ss
 MONITOR_SKEW   = 4e-12
 TRIM_STEP_MV   = 1.75
 THRESHOLD_STEP_MV = 1.9
@@ -42,17 +43,23 @@ MIN_OPENING_MV     = 3.0      # noise-free opening that counts as an error-free 
 MAX_MEAN_SHIFT     = 0.5      # eye scan edges against the model, mean over phases, steps
 SCAN_WIDTH_CODES   = 2        # joined scan eye width against the model's, phase codes
 SCAN_HEIGHT_STEPS  = 2        # joined scan eye height against the model's, threshold steps
+SPACING_BUDGET_UI  = 0.03     # even against odd instant, architecture section 4
+MON_CENTRE_UI      = 0.035    # monitor instant against its own eye centre after a select swap
 
 NOMINAL_OFFSETS_MV = {"even": 20.0, "odd": -20.0, "mon": 20.0}
 
 
 def bench_tables(gain=CHANNEL_GAIN, data_centre=DATA_CENTRE, delays=None, noise_mv=NOISE_MV,
-                 echo=0.0, monitor_shift=0.0):
+                 echo=0.0, monitor_shift=0.0, phase_step=PHASE_STEP, odd_skew=ODD_SKEW,
+                 monitor_select_skew=0.0):
     """Reference tables behind a two-pole channel, with skewed slicers and scaled DACs.
 
     delays, if given, is the tap delay at codes 0 and 31, spread linearly over the codes.
     echo adds a reflection of that size two UI after the main path. monitor_shift moves
-    the monitor's phase table against the data's, in s.
+    the monitor's phase table against the data's, in s. odd_skew is the odd instant's
+    lead over one UI after the even at select 0; the select swaps the data line's two
+    phases, which turns it round at select 1. The monitor's select moves its instant
+    by one UI plus monitor_select_skew.
     """
     def channel(f):
         response = gain * np.exp(-2j * np.pi * f * CHANNEL_DELAY)
@@ -70,12 +77,14 @@ def bench_tables(gain=CHANNEL_GAIN, data_centre=DATA_CENTRE, delays=None, noise_
 
     # centre the data eye on the asked code
     peak = train.preset_peak(tables, 16)
-    start = np.mod(peak - (CLOCK_EDGE - TX_START) - data_centre * PHASE_STEP, UI)
+    start = np.mod(peak - (CLOCK_EDGE - TX_START) - data_centre * phase_step, UI)
     codes = np.arange(64)
-    even = start + PHASE_STEP * codes
-    tables.phase = {"data_even": np.vstack([even, even + UI]),
-                    "data_odd": np.vstack([even, even + UI]) + UI + ODD_SKEW,
-                    "monitor": np.vstack([even, even + UI]) + MONITOR_SKEW + monitor_shift}
+    even = start + phase_step * codes
+    monitor = even + MONITOR_SKEW + monitor_shift
+    tables.phase = {"data_even": np.vstack([even, even + UI + odd_skew]),
+                    "data_odd": np.vstack([even + UI + odd_skew, even + 2 * UI]),
+                    "monitor": np.vstack([monitor, monitor + UI + monitor_select_skew])}
+    tables.skew = np.vstack([SKEW_STEP * (codes - 32.0), np.zeros(64)])
     tables.trim_mv = TRIM_STEP_MV * (codes - 32.0)
     tables.threshold_mv = THRESHOLD_STEP_MV * (codes - 32.0)
     return tables
@@ -266,7 +275,7 @@ def preload(codes, slip=0):
                [train.A_TRIM_MON, codes.trim_mon], [train.A_THRESHOLD, codes.threshold],
                [train.A_PHASE_DATA, codes.phase_data | codes.sel_data << 8],
                [train.A_PHASE_MON, codes.phase_mon | codes.sel_mon << 8],
-               [train.A_SLIP, slip & 0x7F]]
+               [train.A_SLIP, slip & 0x7F], [train.A_SKEW, codes.skew]]
     return writes
 
 
@@ -946,6 +955,129 @@ def scan_straddle(name, centre_code):
     return Case(name, tables, case_spec, check, truth, {"expected": expected})
 
 
+# data skew trim (L31, L34, L35) ----------------------------------------------
+
+SKEW_ODD_LEAD   = -4.6e-12    # odd instant against even at select 0, seed 1's draw at ss
+SKEW_PHASE_STEP = 3.5e-12
+
+
+def spacing_ui(truth, codes):
+    """Odd instant against one UI after the even, in UI, at the codes' select and skew."""
+    even, odd, _ = truth.link.sample_offsets(codes)
+    return (odd - even) / UI
+
+
+def skew_tables():
+    return bench_tables(phase_step=SKEW_PHASE_STEP, odd_skew=SKEW_ODD_LEAD)
+
+
+def skew_verdict(truth, codes):
+    """Reason the trained spacing or instant misses, or None, and a summary."""
+    spacing = spacing_ui(truth, codes)
+    untrimmed = spacing_ui(truth, Codes(**{**codes.__dict__, "skew": 32}))
+    error = truth.instant_error_ui(codes)
+    text = (f"spacing {spacing:+.4f} UI at select {codes.sel_data} and skew code {codes.skew} "
+            f"({untrimmed:+.4f} UI at code 32), data instant {error:.3f} UI from centre")
+    if abs(spacing) > SPACING_BUDGET_UI:
+        return f"spacing beyond {SPACING_BUDGET_UI} UI; {text}", text
+    if error > PHASE_TOLERANCE_UI:
+        return f"data instant beyond {PHASE_TOLERANCE_UI} UI; {text}", text
+    return None, text
+
+
+def skew_trim(tables):
+    """Phase alignment on a 3.5 ps phase step with 4.6 ps of even-to-odd skew."""
+    settings, truth, start = half_ui_off(tables)
+    case_spec = spec("skew_trim", [{"start_step": 2, "single": True}],
+                     common_writes(settings) + preload(start), contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        if reason is not None:
+            return [("skew_trim", False, reason)]
+        reason, text = skew_verdict(truth, result_codes(result))
+        return [("skew_trim", reason is None, reason or text)]
+    return Case("skew_trim", tables, case_spec, check, truth, {})
+
+
+def skew_after_select(tables):
+    """The trim set at select 0, then the data select written to 1 before SS-LMS.
+
+    The realignment after SS-LMS must set the trim again, because at select 1 the
+    same code moves the other slicer.
+    """
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    # both selects move together, so the monitor still pairs with the even bits
+    other = truth.trained_codes(16, settings["dlev"] * THRESHOLD_STEP_MV, sel=1)
+    slip = truth.slip(other)
+    if slip != round(slip):
+        raise ValueError(f"select 1 leaves the monitor {slip} monitor bits from the data")
+    runs = [{"start_step": 2, "single": True},
+            {"start_step": 4, "single": True,
+             "writes": [[train.A_PHASE_DATA, other.phase_data | 1 << 8],
+                        [train.A_PHASE_MON, other.phase_mon | 1 << 8],
+                        [train.A_SLIP, round(slip) & 0x7F]]}]
+    case_spec = spec("skew_after_select", runs, common_writes(settings) + preload(start),
+                     contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        if reason is not None:
+            return [("skew_after_select", False, reason)]
+        codes = result_codes(result)
+        # the trim that the phase alignment left, from the last trace row of that step
+        aligned = [row for row in result.trace if row[1] == 2]
+        left = Codes(**{**codes.__dict__, "skew": aligned[-1][-1]})
+        carried = spacing_ui(truth, left)
+        reason, text = skew_verdict(truth, codes)
+        if reason is None and codes.sel_data != 1:
+            reason = f"the data select ended at {codes.sel_data}; {text}"
+        text += f"; the alignment's code {left.skew} gives {carried:+.4f} UI at select 1"
+        return [("skew_after_select", reason is None, reason or text)]
+    return Case("skew_after_select", tables, case_spec, check, truth, {})
+
+
+# monitor swept again after its select changes (L37) -----------------------------
+
+MONITOR_SELECT_SKEW = 4.4e-12  # 0.07 UI
+
+
+def monitor_select(tables):
+    """A monitor one UI off the data, so the lag check swaps its select."""
+    settings = train.register_settings(tables)
+    truth = Truth(tables)
+    start = trained(tables, settings, truth)
+    start = Codes(**{**start.__dict__, "sel_mon": 0})
+    case_spec = spec("monitor_select", [{"start_step": 2, "single": True}],
+                     common_writes(settings) + preload(start), contour=False)
+
+    def check(case, result):
+        reason = finished_clean(result)
+        if reason is not None:
+            return [("monitor_select", False, reason)]
+        codes = result_codes(result)
+        error = truth.instant_error_ui(codes, "monitor")
+        wanted = truth.slip(codes)
+        # a sweep at select 1 runs its phase over every code (trace column 9 adds 64 a select)
+        swept = {row[9] - 64 for row in result.trace if row[9] >= 64}
+        text = (f"monitor select {codes.sel_mon}, phase {codes.phase_mon}, "
+                f"{error:.3f} UI from its eye centre, slip {result.slip} against {wanted:g}, "
+                f"{len(swept)} codes visited at select 1")
+        if codes.sel_mon != 1:
+            reason = f"the lag check left the select at {codes.sel_mon}"
+        elif len(swept) < 64:
+            reason = "no monitor sweep at select 1"
+        elif error > MON_CENTRE_UI:
+            reason = f"monitor instant beyond {MON_CENTRE_UI} UI"
+        elif (2 * result.slip - 2 * wanted) % truth.symbols.size:
+            reason = "slip pairs the wrong bits"
+        return [("monitor_select", reason is None, text if reason is None
+                 else f"{reason}; {text}")]
+    return Case("monitor_select", tables, case_spec, check, truth, {})
+
+
 def all_cases(seed=1):
     tables = bench_tables()
     spread = bench_tables(delays=DELAY_SPREAD, echo=ECHO)
@@ -978,4 +1110,8 @@ def all_cases(seed=1):
             dlev_limit(tables, 32),
             dlev_limit(tables, 40),
             scan_straddle("scan_straddle_63", 62),
-            scan_straddle("scan_straddle_0", 0)]
+            scan_straddle("scan_straddle_0", 0),
+            skew_trim(skew_tables()),
+            skew_after_select(skew_tables()),
+            monitor_select(bench_tables(monitor_shift=UI,
+                                        monitor_select_skew=MONITOR_SELECT_SKEW))]
