@@ -339,6 +339,7 @@ module khafe_seq (
   logic        tail_valid;
   logic [5:0]  tail_start;
   logic [5:0]  skew_hold;
+  logic [5:0]  skew_origin;
   logic        skew_high;
   logic        skew_started;
   logic        skew_up;
@@ -431,6 +432,14 @@ module khafe_seq (
   // reaches further there; equal counts keep the lower one.
   logic [5:0] run_centre;
 
+  // The skew trim holds at the window edge with more codes beyond it, because
+  // its hold moves outward as the window widens
+  logic [5:0] high_edge;
+  logic       high_room;
+
+  assign high_edge = best_start + 6'(best_length);
+  assign high_room = 6'd63 - high_edge > best_start - 6'd1;
+
   assign run_centre = best_start + 6'((best_length - 7'd1) >> 1)
                       + 6'(!best_length[0] && best_right < best_left);
 
@@ -516,12 +525,22 @@ module khafe_seq (
   logic [24:0] skew_total;
   logic        skew_wants_up;
   logic        skew_at_rail;
+  logic        skew_resweep;
 
   assign skew_difference = (count_a > count_b) ? count_a - count_b : count_b - count_a;
   assign skew_gap        = (skew_difference >> 16) != 24'd0 ? '1 : skew_difference[15:0];
   assign skew_total      = {1'b0, count_a} + {1'b0, count_b};
   assign skew_wants_up   = (count_a > count_b) ^ sel_data ^ skew_high;
   assign skew_at_rail    = skew_wants_up ? skew == 6'd63 : skew == 6'd0;
+
+  // The trim moves the midpoint of the two instants by at most half its own
+  // move, which a sweep in whole phase codes resolves only beyond about half
+  // a code. The data window is swept again after a move of SKEW_RESWEEP codes
+  // or more (2.4 ps at 0.6 ps a code, half the 4 ps phase step at most).
+  localparam logic [5:0] SKEW_RESWEEP = 6'd4;
+
+  assign skew_resweep    = (skew > skew_origin ? skew - skew_origin : skew_origin - skew)
+                           >= SKEW_RESWEEP;
   assign keep_lock       = busy && action == F_SKEW;
 
   // -------------------------------------------------------------------------
@@ -556,7 +575,7 @@ module khafe_seq (
       tail_left <= '1;  head_right <= '1;
       contour_clear <= 1'b0;  contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
       scan_virtual <= '0;  scan_left <= '0;
-      skew_hold <= '0;  skew_high <= 1'b0;  skew_started <= 1'b0;  skew_up <= 1'b0;  skew_last_gap <= '0;
+      skew_hold <= '0;  skew_origin <= '0;  skew_high <= 1'b0;  skew_started <= 1'b0;  skew_up <= 1'b0;  skew_last_gap <= '0;
       mon_resweep <= 1'b0;  mon_reswept <= 1'b0;  anchor <= '0;  anchor_held <= 1'b0;
     end else begin
       measure_start <= 1'b0;
@@ -616,6 +635,7 @@ module khafe_seq (
               end
               P_SKEW: begin
                 skew_started <= 1'b0;
+                skew_origin  <= skew;
                 threshold <= 6'd32;
                 action <= F_SKEW_WALK;
               end
@@ -799,8 +819,8 @@ module khafe_seq (
           F_SWEEP_END: begin
             if (best_length != 7'd0 && !anchor_joined) begin
               walk_goal <= run_centre;
-              skew_hold <= best_start - 6'd1;
-              skew_high <= 1'b0;
+              skew_hold <= high_room ? high_edge : best_start - 6'd1;
+              skew_high <= high_room;
               if (target_mon) mon_width  <= best_length;
               else            data_width <= best_length;
               action <= F_WALK_BACK;
@@ -842,7 +862,7 @@ module khafe_seq (
             end else begin
               if (target_mon) last_width <= best_length;
               mon_resweep <= 1'b0;
-              if (!mon_resweep) pc <= pc + 4'd1;
+              if (!mon_resweep) pc <= pc + ((procedure == P_SKEW && !skew_resweep) ? 4'd2 : 4'd1);
               action <= F_ENTRY;
             end
           end
@@ -908,8 +928,9 @@ module khafe_seq (
           end
 
           // A point read clean moves the hold one code further out, because a
-          // trim that narrows the spacing widens the window. Errors in a
-          // quarter of the bits or more mean a checker that lost the stream.
+          // trim that narrows the spacing widens the window. Errors in 7/16 of
+          // the bits or more come from a checker that never locked or runs a
+          // bit off the stream, which count about half.
           F_SKEW: if (measure_done) begin
             if (skew_total == 25'd0) begin
               if (phase_data == (skew_high ? 6'd63 : 6'd0)) begin
@@ -920,7 +941,7 @@ module khafe_seq (
                 skew_started <= 1'b0;
                 measure_start <= 1'b1;
               end
-            end else if (skew_total >= {6'd0, measure_dwell, 3'd0}) begin
+            end else if (skew_total >= 25'(measure_dwell) * 25'd14) begin
               flags[NO_SKEW_EDGE] <= 1'b1;  failed <= 1'b1;
             end else if (skew_gap == 16'd0) begin
               action <= F_WALK_BACK;

@@ -51,7 +51,7 @@ NOMINAL_OFFSETS_MV = {"even": 20.0, "odd": -20.0, "mon": 20.0}
 
 def bench_tables(gain=CHANNEL_GAIN, data_centre=DATA_CENTRE, delays=None, noise_mv=NOISE_MV,
                  echo=0.0, monitor_shift=0.0, phase_step=PHASE_STEP, odd_skew=ODD_SKEW,
-                 monitor_select_skew=0.0):
+                 monitor_select_skew=0.0, skew_share=0.5):
     """Reference tables behind a two-pole channel, with skewed slicers and scaled DACs.
 
     delays, if given, is the tap delay at codes 0 and 31, spread linearly over the codes.
@@ -59,7 +59,9 @@ def bench_tables(gain=CHANNEL_GAIN, data_centre=DATA_CENTRE, delays=None, noise_
     the monitor's phase table against the data's, in s. odd_skew is the odd instant's
     lead over one UI after the even at select 0; the select swaps the data line's two
     phases, which turns it round at select 1. The monitor's select moves its instant
-    by one UI plus monitor_select_skew.
+    by one UI plus monitor_select_skew. A skew trim step delays the even slicer's
+    phase at select 0 by skew_share of SKEW_STEP and advances the other phase by the
+    rest.
     """
     def channel(f):
         response = gain * np.exp(-2j * np.pi * f * CHANNEL_DELAY)
@@ -84,7 +86,7 @@ def bench_tables(gain=CHANNEL_GAIN, data_centre=DATA_CENTRE, delays=None, noise_
     tables.phase = {"data_even": np.vstack([even, even + UI + odd_skew]),
                     "data_odd": np.vstack([even + UI + odd_skew, even + 2 * UI]),
                     "monitor": np.vstack([monitor, monitor + UI + monitor_select_skew])}
-    tables.skew = np.vstack([SKEW_STEP * (codes - 32.0), np.zeros(64)])
+    tables.skew = SKEW_STEP * (codes - 32.0) * np.array([[skew_share], [skew_share - 1.0]])
     tables.trim_mv = TRIM_STEP_MV * (codes - 32.0)
     tables.threshold_mv = THRESHOLD_STEP_MV * (codes - 32.0)
     return tables
@@ -968,7 +970,8 @@ def spacing_ui(truth, codes):
 
 
 def skew_tables():
-    return bench_tables(phase_step=SKEW_PHASE_STEP, odd_skew=SKEW_ODD_LEAD)
+    """A trim that moves the even phase alone, so it also moves the instants' midpoint."""
+    return bench_tables(phase_step=SKEW_PHASE_STEP, odd_skew=SKEW_ODD_LEAD, skew_share=1.0)
 
 
 def skew_verdict(truth, codes):
