@@ -343,7 +343,6 @@ module khafe_seq (
   logic        skew_high;
   logic        skew_started;
   logic        skew_up;
-  logic [15:0] skew_last_gap;
   logic        mon_resweep;
   logic        mon_reswept;
   logic [5:0]  anchor;
@@ -520,15 +519,11 @@ module khafe_seq (
   // of the window. The slicer with more errors samples early at the low edge
   // and late at the high one, and a higher code delays the even instant at
   // select 0 and the odd one at select 1.
-  logic [23:0] skew_difference;
-  logic [15:0] skew_gap;
   logic [24:0] skew_total;
   logic        skew_wants_up;
   logic        skew_at_rail;
   logic        skew_resweep;
 
-  assign skew_difference = (count_a > count_b) ? count_a - count_b : count_b - count_a;
-  assign skew_gap        = (skew_difference >> 16) != 24'd0 ? '1 : skew_difference[15:0];
   assign skew_total      = {1'b0, count_a} + {1'b0, count_b};
   assign skew_wants_up   = (count_a > count_b) ^ sel_data ^ skew_high;
   assign skew_at_rail    = skew_wants_up ? skew == 6'd63 : skew == 6'd0;
@@ -575,7 +570,7 @@ module khafe_seq (
       tail_left <= '1;  head_right <= '1;
       contour_clear <= 1'b0;  contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
       scan_virtual <= '0;  scan_left <= '0;
-      skew_hold <= '0;  skew_origin <= '0;  skew_high <= 1'b0;  skew_started <= 1'b0;  skew_up <= 1'b0;  skew_last_gap <= '0;
+      skew_hold <= '0;  skew_origin <= '0;  skew_high <= 1'b0;  skew_started <= 1'b0;  skew_up <= 1'b0;
       mon_resweep <= 1'b0;  mon_reswept <= 1'b0;  anchor <= '0;  anchor_held <= 1'b0;
     end else begin
       measure_start <= 1'b0;
@@ -932,7 +927,7 @@ module khafe_seq (
           // the bits or more come from a checker that never locked or runs a
           // bit off the stream, which count about half.
           F_SKEW: if (measure_done) begin
-            if (skew_total == 25'd0) begin
+            if (count_a == 24'd0 && count_b == 24'd0) begin
               if (phase_data == (skew_high ? 6'd63 : 6'd0)) begin
                 flags[NO_SKEW_EDGE] <= 1'b1;  failed <= 1'b1;
               end else begin
@@ -943,12 +938,11 @@ module khafe_seq (
               end
             end else if (skew_total >= 25'(measure_dwell) * 25'd14) begin
               flags[NO_SKEW_EDGE] <= 1'b1;  failed <= 1'b1;
-            end else if (skew_gap == 16'd0) begin
+            end else if (count_a == count_b) begin
               action <= F_WALK_BACK;
             end else if (!skew_started || skew_wants_up == skew_up) begin
               skew_started  <= 1'b1;
               skew_up       <= skew_wants_up;
-              skew_last_gap <= skew_gap;
               if (skew_at_rail) begin
                 flags[SKEW_RAIL] <= 1'b1;  failed <= 1'b1;
               end else begin
@@ -956,8 +950,7 @@ module khafe_seq (
                 measure_start <= 1'b1;
               end
             end else begin
-              // The counts crossed: keep the nearer of the last two codes
-              if (skew_gap > skew_last_gap) skew <= skew_wants_up ? skew + 6'd1 : skew - 6'd1;
+              // The counts crossed between the last two codes, a step apart
               action <= F_WALK_BACK;
             end
           end

@@ -42,6 +42,7 @@ module core_smoke_tb;
   logic [4:0]       tap_sign;
   logic [5:0]  trim_even, trim_odd, trim_mon, threshold, phase_data, phase_mon;
   logic        sel_data, sel_mon;
+  logic [5:0]  skew;
 
   khafe_core dut (.*);
 
@@ -306,7 +307,7 @@ module core_smoke_tb;
     do begin
       repeat (64) @(posedge clk);
       bus_read(8'h01, status);
-    end while (!status[12] && !status[13] && word_index - start_word < stop_words);
+    end while (!status[14] && !status[15] && word_index - start_word < stop_words);
 
     bus_read(8'h02, flags);
     bus_read(8'h22, widths);
@@ -340,10 +341,10 @@ module core_smoke_tb;
     // Checks against the lane's own truth
     failures = 0;
     if (!$value$plusargs("expect_flags=%d", expected_flags)) expected_flags = 0;
-    if (flags[8:0] != 9'(expected_flags)) failures++;
+    if (flags[10:0] != 11'(expected_flags)) failures++;
     if (phase_jumps != 0 || select_while_counting != 0) failures++;
     if (expected_flags == 0) begin
-      if (!status[12] || status[13]) failures++;
+      if (!status[14] || status[15]) failures++;
       if (first_step == 1) begin
         final_codes = read_codes();
         if (!near_centre(int'(phase_data) + UI_CODES * int'(sel_data) - data_centre)) failures++;
