@@ -2079,10 +2079,11 @@ The training logic is synthesisable SystemVerilog in ``rtl/``. ``khafe_logic`` c
 the PRBS7 and PRBS15 checkers, the register block, the measurement unit and the bring-up
 sequencer. The word clock is clk2g divided by four (500 MHz). The gearbox keeps its bit order
 when a select swaps the two clock phases, because clk2g moves with the swapped clock and the
-word only shifts by 1 UI. Yosys (``read_slang``, generic ``synth``) maps ``khafe_logic`` to
-20,571 cells with 3,004 flip-flops and no latch, and Verilator's lint is clean with one waiver
-(the unused high bits of ``wdata``). Its path through the stock OpenROAD flow is given in
-section 8.2.
+word only shifts by 1 UI. Yosys (``read_slang``, generic ``synth``, one thread) maps
+``khafe_logic`` of commit 712b83b to 22,271 cells with 3,138 flip-flops and no latch, against
+20,795 cells and 3,076 flip-flops at commit a793255 before the data skew trim. Verilator's lint
+is clean with two waivers (the unused high bits of ``wdata`` and the monitor checker's open
+even and odd counts). Its path through the stock OpenROAD flow is given in section 8.2.
 
 The ports of ``khafe_logic`` are given in the table below. ``khafe_core`` has the same code
 outputs and register bus, and takes ``clk``, ``data_word[31:0]`` (bit 0 earliest) and
@@ -2135,6 +2136,10 @@ outputs and register bus, and takes ``clk``, ``data_word[31:0]`` (bit 0 earliest
      - out
      - 6, 1, 6, 1
      - Phase codes and half-period selects
+   * - ``skew``
+     - out
+     - 6
+     - Data skew trim, 32 nominal, to pins sk0 to sk5 of ``khafe_rx``
 
 The registers are given in the table below. Code registers can be written only while the
 sequencer is idle, and follow the sequencer while it runs. Any step can be started from
@@ -2157,14 +2162,15 @@ single step.
    * - 0x01
      - STATUS
      - [2:0] step (0 idle, 1 offset, 2 phase, 3 delay, 4 LMS, 5 re-centre, 6 scan, 7 done),
-       [6:3] procedure, [10:7] action, [11] busy, [12] done, [13] failed
+       [7:3] procedure, [12:8] action, [13] busy, [14] done, [15] failed
      - R
      - 0
    * - 0x02
      - FLAGS
      - [2:0] even, odd, monitor trim at a rail, [3] no data eye, [4] no monitor eye,
        [5] monitor alignment, [6] no vertical eye, [7] main tap at full code, [8] time-out,
-       [14:12] step and [19:16] procedure that timed out
+       [9] skew trim at a rail, [10] no skew edge, [14:12] step and [20:16] procedure that
+       timed out
      - R, cleared by go
      - 0
    * - 0x03
@@ -2254,6 +2260,16 @@ single step.
      - [15:0] word clocks a point of the delay search's ranking
      - RW
      - 256
+   * - 0x2D
+     - SKEW
+     - [5:0] data skew trim, a code register
+     - RW
+     - 32
+   * - 0x2E
+     - DWELL_SKEW
+     - [15:0] word clocks a point of the skew trim, 256 or more
+     - RW
+     - 256
    * - 0x40 to 0x7F
      - CONTOUR
      - [5:0] lowest and [13:8] highest error-free threshold, [16] valid, one a phase
@@ -2269,7 +2285,9 @@ word, on more than a quarter of a word's bits in error (8 data or 4 monitor bits
 change of pattern or invert, and the loss is kept in the PRBS register until a clear. Every
 bit of a word taken while unlocked counts as an error, so a stuck, dead or all-equal lane never
 reads error-free. The monitor's comparison with the data counts all 16 bits of a word in error
-while either checker is unlocked.
+while either checker is unlocked. The data checker also counts the errors of the even and odd
+word bits apart, which the even and odd slicers decide at either select (half of a word's bits
+each while unlocked).
 
 After every code write, by the sequencer or over the bus, every change of pattern or invert,
 and every clear, the counters of both checkers hold for the LATENCY register plus five word
@@ -2285,6 +2303,38 @@ window's edges, and the sweep takes the one on the side whose bounding code read
 because the eye reaches further there. Equal counts keep the lower code. The counts are held
 to 12 bits for this comparison.
 
+The data skew trim (SKEW) sits in the data phase delay between the phase splitter and the
+half-period select. A higher code delays the phase that clocks the even slicer at select 0,
+which clocks the odd slicer at select 1, so one code corrects the spacing at both selects.
+The sequencer sets it after the data sweep of the phase alignment and again after the data
+realignment that follows SS-LMS. It holds the data phase at the bounding code of the data
+window that has more codes beyond it, walked to from the centre through the window, and
+counts the even and odd bits' errors apart for DWELL_SKEW word clocks a point. The trim then
+steps one code a point towards the slicer with more errors, which samples early at the low
+edge and late at the high edge, and stops where the two counts are equal or cross, so it ends
+within one code of the match. A point with no error moves the hold one code further out,
+because the window widens as the spacing narrows. The data checker keeps its lock at these
+points, so a point past the eye's edge is counted bit by bit. The phase then walks back to
+the window's centre one step a word clock.
+
+The trim moves the midpoint of the two instants by at most half its own move, depending on
+how it divides between the two phases. A sweep in whole phase codes resolves such a move only
+beyond about half a code, so the data window is swept again when the trim has moved 4 codes or
+more (2.4 ps at 0.6 ps a code, a midpoint move of up to 1.2 ps against a phase step of about
+3 ps at ss), and is otherwise kept. Three outcomes are flagged failures: the trim at a rail
+that still wants to move (``skew_rail``), a hold that reaches code 0 or 63 without an error,
+and a point whose errors reach 7/16 of the bits, as a checker that never locked or runs one
+bit off the stream gives (both ``no_skew_edge``).
+
+The alignment check makes an odd lag even by swapping the monitor's select, which moves the
+monitor's instant by one UI plus its own line's even-against-odd error (up to 0.07 UI, L37).
+After such a swap the monitor phase is swept again before its trim is centred or SS-LMS runs,
+and the alignment is checked once more. That sweep keeps the eye that holds the phase at which
+the alignment passed, because the eyes one UI away pair the monitor with the odd bits. Where
+that eye is cut by an end of the codes, its joined centre is taken in the same part of the
+codes, or the end code if the centre lies beyond it. A second swap after the sweep sets
+``mon_align``.
+
 The sequencer follows the steps below. Each step has its own time-out, and every phase code
 moves one step a word clock. The word clocks of each step are those of the nominal case of the
 logic bench (run given below).
@@ -2299,9 +2349,11 @@ logic bench (run given below).
      - Taps at zero, binary search of each trim to half ones, flag at a rail
      - 940
    * - Phase alignment
-     - Data phase centred on the PRBS checker's eye, monitor phase on its own eye, monitor
-       against data alignment, monitor trim centred by a threshold scan
-     - 15,546
+     - Data phase centred on the PRBS checker's eye, data skew trim set at the window's edge
+       (the window swept again after a trim move of 4 codes or more), monitor phase on its own
+       eye, monitor against data alignment (the monitor swept again after a select swap),
+       monitor trim centred by a threshold scan
+     - 16,365
    * - Delay search
      - Coarse codes at the DELAY_SEARCH step, then the unvisited codes within one step of
        the leader. Each code is warm-started from the taps of the last code that trained (a
@@ -2311,11 +2363,12 @@ logic bench (run given below).
        each at DWELL_RANK word clocks a point. A code whose taps rail at ±31 or that opens no
        eye ranks last, and the chosen code is the middle one of the longest run of codes at
        the best figure
-     - 1,108,401
+     - 1,046,133
    * - SS-LMS
      - Five taps from the monitor's errors, dLev held, main tap at full code flagged; the
-       taps kept are the rounded mean over the last 64 blocks
-     - 42,981
+       taps kept are the rounded mean over the last 64 blocks. The data phase is then
+       realigned, the skew trim set again and the monitor aligned and its trim centred
+     - 42,204
    * - Re-centring
      - Data trims moved by the eye's vertical centre
      - 17,541
@@ -2323,10 +2376,10 @@ logic bench (run given below).
      - Monitor phase re-centred on its own whole eye, then one UI of phase codes (UI_CODES of
        the monitor line) centred on it × 64 thresholds × 128 word clocks on the monitor's own
        PRBS checker
-     - 458,836
+     - 458,785
    * - Total
      -
-     - 1,644,247 (2^22 is 4,194,304)
+     - 1,581,968 (2^22 is 4,194,304)
 
 At DWELL_RANK = 256 a ranking point counts 4,096 monitor bits, so a point at a bit error
 rate of 1e-3 reads clean 1.7 % of the time. The scan clears the contour, then visits UI_CODES
@@ -2340,9 +2393,11 @@ The logic bench (bench ``logic``, ``python3 -m benches.logic.loop_run``) drives 
 ``khafe_core`` in Verilator against the model's link, one callback per word clock, on model
 tables with a known answer that need no SPICE (a two-pole channel, a 1.2 ps phase step, 1.75
 and 1.9 mV DAC steps and 1 mV rms of noise). Except for the nominal bring-up, its cases start
-from preloaded registers with short dwells. Its 44 cases are given in the table below, with
-the results of the bench in the clean-clone run of commit 4a4a358 (2.33 CPU minutes, all
-cases).
+from preloaded registers with short dwells. The lane's skew trim moves the two data phases by
+0.3 ps a code in opposite directions, and the skew cases move the even slicer's phase alone by
+0.6 ps a code. Its 47 cases are given in the table below, with the results of one run of the
+bench on commit 712b83b (``python3 -m benches.logic.loop_run``, 4.68 CPU minutes, all cases;
+4.18 in an earlier run of the same cases).
 
 .. list-table::
    :header-rows: 1
@@ -2355,8 +2410,9 @@ cases).
        and monitor slicers, on tables with the ss delay spread and an echo; the model eye is
        open at the trained codes, the data instant is within 0.10 UI of the model's centre,
        the main tap is below 31, and the delay loses at most 10 % of the model's best width
-     - fail, delay 12 (26 % of the width lost) from the start delay code 8, 1,642,990 word
-       clocks; noise seeds 2, 3 and 4 chose 13, 10 and 11 (design failures, section 25)
+     - fail, delay 11 (23 % of the width lost) from the start delay code 8, 1,581,970 word
+       clocks; at commit 4a4a358 noise seeds 2, 3 and 4 chose 13, 10 and 11 (design
+       failures, section 25)
    * - unreachable_offset
      - 70 mV on the even slicer ends in ``trim_even_rail``
      - pass
@@ -2375,7 +2431,7 @@ cases).
        and 0.65 of a code above the bench's centre code), with clean windows of 38 and 40
        codes; the data phase ends on the code whose mean even and odd instant lies nearest
        the model's eye centres (L32)
-     - pass, 0.000 and −0.008 UI from the centres, where the neighbours lie 0.016 and
+     - pass, 0.000 and −0.004 UI from the centres, where the nearer neighbours lie 0.016 and
        0.016 UI off
    * - main_tap_full
      - A half-gain channel flags the main tap at 31 (L2)
@@ -2386,7 +2442,7 @@ cases).
    * - delay_search
      - The delay search from register-preloaded codes with the ss delay spread, against the
        model's widest eye over all 32 codes (R10, L19)
-     - pass, 5 % of the width lost
+     - pass, 7 % of the width lost
    * - eye_scan
      - Scan contour of a noise-free model eye within one step at every scanned phase, mean
        shift under half a step, no contour outside the scanned codes (R11)
@@ -2420,8 +2476,10 @@ cases).
      - pass
    * - prbs15_phase
      - Phase alignment on PRBS15 from the preset taps (L24)
-     - fail, ``mon_align``: the preset taps leave the bench channel's PRBS15 eye clean at one
-       phase code (design failures, section 22)
+     - pass, data window 37 codes, and 40 and 39 codes at noise seeds 2 and 3. At commit
+       4a4a358 it failed with ``mon_align``, because the preset taps left the bench channel's
+       PRBS15 eye clean at one phase code (design failures, section 22); which change of
+       commit 712b83b made it pass has not been traced
    * - prbs15_counters
      - On PRBS15: SS-LMS and realignment unflagged; 100 word clocks counted with no error and
        both checkers locked; counters zero when read after a clear; bit and error counters
@@ -2435,6 +2493,22 @@ cases).
      - DLEV written as 31, 32 and 40 reads 31, and SS-LMS from the preset taps leaves the
        main tap positive and the model eye open (L17)
      - pass
+   * - skew_trim
+     - Phase alignment on a 3.5 ps phase step with the odd slicer 4.6 ps early at select 0
+       (0.074 UI, seed 1's draw at ss); the even-to-odd spacing ends within 0.03 UI and the
+       data instant within 0.10 UI of the model's centre (L31, L35)
+     - pass, +0.003 UI at skew code 24, instant 0.000 UI from the centre
+   * - skew_after_select
+     - The same lane; phase alignment at select 0, then both selects written to 1 before
+       SS-LMS, so the realignment after SS-LMS runs at the other select. The spacing at the
+       final select within 0.03 UI (L34)
+     - pass, +0.006 UI at select 1 and skew code 25; the alignment's code 24 gives −0.003 UI
+       there
+   * - monitor_select
+     - Monitor one UI off the data, so the alignment check swaps its select, whose instant
+       moves by one UI and 4.4 ps (0.07 UI); the monitor swept again over all 64 codes at the
+       new select, its instant within 0.035 UI of its own eye's centre and its slip right (L37)
+     - pass, 0.000 UI from the centre at select 1
 
 The fault ``checker_without_lock`` (``tests/faults/checker_without_lock.patch``) makes an
 unlocked checker count the received stream's own check, under which an all-zero word is
@@ -2754,7 +2828,12 @@ with their deserialisers, and the FFE's offset is the summing node's offset unde
 taps and delay code 8. The phase tables hold the instants of the even, odd and monitor slicers' clocks from the
 bench clock's pins at every eighth phase code, interpolated between them, and at codes 0, 32
 and 63 at select 1; they come from the phase bench's circuit, written as a shorter deck by
-``khafe.phasedeck``. The noise is ``.noise`` of the FFE from 50 Ω pads to the summing node at
+``khafe.phasedeck``. The same deck gives the even and odd instants at data phase code 32 and
+select 0 for skew trim codes 0, 16, 32, 48 and 63 at least. The model takes each phase's
+shift against code 32, interpolated over the 64 codes, and gives the even phase's shift to the
+odd slicer at select 1, where the select swaps the two phases. A deck without these lines, or
+whose lines at code 32 lie more than 2 ps from the phase table's, fails, and so do saved
+tables of a corner without them; only the synthetic reference tables take no shift. The noise is ``.noise`` of the FFE from 50 Ω pads to the summing node at
 the logic's preset codes for the link, and at the trained codes for the margin, and of the
 slicer's input pair, each taken in a window of half a UI, which is an assumption. The link (``khafe.model.link``) gives the data and monitor words at the
 logic's word interface, and a statistical eye (``khafe.model.stateye``) gives the timing margin
@@ -2813,10 +2892,11 @@ re-centring has little left to remove (``signoff/pending``, ``ffe_offset_model``
 What is not met is listed in ``signoff/pending``, which CI prints before every sign-off run, and
 summarised here. Every part of the specification is built.
 
-One row of the specification is missed. The logic bench fails two of its 44 cases,
-``nominal`` and ``prbs15_phase`` (row ``logic_failures``, section 8). In ``nominal`` the delay
-search follows the noise draw, and in ``prbs15_phase`` the data sweep takes a clean phase code
-on the bench's two-pole channel for the eye.
+One row of the specification is missed. The logic bench fails ``nominal`` (row
+``logic_failures``, section 8), where the delay search follows the noise draw. The pending list
+also names ``prbs15_phase``, in which the data sweep took a clean phase code on the bench's
+two-pole channel for the eye at commit 4a4a358; on commit 712b83b it passed at noise seeds 1,
+2 and 3 for a reason not yet traced. The other 46 cases pass.
 
 The items below lie beyond the specification's rows, and are given with their reasons in the
 pending list.
