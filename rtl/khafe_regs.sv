@@ -180,7 +180,8 @@ module khafe_regs (
       prbs15 <= 1'b0;  prbs_invert <= 1'b0;  prbs_hold <= 1'b0;  prbs_clear <= 1'b0;
       dwell_trim <= 16'd128;  dwell_phase <= 16'd32;  dwell_scan <= 16'd128;
       dwell_align <= 16'd8;  dwell_lms <= 16'd16;  lms_blocks <= 16'd1024;
-      dwell_rank <= 16'd256;  dwell_skew <= 16'd256;  dlev <= 5'd20;  preset <= PRESET_RESET;  coarse_step <= 5'd4;
+      dwell_rank <= 16'd256;  dwell_skew <= 16'd256;  dlev <= 5'd20;  preset <= PRESET_RESET;
+      coarse_step <= 5'd4;
       trim_ratio <= 8'd16;  trim_invert <= 1'b0;
       latency <= 4'd2;  timeout_limit <= TIMEOUT_RESET;
       ui_data <= '0;  ui_mon <= '0;

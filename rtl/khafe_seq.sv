@@ -531,7 +531,7 @@ module khafe_seq (
   // The trim moves the midpoint of the two instants by at most half its own
   // move, which a sweep in whole phase codes resolves only beyond about half
   // a code. The data window is swept again after a move of SKEW_RESWEEP codes
-  // or more (2.4 ps at 0.6 ps a code, half the 4 ps phase step at most).
+  // or more (2.4 ps at 0.6 ps a code, so a midpoint move of 1.2 ps at most).
   localparam logic [5:0] SKEW_RESWEEP = 6'd4;
 
   assign skew_resweep    = (skew > skew_origin ? skew - skew_origin : skew_origin - skew)
@@ -570,7 +570,8 @@ module khafe_seq (
       tail_left <= '1;  head_right <= '1;
       contour_clear <= 1'b0;  contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
       scan_virtual <= '0;  scan_left <= '0;
-      skew_hold <= '0;  skew_origin <= '0;  skew_high <= 1'b0;  skew_started <= 1'b0;  skew_up <= 1'b0;
+      skew_hold <= '0;  skew_origin <= '0;  skew_high <= 1'b0;
+      skew_started <= 1'b0;  skew_up <= 1'b0;
       mon_resweep <= 1'b0;  mon_reswept <= 1'b0;  anchor <= '0;  anchor_held <= 1'b0;
     end else begin
       measure_start <= 1'b0;
@@ -809,8 +810,9 @@ module khafe_seq (
           end
 
           // The select swaps the clock phases while no count is taken. It
-          // moves the instant by exactly one UI and so shows the same eyes;
-          // an eye cut at both ends is joined only with the UI in codes.
+          // moves the instant by one UI plus the line's even-against-odd error
+          // and so shows nearly the same eyes; an eye cut at both ends is
+          // joined only with the UI in codes.
           F_SWEEP_END: begin
             if (best_length != 7'd0 && !anchor_joined) begin
               walk_goal <= run_centre;

@@ -15,7 +15,7 @@ ODD_32  = 362.5
 
 
 def skew_lines(even_step=0.5, odd_step=-0.1, codes=tables.SKEW_CODES, drop=None):
-    """Skew lines of a trim that moves the even phase by even_step ps a code, the odd by odd_step."""
+    """Skew lines of a trim moving the even phase even_step ps a code and the odd odd_step."""
     lines = []
     for path, base, step in (("skew_even", EVEN_32, even_step), ("skew_odd", ODD_32, odd_step)):
         for code in codes:
