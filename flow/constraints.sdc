@@ -38,7 +38,8 @@ set_multicycle_path -hold  -start 3 -from [get_clocks clk2g] -to [get_clocks clk
 set line_inputs [get_ports {d[*] m[*]}]
 set slow_inputs [get_ports {addr[*] wdata[*] write read}]
 set slow_outputs [get_ports {rdata[*] delay[*] tap_mag[*] tap_sign[*] trim_even[*] trim_odd[*]
-                             trim_mon[*] threshold[*] phase_data[*] sel_data phase_mon[*] sel_mon}]
+                             trim_mon[*] threshold[*] phase_data[*] sel_data phase_mon[*] sel_mon
+                             skew[*]}]
 
 set_driving_cell -lib_cell [lindex [get_lib_cells */BUFx2_ASAP7_75t_*] 0] -pin Y [all_inputs]
 set_load 2 [all_outputs]
