@@ -17,6 +17,7 @@ module khafe_seq (
     input  logic [15:0]       dwell_lms,
     input  logic [15:0]       lms_blocks,
     input  logic [15:0]       dwell_rank,
+    input  logic [15:0]       dwell_skew,
     input  logic [4:0]        dlev,
     input  logic [4:0][5:0]   preset,
     input  logic [4:0]        coarse_step,
@@ -37,6 +38,7 @@ module khafe_seq (
     input  logic [5:0]        load_phase_mon,
     input  logic              load_sel_mon,
     input  logic signed [6:0] load_slip,
+    input  logic [5:0]        load_skew,
 
     output logic [4:0]        delay,
     output logic [4:0][5:0]   tap,
@@ -49,6 +51,7 @@ module khafe_seq (
     output logic [5:0]        phase_mon,
     output logic              sel_mon,
     output logic signed [6:0] slip,
+    output logic [5:0]        skew,
 
     output logic              measure_start,
     output logic [2:0]        measure_kind,
@@ -59,16 +62,17 @@ module khafe_seq (
     input  logic [23:0]       count_b,
     input  logic [23:0]       count_c,
     input  logic [4:0][19:0]  vote,
+    output logic              keep_lock,
 
     output logic              busy,
     output logic              done,
     output logic              failed,
     output logic [2:0]        step,
-    output logic [3:0]        procedure,
-    output logic [3:0]        action,
-    output logic [8:0]        flags,
+    output logic [4:0]        procedure,
+    output logic [4:0]        action,
+    output logic [10:0]       flags,
     output logic [2:0]        timeout_step,
-    output logic [3:0]        timeout_procedure,
+    output logic [4:0]        timeout_procedure,
     output logic [4:0]        best_delay,
     output logic [13:0]       best_figure,
     output logic [6:0]        data_width,
@@ -94,45 +98,49 @@ module khafe_seq (
                          S_SCAN        = 3'd6,
                          S_DONE        = 3'd7;
 
-  localparam logic [3:0] P_END         = 4'd0,
-                         P_TRIM        = 4'd1,
-                         P_PRESET      = 4'd2,
-                         P_DATA_SWEEP  = 4'd3,
-                         P_MON_SWEEP   = 4'd4,
-                         P_ALIGN       = 4'd5,
-                         P_MON_TRIM    = 4'd6,
-                         P_LMS         = 4'd7,
-                         P_EVEN_TRIM   = 4'd8,
-                         P_ODD_TRIM    = 4'd9,
-                         P_EYE         = 4'd10,
-                         P_DELAY_FIRST = 4'd11,
-                         P_DELAY_SET   = 4'd12,
-                         P_DELAY_NEXT  = 4'd13,
-                         P_DELAY_BEST  = 4'd14,
-                         P_MON_HEIGHT  = 4'd15;
+  localparam logic [4:0] P_END         = 5'd0,
+                         P_TRIM        = 5'd1,
+                         P_PRESET      = 5'd2,
+                         P_DATA_SWEEP  = 5'd3,
+                         P_MON_SWEEP   = 5'd4,
+                         P_ALIGN       = 5'd5,
+                         P_MON_TRIM    = 5'd6,
+                         P_LMS         = 5'd7,
+                         P_EVEN_TRIM   = 5'd8,
+                         P_ODD_TRIM    = 5'd9,
+                         P_EYE         = 5'd10,
+                         P_DELAY_FIRST = 5'd11,
+                         P_DELAY_SET   = 5'd12,
+                         P_DELAY_NEXT  = 5'd13,
+                         P_DELAY_BEST  = 5'd14,
+                         P_MON_HEIGHT  = 5'd15,
+                         P_SKEW        = 5'd16;
 
-  localparam logic [3:0] F_ENTRY       = 4'd0,
-                         F_TRIM        = 4'd1,
-                         F_VERIFY      = 4'd2,
-                         F_WALK_START  = 4'd3,
-                         F_SWEEP       = 4'd4,
-                         F_SWEEP_END   = 4'd5,
-                         F_WALK_BACK   = 4'd6,
-                         F_ALIGN       = 4'd7,
-                         F_ALIGN_END   = 4'd8,
-                         F_LEVEL       = 4'd9,
-                         F_LEVEL_END   = 4'd10,
-                         F_LMS         = 4'd11,
-                         F_EYE_START   = 4'd12,
-                         F_EYE         = 4'd13,
-                         F_EYE_BACK    = 4'd14,
-                         F_PICK        = 4'd15;
+  localparam logic [4:0] F_ENTRY       = 5'd0,
+                         F_TRIM        = 5'd1,
+                         F_VERIFY      = 5'd2,
+                         F_WALK_START  = 5'd3,
+                         F_SWEEP       = 5'd4,
+                         F_SWEEP_END   = 5'd5,
+                         F_WALK_BACK   = 5'd6,
+                         F_ALIGN       = 5'd7,
+                         F_ALIGN_END   = 5'd8,
+                         F_LEVEL       = 5'd9,
+                         F_LEVEL_END   = 5'd10,
+                         F_LMS         = 5'd11,
+                         F_EYE_START   = 5'd12,
+                         F_EYE         = 5'd13,
+                         F_EYE_BACK    = 5'd14,
+                         F_PICK        = 5'd15,
+                         F_SKEW_WALK   = 5'd16,
+                         F_SKEW        = 5'd17;
 
   localparam logic [2:0] K_ONES        = 3'd0,
                          K_PRBS_DATA   = 3'd1,
                          K_PRBS_MON    = 3'd2,
                          K_MISMATCH    = 3'd3,
-                         K_LMS         = 3'd4;
+                         K_LMS         = 3'd4,
+                         K_PRBS_SPLIT  = 3'd5;
 
   // Fail flags
   localparam int TRIM_EVEN_RAIL = 0,
@@ -143,7 +151,9 @@ module khafe_seq (
                  MON_ALIGN      = 5,
                  NO_LEVEL_EYE   = 6,
                  MAIN_TAP_FULL  = 7,
-                 TIMEOUT        = 8;
+                 TIMEOUT        = 8,
+                 SKEW_RAIL      = 9,
+                 NO_SKEW_EDGE   = 10;
 
   // Delay search program counters
   localparam logic [3:0] PC_DELAY_SET  = 4'd1,
@@ -154,7 +164,7 @@ module khafe_seq (
 
   logic [3:0] pc;
 
-  function automatic logic [3:0] program_step(input logic [2:0] s, input logic [3:0] p);
+  function automatic logic [4:0] program_step(input logic [2:0] s, input logic [3:0] p);
     program_step = P_END;
     case (s)
       S_OFFSET:
@@ -163,9 +173,11 @@ module khafe_seq (
         case (p)
           4'd0: program_step = P_PRESET;
           4'd1: program_step = P_DATA_SWEEP;
-          4'd2: program_step = P_MON_SWEEP;
-          4'd3: program_step = P_ALIGN;
-          4'd4: program_step = P_MON_TRIM;
+          4'd2: program_step = P_SKEW;
+          4'd3: program_step = P_DATA_SWEEP;
+          4'd4: program_step = P_MON_SWEEP;
+          4'd5: program_step = P_ALIGN;
+          4'd6: program_step = P_MON_TRIM;
           default: program_step = P_END;
         endcase
       S_DELAY:
@@ -190,8 +202,10 @@ module khafe_seq (
         case (p)
           4'd0: program_step = P_LMS;
           4'd1: program_step = P_DATA_SWEEP;
-          4'd2: program_step = P_ALIGN;
-          4'd3: program_step = P_MON_TRIM;
+          4'd2: program_step = P_SKEW;
+          4'd3: program_step = P_DATA_SWEEP;
+          4'd4: program_step = P_ALIGN;
+          4'd5: program_step = P_MON_TRIM;
           default: program_step = P_END;
         endcase
       S_RECENTRE:
@@ -324,6 +338,15 @@ module khafe_seq (
   logic [5:0]  head_end;
   logic        tail_valid;
   logic [5:0]  tail_start;
+  logic [5:0]  skew_hold;
+  logic [5:0]  skew_origin;
+  logic        skew_high;
+  logic        skew_started;
+  logic        skew_up;
+  logic        mon_resweep;
+  logic        mon_reswept;
+  logic [5:0]  anchor;
+  logic        anchor_held;
 
   // Error counts of the codes that bound the runs, saturated
   localparam int EDGE_BITS = 12;
@@ -408,6 +431,14 @@ module khafe_seq (
   // reaches further there; equal counts keep the lower one.
   logic [5:0] run_centre;
 
+  // The skew trim holds at the window edge with more codes beyond it, because
+  // its hold moves outward as the window widens
+  logic [5:0] high_edge;
+  logic       high_room;
+
+  assign high_edge = best_start + 6'(best_length);
+  assign high_room = 6'd63 - high_edge > best_start - 6'd1;
+
   assign run_centre = best_start + 6'((best_length - 7'd1) >> 1)
                       + 6'(!best_length[0] && best_right < best_left);
 
@@ -423,6 +454,27 @@ module khafe_seq (
   assign joined_half   = (joined_twice >> 1) + 8'(joined_twice[0] && head_right < tail_left);
   assign joined_centre = 6'(joined_half > 8'd63 ? joined_half - {1'b0, ui_codes} : joined_half);
   assign joined_width  = {2'b00, head_end} + {1'b0, ui_codes} + 8'd1 - {2'b00, tail_start};
+
+  // A monitor swept again after its select changed keeps the eye that holds
+  // the phase it was aligned at, because the eyes of the other UIs pair it
+  // with the odd bits
+  logic anchored;
+  logic anchor_joined;
+
+  assign anchored      = mon_resweep && closed_start <= anchor &&
+                         7'(anchor) < 7'(closed_start) + closed_length;
+  assign anchor_joined = mon_resweep && !anchor_held && ui_codes != 7'd0 && head_valid &&
+                         tail_valid && joined_width <= {1'b0, ui_codes} &&
+                         (anchor <= head_end || anchor >= tail_start);
+
+  // The joined centre in the anchor's own part of the codes; where that part
+  // ends short of the centre, its end code is the nearest reachable instant
+  logic [5:0] anchor_centre;
+
+  assign anchor_centre = (anchor <= head_end) ?
+                           (joined_half >= {1'b0, ui_codes} ? 6'(joined_half - {1'b0, ui_codes})
+                                                            : 6'd0) :
+                           (joined_half > 8'd63 ? 6'd63 : 6'(joined_half));
 
   // Monitor trim move from the eye's vertical centre
   logic signed [7:0]  centre_twice;
@@ -463,6 +515,29 @@ module khafe_seq (
   assign code_figure = (railed || last_width == 7'd0 || mon_height == 7'd0) ? 14'd0
                        : 14'(last_width) * 14'(mon_height);
 
+  // Skew trim: the even (count_a) against the odd (count_b) errors at an edge
+  // of the window. The slicer with more errors samples early at the low edge
+  // and late at the high one, and a higher code delays the even instant at
+  // select 0 and the odd one at select 1.
+  logic [24:0] skew_total;
+  logic        skew_wants_up;
+  logic        skew_at_rail;
+  logic        skew_resweep;
+
+  assign skew_total      = {1'b0, count_a} + {1'b0, count_b};
+  assign skew_wants_up   = (count_a > count_b) ^ sel_data ^ skew_high;
+  assign skew_at_rail    = skew_wants_up ? skew == 6'd63 : skew == 6'd0;
+
+  // The trim moves the midpoint of the two instants by at most half its own
+  // move, which a sweep in whole phase codes resolves only beyond about half
+  // a code. The data window is swept again after a move of SKEW_RESWEEP codes
+  // or more (2.4 ps at 0.6 ps a code, so a midpoint move of 1.2 ps at most).
+  localparam logic [5:0] SKEW_RESWEEP = 6'd4;
+
+  assign skew_resweep    = (skew > skew_origin ? skew - skew_origin : skew_origin - skew)
+                           >= SKEW_RESWEEP;
+  assign keep_lock       = busy && action == F_SKEW;
+
   // -------------------------------------------------------------------------
   // Sequencer
   // -------------------------------------------------------------------------
@@ -475,6 +550,7 @@ module khafe_seq (
       delay <= '0;  tap <= '0;
       trim_even <= 6'd32;  trim_odd <= 6'd32;  trim_mon <= 6'd32;  threshold <= 6'd32;
       phase_data <= '0;  sel_data <= 1'b0;  phase_mon <= '0;  sel_mon <= 1'b0;  slip <= '0;
+      skew <= 6'd32;
       measure_start <= 1'b0;  measure_kind <= K_ONES;  measure_dwell <= '0;  lms_level <= 1'b1;
       bit_position <= '0;  target_mon <= 1'b0;  tried_select <= 1'b0;
       in_run <= 1'b0;  run_start <= '0;  best_start <= '0;  best_length <= '0;
@@ -494,6 +570,9 @@ module khafe_seq (
       tail_left <= '1;  head_right <= '1;
       contour_clear <= 1'b0;  contour_write <= 1'b0;  contour_index <= '0;  contour_value <= '0;
       scan_virtual <= '0;  scan_left <= '0;
+      skew_hold <= '0;  skew_origin <= '0;  skew_high <= 1'b0;
+      skew_started <= 1'b0;  skew_up <= 1'b0;
+      mon_resweep <= 1'b0;  mon_reswept <= 1'b0;  anchor <= '0;  anchor_held <= 1'b0;
     end else begin
       measure_start <= 1'b0;
       contour_clear <= 1'b0;
@@ -510,6 +589,8 @@ module khafe_seq (
         threshold <= load_threshold;  slip <= load_slip;
         phase_data <= load_phase_data;  sel_data <= load_sel_data;
         phase_mon <= load_phase_mon;  sel_mon <= load_sel_mon;
+        skew <= load_skew;
+        mon_resweep <= 1'b0;  mon_reswept <= 1'b0;
       end else if (busy && step_timer >= step_limit) begin
         failed <= 1'b1;
         flags[TIMEOUT] <= 1'b1;
@@ -547,6 +628,12 @@ module khafe_seq (
                 slip <= -7'sd32;  best_count <= '1;
                 measure_start <= 1'b1;  measure_kind <= K_MISMATCH;  measure_dwell <= dwell_align;
                 action <= F_ALIGN;
+              end
+              P_SKEW: begin
+                skew_started <= 1'b0;
+                skew_origin  <= skew;
+                threshold <= 6'd32;
+                action <= F_SKEW_WALK;
               end
               P_MON_TRIM, P_MON_HEIGHT, P_EVEN_TRIM, P_ODD_TRIM: begin
                 in_run <= 1'b0;  best_length <= '0;  low_rail_clean <= 1'b0;
@@ -678,7 +765,7 @@ module khafe_seq (
               if (target_mon) phase_mon  <= sweep_code - 6'd1;
               else            phase_data <= sweep_code - 6'd1;
             end else begin
-              in_run <= 1'b0;  best_length <= '0;
+              in_run <= 1'b0;  best_length <= '0;  anchor_held <= 1'b0;
               head_valid <= 1'b0;  tail_valid <= 1'b0;
               last_count <= '1;
               measure_start <= 1'b1;
@@ -696,11 +783,12 @@ module khafe_seq (
               run_left  <= last_count;
             end
             if (!clean_point) in_run <= 1'b0;
-            if (closes_run && closed_length > best_length) begin
+            if (closes_run && !anchor_held && (anchored || closed_length > best_length)) begin
               best_length <= closed_length;
               best_start  <= closed_start;
               best_left   <= run_left;
               best_right  <= edge_count;
+              anchor_held <= anchored;
             end
             if (!clean_point && in_run && run_start == 6'd0) begin
               head_valid <= 1'b1;
@@ -722,17 +810,25 @@ module khafe_seq (
           end
 
           // The select swaps the clock phases while no count is taken. It
-          // moves the instant by exactly one UI and so shows the same eyes;
-          // an eye cut at both ends is joined only with the UI in codes.
+          // moves the instant by one UI plus the line's even-against-odd error
+          // and so shows nearly the same eyes; an eye cut at both ends is
+          // joined only with the UI in codes.
           F_SWEEP_END: begin
-            if (best_length != 7'd0) begin
+            if (best_length != 7'd0 && !anchor_joined) begin
               walk_goal <= run_centre;
+              skew_hold <= high_room ? high_edge : best_start - 6'd1;
+              skew_high <= high_room;
               if (target_mon) mon_width  <= best_length;
               else            data_width <= best_length;
               action <= F_WALK_BACK;
             end else if (ui_codes != 7'd0 && head_valid && tail_valid &&
                          joined_width <= {1'b0, ui_codes}) begin
-              walk_goal <= joined_centre;
+              walk_goal <= anchor_joined ? anchor_centre : joined_centre;
+              // The skew hold is reached from the centre without crossing the
+              // closed part, where the sampled bit changes and the checker's
+              // generator would run one bit off
+              skew_hold <= (joined_half > 8'd63) ? head_end + 6'd1 : tail_start - 6'd1;
+              skew_high <= joined_half > 8'd63;
               best_length <= joined_width[6:0];
               if (target_mon) mon_width  <= joined_width[6:0];
               else            data_width <= joined_width[6:0];
@@ -745,6 +841,7 @@ module khafe_seq (
             end else begin
               if (target_mon) begin mon_width <= '0;  flags[NO_MON_EYE] <= !in_delay_loop; end
               else            begin data_width <= '0; flags[NO_DATA_EYE] <= !in_delay_loop; end
+              mon_resweep <= 1'b0;  mon_reswept <= 1'b0;
               if (in_delay_loop) begin
                 last_width <= '0;
                 pc <= PC_DELAY_NEXT;
@@ -761,7 +858,8 @@ module khafe_seq (
               else            phase_data <= toward(sweep_code, walk_goal);
             end else begin
               if (target_mon) last_width <= best_length;
-              pc <= pc + 4'd1;
+              mon_resweep <= 1'b0;
+              if (!mon_resweep) pc <= pc + ((procedure == P_SKEW && !skew_resweep) ? 4'd2 : 4'd1);
               action <= F_ENTRY;
             end
           end
@@ -782,25 +880,80 @@ module khafe_seq (
             end
           end
 
-          // An odd lag is made even by the monitor select
+          // An odd lag is made even by the monitor select. The select moves the
+          // monitor's instant by one UI plus its own line's even-against-odd
+          // error, so the monitor is swept again at the new select and aligned
+          // once more; a second select change after that is a failure.
           F_ALIGN_END: begin
             slip <= best_slip;
-            if (best_count == 24'd0) begin
+            if (best_count == 24'd0 && !tried_select) begin
+              mon_reswept <= 1'b0;
               pc <= pc + 4'd1;
               action <= F_ENTRY;
-            end else if (!tried_select) begin
+            end else if (best_count == 24'd0 && !mon_reswept) begin
+              mon_resweep <= 1'b1;  mon_reswept <= 1'b1;  anchor <= phase_mon;
+              target_mon <= 1'b1;  tried_select <= 1'b0;
+              threshold <= 6'd32;
+              action <= F_WALK_START;
+            end else if (best_count != 24'd0 && !tried_select) begin
               tried_select <= 1'b1;
               sel_mon <= !sel_mon;
               slip <= -7'sd32;  best_count <= '1;
               measure_start <= 1'b1;
               action <= F_ALIGN;
             end else if (in_delay_loop) begin
+              mon_reswept <= 1'b0;
               last_width <= '0;
               pc <= PC_DELAY_NEXT;
               action <= F_ENTRY;
             end else begin
               flags[MON_ALIGN] <= 1'b1;
               failed <= 1'b1;
+            end
+          end
+
+          // -----------------------------------------------------------------
+          // Skew trim at an edge of the data window
+          // -----------------------------------------------------------------
+          F_SKEW_WALK: begin
+            if (phase_data != skew_hold) begin
+              phase_data <= toward(phase_data, skew_hold);
+            end else begin
+              measure_start <= 1'b1;  measure_kind <= K_PRBS_SPLIT;  measure_dwell <= dwell_skew;
+              action <= F_SKEW;
+            end
+          end
+
+          // A point read clean moves the hold one code further out, because a
+          // trim that narrows the spacing widens the window. Errors in 7/16 of
+          // the bits or more come from a checker that never locked or runs a
+          // bit off the stream, which count about half.
+          F_SKEW: if (measure_done) begin
+            if (count_a == 24'd0 && count_b == 24'd0) begin
+              if (phase_data == (skew_high ? 6'd63 : 6'd0)) begin
+                flags[NO_SKEW_EDGE] <= 1'b1;  failed <= 1'b1;
+              end else begin
+                phase_data <= skew_high ? phase_data + 6'd1 : phase_data - 6'd1;
+                skew_hold  <= skew_high ? skew_hold + 6'd1 : skew_hold - 6'd1;
+                skew_started <= 1'b0;
+                measure_start <= 1'b1;
+              end
+            end else if (skew_total >= 25'(measure_dwell) * 25'd14) begin
+              flags[NO_SKEW_EDGE] <= 1'b1;  failed <= 1'b1;
+            end else if (count_a == count_b) begin
+              action <= F_WALK_BACK;
+            end else if (!skew_started || skew_wants_up == skew_up) begin
+              skew_started  <= 1'b1;
+              skew_up       <= skew_wants_up;
+              if (skew_at_rail) begin
+                flags[SKEW_RAIL] <= 1'b1;  failed <= 1'b1;
+              end else begin
+                skew <= skew_wants_up ? skew + 6'd1 : skew - 6'd1;
+                measure_start <= 1'b1;
+              end
+            end else begin
+              // The counts crossed between the last two codes, a step apart
+              action <= F_WALK_BACK;
             end
           end
 
