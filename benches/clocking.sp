@@ -50,7 +50,8 @@ Cckn     ckn    0     50f
 * ---------------------------------------------------------------
 * phase codes
 * ---------------------------------------------------------------
-* data at code 32, monitor set by the control block
+* data phase and skew trim at code 32, monitor phase set by the
+* control block
 Vpd0     pd0    0     0
 Vpd1     pd1    0     0
 Vpd2     pd2    0     0
@@ -58,6 +59,12 @@ Vpd3     pd3    0     0
 Vpd4     pd4    0     0
 Vpd5     pd5    0     {vdd}
 Vpds     pds    0     0
+Vsk0     sk0    0     0
+Vsk1     sk1    0     0
+Vsk2     sk2    0     0
+Vsk3     sk3    0     0
+Vsk4     sk4    0     0
+Vsk5     sk5    0     {vdd}
 Vpm0     pm0    0     0
 Vpm1     pm1    0     0
 Vpm2     pm2    0     0
@@ -112,8 +119,8 @@ Xseven   sp sn ckd  tpe tne qe qeb vdd 0                     khafe_slicer
 Xsodd    sp sn ckdb tpo tno qo qob vdd 0                     khafe_slicer
 Xsmon    sp sn ckm  tpm tnm qm qmb vdd 0                     khafe_slicer
 Xckrx    ckp ckn ck vdd 0                                    khafe_clkrx
-Xpdata   ck pd0 pd1 pd2 pd3 pd4 pd5 pds ckd ckdb vdd 0       khafe_phase
-Xpmon    ck pm0 pm1 pm2 pm3 pm4 pm5 pms ckm ckmb vdd 0       khafe_phase
+Xpdata   ck pd0 pd1 pd2 pd3 pd4 pd5 pds sk0 sk1 sk2 sk3 sk4 sk5 ckd ckdb vdd 0 khafe_phase
+Xpmon    ck pm0 pm1 pm2 pm3 pm4 pm5 pms 0 0 0 0 0 vdd ckm ckmb vdd 0 khafe_phase
 Xrsync   rst  ckd  ckdb rsd   vdd 0                         khafe_rstsync
 Xdiv4    ckd  rsd ck4  ck4b  vdd 0                           khafe_div2
 Xdiv2    ck4  rsd clk2g ck2b vdd 0                           khafe_div2

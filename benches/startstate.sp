@@ -60,8 +60,8 @@ Cckn     ckn    0     50f
 * ---------------------------------------------------------------
 * phase codes
 * ---------------------------------------------------------------
-* Data and monitor take the same code at select 0, as the logic's reset
-* leaves them.
+* Data and monitor take the same code at select 0, and the data skew
+* trim code 32, as the logic's reset leaves them.
 .param c0={code - 2*floor(code/2)}
 .param c1={floor(code/2) - 2*floor(code/4)}
 .param c2={floor(code/4) - 2*floor(code/8)}
@@ -75,6 +75,12 @@ Vpd3     pd3    0     {vdd*c3}
 Vpd4     pd4    0     {vdd*c4}
 Vpd5     pd5    0     {vdd*c5}
 Vpds     pds    0     0
+Vsk0     sk0    0     0
+Vsk1     sk1    0     0
+Vsk2     sk2    0     0
+Vsk3     sk3    0     0
+Vsk4     sk4    0     0
+Vsk5     sk5    0     {vdd}
 Vpm0     pm0    0     {vdd*c0}
 Vpm1     pm1    0     {vdd*c1}
 Vpm2     pm2    0     {vdd*c2}
@@ -120,8 +126,8 @@ Xseven   sp sn ckd  tpe tne qe qeb vdd 0                     khafe_slicer
 Xsodd    sp sn ckdb tpo tno qo qob vdd 0                     khafe_slicer
 Xsmon    sp sn ckm  tpm tnm qm qmb vdd 0                     khafe_slicer
 Xckrx    ckp ckn ck vdd 0                                    khafe_clkrx
-Xpdata   ck pd0 pd1 pd2 pd3 pd4 pd5 pds ckd ckdb vdd 0       khafe_phase
-Xpmon    ck pm0 pm1 pm2 pm3 pm4 pm5 pms ckm ckmb vdd 0       khafe_phase
+Xpdata   ck pd0 pd1 pd2 pd3 pd4 pd5 pds sk0 sk1 sk2 sk3 sk4 sk5 ckd ckdb vdd 0 khafe_phase
+Xpmon    ck pm0 pm1 pm2 pm3 pm4 pm5 pms 0 0 0 0 0 vdd ckm ckmb vdd 0 khafe_phase
 Xrsync   rst  ckd  ckdb rsd   vdd 0                         khafe_rstsync
 Xdiv4    ckd  rsd ck4  ck4b  vdd 0                           khafe_div2
 Xdiv2    ck4  rsd clk2g ck2b vdd 0                           khafe_div2

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------
 * khafe_phase.sp    6-bit switched-load clock phase delay
 * ---------------------------------------------------------------
-.subckt khafe_phase ck p0 p1 p2 p3 p4 p5 sel ckd ckdb vdd vss
+.subckt khafe_phase ck p0 p1 p2 p3 p4 p5 sel k0 k1 k2 k3 k4 k5 ckd ckdb vdd vss
 
 * ---------------------------------------------------------------
 * input buffer
@@ -371,21 +371,79 @@ Nnx2     b1     a1    vss  vss  nmos_lvt nfin=1 l=20n
 Npx2     b1     a1    vdd  vdd  pmos_lvt nfin=1 l=20n
 
 * ---------------------------------------------------------------
+* skew trim
+* ---------------------------------------------------------------
+* Each trim node is driven from the opposite splitter output, so ta
+* carries the phase of a1 and tb that of b1. On a1 and b1 themselves the
+* cross-coupled pair took back a quarter of a load's skew.
+Nnta     ta     b1    vss  vss  nmos_lvt nfin=10 l=20n   $ 10 fins against 8 on tb centre code 32
+Npta     ta     b1    vdd  vdd  pmos_lvt nfin=10 l=20n
+Nntb     tb     a1    vss  vss  nmos_lvt nfin=8 l=20n
+Nptb     tb     a1    vdd  vdd  pmos_lvt nfin=8 l=20n
+Cw_ta    ta     vss  {0.15f*cscale}
+Cw_tb    tb     vss  {0.15f*cscale}
+
+* A set bit k grounds its load on ta and a clear one ties its load on tb
+* to vdd, so the two carry 63 units between them at every code and the
+* PMOS switches need no inverted code. An open switch leaves its unit in
+* series with the floating node's wire and junction, so each unit is
+* sized for an on-minus-off step of 2^k times 0.16 fF. The fins follow
+* the cap, about 3.6 a fF for NMOS and 5.4 for PMOS (its on
+* resistance is 1.5 times higher), so every bit has the same switch time
+* constant and junction share and the carries hold at every corner.
+Cta0     ta     uta0   {0.264f*cscale}   $ 0.16 fF on each side: about 0.33 ps a code at ss
+Nta0     uta0   k0   vss  vss  nmos_lvt nfin=1 l=20n
+Cw_uta0  uta0   vss  {0.15f*cscale}
+Cta1     ta     uta1   {0.45f*cscale}
+Nta1     uta1   k1   vss  vss  nmos_lvt nfin=2 l=20n
+Cw_uta1  uta1   vss  {0.15f*cscale}
+Cta2     ta     uta2   {0.802f*cscale}
+Nta2     uta2   k2   vss  vss  nmos_lvt nfin=3 l=20n
+Cw_uta2  uta2   vss  {0.15f*cscale}
+Cta3     ta     uta3   {1.484f*cscale}
+Nta3     uta3   k3   vss  vss  nmos_lvt nfin=5 l=20n
+Cw_uta3  uta3   vss  {0.15f*cscale}
+Cta4     ta     uta4   {2.843f*cscale}
+Nta4     uta4   k4   vss  vss  nmos_lvt nfin=10 l=20n
+Cw_uta4  uta4   vss  {0.15f*cscale}
+Cta5     ta     uta5   {5.556f*cscale}
+Nta5     uta5   k5   vss  vss  nmos_lvt nfin=20 l=20n
+Cw_uta5  uta5   vss  {0.15f*cscale}
+Ctb0     tb     utb0   {0.264f*cscale}
+Ntb0     utb0   k0   vdd  vdd  pmos_lvt nfin=2 l=20n
+Cw_utb0  utb0   vss  {0.15f*cscale}
+Ctb1     tb     utb1   {0.45f*cscale}
+Ntb1     utb1   k1   vdd  vdd  pmos_lvt nfin=3 l=20n
+Cw_utb1  utb1   vss  {0.15f*cscale}
+Ctb2     tb     utb2   {0.802f*cscale}
+Ntb2     utb2   k2   vdd  vdd  pmos_lvt nfin=5 l=20n
+Cw_utb2  utb2   vss  {0.15f*cscale}
+Ctb3     tb     utb3   {1.484f*cscale}
+Ntb3     utb3   k3   vdd  vdd  pmos_lvt nfin=8 l=20n
+Cw_utb3  utb3   vss  {0.15f*cscale}
+Ctb4     tb     utb4   {2.843f*cscale}
+Ntb4     utb4   k4   vdd  vdd  pmos_lvt nfin=15 l=20n
+Cw_utb4  utb4   vss  {0.15f*cscale}
+Ctb5     tb     utb5   {5.556f*cscale}
+Ntb5     utb5   k5   vdd  vdd  pmos_lvt nfin=30 l=20n
+Cw_utb5  utb5   vss  {0.15f*cscale}
+
+* ---------------------------------------------------------------
 * half-period select
 * ---------------------------------------------------------------
 * Two identical transmission-gate muxes swap the phases, so select
-* moves both outputs by exactly half a clock period. Each of a1 and b1
+* moves both outputs by exactly half a clock period. Each of ta and tb
 * drives one closed and one open gate whatever the select.
 Nnsi     selb   sel   vss  vss  nmos_lvt nfin=1 l=20n
 Npsi     selb   sel   vdd  vdd  pmos_lvt nfin=1 l=20n
-Nnma0    a2     selb  a1   vss  nmos_lvt nfin=2 l=20n   $ 2 fins: under 2 ps into the driver
-Npma0    a2     sel   a1   vdd  pmos_lvt nfin=2 l=20n
-Nnma1    a2     sel   b1   vss  nmos_lvt nfin=2 l=20n
-Npma1    a2     selb  b1   vdd  pmos_lvt nfin=2 l=20n
-Nnmb0    b2     selb  b1   vss  nmos_lvt nfin=2 l=20n
-Npmb0    b2     sel   b1   vdd  pmos_lvt nfin=2 l=20n
-Nnmb1    b2     sel   a1   vss  nmos_lvt nfin=2 l=20n
-Npmb1    b2     selb  a1   vdd  pmos_lvt nfin=2 l=20n
+Nnma0    a2     selb  ta   vss  nmos_lvt nfin=2 l=20n   $ 2 fins: under 2 ps into the driver
+Npma0    a2     sel   ta   vdd  pmos_lvt nfin=2 l=20n
+Nnma1    a2     sel   tb   vss  nmos_lvt nfin=2 l=20n
+Npma1    a2     selb  tb   vdd  pmos_lvt nfin=2 l=20n
+Nnmb0    b2     selb  tb   vss  nmos_lvt nfin=2 l=20n
+Npmb0    b2     sel   tb   vdd  pmos_lvt nfin=2 l=20n
+Nnmb1    b2     sel   ta   vss  nmos_lvt nfin=2 l=20n
+Npmb1    b2     selb  ta   vdd  pmos_lvt nfin=2 l=20n
 Cw_selb  selb   vss  {0.15f*cscale}
 Cw_a2    a2     vss  {0.15f*cscale}
 Cw_b2    b2     vss  {0.15f*cscale}

@@ -14,6 +14,7 @@
 + tm0 tm1 tm2 tm3 tm4 tm5
 + th0 th1 th2 th3 th4 th5
 + pd0 pd1 pd2 pd3 pd4 pd5 pds
++ sk0 sk1 sk2 sk3 sk4 sk5
 + pm0 pm1 pm2 pm3 pm4 pm5 pms
 + d0 d1 d2 d3 d4 d5 d6 d7
 + m0 m1 m2 m3 clk2g vdd vss
@@ -48,8 +49,9 @@ Xvth    ckm  th0 th1 th2 th3 th4 th5 tpm tnm vdd vss          khafe_vth
 * ---------------------------------------------------------------------------
 
 Xckrx   ckp ckn ck vdd vss                                    khafe_clkrx
-Xpdata  ck pd0 pd1 pd2 pd3 pd4 pd5 pds ckd ckdb vdd vss       khafe_phase
-Xpmon   ck pm0 pm1 pm2 pm3 pm4 pm5 pms ckm ckmb vdd vss       khafe_phase
+Xpdata  ck pd0 pd1 pd2 pd3 pd4 pd5 pds sk0 sk1 sk2 sk3 sk4 sk5 ckd ckdb vdd vss khafe_phase
+* The monitor's skew trim stays at code 32, because only ckm samples.
+Xpmon   ck pm0 pm1 pm2 pm3 pm4 pm5 pms vss vss vss vss vss vdd ckm ckmb vdd vss khafe_phase
 * The bench reset is released on a falling edge of ckd, so all six
 * dividers leave reset in the same clock cycle at equal phase codes.
 Xrsync  rst  ckd  ckdb rsd   vdd vss                          khafe_rstsync

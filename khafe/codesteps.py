@@ -171,13 +171,14 @@ adrive   [{bits}]
 * ---------------------------------------------------------------
 * Loads as on the clocking bench: the three slicers, the dummy slicer
 * on ckmb, six dividers, the deserialisers and the retimer. The trim and
-* threshold DACs take no clock and are left out.
+* threshold DACs take no clock and are left out. Both skew trims sit at
+* code 32.
 Xseven   sp sn ckd  tpe tne qe qeb vdd 0                     khafe_slicer
 Xsodd    sp sn ckdb tpo tno qo qob vdd 0                     khafe_slicer
 Xsmon    sp sn ckm  tpm tnm qm qmb vdd 0                     khafe_slicer
 Xckrx    ckp ckn ck vdd 0                                    khafe_clkrx
-Xpdata   ck pd0 pd1 pd2 pd3 pd4 pd5 pds ckd ckdb vdd 0       khafe_phase
-Xpmon    ck pm0 pm1 pm2 pm3 pm4 pm5 pms ckm ckmb vdd 0       khafe_phase
+Xpdata   ck pd0 pd1 pd2 pd3 pd4 pd5 pds 0 0 0 0 0 vdd ckd ckdb vdd 0 khafe_phase
+Xpmon    ck pm0 pm1 pm2 pm3 pm4 pm5 pms 0 0 0 0 0 vdd ckm ckmb vdd 0 khafe_phase
 Xrsync   rst  ckd  ckdb rsd   vdd 0                         khafe_rstsync
 Xdiv4    ckd  rsd ck4  ck4b  vdd 0                           khafe_div2
 Xdiv2    ck4  rsd clk2g ck2b vdd 0                           khafe_div2

@@ -72,6 +72,7 @@ class Codes:
     phase_mon: int
     sel_data: int = 0
     sel_mon: int = 0
+    skew: int = 32              # data skew trim; 32 is its reset code
     source: str = ""
 
     @classmethod
@@ -82,7 +83,7 @@ class Codes:
                     trim_mon=data["trim_mon"], vth=data["vth"],
                     phase_data=data["phase_data"], phase_mon=data["phase_mon"],
                     sel_data=data.get("sel_data", 0), sel_mon=data.get("sel_mon", 0),
-                    source=str(path))
+                    skew=data.get("skew", 32), source=str(path))
         codes.check()
         return codes
 
@@ -94,7 +95,8 @@ class Codes:
                 raise ValueError(f"bad tap code {code}, sign {sign}")
         if not 0 <= self.dly <= 31:
             raise ValueError(f"bad delay code {self.dly}")
-        for name in ("trim_even", "trim_odd", "trim_mon", "vth", "phase_data", "phase_mon"):
+        for name in ("trim_even", "trim_odd", "trim_mon", "vth", "phase_data", "phase_mon",
+                     "skew"):
             if not 0 <= getattr(self, name) <= 63:
                 raise ValueError(f"bad {name} code {getattr(self, name)}")
         for name in ("sel_data", "sel_mon"):
@@ -124,6 +126,7 @@ def code_lines(codes):
     lines += code_sources("th", codes.vth, 6)
     lines += code_sources("pd", codes.phase_data, 6)
     lines.append(f"Vpds pds 0 {{{'vdd' if codes.sel_data else '0'}}}")
+    lines += code_sources("sk", codes.skew, 6)
     lines += code_sources("pm", codes.phase_mon, 6)
     lines.append(f"Vpms pms 0 {{{'vdd' if codes.sel_mon else '0'}}}")
     return lines
@@ -136,8 +139,8 @@ def rx_ports():
         ports += [f"t{tap}c{b}" for b in range(5)] + [f"t{tap}s"]
     for prefix in ("te", "to", "tm", "th"):
         ports += [f"{prefix}{b}" for b in range(6)]
-    for prefix in ("pd", "pm"):
-        ports += [f"{prefix}{b}" for b in range(6)] + [f"{prefix}s"]
+    ports += [f"pd{b}" for b in range(6)] + ["pds"] + [f"sk{b}" for b in range(6)]
+    ports += [f"pm{b}" for b in range(6)] + ["pms"]
     ports += [f"d{k}" for k in range(8)] + [f"m{k}" for k in range(4)] + ["clk2g", "vddrx", "0"]
     return ports
 

@@ -15,6 +15,14 @@ SELECT_CODES = (63, 32, 0)
 SELECT_HOLD  = (5, 4, 4)
 SUPPLY_CODE = 32
 
+# Skew trim codes, measured at one phase code and select 0. The bench adds
+# the codes on either side of the three binary carries; its code 32 is the
+# supply step's reference window.
+SKEW_PHASE_CODE  = 32
+SKEW_NOMINAL     = 32
+SKEW_CODES       = (0, 16, 32, 48, 63)
+SKEW_BENCH_CODES = (0, 15, 16, 31, 47, 48, 63)
+
 
 # ---------------------------------------------------------------------------
 # Schedule
@@ -31,7 +39,7 @@ def hold(code):
 
 
 def schedule(codes, supply):
-    """Windows (change period, launch period, code, select) and the last period.
+    """Windows (change period, launch period, code, select, skew) and the last period.
 
     Every window launches at its code change, jumps and select changes
     included. Waiting two periods after a jump moved no instant at ss by more
@@ -41,17 +49,33 @@ def schedule(codes, supply):
     windows = []
     k = 8
     for code in codes:
-        windows.append((k, k, code, 0))
+        windows.append((k, k, code, 0, SKEW_NOMINAL))
         k += hold(code)
     for code, length in zip(SELECT_CODES, SELECT_HOLD):
-        windows.append((k, k, code, 1))
+        windows.append((k, k, code, 1, SKEW_NOMINAL))
         k += length
+
+    # The skew windows all hold four periods, so each launches with the
+    # dividers in the same state. The first divider loads ckd differently
+    # on alternate edges, which moved the spacing by 0.3 to 0.5 ps.
+    for skew in SKEW_BENCH_CODES if supply else SKEW_CODES:
+        windows.append((k, k, SKEW_PHASE_CODE, 0, skew))
+        k += hold(SKEW_PHASE_CODE)
     if supply:
         # reference, then two windows 10 mV lower
         for wait in (0, 2, 0):
-            windows.append((k, k + wait, SUPPLY_CODE, 0))
+            windows.append((k, k + wait, SUPPLY_CODE, 0, SKEW_NOMINAL))
             k += wait + 4
     return windows, k
+
+
+def skew_windows(windows, count):
+    """(skew code, window) of the skew trim's windows in rising code order."""
+    found = {}
+    for index, (change, launch, code, sel, skew) in enumerate(windows):
+        if index >= count and (code, sel) == (SKEW_PHASE_CODE, 0) and change == launch:
+            found.setdefault(skew, index)
+    return sorted(found.items())
 
 
 # ---------------------------------------------------------------------------
@@ -71,12 +95,15 @@ def wrap(head, items, width=92, cont="+ "):
 
 
 def code_sources(windows):
-    names = [f"p{bit}" for bit in range(6)] + ["sel"]
+    names = [f"p{bit}" for bit in range(6)] + ["sel"] + [f"sk{bit}" for bit in range(6)]
     changes = {name: [] for name in names}
-    previous = {name: 0 for name in names}
-    for change, _, code, sel in windows:
+    start = {f"sk{bit}": (SKEW_NOMINAL >> bit) & 1 for bit in range(6)}
+    previous = {name: start.get(name, 0) for name in names}
+    first = dict(previous)
+    for change, _, code, sel, skew in windows:
         value = {f"p{bit}": (code >> bit) & 1 for bit in range(6)}
         value["sel"] = sel
+        value.update({f"sk{bit}": (skew >> bit) & 1 for bit in range(6)})
         for name in names:
             if value[name] != previous[name]:
                 changes[name].append((change, value[name]))
@@ -84,8 +111,8 @@ def code_sources(windows):
     level = {0: "0", 1: "{vdd}"}
     lines = []
     for name in names:
-        items = ["0 0"]
-        last = 0
+        items = [f"0 {level[first[name]]}"]
+        last = first[name]
         for change, value in changes[name]:
             items.append(f"{{tcode({change})}} {level[last]} {{tcode({change})+tedge}} "
                          f"{level[value]}")
@@ -97,7 +124,7 @@ def code_sources(windows):
 
 def window_vectors(windows):
     lines = []
-    for name, column in (("change", 0), ("launch", 1), ("code", 2), ("sel", 3)):
+    for name, column in (("change", 0), ("launch", 1), ("code", 2), ("sel", 3), ("skew", 4)):
         lines += wrap(f"compose {name:<6} values ", [str(w[column]) for w in windows], width=88)
     return lines
 
@@ -131,23 +158,33 @@ def deck_text(table_only=False, tmax="2p"):
         title = "Khafe phase tables: lane-loaded clock path at every eighth phase code"
         banner = "phase_table.sp    phase table deck of the model"
         schedule_note = (f"* Both phase delays take the same code: {', '.join(map(str, codes))}"
-                         f"\n* at select 0, then {', '.join(map(str, SELECT_CODES))} at select 1.")
-        window_note = "* One window a code, then the select windows."
+                         f"\n* at select 0, then {', '.join(map(str, SELECT_CODES))} at select 1, "
+                         f"then {SKEW_PHASE_CODE} at select 0 while the\n* data skew trim takes "
+                         f"{', '.join(map(str, SKEW_CODES))}.")
+        window_note = "* One window a code, then the select windows and the skew windows."
         step = end + 10
     else:
         title = "Khafe phase bench: lane-loaded clock path over every phase code and the select"
         banner = "phase.sp    lane-loaded phase tables, span, steps and supply"
         schedule_note = ("* Both phase delays take the same code: 0 to 63 at select 0, then\n"
-                         "* 63, 32 and 0 at select 1, then 32 for the supply step.")
-        window_note = ("* Windows 0 to 63 sweep the codes, 64 to 66 take select 1, 67 is the\n"
-                       "* supply reference and 68 and 69 run 10 mV lower.")
+                         "* 63, 32 and 0 at select 1, then 32 for the skew trim and the supply\n"
+                         "* step. The data skew trim sits at 32 but in its own windows.")
+        window_note = (f"* Windows 0 to 63 sweep the codes, 64 to 66 take select 1, 67 to "
+                       f"{len(windows) - 4} step\n* the skew trim, {len(windows) - 3} is the "
+                       f"supply reference and skew code 32, and\n* {len(windows) - 2} and "
+                       f"{len(windows) - 1} run 10 mV lower.")
         step = windows[-2][0]
-    fields = dict(title=title, banner=banner, schedule_note=schedule_note,
+    skews = skew_windows(windows, count)
+    fields = dict(skew_phase=SKEW_PHASE_CODE,
+                  skew_windows=" ".join(str(index) for _, index in skews),
+                  skew_codes=" ".join(str(skew) for skew, _ in skews),
+                  skew_figures=SKEW_FIGURES.rstrip("\n"))
+    fields.update(title=title, banner=banner, schedule_note=schedule_note,
                   clock_sources=CLOCK_SOURCES,
                   window_note=window_note, sources="\n".join(code_sources(windows)),
                   vectors="\n".join(window_vectors(windows)), nwin=len(windows), kstep=step,
-                  kend=end, tmax=tmax, ntable=count, reference=count, low1=count + 1,
-                  low2=count + 2)
+                  kend=end, tmax=tmax, ntable=count, reference=len(windows) - 3,
+                  low1=len(windows) - 2, low2=len(windows) - 1)
     body = COMMON if table_only else COMMON + FIGURES
     return (body + TAIL).format(**fields)
 
@@ -217,8 +254,8 @@ Vrst     rst    0     pwl(0 {{vdd}} 400p {{vdd}} 420p 0)
 * reset retimer, the dummy dividers on ckdb and ckmb and the dummy slicer
 * on ckmb are those of the receive slice.
 Xckrx    ckp ckn ck vck 0                                khafe_clkrx
-Xpdata   ck p0 p1 p2 p3 p4 p5 sel ckd ckdb vck 0         khafe_phase
-Xpmon    ck p0 p1 p2 p3 p4 p5 sel ckm ckmb vck 0         khafe_phase
+Xpdata   ck p0 p1 p2 p3 p4 p5 sel sk0 sk1 sk2 sk3 sk4 sk5 ckd ckdb vck 0 khafe_phase
+Xpmon    ck p0 p1 p2 p3 p4 p5 sel 0 0 0 0 0 vck ckm ckmb vck 0 khafe_phase
 Xrsync   rst  ckd  ckdb rsd   vck 0                     khafe_rstsync
 Xdiv4    ckd  rsd ck4  ck4b  vck 0                       khafe_div2
 Xdiv2    ck4  rsd clk2g ck2b vck 0                       khafe_div2
@@ -399,9 +436,30 @@ if errors = 0
   end
 end
 
+* ---------------------------------------------------------------
+* skew trim table
+* ---------------------------------------------------------------
+* Data phase code {skew_phase} at select 0, skew codes in rising order
+compose skwin  values {skew_windows}
+compose skcode values {skew_codes}
+let nskew = length(skwin)
+if errors = 0
+  let i = 0
+  while i < nskew
+    let j = skwin[i]
+    let c = skcode[i]
+    let te = even[j]*1e12
+    let to = odd[j]*1e12
+    echo "khafe_phase_table skew_even 0 $&c $&te"
+    echo "khafe_phase_table skew_odd 0 $&c $&to"
+    let i = i + 1
+  end
+end
+
 '''
 
-FIGURES = r'''* ---------------------------------------------------------------
+FIGURES = r'''{skew_figures}
+* ---------------------------------------------------------------
 * span and steps at select 0
 * ---------------------------------------------------------------
 * The span is the longest strictly rising run of codes, and both figures
@@ -483,6 +541,42 @@ if errors = 0
     echo "supply_ps_per_10mv = $&supply"
   else
     echo "supply step not settled: $&drift ps between the lowered windows"
+  end
+end
+'''
+
+SKEW_FIGURES = r'''* ---------------------------------------------------------------
+* skew trim figures
+* ---------------------------------------------------------------
+* A higher code delays the even instant, so the odd-minus-even spacing
+* must fall at every step between measured codes. The step figure is the
+* largest fall a code there, or the mean over the range if larger.
+let skmono = 1
+let skstep = 0
+let i = 1
+while i < nskew
+  let ja = skwin[i-1]
+  let jb = skwin[i]
+  let drop = (odd[ja] - even[ja]) - (odd[jb] - even[jb])
+  if drop <= 0
+    let skmono = 0
+    let ca = skcode[i-1]
+    let cb = skcode[i]
+    echo "skew trim not monotonic from code $&ca to code $&cb"
+  end
+  let skstep = max(skstep, drop/(skcode[i] - skcode[i-1]))
+  let i = i + 1
+end
+let ja = skwin[0]
+let jb = skwin[nskew-1]
+let skrange = (odd[jb] - even[jb]) - (odd[ja] - even[ja])
+let skstep = max(skstep, -skrange/(skcode[nskew-1] - skcode[0]))
+if errors = 0
+  let skrangeps = skrange*1e12
+  echo "skew_range_ps = $&skrangeps"
+  if skmono = 1
+    let skstepps = skstep*1e12
+    echo "skew_step_ps = $&skstepps"
   end
 end
 '''

@@ -129,6 +129,41 @@ def test_codes_file_is_checked(tmp_path):
         lane.Codes.load(path)
 
 
+def test_skew_code_defaults_to_32_and_is_checked(tmp_path):
+    good = {"dly": 2, "taps": [[21, 1], [31, 0], [15, 1], [4, 1], [0, 0]], "trim_even": 32,
+            "trim_odd": 32, "trim_mon": 32, "vth": 32, "phase_data": 37, "phase_mon": 0}
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(good))
+    assert lane.Codes.load(path).skew == 32
+    path.write_text(json.dumps({**good, "skew": 5}))
+    assert lane.Codes.load(path).skew == 5
+    for value in (-1, 64):
+        path.write_text(json.dumps({**good, "skew": value}))
+        with pytest.raises(ValueError, match="skew"):
+            lane.Codes.load(path)
+
+
+def test_skew_code_drives_pins_sk0_to_sk5():
+    codes = lane.Codes(dly=8, taps=[(0, 0)] * 5, trim_even=32, trim_odd=32, trim_mon=32,
+                       vth=32, phase_data=0, phase_mon=0, skew=37)
+    levels = {line.split()[1]: line.split()[3] for line in lane.code_lines(codes)}
+    assert [levels[f"sk{bit}"] for bit in range(6)] == ["{vdd}", "{0}", "{vdd}", "{0}", "{0}", "{vdd}"]
+
+
+def test_rx_ports_follow_the_receive_slice():
+    from pathlib import Path
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "khafe_rx.sp").read_text()
+    header = text[text.index(".subckt khafe_rx"):]
+    words = []
+    for line in header.splitlines():
+        if words and not line.startswith("+"):
+            break
+        words += line.lstrip("+").split()
+    ports = words[2:]
+    assert lane.rx_ports()[:-2] == ports[:-2]
+    assert ports.index("sk0") == ports.index("pds") + 1
+
+
 # ---------------------------------------------------------------------------
 # Bench clock
 # ---------------------------------------------------------------------------
