@@ -27,7 +27,8 @@ def lane_codes(codes, source):
                       trim_even=codes.trim_even, trim_odd=codes.trim_odd,
                       trim_mon=codes.trim_mon, vth=codes.threshold,
                       phase_data=codes.phase_data, phase_mon=codes.phase_mon,
-                      sel_data=codes.sel_data, sel_mon=codes.sel_mon, source=source)
+                      sel_data=codes.sel_data, sel_mon=codes.sel_mon, skew=codes.skew,
+                      source=source)
 
 
 def code_figures(codes):

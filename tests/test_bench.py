@@ -121,9 +121,10 @@ def test_eye_error_refuses_a_closed_reference():
 
 def test_lane_codes_carry_sign_magnitude_taps():
     from khafe.model.link import Codes
-    codes = Codes(delay=5, taps=[-3, 20, -7, 0, 1], trim_even=30, phase_data=17, sel_data=1)
+    codes = Codes(delay=5, taps=[-3, 20, -7, 0, 1], trim_even=30, phase_data=17, sel_data=1,
+                  skew=41)
     converted = bench.lane_codes(codes, "test")
     assert converted.taps == [(3, 1), (20, 0), (7, 1), (0, 0), (1, 0)]
-    assert (converted.dly, converted.trim_even, converted.phase_data, converted.sel_data) == \
-        (5, 30, 17, 1)
+    assert (converted.dly, converted.trim_even, converted.phase_data, converted.sel_data,
+            converted.skew) == (5, 30, 17, 1, 41)
     converted.check()
