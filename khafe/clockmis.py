@@ -60,6 +60,7 @@ BUDGET_UI     = 0.03
 # deck writes: from the plain start the solver took about 2,000 iterations at ss
 # through gmin stepping, half of a draw's run.
 OP_VALUES     = "nominal_op.txt"
+RECEIVER_LATCH = ("xckrx.o2p", "xckrx.o2n")
 
 # Nets a deck saves
 SAVED = ("v(ckps)", "v(ck)", "v(ckd)", "v(ckdb)", "v(ck4)")
@@ -280,7 +281,17 @@ def deck_text(header, netlist, copies, cells, schedule, solver, draw, start=None
     if start:
         sources = mismatch.source_nodes(lines)
         lines += [f".nodeset v({node})={value:.7g}" for node, value in sorted(start.items())
-                  if node not in sources]
+                  if node not in sources and node not in RECEIVER_LATCH]
+        # With the bench clock at its mean level the receiver's cross-coupled
+        # stage holds ck at a rail that a draw can flip, and a draw whose ck
+        # rested at the other rail read its spacing 0.5 ps apart in the first
+        # nanosecond (ss). Every draw therefore starts that stage as the nominal
+        # devices do.
+        missing = [node for node in RECEIVER_LATCH if node not in start]
+        if missing:
+            raise ValueError(f"no node {missing[0]} in the nominal operating point")
+        lines.append(".ic " + " ".join(f"v({node})={start[node]:.7g}"
+                                       for node in RECEIVER_LATCH))
     lines += [".control",
              "set wr_singlescale",
              "set wr_vecnames",
