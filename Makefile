@@ -9,7 +9,7 @@ CORNER   ?= tt
 CORNERS  ?= tt ss ff
 
 .PHONY: setup test pytest signoff model lane logic flow routeplot spread delaymargin crossings phasedeck \
-        channel input dacsupply tablecheck startstate codesteps wirestudy clockphases bathtub adc clean
+        channel input dacsupply tablecheck startstate codesteps wirestudy clockphases bathtub adc clockmis clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -65,6 +65,11 @@ space  := $(empty) $(empty)
 
 adc: setup
 	signoff sim $(CONFIG) adc --corner $(subst $(space),$(comma),$(strip $(CORNERS))) -j 3 --out build/sim/adc
+
+# Clock-path mismatch bench at every corner of CORNERS, one corner at a time
+# because the bench runs two decks at once: about 2.5 CPU minutes a corner
+clockmis: setup
+	signoff sim $(CONFIG) clock_mismatch --corner $(subst $(space),$(comma),$(strip $(CORNERS))) -j 1 --out build/sim/clockmis
 
 logic:
 	$(MAKE) -f benches/logic/Makefile all

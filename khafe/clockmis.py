@@ -46,7 +46,7 @@ RESET_FALL    = 100e-12       # divider reset released before the first ckd edge
 # alternate periods.
 CLEAN_AFTER   = 40e-12
 TABLE_HOLD    = 3             # periods a table code is held
-TABLE_START   = FIRST_CROSS + 12 * PERIOD
+TABLE_START   = FIRST_CROSS + 10 * PERIOD
 PAIRS         = 2
 STOP_MARGIN   = 25e-12
 THREADS       = 2
@@ -601,7 +601,7 @@ def figures(points, table_codes, shifts, nominal, checked, estimate, lane_points
 # Main
 # ---------------------------------------------------------------------------
 
-def bench(header, netlist, folder, vdd, seeds=SEEDS, lane_point=True, threads=THREADS):
+def bench(header, netlist, folder, vdd, seeds=SEEDS, lane_point=False, threads=THREADS):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     subckts = bench_cells(netlist)
@@ -626,6 +626,11 @@ def bench(header, netlist, folder, vdd, seeds=SEEDS, lane_point=True, threads=TH
                       f"spacing {mean(result.spacings) * 1e12:+7.3f} ps  shift "
                       f"{float(shifts[segment.skew]) * 1e12:+7.3f} ps")
     opening = first_running_rise(run.table, vdd)
+    # the nominal spacing where the draws read theirs, against the table's close
+    early = window(rises(run.table["time"], run.table["v(ckd)"], vdd / 2),
+                   rises(run.table["time"], run.table["v(ckdb)"], vdd / 2),
+                   opening - HALF, schedule.segments[1].start)
+    drift = entries[-1][2] - mean(early.spacings)
     cpu = {"table": run.cpu_s}
     solvers = {"table": run.solver}
 
@@ -671,6 +676,7 @@ def bench(header, netlist, folder, vdd, seeds=SEEDS, lane_point=True, threads=TH
 
     values = figures(points, table_codes, shifts, entries[0][2], checked, estimate,
                      lane_points)
+    values["nominal_drift_ps"] = drift * 1e12
     for point in points + lane_points:
         report.append(f"{point.draw:9s} select {point.select}  untrimmed "
                       f"{point.spacing * 1e12:+7.3f} ps ({', '.join(f'{v * 1e12:+.3f}' for v in point.spacings)})"
@@ -693,8 +699,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Khafe clock-path mismatch bench")
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help="the first seeds only (design runs)")
-    parser.add_argument("--no-lane-draw", action="store_true",
-                        help="leave out the lane's own draw (design runs)")
+    # The lane's own draw costs a twenty-first deck, which the bench's CPU cap
+    # leaves no room for, so it runs in design runs only.
+    parser.add_argument("--lane-draw", action="store_true",
+                        help="add the lane's own draw as one more point (design runs)")
     args = parser.parse_args(argv)
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
@@ -707,15 +715,17 @@ def main(argv=None):
         values, report = bench(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                Path(os.environ["SIGNOFF_DIR"]) / "clockmis",
                                float(os.environ["SIGNOFF_VDD"]), SEEDS[:args.seeds],
-                               lane_point=not args.no_lane_draw)
+                               lane_point=args.lane_draw)
     except (BenchError, spice.SpiceError, mismatch.NetlistError, ValueError, OSError) as error:
         print(f"clock mismatch bench failed: {error}", file=sys.stderr)
         return 1
 
     print(f"threshold offset sigma {mismatch.SIGMA_VT * 1e3:g} mV on every transistor of the "
           f"clock receiver, the data phase delay and the data slicers, seeds {SEEDS[0]} to "
-          f"{SEEDS[args.seeds - 1]} under {DRAW_ROOT}; lane draw seed {LANE_SEED} on every "
-          f"device under {LANE_ROOT}; data phase code {DATA_CODE}, step limit {MAX_STEP}")
+          f"{SEEDS[args.seeds - 1]} under {DRAW_ROOT}"
+          + (f"; lane draw seed {LANE_SEED} on every device under {LANE_ROOT}"
+             if args.lane_draw else "")
+          + f"; data phase code {DATA_CODE}, step limit {MAX_STEP}")
     for line in report:
         print(line)
     values["cpu_minutes"] = progress.cpu_minutes()
