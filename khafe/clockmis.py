@@ -35,7 +35,7 @@ SKEW_BITS     = 6
 SKEW_CODES    = 64
 # Code 32 opens and closes the table, and each code's shift is taken against
 # the code-32 spacing interpolated to its window's time, because the nominal
-# spacing still drifts by about 0.1 ps a nanosecond after the first one (ss).
+# spacing is still drifting there (figure nominal_drift_ps).
 TABLE_CODES   = (32, 0, 15, 16, 31, 47, 48, 63, 32)
 MAX_STEP      = "2p"          # the phase bench's limit
 RESET_FALL    = 100e-12       # divider reset released before the first ckd edge
@@ -51,14 +51,15 @@ PAIRS         = 2
 STOP_MARGIN   = 25e-12
 THREADS       = 2
 TIMEOUT_S     = 600
-# Trapezoidal integration on KLU first. KLU lost the operating point of some
-# draws that the default solver finds (tt, seed 3), and the default solver
-# costs about half as much again, so it runs only when KLU fails.
+# Trapezoidal integration on KLU first, then the default solver, then gear.
+# Under one draw KLU stopped on a time step too small at the receiver's input
+# pin, where the default solver ran through (ff, seed 10, commit 583d64d), and
+# the default solver costs about half as much again, so it runs only when KLU
+# fails. A deck that needed another solver is named in the bench's output.
 SOLVERS       = ("klu", "sparse", "gear")
-BUDGET_UI     = 0.03
 # Every draw's operating point starts from the nominal one, which the table
-# deck writes: from the plain start the solver took about 2,000 iterations at ss
-# through gmin stepping, half of a draw's run.
+# deck writes. From the plain start gmin stepping took about 2,000 iterations
+# at ss, half of a draw's run (commit 583d64d).
 OP_VALUES     = "nominal_op.txt"
 RECEIVER_LATCH = ("xckrx.o2p", "xckrx.o2n")
 
@@ -80,10 +81,12 @@ class BenchError(RuntimeError):
 PHASE_INPUT = re.compile(r"^(n[np]b[12]|cw_d[12]|n[np]0|cw_n0|cu0_\d|ns0_\d|cw_u0_\d)$")
 PHASE_INPUT_LINES = 15
 # A trim DAC takes no clock (khafe_dac leaves clk unused), but its output
-# mirrors load the slicer's integrating nodes, which moved the spacing by 0.3 ps
-# at ss when the DACs were left out. At code 32 every mirror gate is held at
-# vdd by one pull-up, so the mirrors, those pull-ups and the sign inverter that
-# drives them stand in for the whole DAC.
+# mirrors load the slicer's integrating nodes, and leaving the DACs out moved
+# the spacing by 0.3 ps (ss, seed 2, circuits of a793255). At code 32 every
+# mirror gate is held at vdd by one pull-up, so the mirrors, those pull-ups and
+# the sign inverter that drives them stand in for the whole DAC. With the whole
+# DACs and the whole monitor line in their place, seeds 2 and 5 gave the same
+# spacings within 0.001 ps (ss, commit c3678ce, schematic).
 DAC_OUTPUT = re.compile(r"^(nmir[pn]\d|nupb\d|nuna\d|ninv[pn]5|cw_g[pn]\d|cw_nb5)$")
 DAC_OUTPUT_LINES = 33
 
@@ -283,9 +286,9 @@ def deck_text(header, netlist, copies, cells, schedule, solver, draw, start=None
         lines += [f".nodeset v({node})={value:.7g}" for node, value in sorted(start.items())
                   if node not in sources and node not in RECEIVER_LATCH]
         # With the bench clock at its mean level the receiver's cross-coupled
-        # stage holds ck at a rail that a draw can flip, and a draw whose ck
-        # rested at the other rail read its spacing 0.5 ps apart in the first
-        # nanosecond (ss). Every draw therefore starts that stage as the nominal
+        # stage holds ck at either rail, and the same draw read its spacing
+        # 0.5 ps apart in its first nanosecond from the two (ss, seed 5, commit
+        # 583d64d). Every draw therefore starts that stage as the nominal
         # devices do.
         missing = [node for node in RECEIVER_LATCH if node not in start]
         if missing:
