@@ -43,10 +43,14 @@ RESET_FALL    = 100e-12       # divider reset released before the first ckd edge
 # of instants counts only when its ckd edge comes CLEAN_AFTER or more after the
 # change and its ckdb edge before the next change, and every window reads two
 # consecutive pairs, because the dividers load ckd and ckdb differently on
-# alternate periods.
+# alternate periods. After a skew code change the first such pair still lay up
+# to 3 ps off the settled spacing, while the second lay within the dividers'
+# ripple (tt, codes 0, 15, 16 and 63, commit 89b69da), so a code change is
+# followed by one period that is not read.
 CLEAN_AFTER   = 40e-12
-TABLE_HOLD    = 3             # periods a table code is held
-TABLE_START   = FIRST_CROSS + 10 * PERIOD
+CODE_SETTLE   = PERIOD
+TABLE_HOLD    = 4             # periods a table code is held
+TABLE_START   = FIRST_CROSS + 9 * PERIOD
 PAIRS         = 2
 STOP_MARGIN   = 25e-12
 THREADS       = 2
@@ -183,11 +187,11 @@ class Schedule:
 
 def table_schedule():
     """Nominal devices, data code 32 at select 0, the skew code stepped over TABLE_CODES."""
-    start = TABLE_START - CLEAN_AFTER
+    start = TABLE_START - CLEAN_AFTER - CODE_SETTLE
     segments = [Segment(0.0, 0, TABLE_CODES[0], TABLE_START)]
     for code in TABLE_CODES[1:]:
         start += TABLE_HOLD * PERIOD
-        segments.append(Segment(start, 0, code, start + CLEAN_AFTER))
+        segments.append(Segment(start, 0, code, start + CLEAN_AFTER + CODE_SETTLE))
     return Schedule(segments, start + TABLE_HOLD * PERIOD)
 
 
@@ -197,12 +201,14 @@ def seed_schedule(first_rise, codes=(SKEW_ZERO, SKEW_ZERO)):
     first_rise is the nominal ckd rise that opens the select-0 window; a drawn
     chain's edges stay well within a quarter period of the nominal ones. The
     select changes midway between edges, and its window opens on the next ckd
-    rise, three quarters of a period later.
+    rise, three quarters of a period later, or a period after that when the
+    skew code changes with it.
     """
     switch = first_rise + (PAIRS - 0.25) * PERIOD
-    after = Segment(switch, 1, codes[1], switch + CLEAN_AFTER)
+    settle = CODE_SETTLE if codes[1] != codes[0] else 0.0
+    after = Segment(switch, 1, codes[1], switch + CLEAN_AFTER + settle)
     return Schedule([Segment(0.0, 0, codes[0], first_rise - HALF), after],
-                    switch + (PAIRS + 0.25) * PERIOD + STOP_MARGIN)
+                    switch + (PAIRS + 0.25) * PERIOD + settle + STOP_MARGIN)
 
 
 # ---------------------------------------------------------------------------

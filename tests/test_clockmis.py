@@ -239,3 +239,15 @@ def test_seed_schedule_changes_select_between_edges():
     # midway between the last select-0 ckdb rise and the next ckd rise
     assert second.start == pytest.approx(770 * PS + 1.75 * PERIOD)
     assert schedule.stop > second.start + 2.25 * PERIOD
+    # a skew code that changes with the select leaves one more period unread
+    same = clockmis.seed_schedule(770 * PS, (32, 32))
+    assert second.measure_from - same.segments[1].measure_from == pytest.approx(PERIOD)
+    assert schedule.stop - same.stop == pytest.approx(PERIOD)
+
+
+def test_table_windows_skip_a_period_after_each_change():
+    schedule = clockmis.table_schedule()
+    for before, after in zip(schedule.segments[1:], schedule.segments[2:]):
+        assert after.start - before.start == pytest.approx(clockmis.TABLE_HOLD * PERIOD)
+        # two pairs fit between the unread period and the next change
+        assert after.start - before.measure_from >= 2 * PERIOD + HALF + 10 * PS
