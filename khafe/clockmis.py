@@ -322,6 +322,7 @@ def deck_text(header, netlist, copies, cells, schedule, solver, draw, start=None
 
 NUMBER   = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 END_LINE = re.compile(rf"^clock_mismatch_end ({NUMBER})$")
+END_TOLERANCE = 0.1e-12
 
 
 def check_log(text, stop):
@@ -339,7 +340,8 @@ def check_log(text, stop):
             ends.append(float(match.group(1)))
     if len(ends) != 1:
         raise ValueError(f"{len(ends)} end lines in the log, one expected")
-    if not math.isfinite(ends[0]) or ends[0] < stop * (1 - 1e-6):
+    # echo prints six significant digits, up to 0.01 ps short of the stop
+    if not math.isfinite(ends[0]) or ends[0] < stop - END_TOLERANCE:
         raise ValueError(f"the transient ended at {ends[0]:g} s, before {stop:g} s")
 
 

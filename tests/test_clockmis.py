@@ -201,6 +201,10 @@ def test_garbled_end_line_fails():
         clockmis.check_log(GOOD_LOG.replace("1.297e-09", "1.297e-09x"), 1.297e-9)
 
 
+def test_end_line_rounded_by_echo_passes():
+    clockmis.check_log(GOOD_LOG.replace("1.297e-09", "1.31813e-09"), 1.3181347e-9)
+
+
 def test_early_end_fails():
     with pytest.raises(ValueError, match="before"):
         clockmis.check_log(GOOD_LOG, 1.5e-9)
