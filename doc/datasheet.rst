@@ -1831,6 +1831,102 @@ seeds, the crossed corners, the ADC's output beyond the deserialiser's first lat
 FFE's coefficient arrays on the summing node, whose output resistance would parallel that of
 ``khafe_sum``. The data slicers' outputs carry no deserialiser in the bench.
 
+5.7 Clock-path mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``clock_mismatch`` (``python3 -m khafe.clockmis``) shows that the data skew trim holds the
+even and odd sampling instants within 0.03 UI of each other under mismatch of the clock path.
+Each of seeds 1 to 20 draws 10 mV sigma of threshold on every transistor of the clock receiver,
+the data phase delay and both data slicers, keyed under the bench's own root ``xclockmis``, so
+that no seed repeats the lane's draw. The deck holds the clock path as ``khafe_rx`` loads it:
+the reset retimer and both dividers on ``ckd`` and ``ckdb``, the slicers with their trim DACs
+at code 32, and the monitor phase delay on ``ck``. Two parts stand in for whole cells because
+nothing else of them reaches the clock path, the monitor line's input buffer and first loaded
+stage, and each trim DAC's output mirrors with the pull-ups and sign inverter that hold their
+gates. With the whole cells in their place, seeds 2 and 5 at ss gave the same spacings within
+0.001 ps. The data phase code is 32, the bench clock rests at its mean level until its first
+edge, and the step limit is 2 ps.
+
+The spacing is the rise of ``ckdb`` less the rise of ``ckd`` before it, less half a period, at
+vdd/2, so it is negative when the odd slicer samples early. Each draw runs one transient, at
+skew code 32, with two consecutive periods read at select 0 and two at select 1, because the
+dividers load the clock differently on alternate periods. The trim's table is measured once a
+corner on nominal devices, at skew codes 0, 15, 16, 31, 32, 47, 48 and 63 at select 0, and
+interpolated linearly between them. Code 32 opens and closes the table, and each code's shift
+is taken against the code-32 spacing interpolated to its window's time. For every draw and
+select the bench picks the code whose shift brings the mean of the two periods nearest zero
+(at select 1 the shift changes sign, because the delayed phase then drives ``ckdb``), which is
+what the logic converges to when it matches the even and odd error counts. The trimmed
+spacing is the worse of the two periods at that code. The draw with the worst untrimmed spacing
+is then run again at its two codes, and its simulated spacing is printed beside the table's
+estimate.
+
+The table below gives the bench's figures from ``signoff sim signoff/khafe.toml clock_mismatch``
+at each corner, of commit ffd11c8 at tt and ff and f7abcdd at ss (schematic). Samples are
+draws, each read at both selects.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Worst spacing after trim (row ``clock_skew_trimmed``, at most 0.03 UI)
+     - 0.0030 UI
+     - 0.0031 UI
+     - 0.0034 UI
+   * - Samples (row ``clock_skew_samples``, at least 20)
+     - 20
+     - 20
+     - 20
+   * - Worst spacing before trim
+     - 5.21 ps (0.042 UI)
+     - 8.33 ps (0.067 UI)
+     - 4.64 ps (0.037 UI)
+   * - Sigma before trim, 40 points
+     - 2.54 ps
+     - 4.12 ps
+     - 2.44 ps
+   * - Nominal spacing at code 32
+     - −1.30 ps
+     - −0.73 ps
+     - −1.92 ps
+   * - Trim shift at codes 0 and 63
+     - +9.24 and −9.69 ps
+     - +9.36 and −11.48 ps
+     - +6.72 and −6.49 ps
+   * - Largest step between measured codes
+     - 0.35 ps
+     - 0.39 ps
+     - 0.33 ps
+   * - Worst draw trimmed on transistors, worse select
+     - 0.0031 UI (table 0.0026)
+     - 0.0032 UI (table 0.0017)
+     - 0.0034 UI (table 0.0023)
+   * - Half the dividers' ripple, largest
+     - 0.27 ps
+     - 0.25 ps
+     - 0.36 ps
+   * - CPU time
+     - 2.69 min
+     - 1.97 min
+     - 2.46 min
+
+The draws are read early, 0.6 to 1.3 ns into the transient, to keep the bench within its
+3 CPU minutes, and the clock path has not settled there. On nominal devices the spacing at
+code 32 moved by +0.24, +0.34 and +0.35 ps at tt, ss and ff between the draws' windows and the
+table's close, about 5 ns in (figure ``nominal_drift_ps``). Design runs at a 1 ps limit on the
+circuits of a793255 gave drifts of +0.04 to +0.45 ps between 1 and 6 ns under seven draws,
+mostly from the clock receiver's coupling capacitors, which settle with a time constant of
+2 to 4 ns. A 2 ps limit moves a single period's spacing by up to 0.23 ps and the mean of two by
+up to 0.08 ps against a 1 ps limit (seed 2, ff). These errors are far inside the margin to
+0.03 UI (1.875 ps). The lane's own draw (seed 1 on every device under ``xrx``, option
+``--lane-draw``, design runs of f7abcdd) gave −3.76, −5.24 and −3.69 ps at select 0 and +2.63,
++3.10 and +2.87 ps at select 1 at tt, ss and ff, and 0.0020, 0.0015 and 0.0026 UI after trim.
+It costs a twenty-first deck, so it is left out of the sign-off run. Not run: draws on the dividers, the reset retimer and the DACs, other data
+phase codes, the crossed corners, and a trim set by the logic on transistors.
+
 6 Lane results
 --------------
 

@@ -72,6 +72,12 @@ bench's tables and training with the same seeds. The model's rate is an estimate
 statistical eye with the noise of `.noise` at the trained codes and 0.3 ps rms clock jitter.
 Rows that the table shows unmet stand in `signoff/pending` with their reasons.
 
+The clock-path mismatch bench (datasheet section 5.7) came after that run. Its two rows were
+met in `signoff sim signoff/khafe.toml clock_mismatch` at each corner (commit ffd11c8 at tt
+and ff, f7abcdd at ss): the worst spacing of the even and odd instants after the data skew trim
+was 0.0030, 0.0031 and 0.0034 UI at tt, ss and ff over 20 draws (at most 0.03), against
+0.042, 0.067 and 0.037 UI before it.
+
 The clean-clone run of commit 49d3432 (`.ci/run`, HOME empty, CI=true, on this machine's eight
 cores) passed with SIGNOFF OPEN in 24.2 minutes: 387 unit tests passed, 27 of the 36
 specification items passed, and all three faults were caught. Its user plus system time was
@@ -95,6 +101,7 @@ cores.
 | slicer_mismatch | 2.5 | 2.2 | 2.5 | 4 |
 | clocking | 2.3 | 1.8 | 2.3 | 3 |
 | dac | 1.6 | 1.8 | 1.5 | 2 |
+| clock_mismatch (signoff sim of ffd11c8 at tt and ff, f7abcdd at ss, not the clean clone) | 2.7 | 2.0 | 2.5 | 3 |
 | delay | 1.1 | 0.7 | 0.6 | 2 |
 | logic | 2.6 | | | 5 |
 | reset | under 0.1 | | | 1 |
@@ -122,6 +129,7 @@ needs (`requirements.txt`) before it runs.
 | `make flow` | Takes the training logic through the stock OpenROAD flow on the ASAP7 cells and times it at the slow and fast corners (`python3 flow/flow.py` under `signoff sim`, the flow bench) |
 | `make routeplot` | Draws `doc/logic_routed.png` from the routed layout of `make flow` (`flow/plot.py`, KLayout's Python module) |
 | `make adc` | Runs the flash ADC's bench at tt, ss and ff (`python3 -m khafe.adc` under `signoff sim`) |
+| `make clockmis` | Runs the clock-path mismatch bench at tt, ss and ff (`python3 -m khafe.clockmis` under `signoff sim`) |
 | `make dacsupply CORNER=tt` | Static supply current of the trim and threshold DACs (`benches/dac_supply.sp`, one operating point) |
 
 `.ci/run` calls `make test` after installing what it uses. `make model` and `make lane` print
