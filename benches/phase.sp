@@ -208,11 +208,11 @@ Xsmonx   vdd  cmx ckmb tpx tnx qx qxb vdd 0               khafe_slicer
 compose change values 8 11 14 17 20 23 26 29 32 35 38 41 45 49 53 57 61 65 69 73 77 81
 + 85 89 93 97 101 105 109 113 117 121 125 129 133 137 141 145 149 153 157 161 165 169
 + 173 177 181 185 189 193 197 201 205 209 213 218 223 228 233 238 243 248 253 258 263
-+ 268 272 276 280 284 288 292 296 300 304 308 314
++ 268 272 276 280 284 288 292 296 300 304 308 316
 compose launch values 8 11 14 17 20 23 26 29 32 35 38 41 45 49 53 57 61 65 69 73 77 81
 + 85 89 93 97 101 105 109 113 117 121 125 129 133 137 141 145 149 153 157 161 165 169
 + 173 177 181 185 189 193 197 201 205 209 213 218 223 228 233 238 243 248 253 258 263
-+ 268 272 276 280 284 288 292 296 300 304 310 314
++ 268 272 276 280 284 288 292 296 300 304 312 316
 compose code   values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
 + 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53
 + 54 55 56 57 58 59 60 61 62 63 63 32 0 32 32 32 32 32 32 32 32 32 32
@@ -223,7 +223,7 @@ compose skew   values 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 3
 + 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32
 + 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 0 15 16 31 47 48 63 32 32 32
 let nwin = 77
-let tstop = 20e-12 + 318*125e-12
+let tstop = 20e-12 + 320*125e-12
 let half = vddc/2
 let mean = ckmeanc
 let lead = tleadc

@@ -376,7 +376,7 @@ Npx2     b1     a1    vdd  vdd  pmos_lvt nfin=1 l=20n
 * Each trim node is driven from the opposite splitter output, so ta
 * carries the phase of a1 and tb that of b1. On a1 and b1 themselves the
 * cross-coupled pair took back a quarter of a load's skew.
-Nnta     ta     b1    vss  vss  nmos_lvt nfin=10 l=20n   $ 10 fins against 8 on tb centre code 32
+Nnta     ta     b1    vss  vss  nmos_lvt nfin=10 l=20n   $ 10 fins against 8 on tb: code 32 near zero skew
 Npta     ta     b1    vdd  vdd  pmos_lvt nfin=10 l=20n
 Nntb     tb     a1    vss  vss  nmos_lvt nfin=8 l=20n
 Nptb     tb     a1    vdd  vdd  pmos_lvt nfin=8 l=20n

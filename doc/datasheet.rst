@@ -429,7 +429,8 @@ saved 0.79 mA at tt against the dummy delay cell that it replaces (design runs o
      - 0.07 mA
      - ``benches/clocking.sp``
    * - khafe_phase
-     - 32 inverter stages with 64 switched 0.45 fF loads, matched ckd and ckdb
+     - 32 inverter stages with 64 switched 0.45 fF loads, matched ckd and ckdb, and a 6-bit
+       skew trim of complementary switched loads between the splitter and the select
      - 0.18 to 0.30 mA
      - ``benches/phase.sp``
    * - khafe_rstsync
@@ -497,6 +498,9 @@ driven by ``khafe_logic`` on the word clock, and bit 0 is the least significant.
    * - ``pd0`` to ``pd5``, ``pds``
      - in
      - Data phase code and half-period select
+   * - ``sk0`` to ``sk5``
+     - in
+     - Data skew trim, code 32 at reset; a higher code delays ``ckd`` against ``ckdb`` at select 0 and ``ckdb`` against ``ckd`` at select 1
    * - ``pm0`` to ``pm5``, ``pms``
      - in
      - Monitor phase code and half-period select

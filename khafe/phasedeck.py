@@ -44,7 +44,8 @@ def schedule(codes, supply):
     Every window launches at its code change, jumps and select changes
     included. Waiting two periods after a jump moved no instant at ss by more
     than 0.13 ps, less than the dividers' phase moves them (0.2 ps). Only the
-    supply step waits two periods to settle.
+    supply step waits, four periods, so that the trim's floating loads settle
+    and both lowered windows launch with the dividers as in the reference.
     """
     windows = []
     k = 8
@@ -63,7 +64,7 @@ def schedule(codes, supply):
         k += hold(SKEW_PHASE_CODE)
     if supply:
         # reference, then two windows 10 mV lower
-        for wait in (0, 2, 0):
+        for wait in (0, 4, 0):
             windows.append((k, k + wait, SUPPLY_CODE, 0, SKEW_NOMINAL))
             k += wait + 4
     return windows, k

@@ -27,7 +27,7 @@ def test_only_the_supply_step_waits():
     assert [launch - change for change, launch, *_ in windows] == [0] * len(windows)
     windows, _ = phasedeck.schedule(range(64), supply=True)
     waits = [launch - change for change, launch, *_ in windows]
-    assert waits[-2] == 2 and sum(waits) == 2
+    assert waits[-2] == 4 and sum(waits) == 4
 
 
 def test_holds_cover_the_line_at_ss():
