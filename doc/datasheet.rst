@@ -692,6 +692,45 @@ instants come from the same integration as the lane's. Against a 1 ps limit this
 instants by 1 to 2 ps. On the circuit before the dummy loads it gave a largest step of 2.14 ps
 against 2.13 ps and a span of 114.2 ps against 115.0 ps at tt.
 
+The data phase delay carries a 6-bit skew trim between its splitter and its select, so that a
+select change keeps the correction on the same chain edge. Two inverters of 10 and 8 fins take
+the splitter's outputs to the trim nodes, behind the splitter's cross-coupled pair, which took
+back a quarter of a load's skew on the splitter's own nodes. Each bit switches a binary-weighted
+load onto one trim node when set and onto the other when clear, so the total load stays fixed.
+At select 0 a higher code delays ``ckd`` against ``ckdb``. The phase bench steps the trim at
+phase code 32 and select 0 through codes 0, 15, 16, 31, 47, 48 and 63, each held four periods
+so that every window launches with the dividers in one state, and takes code 32 from the
+supply step's reference window. It prints the largest fall of the odd-minus-even spacing a code
+between measured codes, or the mean over the range if larger (``skew_step_ps``), and the change
+of the spacing from code 0 to code 63 (``skew_range_ps``). A rise between any two measured codes
+withholds the step figure. The model's phase-table deck measures codes 0, 16, 32, 48 and 63 in
+the same way. The results of the bench are given in the table below (``signoff sim`` of
+b205838, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Largest trim step (row ``skew_trim_step``)
+     - 0.34 ps
+     - 0.42 ps
+     - 0.32 ps
+     - at most 0.6 ps
+   * - Spacing change, code 0 to 63
+     - −18.92 ps
+     - −20.41 ps
+     - −13.38 ps
+     -
+   * - Spacing at codes 0, 32 and 63
+     - 8.30, −0.90, −10.62 ps
+     - 8.21, −0.77, −12.20 ps
+     - 5.09, −1.56, −8.29 ps
+     -
+
 The bench reset reaches the six dividers through the reset retimer ``khafe_rstsync``, two
 flip-flops clocked by ``ckd`` and ``ckdb``. It asserts the reset at once and releases it on the
 second falling edge of ``ckd`` after the bench reset falls. A divider released while its clock
