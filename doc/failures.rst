@@ -600,5 +600,81 @@ cleared. The settings that were tried cut the steps before routing only: placeme
 timing or routability driving, metrics reported by the final step alone, and passive OpenMP
 waits, which took one global placement from 197 to 27 CPU seconds on a loaded machine. Not
 fixed. A detailed route that reuses the global router's access points (``-no_pin_access`` in
-``DETAILED_ROUTE_ARGS``) started its first iteration at once in a trial, but that trial was
-stopped before it ended, so its violations and its saving are not known.
+``DETAILED_ROUTE_ARGS``) finished in a design run of the same logic with no violations and the
+same slacks in 90.8 CPU minutes (49 minutes of wall time on two cores), a saving of about 6.
+Core utilisations of 30 %, 35 %, 40 % and 60 %, cell padding of one and two sites, and
+area-driven synthesis (24,223 cells against 24,903, but −278 ps of setup slack after the
+tree's repair) were tried in design runs that were stopped in the first routing iteration,
+which none of them shortened. The cause is the logic's size, so the cure is a leaner logic.
+
+47 Skew trim loads on the splitter outputs
+-----------------------------------------
+
+The first data skew trim switched binary loads onto the phase splitter's outputs a1 and b1.
+The splitter's cross-coupled pair took back about a quarter of each load's skew, so 3 fF a
+side reached only ±7.5 ps at ss, and 6.3 fF a side left b1 swinging 0.07 to 0.38 V, with
+spacing jumps of tens of ps. MOS varactors reached 9.6 ps at ss and were not monotonic at
+code 2. The trim now drives two trim nodes through a 10-fin and an 8-fin inverter from the
+opposite splitter outputs, and loads them with switched capacitors, which gives 0.32 to 0.42
+ps a code and −13.4 to −20.4 ps over the range (phase bench at tt, ss and ff, commit
+b205838).
+
+48 Binary switch fins and corner-dependent trim carries
+-------------------------------------------------------
+
+With the trim's switch fins binary (1 to 32) the switches' junctions took a share of each
+bit's load that changed with the corner, and the 31/32 step fell to 0.06 ps at ff against a
+mean of 0.21 ps. The fins now follow each bit's capacitor (about 3.6 a fF for NMOS and 5.4
+for PMOS, whose on resistance is 1.5 times higher at ss), so every bit has the same time
+constant and junction share.
+
+49 Divider state in the skew windows
+------------------------------------
+
+The first divider loads ckd differently on alternate edges, which moved the even-to-odd
+spacing by 0.3 to 0.6 ps between neighbouring periods, and the first pair after a skew code
+change read up to 3 ps off, so a table read a 0.93 ps step at the 15/16 carry. Every skew
+window now holds an even number of periods, so all launch in one divider state, and one
+period after each code change is left unread. The step then reads 0.35 ps at tt in the
+clock-path mismatch bench and 0.34 ps in the phase bench.
+
+50 Clock-path draws and the receiver's start
+--------------------------------------------
+
+From its plain start the clock-path mismatch bench took about 2,000 gmin iterations a draw at
+ss, half its run, and with the bench clock at its mean level the clock receiver could rest
+with ck at either rail, so the same draw read 0.5 ps apart (ss, seed 5). Every draw now
+starts from the nominal operating point with the receiver's latch held as nominal. Under
+seed 10 at ff KLU stopped on "timestep too small" at the receiver's input, so a draw that
+fails on KLU is run again on the default solver and then with gear. The same bench first
+left the trim DACs out, which moved the spacing by 0.3 ps at ss through the slicers'
+integrating nodes, so each DAC's output stage is kept.
+
+51 Skew trim counts at a sharp window edge
+------------------------------------------
+
+At a 3.5 ps phase step the data window's edge code had 13 to 18 % errors in each slicer, so
+the data checker lost its lock there and counted every bit wrong, and the even and odd counts
+compared nothing. The checker now keeps its lock while the skew points are counted, and a
+point with errors in 7/16 of its bits or more is a failed point. Walking from a cut window's
+centre to its low edge crossed the closed codes and left the checker's generator a bit off,
+so the hold is taken at the edge on the centre's own side, and a window that starts at code 1
+put the hold at code 0, where it could not move out, so the hold is taken at the edge with
+more codes beyond it.
+
+52 Re-sweep after every trim move
+---------------------------------
+
+Sweeping the data window again after every trim move changed its count of codes, and the
+centring rule then picked a code 0.016 UI from the centre in logic case
+``centre_rounding_down``. The window is swept again only after a trim move of four codes or
+more, because a smaller move shifts the midpoint of the two instants by less than a whole
+code can resolve.
+
+53 Monitor re-sweep one UI away
+-------------------------------
+
+After the lag check swapped the monitor's select, the monitor's new sweep could take the eye
+one UI away, which pairs the monitor with the odd bits, and alignment swapped the select back
+and flagged ``mon_align``. The re-sweep now keeps the eye that holds the phase where the
+alignment passed.
