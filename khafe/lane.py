@@ -369,6 +369,7 @@ def measure(data, bits, vdd, stop_time):
     result.figures["sampling_instant_even_ui"] = early
     result.figures["sampling_instant_odd_ui"] = late
     result.figures["sampling_spacing_ui"] = spacing
+    result.figures["sampling_spacing_abs_ui"] = abs(spacing)
     result.figures["sampling_midpoint_ui"] = midpoint
     result.centre = opening.centre
     result.instants = instants
