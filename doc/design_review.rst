@@ -611,10 +611,14 @@ revised for what was found. The table below gives those findings and how far eac
      - Under the draw the odd slicer samples 3.1 to 4.6 ps (0.050 to 0.073 UI) earlier than
        the even one at select 0, against a budget of 0.03 UI, and no shared phase code takes
        it out.
-     - Not built. A skew or duty trim, or a clock path that holds the spacing, with a
-       clock-path mismatch bench of at least 20 draws.
-     - Clock-path mismatch bench; the lane's signed instants.
-     - no
+     - A 6-bit skew trim in ``khafe_phase`` between the phase splitter and the half-period
+       select, 0.32 to 0.42 ps a code, which the logic sets from the even and odd bits' own
+       error counts.
+     - Bench ``clock_mismatch`` (20 draws, rows ``clock_skew_trimmed`` and
+       ``clock_skew_samples``); the lane's signed instants and row ``sampling_spacing``.
+     - yes; bench ``clock_mismatch`` at tt, ss and ff (0.0030, 0.0031 and 0.0034 UI after
+       trim, signoff sim of f7abcdd and ffd11c8) and the lane at tt, ss and ff (spacing
+       −0.011, −0.026 and +0.016 UI, signoff sim of b0ae2cd with the logic of 712b83b)
    * - L32
      - serious
      - The midpoint of the two data instants lies 1.4 to 4.3 ps before the transistor eye's
@@ -623,7 +627,7 @@ revised for what was found. The table below gives those findings and how far eac
      - Built in part: the sweep's centring rule of C9. The final centring on the FFE's timing
        at the trained codes is not built.
      - Row ``sampling_offset``; logic cases ``centre_rounding_up`` and
-       ``centre_rounding_down``; the lane's printed midpoint (not built).
+       ``centre_rounding_down``; the lane's printed midpoint.
      - in part; the row and the two cases in the clean-clone run of 4a4a358
    * - L33
      - moderate
@@ -636,32 +640,39 @@ revised for what was found. The table below gives those findings and how far eac
      - serious
      - A skew trim after the half-period select would hand its correction to the other slicer
        when the select swaps.
-     - Not built. The trim sits between the chain and the select.
-     - Logic case with a select swap after the trim is set.
-     - no
+     - The trim sits between the chain and the select, and the logic sets it again after the
+       data realignment that follows SS-LMS.
+     - Logic case ``skew_after_select``; the lane at ff, where the data select trained to 1.
+     - yes; ``skew_after_select`` passes (+0.006 UI at select 1) and the ff lane gives
+       +0.016 UI at select 1
    * - L35
      - serious
      - Whole-code windows cannot set a trim to 0.03 UI.
-     - Not built. The logic nulls the spacing with the trim at a window edge.
-     - Logic case with 4.6 ps of skew on a 3.5 ps phase step.
-     - no
+     - The logic holds the data phase at a window edge and steps the trim until the even and
+       odd error counts, 256 word clocks a point, match or cross.
+     - Logic case ``skew_trim`` (the odd slicer 4.6 ps early on a 3.5 ps phase step).
+     - yes; +0.003 UI after trim, against −0.074 UI before
    * - L36
      - serious
      - A midpoint budget of 0.03 UI is out of reach with whole-code centring.
      - The midpoint is budgeted at 0.05 UI.
-     - Row ``sampling_offset``; the lane's printed midpoint (not built).
-     - no
+     - Row ``sampling_offset``; the lane's printed midpoint.
+     - in part; the lane prints the midpoint (−0.051, −0.005 and −0.026 UI at tt, ss and ff,
+       signoff sim of b0ae2cd with the logic of 712b83b), and no row holds it at 0.05 UI yet
    * - L37
      - moderate
      - A monitor whose select is swapped by the lag check sits up to 0.07 UI off its eye.
-     - Not built. The monitor is swept again after any change of its select.
-     - Logic case with the monitor's select swapped by the lag check.
-     - no
+     - The monitor is swept again, and its alignment checked again, after the lag check
+       changes its select, before its trim is centred or SS-LMS runs.
+     - Logic case ``monitor_select``.
+     - yes; the monitor ends 0.000 UI from its own eye's centre at select 1
    * - L38
      - moderate
      - A clock-path mismatch bench that searches a trim at every seed would cost about 9 CPU
        minutes a corner.
-     - Not built. One untrimmed point a seed, the trimmed spacing from the trim's table, and
-       one seed trimmed on transistors.
+     - One untrimmed point a seed at each select, the trimmed spacing from the trim's table
+       measured once a corner on nominal devices, and the worst seed trimmed on transistors;
+       a draw that stops on KLU is run again on the default solver, then with gear.
      - The bench's CPU minutes in the README.
-     - no
+     - yes; 2.69, 1.97 and 2.46 CPU minutes at tt, ss and ff (signoff sim of ffd11c8 and
+       f7abcdd)
