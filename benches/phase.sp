@@ -32,7 +32,7 @@ Khafe phase bench: lane-loaded clock path over every phase code and the select
 * vck feeds the whole clock path (receiver, both phase delays and the
 * dividers) and drops 10 mV for the last two windows.
 Vdd      vdd    0     {vdd}
-Vck      vck    0     pwl(0 {vdd} {tcode(308)} {vdd} {tcode(308)+20p} {vdd-10m})
+Vck      vck    0     pwl(0 {vdd} {tcode(280)} {vdd} {tcode(280)+20p} {vdd-10m})
 
 * ---------------------------------------------------------------
 * 8 GHz clock, 50 ohm and pad per side
@@ -64,8 +64,8 @@ Cckn     ckn    0     50f
 * divider reset, phase codes and select
 * ---------------------------------------------------------------
 * Both phase delays take the same code: 0 to 63 at select 0, then
-* 63, 32 and 0 at select 1, then 32 for the skew trim and the supply
-* step. The data skew trim sits at 32 but in its own windows.
+* 63, 32 and 0 at select 1, then 32 for the supply step. The data
+* skew trim stays at code 32.
 Vrst     rst    0     pwl(0 {vdd} 400p {vdd} 420p 0)
 Vp0      p0     0     pwl(0 0 {tcode(11)} 0 {tcode(11)+tedge} {vdd}
 + {tcode(14)} {vdd} {tcode(14)+tedge} 0 {tcode(17)} 0 {tcode(17)+tedge} {vdd}
@@ -138,27 +138,12 @@ Vp5      p5     0     pwl(0 0 {tcode(125)} 0 {tcode(125)+tedge} {vdd}
 + {tcode(272)} {vdd} {tcode(272)+tedge} 0 {tcode(276)} 0 {tcode(276)+tedge} {vdd})
 Vsel     sel    0     pwl(0 0 {tcode(263)} 0 {tcode(263)+tedge} {vdd}
 + {tcode(276)} {vdd} {tcode(276)+tedge} 0)
-Vsk0     sk0    0     pwl(0 0 {tcode(280)} 0 {tcode(280)+tedge} {vdd}
-+ {tcode(284)} {vdd} {tcode(284)+tedge} 0 {tcode(288)} 0 {tcode(288)+tedge} {vdd}
-+ {tcode(296)} {vdd} {tcode(296)+tedge} 0 {tcode(300)} 0 {tcode(300)+tedge} {vdd}
-+ {tcode(304)} {vdd} {tcode(304)+tedge} 0)
-Vsk1     sk1    0     pwl(0 0 {tcode(280)} 0 {tcode(280)+tedge} {vdd}
-+ {tcode(284)} {vdd} {tcode(284)+tedge} 0 {tcode(288)} 0 {tcode(288)+tedge} {vdd}
-+ {tcode(296)} {vdd} {tcode(296)+tedge} 0 {tcode(300)} 0 {tcode(300)+tedge} {vdd}
-+ {tcode(304)} {vdd} {tcode(304)+tedge} 0)
-Vsk2     sk2    0     pwl(0 0 {tcode(280)} 0 {tcode(280)+tedge} {vdd}
-+ {tcode(284)} {vdd} {tcode(284)+tedge} 0 {tcode(288)} 0 {tcode(288)+tedge} {vdd}
-+ {tcode(296)} {vdd} {tcode(296)+tedge} 0 {tcode(300)} 0 {tcode(300)+tedge} {vdd}
-+ {tcode(304)} {vdd} {tcode(304)+tedge} 0)
-Vsk3     sk3    0     pwl(0 0 {tcode(280)} 0 {tcode(280)+tedge} {vdd}
-+ {tcode(284)} {vdd} {tcode(284)+tedge} 0 {tcode(288)} 0 {tcode(288)+tedge} {vdd}
-+ {tcode(296)} {vdd} {tcode(296)+tedge} 0 {tcode(300)} 0 {tcode(300)+tedge} {vdd}
-+ {tcode(304)} {vdd} {tcode(304)+tedge} 0)
-Vsk4     sk4    0     pwl(0 0 {tcode(284)} 0 {tcode(284)+tedge} {vdd}
-+ {tcode(292)} {vdd} {tcode(292)+tedge} 0 {tcode(296)} 0 {tcode(296)+tedge} {vdd}
-+ {tcode(304)} {vdd} {tcode(304)+tedge} 0)
-Vsk5     sk5    0     pwl(0 {vdd} {tcode(276)} {vdd} {tcode(276)+tedge} 0
-+ {tcode(292)} 0 {tcode(292)+tedge} {vdd})
+Vsk0     sk0    0     0
+Vsk1     sk1    0     0
+Vsk2     sk2    0     0
+Vsk3     sk3    0     0
+Vsk4     sk4    0     0
+Vsk5     sk5    0     {vdd}
 
 * ---------------------------------------------------------------
 * clock path as in the receive slice
@@ -202,28 +187,23 @@ Xsmonx   vdd  cmx ckmb tpx tnx qx qxb vdd 0               khafe_slicer
 * ---------------------------------------------------------------
 * windows: code change, launching crossing, code and select
 * ---------------------------------------------------------------
-* Windows 0 to 63 sweep the codes, 64 to 66 take select 1, 67 to 73 step
-* the skew trim, 74 is the supply reference and skew code 32, and
-* 75 and 76 run 10 mV lower.
+* Windows 0 to 63 sweep the codes, 64 to 66 take select 1, 67 is the
+* supply reference and 68 and 69 run 10 mV lower.
 compose change values 8 11 14 17 20 23 26 29 32 35 38 41 45 49 53 57 61 65 69 73 77 81
 + 85 89 93 97 101 105 109 113 117 121 125 129 133 137 141 145 149 153 157 161 165 169
 + 173 177 181 185 189 193 197 201 205 209 213 218 223 228 233 238 243 248 253 258 263
-+ 268 272 276 280 284 288 292 296 300 304 308 316
++ 268 272 276 280 288
 compose launch values 8 11 14 17 20 23 26 29 32 35 38 41 45 49 53 57 61 65 69 73 77 81
 + 85 89 93 97 101 105 109 113 117 121 125 129 133 137 141 145 149 153 157 161 165 169
 + 173 177 181 185 189 193 197 201 205 209 213 218 223 228 233 238 243 248 253 258 263
-+ 268 272 276 280 284 288 292 296 300 304 312 316
++ 268 272 276 284 288
 compose code   values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
 + 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53
-+ 54 55 56 57 58 59 60 61 62 63 63 32 0 32 32 32 32 32 32 32 32 32 32
++ 54 55 56 57 58 59 60 61 62 63 63 32 0 32 32 32
 compose sel    values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 0 0 0 0 0 0 0 0
-+ 0
-compose skew   values 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32
-+ 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32
-+ 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 32 0 15 16 31 47 48 63 32 32 32
-let nwin = 77
-let tstop = 20e-12 + 320*125e-12
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 0 0
+let nwin = 70
+let tstop = 20e-12 + 292*125e-12
 let half = vddc/2
 let mean = ckmeanc
 let lead = tleadc
@@ -368,60 +348,6 @@ if errors = 0
 end
 
 * ---------------------------------------------------------------
-* skew trim table
-* ---------------------------------------------------------------
-* Data phase code 32 at select 0, skew codes in rising order
-compose skwin  values 67 68 69 70 74 71 72 73
-compose skcode values 0 15 16 31 32 47 48 63
-let nskew = length(skwin)
-if errors = 0
-  let i = 0
-  while i < nskew
-    let j = skwin[i]
-    let c = skcode[i]
-    let te = even[j]*1e12
-    let to = odd[j]*1e12
-    echo "khafe_phase_table skew_even 0 $&c $&te"
-    echo "khafe_phase_table skew_odd 0 $&c $&to"
-    let i = i + 1
-  end
-end
-
-* ---------------------------------------------------------------
-* skew trim figures
-* ---------------------------------------------------------------
-* A higher code delays the even instant, so the odd-minus-even spacing
-* must fall at every step between measured codes. The step figure is the
-* largest fall a code there, or the mean over the range if larger.
-let skmono = 1
-let skstep = 0
-let i = 1
-while i < nskew
-  let ja = skwin[i-1]
-  let jb = skwin[i]
-  let drop = (odd[ja] - even[ja]) - (odd[jb] - even[jb])
-  if drop <= 0
-    let skmono = 0
-    let ca = skcode[i-1]
-    let cb = skcode[i]
-    echo "skew trim not monotonic from code $&ca to code $&cb"
-  end
-  let skstep = max(skstep, drop/(skcode[i] - skcode[i-1]))
-  let i = i + 1
-end
-let ja = skwin[0]
-let jb = skwin[nskew-1]
-let skrange = (odd[jb] - even[jb]) - (odd[ja] - even[ja])
-let skstep = max(skstep, -skrange/(skcode[nskew-1] - skcode[0]))
-if errors = 0
-  let skrangeps = skrange*1e12
-  echo "skew_range_ps = $&skrangeps"
-  if skmono = 1
-    let skstepps = skstep*1e12
-    echo "skew_step_ps = $&skstepps"
-  end
-end
-* ---------------------------------------------------------------
 * span and steps at select 0
 * ---------------------------------------------------------------
 * The span is the longest strictly rising run of codes, and both figures
@@ -497,8 +423,8 @@ if errors = 0
   echo "even_odd_ui = $&eoui"
   echo "sel_error_ps = $&selps"
   echo "duty_error_pct = $&dutymax"
-  let supply = (even[76] - even[74])*1e12
-  let drift = (even[76] - even[75])*1e12
+  let supply = (even[69] - even[67])*1e12
+  let drift = (even[69] - even[68])*1e12
   if abs(drift) < 0.2
     echo "supply_ps_per_10mv = $&supply"
   else

@@ -15,13 +15,11 @@ SELECT_CODES = (63, 32, 0)
 SELECT_HOLD  = (5, 4, 4)
 SUPPLY_CODE = 32
 
-# Skew trim codes, measured at one phase code and select 0. The bench adds
-# the codes on either side of the three binary carries; its code 32 is the
-# supply step's reference window.
-SKEW_PHASE_CODE  = 32
-SKEW_NOMINAL     = 32
-SKEW_CODES       = (0, 16, 32, 48, 63)
-SKEW_BENCH_CODES = (0, 15, 16, 31, 47, 48, 63)
+# Skew trim codes of the table deck, measured at one phase code and select 0.
+# The phase bench holds the trim at its nominal code.
+SKEW_PHASE_CODE = 32
+SKEW_NOMINAL    = 32
+SKEW_CODES      = (0, 16, 32, 48, 63)
 
 
 # ---------------------------------------------------------------------------
@@ -41,11 +39,13 @@ def hold(code):
 def schedule(codes, supply):
     """Windows (change period, launch period, code, select, skew) and the last period.
 
-    Every window launches at its code change, jumps and select changes
-    included. Waiting two periods after a jump moved no instant at ss by more
-    than 0.13 ps, less than the dividers' phase moves them (0.2 ps). Only the
-    supply step waits, four periods, so that the trim's floating loads settle
-    and both lowered windows launch with the dividers as in the reference.
+    The bench (supply true) ends on the supply step, the table deck on the
+    skew trim's windows. Every window launches at its code change, jumps and
+    select changes included. Waiting two periods after a jump moved no instant
+    at ss by more than 0.13 ps, less than the dividers' phase moves them
+    (0.2 ps). Only the supply step waits, four periods, so that the trim's
+    floating loads settle and both lowered windows launch with the dividers as
+    in the reference.
     """
     windows = []
     k = 8
@@ -56,17 +56,18 @@ def schedule(codes, supply):
         windows.append((k, k, code, 1, SKEW_NOMINAL))
         k += length
 
-    # The skew windows all hold four periods, so each launches with the
-    # dividers in the same state. The first divider loads ckd differently
-    # on alternate edges, which moved the spacing by 0.3 to 0.5 ps.
-    for skew in SKEW_BENCH_CODES if supply else SKEW_CODES:
-        windows.append((k, k, SKEW_PHASE_CODE, 0, skew))
-        k += hold(SKEW_PHASE_CODE)
     if supply:
         # reference, then two windows 10 mV lower
         for wait in (0, 4, 0):
             windows.append((k, k + wait, SUPPLY_CODE, 0, SKEW_NOMINAL))
             k += wait + 4
+    else:
+        # The skew windows all hold four periods, so each launches with the
+        # dividers in the same state. The first divider loads ckd differently
+        # on alternate edges, which moved the spacing by 0.3 to 0.5 ps.
+        for skew in SKEW_CODES:
+            windows.append((k, k, SKEW_PHASE_CODE, 0, skew))
+            k += hold(SKEW_PHASE_CODE)
     return windows, k
 
 
@@ -112,6 +113,9 @@ def code_sources(windows):
     level = {0: "0", 1: "{vdd}"}
     lines = []
     for name in names:
+        if not changes[name]:
+            lines.append(f"V{name:<7} {name:<6} 0     {level[first[name]]}")
+            continue
         items = [f"0 {level[first[name]]}"]
         last = first[name]
         for change, value in changes[name]:
@@ -123,9 +127,10 @@ def code_sources(windows):
     return lines
 
 
-def window_vectors(windows):
+def window_vectors(windows, skew=True):
     lines = []
-    for name, column in (("change", 0), ("launch", 1), ("code", 2), ("sel", 3), ("skew", 4)):
+    columns = (("change", 0), ("launch", 1), ("code", 2), ("sel", 3), ("skew", 4))
+    for name, column in columns if skew else columns[:4]:
         lines += wrap(f"compose {name:<6} values ", [str(w[column]) for w in windows], width=88)
     return lines
 
@@ -168,25 +173,23 @@ def deck_text(table_only=False, tmax="2p"):
         title = "Khafe phase bench: lane-loaded clock path over every phase code and the select"
         banner = "phase.sp    lane-loaded phase tables, span, steps and supply"
         schedule_note = ("* Both phase delays take the same code: 0 to 63 at select 0, then\n"
-                         "* 63, 32 and 0 at select 1, then 32 for the skew trim and the supply\n"
-                         "* step. The data skew trim sits at 32 but in its own windows.")
-        window_note = (f"* Windows 0 to 63 sweep the codes, 64 to 66 take select 1, 67 to "
-                       f"{len(windows) - 4} step\n* the skew trim, {len(windows) - 3} is the "
-                       f"supply reference and skew code 32, and\n* {len(windows) - 2} and "
-                       f"{len(windows) - 1} run 10 mV lower.")
+                         "* 63, 32 and 0 at select 1, then 32 for the supply step. The data\n"
+                         "* skew trim stays at code 32.")
+        window_note = (f"* Windows 0 to 63 sweep the codes, 64 to 66 take select 1, "
+                       f"{len(windows) - 3} is the\n* supply reference and {len(windows) - 2} "
+                       f"and {len(windows) - 1} run 10 mV lower.")
         step = windows[-2][0]
     skews = skew_windows(windows, count)
     fields = dict(skew_phase=SKEW_PHASE_CODE,
                   skew_windows=" ".join(str(index) for _, index in skews),
-                  skew_codes=" ".join(str(skew) for skew, _ in skews),
-                  skew_figures=SKEW_FIGURES.rstrip("\n"))
+                  skew_codes=" ".join(str(skew) for skew, _ in skews))
     fields.update(title=title, banner=banner, schedule_note=schedule_note,
                   clock_sources=CLOCK_SOURCES,
                   window_note=window_note, sources="\n".join(code_sources(windows)),
-                  vectors="\n".join(window_vectors(windows)), nwin=len(windows), kstep=step,
-                  kend=end, tmax=tmax, ntable=count, reference=len(windows) - 3,
-                  low1=len(windows) - 2, low2=len(windows) - 1)
-    body = COMMON if table_only else COMMON + FIGURES
+                  vectors="\n".join(window_vectors(windows, skew=table_only)),
+                  nwin=len(windows), kstep=step, kend=end, tmax=tmax, ntable=count,
+                  reference=len(windows) - 3, low1=len(windows) - 2, low2=len(windows) - 1)
+    body = COMMON + SKEW_TABLE if table_only else COMMON + FIGURES
     return (body + TAIL).format(**fields)
 
 
@@ -437,7 +440,9 @@ if errors = 0
   end
 end
 
-* ---------------------------------------------------------------
+'''
+
+SKEW_TABLE = r'''* ---------------------------------------------------------------
 * skew trim table
 * ---------------------------------------------------------------
 * Data phase code {skew_phase} at select 0, skew codes in rising order
@@ -459,8 +464,7 @@ end
 
 '''
 
-FIGURES = r'''{skew_figures}
-* ---------------------------------------------------------------
+FIGURES = r'''* ---------------------------------------------------------------
 * span and steps at select 0
 * ---------------------------------------------------------------
 * The span is the longest strictly rising run of codes, and both figures
@@ -542,42 +546,6 @@ if errors = 0
     echo "supply_ps_per_10mv = $&supply"
   else
     echo "supply step not settled: $&drift ps between the lowered windows"
-  end
-end
-'''
-
-SKEW_FIGURES = r'''* ---------------------------------------------------------------
-* skew trim figures
-* ---------------------------------------------------------------
-* A higher code delays the even instant, so the odd-minus-even spacing
-* must fall at every step between measured codes. The step figure is the
-* largest fall a code there, or the mean over the range if larger.
-let skmono = 1
-let skstep = 0
-let i = 1
-while i < nskew
-  let ja = skwin[i-1]
-  let jb = skwin[i]
-  let drop = (odd[ja] - even[ja]) - (odd[jb] - even[jb])
-  if drop <= 0
-    let skmono = 0
-    let ca = skcode[i-1]
-    let cb = skcode[i]
-    echo "skew trim not monotonic from code $&ca to code $&cb"
-  end
-  let skstep = max(skstep, drop/(skcode[i] - skcode[i-1]))
-  let i = i + 1
-end
-let ja = skwin[0]
-let jb = skwin[nskew-1]
-let skrange = (odd[jb] - even[jb]) - (odd[ja] - even[ja])
-let skstep = max(skstep, -skrange/(skcode[nskew-1] - skcode[0]))
-if errors = 0
-  let skrangeps = skrange*1e12
-  echo "skew_range_ps = $&skrangeps"
-  if skmono = 1
-    let skstepps = skstep*1e12
-    echo "skew_step_ps = $&skstepps"
   end
 end
 '''

@@ -2,8 +2,6 @@
 # test_phasedeck.py    phase deck generator and its committed bench
 # ---------------------------------------------------------------------------
 
-import subprocess
-
 import numpy as np
 import pytest
 
@@ -77,31 +75,35 @@ def test_both_decks_carry_the_slice_clock_loads():
 # Skew trim windows
 # ---------------------------------------------------------------------------
 
-def test_skew_windows_cover_the_carries_in_rising_order():
-    for codes, supply, skews in ((range(64), True, (0, 15, 16, 31, 32, 47, 48, 63)),
-                                 (phasedeck.TABLE_CODES, False, phasedeck.SKEW_CODES)):
-        windows, _ = phasedeck.schedule(codes, supply)
-        found = phasedeck.skew_windows(windows, len(codes) + len(phasedeck.SELECT_CODES))
-        assert tuple(skew for skew, _ in found) == skews
-        for skew, index in found:
-            assert windows[index][2:] == (phasedeck.SKEW_PHASE_CODE, 0, skew)
+def test_table_deck_skew_windows_cover_the_codes_in_rising_order():
+    windows, _ = phasedeck.schedule(phasedeck.TABLE_CODES, supply=False)
+    found = phasedeck.skew_windows(windows, len(phasedeck.TABLE_CODES) + 3)
+    assert tuple(skew for skew, _ in found) == phasedeck.SKEW_CODES
+    for skew, index in found:
+        assert windows[index][2:] == (phasedeck.SKEW_PHASE_CODE, 0, skew)
     assert set(phasedeck.SKEW_CODES) >= {0, 16, 32, 48, 63}
 
 
 def test_skew_windows_launch_with_the_dividers_in_one_state():
-    for codes, supply in ((range(64), True), (phasedeck.TABLE_CODES, False)):
-        windows, _ = phasedeck.schedule(codes, supply)
-        found = phasedeck.skew_windows(windows, len(codes) + len(phasedeck.SELECT_CODES))
-        launches = {windows[index][1] % 4 for _, index in found}
-        assert len(launches) == 1
+    windows, _ = phasedeck.schedule(phasedeck.TABLE_CODES, supply=False)
+    found = phasedeck.skew_windows(windows, len(phasedeck.TABLE_CODES) + 3)
+    assert len({windows[index][1] % 4 for _, index in found}) == 1
 
 
-def test_only_the_skew_windows_move_the_skew_code():
+def test_bench_holds_the_skew_code():
     windows, _ = phasedeck.schedule(range(64), supply=True)
-    found = dict(phasedeck.skew_windows(windows, 67))
-    for index, window in enumerate(windows):
-        if index not in found.values():
-            assert window[4] == phasedeck.SKEW_NOMINAL
+    assert {window[4] for window in windows} == {phasedeck.SKEW_NOMINAL}
+
+
+def test_bench_deck_has_no_skew_windows_or_figures():
+    text = phasedeck.deck_text()
+    for absent in ("skew_step_ps", "skew_range_ps", "skew_even", "skew_odd", "skwin",
+                   "compose skew"):
+        assert absent not in text
+    assert "let nwin = 70" in text
+    for bit in range(6):
+        level = "{vdd}" if (phasedeck.SKEW_NOMINAL >> bit) & 1 else "0"
+        assert f"Vsk{bit}     sk{bit}    0     {level}\n" in text
 
 
 def test_skew_sources_follow_the_windows():
@@ -118,76 +120,6 @@ def test_skew_sources_follow_the_windows():
             step = f"{{tcode({change})+tedge}} "
             if step in source:
                 assert source.split(step)[1].split()[0].rstrip(")") == level
-
-
-# ---------------------------------------------------------------------------
-# Skew trim figures, run in ngspice on given instants
-# ---------------------------------------------------------------------------
-
-def skew_figures(tmp_path, spacings, codes=(0, 15, 16, 31, 32, 47, 48, 63), errors=0):
-    """The bench's skew figures for odd-minus-even spacings in ps, even at 100 ps."""
-    even = [100e-12] * len(spacings)
-    odd = [100e-12 + 62.5e-12 + s * 1e-12 for s in spacings]
-    deck = ["skew figures", "R1 a 0 1", ".control",
-            "compose even values " + " ".join(f"{v:.6e}" for v in even),
-            "compose odd values " + " ".join(f"{v:.6e}" for v in odd),
-            "compose skwin values " + " ".join(str(k) for k in range(len(spacings))),
-            "compose skcode values " + " ".join(str(c) for c in codes),
-            "let nskew = length(skwin)", f"let errors = {errors}",
-            phasedeck.SKEW_FIGURES, ".endc", ".end"]
-    path = tmp_path / "skew.sp"
-    path.write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                         cwd=tmp_path, timeout=60)
-    figures, notes = {}, []
-    for line in run.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=":
-            figures[words[0]] = float(words[2])
-        elif line.startswith("skew trim"):
-            notes.append(line)
-    return figures, notes
-
-
-def even_steps(first, step, codes=(0, 15, 16, 31, 32, 47, 48, 63)):
-    return [first - step * code for code in codes]
-
-
-def test_skew_figures_of_an_even_trim(tmp_path):
-    figures, notes = skew_figures(tmp_path, even_steps(10.0, 0.3))
-    assert figures["skew_step_ps"] == pytest.approx(0.3, abs=1e-6)
-    assert figures["skew_range_ps"] == pytest.approx(-18.9, abs=1e-6)
-    assert notes == []
-
-
-def test_skew_step_takes_the_largest_carry_in_either_place(tmp_path):
-    for carry in (2, 4, 6):
-        spacings = even_steps(10.0, 0.3)
-        for k in range(carry, len(spacings)):
-            spacings[k] -= 0.25
-        figures, _ = skew_figures(tmp_path, spacings)
-        assert figures["skew_step_ps"] == pytest.approx(0.55, abs=1e-6)
-
-
-def test_skew_step_is_taken_a_code_between_distant_codes(tmp_path):
-    spacings = [10.0, 10.0 - 15 * 0.5, 10.0 - 15 * 0.5 - 0.1]
-    figures, _ = skew_figures(tmp_path, spacings, codes=(0, 15, 63))
-    assert figures["skew_step_ps"] == pytest.approx(0.5, abs=1e-6)
-    assert figures["skew_range_ps"] == pytest.approx(-7.6, abs=1e-6)
-
-
-def test_skew_step_is_withheld_when_the_trim_turns_back(tmp_path):
-    for turn in (1, 4, 7):
-        spacings = even_steps(10.0, 0.3)
-        spacings[turn] = spacings[turn - 1] + 0.05
-        figures, notes = skew_figures(tmp_path, spacings)
-        assert "skew_step_ps" not in figures
-        assert notes and "not monotonic" in notes[0]
-
-
-def test_skew_figures_need_every_window(tmp_path):
-    figures, _ = skew_figures(tmp_path, even_steps(10.0, 0.3), errors=1)
-    assert figures == {}
 
 
 def test_table_deck_prints_the_skew_table():
