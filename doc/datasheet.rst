@@ -697,39 +697,15 @@ select change keeps the correction on the same chain edge. Two inverters of 10 a
 the splitter's outputs to the trim nodes, behind the splitter's cross-coupled pair, which took
 back a quarter of a load's skew on the splitter's own nodes. Each bit switches a binary-weighted
 load onto one trim node when set and onto the other when clear, so the total load stays fixed.
-At select 0 a higher code delays ``ckd`` against ``ckdb``. The phase bench steps the trim at
-phase code 32 and select 0 through codes 0, 15, 16, 31, 47, 48 and 63, each held four periods
-so that every window launches with the dividers in one state, and takes code 32 from the
-supply step's reference window. It prints the largest fall of the odd-minus-even spacing a code
-between measured codes, or the mean over the range if larger (``skew_step_ps``), and the change
-of the spacing from code 0 to code 63 (``skew_range_ps``). A rise between any two measured codes
-withholds the step figure. The model's phase-table deck measures codes 0, 16, 32, 48 and 63 in
-the same way. The results of the bench are given in the table below (``signoff sim`` of
-b205838, schematic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Largest trim step (row ``skew_trim_step``)
-     - 0.34 ps
-     - 0.42 ps
-     - 0.32 ps
-     - at most 0.6 ps
-   * - Spacing change, code 0 to 63
-     - −18.92 ps
-     - −20.41 ps
-     - −13.38 ps
-     -
-   * - Spacing at codes 0, 32 and 63
-     - 8.30, −0.90, −10.62 ps
-     - 8.21, −0.77, −12.20 ps
-     - 5.09, −1.56, −8.29 ps
-     -
+At select 0 a higher code delays ``ckd`` against ``ckdb``. The phase bench holds the trim at
+code 32. The trim's table is measured once a corner on nominal devices by the clock-path
+mismatch bench (section 5.7), whose largest step a code between measured codes is row
+``skew_trim_step``. The model's phase-table deck steps the trim at phase code 32 and select 0
+through codes 0, 16, 32, 48 and 63, each held four periods so that every window launches with
+the dividers in one state. The phase bench of commit b205838 also stepped the trim, through
+codes 0, 15, 16, 31, 47, 48 and 63, and gave largest steps of 0.34, 0.42 and 0.32 ps at tt, ss
+and ff (``signoff sim`` of b205838, schematic), against 0.35, 0.39 and 0.33 ps from the
+clock-path mismatch bench in section 5.7.
 
 The bench reset reaches the six dividers through the reset retimer ``khafe_rstsync``, two
 flip-flops clocked by ``ckd`` and ``ckdb``. It asserts the reset at once and releases it on the
@@ -1895,14 +1871,17 @@ vdd/2, so it is negative when the odd slicer samples early. Each draw runs one t
 skew code 32, with two consecutive periods read at select 0 and two at select 1, because the
 dividers load the clock differently on alternate periods. The trim's table is measured once a
 corner on nominal devices, at skew codes 0, 15, 16, 31, 32, 47, 48 and 63 at select 0, and
-interpolated linearly between them. Code 32 opens and closes the table, and each code's shift
-is taken against the code-32 spacing interpolated to its window's time. For every draw and
-select the bench picks the code whose shift brings the mean of the two periods nearest zero
-(at select 1 the shift changes sign, because the delayed phase then drives ``ckdb``), which is
-what the logic converges to when it matches the even and odd error counts. The trimmed
-spacing is the worse of the two periods at that code. The draw with the worst untrimmed spacing
-is then run again at its two codes, and its simulated spacing is printed beside the table's
-estimate.
+interpolated linearly between them. Code 32 opens and closes the table, and each code's shift is
+taken against the code-32 spacing interpolated to its window's time. The shift must fall from
+each measured code to the next, or the bench stops before the draws and names the two codes. The
+table's largest step a code between measured codes, carries 15 to 16, 31 to 32 and 47 to 48
+included, is row ``skew_trim_step`` (figure ``trim_step_max_ps``). The mean step over the range
+is a weighted mean of these steps and cannot exceed it. For every draw and select the bench
+picks the code whose shift brings the mean of the two periods nearest zero (at select 1 the
+shift changes sign, because the delayed phase then drives ``ckdb``), which is what the logic
+converges to when it matches the even and odd error counts. The trimmed spacing is the worse of
+the two periods at that code. The draw with the worst untrimmed spacing is then run again at its
+two codes, and its simulated spacing is printed beside the table's estimate.
 
 The table below gives the bench's figures from ``signoff sim signoff/khafe.toml clock_mismatch``
 at each corner, of commit ffd11c8 at tt and ff and f7abcdd at ss (schematic). Samples are
@@ -1939,7 +1918,7 @@ draws, each read at both selects.
      - +9.24 and −9.69 ps
      - +9.36 and −11.48 ps
      - +6.72 and −6.49 ps
-   * - Largest step between measured codes
+   * - Largest trim step a code (row ``skew_trim_step``, at most 0.6 ps)
      - 0.35 ps
      - 0.39 ps
      - 0.33 ps

@@ -509,8 +509,21 @@ def worst(points, key):
 
 
 def trim_steps(codes, shifts):
-    """Largest step between adjacent measured codes, per code, s."""
+    """Largest step a code between adjacent measured codes, s.
+
+    The mean step over the measured range is a weighted mean of these steps,
+    so it never exceeds the figure.
+    """
     return max(abs(shifts[b] - shifts[a]) / (b - a) for a, b in zip(codes, codes[1:]))
+
+
+def check_monotonic(codes, shifts):
+    """At select 0 a higher code delays the even instant, so the shift must
+    fall from each measured code to the next."""
+    for a, b in zip(codes, codes[1:]):
+        if not shifts[b] < shifts[a]:
+            raise BenchError(f"skew trim table not monotonic: shift {shifts[a] * 1e12:+.3f} ps "
+                             f"at code {a}, {shifts[b] * 1e12:+.3f} ps at code {b}")
 
 
 # ---------------------------------------------------------------------------
@@ -636,6 +649,15 @@ def bench(header, netlist, folder, vdd, seeds=SEEDS, lane_point=False, threads=T
                       f"even {mean(even) * 1e12:7.3f} ps  odd {mean(odd) * 1e12:7.3f} ps  "
                       f"spacing {mean(result.spacings) * 1e12:+7.3f} ps  shift "
                       f"{float(shifts[segment.skew]) * 1e12:+7.3f} ps")
+
+    # a table that turns back stops the bench before the draws
+    try:
+        check_monotonic(table_codes, shifts)
+    except BenchError:
+        for line in report:
+            progress.say(line)
+        raise
+
     opening = first_running_rise(run.table, vdd)
     # the nominal spacing where the draws read theirs, against the table's close
     early = window(rises(run.table["time"], run.table["v(ckd)"], vdd / 2),

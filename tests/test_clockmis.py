@@ -155,6 +155,77 @@ def test_step_of_the_table():
     assert clockmis.trim_steps(codes, shifts) == pytest.approx(0.9)
 
 
+MEASURED = (0, 15, 16, 31, 32, 47, 48, 63)
+
+
+def measured_table(values, codes=MEASURED):
+    return list(codes), np.interp(np.arange(64), codes, values)
+
+
+def even_falls(first, step, codes=MEASURED):
+    return [first - step * code for code in codes]
+
+
+def test_step_of_an_even_table():
+    codes, shifts = measured_table(even_falls(9.6 * PS, 0.3 * PS))
+    assert clockmis.trim_steps(codes, shifts) == pytest.approx(0.3 * PS)
+    clockmis.check_monotonic(codes, shifts)
+
+
+def test_step_takes_the_largest_carry_in_either_place():
+    for carry in (2, 4, 6):
+        values = even_falls(9.6 * PS, 0.3 * PS)
+        for index in range(carry, len(values)):
+            values[index] -= 0.25 * PS
+        codes, shifts = measured_table(values)
+        assert clockmis.trim_steps(codes, shifts) == pytest.approx(0.55 * PS), carry
+
+
+def test_step_is_taken_a_code_between_distant_codes():
+    codes, shifts = measured_table([10.0 * PS, 2.5 * PS, 2.4 * PS], codes=(0, 15, 63))
+    assert clockmis.trim_steps(codes, shifts) == pytest.approx(0.5 * PS)
+
+
+def test_step_bounds_the_mean_step():
+    rng = np.random.default_rng(7)
+    for _ in range(20):
+        values = np.cumsum(-rng.uniform(0.01, 4.0, len(MEASURED))) * PS
+        codes, shifts = measured_table(values)
+        mean_step = (shifts[0] - shifts[63]) / 63
+        assert clockmis.trim_steps(codes, shifts) >= mean_step
+
+
+def test_table_that_turns_back_fails():
+    for turn in (1, 4, 7):
+        values = even_falls(9.6 * PS, 0.3 * PS)
+        values[turn] = values[turn - 1] + 0.05 * PS
+        codes, shifts = measured_table(values)
+        with pytest.raises(clockmis.BenchError, match="not monotonic"):
+            clockmis.check_monotonic(codes, shifts)
+
+
+def test_flat_or_rising_table_fails():
+    codes, shifts = measured_table([0.0] * len(MEASURED))
+    with pytest.raises(clockmis.BenchError, match="at code 0, .* at code 15"):
+        clockmis.check_monotonic(codes, shifts)
+    # a trim that moves the wrong instant rises with the code
+    codes, shifts = measured_table(even_falls(-9.6 * PS, -0.3 * PS))
+    with pytest.raises(clockmis.BenchError, match="not monotonic"):
+        clockmis.check_monotonic(codes, shifts)
+
+
+def test_bench_failure_exits_non_zero_with_its_reason(monkeypatch, capsys, tmp_path):
+    def failing(*args, **kwargs):
+        raise clockmis.BenchError("skew trim table not monotonic: shift +0.100 ps at code 15, "
+                                  "+0.200 ps at code 16")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(clockmis, "bench", failing)
+    assert clockmis.main([]) == 1
+    assert "not monotonic" in capsys.readouterr().err
+
+
 # ---------------------------------------------------------------
 # worst point
 # ---------------------------------------------------------------
