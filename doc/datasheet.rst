@@ -698,14 +698,15 @@ the splitter's outputs to the trim nodes, behind the splitter's cross-coupled pa
 back a quarter of a load's skew on the splitter's own nodes. Each bit switches a binary-weighted
 load onto one trim node when set and onto the other when clear, so the total load stays fixed.
 At select 0 a higher code delays ``ckd`` against ``ckdb``. The phase bench holds the trim at
-code 32. The trim's table is measured once a corner on nominal devices by the clock-path
-mismatch bench (section 5.7), whose largest step a code between measured codes is row
-``skew_trim_step``. The model's phase-table deck steps the trim at phase code 32 and select 0
-through codes 0, 16, 32, 48 and 63, each held four periods so that every window launches with
-the dividers in one state. The phase bench of commit b205838 also stepped the trim, through
-codes 0, 15, 16, 31, 47, 48 and 63, and gave largest steps of 0.34, 0.42 and 0.32 ps at tt, ss
-and ff (``signoff sim`` of b205838, schematic), against 0.35, 0.39 and 0.33 ps from the
-clock-path mismatch bench in section 5.7.
+code 32, and then takes 5.62, 6.80 and 7.53 CPU minutes at tt, ss and ff against its cap of 8
+(``signoff sim`` of 5810b75 at tt and ss and of e06d431 at ff, one deck, schematic). The trim's
+table is measured once a corner on nominal devices by the clock-path mismatch bench (section
+5.7), whose largest step a code between measured codes is row ``skew_trim_step``. The model's
+phase-table deck steps the trim at phase code 32 and select 0 through codes 0, 16, 32, 48 and
+63, each held four periods so that every window launches with the dividers in one state. The
+phase bench of commit b205838 also stepped the trim, through codes 0, 15, 16, 31, 47, 48 and 63,
+and gave largest steps of 0.34, 0.42 and 0.32 ps at tt, ss and ff (``signoff sim`` of b205838,
+schematic), against 0.35, 0.39 and 0.33 ps from the clock-path mismatch bench in section 5.7.
 
 The bench reset reaches the six dividers through the reset retimer ``khafe_rstsync``, two
 flip-flops clocked by ``ckd`` and ``ckdb``. It asserts the reset at once and releases it on the

@@ -76,7 +76,9 @@ The clock-path mismatch bench (datasheet section 5.7) came after that run. Its t
 met in `signoff sim signoff/khafe.toml clock_mismatch` at each corner (commit ffd11c8 at tt
 and ff, f7abcdd at ss): the worst spacing of the even and odd instants after the data skew trim
 was 0.0030, 0.0031 and 0.0034 UI at tt, ss and ff over 20 draws (at most 0.03), against
-0.042, 0.067 and 0.037 UI before it.
+0.042, 0.067 and 0.037 UI before it. The same runs gave the trim's largest step a code as 0.35,
+0.39 and 0.33 ps, the figure of row `skew_trim_step` (at most 0.6), which the phase bench no
+longer measures.
 
 The clean-clone run of commit 49d3432 (`.ci/run`, HOME empty, CI=true, on this machine's eight
 cores) passed with SIGNOFF OPEN in 24.2 minutes: 387 unit tests passed, 27 of the 36
@@ -87,7 +89,9 @@ above, whose circuits, benches and logic it shares. The rows it missed are all i
 not built. For its first ten minutes the last lanes of the wire study (datasheet section 6.1)
 shared the machine. The CPU minutes of each bench a corner (tt, ss, ff) in that run are given
 in the table below, against the caps of the architecture (section 8). The phase bench at ff
-is within 0.2 CPU minutes of its cap. The stretch row `eye_height_double_wire` gave 74.0 mVppd
+is within 0.2 CPU minutes of its cap. With the skew trim in the circuit, held at code 32 in the
+phase bench, it took 5.62, 6.80 and 7.53 CPU minutes at tt, ss and ff (`signoff sim` of
+5810b75 at tt and ss and of e06d431 at ff, one deck). The stretch row `eye_height_double_wire` gave 74.0 mVppd
 at ss. The last run pinned to two cores (`taskset -c 0,1`), of commit 490e1c6, passed in 51.6
 minutes of CI's 120 at 100.1 CPU minutes, before the reset retimer, the logic's three
 monitor-lag cases and the two circuit faults were added. This commit has not been run on two
