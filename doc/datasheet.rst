@@ -3032,7 +3032,7 @@ pending list.
    * - ``adc_bench_cpu``
      - The ADC bench takes 4.1 to 4.7 CPU minutes a corner against a target of 3
    * - ``clock_supply``
-     - The data clock moves 5.49 ps per 10 mV of supply at ss, against a budget of 3 ps
+     - The data clock moves 5.56 ps per 10 mV of supply at ss, against a budget of 3 ps
    * - ``ffe_noise``
      - The FFE noise at the trained codes is 1.57 to 2.14 mV rms against a budget of 1.5 mV
    * - ``clock_path``, ``clocking_slicer_loads``
