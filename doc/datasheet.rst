@@ -1973,9 +1973,11 @@ lane's own slicers and FFE under that draw, and the table gives them. The transi
 default tolerance stopped the ff run at the clock pads; at tt, on the earlier static codes, a 2 ps
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
-either. The table below gives the figures from the clean-clone sign-off run of commit 882d819,
+either. The table below gives the figures from the clean-clone sign-off run of commit b0c91e7,
 from the schematic, with the lane under its mismatch draw. Every row is met. A run of 272 to 280 compared bits proves no low error rate, and ngspice's devices are silent in
-transient.
+transient. The signed instants are the rising edges of ``ckd`` and ``ckdb`` against the eye's
+centre, late positive, each taken modulo one UI. The spacing is the odd instant less the even
+one, and the midpoint lies halfway between them.
 
 .. list-table::
    :header-rows: 1
@@ -1997,44 +1999,69 @@ transient.
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 59.4 mVppd
-     - 64.6 mVppd
-     - 54.6 mVppd
+     - 52.5 mVppd
+     - 65.0 mVppd
+     - 55.1 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
+     - 0.84 UI
      - 0.92 UI
-     - 0.94 UI
-     - 0.92 UI
+     - 0.88 UI
    * - Sampling instant from the eye centre, even and odd
      - at most 0.10 UI, worse of the two
-     - 0.015 and 0.066 UI
-     - 0.007 and 0.077 UI
-     - 0.035 and 0.005 UI
+     - 0.045 and 0.056 UI
+     - 0.007 and 0.018 UI
+     - 0.033 and 0.018 UI
+   * - Signed instants, even and odd
+     - 
+     - −0.045 and −0.056 UI
+     - +0.007 and −0.018 UI
+     - −0.033 and −0.018 UI
+   * - Even-to-odd spacing (project row ``sampling_spacing``)
+     - at most 0.03 UI in magnitude
+     - −0.011 UI
+     - −0.026 UI
+     - +0.016 UI
+   * - Midpoint of the two instants
+     - 0.05 UI in the plan (architecture, section 4); no row yet
+     - −0.051 UI
+     - −0.005 UI
+     - −0.026 UI
+   * - Data select and skew trim code
+     - 
+     - 0, 21
+     - 0, 18
+     - 1, 25
    * - Model eye, height and width
      - 
-     - 63.9 mVppd, 0.97 UI
-     - 68.2 mVppd, 0.91 UI
-     - 58.3 mVppd, 0.97 UI
+     - 53.9 mVppd, 0.88 UI
+     - 66.9 mVppd, 0.92 UI
+     - 63.4 mVppd, 0.92 UI
    * - Model eye against the lane's eye
      - at most 20 %
-     - 7.6 %
-     - 5.6 %
-     - 6.8 %
+     - 3.7 %
+     - 3.0 %
+     - 15.0 %
    * - Eye of the logic's scan, height and width
      - 
-     - 54.9 mVppd, 0.89 UI
-     - 56.8 mVppd, 0.82 UI
-     - 51.2 mVppd, 0.88 UI
+     - 46.3 mVppd, 0.79 UI
+     - 56.8 mVppd, 0.86 UI
+     - 57.8 mVppd, 0.84 UI
    * - Scan eye against the lane's eye
      - at most 20 %
-     - 7.6 %
-     - 12.7 %
-     - 6.2 %
+     - 11.9 %
+     - 12.6 %
+     - 4.8 %
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
-     - 0.333 pJ/bit
-     - 0.250 pJ/bit
-     - 0.537 pJ/bit
+     - 0.340 pJ/bit
+     - 0.258 pJ/bit
+     - 0.524 pJ/bit
+   * - Energy per bit by block: FFE, slicers, clocks, deserialisers
+     - 
+     - 0.276, 0.026, 0.034, 0.003 pJ/bit
+     - 0.204, 0.019, 0.032, 0.003 pJ/bit
+     - 0.442, 0.039, 0.039, 0.003 pJ/bit
    * - Monitor word slip at the trained monitor code
      - 
      - 0
@@ -2047,23 +2074,30 @@ transient.
      - −8.6, 20.1, −17.1, −1.4 mV
    * - CPU time of the lane bench, model and training included
      - 
-     - 16.6 min
-     - 14.8 min
-     - 17.7 min
+     - 18.8 min
+     - 17.3 min
+     - 21.3 min
 
-Under the draw the odd slicer samples about 2.9 ps earlier than the even one against the same
-phase code, and the model's eye centre lies 1.3 to 2.0 ps before the transistor eye's at the
-trained codes (design runs of 41ec1ec and 5cd1897), so at tt and ss the odd instant is the
-worse one. The data sweep centres on the middle of its clean window and, for a window of an
-even number of codes, on the middle code on the more open side (section 8). At ff the data and
-monitor phases trained at select 1. With the FFE wire loads doubled the ss lane trained delay
-code 6 and phase code 15 and gave 74.0 mVppd, 0.94 UI and instants 0.005 and 0.069 UI from the
-centre, with no error over 272 bits (stretch row ``eye_height_double_wire``). The margin table
-of the study at every corner is given in section 6.1. The CPU times of this run are 10 to 25 %
-above those of earlier runs, because other design runs shared the machine.
+Under the draw the odd slicer's clock rises 3.7 to 5.2 ps earlier than the even one's, modulo
+one UI, at select 0 with the skew trim at code 32, and 2.6 to 3.1 ps later at select 1 (the
+clock-path mismatch bench's lane-draw option, section 5.7). The logic sets the trim from the
+even and odd bits' own error counts at the edge of the data window (section 8), and the lane
+trained codes 21, 18 and 25 at tt, ss and ff, which left spacings of −0.011, −0.026 and
++0.016 UI on the transistors, against 0.05 to 0.07 UI untrimmed in the clean-clone run of
+79c7427. At ss the rest is about 1.6 ps. The model reads the spacing at every eighth phase code
+and the trim's shift at phase code 32, while each unit of the phase line that a code switches
+sits on an even or an odd stage and moves the duty cycle, so the model's spacing at the trained
+phase code is not exact. The midpoint still lies up to 0.051 UI before the eye's centre at tt,
+because the model's eye centre is early at the trained codes (review finding L32). At ff the
+data and monitor phases trained at select 1. With the FFE wire loads doubled the ss lane
+trained delay code 3, phase code 27 and skew code 17 and gave 60.1 mVppd, 0.92 UI, instants
+−0.046 and −0.065 UI and a spacing of −0.020 UI, with no error over 280 bits (stretch row
+``eye_height_double_wire``). The margin table of the study at every corner is given in
+section 6.1. Eight benches ran at once in this run, at a load of up to 14 on eight cores, so
+its CPU times are above those of runs on a quieter machine.
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` by ``python3 -m
-khafe.eyeplot`` from the lane folders of the clean-clone run of commit 882d819, with the eye
+khafe.eyeplot`` from the lane folders of the clean-clone run of commit b0c91e7, with the eye
 centres (dashed) and the two sampling instants (solid). The eye sits below zero, the summing
 node's offset under the draw at the trained taps, which the trims carry.
 
@@ -2149,7 +2183,7 @@ start delay code 8, and starts the sequencer from reset. At delay code 0, the re
 value, the preset taps leave no eye at ff to align the phases on (design failures, section
 25). dLev asks for about 90 mV at every corner and is held at 31 codes, so the threshold DAC's
 reach sets the level that SS-LMS trains the main cursor to, and the 24-fin summing load brings
-the main tap to 12 to 17 codes there. The codes of the runs of section 6 are given in the
+the main tap to 9 to 13 codes there. The codes of the runs of section 6 are given in the
 table below. Every trained delay code lies at least two codes inside the range.
 
 .. list-table::
@@ -2159,36 +2193,41 @@ table below. Every trained delay code lies at least two codes inside the range.
      - Delay code
      - Taps 0 to 4 (signed)
      - Data phase, select
+     - Skew trim
      - Monitor phase, select
      - Trims even, odd, monitor
      - Bring-up (word clocks)
    * - tt
-     - 8
-     - 3, 12, −11, 4, −2
-     - 27, 0
-     - 27, 0
-     - 28, 40, 23
-     - 1,420,819
-   * - ss
      - 7
-     - 4, 12, −15, 9, −3
-     - 14, 0
-     - 14, 0
+     - 2, 13, −10, 3, −2
+     - 20, 0
+     - 21
+     - 19, 0
      - 27, 40, 23
-     - 1,371,162
+     - 1,492,591
+   * - ss
+     - 10
+     - 5, 10, −13, 10, −5
+     - 10, 0
+     - 18
+     - 31, 1
+     - 27, 40, 23
+     - 1,404,870
    * - ff
-     - 9
-     - 2, 17, −18, 14, −6
-     - 18, 1
-     - 18, 1
+     - 24
+     - 5, 9, −9, 5, −1
+     - 25, 1
+     - 25
+     - 26, 1
      - 27, 39, 23
-     - 1,609,886
+     - 1,629,924
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the training result of the tt lane in
-the clean-clone run of commit 882d819): the offset calibration, the phase alignment, the coarse and fine delay
-search with LMS at every code, the
-final LMS, the re-centring and the eye scan over one UI of phases and 64 thresholds.
+the clean-clone run of commit b0c91e7): the offset calibration, the phase alignment with the
+skew trim, the coarse and fine delay search with LMS at every code, the final LMS with the
+skew trim set again, the re-centring and the eye scan over one UI of phases and 64
+thresholds.
 
 8 Training logic
 ----------------
