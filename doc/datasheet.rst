@@ -3065,11 +3065,12 @@ pending list.
    * - Item
      - What is open
    * - ``flow_cpu``, ``ci_cpu_budget``
-     - The flow bench costs far more CPU time than its cap of 12 minutes, because detailed
-       routing of the logic dominates it (section 8.2), and with it the whole run exceeds its
-       budget of 200 CPU minutes
-   * - ``adc_bench_cpu``
-     - The ADC bench takes 4.1 to 4.7 CPU minutes a corner against a target of 3
+     - The flow bench took 121 CPU minutes against its cap of 50, because detailed routing of
+       the logic dominates it (section 8.2), and the whole run took 300 CPU minutes against
+       its budget of 200
+   * - ``bench_cpu_caps``, ``adc_bench_cpu``
+     - On a loaded machine the phase, model and DAC benches went over their caps a corner,
+       and the ADC bench takes 4.1 to 5.3 CPU minutes a corner against a target of 3
    * - ``clock_supply``
      - The data clock moves 5.56 ps per 10 mV of supply at ss, against a budget of 3 ps
    * - ``ffe_noise``

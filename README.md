@@ -30,86 +30,83 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
 
 ## 1 Results
 
-The table below gives the figures of the specification's rows at each corner from the
-clean-clone sign-off run of commit 882d819 (`.ci/run`, HOME empty). Every analog figure is from
-the schematic (nothing is drawn on ASAP7). The lane bench first builds the model's tables at
-its corner, on the lane's own instances under its mismatch draw (seed 1, 10 mV sigma of
-threshold on every transistor), trains `khafe_core` on the model with cocotb and Verilator, and
-then runs the whole transistor lane, under the same draw, on the trained codes at a 2 ps step
-limit. It sends 300 bits of PRBS7 and compares 272 to 280. A short transistor run proves no
-low error rate, and ngspice's devices are silent in transient, so the lane's zero errors say
-only that those bits were right.
+The table below gives the figures of the specification's rows and of the project's own rows at
+each corner from the clean-clone sign-off run of commit b0c91e7 (`.ci/run`, HOME empty). Every
+analog figure is from the schematic (nothing is drawn on ASAP7). The lane bench first builds the
+model's tables at its corner, on the lane's own instances under its mismatch draw (seed 1, 10 mV
+sigma of threshold on every transistor), trains `khafe_core` on the model with cocotb and
+Verilator, and then runs the whole transistor lane, under the same draw, on the trained codes at
+a 2 ps step limit. It sends 300 bits of PRBS7 and compares 272 to 280. A short transistor run
+proves no low error rate, and ngspice's devices are silent in transient, so the lane's zero
+errors say only that those bits were right.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bits compared at the deserialiser outputs | 280 | 272 | 280 | at least 254 | lane |
 | Bit errors | 0 | 0 | 0 | 0 | lane |
-| Eye height at the slicer input | 59.4 mVppd | 64.6 mVppd | 54.6 mVppd | at least 40 | lane |
-| Eye width at the slicer input | 0.92 UI | 0.94 UI | 0.92 UI | at least 0.40 | lane |
-| Trained sampling instant from the eye centre, worse of even and odd | 0.066 UI | 0.077 UI | 0.035 UI | at most 0.10 | lane |
-| Model eye against the transistor eye | 7.6 % | 5.6 % | 6.8 % | at most 20 | lane |
-| Eye scan against the transistor eye | 7.6 % | 12.7 % | 6.2 % | at most 20 | lane |
-| Energy from termination to deserialiser outputs | 0.333 pJ/bit | 0.250 pJ/bit | 0.537 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
-| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.64 UI | 0.57 UI | 0.60 UI | at least 0.20 | model |
-| Bring-up to a trained and scanned lane | 1,420,819 | 1,371,162 | 1,609,886 | at most 4,194,304 word clocks | model |
+| Eye height at the slicer input | 52.5 mVppd | 65.0 mVppd | 55.1 mVppd | at least 40 | lane |
+| Eye width at the slicer input | 0.84 UI | 0.92 UI | 0.88 UI | at least 0.40 | lane |
+| Trained sampling instant from the eye centre, worse of even and odd | 0.056 UI | 0.018 UI | 0.033 UI | at most 0.10 | lane |
+| Even-to-odd spacing of the trained instants (project row) | 0.011 UI | 0.026 UI | 0.016 UI | at most 0.03 | lane |
+| Model eye against the transistor eye | 3.7 % | 3.0 % | 15.0 % | at most 20 | lane |
+| Eye scan against the transistor eye | 11.9 % | 12.6 % | 4.8 % | at most 20 | lane |
+| Energy from termination to deserialiser outputs | 0.340 pJ/bit | 0.258 pJ/bit | 0.524 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.55 UI | 0.57 UI | 0.62 UI | at least 0.20 | model |
+| Bring-up to a trained and scanned lane | 1,492,591 | 1,404,870 | 1,629,924 | at most 4,194,304 word clocks | model |
 | Tap delay, shortest code | 24.5 ps | 34.4 ps | 18.0 ps | at most 55 | delay |
 | Tap delay, longest code | 107.9 ps | 150.4 ps | 71.9 ps | at least 70 | delay |
 | Tap delay, largest step | 3.75 ps | 4.38 ps | 2.62 ps | at most 4.5 | delay |
 | Loaded delay cell, 8 GHz droop (project row) | 0.74 dB | 0.81 dB | 0.60 dB | at most 1 | delay |
 | FFE gain loss at ±0.4 V (project row) | 7.3 % | 6.1 % | 7.7 % | at most 10 | delay |
-| Input stage gain (project figure) | −1.020 | −0.980 | −1.031 | 0.95 to 1.05 in magnitude | delay |
-| Monitor phase, monotonic span | 113.8 ps | 187.1 ps | 69.4 ps | at least 62.5 | phase |
-| Monitor phase, largest step | 2.23 ps | 3.65 ps | 1.82 ps | at most 4 | phase |
+| Monitor phase, monotonic span | 113.9 ps | 186.9 ps | 69.4 ps | at least 62.5 | phase |
+| Monitor phase, largest step | 2.13 ps | 3.82 ps | 1.72 ps | at most 4 | phase |
+| Monitor word slip at phase codes 0 and 63 (project rows) | 0, 0 | 0, 0 | 0, 0 | 0 | clocking |
 | Trim DAC reach, smaller sign | 70.1 mV | 75.6 mV | 73.9 mV | at least 50 | dac |
 | Threshold DAC, largest step | 1.600 mV | 1.850 mV | 1.600 mV | at most 2 | dac |
 | Slicer offset after trim, worst of 21 samples | 4.25 mV | 4.75 mV | 4.25 mV | at most 8 | slicer_mismatch |
-| Logic bench cases failed | 2 of 44 (`nominal`, `prbs15_phase`, pending) | | | 0 | logic, on the model |
+| Even-to-odd spacing after the skew trim, worst of 20 draws (project row) | 0.0030 UI | 0.0031 UI | 0.0034 UI | at most 0.03 | clock_mismatch |
+| Skew trim, largest step (project row) | 0.35 ps | 0.39 ps | 0.33 ps | at most 0.6 | clock_mismatch |
+| Flash ADC after trim, DNL, INL and offset (project rows) | 0.12, 0.18, 0.27 LSB | 0.25, 0.16, 0.28 LSB | 0.11, 0.11, 0.03 LSB | at most 0.5 each | adc |
+| Flash ADC energy a conversion (project row) | 108.6 fJ | 80.4 fJ | 158.0 fJ | at most 500 | adc |
+| Logic bench cases failed | 1 of 47 (`nominal`, pending) | | | 0 | logic, on the model |
 | Unreachable offset flagged | 1 | | | 1 | logic, on the model |
 | Outputs unknown after reset | 0 | | | 0 | reset, Icarus |
+| Routed logic: violations; setup and hold slack at the slow and fast corners | 0; +0.050, +0.024, +0.246, +0.021 ns | | | 0; at least 0 | flow |
+| Routed logic: word and line clock periods, derate | 2.0 ns, 0.5 ns, 5 % | | | as constrained | flow |
 
 The timing margin and bring-up are from the model part of the lane bench, which runs the model
 bench's tables and training with the same seeds. The model's rate is an estimate from a
 statistical eye with the noise of `.noise` at the trained codes and 0.3 ps rms clock jitter.
 Rows that the table shows unmet stand in `signoff/pending` with their reasons.
 
-The clock-path mismatch bench (datasheet section 5.7) came after that run. Its two rows were
-met in `signoff sim signoff/khafe.toml clock_mismatch` at each corner (commit ffd11c8 at tt
-and ff, f7abcdd at ss): the worst spacing of the even and odd instants after the data skew trim
-was 0.0030, 0.0031 and 0.0034 UI at tt, ss and ff over 20 draws (at most 0.03), against
-0.042, 0.067 and 0.037 UI before it. The same runs gave the trim's largest step a code as 0.35,
-0.39 and 0.33 ps, the figure of row `skew_trim_step` (at most 0.6), which the phase bench no
-longer measures.
-
-The clean-clone run of commit 49d3432 (`.ci/run`, HOME empty, CI=true, on this machine's eight
-cores) passed with SIGNOFF OPEN in 24.2 minutes: 387 unit tests passed, 27 of the 36
-specification items passed, and all three faults were caught. Its user plus system time was
-119.3 CPU minutes, within the 200 of the budget. It gave the same figures as the run of 882d819
-above, whose circuits, benches and logic it shares. The rows it missed are all in
-`signoff/pending`: the logic bench's two failing cases and the eight rows of the flow that is
-not built. For its first ten minutes the last lanes of the wire study (datasheet section 6.1)
-shared the machine. The CPU minutes of each bench a corner (tt, ss, ff) in that run are given
-in the table below, against the caps of the architecture (section 8). The phase bench at ff
-is within 0.2 CPU minutes of its cap. With the skew trim in the circuit, held at code 32 in the
-phase bench, it took 5.62, 6.80 and 7.53 CPU minutes at tt, ss and ff (`signoff sim` of
-5810b75 at tt and ss and of e06d431 at ff, one deck). The stretch row `eye_height_double_wire` gave 74.0 mVppd
-at ss. The last run pinned to two cores (`taskset -c 0,1`), of commit 490e1c6, passed in 51.6
-minutes of CI's 120 at 100.1 CPU minutes, before the reset retimer, the logic's three
-monitor-lag cases and the two circuit faults were added. This commit has not been run on two
-cores.
+The clean-clone run of commit b0c91e7 (`.ci/run`, HOME empty, CI=true, on this machine's eight
+cores) ran 520 unit tests, all passing, and met 43 of the 44 specification items, all but
+`logic_failures`, which stands in `signoff/pending`. Its fault check stopped on
+`checker_without_lock`, whose patch no longer applied to the PRBS checker with its even and odd
+counts, so it ended SIGNOFF FAIL. The patch was made again on that checker, and the fault's own
+command on a patched copy then printed "case stuck_at_0_counters fail", the text that catches
+it. The other three faults were caught. The run took 46.5 minutes of wall time and 300.0 CPU
+minutes (user plus system time), against the budget of 200, and the flow alone took 121.4
+(`flow_cpu` and `ci_cpu_budget` in `signoff/pending`). Eight benches ran at once, at a load of
+up to 14 on eight cores, so the CPU minutes of each bench a corner (tt, ss, ff) in the table
+below run about 20 % above those of quieter runs, and the phase, model and DAC benches went
+over their caps of the architecture (section 8; `bench_cpu_caps`). No run on two cores was
+made: at 300 CPU minutes it could not finish in CI's 120.
 
 | Bench | tt | ss | ff | Cap a corner |
 |---|---|---|---|---|
-| lane, model included | 15.1 | 14.0 (14.0 with doubled wire) | 16.4 | 22 |
-| model | 3.8 | 3.6 | 3.9 | 5 |
-| phase | 7.0 | 6.4 | 7.8 | 8 |
-| slicer_mismatch | 2.5 | 2.2 | 2.5 | 4 |
-| clocking | 2.3 | 1.8 | 2.3 | 3 |
-| dac | 1.6 | 1.8 | 1.5 | 2 |
-| clock_mismatch (signoff sim of ffd11c8 at tt and ff, f7abcdd at ss, not the clean clone) | 2.7 | 2.0 | 2.5 | 3 |
-| delay | 1.1 | 0.7 | 0.6 | 2 |
-| logic | 2.6 | | | 5 |
+| lane, model included | 18.8 | 17.3 (17.7 with doubled wire) | 21.3 | 22 |
+| model | 4.8 | 4.9 | 5.6 | 5 |
+| phase | 8.4 | 7.6 | 9.4 | 8 |
+| adc | 4.9 | 4.4 | 5.3 | 3 (target) |
+| slicer_mismatch | 3.2 | 3.1 | 3.0 | 4 |
+| clocking | 2.5 | 2.4 | 2.8 | 3 |
+| clock_mismatch | 2.5 | 2.3 | 2.3 | 3 |
+| dac | 2.0 | 2.1 | 2.1 | 2 |
+| delay | 1.1 | 0.8 | 0.7 | 2 |
+| logic | 3.5 | | | 5 |
 | reset | under 0.1 | | | 1 |
-| faults: `checker_without_lock`, `dcode_bits_swapped` (delay at three corners), `threshold_msb_halved` (own check at tt) | 0.5 (and 0.5 for its clean run), 1.9, under 0.1 | | | 25 for every fault |
+| flow | 121.4 | | | 50 |
 
 ## 2 Set-up and commands
 
