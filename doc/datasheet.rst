@@ -2721,8 +2721,10 @@ run plants in a copy of the project. It must turn an item that passes on the cle
 one that fails. A fault aimed at a row reruns that row's bench at every corner and is judged
 against the clean figures of the same run. A fault with its own test runs that test on a clean
 copy and on the patched one. The faults are listed in the table below. The clean-clone
-sign-off run of commit 882d819 judged all three caught, with the CPU minutes given for the
-patched copies. The fault in the flow's set-up, ``word_clock_root_not_kept``, is described in
+sign-off run of commit 3c60dac judged all four caught in 428 s of wall time. The CPU minutes
+given for the patched copies are from the clean-clone run of 882d819, except for
+``checker_without_lock``, whose patch was made again on the PRBS checker with its even and odd
+counts and took 0.49 CPU minutes in the run of 3c60dac. The fault in the flow's set-up, ``word_clock_root_not_kept``, is described in
 section 8.2.
 
 .. list-table::
@@ -2925,7 +2927,8 @@ rows ``flow_route`` to ``flow_derate``.
      - 121.4 CPU minutes
      - 50 (cap)
 
-The bench took 121.4 CPU minutes, against 100.2 in the run of commit c02f150 before the skew
+The clean-clone run of commit 3c60dac gave the same figures in 129.5 CPU minutes. The bench
+took 121.4 CPU minutes in the run of b0c91e7, against 100.2 in the run of commit c02f150 before the skew
 trim's sequencer steps (29,051 cells, 7,256 µm²). Detailed routing took 101 of them (5,935 CPU
 seconds of user time by its log, 18.5 minutes of wall time at 5.5 cores). In the run of
 c02f150 it took 82.7 (6.3 in pin access, 26.3 in the first of four iterations, which left
@@ -3065,11 +3068,11 @@ pending list.
    * - Item
      - What is open
    * - ``flow_cpu``, ``ci_cpu_budget``
-     - The flow bench took 121 CPU minutes against its cap of 50, because detailed routing of
-       the logic dominates it (section 8.2), and the whole run took 300 CPU minutes against
+     - The flow bench took 121 to 130 CPU minutes against its cap of 50, because detailed routing of
+       the logic dominates it (section 8.2), and the whole run took 292 to 300 CPU minutes against
        its budget of 200
    * - ``bench_cpu_caps``, ``adc_bench_cpu``
-     - On a loaded machine the phase, model and DAC benches went over their caps a corner,
+     - On a loaded machine the phase, model, DAC and clocking benches went over their caps a corner,
        and the ADC bench takes 4.1 to 5.3 CPU minutes a corner against a target of 3
    * - ``clock_supply``
      - The data clock moves 5.56 ps per 10 mV of supply at ss, against a budget of 3 ps

@@ -31,7 +31,8 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
 ## 1 Results
 
 The table below gives the figures of the specification's rows and of the project's own rows at
-each corner from the clean-clone sign-off run of commit b0c91e7 (`.ci/run`, HOME empty). Every
+each corner from the clean-clone sign-off runs of commits b0c91e7 and 3c60dac (`.ci/run`, HOME
+empty), which gave the same figures. Every
 analog figure is from the schematic (nothing is drawn on ASAP7). The lane bench first builds the
 model's tables at its corner, on the lane's own instances under its mismatch draw (seed 1, 10 mV
 sigma of threshold on every transistor), trains `khafe_core` on the model with cocotb and
@@ -79,34 +80,34 @@ bench's tables and training with the same seeds. The model's rate is an estimate
 statistical eye with the noise of `.noise` at the trained codes and 0.3 ps rms clock jitter.
 Rows that the table shows unmet stand in `signoff/pending` with their reasons.
 
-The clean-clone run of commit b0c91e7 (`.ci/run`, HOME empty, CI=true, on this machine's eight
-cores) ran 520 unit tests, all passing, and met 43 of the 44 specification items, all but
-`logic_failures`, which stands in `signoff/pending`. Its fault check stopped on
-`checker_without_lock`, whose patch no longer applied to the PRBS checker with its even and odd
-counts, so it ended SIGNOFF FAIL. The patch was made again on that checker, and the fault's own
-command on a patched copy then printed "case stuck_at_0_counters fail", the text that catches
-it. The other three faults were caught. The run took 46.5 minutes of wall time and 300.0 CPU
-minutes (user plus system time), against the budget of 200, and the flow alone took 121.4
-(`flow_cpu` and `ci_cpu_budget` in `signoff/pending`). Eight benches ran at once, at a load of
-up to 14 on eight cores, so the CPU minutes of each bench a corner (tt, ss, ff) in the table
-below run about 20 % above those of quieter runs, and the phase, model and DAC benches went
-over their caps of the architecture (section 8; `bench_cpu_caps`). No run on two cores was
-made: at 300 CPU minutes it could not finish in CI's 120.
+The clean-clone run of commit 3c60dac (`.ci/run`, HOME empty, CI=true, on this machine's eight
+cores) passed with SIGNOFF OPEN in 46.0 minutes of wall time: 520 unit tests passed, 43 of the
+44 specification items passed, all but `logic_failures` (in `signoff/pending`), and all four
+faults were caught. It gave the same figures as the run of b0c91e7 in the table above, whose
+circuits, benches and logic it shares; that run stopped on the fault `checker_without_lock`,
+whose patch was then made again on the PRBS checker with its even and odd counts. The run of
+3c60dac took 292.1 CPU minutes (user plus system time), against the budget of 200, and the
+flow alone took 129.5 (`flow_cpu` and `ci_cpu_budget` in `signoff/pending`). The CPU minutes of
+each bench a corner (tt, ss, ff) in that run are given in the table below, against the caps of
+the architecture (section 8). Eight benches ran at once on eight cores, and the clocking bench
+at ff went 0.05 minutes over its cap (`bench_cpu_caps`). No run on two cores was made: at 292
+CPU minutes it could not finish in CI's 120.
 
 | Bench | tt | ss | ff | Cap a corner |
 |---|---|---|---|---|
-| lane, model included | 18.8 | 17.3 (17.7 with doubled wire) | 21.3 | 22 |
-| model | 4.8 | 4.9 | 5.6 | 5 |
-| phase | 8.4 | 7.6 | 9.4 | 8 |
-| adc | 4.9 | 4.4 | 5.3 | 3 (target) |
-| slicer_mismatch | 3.2 | 3.1 | 3.0 | 4 |
-| clocking | 2.5 | 2.4 | 2.8 | 3 |
-| clock_mismatch | 2.5 | 2.3 | 2.3 | 3 |
-| dac | 2.0 | 2.1 | 2.1 | 2 |
-| delay | 1.1 | 0.8 | 0.7 | 2 |
-| logic | 3.5 | | | 5 |
+| lane, model included | 16.9 | 15.8 (16.5 with doubled wire) | 19.8 | 22 |
+| model | 4.1 | 4.1 | 4.7 | 5 |
+| phase | 6.7 | 6.2 | 7.7 | 8 |
+| adc | 4.9 | 4.6 | 5.2 | 3 (target) |
+| slicer_mismatch | 2.6 | 2.3 | 2.5 | 4 |
+| clocking | 2.6 | 2.4 | 3.0 | 3 |
+| clock_mismatch | 2.2 | 2.1 | 2.3 | 3 |
+| dac | 1.7 | 1.8 | 1.5 | 2 |
+| delay | 1.0 | 0.7 | 0.6 | 2 |
+| logic | 2.8 | | | 5 |
 | reset | under 0.1 | | | 1 |
-| flow | 121.4 | | | 50 |
+| flow | 129.5 | | | 50 |
+| faults: `checker_without_lock` (own test), `dcode_bits_swapped` (delay at three corners), `threshold_msb_halved` (own test at tt), `word_clock_root_not_kept` (flow through its clock tree) | 0.5, about 2, under 0.1, about 10; 428 s of wall time in all | | | 25 for every fault |
 
 ## 2 Set-up and commands
 
