@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from khafe import lane, mismatch, phasedeck, progress, spice
+from khafe import lane, mismatch, phasedeck, progress, spice, waves
 
 # ---------------------------------------------------------------------------
 # Bench settings
@@ -347,11 +347,8 @@ def check_log(text, stop):
 
 def rises(time, wave, level):
     """Rising crossings of level, linearly interpolated."""
-    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
-    above = wave - level
-    index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
-    return time[index] - above[index] * (time[index + 1] - time[index]) / (
-        above[index + 1] - above[index])
+    return waves.crossings(np.asarray(time, dtype=float), np.asarray(wave, dtype=float),
+                           level, "rise")
 
 
 @dataclass
@@ -548,14 +545,14 @@ def run_deck(folder, header, netlist, subckts, draw, schedule, start=None, value
         deck = folder / f"clockmis_{solver}.sp"
         deck.write_text(deck_text(header, netlist, folder / "copies.sp", cells, schedule,
                                   solver, draw, start, values))
-        waves = folder / "waves.txt"
-        if waves.exists():
-            waves.unlink()
+        wave_file = folder / "waves.txt"
+        if wave_file.exists():
+            wave_file.unlink()
         try:
             log = spice.run(deck, folder, timeout_s=TIMEOUT_S)
             text = Path(log).read_text(errors="replace")
             check_log(text, schedule.stop)
-            table = spice.read_wrdata(waves, list(SAVED))
+            table = spice.read_wrdata(wave_file, list(SAVED))
         except (spice.SpiceError, ValueError, FileNotFoundError) as error:
             failures.append(f"{solver}: {str(error).splitlines()[0]}")
             progress.say(f"clock_mismatch {draw.name}: {solver} failed, "
