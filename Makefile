@@ -9,7 +9,7 @@ CORNER   ?= tt
 CORNERS  ?= tt ss ff
 
 .PHONY: setup test pytest signoff model lane logic flow routeplot spread delaymargin crossings phasedeck \
-        channel input dacsupply tablecheck startstate codesteps wirestudy clockphases bathtub adc clockmis clean
+        channel input dacsupply tablecheck startstate codesteps wirestudy clockphases bathtub adc clockmis portload clean
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -87,6 +87,11 @@ flow:
 # Image of the routed block from the last flow run, outside CI
 routeplot:
 	$(PYTHON_EXE) flow/plot.py $(FLOW_WORK) doc/logic_routed.png
+
+# The routed logic's input pins on the lines and clk2g, the lane bench's load,
+# from the last flow run: make flow, then make portload RUN="the run of <commit>"
+portload:
+	python3 flow/portload.py $(FLOW_WORK)/orfs/results/asap7/khafe_logic/base --run "$(RUN)"
 
 # Six trainings a corner on the model (three noise seeds, PRBS7 and PRBS15),
 # each with its timing margin; about 20 CPU minutes a corner, outside CI

@@ -44,9 +44,12 @@ set slow_outputs [get_ports {rdata[*] delay[*] tap_mag[*] tap_sign[*] trim_even[
 set_driving_cell -lib_cell [lindex [get_lib_cells */BUFx2_ASAP7_75t_*] 0] -pin Y [all_inputs]
 set_load 2 [all_outputs]
 
-# Deserialiser lines, launched on the edges that make clk2g
-set_input_delay -clock clk2g -max [expr {0.4 * $line_period}] $line_inputs
-set_input_delay -clock clk2g -min 40 $line_inputs
+# Deserialiser lines, launched on the edges that make clk2g. The lane bench
+# checks both figures against its lines' changes at every corner.
+set line_input_max 200
+set line_input_min 40
+set_input_delay -clock clk2g -max $line_input_max $line_inputs
+set_input_delay -clock clk2g -min $line_input_min $line_inputs
 
 # Register bus and code lines, on the word clock
 set_input_delay  -clock clk_word -max [expr {0.4 * $word_period}] $slow_inputs

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from khafe import compare, energy, eye, mismatch, prbs, progress, spice, waves
+from khafe import compare, energy, eye, linetiming, mismatch, prbs, progress, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -37,6 +37,8 @@ MONITOR_LATENCY = 1           # words by which a retimed monitor word trails its
 MAX_STEP     = 2e-12         # about half the CPU of 1 ps
 MISMATCH_SEED = 1            # threshold draw on every transistor of the receive slice
 PHASE_ENV    = "SIGNOFF_CLOCK_PHASE"
+LOGIC_LOAD   = ROOT / "flow" / "khafe_logic_load.sp"   # written by flow/portload.py
+LOGIC_PORTS  = [f"d{k}" for k in range(8)] + [f"m{k}" for k in range(4)] + ["clk2g"]
 
 
 def clock_delay(environ=os.environ):
@@ -243,6 +245,7 @@ def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_
         f".include {ROOT / 'channel' / 'khafe_txpad.sp'}",
         f".include {ROOT / 'circuits' / 'khafe_ffe.sp'}",
         f".include {ROOT / 'circuits' / 'khafe_rx.sp'}",
+        f".include {LOGIC_LOAD}",
         *extra,
         "",
         "* transmitter and channel",
@@ -268,6 +271,11 @@ def build_deck(header, netlist, codes, bits, stop_time, data_file, max_step=MAX_
         "* receive slice",
         vdd_line,
         "Xrx " + " ".join(rx_ports()) + f" {cell}",
+        "",
+        "* the logic's routed input pins on the lines and clk2g, on a supply of",
+        "* their own so that the receive slice's energy stays its own",
+        "Vddlogic vddlogic 0 {vdd}",
+        "Xlogic " + " ".join(LOGIC_PORTS) + " vddlogic 0 khafe_logic_load",
         "",
         "* At ff and a 2 ps limit the default charge tolerance stops the run at the",
         "* clock pads within 0.2 ns (time step too small); a tighter one passes.",
@@ -342,6 +350,12 @@ def measure(data, bits, vdd, stop_time):
     result.figures["bits"] = aligned.bits
     result.figures["errors"] = aligned.errors
     result.notes.append(f"alignment lag {aligned.lag} bits, {len(times)} words read")
+
+    # changes of the data and monitor lines after clk2g rises, against the
+    # logic's input delays
+    lines = {name: data[f"v({name})"] for name in DATA_ORDER + MONITOR_ORDER}
+    result.figures.update(linetiming.margins(t, data["v(clk2g)"], lines, vdd, t_valid,
+                                             linetiming.input_delays()))
 
     # eye at the slicer input
     diff = data["v(xrx.sp)"] - data["v(xrx.sn)"]

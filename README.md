@@ -130,6 +130,7 @@ needs (`requirements.txt`) before it runs.
 | `make tablecheck` | Builds the model's threshold table at tt and checks its steps (`python3 -m khafe.model.tablecheck threshold --corner tt`) |
 | `make flow` | Takes the training logic through the stock OpenROAD flow on the ASAP7 cells and times it at the slow and fast corners (`python3 flow/flow.py` under `signoff sim`, the flow bench) |
 | `make routeplot` | Draws `doc/logic_routed.png` from the routed layout of `make flow` (`flow/plot.py`, KLayout's Python module) |
+| `make portload RUN="..."` | Writes `flow/khafe_logic_load.sp`, the cells and routed capacitance that each data and monitor line and `clk2g` drive in the routed logic of `make flow`, which the lane bench puts on the receive slice's outputs (`flow/portload.py`) |
 | `make adc` | Runs the flash ADC's bench at tt, ss and ff (`python3 -m khafe.adc` under `signoff sim`) |
 | `make clockmis` | Runs the clock-path mismatch bench at tt, ss and ff (`python3 -m khafe.clockmis` under `signoff sim`) |
 | `make dacsupply CORNER=tt` | Static supply current of the trim and threshold DACs (`benches/dac_supply.sp`, one operating point) |
