@@ -506,10 +506,11 @@ driven by ``khafe_logic`` on the word clock, and bit 0 is the least significant.
      - Monitor phase code and half-period select
    * - ``d0`` to ``d7``
      - out
-     - Data lines at 2 GHz, even bits on ``d0`` to ``d3`` and odd bits on ``d4`` to ``d7``
+     - Data lines at 2 GHz, even bits on ``d0`` to ``d3`` and odd bits on ``d4`` to ``d7``,
+       changed after the falling edge of ``clk2g``
    * - ``m0`` to ``m3``
      - out
-     - Monitor lines at 2 GHz, retimed to ``clk2g``
+     - Monitor lines at 2 GHz, retimed to the falling edge of ``clk2g``
    * - ``clk2g``
      - out
      - 2 GHz line clock of the deserialisers and the gearbox
@@ -1966,7 +1967,15 @@ straddles a slot boundary. The sampling offset is the distance from the eye cent
 rising edges of ``ckd`` and ``ckdb`` at the slicer pins, and the row takes the worse of the two.
 The model and scan agreement rows take the larger of the relative height and width errors
 against this eye. The energy is the mean supply current of ``khafe_rx`` times VDD over the bit
-rate. The lane carries one fixed mismatch draw on every transistor of ``khafe_rx``: seed 1,
+rate. Each data and monitor line and ``clk2g`` carries the cells and routed capacitance that
+its port drives in the routed logic, on a supply of its own (``flow/khafe_logic_load.sp``,
+written by ``flow/portload.py``, ``make portload``, from the flow's routed netlist and
+extraction): one ``BUFx2`` input buffer a line and the ``BUFx24`` root of the clock tree on
+``clk2g``, with 0.9 to 2.7 fF of routed wire a port, and 2 fF a line and 3 fF on ``clk2g`` for
+the route to the pins, which has no layout yet. The bench takes every change of the twelve
+lines at the logic's ports after the rising edge of ``clk2g`` before it, and sets the earliest
+and latest change against the minimum and maximum input delays of the logic's constraints
+(project rows ``line_input_hold`` and ``line_input_setup``, section 8.2). The lane carries one fixed mismatch draw on every transistor of ``khafe_rx``: seed 1,
 10 mV sigma of threshold from SHA-256 of the seed and the device's path, written as
 ``delvtrand`` (``MISMATCH_SEED`` in ``khafe/lane.py``). The model takes the offsets of the
 lane's own slicers and FFE under that draw, and the table gives them. The transient runs at a 2 ps step limit with a charge tolerance of 1e-16, because the
@@ -2027,6 +2036,13 @@ one, and the midpoint lies halfway between them.
      - −0.051 UI
      - −0.005 UI
      - −0.026 UI
+   * - Latest and earliest change of the data and monitor lines after ``clk2g`` rises, at
+       the routed logic's pins
+     - at most 400 ps and at least 275 ps (the logic's input delays, project rows
+       ``line_input_setup`` and ``line_input_hold``)
+     - 331.7 and 312.8 ps
+     - 366.8 and 338.7 ps
+     - 311.0 and 297.1 ps
    * - Data select and skew trim code
      - 
      - 0, 21
@@ -2857,7 +2873,9 @@ SDC takes them.
        (multicycle 2 and 3, start clock), because a word loads two line clocks before the word
        clock rises
    * - ``d``, ``m``
-     - Input delay 200 ps (40 % of the line period) and at least 40 ps after ``clk2g``
+     - Input delay 400 ps (80 % of the line period) and at least 275 ps after ``clk2g`` rises,
+       because ``khafe_deser`` and ``khafe_retime`` change the lines after it falls; the lane
+       bench holds both against the lines' changes at the routed logic's pins (section 6)
    * - ``addr``, ``wdata``, ``write``, ``read``
      - Input delay 800 ps (40 % of the word period) and at least 100 ps after ``clk_word``
    * - Code outputs and ``rdata``

@@ -676,3 +676,25 @@ revised for what was found. The table below gives those findings and how far eac
      - The bench's CPU minutes in the README.
      - yes; 2.69, 1.97 and 2.46 CPU minutes at tt, ss and ff (signoff sim of ffd11c8 and
        f7abcdd)
+
+7 Findings on the logic's constraints
+-------------------------------------
+
+The table below gives the finding on the timing that the flow takes for the lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 32 24 20 10
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+     - Run exists
+   * - T1
+     - serious
+     - Lines change after clk2g falls; constraints timed them 200 ps after it rises.
+     - Input delays 400 ps at most, 275 ps at least.
+     - Lane rows ``line_input_setup`` and ``line_input_hold``, lines loaded by the routed pins.
+     - yes; every lane corner

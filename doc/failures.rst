@@ -678,3 +678,23 @@ After the lag check swapped the monitor's select, the monitor's new sweep could 
 one UI away, which pairs the monitor with the odd bits, and alignment swapped the select back
 and flagged ``mon_align``. The re-sweep now keeps the eye that holds the phase where the
 alignment passed.
+
+54 Line input delays timed from the wrong clk2g edge
+----------------------------------------------------
+
+The logic's constraints put the data and monitor lines at most 200 ps (40 % of the line
+period) and at least 40 ps after clk2g rises, as for lines launched on that edge, while
+``khafe_deser`` and the retimer's second rank change them after the falling edge. The timer
+therefore credited every path from ``d`` and ``m`` with over 100 ps of setup time that the
+circuit does not give. The lane bench left the lines and clk2g unloaded and never measured
+their timing. It now loads each line and clk2g with the cells and routed capacitance that the
+port drives in the routed logic, plus 2 fF (3 fF on clk2g) for the route to the pin, and sets
+the lines' earliest and latest change after each rising edge of clk2g against the two input
+delays (rows ``line_input_setup`` and ``line_input_hold``). On the old constraints the tt lane
+gave a latest change of 331.7 ps and a setup margin of −131.7 ps (signoff sim of 439b5b4).
+The lines changed 297.1 ps after the rising edge at the earliest (ff) and 366.8 ps at the
+latest (ss, signoff sim of 439b5b4 with the delays below), so the constraints now put them
+at most 400 ps (80 % of the line period) and at least 275 ps after clk2g rises. A first
+choice of 375 ps left 8.2 ps at ss. On the routed layout of that first choice the timer gave
++0.0349 ns of setup slack at the slow corner with 400 ps, where the gearbox's slot flops on
+the data lines are the worst paths, against +0.0527 ns with 375 ps.

@@ -44,10 +44,12 @@ set slow_outputs [get_ports {rdata[*] delay[*] tap_mag[*] tap_sign[*] trim_even[
 set_driving_cell -lib_cell [lindex [get_lib_cells */BUFx2_ASAP7_75t_*] 0] -pin Y [all_inputs]
 set_load 2 [all_outputs]
 
-# Deserialiser lines, launched on the edges that make clk2g. The lane bench
-# checks both figures against its lines' changes at every corner.
-set line_input_max 200
-set line_input_min 40
+# Deserialiser lines. khafe_deser and khafe_retime change them after the
+# falling edge of clk2g, late in its period. The lane bench sets both figures
+# against the lines' changes at the routed logic's pins at every corner (rows
+# line_input_setup and line_input_hold).
+set line_input_max 400
+set line_input_min 275
 set_input_delay -clock clk2g -max $line_input_max $line_inputs
 set_input_delay -clock clk2g -min $line_input_min $line_inputs
 

@@ -49,6 +49,7 @@ errors say only that those bits were right.
 | Eye width at the slicer input | 0.84 UI | 0.92 UI | 0.88 UI | at least 0.40 | lane |
 | Trained sampling instant from the eye centre, worse of even and odd | 0.056 UI | 0.018 UI | 0.033 UI | at most 0.10 | lane |
 | Even-to-odd spacing of the trained instants (project row) | 0.011 UI | 0.026 UI | 0.016 UI | at most 0.03 | lane |
+| Data and monitor lines, latest and earliest change after clk2g rises at the routed logic's pins (project rows) | 331.7, 312.8 ps | 366.8, 338.7 ps | 311.0, 297.1 ps | at most 400; at least 275 (the logic's input delays) | lane |
 | Model eye against the transistor eye | 3.7 % | 3.0 % | 15.0 % | at most 20 | lane |
 | Eye scan against the transistor eye | 11.9 % | 12.6 % | 4.8 % | at most 20 | lane |
 | Energy from termination to deserialiser outputs | 0.340 pJ/bit | 0.258 pJ/bit | 0.524 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
