@@ -1982,8 +1982,8 @@ lane's own slicers and FFE under that draw, and the table gives them. The transi
 default tolerance stopped the ff run at the clock pads; at tt, on the earlier static codes, a 2 ps
 limit gave 240.5 mVppd and 0.70 UI over 300 bits with the select in the phase delays, where a
 1 ps limit had given 236.7 mVppd and 0.70 UI over 330 bits before the select, with no error in
-either. The table below gives the figures from the clean-clone sign-off run of commit b0c91e7,
-from the schematic, with the lane under its mismatch draw. Every row is met. A run of 272 to 280 compared bits proves no low error rate, and ngspice's devices are silent in
+either. The table below gives the figures from the clean-clone sign-off run of commit 79e5980,
+from the schematic, with the lane under its mismatch draw. Every row is met. A run of 280 compared bits proves no low error rate, and ngspice's devices are silent in
 transient. The signed instants are the rising edges of ``ckd`` and ``ckdb`` against the eye's
 centre, late positive, each taken modulo one UI. The spacing is the odd instant less the even
 one, and the midpoint lies halfway between them.
@@ -1999,7 +1999,7 @@ one, and the midpoint lies halfway between them.
    * - Bits compared
      - at least 254
      - 280
-     - 272
+     - 280
      - 280
    * - Bit errors
      - 0
@@ -2008,33 +2008,33 @@ one, and the midpoint lies halfway between them.
      - 0
    * - Eye height at the slicer input
      - at least 40 mVppd
-     - 52.5 mVppd
-     - 65.0 mVppd
+     - 59.8 mVppd
+     - 67.9 mVppd
      - 55.1 mVppd
    * - Eye width at the slicer input
      - at least 0.40 UI
-     - 0.84 UI
      - 0.92 UI
+     - 0.94 UI
      - 0.88 UI
    * - Sampling instant from the eye centre, even and odd
      - at most 0.10 UI, worse of the two
-     - 0.045 and 0.056 UI
-     - 0.007 and 0.018 UI
-     - 0.033 and 0.018 UI
+     - 0.045 and 0.045 UI
+     - 0.017 and 0.035 UI
+     - 0.034 and 0.018 UI
    * - Signed instants, even and odd
      - 
-     - −0.045 and −0.056 UI
-     - +0.007 and −0.018 UI
-     - −0.033 and −0.018 UI
+     - −0.045 and −0.045 UI
+     - −0.017 and −0.035 UI
+     - −0.034 and −0.018 UI
    * - Even-to-odd spacing (project row ``sampling_spacing``)
      - at most 0.03 UI in magnitude
-     - −0.011 UI
-     - −0.026 UI
+     - +0.000 UI
+     - −0.018 UI
      - +0.016 UI
    * - Midpoint of the two instants
      - 0.05 UI in the plan (architecture, section 4); no row yet
-     - −0.051 UI
-     - −0.005 UI
+     - −0.045 UI
+     - −0.026 UI
      - −0.026 UI
    * - Latest and earliest change of the data and monitor lines after ``clk2g`` rises, at
        the routed logic's pins
@@ -2045,39 +2045,39 @@ one, and the midpoint lies halfway between them.
      - 311.0 and 297.1 ps
    * - Data select and skew trim code
      - 
-     - 0, 21
+     - 0, 19
      - 0, 18
      - 1, 25
    * - Model eye, height and width
      - 
-     - 53.9 mVppd, 0.88 UI
-     - 66.9 mVppd, 0.92 UI
+     - 63.9 mVppd, 0.97 UI
+     - 68.9 mVppd, 0.95 UI
      - 63.4 mVppd, 0.92 UI
    * - Model eye against the lane's eye
      - at most 20 %
-     - 3.7 %
-     - 3.0 %
+     - 6.8 %
+     - 1.7 %
      - 15.0 %
    * - Eye of the logic's scan, height and width
      - 
-     - 46.3 mVppd, 0.79 UI
-     - 56.8 mVppd, 0.86 UI
+     - 54.9 mVppd, 0.90 UI
+     - 58.0 mVppd, 0.86 UI
      - 57.8 mVppd, 0.84 UI
    * - Scan eye against the lane's eye
      - at most 20 %
-     - 11.9 %
-     - 12.6 %
+     - 8.2 %
+     - 14.5 %
      - 4.8 %
    * - Energy per bit
      - at most 1.3 pJ/bit at tt (stretch 0.9)
-     - 0.340 pJ/bit
-     - 0.258 pJ/bit
-     - 0.524 pJ/bit
+     - 0.341 pJ/bit
+     - 0.262 pJ/bit
+     - 0.525 pJ/bit
    * - Energy per bit by block: FFE, slicers, clocks, deserialisers
      - 
-     - 0.276, 0.026, 0.034, 0.003 pJ/bit
-     - 0.204, 0.019, 0.032, 0.003 pJ/bit
-     - 0.442, 0.039, 0.039, 0.003 pJ/bit
+     - 0.276, 0.026, 0.035, 0.004 pJ/bit
+     - 0.206, 0.019, 0.034, 0.003 pJ/bit
+     - 0.442, 0.039, 0.040, 0.004 pJ/bit
    * - Monitor word slip at the trained monitor code
      - 
      - 0
@@ -2090,30 +2090,36 @@ one, and the midpoint lies halfway between them.
      - −8.6, 20.1, −17.1, −1.4 mV
    * - CPU time of the lane bench, model and training included
      - 
-     - 18.8 min
-     - 17.3 min
-     - 21.3 min
+     - 28.0 min
+     - 25.4 min
+     - 31.1 min
 
 Under the draw the odd slicer's clock rises 3.7 to 5.2 ps earlier than the even one's, modulo
 one UI, at select 0 with the skew trim at code 32, and 2.6 to 3.1 ps later at select 1 (the
 clock-path mismatch bench's lane-draw option, section 5.7). The logic sets the trim from the
 even and odd bits' own error counts at the edge of the data window (section 8), and the lane
-trained codes 21, 18 and 25 at tt, ss and ff, which left spacings of −0.011, −0.026 and
+trained codes 19, 18 and 25 at tt, ss and ff, which left spacings of +0.000, −0.018 and
 +0.016 UI on the transistors, against 0.05 to 0.07 UI untrimmed in the clean-clone run of
-79c7427. At ss the rest is about 1.6 ps. The model reads the spacing at every eighth phase code
+79c7427. At ss the rest is about 1.1 ps. The model reads the spacing at every eighth phase code
 and the trim's shift at phase code 32, while each unit of the phase line that a code switches
 sits on an even or an odd stage and moves the duty cycle, so the model's spacing at the trained
-phase code is not exact. The midpoint still lies up to 0.051 UI before the eye's centre at tt,
+phase code is not exact. The midpoint still lies up to 0.045 UI before the eye's centre at tt,
 because the model's eye centre is early at the trained codes (review finding L32). At ff the
 data and monitor phases trained at select 1. With the FFE wire loads doubled the ss lane
 trained delay code 3, phase code 27 and skew code 17 and gave 60.1 mVppd, 0.92 UI, instants
 −0.046 and −0.065 UI and a spacing of −0.020 UI, with no error over 280 bits (stretch row
 ``eye_height_double_wire``). The margin table of the study at every corner is given in
-section 6.1. Eight benches ran at once in this run, at a load of up to 14 on eight cores, so
-its CPU times are above those of runs on a quieter machine.
+section 6.1. Eight benches ran at once in this run on eight cores, on a machine that ran every
+bench about 1.7 to 2 times as slowly as that of the run of 3c60dac (README, section 1), and the
+lane went over its cap of 22 CPU minutes there. At tt and ss the model trained other codes than
+in the run of 3c60dac (section 7), for a cause not traced; the model bench at tt on commit
+bf64884, without the logic's load on the lines, gave the same training as this run. The data
+and monitor lines changed 311.0 to 366.8 ps after ``clk2g`` rose at the latest and 297.1 to
+338.7 ps at the earliest, after its falling edge, so the logic's input delays of 400 and 275 ps
+(section 8.2) leave 33.2 ps at ss and 22.1 ps at ff (design failures, section 54).
 
 The tt and ss eyes are plotted in ``doc/eye_tt.png`` and ``doc/eye_ss.png`` by ``python3 -m
-khafe.eyeplot`` from the lane folders of the clean-clone run of commit b0c91e7, with the eye
+khafe.eyeplot`` from the lane folders of the clean-clone run of commit 79e5980, with the eye
 centres (dashed) and the two sampling instants (solid). The eye sits below zero, the summing
 node's offset under the draw at the trained taps, which the trims carry.
 
@@ -2214,21 +2220,21 @@ table below. Every trained delay code lies at least two codes inside the range.
      - Trims even, odd, monitor
      - Bring-up (word clocks)
    * - tt
-     - 7
-     - 2, 13, −10, 3, −2
-     - 20, 0
-     - 21
+     - 8
+     - 3, 12, −11, 4, −2
+     - 19, 0
+     - 19
      - 19, 0
      - 27, 40, 23
-     - 1,492,591
+     - 1,497,419
    * - ss
-     - 10
-     - 5, 10, −13, 10, −5
-     - 10, 0
+     - 5
+     - 3, 14, −16, 9, −4
+     - 28, 0
      - 18
-     - 31, 1
+     - 27, 0
      - 27, 40, 23
-     - 1,404,870
+     - 1,415,504
    * - ff
      - 24
      - 5, 9, −9, 5, −1
@@ -2240,7 +2246,7 @@ table below. Every trained delay code lies at least two codes inside the range.
 
 The threshold ends at code 32 after the scan at every corner. The training at tt is plotted in
 ``doc/training_tt.png`` (``python3 -m khafe.traceplot`` on the training result of the tt lane in
-the clean-clone run of commit b0c91e7): the offset calibration, the phase alignment with the
+the clean-clone run of commit 79e5980): the offset calibration, the phase alignment with the
 skew trim, the coarse and fine delay search with LMS at every code, the final LMS with the
 skew trim set again, the re-centring and the eye scan over one UI of phases and 64
 thresholds.
@@ -2737,7 +2743,8 @@ run plants in a copy of the project. It must turn an item that passes on the cle
 one that fails. A fault aimed at a row reruns that row's bench at every corner and is judged
 against the clean figures of the same run. A fault with its own test runs that test on a clean
 copy and on the patched one. The faults are listed in the table below. The clean-clone
-sign-off run of commit 3c60dac judged all four caught in 428 s of wall time. The CPU minutes
+sign-off run of commit 79e5980 judged all four caught in 800 s of wall time (428 s in that of
+3c60dac, on a faster machine). The CPU minutes
 given for the patched copies are from the clean-clone run of 882d819, except for
 ``checker_without_lock``, whose patch was made again on the PRBS checker with its even and odd
 counts and took 0.49 CPU minutes in the run of 3c60dac. The fault in the flow's set-up, ``word_clock_root_not_kept``, is described in
@@ -2900,9 +2907,12 @@ following:
 - Global placement is neither timing- nor routability-driven, metrics are reported by the
   final step only, and the tools' OpenMP threads wait passively, to save CPU time.
 
-The results are given in the table below, from the clean-clone sign-off run of commit b0c91e7
-(``.ci/run`` on eight cores, ``NUM_CORES = 8``), with the logic that sets the data skew trim.
-They come from the stock flow's routed layout and OpenSTA. The limits are those of the locked
+The results are given in the table below, from the clean-clone sign-off run of commit 79e5980
+(``.ci/run`` on eight cores, ``NUM_CORES = 8``), with the logic that sets the data skew trim and
+the lines' input delays of 400 and 275 ps. They come from the stock flow's routed layout and
+OpenSTA. The worst setup paths at both corners end at the gearbox's flops that take the data
+and monitor lines from the ports (``data_word[24]`` to ``data_word[31]`` and ``mon_word[15]``,
++0.0349 to +0.0428 ns at the slow corner). The limits are those of the locked
 rows ``flow_route`` to ``flow_derate``.
 
 .. list-table::
@@ -2915,13 +2925,13 @@ rows ``flow_route`` to ``flow_derate``.
      - 0
      - 0
    * - Worst setup slack, slow corner
-     - +0.0499 ns
+     - +0.0349 ns
      - at least 0
    * - Worst hold slack, slow corner
-     - +0.0241 ns
+     - +0.0254 ns
      - at least 0
    * - Worst setup slack, fast corner
-     - +0.2458 ns
+     - +0.0701 ns
      - at least 0
    * - Worst hold slack, fast corner
      - +0.0207 ns
@@ -2936,17 +2946,20 @@ rows ``flow_route`` to ``flow_derate``.
      - 5.0 %
      - at least 5
    * - Cells of the final netlist
-     - 30,347
+     - 30,320
      -
    * - Core area
      - 7,587 µm²
      -
    * - CPU time of the bench, all children
-     - 121.4 CPU minutes
+     - 198.1 CPU minutes
      - 50 (cap)
 
-The clean-clone run of commit 3c60dac gave the same figures in 129.5 CPU minutes. The bench
-took 121.4 CPU minutes in the run of b0c91e7, against 100.2 in the run of commit c02f150 before the skew
+With the old input delays of 200 and 40 ps, the clean-clone runs of commits b0c91e7 and
+3c60dac gave +0.0499 and +0.0241 ns at the slow corner and +0.2458 and +0.0207 ns at the fast
+one, on 30,347 cells, in 121.4 and 129.5 CPU minutes. The run of 79e5980 took 198.1 on a machine
+that ran every bench about 1.7 to 2 times as slowly (detailed routing 1,654 s of wall time). The
+bench took 121.4 CPU minutes in the run of b0c91e7, against 100.2 in the run of commit c02f150 before the skew
 trim's sequencer steps (29,051 cells, 7,256 µm²). Detailed routing took 101 of them (5,935 CPU
 seconds of user time by its log, 18.5 minutes of wall time at 5.5 cores). In the run of
 c02f150 it took 82.7 (6.3 in pin access, 26.3 in the first of four iterations, which left
@@ -3086,12 +3099,12 @@ pending list.
    * - Item
      - What is open
    * - ``flow_cpu``, ``ci_cpu_budget``
-     - The flow bench took 121 to 130 CPU minutes against its cap of 50, because detailed routing of
-       the logic dominates it (section 8.2), and the whole run took 292 to 300 CPU minutes against
-       its budget of 200
+     - The flow bench took 121 to 198 CPU minutes against its cap of 50, because detailed routing of
+       the logic dominates it (section 8.2), and the whole run took 292 to 472 CPU minutes against
+       its budget of 200, the most on the slowest machine
    * - ``bench_cpu_caps``, ``adc_bench_cpu``
-     - On a loaded machine the phase, model, DAC and clocking benches went over their caps a corner,
-       and the ADC bench takes 4.1 to 5.3 CPU minutes a corner against a target of 3
+     - On the slowest machine every bench but reset went over its cap at one corner or more, and
+       the ADC bench takes 4.1 to 7.2 CPU minutes a corner against a target of 3
    * - ``clock_supply``
      - The data clock moves 5.56 ps per 10 mV of supply at ss, against a budget of 3 ps
    * - ``ffe_noise``

@@ -693,8 +693,9 @@ the lines' earliest and latest change after each rising edge of clk2g against th
 delays (rows ``line_input_setup`` and ``line_input_hold``). On the old constraints the tt lane
 gave a latest change of 331.7 ps and a setup margin of −131.7 ps (signoff sim of 439b5b4).
 The lines changed 297.1 ps after the rising edge at the earliest (ff) and 366.8 ps at the
-latest (ss, signoff sim of 439b5b4 with the delays below), so the constraints now put them
-at most 400 ps (80 % of the line period) and at least 275 ps after clk2g rises. A first
-choice of 375 ps left 8.2 ps at ss. On the routed layout of that first choice the timer gave
-+0.0349 ns of setup slack at the slow corner with 400 ps, where the gearbox's slot flops on
-the data lines are the worst paths, against +0.0527 ns with 375 ps.
+latest (ss, signoff sim of the same circuits and load), so the constraints now put them at
+most 400 ps (80 % of the line period) and at least 275 ps after clk2g rises. A first choice
+of 375 ps left 8.2 ps at ss. The flow routed with 400 ps gave +0.0349 ns of setup slack at the
+slow corner and +0.0701 ns at the fast one, against +0.0499 and +0.2458 ns with the old
+delays, and the worst paths end at the gearbox's flops that take the lines from the ports
+(clean-clone run of 79e5980).

@@ -31,30 +31,29 @@ SystemVerilog in `rtl/`, and a bit-by-bit Python model in `khafe/model/` closes 
 ## 1 Results
 
 The table below gives the figures of the specification's rows and of the project's own rows at
-each corner from the clean-clone sign-off runs of commits b0c91e7 and 3c60dac (`.ci/run`, HOME
-empty), which gave the same figures. Every
+each corner from the clean-clone sign-off run of commit 79e5980 (`.ci/run`, HOME empty). Every
 analog figure is from the schematic (nothing is drawn on ASAP7). The lane bench first builds the
 model's tables at its corner, on the lane's own instances under its mismatch draw (seed 1, 10 mV
 sigma of threshold on every transistor), trains `khafe_core` on the model with cocotb and
 Verilator, and then runs the whole transistor lane, under the same draw, on the trained codes at
-a 2 ps step limit. It sends 300 bits of PRBS7 and compares 272 to 280. A short transistor run
+a 2 ps step limit. It sends 300 bits of PRBS7 and compares 280 at each corner. A short transistor run
 proves no low error rate, and ngspice's devices are silent in transient, so the lane's zero
 errors say only that those bits were right.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bits compared at the deserialiser outputs | 280 | 272 | 280 | at least 254 | lane |
+| PRBS7 bits compared at the deserialiser outputs | 280 | 280 | 280 | at least 254 | lane |
 | Bit errors | 0 | 0 | 0 | 0 | lane |
-| Eye height at the slicer input | 52.5 mVppd | 65.0 mVppd | 55.1 mVppd | at least 40 | lane |
-| Eye width at the slicer input | 0.84 UI | 0.92 UI | 0.88 UI | at least 0.40 | lane |
-| Trained sampling instant from the eye centre, worse of even and odd | 0.056 UI | 0.018 UI | 0.033 UI | at most 0.10 | lane |
-| Even-to-odd spacing of the trained instants (project row) | 0.011 UI | 0.026 UI | 0.016 UI | at most 0.03 | lane |
+| Eye height at the slicer input | 59.8 mVppd | 67.9 mVppd | 55.1 mVppd | at least 40 | lane |
+| Eye width at the slicer input | 0.92 UI | 0.94 UI | 0.88 UI | at least 0.40 | lane |
+| Trained sampling instant from the eye centre, worse of even and odd | 0.045 UI | 0.035 UI | 0.034 UI | at most 0.10 | lane |
+| Even-to-odd spacing of the trained instants (project row) | 0.000 UI | 0.018 UI | 0.016 UI | at most 0.03 | lane |
 | Data and monitor lines, latest and earliest change after clk2g rises at the routed logic's pins (project rows) | 331.7, 312.8 ps | 366.8, 338.7 ps | 311.0, 297.1 ps | at most 400; at least 275 (the logic's input delays) | lane |
-| Model eye against the transistor eye | 3.7 % | 3.0 % | 15.0 % | at most 20 | lane |
-| Eye scan against the transistor eye | 11.9 % | 12.6 % | 4.8 % | at most 20 | lane |
-| Energy from termination to deserialiser outputs | 0.340 pJ/bit | 0.258 pJ/bit | 0.524 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
-| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.55 UI | 0.57 UI | 0.62 UI | at least 0.20 | model |
-| Bring-up to a trained and scanned lane | 1,492,591 | 1,404,870 | 1,629,924 | at most 4,194,304 word clocks | model |
+| Model eye against the transistor eye | 6.8 % | 1.7 % | 15.0 % | at most 20 | lane |
+| Eye scan against the transistor eye | 8.2 % | 14.5 % | 4.8 % | at most 20 | lane |
+| Energy from termination to deserialiser outputs | 0.341 pJ/bit | 0.262 pJ/bit | 0.525 pJ/bit | at most 1.3 at tt (stretch 0.9) | lane |
+| Timing margin at 1e-12, 0.3 ps rms jitter (estimate) | 0.68 UI | 0.59 UI | 0.62 UI | at least 0.20 | model |
+| Bring-up to a trained and scanned lane | 1,497,419 | 1,415,504 | 1,629,924 | at most 4,194,304 word clocks | model |
 | Tap delay, shortest code | 24.5 ps | 34.4 ps | 18.0 ps | at most 55 | delay |
 | Tap delay, longest code | 107.9 ps | 150.4 ps | 71.9 ps | at least 70 | delay |
 | Tap delay, largest step | 3.75 ps | 4.38 ps | 2.62 ps | at most 4.5 | delay |
@@ -73,7 +72,7 @@ errors say only that those bits were right.
 | Logic bench cases failed | 1 of 47 (`nominal`, pending) | | | 0 | logic, on the model |
 | Unreachable offset flagged | 1 | | | 1 | logic, on the model |
 | Outputs unknown after reset | 0 | | | 0 | reset, Icarus |
-| Routed logic: violations; setup and hold slack at the slow and fast corners | 0; +0.050, +0.024, +0.246, +0.021 ns | | | 0; at least 0 | flow |
+| Routed logic: violations; setup and hold slack at the slow and fast corners | 0; +0.035, +0.025, +0.070, +0.021 ns | | | 0; at least 0 | flow |
 | Routed logic: word and line clock periods, derate | 2.0 ns, 0.5 ns, 5 % | | | as constrained | flow |
 
 The timing margin and bring-up are from the model part of the lane bench, which runs the model
@@ -81,34 +80,40 @@ bench's tables and training with the same seeds. The model's rate is an estimate
 statistical eye with the noise of `.noise` at the trained codes and 0.3 ps rms clock jitter.
 Rows that the table shows unmet stand in `signoff/pending` with their reasons.
 
-The clean-clone run of commit 3c60dac (`.ci/run`, HOME empty, CI=true, on this machine's eight
-cores) passed with SIGNOFF OPEN in 46.0 minutes of wall time: 520 unit tests passed, 43 of the
-44 specification items passed, all but `logic_failures` (in `signoff/pending`), and all four
-faults were caught. It gave the same figures as the run of b0c91e7 in the table above, whose
-circuits, benches and logic it shares; that run stopped on the fault `checker_without_lock`,
-whose patch was then made again on the PRBS checker with its even and odd counts. The run of
-3c60dac took 292.1 CPU minutes (user plus system time), against the budget of 200, and the
-flow alone took 129.5 (`flow_cpu` and `ci_cpu_budget` in `signoff/pending`). The CPU minutes of
+The clean-clone run of commit 79e5980 (`.ci/run`, HOME empty, CI=true, on this machine's eight
+cores) passed with SIGNOFF OPEN in 75.4 minutes of wall time: 545 unit tests passed, 45 of the
+46 specification items passed, all but `logic_failures` (in `signoff/pending`), and all four
+faults were caught. Its block benches gave the same figures as the run of commit 3c60dac, and
+the ff lane and model the same but for the lines' new rows. At tt and ss the model trained
+other codes (skew code 19 against 21 at tt, timing margin 0.68 against 0.55 UI), which moved
+the lane's figures there. The model bench at tt on commit bf64884, without the logic's load on
+the lines, gave the same training as this run (signoff sim), so the change does not come from
+that load. Its cause was not traced: this machine's packages were installed afresh from
+`requirements.txt` (NumPy 2.4.6, SciPy 1.17.1, scikit-rf 2.3.0), and it ran every bench about
+1.7 to 2 times as slowly as the machine of the run of 3c60dac. The run took 471.5 CPU minutes
+(user plus system time), against the budget of 200 and 292.1 in the run of 3c60dac, and the
+flow alone took 198.1 (`flow_cpu` and `ci_cpu_budget` in `signoff/pending`). The CPU minutes of
 each bench a corner (tt, ss, ff) in that run are given in the table below, against the caps of
-the architecture (section 8). Eight benches ran at once on eight cores, and the clocking bench
-at ff went 0.05 minutes over its cap (`bench_cpu_caps`). No run on two cores was made: at 292
-CPU minutes it could not finish in CI's 120.
+the architecture (section 8). Eight benches ran at once on eight cores. On this machine every
+bench but reset went over its cap at one corner or more (`bench_cpu_caps`). The logic's load on the lines adds about 6 % to
+the lane's transient: 358 against 339 CPU seconds for the first 5 ns at tt (design runs). No
+run on two cores was made: at this CPU time it could not finish in CI's 120 minutes.
 
 | Bench | tt | ss | ff | Cap a corner |
 |---|---|---|---|---|
-| lane, model included | 16.9 | 15.8 (16.5 with doubled wire) | 19.8 | 22 |
-| model | 4.1 | 4.1 | 4.7 | 5 |
-| phase | 6.7 | 6.2 | 7.7 | 8 |
-| adc | 4.9 | 4.6 | 5.2 | 3 (target) |
-| slicer_mismatch | 2.6 | 2.3 | 2.5 | 4 |
-| clocking | 2.6 | 2.4 | 3.0 | 3 |
-| clock_mismatch | 2.2 | 2.1 | 2.3 | 3 |
-| dac | 1.7 | 1.8 | 1.5 | 2 |
-| delay | 1.0 | 0.7 | 0.6 | 2 |
-| logic | 2.8 | | | 5 |
+| lane, model included | 28.0 | 25.4 (24.2 with doubled wire) | 31.1 | 22 |
+| model | 8.3 | 7.5 | 7.9 | 5 |
+| phase | 13.5 | 12.2 | 14.6 | 8 |
+| adc | 6.2 | 5.7 | 7.2 | 3 (target) |
+| slicer_mismatch | 5.6 | 4.8 | 5.0 | 4 |
+| clocking | 3.8 | 3.5 | 4.1 | 3 |
+| clock_mismatch | 3.2 | 2.9 | 3.7 | 3 |
+| dac | 3.5 | 3.7 | 3.5 | 2 |
+| delay | 2.1 | 1.3 | 1.3 | 2 |
+| logic | 5.3 | | | 5 |
 | reset | under 0.1 | | | 1 |
-| flow | 129.5 | | | 50 |
-| faults: `checker_without_lock` (own test), `dcode_bits_swapped` (delay at three corners), `threshold_msb_halved` (own test at tt), `word_clock_root_not_kept` (flow through its clock tree) | 0.5, about 2, under 0.1, about 10; 428 s of wall time in all | | | 25 for every fault |
+| flow | 198.1 | | | 50 |
+| faults: `checker_without_lock` (own test), `dcode_bits_swapped` (delay at three corners), `threshold_msb_halved` (own test at tt), `word_clock_root_not_kept` (flow through its clock tree) | 1.0, 3.9, under 0.1, not printed (the flow stops in the clock tree step); 800 s of wall time in all | | | 25 for every fault |
 
 ## 2 Set-up and commands
 
