@@ -38,7 +38,20 @@ MAX_STEP     = 2e-12         # about half the CPU of 1 ps
 MISMATCH_SEED = 1            # threshold draw on every transistor of the receive slice
 PHASE_ENV    = "SIGNOFF_CLOCK_PHASE"
 LOGIC_LOAD   = ROOT / "flow" / "khafe_logic_load.sp"   # written by flow/portload.py
-LOGIC_PORTS  = [f"d{k}" for k in range(8)] + [f"m{k}" for k in range(4)] + ["clk2g"]
+
+
+def load_ports(path=LOGIC_LOAD):
+    """Signal ports of the logic's load subcircuit, in its own order, supplies left out."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "khafe_logic_load"]:
+            if words[-2:] != ["vdd", "vss"]:
+                raise ValueError(f"{path}: khafe_logic_load does not end in vdd vss")
+            return words[2:-2]
+    raise ValueError(f"{path}: no subcircuit khafe_logic_load")
+
+
+LOGIC_PORTS  = load_ports()
 
 
 def clock_delay(environ=os.environ):

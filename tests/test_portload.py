@@ -6,6 +6,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +17,31 @@ portload = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(portload)
 
 PORTS = ["d[0]", "m[2]", "clk2g"]
+
+
+# Capacitance lines in the extraction's form, written here for the tests
+EXTRACTION = """\
+*SPEF "IEEE 1481-1998"
+*DESIGN "khafe_logic"
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 KOHM
+*NAME_MAP
+*1 d[0]
+*2 m[2]
+*3 clk2g
+*4 net1
+*D_NET *1 0.25
+*CONN
+*P *1 I
+*END
+*D_NET *2 0.5
+*END
+*D_NET *3 1.5
+*END
+*D_NET *4 0.1
+*END
+"""
 
 
 def case(name):
@@ -35,19 +61,19 @@ def test_a_port_that_drives_nothing_fails():
 
 
 def test_capacitance_in_the_extraction_unit():
-    caps = portload.spef_caps(case("routed.spef"), PORTS)
+    caps = portload.spef_caps(EXTRACTION, PORTS)
     assert caps["d[0]"] == pytest.approx(0.25e-15)
     assert caps["m[2]"] == pytest.approx(0.5e-15)
-    in_pf = case("routed.spef").replace("*C_UNIT 1 FF", "*C_UNIT 1 PF")
+    in_pf = EXTRACTION.replace("*C_UNIT 1 FF", "*C_UNIT 1 PF")
     assert portload.spef_caps(in_pf, PORTS)["clk2g"] == pytest.approx(1.5e-12)
 
 
 def test_extraction_without_unit_or_net_fails():
     with pytest.raises(portload.LoadError, match="C_UNIT"):
-        portload.spef_caps(case("routed.spef").replace("*C_UNIT 1 FF", ""), PORTS)
+        portload.spef_caps(EXTRACTION.replace("*C_UNIT 1 FF", ""), PORTS)
     with pytest.raises(portload.LoadError, match=r"no net d\[1\]"):
-        portload.spef_caps(case("routed.spef"), ["d[1]"])
-    garbled = case("routed.spef").replace("*D_NET *1 0.25", "*D_NET *1 lots")
+        portload.spef_caps(EXTRACTION, ["d[1]"])
+    garbled = EXTRACTION.replace("*D_NET *1 0.25", "*D_NET *1 lots")
     with pytest.raises(portload.LoadError, match="lots"):
         portload.spef_caps(garbled, PORTS)
 
@@ -96,6 +122,15 @@ def test_a_cell_with_another_input_off_the_port_fails(monkeypatch):
         portload.load_text(loads, caps, subckts, directions, "a test")
 
 
+def test_lane_connects_every_port_of_the_load():
+    from khafe import lane
+    assert lane.LOGIC_PORTS == [name for name, _ in portload.PORTS]
+    deck = lane.build_deck("h.sp", "n.sp", lane.Codes(dly=8, taps=[(0, 0)] * 5, trim_even=32,
+                           trim_odd=32, trim_mon=32, vth=32, phase_data=32, phase_mon=32),
+                           np.zeros(8, dtype=np.uint8), 2e-9, "lane.dat")
+    assert "Xlogic " + " ".join(lane.LOGIC_PORTS) + " vddlogic 0 khafe_logic_load" in deck
+
+
 def test_project_load_has_every_line():
     text = (ROOT / "flow" / "khafe_logic_load.sp").read_text()
     header = re.search(r"^\.subckt khafe_logic_load (.*)$", text, re.M).group(1).split()
@@ -103,3 +138,15 @@ def test_project_load_has_every_line():
     for name, _ in portload.PORTS:
         assert re.search(rf"^X{name}_\S+ .*\b{name}\b", text, re.M), name
         assert re.search(rf"^Cw_{name} {name} vss \S+$", text, re.M), name
+
+
+def test_lane_load_ports_fail_on_a_garbled_file(tmp_path):
+    from khafe import lane
+    missing = tmp_path / "none.sp"
+    missing.write_text(".subckt other a vdd vss\n.ends\n")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        lane.load_ports(missing)
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text(".subckt khafe_logic_load d0 clk2g vss vdd\n.ends\n")
+    with pytest.raises(ValueError, match="vdd vss"):
+        lane.load_ports(garbled)
